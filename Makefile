@@ -1,0 +1,51 @@
+# EVAS — every target documents itself: `make help`.
+SHELL      := /bin/bash
+PY         ?= python3
+VENV       := .venv
+EVAS       := $(VENV)/bin/evas
+PYTEST     := $(VENV)/bin/pytest
+STAMP      := $(VENV)/.stamp
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+BLOCK      ?= biquad
+FORM       ?= short
+N          ?= 1000
+SPEC       ?= specs/biquad_1mhz.yaml
+JOBS       ?= $(shell nproc)
+
+.DEFAULT_GOAL := help
+
+help: ## List the targets (this text)
+	@grep -hE '^[a-zA-Z_-]+:.*## ' $(MAKEFILE_LIST) | awk 'BEGIN{FS=":.*## "}{printf "  make %-12s %s\n",$$1,$$2}'
+
+$(STAMP): pyproject.toml
+	$(PY) -m venv $(VENV)
+	$(VENV)/bin/pip install -q --upgrade pip
+	$(VENV)/bin/pip install -q -e '.[dev]'
+	touch $@
+
+install: $(STAMP) ## Create .venv and install EVAS with its dependencies from PyPI
+
+size: $(STAMP) ## Main job: size the 1 MHz section from specs/biquad_1mhz.yaml (SPEC=… to change)
+	$(EVAS) size $(SPEC)
+
+test: $(STAMP) ## What CI runs: unit tests, bench short forms at tt/slow/fast, spec table, faults
+	$(PYTEST) -n $(JOBS) -q -ra tests
+	$(EVAS) check --form short
+
+check: $(STAMP) ## Run the benches of BLOCK at the corner set (FORM=short|full) and write reports/spec_table.*
+	$(EVAS) check --block $(BLOCK) --form $(FORM)
+
+corners: $(STAMP) ## Full-form corner run of BLOCK (all corners incl. sf/fs)
+	$(EVAS) check --block $(BLOCK) --form full
+
+hand: $(STAMP) ## Hand analysis of SPEC as JSON
+	$(EVAS) hand $(SPEC) --json
+
+validate: $(STAMP) ## Validate SPEC
+	$(EVAS) validate $(SPEC)
+
+clean: ## Remove generated build output (build/)
+	rm -rf build
+
+.PHONY: help install size test check corners hand validate clean

@@ -1,0 +1,210 @@
+"""Render Jinja2 benches from tests/cases, run ngspice batched per corner, parse.
+
+One ngspice process per corner: the kit models are loaded once, then every point of
+the batch is run inside it by `alterparam` + `reset` in the .control block. ngspice
+only writes data (wrdata); Python measures. A point whose analysis fails (no
+convergence, crash, timeout) comes back with ok=False, never as a pass."""
+from __future__ import annotations
+
+import hashlib
+import os
+import re
+import shutil
+import subprocess
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import jinja2
+import numpy as np
+
+from . import ROOT
+from .corners import Corner
+
+CASES = ROOT / "tests" / "cases"
+BUILD = ROOT / "build"
+
+
+def pdk_root() -> Path:
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+
+def spiceinit() -> Path:
+    return pdk_root() / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+
+
+_env = jinja2.Environment(loader=jinja2.FileSystemLoader(str(CASES)),
+                          undefined=jinja2.StrictUndefined, trim_blocks=True,
+                          lstrip_blocks=True, keep_trailing_newline=True)
+
+
+def render(template: str, **ctx) -> str:
+    """Render tests/cases/<template> with the given context."""
+    return _env.get_template(template).render(**ctx)
+
+
+@dataclass
+class Analysis:
+    """One analysis per point: the ngspice command and the vectors to write."""
+    cmd: str                     # e.g. "ac dec 40 1e3 1e9", "op", "tran 1n 10u"
+    save: list[str]              # vectors for wrdata, e.g. ["i(vz)", "v(x)"]
+    name: str = "a"
+
+
+@dataclass
+class PointResult:
+    index: int
+    params: dict
+    ok: bool
+    data: dict[str, dict[str, np.ndarray]] = field(default_factory=dict)  # analysis -> vec -> array
+    error: str = ""
+
+    def __getitem__(self, key):
+        """res['ac']['i(vz)'] or res['i(vz)'] (first analysis)."""
+        if key in self.data:
+            return self.data[key]
+        return next(iter(self.data.values()))[key]
+
+
+@dataclass
+class BatchResult:
+    corner: Corner
+    points: list[PointResult]
+    wall: float                   # seconds, whole process
+    log: str
+    deck: Path
+
+    @property
+    def failed(self) -> list[PointResult]:
+        return [p for p in self.points if not p.ok]
+
+
+def _fmt(v) -> str:
+    if isinstance(v, (int, float, np.floating, np.integer)):
+        return f"{float(v):.12g}"
+    return str(v)
+
+
+def control_block(points: list[dict], analyses: list[Analysis], outdir: Path,
+                  seeds: list[int] | None = None) -> str:
+    lines = [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
+             "option noinit"]
+    for i, pt in enumerate(points):
+        lines.append(f"echo EVAS_BEGIN {i}")
+        for k, v in pt.items():
+            lines.append(f"alterparam {k}={_fmt(v)}")
+        if seeds is not None:
+            lines.append(f"setseed {int(seeds[i])}")
+        lines.append("reset")
+        for a in analyses:
+            out = outdir / f"p{i}_{a.name}.dat"
+            lines.append(a.cmd)
+            lines.append(f"wrdata {out} {' '.join(a.save)}")
+            lines.append("destroy all")
+        lines.append(f"echo EVAS_END {i}")
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def _parse_wrdata(path: Path, save: list[str]) -> dict[str, np.ndarray]:
+    with open(path) as f:
+        header = f.readline().split()
+    arr = np.loadtxt(path, skiprows=1, ndmin=2)
+    out: dict[str, np.ndarray] = {}
+    # header: scale name then vector names; complex vectors take two columns
+    ncol = arr.shape[1]
+    names = header
+    if len(names) == ncol:
+        for j, n in enumerate(names):
+            out[n.lower()] = arr[:, j]
+    else:  # complex: scale + 2 per vector
+        out[names[0].lower()] = arr[:, 0]
+        for j, n in enumerate(names[1:]):
+            re_, im = arr[:, 1 + 2 * j], arr[:, 2 + 2 * j]
+            out[n.lower()] = re_ + 1j * im
+    # give access also by the requested spelling
+    for s in save:
+        key = s.lower()
+        if key not in out:
+            for n in list(out):
+                if n.replace(" ", "") == key.replace(" ", ""):
+                    out[key] = out[n]
+    return out
+
+
+def run_batch(corner: Corner, netlist: str, points: list[dict], analyses: list[Analysis],
+              tag: str, seeds: list[int] | None = None, timeout: float = 1800.0) -> BatchResult:
+    """Run all points of one corner in one ngspice process.
+
+    `netlist` is a rendered deck without .control/.end; it must define every swept
+    parameter with `.param`. Returns a BatchResult; never raises on a simulator failure."""
+    h = hashlib.sha1((netlist + repr(points) + repr(seeds)).encode()).hexdigest()[:8]
+    wd = BUILD / "sim" / tag / f"{corner.name}_{h}"
+    if wd.exists():
+        shutil.rmtree(wd)
+    wd.mkdir(parents=True)
+    shutil.copy(spiceinit(), wd / ".spiceinit")
+    deck = wd / "deck.cir"
+    deck.write_text(netlist.rstrip().removesuffix(".end") + "\n"
+                    + control_block(points, analyses, wd, seeds))
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(pdk_root()))
+    t0 = time.perf_counter()
+    try:
+        p = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=wd, env=env,
+                           capture_output=True, text=True, timeout=timeout)
+        log = p.stdout + p.stderr
+    except subprocess.TimeoutExpired as e:
+        log = (e.stdout or b"").decode(errors="replace") if isinstance(e.stdout, bytes) else (e.stdout or "")
+        log += "\nEVAS: ngspice timed out"
+    wall = time.perf_counter() - t0
+    (wd / "ngspice.log").write_text(log)
+    ended = set(int(m) for m in re.findall(r"EVAS_END (\d+)", log))
+    results = []
+    for i, pt in enumerate(points):
+        pr = PointResult(index=i, params=dict(pt), ok=True)
+        for a in analyses:
+            f = wd / f"p{i}_{a.name}.dat"
+            if i not in ended or not f.exists() or f.stat().st_size == 0:
+                pr.ok = False
+                pr.error = _point_error(log, i) or f"no data for analysis {a.name}"
+                break
+            try:
+                pr.data[a.name] = _parse_wrdata(f, a.save)
+            except Exception as e:  # malformed output is a failed point
+                pr.ok = False
+                pr.error = f"unreadable data: {e}"
+                break
+        results.append(pr)
+    return BatchResult(corner=corner, points=results, wall=wall, log=log, deck=deck)
+
+
+def _point_error(log: str, i: int) -> str:
+    m = re.search(rf"EVAS_BEGIN {i}\n(.*?)(EVAS_BEGIN {i + 1}\n|\Z)", log, re.S)
+    seg = m.group(1) if m else log
+    for line in seg.splitlines():
+        l = line.lower()
+        if "error" in l or "singular" in l or "timestep too small" in l or "abort" in l:
+            return line.strip()
+    return ""
+
+
+def run_corners(corners: list[Corner], build_netlist, points, analyses, tag: str,
+                seeds=None, jobs: int | None = None) -> dict[str, BatchResult]:
+    """One process per corner, corners in parallel across cores.
+
+    build_netlist(corner) -> netlist text (renders the template with the corner libs)."""
+    jobs = jobs or min(len(corners), os.cpu_count() or 1)
+
+    def one(c):
+        pts = points(c) if callable(points) else points
+        return c.name, run_batch(c, build_netlist(c), pts, analyses, tag, seeds=seeds)
+
+    with ThreadPoolExecutor(max_workers=jobs) as ex:
+        return dict(ex.map(one, corners))
+
+
+def lib_lines(corner: Corner) -> str:
+    """The .lib/.temp lines for a corner (used by templates as {{ corner_libs }})."""
+    return "\n".join([f".lib {lib} {sec}" for lib, sec in corner.libs()]
+                     + [f".temp {corner.temp:g}"])
