@@ -45,7 +45,10 @@ hand: $(STAMP) ## Hand analysis of SPEC as JSON
 validate: $(STAMP) ## Validate SPEC
 	$(EVAS) validate $(SPEC)
 
+spec-doc: $(STAMP) ## Regenerate docs/spec-table.md from specs/limits.yaml
+	$(VENV)/bin/python -c 'from evas import limits; open("docs/spec-table.md","w").write(limits.render_md())'
+
 clean: ## Remove generated build output (build/)
 	rm -rf build
 
-.PHONY: help install size test check corners hand validate clean
+.PHONY: help install size test check corners hand validate spec-doc clean

@@ -1,0 +1,121 @@
+"""evas validate|hand|size|check — command line."""
+from __future__ import annotations
+
+import argparse
+import json
+import sys
+import time
+
+
+def _die(msg: str, code: int = 2):
+    print(msg, file=sys.stderr)
+    sys.exit(code)
+
+
+def cmd_validate(a):
+    from . import spec
+    try:
+        s = spec.load(a.spec)
+    except spec.SpecError as e:
+        _die(str(e))
+    print(f"{a.spec}: ok ({s.kind} '{s.name}')")
+
+
+def cmd_hand(a):
+    from . import analysis, spec
+    try:
+        s = spec.load(a.spec)
+    except spec.SpecError as e:
+        _die(str(e))
+    h = analysis.hand(s)
+    if a.json:
+        print(json.dumps(h, indent=1, default=float))
+    else:
+        _print_hand(h)
+
+
+def _print_hand(h):
+    from .units import fmt
+    print(f"hand analysis of {h['spec']} ({h['kind']})")
+    if h["kind"] == "biquad":
+        sec = h["section"]
+        co = sec["coefficients"]
+        print(f"  f0 = {fmt(co['f0'], 'Hz')}  Q = {co['Q']:.4g}  LP/BP/HP gains = "
+              f"{co['lp_gain']:.3g}/{co['bp_gain']:.3g}/{co['hp_gain']:.3g}")
+        for n, v in sec["R"].items():
+            print(f"  {n} = {fmt(v, 'Ohm')}")
+        for n, v in sec["C"].items():
+            print(f"  {n} = {fmt(v, 'F')}")
+    elif h["kind"] == "cascade":
+        print(f"  H = {h['H']:.4g} ({h['H_source']}; printed {h['H_printed']})")
+    else:
+        print(f"  kT/C noise = {h['ktc_noise_uV']:.1f} uV rms, Ron <= {h['ron_max_ohm']:.0f} Ohm, "
+              f"SFDR budget {h['sfdr_budget_db']:.1f} dB")
+
+
+def cmd_check(a):
+    from . import check, limits
+    from .blocks import load_all
+    try:
+        limits.load()
+    except limits.LimitsError as e:
+        _die(f"specs/limits.yaml: {e}")
+    load_all()
+    blocks = [a.block] if a.block else limits.blocks()
+    if a.block and a.block not in limits.blocks():
+        _die(f"block: unknown block {a.block!r} (one of {', '.join(limits.blocks())})")
+    all_rows, times = [], {}
+    for b in blocks:
+        rows, t = check.run_block(b, a.form, fault=a.fault)
+        all_rows += rows
+        times[b] = t
+    if a.fault:
+        path = check.write(all_rows, blocks, check.ROOT / "build" / "faults" / a.fault / "spec_table.csv")
+    else:
+        path = check.write(all_rows, blocks)
+    bad = check.failing(all_rows)
+    npass = sum(r["status"] == "pass" for r in all_rows)
+    nmiss = sum(r["status"] == "missing" and not r["_built"] for r in all_rows)
+    for r in bad:
+        print(f"FAIL {r['block']}.{r['parameter']} @{r['corner']}: measured {r['measured'] or 'nothing'} "
+              f"limit {r['limit']} (brief: {r['brief']})")
+    for b, t in times.items():
+        print(f"time {b}: {t:.1f} s")
+    print(f"spec table: {path}  ({npass} pass, {len(bad)} fail, {nmiss} not yet built)")
+    sys.exit(1 if bad else 0)
+
+
+def cmd_size(a):
+    from . import size, spec
+    try:
+        s = spec.load(a.spec)
+    except spec.SpecError as e:
+        _die(str(e))
+    sys.exit(size.size(s, a.spec, refine=not a.first_cut))
+
+
+def main(argv=None):
+    p = argparse.ArgumentParser(prog="evas", description=__doc__)
+    sub = p.add_subparsers(dest="cmd", required=True)
+    v = sub.add_parser("validate", help="validate a YAML spec")
+    v.add_argument("spec")
+    v.set_defaults(fn=cmd_validate)
+    h = sub.add_parser("hand", help="hand analysis of a spec")
+    h.add_argument("spec")
+    h.add_argument("--json", action="store_true")
+    h.set_defaults(fn=cmd_hand)
+    c = sub.add_parser("check", help="run benches and write reports/spec_table.csv")
+    c.add_argument("--block")
+    c.add_argument("--form", default="short", choices=["short", "full"])
+    c.add_argument("--fault", help="plant a named fault (results go to build/faults/)")
+    c.set_defaults(fn=cmd_check)
+    s = sub.add_parser("size", help="size a block from its spec")
+    s.add_argument("spec")
+    s.add_argument("--first-cut", action="store_true", help="hand/gm-ID first cut only")
+    s.set_defaults(fn=cmd_size)
+    a = p.parse_args(argv)
+    a.fn(a)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,17 @@
+* EVAS bench: bootstrapped S/H, sampled transient (coherent sine / DC level / trnoise)
+* corner {{ corner.name }}: {{ corner.mos }} {{ corner.res }} {{ corner.cap }} {{ corner.vdd }} V {{ corner.temp }} C
+{{ corner_libs }}
+.param vdd={{ corner.vdd }} fs={{ fs }} fin={{ fin }} amp={{ amp }} vcm={{ vcm }}
+{% include "sh/sh.subckt.j2" %}
+VDD vdd 0 {vdd}
+VCLK clk 0 PULSE(0 {vdd} 0 {{ tedge }} {{ tedge }} {0.5/fs-{{ tedge }}} {1/fs})
+VSIG src 0 DC {vcm} SIN({vcm} {amp} {fin} 0 0 0)
+{% if trnoise %}
+* white noise sized from the .noise run (density {{ trnoise.density }} V/rtHz)
+VTRN srcn src DC 0 TRNOISE({{ trnoise.na }} {{ trnoise.nt }} 0 0)
+RS srcn vin {{ rs }} noisy=0
+{% else %}
+RS src vin {{ rs }}
+{% endif %}
+XSH vin vout clk vdd 0 sh
+.options method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-17 interp

@@ -1,0 +1,65 @@
+"""Batched ngspice runner and checker on the mirror bench (real ngspice runs)."""
+import math
+
+import pytest
+
+from evas import check, corners, sim
+
+pytestmark = pytest.mark.spice
+
+
+def _net(c, **kw):
+    p = dict(ratio=2, iref=10e-6, vout=0.45, w=4e-6, l=2e-6)
+    p.update(kw)
+    return sim.render("mirror/bench.cir.j2", corner=c, corner_libs=sim.lib_lines(c), **p)
+
+
+def test_batch_one_process_many_points():
+    c = corners.get("tt")
+    pts = [{"iref": i * 1e-6} for i in (5, 10, 20)]
+    r = sim.run_batch(c, _net(c), pts, [sim.Analysis("op", ["i(vmeas)"], "op")], "t_batch")
+    assert all(p.ok for p in r.points)
+    iout = [abs(p["op"]["i(vmeas)"][0]) for p in r.points]
+    for p, i in zip(pts, iout):
+        assert i / p["iref"] == pytest.approx(2.0, rel=0.1)
+    assert r.log.count("Circuit:") == len(pts) + 1 or r.log.count("Reset re-loads") == len(pts)
+    assert r.log.count("ngspice-45 done") <= 1
+
+
+def test_failed_point_is_reported_not_passed():
+    c = corners.get("tt")
+    # an analysis ngspice refuses (sweeping an unknown source) -> failed point
+    r = sim.run_batch(c, _net(c), [{"iref": 1e-5}, {"iref": 2e-5}],
+                      [sim.Analysis("dc vnope 0 1 0.1", ["i(vmeas)"], "dc")], "t_fail")
+    assert r.points and not any(p.ok for p in r.points)
+    # a hung simulator (absurd time step) is cut by the timeout: a failed point, no exception
+    r2 = sim.run_batch(c, _net(c), [{"iref": 1e-5}], [sim.Analysis("op", ["i(vmeas)"], "op"),
+                                                     sim.Analysis("tran 1e-15 1u 0 1e-16", ["i(vmeas)"], "bad")],
+                       "t_fail2", timeout=3)
+    assert not r2.points[0].ok and "timed out" in r2.log
+
+
+def test_corners_change_results():
+    res = sim.run_corners(corners.form("short"), _net, [{"iref": 1e-5}],
+                          [sim.Analysis("op", ["v(d)"], "op")], "t_corners")
+    v = {k: b.points[0]["op"]["v(d)"][0] for k, b in res.items()}
+    assert set(v) == {"tt", "slow", "fast"}
+    assert v["slow"] > v["tt"] > v["fast"]
+
+
+def test_mc_seeds_reproducible_and_vary():
+    c = corners.mc_corner()
+    r = sim.run_batch(c, _net(c), [{"iref": 1e-5}] * 3, [sim.Analysis("op", ["i(vmeas)"], "op")],
+                      "t_mc", seeds=[7, 8, 7])
+    i = [p["op"]["i(vmeas)"][0] for p in r.points]
+    assert i[0] == i[2] and i[0] != i[1]
+
+
+def test_checker_mirror_rows_and_fault():
+    rows, _ = check.run_block("mirror", "short")
+    assert {r["corner"] for r in rows} == {"tt", "slow", "fast"}
+    assert all(r["status"] == "pass" for r in rows), rows
+    for r in rows:
+        assert r["measured"] and not math.isnan(float(r["measured"]))
+    bad, _ = check.run_block("mirror", "short", fault="mirror_halved")
+    assert check.failing(bad), "the halved mirror must fail mirror_ratio"
