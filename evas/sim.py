@@ -86,13 +86,40 @@ def _fmt(v) -> str:
     return str(v)
 
 
+def param_defaults(netlist: str) -> dict[str, str]:
+    """Top-level `.param name=value` defaults of a deck (outside .subckt)."""
+    out, depth = {}, 0
+    for line in netlist.splitlines():
+        l = line.strip().lower()
+        if l.startswith(".subckt"):
+            depth += 1
+        elif l.startswith(".ends"):
+            depth -= 1
+        elif depth == 0 and l.startswith(".param"):
+            for m in re.finditer(r"(\w+)\s*=\s*(\{[^}]*\}|'[^']*'|\S+)", line.strip()[6:]):
+                out[m.group(1).lower()] = m.group(2)
+    return out
+
+
 def control_block(points: list[dict], analyses: list[Analysis], outdir: Path,
-                  seeds: list[int] | None = None) -> str:
+                  seeds: list[int] | None = None, defaults: dict | None = None) -> str:
+    """Every point sets every swept parameter (its own value or the deck default), so a
+    value altered for one point never leaks into the next."""
+    defaults = defaults or {}
+    swept = []
+    for pt in points:
+        for k in pt:
+            if k not in swept:
+                swept.append(k)
+    missing = [k for k in swept if k.lower() not in defaults]
+    if missing:
+        raise ValueError(f"swept parameter(s) without a .param default: {', '.join(missing)}")
     lines = [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
              "option noinit"]
     for i, pt in enumerate(points):
         lines.append(f"echo EVAS_BEGIN {i}")
-        for k, v in pt.items():
+        for k in swept:
+            v = pt[k] if k in pt else defaults[k.lower()]
             lines.append(f"alterparam {k}={_fmt(v)}")
         if seeds is not None:
             lines.append(f"setseed {int(seeds[i])}")
@@ -114,15 +141,20 @@ def _parse_wrdata(path: Path, save: list[str]) -> dict[str, np.ndarray]:
     out: dict[str, np.ndarray] = {}
     # header: scale name then vector names; complex vectors take two columns
     ncol = arr.shape[1]
-    names = header
-    if len(names) == ncol:
-        for j, n in enumerate(names):
-            out[n.lower()] = arr[:, j]
-    else:  # complex: scale + 2 per vector
-        out[names[0].lower()] = arr[:, 0]
-        for j, n in enumerate(names[1:]):
-            re_, im = arr[:, 1 + 2 * j], arr[:, 2 + 2 * j]
-            out[n.lower()] = re_ + 1j * im
+    names = [n.lower() for n in header]
+    rest = names[1:]
+    complex_ = (len(rest) % 2 == 0 and len(rest) > 0 and all(rest[i] == rest[i + 1] for i in range(0, len(rest), 2)))
+    if len(names) != ncol:
+        raise ValueError(f"{path.name}: {len(names)} names for {ncol} columns")
+    out[names[0]] = arr[:, 0]
+    if complex_:
+        # wrdata writes a complex vector as two columns (re, im) under the same name;
+        # the scale of a complex plot (frequency) is written as one real column
+        for j in range(0, len(rest), 2):
+            out[rest[j]] = arr[:, 1 + j] + 1j * arr[:, 2 + j]
+    else:
+        for j, n in enumerate(rest):
+            out[n] = arr[:, 1 + j]
     # give access also by the requested spelling
     for s in save:
         key = s.lower()
@@ -147,7 +179,7 @@ def run_batch(corner: Corner, netlist: str, points: list[dict], analyses: list[A
     shutil.copy(spiceinit(), wd / ".spiceinit")
     deck = wd / "deck.cir"
     deck.write_text(netlist.rstrip().removesuffix(".end") + "\n"
-                    + control_block(points, analyses, wd, seeds))
+                    + control_block(points, analyses, wd, seeds, param_defaults(netlist)))
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(pdk_root()))
     t0 = time.perf_counter()
     try:

@@ -1,0 +1,418 @@
+"""Block `biquad`: the second-order universal ECCII section at transistor level.
+
+Benches (tests/cases/biquad/): bench_rc (kit R and C alone), bench_ac (LP/BP/HP
+current responses; w0/Q from a joint fit), bench_ac again in transient mode for THD.
+One ngspice process per corner per pass; corners in parallel."""
+from __future__ import annotations
+
+import math
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from .. import ROOT, analysis, corners as cs, measure as ms, sim
+from ..spec import load as load_spec
+from . import Measurement, register
+
+SPEC = ROOT / "specs" / "biquad_1mhz.yaml"
+RPPD_W = 2e-6
+RZ_SPEC = 35e-6           # rppd head resistance, ohm*m (resistors_mod.lib)
+RSH = 260.0
+WEFF_D = 0.006e-6
+C_AREA = 1.5e-15          # F/um^2
+C_PERIM = 40e-18          # F/um
+VCM = 0.6
+STEP = 0.02               # sensitivity perturbation
+SENS_ELEMENTS = ["R1", "R2", "R3", "R5", "R7", "C1", "C2", "kb0", "kb1"]
+N_CONV = 8
+
+
+def rppd_l(R: float, w: float = RPPD_W) -> float:
+    """Drawn length for a target R (typical sheet, head resistance of both ends)."""
+    return (R - 2 * RZ_SPEC / w) * (w + WEFF_D) / RSH
+
+
+def cmim_l(C: float, w: float) -> float:
+    wu = w * 1e6
+    # C = C_AREA w l + C_PERIM 2 (w + l)  (w, l in um)
+    lu = (C - 2 * C_PERIM * wu) / (C_AREA * wu + 2 * C_PERIM)
+    return lu * 1e-6
+
+
+def design(spec=None, ia: float = analysis.IA) -> dict:
+    """Element values and geometry from the spec (hand equations, equal R and C)."""
+    spec = spec or load_spec(SPEC)
+    s = spec.section
+    el = analysis.section_elements(s.f0, s.q, s.gains.model_dump(), s.response, s.fz, ia=ia)
+    elements = {}
+    for n, R in el["R"].items():
+        if math.isfinite(R):
+            elements[n] = dict(value=R, w=RPPD_W, l_num=rppd_l(R))
+    for n, C in el["C"].items():
+        side = math.sqrt(C / C_AREA) * 1e-6
+        w = round(side * 1e6, 1) * 1e-6
+        elements[n] = dict(value=C, w=w, l_num=cmim_l(C, w))
+    return dict(elements=elements, f0=s.f0, q=s.q, gains=s.gains.model_dump(), ia=ia,
+                response=s.response, fz=s.fz)
+
+
+def _fmt_len(x: float) -> str:
+    return f"{x * 1e6:.3f}u"
+
+
+def bq_context(d: dict, fixed: bool, prefix: str = "") -> dict:
+    bq = {}
+    for n in ["R1", "R2", "R3", "R4", "R5", "R6", "R7", "R8", "C1", "C2"]:
+        g = d["elements"].get(n)
+        if g is None:
+            bq[n] = None
+            continue
+        l = _fmt_len(g["l_num"]) if fixed else "{" + prefix + n.lower() + "_l}"
+        bq[n] = dict(w=_fmt_len(g["w"]), l=l)
+    return bq
+
+
+def eccii_lib(fault: str | None, eccii_override: Path | None = None) -> str:
+    if eccii_override is not None:
+        return Path(eccii_override).read_text()
+    from . import eccii
+    return eccii.render_subckt(fault=("n1" if fault == "n1" else None))
+
+
+def write_libs(d: dict, tag: str, fault=None, eccii_override=None, fixed=False) -> tuple[Path, Path]:
+    out = sim.BUILD / "lib" / tag
+    out.mkdir(parents=True, exist_ok=True)
+    e = out / "eccii.lib"
+    e.write_text(eccii_lib(fault, eccii_override))
+    b = out / "biquad.lib"
+    b.write_text(sim.render("biquad/biquad.subckt.j2", bq=bq_context(d, fixed), name="biquad"))
+    return e, b
+
+
+def _elements_ctx(d):
+    return {n: dict(g, l_num=_fmt_len(g["l_num"]), w=_fmt_len(g["w"])) for n, g in d["elements"].items()}
+
+
+# ---------------------------------------------------------------- benches
+def rc_values(corners, d) -> dict:
+    """Actual R and C of the kit devices at each corner, and their change for +-STEP in l."""
+    els = {n: dict(w=_fmt_len(g["w"]), l=_fmt_len(g["l_num"])) for n, g in d["elements"].items()}
+
+    def net(c):
+        return sim.render("biquad/bench_rc.cir.j2", corner=c, corner_libs=sim.lib_lines(c), elements=els)
+
+    pts = [{}]
+    for n, g in d["elements"].items():
+        for sgn in (1, -1):
+            pts.append({f"{n}_l": g["l_num"] * (1 + sgn * STEP)})
+    save = [f"i(v{n.lower()})" for n in d["elements"]]
+    res = sim.run_corners(corners, net, pts, [sim.Analysis("ac lin 1 1meg 1meg", save, "ac")], "biquad_rc")
+    out = {}
+    for c in corners:
+        b = res[c.name]
+        vals = {}
+
+        def val(p, n):
+            i = p["ac"][f"i(v{n.lower()})"][0]
+            if n.startswith("R"):
+                return 1.0 / abs(i.real)
+            return abs(i.imag) / (2 * math.pi * 1e6)
+
+        if b.failed:
+            out[c.name] = None
+            continue
+        nominal = {n: val(b.points[0], n) for n in d["elements"]}
+        j = 1
+        dln = {}
+        for n in d["elements"]:
+            up, dn = val(b.points[j], n), val(b.points[j + 1], n)
+            dln[n] = (math.log(up) - math.log(dn)) / (math.log(1 + STEP) - math.log(1 - STEP))
+            j += 2
+        out[c.name] = dict(value=nominal, dln=dln)
+    return out
+
+
+AC_CMD = "ac dec 25 20k 200meg"
+AC_SAVE = ["i(vlp)", "i(vbp)", "i(vhp)"]
+
+
+def _ac_net(d, libs, n_conv=N_CONV):
+    def net(c):
+        return sim.render("biquad/bench_ac.cir.j2", corner=c, corner_libs=sim.lib_lines(c),
+                          eccii_lib=libs[0], biquad_lib=libs[1], vcm=VCM, ia=d["ia"],
+                          elements=_elements_ctx(d), n_conv=n_conv)
+    return net
+
+
+def _fit(p, d, f0_guess):
+    a = p["ac"]
+    f = a["frequency"].real
+    lp, bp, hp = a["i(vlp)"], a["i(vbp)"], a["i(vhp)"]
+    return ms.fit_section(f, lp, bp, hp, f0_guess=f0_guess, q_guess=d["q"])
+
+
+def _supply(p):
+    o = p["op"]
+    return abs(o["i(vdd)"][0])
+
+
+def pass1_points(d):
+    pts = [dict(name="nom")]
+    for v in (0.5, 2.0):
+        pts.append(dict(name=f"kb0_{v}", kb0=v))
+    for v in (0.5, 2.0):
+        pts.append(dict(name=f"kb1_{v}", kb1=v))
+    for v in (0.5, 2.0):   # EVAS tuning law: w0 by kb0 with kb1 = sqrt(kb0) holds Q
+        pts.append(dict(name=f"kb0q_{v}", kb0=v, kb1=math.sqrt(v)))
+    for k in ("ka0", "ka1", "ka2"):
+        for v in (0.5, 2.0):
+            pts.append(dict(name=f"{k}_{v}", **{k: v}))
+    for n in SENS_ELEMENTS:
+        for sgn in (1, -1):
+            if n in d["elements"]:
+                pts.append(dict(name=f"s_{n}_{sgn}", **{f"{n.lower()}_l": d["elements"][n]["l_num"] * (1 + sgn * STEP)}))
+            else:
+                pts.append(dict(name=f"s_{n}_{sgn}", **{n: 1 + sgn * STEP}))
+    return pts
+
+
+def _strip(pts):
+    return [{k: v for k, v in p.items() if k != "name"} for p in pts]
+
+
+def run_ac(corners, d, libs, points_fn, tag):
+    net = _ac_net(d, libs)
+    an = [sim.Analysis("op", ["i(vdd)"], "op"), sim.Analysis(AC_CMD, AC_SAVE, "ac")]
+    pts = {c.name: points_fn(c) for c in corners}
+    res = sim.run_corners(corners, net, lambda c: _strip(pts[c.name]), an, tag)
+    return {c.name: (pts[c.name], res[c.name]) for c in corners}
+
+
+def thd_run(corners, d, libs, trims, amp, fin=100e3, periods=4):
+    net = _ac_net(d, libs)
+    tstop = (periods + 1) / fin
+    cmd = f"tran {1 / fin / 400:.4g} {tstop:.4g} 0 {1 / fin / 200:.4g}"
+    an = [sim.Analysis(cmd, ["i(vlp)"], "tran")]
+    res = sim.run_corners(corners, net, lambda c: [dict(iin_amp=amp, fin=fin, kb0=trims.get(c.name, 1.0))],
+                          an, "biquad_thd")
+    out = {}
+    for c in corners:
+        p = res[c.name].points[0]
+        if not p.ok:
+            out[c.name] = (math.nan, p.error)
+            continue
+        t = p["tran"]["time"].real
+        y = p["tran"]["i(vlp)"].real
+        yy = ms.resample_uniform(t, y, 1 / fin, tstop, 1024 * periods // 4 * 4)
+        out[c.name] = (ms.thd(yy, periods), "")
+    return out
+
+
+def notch_min(f, h):
+    """Deepest point of a complex response: the minimum of |h| on each segment between
+    grid points, with h linear in between (a grid point alone misses a sharp notch)."""
+    best, fbest = abs(h[0]), f[0]
+    for i in range(len(f) - 1):
+        a, b = h[i], h[i + 1]
+        d = b - a
+        t = 0.0 if abs(d) == 0 else min(1.0, max(0.0, -((a.conjugate() * d).real) / abs(d) ** 2))
+        m = abs(a + t * d)
+        if m < best:
+            best, fbest = m, f[i] + t * (f[i + 1] - f[i])
+    return fbest, max(best, 1e-30)
+
+
+def analytic():
+    return analysis.sensitivities()
+
+
+@register("biquad")
+def run(corners, form, fault=None, eccii_override=None, n_mc=None):
+    d = design()
+    tag = f"biquad_{fault or 'ok'}"
+    libs = write_libs(d, tag, fault=fault, eccii_override=eccii_override)
+    target = d["f0"]
+    out: list[Measurement] = []
+    M = lambda p, c, v, u="", ok=True, note="": out.append(Measurement("biquad", p, c, v, u, ok, note))
+
+    with ThreadPoolExecutor(2) as ex:
+        f_rc = ex.submit(rc_values, corners, d)
+        f_p1 = ex.submit(run_ac, corners, d, libs, lambda c: pass1_points(d), tag + "_p1")
+        rc, p1 = f_rc.result(), f_p1.result()
+
+    trims, tint = {}, {}
+    fits1 = {}
+    for c in corners:
+        pts, b = p1[c.name]
+        fits = {}
+        for pt, pr in zip(pts, b.points):
+            fits[pt["name"]] = (_fit(pr, d, target) if pr.ok else None, pr)
+        fits1[c.name] = fits
+        nom = fits["nom"][0]
+        if nom is None:
+            trims[c.name] = tint[c.name] = 1.0
+            continue
+        trims[c.name] = (target / nom["f0"]) ** 2
+        tint[c.name] = target / nom["f0"]
+
+    def p2(c):
+        t, ti = trims[c.name], tint[c.name]
+        return [dict(name="trim", kb0=t),
+                dict(name="tmin", kb0=0.5, kint2=ti, kint3=ti),
+                dict(name="tmax", kb0=2.0, kint2=ti, kint3=ti)]
+
+    amp = analysis.LINEAR_FRACTION * d["ia"]
+    with ThreadPoolExecutor(2) as ex:
+        f_p2 = ex.submit(run_ac, corners, d, libs, p2, tag + "_p2")
+        f_thd = ex.submit(thd_run, corners, d, libs, trims, amp)
+        res2, thd = f_p2.result(), f_thd.result()
+
+    ana = analytic()
+    for c in corners:
+        fits = fits1[c.name]
+        nom, nom_pr = fits["nom"]
+        ok = nom is not None
+        nan = math.nan
+        get = lambda k: fits[k][0]
+        # ---- trimmed f0 and tuning range
+        pts2, b2 = res2[c.name]
+        f2 = {pt["name"]: (_fit(pr, d, target) if pr.ok else None) for pt, pr in zip(pts2, b2.points)}
+        M("f0", c.name, f2["trim"]["f0"] / 1e6 if f2["trim"] else nan, "MHz", f2["trim"] is not None,
+          f"kb0 trim {trims[c.name]:.3f}")
+        M("kb0_trim", c.name, trims[c.name] if ok else nan, "", ok,
+          f"untrimmed f0 {nom['f0'] / 1e6:.4f} MHz" if ok else "")
+        M("f0_tune_min", c.name, f2["tmin"]["f0"] / 1e6 if f2["tmin"] else nan, "MHz", f2["tmin"] is not None,
+          f"integrator trim {tint[c.name]:.3f}")
+        M("f0_tune_max", c.name, f2["tmax"]["f0"] / 1e6 if f2["tmax"] else nan, "MHz", f2["tmax"] is not None,
+          f"integrator trim {tint[c.name]:.3f}")
+        M("q", c.name, nom["q"] if ok else nan, "", ok)
+        # ---- invariants
+        rcv = rc.get(c.name)
+        if ok and rcv:
+            R = rcv["value"]["R1"]
+            Cc = rcv["value"]["C1"]
+            w0_rc = 1 / (R * Cc)
+            M("w0_equal_rc", c.name, 100 * abs(2 * math.pi * nom["f0"] / w0_rc - 1), "%", True,
+              f"R={R:.1f} C={Cc * 1e12:.3f}p")
+            q_ratio = rcv["value"]["R5"] / R
+            M("q_r5_over_r", c.name, 100 * abs(nom["q"] / q_ratio - 1), "%", True, f"R5/R={q_ratio:.4f}")
+        else:
+            M("w0_equal_rc", c.name, nan, "%", False)
+            M("q_r5_over_r", c.name, nan, "%", False)
+
+        def scal(prefix, key, expect):
+            errs = []
+            for v in (0.5, 2.0):
+                f = get(f"{prefix}_{v}")
+                if f is None or not ok:
+                    return nan
+                errs.append(abs((f[key] / nom[key]) / expect(v) - 1))
+            return 100 * max(errs)
+
+        for name, prefix, key, expect in [
+                ("w0_kb0_scaling", "kb0", "f0", lambda v: math.sqrt(v)),
+                ("q_kb0_unchanged", "kb0q", "q", lambda v: 1.0),
+                ("q_kb0_eq7", "kb0", "q", lambda v: math.sqrt(v)),
+                ("q_kb1_scaling", "kb1", "q", lambda v: 1 / v),
+                ("w0_kb1_unchanged", "kb1", "f0", lambda v: 1.0)]:
+            v = scal(prefix, key, expect)
+            M(name, c.name, v, "%", not math.isnan(v))
+        # gains
+        if ok:
+            M("lp_gain", c.name, nom["g_lp"], "")
+            M("bp_gain", c.name, nom["g_bp"], "")
+            M("hp_gain", c.name, nom["g_hp"], "")
+        else:
+            for g in ("lp_gain", "bp_gain", "hp_gain"):
+                M(g, c.name, nan, "", False)
+        errs = []
+        for k, g in (("ka0", "g_lp"), ("ka1", "g_bp"), ("ka2", "g_hp")):
+            for v in (0.5, 2.0):
+                f = get(f"{k}_{v}")
+                errs.append(abs(f[g] / nom[g] / v - 1) if (f and ok) else nan)
+        M("gain_ka_scaling", c.name, 100 * max(errs), "%", not any(math.isnan(e) for e in errs))
+        # sensitivities by finite perturbation
+        worst, detail = 0.0, {}
+        for n in SENS_ELEMENTS:
+            fu, fd = get(f"s_{n}_1"), get(f"s_{n}_-1")
+            if fu is None or fd is None or not rcv:
+                worst = nan
+                break
+            if n in d["elements"]:
+                dlnx = 2 * STEP * rcv["dln"][n] / (2 * STEP) * (math.log(1 + STEP) - math.log(1 - STEP))
+            else:
+                dlnx = math.log(1 + STEP) - math.log(1 - STEP)
+            for p, key in (("w0", "f0"), ("Q", "q")):
+                smeas = (math.log(fu[key]) - math.log(fd[key])) / dlnx
+                detail[f"S_{p}_{n}"] = smeas
+                worst = max(worst, abs(smeas - ana[p][n]))
+        M("sens_max_err", c.name, worst, "", not math.isnan(worst),
+          " ".join(f"{k}={v:+.3f}" for k, v in detail.items()))
+        out[-1].extra = detail
+        # notch: LP + HP at w0 vs DC
+        if nom_pr.ok:
+            a = nom_pr["ac"]
+            f = a["frequency"].real
+            notch = a["i(vlp)"] + a["i(vhp)"]
+            dc = abs(notch[0])
+            fz, nmin = notch_min(f, notch)
+            depth = 20 * math.log10(dc / nmin)
+            M("notch_depth", c.name, depth, "dB", True, f"notch at {fz / 1e6:.3f} MHz")
+            M("supply_current", c.name, _supply(nom_pr) * 1e6, "uA", True)
+        else:
+            M("notch_depth", c.name, nan, "dB", False)
+            M("supply_current", c.name, nan, "uA", False)
+        t, err = thd[c.name]
+        M("thd", c.name, t, "%", not math.isnan(t), err or f"LP out, {amp * 1e6:.1f} uA peak at 100 kHz")
+    # ---- area estimate (until the layout exists)
+    M("area", "tt", area_estimate(d), "mm2", True, "device-area estimate x 2 for spacing/routing")
+    # ---- Monte Carlo at the floor
+    out += monte_carlo(d, libs, trims.get("tt", 1.0), n_mc)
+    return out
+
+
+def area_estimate(d) -> float:
+    a = 0.0
+    for n, g in d["elements"].items():
+        if n.startswith("C"):
+            a += (g["w"] * 1e6 + 2) * (g["l_num"] * 1e6 + 2)
+        else:
+            a += (g["w"] * 1e6 + 1) * (g["l_num"] * 1e6 + 2)
+    try:
+        from . import eccii
+        a += N_CONV * eccii.area_um2()
+    except (ImportError, AttributeError):
+        a += N_CONV * 4000.0
+    return 2 * a * 1e-6
+
+
+def monte_carlo(d, libs, trim, n=None):
+    mc = cs.monte_carlo()
+    n = n or mc["n_ci"]
+    c = cs.mc_corner()
+    seeds = [mc["seed"] + i for i in range(n)]
+    net = _ac_net(d, libs)
+    an = [sim.Analysis(AC_CMD, AC_SAVE, "ac")]
+    # split the seeds over the cores: each process loads the models once
+    jobs = max(1, min(4, n // 10))
+    chunks = [seeds[i::jobs] for i in range(jobs)]
+    with ThreadPoolExecutor(jobs) as ex:
+        parts = list(ex.map(lambda ch: sim.run_batch(c, net(c), [dict(kb0=trim)] * len(ch), an,
+                                                     f"biquad_mc", seeds=ch), chunks))
+    from .. import limits
+    rows = {r.parameter: r for r in limits.rows_for("biquad")}
+    good = 0
+    total = 0
+    for b in parts:
+        for p in b.points:
+            total += 1
+            if not p.ok:
+                continue
+            f = _fit(p, d, d["f0"])
+            checks = [rows["f0"].passes(f["f0"] / 1e6), rows["q"].passes(f["q"]),
+                      rows["lp_gain"].passes(f["g_lp"]), rows["bp_gain"].passes(f["g_bp"]),
+                      rows["hp_gain"].passes(f["g_hp"])]
+            good += all(checks)
+    y = 100.0 * good / total if total else math.nan
+    return [Measurement("biquad", "mc_yield", "mc", y, "%", total > 0, f"{good}/{total} runs in spec")]

@@ -1,0 +1,27 @@
+* EVAS bench: ECCII universal section {{ name | default("biquad") }}, AC current gains LP/BP/HP
+* corner {{ corner.name }}: {{ corner.mos }} {{ corner.res }} {{ corner.cap }} {{ corner.vdd }} V {{ corner.temp }} C
+{{ corner_libs }}
+.include {{ eccii_lib }}
+.include {{ biquad_lib }}
+.param vdd={{ corner.vdd }} vcm={{ vcm }} ia={{ ia }}
+.param kin=1 ka0=1 ka1=1 ka2=1 kb0=1 kb1=1 kint2=1 kint3=1 iin_dc=0 iin_amp=0 fin=100k
+{% for n, g in elements.items() %}
+.param {{ n | lower }}_l={{ g.l_num }}
+{% endfor %}
+VDD vdd 0 {vdd}
+VCM vcm 0 {vcm}
+* references: all IA diodes of the section share one pin
+IA vdd ia {{ '{' }}{{ n_conv }}*ia{{ '}' }}
+IB1 vdd ib1 {kin*ia}
+IB2 vdd ib2 {kint2*ia}
+IB3 vdd ib3 {kint3*ia}
+IB4 vdd ib4 {ka2*ia}
+IB5 vdd ib5 {kb1*ia}
+IB6 vdd ib6 {ka1*ia}
+IB7 vdd ib7 {kb0*ia}
+IB8 vdd ib8 {ka0*ia}
+IIN 0 in dc {iin_dc} ac 1 sin(0 {iin_amp} {fin})
+XDUT in zlp zbp zhp vcm ia ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vdd 0 {{ name | default("biquad") }}
+VLP zlp vcm 0
+VBP zbp vcm 0
+VHP zhp vcm 0

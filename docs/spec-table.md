@@ -46,7 +46,8 @@ Corners: `form` = every corner of the chosen form (short: tt, slow, fast; full a
 | w0_equal_rc | with equal R and C, w0 = 1/RC | <= 5 % | form | `biquad/bench_ac.cir.j2` | R and C measured from the kit models at the corner; Rx (< 1 %) and conveyor gain (sqrt of 5 %) bound the error |
 | q_r5_over_r | Q = R5/R | <= 10 % | form | `biquad/bench_ac.cir.j2` | as q |
 | w0_kb0_scaling | stepping kb0 scales w0 by sqrt(kb0) | <= 5 % | form | `biquad/bench_ac.cir.j2` | worst of kb0 = 0.5, 2; conveyor gain error 5 % enters as its square root |
-| q_kb0_unchanged | and leaves Q unchanged | <= 5 % | form | `biquad/bench_ac.cir.j2` | Q depends on sqrt(kb0) through eq. (7) only by the gain error |
+| q_kb0_unchanged | and leaves Q unchanged | <= 5 % | form | `biquad/bench_ac.cir.j2` | eq. (7) gives Q proportional to sqrt(kb0)/kb1 (the paper's own S_kb0^Q = +1/2), so a bare kb0 step cannot leave Q unchanged; EVAS tunes w0 with kb0 and kb1 = sqrt(kb0) together, and this row holds Q constant under that law within the 5 % gain error |
+| q_kb0_eq7 | The analytic w0 and Q formulas must hold | <= 5 % | form | `biquad/bench_ac.cir.j2` | a bare kb0 step of 0.5/2 moves Q by sqrt(kb0) as eq. (7) predicts; error of Q(kb0)/Q(1) against sqrt(kb0), bounded by the conveyor gain error |
 | q_kb1_scaling | stepping kb1 scales Q by 1/kb1 | <= 8 % | form | `biquad/bench_ac.cir.j2` | gain error 5 % plus Q fit error at Q = 1.41 |
 | w0_kb1_unchanged | and leaves w0 unchanged | <= 5 % | form | `biquad/bench_ac.cir.j2` | w0 does not depend on kb1 in eq. (6) |
 | sens_max_err | sensitivities of 1/2 and 1 reproduced by finite perturbation | <= 0.1 | form | `biquad/bench_ac.cir.j2` | largest |S_measured - S_analytic| over w0 and Q for R1 R2 R3 R5 R7 C1 C2 kb0 kb1 (+-2 % steps); 0.1 covers second-order terms and parasitics |
