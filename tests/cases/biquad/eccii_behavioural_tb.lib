@@ -1,0 +1,14 @@
+* Behavioural ECCII for TEST BENCHES ONLY: checks the section topology against eq. (5).
+* Ideal controlled sources; never part of a block. k = IB/20uA (IA = 20 uA, n = 2).
+.subckt eccii_p y x z ia ib vdd vss
+Eb xi vss y vss 1
+Vs xi x 0
+Rib ib vss 1
+Bz vss z I=v(ib)/20u*i(Vs)
+.ends
+.subckt eccii_n y x z ia ib vdd vss
+Eb xi vss y vss 1
+Vs xi x 0
+Rib ib vss 1
+Bz vss z I=-v(ib)/20u*i(Vs)
+.ends

@@ -1,0 +1,40 @@
+* EVAS bench: fourth-order video cascade (seed 000, eq. 8): LP-notch section -> LP section
+* corner {{ corner.name }}: {{ corner.mos }} {{ corner.res }} {{ corner.cap }} {{ corner.vdd }} V {{ corner.temp }} C
+{{ corner_libs }}
+.include {{ eccii_lib }}
+.include {{ s1_lib }}
+.include {{ s2_lib }}
+.param vdd={{ corner.vdd }} vcm={{ vcm }} ia={{ ia }}
+.param kb0_1=1 kb1_1=1 kb0_2=1 kb1_2=1 kint_1=1 kint_2=1 iin_amp=0 fin=3meg
+{% for n, g in s1.items() %}
+.param s1_{{ n | lower }}_l={{ g.l_num }}
+{% endfor %}
+{% for n, g in s2.items() %}
+.param s2_{{ n | lower }}_l={{ g.l_num }}
+{% endfor %}
+VDD vdd 0 {vdd}
+VCM vcm 0 {vcm}
+IA vdd ia {{ '{' }}{{ n_conv }}*ia{{ '}' }}
+* section 1 (LP-notch): E6 (ka1) absent; section 2 (LP): E4, E6 absent
+IB11 vdd b11 {ia}
+IB12 vdd b12 {kint_1*ia}
+IB13 vdd b13 {kint_1*ia}
+IB14 vdd b14 {ia}
+IB15 vdd b15 {kb1_1*ia}
+IB17 vdd b17 {kb0_1*ia}
+IB18 vdd b18 {ia}
+IB21 vdd b21 {ia}
+IB22 vdd b22 {kint_2*ia}
+IB23 vdd b23 {kint_2*ia}
+IB25 vdd b25 {kb1_2*ia}
+IB27 vdd b27 {kb0_2*ia}
+IB28 vdd b28 {ia}
+IIN 0 in dc 0 ac 1 sin(0 {iin_amp} {fin})
+XS1 in s1o bp1 s1o vcm ia b11 b12 b13 b14 b15 0 b17 b18 vdd 0 section1
+XS2 mid out hp2 bp2 vcm ia b21 b22 b23 0 b25 0 b27 b28 vdd 0 section2
+RBP1 bp1 vcm 1k
+RBP2 bp2 vcm 1k
+RHP2 hp2 vcm 1k
+VOUT out vcm 0
+VM1 s1o mid 0
+* VM1 carries the notch section's output current (LP + HP) into section 2
