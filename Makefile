@@ -39,6 +39,9 @@ check: $(STAMP) ## Run the benches of BLOCK at the corner set (FORM=short|full) 
 corners: $(STAMP) ## Full-form corner run of BLOCK (all corners incl. sf/fs)
 	$(EVAS) check --block $(BLOCK) --form full
 
+yield: $(STAMP) ## Monte Carlo yield at 1.08 V: BLOCK=… N=… (resumes an interrupted run)
+	$(EVAS) yield --block $(BLOCK) -n $(N)
+
 hand: $(STAMP) ## Hand analysis of SPEC as JSON
 	$(EVAS) hand $(SPEC) --json
 
@@ -51,4 +54,4 @@ spec-doc: $(STAMP) ## Regenerate docs/spec-table.md from specs/limits.yaml
 clean: ## Remove generated build output (build/)
 	rm -rf build
 
-.PHONY: help install size test check corners hand validate spec-doc clean
+.PHONY: help install size test check corners yield hand validate spec-doc clean

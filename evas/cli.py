@@ -94,6 +94,25 @@ def cmd_size(a):
     sys.exit(size.size(s, a.spec, refine=not a.first_cut))
 
 
+def cmd_yield(a):
+    from rich.progress import Progress
+    from . import yieldmc
+    from .blocks import load_all
+    blocks = load_all()
+    if a.block not in blocks or not hasattr(__import__(f"evas.blocks.{a.block}", fromlist=["x"]), "mc_figures"):
+        _die(f"block: no Monte Carlo for block {a.block!r}")
+    if a.n <= 0:
+        _die("N: must be a positive number of runs")
+    with Progress() as pr:
+        task = pr.add_task(f"MC {a.block} @1.08 V", total=a.n)
+        res = yieldmc.run(a.block, a.n, chunk=a.chunk, resume=not a.fresh,
+                          progress=lambda k: pr.advance(task, k))
+        pr.update(task, completed=a.n)
+    md = yieldmc.report(res)
+    print(f"yield {a.block}: {res['yield_pct']:.1f} % ({res['passed']}/{res['n']}), "
+          f"95 % CI {res['ci95'][0]:.1f}-{res['ci95'][1]:.1f} %  -> {md}")
+
+
 def main(argv=None):
     p = argparse.ArgumentParser(prog="evas", description=__doc__)
     sub = p.add_subparsers(dest="cmd", required=True)
@@ -113,6 +132,12 @@ def main(argv=None):
     s.add_argument("spec")
     s.add_argument("--first-cut", action="store_true", help="hand/gm-ID first cut only")
     s.set_defaults(fn=cmd_size)
+    y = sub.add_parser("yield", help="Monte Carlo yield at the 1.08 V floor")
+    y.add_argument("--block", default="biquad")
+    y.add_argument("-n", type=int, default=1000)
+    y.add_argument("--chunk", type=int, default=25, help="runs per ngspice process")
+    y.add_argument("--fresh", action="store_true", help="ignore saved runs")
+    y.set_defaults(fn=cmd_yield)
     a = p.parse_args(argv)
     a.fn(a)
 

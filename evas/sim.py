@@ -222,18 +222,18 @@ def _point_error(log: str, i: int) -> str:
 
 
 def run_corners(corners: list[Corner], build_netlist, points, analyses, tag: str,
-                seeds=None, jobs: int | None = None) -> dict[str, BatchResult]:
+                seeds=None, jobs: int | None = None, executor=None) -> dict[str, BatchResult]:
     """One process per corner, corners in parallel across cores.
 
     build_netlist(corner) -> netlist text (renders the template with the corner libs)."""
-    jobs = jobs or min(len(corners), os.cpu_count() or 1)
+    from .executor import LocalExecutor
+    ex = executor or LocalExecutor(jobs or min(len(corners), os.cpu_count() or 1))
 
     def one(c):
         pts = points(c) if callable(points) else points
         return c.name, run_batch(c, build_netlist(c), pts, analyses, tag, seeds=seeds)
 
-    with ThreadPoolExecutor(max_workers=jobs) as ex:
-        return dict(ex.map(one, corners))
+    return dict(ex.map(one, corners))
 
 
 def lib_lines(corner: Corner) -> str:

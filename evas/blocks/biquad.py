@@ -368,7 +368,7 @@ def run(corners, form, fault=None, eccii_override=None, n_mc=None):
     # ---- area estimate (until the layout exists)
     M("area", "tt", area_estimate(d), "mm2", True, "device-area estimate x 2 for spacing/routing")
     # ---- Monte Carlo at the floor
-    out += monte_carlo(d, libs, trims.get("tt", 1.0), n_mc)
+    out += monte_carlo(d, libs, trims.get("tt", 1.0), n_mc, eccii_override)
     return out
 
 
@@ -387,32 +387,56 @@ def area_estimate(d) -> float:
     return 2 * a * 1e-6
 
 
-def monte_carlo(d, libs, trim, n=None):
-    mc = cs.monte_carlo()
-    n = n or mc["n_ci"]
+MC_FIGURES = {"f0": ("f0", "MHz"), "q": ("q", ""), "lp_gain": ("lp_gain", ""),
+              "bp_gain": ("bp_gain", ""), "hp_gain": ("hp_gain", "")}
+_MC_SETUP = {}
+
+
+def _mc_setup():
+    """Libraries and the kb0 trim at the MC base corner (nominal models, 1.08 V).
+    `monte_carlo()` sets the active setup (fault or override included); `make yield`
+    uses the plain design."""
+    if "active" not in _MC_SETUP:
+        d = design()
+        libs = write_libs(d, "biquad_mc")
+        _MC_SETUP["active"] = (d, libs, trim_at_mc(d, libs))
+    return _MC_SETUP["active"]
+
+
+def mc_figures(seeds):
+    d, libs, trim = _mc_setup()
     c = cs.mc_corner()
-    seeds = [mc["seed"] + i for i in range(n)]
-    net = _ac_net(d, libs)
-    an = [sim.Analysis(AC_CMD, AC_SAVE, "ac")]
-    # split the seeds over the cores: each process loads the models once
-    jobs = max(1, min(4, n // 10))
-    chunks = [seeds[i::jobs] for i in range(jobs)]
-    with ThreadPoolExecutor(jobs) as ex:
-        parts = list(ex.map(lambda ch: sim.run_batch(c, net(c), [dict(kb0=trim)] * len(ch), an,
-                                                     f"biquad_mc", seeds=ch), chunks))
-    from .. import limits
-    rows = {r.parameter: r for r in limits.rows_for("biquad")}
-    good = 0
-    total = 0
-    for b in parts:
-        for p in b.points:
-            total += 1
-            if not p.ok:
-                continue
-            f = _fit(p, d, d["f0"])
-            checks = [rows["f0"].passes(f["f0"] / 1e6), rows["q"].passes(f["q"]),
-                      rows["lp_gain"].passes(f["g_lp"]), rows["bp_gain"].passes(f["g_bp"]),
-                      rows["hp_gain"].passes(f["g_hp"])]
-            good += all(checks)
-    y = 100.0 * good / total if total else math.nan
-    return [Measurement("biquad", "mc_yield", "mc", y, "%", total > 0, f"{good}/{total} runs in spec")]
+    b = sim.run_batch(c, _ac_net(d, libs)(c), [dict(kb0=trim)] * len(seeds),
+                      [sim.Analysis(AC_CMD, AC_SAVE, "ac")], "biquad_mc", seeds=list(seeds))
+    recs = []
+    for s, p in zip(seeds, b.points):
+        if not p.ok:
+            recs.append(dict(seed=s, ok=False, error=p.error))
+            continue
+        f = _fit(p, d, d["f0"])
+        recs.append(dict(seed=s, ok=True, f0=f["f0"] / 1e6, q=f["q"], lp_gain=f["g_lp"],
+                         bp_gain=f["g_bp"], hp_gain=f["g_hp"], kb0_trim=trim))
+    return recs
+
+
+def monte_carlo(d, libs, trim, n=None, eccii_override=None):
+    from .. import yieldmc
+    from ..executor import LocalExecutor
+    n = n or cs.monte_carlo()["n_ci"]
+    _MC_SETUP["active"] = (d, libs, trim_at_mc(d, libs))
+    try:
+        res = yieldmc.run("biquad", n, chunk=max(5, n // 4), executor=LocalExecutor(4), resume=False,
+                          tag="check")
+    finally:
+        _MC_SETUP.pop("active", None)
+    return [Measurement("biquad", "mc_yield", "mc", res["yield_pct"], "%", True,
+                        f"{res['passed']}/{res['n']} runs in spec, 95 % CI {res['ci95'][0]:.0f}-{res['ci95'][1]:.0f} %")]
+
+
+def trim_at_mc(d, libs):
+    base = cs.mc_corner().with_(name="mc_nom", mos="mos_tt", res="res_typ", cap="cap_typ")
+    b = sim.run_batch(base, _ac_net(d, libs)(base), [{}], [sim.Analysis(AC_CMD, AC_SAVE, "ac")],
+                      "biquad_mc_nom")
+    if not b.points[0].ok:
+        return 1.0
+    return (d["f0"] / _fit(b.points[0], d, d["f0"])["f0"]) ** 2
