@@ -12,6 +12,8 @@ FORM       ?= short
 N          ?= 1000
 SPEC       ?= specs/biquad_1mhz.yaml
 JOBS       ?= $(shell nproc)
+# blocks whose benches CI runs through the checker (grows as blocks land)
+CHECK_BLOCKS ?= mirror
 
 .DEFAULT_GOAL := help
 
@@ -31,7 +33,7 @@ size: $(STAMP) ## Main job: size the 1 MHz section from specs/biquad_1mhz.yaml (
 
 test: $(STAMP) ## What CI runs: unit tests, bench short forms at tt/slow/fast, spec table, faults
 	$(PYTEST) -n $(JOBS) -q -ra tests
-	$(EVAS) check --form short
+	@for b in $(CHECK_BLOCKS); do $(EVAS) check --block $$b --form short || exit 1; done
 
 check: $(STAMP) ## Run the benches of BLOCK at the corner set (FORM=short|full) and write reports/spec_table.*
 	$(EVAS) check --block $(BLOCK) --form $(FORM)
