@@ -55,6 +55,8 @@ def _md(d: dict) -> str:
             g = d["cmim"][n]
             lines.append(f"| {n} | {fmt(v, 'F')} | cap_cmim {g['w_um']:g}u x {g['l_um']:g}u |")
         lines += ["", f"Conveyor gains: {d['k']}", f"Bias: {d['bias']}"]
+    if "refined" in d:
+        lines += ["", "## Refinement", ""] + [f"- {k}: {v}" for k, v in d["refined"].items()]
     if "eccii" in d:
         lines += ["", "## ECCII device sizes", "", "| device | value |", "|---|---|"]
         for k, v in d["eccii"].items():
@@ -70,16 +72,24 @@ def size(spec, spec_path: str, refine: bool = True) -> int:
     outdir = ROOT / "reports" / Path(spec_path).stem
     outdir.mkdir(parents=True, exist_ok=True)
     if refine:
-        try:
-            mod = importlib.import_module("evas.optimize")
-            d = mod.refine(spec, d)
-        except ModuleNotFoundError as e:
-            if e.name != "evas.optimize":
-                raise
-            print("size: simulation refinement not available yet; writing the first cut")
+        from . import optimize
+        # refine from the first cut, never from an earlier refinement
+        old = outdir / "sizing.yaml"
+        if old.exists():
+            old.unlink()
+        d = optimize.refine(spec, d)
     (outdir / "sizing.yaml").write_text(yaml.safe_dump(_plain(d), sort_keys=False))
     (outdir / "sizing.md").write_text(_md(d))
     print(f"sizing written to {outdir}/sizing.yaml and sizing.md")
+    if refine and spec.kind == "biquad":
+        from . import check
+        rows, t = check.run_block("biquad", "short")
+        check.write(rows, ["biquad"])
+        bad = check.failing(rows)
+        for r in bad:
+            print(f"FAIL {r['parameter']} @{r['corner']}: {r['measured']} (limit {r['limit']}, brief {r['brief']})")
+        print(f"spec table of the sized block: reports/spec_table.md ({len(rows) - len(bad)} pass, {len(bad)} fail)")
+        return 1 if bad else 0
     return 0
 
 

@@ -40,19 +40,33 @@ def cmim_l(C: float, w: float) -> float:
     return lu * 1e-6
 
 
-def design(spec=None, ia: float = analysis.IA) -> dict:
-    """Element values and geometry from the spec (hand equations, equal R and C)."""
+def refined(spec_name: str) -> dict | None:
+    """The refinement `evas size` wrote for this spec (reports/<spec>/sizing.yaml)."""
+    import yaml
+    f = ROOT / "reports" / spec_name / "sizing.yaml"
+    if not f.exists():
+        return None
+    return (yaml.safe_load(f.read_text()) or {}).get("refined")
+
+
+def design(spec=None, ia: float | None = None, use_refined: bool = True) -> dict:
+    """Element values and geometry from the spec (hand equations, equal R and C), with
+    the pymoo refinement of `evas size` applied when it exists."""
     spec = spec or load_spec(SPEC)
     s = spec.section
-    el = analysis.section_elements(s.f0, s.q, s.gains.model_dump(), s.response, s.fz, ia=ia)
+    ref = refined(spec.name) if use_refined else None
+    rs = ref["r_scale"] if ref else 1.0
+    csc = ref["c_scale"] if ref else 1.0
+    ia = ia or (ref["ia"] if ref else analysis.IA)
+    el = analysis.section_elements(s.f0, s.q, s.gains.model_dump(), s.response, s.fz, ia=analysis.IA)
     elements = {}
     for n, R in el["R"].items():
         if math.isfinite(R):
-            elements[n] = dict(value=R, w=RPPD_W, l_num=rppd_l(R))
+            elements[n] = dict(value=R * rs, w=RPPD_W, l_num=rppd_l(R) * rs)
     for n, C in el["C"].items():
         side = math.sqrt(C / C_AREA) * 1e-6
         w = round(side * 1e6, 1) * 1e-6
-        elements[n] = dict(value=C, w=w, l_num=cmim_l(C, w))
+        elements[n] = dict(value=C * csc, w=w, l_num=cmim_l(C, w) * csc)
     return dict(elements=elements, f0=s.f0, q=s.q, gains=s.gains.model_dump(), ia=ia,
                 response=s.response, fz=s.fz)
 

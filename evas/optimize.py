@@ -1,0 +1,173 @@
+"""Refinement of the first cut with pymoo over batched ngspice runs.
+
+Design variables of the section (all `.param`s of the bench, so a whole population
+runs inside one ngspice process per corner): IA (bias reference), the resistor level
+rs (all R lengths scaled together, which sets signal swing, Rx error and area) and
+the capacitor scale cs (w0 = 1/RC follows). Objectives: supply current, area and
+-yield, the yield from a small fixed-seed mismatch Monte Carlo at 1.08 V per
+candidate (a population x seeds batch split over the cores). Constraints from the
+spec table: Q and LP/BP/HP gains inside their rows at tt/slow/fast, and the kb0 trim
+that brings f0 to target inside the k range at every corner. Deterministic for a
+given seed."""
+from __future__ import annotations
+
+import math
+
+import numpy as np
+from rich.progress import Progress
+
+from . import corners as cs, limits, sim
+from .executor import LocalExecutor
+
+BOUNDS = {"ia": (12e-6, 30e-6), "rs": (0.6, 1.6), "cs": (0.6, 1.6)}
+N_MC = 6
+
+
+def _points(d, X):
+    pts = []
+    for ia, rs, csc in X:
+        p = {"ia": ia}
+        for n, g in d["elements"].items():
+            p[f"{n.lower()}_l"] = g["l_num"] * (rs if n.startswith("R") else csc)
+        pts.append(p)
+    return pts
+
+
+def _area(d, x):
+    from .blocks import biquad
+    ia, rs, csc = x
+    dd = {"elements": {n: dict(g, l_num=g["l_num"] * (rs if n.startswith("R") else csc))
+                       for n, g in d["elements"].items()}}
+    return biquad.area_estimate(dd)
+
+
+def evaluate(d, libs, X, seed=1, progress=None):
+    """F (n x 3: current uA, area mm2, -yield %) and G (n x m, <= 0 feasible)."""
+    from .blocks import biquad
+    rows = limits.load()
+    corners = cs.form("short")
+    net = biquad._ac_net(d, libs)
+    an = [sim.Analysis("op", ["i(vdd)"], "op"), sim.Analysis(biquad.AC_CMD, biquad.AC_SAVE, "ac")]
+    pts = _points(d, X)
+    res = sim.run_corners(corners, net, pts, an, "opt")
+    if progress:
+        progress()
+    n = len(X)
+    F = np.zeros((n, 3))
+    G = np.zeros((n, 6))
+    trims = np.ones(n)
+    for i in range(n):
+        g = []
+        cur = 0.0
+        for c in corners:
+            p = res[c.name].points[i]
+            if not p.ok:
+                g.append(1e3)
+                continue
+            f = biquad._fit(p, d, d["f0"])
+            trim = (d["f0"] / f["f0"]) ** 2
+            if c.name == "tt":
+                trims[i] = trim
+                cur = abs(p["op"]["i(vdd)"][0]) * 1e6
+            g += [max(0.5 - trim, trim - 2.0),
+                  abs(f["q"] / d["q"] - 1) - 0.08,
+                  max(abs(f["g_lp"] - 1), abs(f["g_bp"] - 1), abs(f["g_hp"] - 1)) - 0.08]
+        G[i, :] = (g + [0] * 6)[:6] if len(g) < 9 else [max(g[0::3]), max(g[1::3]), max(g[2::3]), 0, 0,
+                                                             cur - rows[("biquad", "supply_current")].max]
+        F[i, 0] = cur
+        F[i, 1] = _area(d, X[i])
+    # yield: N_MC seeds per candidate at the floor, the tt trim applied
+    mc = cs.mc_corner()
+    seeds = [seed * 1000 + j for j in range(N_MC)]
+    jobs = []
+    for i in range(n):
+        p = dict(pts[i], kb0=float(np.clip(trims[i], 0.5, 2.0)))
+        jobs.append(p)
+    allpts = [(i, s, jobs[i]) for i in range(n) for s in seeds]
+    chunks = [allpts[k::4] for k in range(4)]
+
+    def run_chunk(ch):
+        if not ch:
+            return []
+        b = sim.run_batch(mc, net(mc), [c[2] for c in ch], [sim.Analysis(biquad.AC_CMD, biquad.AC_SAVE, "ac")],
+                          "opt_mc", seeds=[c[1] for c in ch])
+        return list(zip(ch, b.points))
+
+    good = np.zeros(n)
+    for part in LocalExecutor(4).map(run_chunk, chunks):
+        for (i, s, _), p in part:
+            if not p.ok:
+                continue
+            f = biquad._fit(p, d, d["f0"])
+            ok = (rows[("biquad", "f0")].passes(f["f0"] / 1e6) and rows[("biquad", "q")].passes(f["q"])
+                  and all(rows[("biquad", k)].passes(f[g]) for k, g in
+                          (("lp_gain", "g_lp"), ("bp_gain", "g_bp"), ("hp_gain", "g_hp"))))
+            good[i] += ok
+    F[:, 2] = -100 * good / N_MC
+    if progress:
+        progress()
+    return F, G
+
+
+def refine(spec, first: dict, pop: int = 8, n_gen: int = 3, seed: int = 1, eccii_override=None) -> dict:
+    if spec.kind != "biquad":
+        first["stage"] = "first_cut (simulation refinement is implemented for the biquad)"
+        return first
+    from pymoo.algorithms.moo.nsga2 import NSGA2
+    from pymoo.core.problem import Problem
+    from pymoo.optimize import minimize
+    from .blocks import biquad
+
+    d = biquad.design(spec)
+    libs = biquad.write_libs(d, "opt", eccii_override=eccii_override)
+    lo = np.array([b[0] for b in BOUNDS.values()])
+    hi = np.array([b[1] for b in BOUNDS.values()])
+    history = []
+
+    with Progress() as pr:
+        task = pr.add_task(f"pymoo: {n_gen} generations x {pop} candidates (3 corners + MC)", total=2 * n_gen)
+
+        class P(Problem):
+            def __init__(self):
+                super().__init__(n_var=3, n_obj=3, n_ieq_constr=6, xl=lo, xu=hi)
+
+            def _evaluate(self, X, out, *a, **k):
+                F, G = evaluate(d, libs, X, seed=seed + len(history),
+                                progress=lambda: pr.advance(task))
+                history.append((X.copy(), F.copy(), G.copy()))
+                out["F"], out["G"] = F, G
+
+        # the first cut is a member of the initial population
+        from pymoo.operators.sampling.lhs import LHS
+        x0 = np.array([[d["ia"], 1.0, 1.0]])
+        init = np.vstack([x0, LHS()(P(), pop - 1, seed=seed).get("X")])
+        alg = NSGA2(pop_size=pop, sampling=init, eliminate_duplicates=True)
+        res = minimize(P(), alg, ("n_gen", n_gen), seed=seed, verbose=False)
+
+    Xall = np.vstack([h[0] for h in history])
+    Fall = np.vstack([h[1] for h in history])
+    Gall = np.vstack([h[2] for h in history])
+    feas = np.all(Gall <= 0, axis=1)
+    idx = np.arange(len(Xall))
+    cand = idx[feas] if feas.any() else idx
+    # best yield, then lowest current, then area
+    best = min(cand, key=lambda i: (Fall[i, 2], Fall[i, 0], Fall[i, 1]))
+    ia, rs, csc = Xall[best]
+    first = dict(first)
+    first["stage"] = "refined (pymoo NSGA2 over batched ngspice, yield objective)"
+    first["refined"] = dict(ia=float(ia), r_scale=float(rs), c_scale=float(csc),
+                            supply_current_uA=float(Fall[best, 0]), area_mm2=float(Fall[best, 1]),
+                            yield_small_mc_pct=float(-Fall[best, 2]), feasible=bool(feas[best]),
+                            evaluations=int(len(Xall)), seed=seed)
+    first["bias"] = {"IA_A": float(ia), "IB_A": {k: float(ia) * float(k) for k in ("0.5", "1", "2")}}
+    for n in list(first.get("R_ohm", {})):
+        if isinstance(first["R_ohm"][n], float) and math.isfinite(first["R_ohm"][n]):
+            first["R_ohm"][n] *= float(rs)
+            first["rppd"][n]["l_um"] = round(first["rppd"][n]["l_um"] * float(rs), 3)
+    for n in list(first.get("C_F", {})):
+        first["C_F"][n] *= float(csc)
+        first["cmim"][n]["l_um"] = round(first["cmim"][n]["l_um"] * float(csc), 3)
+    first["pareto"] = [dict(ia=float(x[0]), r_scale=float(x[1]), c_scale=float(x[2]),
+                            current_uA=float(f[0]), area_mm2=float(f[1]), yield_pct=float(-f[2]))
+                       for x, f in zip(res.X if res.X is not None else [], res.F if res.F is not None else [])]
+    return first
