@@ -283,10 +283,14 @@ def run(corners, form, fault=None, eccii_override=None, n_mc=None):
         res2, thd = f_p2.result(), f_thd.result()
 
     ana = analytic()
+    curves = {}
     for c in corners:
         fits = fits1[c.name]
         nom, nom_pr = fits["nom"]
         ok = nom is not None
+        if nom_pr.ok:
+            a = nom_pr["ac"]
+            curves[c.name] = (a["frequency"].real, {"LP": a["i(vlp)"], "BP": a["i(vbp)"], "HP": a["i(vhp)"]})
         nan = math.nan
         get = lambda k: fits[k][0]
         # ---- trimmed f0 and tuning range
@@ -379,6 +383,14 @@ def run(corners, form, fault=None, eccii_override=None, n_mc=None):
             M("supply_current", c.name, nan, "uA", False)
         t, err = thd[c.name]
         M("thd", c.name, t, "%", not math.isnan(t), err or f"LP out, {amp * 1e6:.1f} uA peak at 100 kHz")
+    if curves and fault is None and eccii_override is None:
+        from .. import plots
+        fi = np.logspace(4.5, 8, 300)
+        lp, bp, hp = ms._biquad_terms(fi, d["f0"], d["q"])
+        plots.bode_section(ROOT / "reports" / "biquad" / "bode.png", curves,
+                           {"f": fi, "LP": lp, "BP": bp, "HP": hp},
+                           "ECCII section, 1 MHz Q = 0.707: transistor level (untrimmed) vs ideal",
+                           "tests/cases/biquad/bench_ac.cir.j2 at " + ", ".join(curves))
     # ---- area estimate (until the layout exists)
     M("area", "tt", area_estimate(d), "mm2", True, "device-area estimate x 2 for spacing/routing")
     # ---- Monte Carlo at the floor
