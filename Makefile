@@ -17,6 +17,8 @@ CHECK_BLOCKS ?= mirror
 
 .DEFAULT_GOAL := help
 
+include mk/signoff.mk
+
 help: ## List the targets (this text)
 	@grep -hE '^[a-zA-Z_-]+:.*## ' $(MAKEFILE_LIST) | awk 'BEGIN{FS=":.*## "}{printf "  make %-12s %s\n",$$1,$$2}'
 
@@ -31,7 +33,7 @@ install: $(STAMP) ## Create .venv and install EVAS with its dependencies from Py
 size: $(STAMP) ## Main job: size the 1 MHz section from specs/biquad_1mhz.yaml (SPEC=… to change)
 	$(EVAS) size $(SPEC)
 
-test: $(STAMP) ## What CI runs: unit tests, bench short forms at tt/slow/fast, spec table, faults
+test: $(STAMP) $(SIGNOFF_STAMP) $(KPEX_STAMP) ## What CI runs: unit tests, bench short forms at tt/slow/fast, spec table, faults
 	$(PYTEST) -n $(JOBS) -q -ra tests
 	@for b in $(CHECK_BLOCKS); do $(EVAS) check --block $$b --form short || exit 1; done
 

@@ -1,0 +1,50 @@
+# EVAS sign-off: layout, DRC, LVS, PEX for BLOCK (included by the Makefile).
+# A block is signed off from cells/$(BLOCK)/: layout.py (klayout -zz generator),
+# $(BLOCK).cdl (schematic netlist). Everything generated goes to build/signoff/$(BLOCK)/.
+export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+SIGNOFF_DIR    := build/signoff/$(BLOCK)
+GDS            := $(SIGNOFF_DIR)/$(BLOCK).gds
+CDL            := cells/$(BLOCK)/$(BLOCK).cdl
+FAULT          ?=
+KPEX_PY        ?= /root/.pyenv/versions/3.12.1/bin/python
+KPEX_VENV      := build/kpex-venv
+KPEX_STAMP     := $(KPEX_VENV)/.stamp
+SIGNOFF_STAMP  := $(VENV)/.signoff-stamp
+EVAS_PY        := $(VENV)/bin/python
+export EVAS_KPEX := $(abspath $(KPEX_VENV))/bin/kpex
+
+# klayout (Python module), pandas, docopt: for the kit's run_drc.py / run_lvs.py and evas.signoff
+$(SIGNOFF_STAMP): $(STAMP) pyproject.toml
+	$(VENV)/bin/pip install -q -e '.[dev,signoff]'
+	touch $@
+
+# klayout-pex in its own Python 3.12 venv (it pins its own klayout module)
+$(KPEX_STAMP):
+	$(KPEX_PY) -m venv $(KPEX_VENV)
+	$(KPEX_VENV)/bin/pip install -q --upgrade pip
+	$(KPEX_VENV)/bin/pip install -q 'klayout-pex==0.6.12'
+	touch $@
+
+install-signoff: $(SIGNOFF_STAMP) ## Install the signoff extra (klayout, pandas, docopt) into .venv
+
+kpex-venv: $(KPEX_STAMP) ## Install klayout-pex into build/kpex-venv (Python 3.12)
+
+layout: $(SIGNOFF_STAMP) ## Draw BLOCK (klayout -zz -r cells/BLOCK/layout.py) into build/signoff/BLOCK/ (FAULT=… plants a fault)
+	$(EVAS_PY) -m evas.signoff draw $(BLOCK) --out $(GDS) --fault '$(FAULT)'
+
+drc: layout ## Kit full DRC deck (no density) on BLOCK; fails on any violation
+	$(EVAS_PY) -m evas.signoff drc $(GDS) --cell $(BLOCK) --out $(SIGNOFF_DIR)/drc
+
+lvs: layout ## Kit LVS (deep) of BLOCK against cells/BLOCK/BLOCK.cdl; fails unless match
+	$(EVAS_PY) -m evas.signoff lvs $(GDS) $(CDL) --cell $(BLOCK) --out $(SIGNOFF_DIR)/lvs
+
+layout-check: layout ## Guard rings closed, shield present, matched groups common-centroid
+	$(EVAS_PY) -m evas.signoff layout-check $(GDS) --cell $(BLOCK)
+
+pex: layout $(KPEX_STAMP) ## klayout-pex 2.5D RC extraction of BLOCK, checked against the schematic
+	$(EVAS_PY) -m evas.signoff pex $(GDS) $(CDL) --cell $(BLOCK) --out $(SIGNOFF_DIR)/pex
+
+signoff: layout $(KPEX_STAMP) ## layout + layout-check + DRC + LVS + PEX of BLOCK; fails if any check fails
+	$(EVAS_PY) -m evas.signoff all $(GDS) $(CDL) --cell $(BLOCK) --out $(SIGNOFF_DIR)
+
+.PHONY: install-signoff kpex-venv layout drc lvs layout-check pex signoff
