@@ -844,3 +844,67 @@ def main(argv=None) -> int:
 
 if __name__ == "__main__":
     sys.exit(main())
+
+
+# ---------------------------------------------------------------------- area, picture, post-layout netlist
+def layout_area_mm2(gds, cell: str) -> float:
+    """Bounding-box area of `cell` in mm² (for the `area` row of the spec table)."""
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    c = ly.cell(cell)
+    if c is None:
+        raise ValueError(f"no cell {cell} in {gds}")
+    b = c.dbbox()
+    return b.width() * b.height() * 1e-6
+
+
+def layout_png(gds, cell: str, png, width: int = 900, height: int = 600) -> Path:
+    """A small PNG of the layout (KLayout LayoutView, all hierarchy levels shown)."""
+    import klayout.lay as klay
+    png = Path(png)
+    png.parent.mkdir(parents=True, exist_ok=True)
+    lv = klay.LayoutView()
+    lv.load_layout(str(gds), True)
+    lyp = kit_tech().parent / "tech" / "sg13g2.lyp"
+    if not lyp.exists():
+        cand = sorted(glob.glob(str(kit_tech() / "*.lyp")))
+        lyp = Path(cand[0]) if cand else None
+    if lyp is not None and Path(lyp).exists():
+        lv.load_layer_props(str(lyp))
+    lv.set_config("text-visible", "false")
+    lv.max_hier()
+    ly = lv.active_cellview().layout()
+    top = ly.cell(cell)
+    if top is not None:
+        lv.active_cellview().cell = top
+    lv.zoom_fit()
+    lv.save_image(str(png), width, height)
+    return png
+
+
+def post_layout_netlist(pex_netlist, schematic, cell: str, out, name: str | None = None) -> Path:
+    """Wrap an extracted (ngspice-ready) `.SUBCKT cell` so it is a drop-in for the
+    schematic subckt: same name (or `name`) and the schematic's port order. Ports the
+    extractor dropped (kpex can lose power pins) become a hard error.
+    Returns the path of the wrapper file (it includes the extracted netlist)."""
+    ext = parse_subckt(pex_netlist, cell)
+    sch = parse_subckt(schematic, cell)
+    have = {p.lower(): p for p in ext.ports}
+    missing = [p for p in sch.ports if p.lower() not in have]
+    if missing:
+        raise ValueError(f"extracted {cell} lacks ports {missing}")
+    text = Path(pex_netlist).read_text()
+    inner = f"{cell}_pex_core"
+    text = re.sub(rf"(?im)^(\.subckt\s+){re.escape(cell)}(\s)", rf"\g<1>{inner}\g<2>", text)
+    text = re.sub(rf"(?im)^(\.ends)\s+{re.escape(cell)}\s*$", r"\1", text)
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    nm = name or cell
+    # the core keeps its own port order; the wrapper's nodes carry the same (net) names
+    body = [f"* EVAS post-layout drop-in for subckt {nm} (port order of the schematic)", text.rstrip(),
+            f".subckt {nm} {' '.join(sch.ports)}",
+            f"Xcore {' '.join(ext.ports)} {inner}",
+            f".ends {nm}", ""]
+    out.write_text("\n".join(body))
+    return out

@@ -50,6 +50,10 @@ class Analysis:
     cmd: str                     # e.g. "ac dec 40 1e3 1e9", "op", "tran 1n 10u"
     save: list[str]              # vectors for wrdata, e.g. ["i(vz)", "v(x)"]
     name: str = "a"
+    points: frozenset | None = None   # run only for these point indices (None: all)
+
+    def runs_at(self, i: int) -> bool:
+        return self.points is None or i in self.points
 
 
 @dataclass
@@ -125,6 +129,8 @@ def control_block(points: list[dict], analyses: list[Analysis], outdir: Path,
             lines.append(f"setseed {int(seeds[i])}")
         lines.append("reset")
         for a in analyses:
+            if not a.runs_at(i):
+                continue
             out = outdir / f"p{i}_{a.name}.dat"
             lines.append(a.cmd)
             lines.append(f"wrdata {out} {' '.join(a.save)}")
@@ -196,6 +202,8 @@ def run_batch(corner: Corner, netlist: str, points: list[dict], analyses: list[A
     for i, pt in enumerate(points):
         pr = PointResult(index=i, params=dict(pt), ok=True)
         for a in analyses:
+            if not a.runs_at(i):
+                continue
             f = wd / f"p{i}_{a.name}.dat"
             if i not in ended or not f.exists() or f.stat().st_size == 0:
                 pr.ok = False

@@ -147,7 +147,7 @@ def rc_values(corners, d) -> dict:
     return out
 
 
-AC_CMD = "ac dec 25 20k 200meg"
+AC_CMD = "ac dec 15 20k 200meg"
 AC_SAVE = ["i(vlp)", "i(vbp)", "i(vhp)"]
 
 
@@ -197,7 +197,8 @@ def _strip(pts):
 
 def run_ac(corners, d, libs, points_fn, tag):
     net = _ac_net(d, libs)
-    an = [sim.Analysis("op", ["i(vdd)"], "op"), sim.Analysis(AC_CMD, AC_SAVE, "ac")]
+    # the op of the supply current only at point 0 (an ac solves its own op anyway)
+    an = [sim.Analysis("op", ["i(vdd)"], "op", frozenset({0})), sim.Analysis(AC_CMD, AC_SAVE, "ac")]
     pts = {c.name: points_fn(c) for c in corners}
     res = sim.run_corners(corners, net, lambda c: _strip(pts[c.name]), an, tag)
     return {c.name: (pts[c.name], res[c.name]) for c in corners}
@@ -374,7 +375,8 @@ def run(corners, form, fault=None, eccii_override=None, n_mc=None):
             f = a["frequency"].real
             notch = a["i(vlp)"] + a["i(vhp)"]
             dc = abs(notch[0])
-            fz, nmin = notch_min(f, notch)
+            win = (f > 0.5 * target) & (f < 2.0 * target)
+            fz, nmin = notch_min(f[win], notch[win])
             depth = 20 * math.log10(dc / nmin)
             M("notch_depth", c.name, depth, "dB", True, f"notch at {fz / 1e6:.3f} MHz")
             M("supply_current", c.name, _supply(nom_pr) * 1e6, "uA", True)

@@ -10,8 +10,8 @@
 {% endfor %}
 VDD vdd 0 {vdd}
 VCM vcm 0 {vcm}
-* references: all IA diodes of the section share one pin
-IA vdd ia {{ '{' }}{{ n_conv }}*ia{{ '}' }}
+* references: all IA diodes (PMOS, to vdd) share one pin; the bench pulls n_conv x IA out of it
+IA ia 0 {{ '{' }}{{ n_conv }}*ia{{ '}' }}
 IB1 vdd ib1 {kin*ia}
 IB2 vdd ib2 {kint2*ia}
 IB3 vdd ib3 {kint3*ia}

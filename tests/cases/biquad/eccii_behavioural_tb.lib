@@ -4,11 +4,13 @@
 Eb xi vss y vss 1
 Vs xi x 0
 Rib ib vss 1
+Ria ia vdd 1
 Bz vss z I=v(ib)/20u*i(Vs)
 .ends
 .subckt eccii_n y x z ia ib vdd vss
 Eb xi vss y vss 1
 Vs xi x 0
 Rib ib vss 1
+Ria ia vdd 1
 Bz vss z I=-v(ib)/20u*i(Vs)
 .ends

@@ -14,7 +14,7 @@
 {% endfor %}
 VDD vdd 0 {vdd}
 VCM vcm 0 {vcm}
-IA vdd ia {{ '{' }}{{ n_conv }}*ia{{ '}' }}
+IA ia 0 {{ '{' }}{{ n_conv }}*ia{{ '}' }}
 * section 1 (LP-notch): E6 (ka1) absent; section 2 (LP): E4, E6 absent
 IB11 vdd b11 {ia}
 IB12 vdd b12 {kint_1*ia}

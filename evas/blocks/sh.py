@@ -1,0 +1,470 @@
+"""Block `sh`: bootstrapped NMOS sample-and-hold, 20 MS/s, 1 pF cap_cmim hold.
+
+Sizing from the spec (size_sh), transistor-level benches in tests/cases/sh/, measured
+in Python from ngspice wrdata output:
+
+  bench_dc     Ron vs input (0.3..0.9 V) with the switch held on by its own bootstrap
+               (transient: one hold phase charges CB, then track; +/- test current)
+               -> ron_max, ron_flatness; also the CB voltage in track (for the noise bench)
+  bench_noise  .noise in static track (CB charge state from bench_dc) -> noise (uV rms,
+               integrated 1 kHz..100 GHz) and the noise bandwidth used to size trnoise
+  bench_tran   coherent sine (N=256, M=127 near Nyquist, 100 Ohm source) -> sfdr, thd,
+               sndr; DC levels -> pedestal, droop; short fine-step runs -> vgs_max;
+               trnoise run (tt) -> trnoise_agreement; 40-seed mismatch MC at 1.08 V
+               (N=64, M=31) -> mc_sfdr.
+
+A point that does not simulate gives value=nan and sim_ok=False (never a pass)."""
+from __future__ import annotations
+
+import math
+import re
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from .. import ROOT, corners as cs, sim, spec as specmod, spectral
+from . import Measurement, register
+
+SPEC_FILE = ROOT / "specs" / "sh_20msps.yaml"
+REPORT_DIR = ROOT / "reports" / "sh"
+K_B = 1.380649e-23
+
+# process constants for the first cut (sg13_lv_nmos, L = 0.13 um), checked by bench_dc:
+KPN_EFF = 240e-6        # A/V^2, effective mu*Cox in deep triode incl. series resistance
+VTH_MAX = 0.50          # V, switch Vth at the top of the input range (body effect, Vsb 0.9 V)
+COX = 15e-15            # F/um^2, gate capacitance density (tox ~ 2.3 nm)
+COV = 0.35e-15          # F/um, overlap + fringe per edge
+C_CMIM = 1.5e-15        # F/um^2
+RON_SWING = 0.17        # body-effect Ron swing over the input range (max/min - 1), hand value
+SFDR_MARGIN = 8.0       # dB of design margin on the distortion budget
+BOOST_EFF = 0.90        # target V(CB on gate) / VDD: CB >= 9 x the gate-node parasitic
+
+# record lengths
+N_FFT, M_FFT = 256, 127         # tt/slow/fast: fin = 127/256 fs = 9.92 MHz
+N_MC, M_MC = 64, 31             # Monte Carlo: fin = 31/64 fs = 9.69 MHz (argued in README)
+N_TRN = 128                     # trnoise record (rms of 128 samples: +/- 6 % 1-sigma)
+TRN_NT = 99e-12                 # trnoise spacing; its sinc^4 roll-off is included in the
+                                # sizing. Not a divisor of the clock edges (coincident
+                                # breakpoints make ngspice abort with timestep too small)
+MC_SEEDS = None                 # filled from specs/corners.yaml (seed .. seed+n_ci-1)
+FAULTS = ("no_boot", "fault_no_boot", "sh_no_boot")
+
+
+def size_sh(spec=None) -> dict:
+    """Device sizes from the S/H spec. Returns dict(sz=template sizes, why=derivation)."""
+    spec = spec or specmod.load(SPEC_FILE)
+    fs, C, Rs = spec.sample_rate, spec.hold_cap, spec.source_impedance
+    vdd_min = spec.supply.vdd_floor
+    T = 1.0 / fs
+    nbits = math.ceil((spec.sfdr - 1.76) / 6.02) + 1            # 11 b for 60 dB
+    tau_max = 0.45 * T / (nbits * math.log(2))                   # settle in 0.45 T
+    ron_settle = tau_max / C - Rs
+    # distortion: held error from a signal-dependent Ron at fin ~ fs/2,
+    # HD ~ 0.5 * w * C * dRon with dRon = RON_SWING * Ron
+    w_in = 2 * math.pi * 0.5 * fs
+    hd = 10 ** (-(spec.sfdr + SFDR_MARGIN) / 20)
+    ron_dist = hd / (0.5 * w_in * C * RON_SWING)
+    ron = min(ron_settle, ron_dist)
+    # switch width at the supply floor, worst (top) input
+    l_sw = 0.13e-6
+    vov = BOOST_EFF * vdd_min - VTH_MAX
+    w_sw_um = math.ceil(l_sw * 1e6 / (KPN_EFF * ron * vov) / 2) * 2      # even um (ng=4)
+    # gate-node parasitic: switch gate + MI/MZ1 gates + MP3 gate + MP8/MT junctions
+    c_gate = w_sw_um * l_sw * 1e6 * COX + 2 * w_sw_um * COV
+    c_par = 1.6 * c_gate + 20e-15
+    cb = BOOST_EFF / (1 - BOOST_EFF) * c_par
+    cb_side = math.ceil(math.sqrt(cb / C_CMIM) * 2) / 2                  # um, 0.5 um grid
+    ch_side = round(math.sqrt(C / C_CMIM), 1)
+    um = 1e-6
+    w_drv = max(2, round(w_sw_um / 4))       # MP8, MD/MT: gate slews in < 0.5 ns
+    sz = dict(w_sw=w_sw_um * um, l_sw=l_sw, ng_sw=4,
+              cb_w=cb_side * um, cb_l=cb_side * um, ch_w=ch_side * um, ch_l=ch_side * um,
+              w_mp8=w_drv * um, w_md=2 * w_drv * um, w_mi=1 * um, w_mi2=0.3 * um, mz3_src="bp",
+              w_mp3=2 * um, w_mp4=0.5 * um, l_mp4=0.13 * um, w_mz3=4 * um, w_mb1=w_drv * um,
+              wn_log=0.5 * um, wp_log=1 * um, wn_buf=2 * um, wp_buf=4 * um)
+    why = dict(nbits=nbits, tau_max_s=tau_max, ron_settle_ohm=ron_settle,
+               ron_distortion_ohm=ron_dist, ron_target_ohm=ron, vov_floor_V=vov,
+               w_sw_um=w_sw_um, c_gate_F=c_gate, c_par_F=c_par, cb_F=cb_side ** 2 * C_CMIM,
+               cb_ratio=cb_side ** 2 * C_CMIM / c_par, ch_F=ch_side ** 2 * C_CMIM,
+               fs=fs, C=C, Rs=Rs, vin_min=spec.input_min, vin_max=spec.input_max)
+    return dict(sz=sz, why=why)
+
+
+# ----------------------------------------------------------------------------- helpers
+
+def _ctx(c, sz, fault_no_boot=False, **kw):
+    return dict(corner=c, corner_libs=sim.lib_lines(c), sz=sz, fault_no_boot=fault_no_boot,
+                static_boost=None, **kw)
+
+
+def _devices(sz, fault_no_boot=False) -> list[tuple[str, str, str, str, str]]:
+    """(name, d, g, s, b) of every MOS in the rendered subckt."""
+    txt = sim.render("sh/sh.subckt.j2", sz=sz, fault_no_boot=fault_no_boot, static_boost=None)
+    out = []
+    for line in txt.splitlines():
+        f = line.split()
+        if f and f[0].upper().startswith("X") and len(f) > 5 and f[5].startswith("sg13_lv"):
+            out.append((f[0], f[1], f[2], f[3], f[4]))
+    return out
+
+
+PINS = {"vin": "v(vin)", "vout": "v(vout)", "clk": "v(clk)", "vdd": "v(vdd)", "vss": None}
+
+
+def _vec(node):
+    return PINS[node] if node in PINS else f"v(xsh.{node})"
+
+
+def stress(data: dict, devs, mask=None) -> tuple[float, str]:
+    """Worst |Vgs|, |Vgd| over time and devices -> (value, 'device:which').
+    mask: optional boolean array selecting the time points considered."""
+    def v(n):
+        k = _vec(n)
+        x = np.zeros_like(data["time"]) if k is None else data[k]
+        return x if mask is None else x[mask]
+    worst, who = 0.0, ""
+    for name, d, g, s, b in devs:
+        for lab, other in (("gs", s), ("gd", d)):
+            x = float(np.max(np.abs(v(g) - v(other))))
+            if x > worst:
+                worst, who = x, f"{name}:{lab}"
+    return worst, who
+
+
+def tran_data(pt, tstop, name="tr"):
+    """The transient data of a point, or None if the point failed or the run stopped
+    before tstop (ngspice writes the partial vectors of an aborted transient)."""
+    if not pt.ok or name not in pt.data:
+        return None
+    d = pt.data[name]
+    if len(d["time"]) < 2 or d["time"][-1] < tstop * (1 - 1e-6):
+        pt.ok = False
+        pt.error = pt.error or f"transient stopped at {d['time'][-1]:.4g} s of {tstop:.4g} s"
+        return None
+    return d
+
+
+def held(t, v, T, n, t0, frac=0.95):
+    """Held value at t0 + k T + frac T for k = 0..n-1 (interpolated output grid)."""
+    tk = t0 + np.arange(n) * T + frac * T
+    return np.interp(tk, t, v)
+
+
+def _tran_cmd(T, n_per, tmax, step_div=40):
+    return f"tran {T / step_div:.6g} {n_per * T:.6g} 0 {tmax:.6g}"
+
+
+SETTLE = 2   # clock periods discarded at the start of every transient
+
+
+def sine_points(c, fs, n, m, spec):
+    vcm = 0.5 * (spec.input_min + spec.input_max)
+    amp = 0.5 * (spec.input_max - spec.input_min)
+    return dict(fs=fs, fin=m / n * fs, amp=amp, vcm=vcm)
+
+
+def run_sine(corners, sz, spec, n, m, tag, fault_no_boot=False, seeds=None,
+             tmax=0.5e-9, jobs=None):
+    """Coherent sine -> {corner: (coherent-dict or None, PointResult list)}."""
+    fs = spec.sample_rate
+    T = 1 / fs
+    p = sine_points(None, fs, n, m, spec)
+
+    def net(c):
+        return sim.render("sh/bench_tran.cir.j2", **_ctx(c, sz, fault_no_boot, tedge=50e-12,
+                          trnoise=None, rs=spec.source_impedance,
+                          options="method=gear reltol=1e-3 interp", **p))
+    an = [sim.Analysis(_tran_cmd(T, n + SETTLE, tmax), ["v(vout)"], "tr")]
+    pts = [{}] if seeds is None else [{} for _ in seeds]
+    out = {}
+    if seeds is None:
+        res = sim.run_corners(corners, net, pts, an, tag=tag, jobs=jobs)
+    else:   # one corner, seeds split over two processes
+        c = corners[0]
+        half = (len(seeds) + 1) // 2
+        chunks = [seeds[:half], seeds[half:]]
+        with ThreadPoolExecutor(max_workers=2) as ex:
+            parts = list(ex.map(lambda s: sim.run_batch(c, net(c), [{} for _ in s], an,
+                                                        tag=tag, seeds=s), chunks))
+        res = {c.name: parts}
+    for name, r in res.items():
+        rs = r if isinstance(r, list) else [r]
+        vals = []
+        for br in rs:
+            for pt in br.points:
+                d = tran_data(pt, (n + SETTLE) * T)
+                if d is None:
+                    vals.append((None, pt))
+                    continue
+                y = held(d["time"], d["v(vout)"], T, n, SETTLE * T)
+                vals.append((spectral.coherent(y, m), pt))
+        out[name] = vals
+    return out
+
+
+# ----------------------------------------------------------------------------- runner
+
+def _m(param, c, val, unit, ok=True, note="", **extra):
+    if not ok or val is None or (isinstance(val, float) and math.isnan(val)):
+        return Measurement("sh", param, c, float("nan"), unit, False, note, extra)
+    return Measurement("sh", param, c, float(val), unit, True, note, extra)
+
+
+def run_all(corners, fault=None, mc=True, trnoise=True, plot=True, n_mc=None,
+            sz=None) -> list[Measurement]:
+    spec = specmod.load(SPEC_FILE)
+    sz = sz or size_sh(spec)["sz"]
+    fnb = fault in FAULTS
+    if fault is not None and not fnb:
+        raise ValueError(f"sh: unknown fault {fault!r} (one of {', '.join(FAULTS)})")
+    fs = spec.sample_rate
+    T = 1 / fs
+    Rs = spec.source_impedance
+    vcm = 0.5 * (spec.input_min + spec.input_max)
+    out: list[Measurement] = []
+    devs = _devices(sz, fnb)
+
+    # ---- bench_dc: Ron vs input ----
+    vins = list(np.round(np.arange(spec.input_min, spec.input_max + 1e-9, 0.05), 4))
+    itest, t_hold, t1, t2, tend = 20e-6, 25e-9, 60e-9, 110e-9, 160e-9
+
+    def net_dc(c):
+        return sim.render("sh/bench_dc.cir.j2", **_ctx(c, sz, fnb, vin=vcm, itest=itest,
+                          t_hold=t_hold, tedge=50e-12, t1=t1, t2=t2))
+    an_dc = [sim.Analysis(f"tran 0.5n {tend:.6g} 0 0.2n",
+                          ["v(vin)", "v(vout)"] + ([] if fnb else ["v(xsh.tp)", "v(xsh.bp)"]), "tr")]
+    res_dc = sim.run_corners(corners, net_dc, [{"vin": v} for v in vins], an_dc, tag="sh_dc")
+    boost = {}
+    for c in corners:
+        r = res_dc[c.name]
+        rons = []
+        for p in r.points:
+            d = tran_data(p, tend)
+            if d is None:
+                rons.append(math.nan)
+                continue
+            dv = d["v(vin)"] - d["v(vout)"]
+            a = np.interp(t2 - 5e-9, d["time"], dv)
+            b = np.interp(tend - 5e-9, d["time"], dv)
+            rons.append((a - b) / (2 * itest))
+            if not fnb and abs(p.params["vin"] - vcm) < 1e-6:
+                boost[c.name] = float(np.interp(t2, d["time"], d["v(xsh.tp)"] - d["v(xsh.bp)"]))
+        rons = np.array(rons)
+        ok = all(p.ok for p in r.points) and bool(np.all(np.isfinite(rons))) and bool(np.all(rons > 0))
+        note = "Ron(vin) " + " ".join(f"{v:.2f}:{x:.1f}" for v, x in zip(vins, rons))
+        out.append(_m("ron_max", c.name, float(np.max(rons)) if ok else None, "Ohm", ok, note,
+                      vin=vins, ron=rons.tolist()))
+        out.append(_m("ron_flatness", c.name, float(np.max(rons) / np.min(rons)) if ok else None,
+                      "", ok, note))
+
+    # ---- bench_noise: .noise in static track ----
+    noise_res = {}
+
+    def net_nz(c):
+        ctx = _ctx(c, sz, fnb, vcm=vcm, rs=Rs)
+        ctx["static_boost"] = boost.get(c.name, c.vdd) if not fnb else None
+        return sim.render("sh/bench_noise.cir.j2", **ctx)
+    an_nz = [sim.Analysis("noise v(vout) vsig dec 40 1e3 1e11",
+                          ["noise1.onoise_spectrum", "noise1.inoise_spectrum"], "nz")]
+    nz_corners = [c for c in corners if fnb or c.name in boost]
+    res_nz = sim.run_corners(nz_corners, net_nz, [{}], an_nz, tag="sh_noise") if nz_corners else {}
+    for c in corners:
+        r = res_nz.get(c.name)
+        p = r.points[0] if r else None
+        if p is None or not p.ok:
+            out.append(_m("noise", c.name, None, "uV", False, p.error if p else "no boost state"))
+            continue
+        d = p["nz"]
+        f, on, inn = d["frequency"], d["noise1.onoise_spectrum"], d["noise1.inoise_spectrum"]
+        tot = float(np.sqrt(np.trapezoid(on ** 2, f)))
+        enbw = float(np.trapezoid((on / inn) ** 2, f))        # integral of |H|^2 df
+        ktc = math.sqrt(K_B * (c.temp + 273.15) / spec.hold_cap)
+        h2 = (on / inn) ** 2
+        # trnoise (linear interpolation of white samples every NT): one-sided PSD
+        # 2 NA^2 NT sinc^4(f NT); integral of sinc^4 * |H|^2 for the sizing
+        enbw_trn = float(np.trapezoid(h2 * np.sinc(f * TRN_NT) ** 4, f))
+        noise_res[c.name] = dict(tot=tot, enbw=enbw, enbw_trn=enbw_trn, ktc=ktc)
+        out.append(_m("noise", c.name, tot * 1e6, "uV", True,
+                      f"kT/C {ktc * 1e6:.1f} uV at {c.temp:g} C; ENBW {enbw / 1e9:.3f} GHz",
+                      ktc_uV=ktc * 1e6, enbw_hz=enbw))
+
+    # ---- bench_tran: coherent sine ----
+    sine = run_sine(corners, sz, spec, N_FFT, M_FFT, "sh_tran", fnb)
+    for c in corners:
+        (res, p), = sine[c.name]
+        if res is None or not math.isfinite(res["sfdr"]):
+            out.append(_m("sfdr", c.name, None, "dB", False, p.error))
+            continue
+        note = (f"N={N_FFT} M={M_FFT} fin={M_FFT / N_FFT * fs / 1e6:.3f} MHz; THD {res['thd']:.1f} dB "
+                f"({res['thd_pct']:.3f} %), SNDR {res['sndr']:.1f} dB, spur bin {res['spur_bin']}")
+        out.append(_m("sfdr", c.name, res["sfdr"], "dB", True, note, thd_db=res["thd"],
+                      sndr_db=res["sndr"], thd_pct=res["thd_pct"]))
+        if plot and c.name == "tt" and not fnb:
+            _plot(res, fs, N_FFT, M_FFT, c.name)
+
+    # ---- bench_tran: DC levels (pedestal, droop) and fine-step runs (device stress) ----
+    levels = list(np.round(np.linspace(spec.input_min, spec.input_max, 7), 4))
+    n_lv = 4
+
+    def net_lv(c):
+        return sim.render("sh/bench_tran.cir.j2", **_ctx(c, sz, fnb, tedge=50e-12, trnoise=None,
+                          rs=Rs, options="method=gear reltol=1e-4 interp",
+                          fs=fs, fin=M_FFT / N_FFT * fs, amp=0.0, vcm=vcm))
+    an_lv = [sim.Analysis(_tran_cmd(T, n_lv, 0.1e-9, 200), ["v(vout)"], "tr")]
+    res_lv = sim.run_corners(corners, net_lv, [{"vcm": v} for v in levels], an_lv, tag="sh_levels")
+    for c in corners:
+        r = res_lv[c.name]
+        for p in r.points:
+            tran_data(p, n_lv * T)
+        if not all(p.ok for p in r.points):
+            bad = next(p for p in r.points if not p.ok)
+            out.append(_m("pedestal", c.name, None, "mV", False, bad.error))
+            out.append(_m("droop", c.name, None, "mV", False, bad.error))
+            continue
+        errs, droops = [], []
+        for p, v in zip(r.points, levels):
+            d = p["tr"]
+            t0 = (n_lv - 2) * T
+            h_end = held(d["time"], d["v(vout)"], T, 2, t0, 0.95)
+            h_beg = held(d["time"], d["v(vout)"], T, 2, t0, 0.56)
+            errs.append(float(np.mean(h_end)) - v)
+            droops.append(float(np.max(np.abs(h_end - h_beg))))
+        errs = np.array(errs)
+        lin = np.polyfit(levels, errs, 1)
+        resid = errs - np.polyval(lin, levels)
+        note = (f"gain part {lin[0] * 1e3:.2f} mV/V, residual after a line "
+                f"{(resid.max() - resid.min()) * 1e3:.2f} mV p-p; ") + "held error (mV) vs vin: " + " ".join(f"{v:.2f}:{e * 1e3:.2f}" for v, e in zip(levels, errs))
+        out.append(_m("pedestal", c.name, (errs.max() - errs.min()) * 1e3, "mV", True,
+                      note + f"; mean {errs.mean() * 1e3:.2f} mV", errors_mV=(errs * 1e3).tolist()))
+        out.append(_m("droop", c.name, max(droops) * 1e3, "mV", True,
+                      f"hold 0.56T->0.95T, worst over {len(levels)} levels"))
+
+    # device stress: sine at full amplitude and the DC extremes, 10 ps steps
+    for c, (val, who, err) in run_stress(corners, sz, spec, fnb).items():
+        out.append(_m("vgs_max", c, val, "V", err == "", err or f"worst transient {who}"))
+
+    # ---- trnoise vs .noise (tt) ----
+    if trnoise:
+        tt = [c for c in corners if c.name == "tt"]
+        if tt and "tt" in noise_res:
+            out.append(_trnoise(tt[0], sz, spec, noise_res["tt"], fnb))
+        elif tt:
+            out.append(_m("trnoise_agreement", "tt", None, "%", False, "no .noise result"))
+
+    # ---- Monte Carlo: mismatch at 1.08 V, 40 fixed seeds ----
+    if mc:
+        out.append(run_mc(sz, spec, fnb, n_mc))
+    return out
+
+
+def run_stress(corners, sz, spec, fnb=False) -> dict:
+    """Worst |Vgs|/|Vgd| of every device: {corner: (value, 'device:gs|gd', error)}."""
+    fs = spec.sample_rate
+    T = 1 / fs
+    devs = _devices(sz, fnb)
+    nodes = sorted({n for dv in devs for n in dv[1:]})
+    save = sorted({_vec(n) for n in nodes if _vec(n)})
+    ps = sine_points(None, fs, N_FFT, M_FFT, spec)
+
+    def net(c):
+        return sim.render("sh/bench_tran.cir.j2", **_ctx(c, sz, fnb, tedge=50e-12, trnoise=None,
+                          rs=spec.source_impedance, options="method=gear reltol=1e-4", **ps))
+    an = [sim.Analysis(f"tran 10p {4 * T:.6g} {T:.6g} 10p", save, "tr")]
+    pts = [{"amp": ps["amp"]}, {"amp": 0.0, "vcm": spec.input_max},
+           {"amp": 0.0, "vcm": spec.input_min}]
+    res = sim.run_corners(corners, net, pts, an, tag="sh_stress")
+    out = {}
+    for c in corners:
+        r = res[c.name]
+        ds = [tran_data(p, 4 * T) for p in r.points]
+        if any(d is None for d in ds):
+            bad = next(p for p in r.points if not p.ok)
+            out[c.name] = (None, "", bad.error or "stress run failed")
+            continue
+        worst = max(stress(d, devs) for d in ds)
+        # settled levels: the same, excluding 2 ns after every clock edge (for the record)
+        def settled(d):
+            ph = np.mod(d["time"], T / 2)
+            return stress(d, devs, mask=ph > 2e-9)
+        st = max(settled(d) for d in ds)
+        out[c.name] = (worst[0], f"{worst[1]}; settled (>2 ns after the clock edges) "
+                       f"{st[0]:.3f} V at {st[1]}", "")
+    return out
+
+
+def _trnoise(c, sz, spec, nz, fnb) -> Measurement:
+    """White noise source in series with the input, sized so that its output rms through
+    the track-mode transfer |H|^2 of the .noise run equals the .noise rms; the sampled rms
+    of the held values (DC input, N_TRN samples) is compared with the .noise rms.
+    (Transient analysis has no device noise: the source stands for all of it.)"""
+    fs = spec.sample_rate
+    T = 1 / fs
+    e_n = nz["tot"] / math.sqrt(nz["enbw_trn"])   # low-frequency density of the source
+    na = e_n / math.sqrt(2 * TRN_NT)              # trnoise: one-sided PSD = 2 NT NA^2
+    vcm = 0.5 * (spec.input_min + spec.input_max)
+    net = sim.render("sh/bench_tran.cir.j2", **_ctx(c, sz, fnb, tedge=50e-12,
+                     trnoise=dict(na=f"{na:.6g}", nt=f"{TRN_NT:.6g}", density=f"{e_n:.4g}"),
+                     rs=spec.source_impedance, options="method=gear reltol=1e-4 interp",
+                     fs=fs, fin=1e6, amp=0.0, vcm=vcm))
+    an = [sim.Analysis(_tran_cmd(T, N_TRN + SETTLE, TRN_NT), ["v(vout)"], "tr")]
+    r = sim.run_batch(c, net, [{}], an, tag="sh_trnoise")
+    p = r.points[0]
+    d = tran_data(p, (N_TRN + SETTLE) * T)
+    if d is None:
+        return _m("trnoise_agreement", c.name, None, "%", False, p.error)
+    y = held(d["time"], d["v(vout)"], T, N_TRN, SETTLE * T)
+    rms = float(np.std(y, ddof=1))
+    agree = 100 * abs(rms - nz["tot"]) / nz["tot"]
+    return _m("trnoise_agreement", c.name, agree, "%", True,
+              f"sampled rms {rms * 1e6:.1f} uV ({N_TRN} samples) vs .noise {nz['tot'] * 1e6:.1f} uV; "
+              f"e_n {e_n * 1e9:.3f} nV/rtHz, NA {na * 1e6:.1f} uV, NT {TRN_NT * 1e12:.0f} ps",
+              trnoise_rms_uV=rms * 1e6, noise_uV=nz["tot"] * 1e6)
+
+
+def mc_seeds(n=None):
+    m = cs.monte_carlo()
+    n = n or int(m["n_ci"])
+    return [int(m["seed"]) + i for i in range(n)]
+
+
+def run_mc(sz, spec, fnb=False, n=None) -> Measurement:
+    c = cs.mc_corner()
+    seeds = mc_seeds(n)
+    res = run_sine([c], sz, spec, N_MC, M_MC, "sh_mc", fnb, seeds=seeds)[c.name]
+    vals = [r["sfdr"] if r is not None else math.nan for r, _ in res]
+    nbad = sum(1 for v in vals if not math.isfinite(v))
+    if nbad:
+        return _m("mc_sfdr", "mc", None, "dB", False, f"{nbad}/{len(vals)} MC runs failed")
+    a = np.array(vals)
+    return _m("mc_sfdr", "mc", float(a.min()), "dB", True,
+              f"{len(a)} seeds from {seeds[0]}, {c.mos}/{c.res}/{c.cap} {c.vdd} V: "
+              f"min {a.min():.1f} mean {a.mean():.1f} sd {a.std():.2f} dB (N={N_MC}, M={M_MC})",
+              sfdr_all=a.tolist())
+
+
+def _plot(res, fs, n, m, corner):
+    try:
+        import matplotlib
+        matplotlib.use("Agg")
+        import matplotlib.pyplot as plt
+    except Exception:
+        return
+    REPORT_DIR.mkdir(parents=True, exist_ok=True)
+    f = np.arange(n // 2 + 1) / n * fs / 1e6
+    fig, ax = plt.subplots(figsize=(5, 2.8), dpi=80)
+    ax.stem(f, res["spectrum_db"], basefmt=" ", markerfmt=" ", bottom=-140)
+    ax.set_ylim(-140, 5)
+    ax.set_xlabel("frequency (MHz)")
+    ax.set_ylabel("dBc")
+    ax.set_title(f"S/H held samples, {corner}: N={n} M={m}, SFDR {res['sfdr']:.1f} dB, "
+                 f"THD {res['thd']:.1f} dB", fontsize=8)
+    ax.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(REPORT_DIR / "spectrum.png")
+    plt.close(fig)
+
+
+@register("sh")
+def run(corners, form, fault=None):
+    return run_all(list(corners), fault=fault)
