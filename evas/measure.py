@@ -30,8 +30,9 @@ def fit_section(f, lp=None, bp=None, hp=None, f0_guess=1e6, q_guess=0.7,
                 band=(0.1, 4.0), extra_pole=True) -> dict:
     """Least-squares fit of LP/BP/HP current responses sharing w0 and Q.
 
-    Model per output: g * {w0^2, s w0/Q, s^2}/(s^2 + s w0/Q + w0^2) * 1/(1 + s/wp),
-    wp a common parasitic pole (conveyor bandwidth) so the fit is not biased by it.
+    Model per output: g * {w0^2, s w0/Q, s^2}/(s^2 + s w0/Q + w0^2) * P(s), with
+    P(s) = 1/(1 + s/(wp qp) + s^2/wp^2) a common second-order parasitic factor (the
+    conveyors' bandwidth, peaking allowed) so the fit of w0 and Q is not biased by it.
     Fitted over band*f0_guess on the relative (log) error. Returns f0, q, gains,
     worst relative residual, and fp (parasitic pole, Hz)."""
     f = np.asarray(f)
@@ -44,7 +45,8 @@ def fit_section(f, lp=None, bp=None, hp=None, f0_guess=1e6, q_guess=0.7,
         lp_, bp_, hp_ = _biquad_terms(ff, f0, q)
         base = {"lp": lp_, "bp": bp_, "hp": hp_}[k]
         if extra_pole:
-            base = base / (1 + 1j * ff / math.exp(p[2]))
+            x = 1j * ff / math.exp(p[2])
+            base = base / (1 + x / math.exp(p[3 + len(data)]) + x * x)
         return base
 
     def resid(p):
@@ -59,11 +61,11 @@ def fit_section(f, lp=None, bp=None, hp=None, f0_guess=1e6, q_guess=0.7,
     g0 = []
     for k, y in data:
         g0.append(float(np.median(np.abs(y))) if k == "bp" else float(np.abs(y[0] if k == "lp" else y[-1])))
-    p0 = [math.log(f0_guess), math.log(q_guess), math.log(50 * f0_guess)] + [max(g, 1e-6) for g in g0]
-    lb = [math.log(f0_guess / 5), math.log(0.05), math.log(2 * f0_guess)] + [-10.0] * len(data)
-    ub = [math.log(f0_guess * 5), math.log(100), math.log(1e4 * f0_guess)] + [10.0] * len(data)
+    p0 = [math.log(f0_guess), math.log(q_guess), math.log(20 * f0_guess)] + [max(g, 1e-6) for g in g0] + [math.log(0.7)]
+    lb = [math.log(f0_guess / 5), math.log(0.05), math.log(2 * f0_guess)] + [-10.0] * len(data) + [math.log(0.2)]
+    ub = [math.log(f0_guess * 5), math.log(100), math.log(1e4 * f0_guess)] + [10.0] * len(data) + [math.log(5.0)]
     r = least_squares(resid, p0, bounds=(lb, ub), x_scale="jac")
-    out = dict(f0=math.exp(r.x[0]), q=math.exp(r.x[1]), fp=math.exp(r.x[2]),
+    out = dict(f0=math.exp(r.x[0]), q=math.exp(r.x[1]), fp=math.exp(r.x[2]), qp=math.exp(r.x[-1]),
                resid=float(np.max(np.abs(r.fun))) if r.fun.size else math.nan)
     for i, (k, _) in enumerate(data):
         out[f"g_{k}"] = float(r.x[3 + i])

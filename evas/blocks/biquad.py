@@ -160,10 +160,21 @@ def _ac_net(d, libs, n_conv=N_CONV):
 
 
 def _fit(p, d, f0_guess):
+    """w0 and Q from a fit of the LP response (0.05-2 f0: the band where the lossy
+    integrators' low-frequency zero and the conveyors' high-frequency poles disturb the
+    LP shape least), with a common second-order parasitic factor P(s). BP and HP gains
+    are then read against that fitted denominator: g_bp = |BP(f0)|/|P(f0)|,
+    g_hp = |HP(3 f0)| / |s^2/D(s) P(s)| at 3 f0."""
     a = p["ac"]
     f = a["frequency"].real
-    lp, bp, hp = a["i(vlp)"], a["i(vbp)"], a["i(vhp)"]
-    return ms.fit_section(f, lp, bp, hp, f0_guess=f0_guess, q_guess=d["q"])
+    r = ms.fit_section(f, lp=a["i(vlp)"], f0_guess=f0_guess, q_guess=d["q"], band=(0.05, 2.0))
+    x0 = 1j * r["f0"] / r["fp"]
+    P = lambda x: 1 / (1 + x / r["qp"] + x * x)
+    r["g_bp"] = abs(ms.at_freq(f, a["i(vbp)"], r["f0"])) / abs(P(x0))
+    f3 = 3 * r["f0"]
+    lp_, bp_, hp_ = ms._biquad_terms(np.array([f3]), r["f0"], r["q"])
+    r["g_hp"] = abs(ms.at_freq(f, a["i(vhp)"], f3)) / abs(hp_[0] * P(1j * f3 / r["fp"]))
+    return r
 
 
 def _supply(p):

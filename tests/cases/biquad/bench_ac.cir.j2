@@ -10,8 +10,10 @@
 {% endfor %}
 VDD vdd 0 {vdd}
 VCM vcm 0 {vcm}
-* references: all IA diodes (PMOS, to vdd) share one pin; the bench pulls n_conv x IA out of it
-IA ia 0 {{ '{' }}{{ n_conv }}*ia{{ '}' }}
+* references: IA pulled out of each conveyor's ia pin, IB = k IA pushed into its ib pin
+{% for i in range(1, 9) %}
+IA{{ i }} ia{{ i }} 0 {ia}
+{% endfor %}
 IB1 vdd ib1 {kin*ia}
 IB2 vdd ib2 {kint2*ia}
 IB3 vdd ib3 {kint3*ia}
@@ -21,7 +23,7 @@ IB6 vdd ib6 {ka1*ia}
 IB7 vdd ib7 {kb0*ia}
 IB8 vdd ib8 {ka0*ia}
 IIN 0 in dc {iin_dc} ac 1 sin(0 {iin_amp} {fin})
-XDUT in zlp zbp zhp vcm ia ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vdd 0 {{ name | default("biquad") }}
+XDUT in zlp zbp zhp vcm ia1 ia2 ia3 ia4 ia5 ia6 ia7 ia8 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vdd 0 {{ name | default("biquad") }}
 VLP zlp vcm 0
 VBP zbp vcm 0
 VHP zhp vcm 0

@@ -9,8 +9,9 @@
      E4 ka2     ECCII+  Y=n1  X=x4 (R4) Z=zhp
      E6 ka1     ECCII+  Y=n2  X=x6 (R6) Z=zbp
      E8 ka0     ECCII+  Y=n3  X=x8 (R8) Z=zlp
-   R1 from n1 to vcm. Each conveyor has its own IB pin; all share the IA reference pin
-   (their IA diodes sit in parallel: the bench injects n_conv x IA). #}
+   R1 from n1 to vcm. Each conveyor Ei has its own references: iai (IA, pulled out of the
+   pin) and ibi (IB = k IA, pushed in). Sharing one IA pin is wrong: the conveyors' cascoded
+   reference diodes in parallel split the current unevenly and every k moves with it. #}
 {% set cv = [
   ("E1", "eccii_n", "vcm", "in", "n1", "ib1"),
   ("E2", "eccii_p", "n1", "x2", "n2", "ib2"),
@@ -21,10 +22,10 @@
   ("E6", "eccii_p", "n2", "x6", "zbp", "ib6"),
   ("E8", "eccii_p", "n3", "x8", "zlp", "ib8"),
 ] %}
-.subckt {{ name | default("biquad") }} in zlp zbp zhp vcm ia ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vdd vss
+.subckt {{ name | default("biquad") }} in zlp zbp zhp vcm ia1 ia2 ia3 ia4 ia5 ia6 ia7 ia8 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vdd vss
 {% for inst, cell, y, x, z, ib in cv %}
 {% if not (inst == "E6" and bq.R6 is none) and not (inst == "E4" and bq.R4 is none) and not (inst == "E8" and bq.R8 is none) %}
-X{{ inst }} {{ y }} {{ x }} {{ z }} ia {{ ib }} vdd vss {{ cell }}
+X{{ inst }} {{ y }} {{ x }} {{ z }} {{ ib | replace("ib", "ia") }} {{ ib }} vdd vss {{ cell }}
 {% endif %}
 {% endfor %}
 {% for rn, a in [("R1", "n1"), ("R2", "x2"), ("R3", "x3"), ("R4", "x4"), ("R5", "x5"), ("R6", "x6"), ("R7", "x7"), ("R8", "x8")] %}

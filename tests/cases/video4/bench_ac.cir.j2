@@ -14,7 +14,12 @@
 {% endfor %}
 VDD vdd 0 {vdd}
 VCM vcm 0 {vcm}
-IA ia 0 {{ '{' }}{{ n_conv }}*ia{{ '}' }}
+{% for i in (1, 2, 3, 4, 5, 7, 8) %}
+IA1{{ i }} a1{{ i }} 0 {ia}
+{% endfor %}
+{% for i in (1, 2, 3, 5, 7, 8) %}
+IA2{{ i }} a2{{ i }} 0 {ia}
+{% endfor %}
 * section 1 (LP-notch): E6 (ka1) absent; section 2 (LP): E4, E6 absent
 IB11 vdd b11 {ia}
 IB12 vdd b12 {kint_1*ia}
@@ -30,8 +35,8 @@ IB25 vdd b25 {kb1_2*ia}
 IB27 vdd b27 {kb0_2*ia}
 IB28 vdd b28 {ia}
 IIN 0 in dc 0 ac 1 sin(0 {iin_amp} {fin})
-XS1 in s1o bp1 s1o vcm ia b11 b12 b13 b14 b15 0 b17 b18 vdd 0 section1
-XS2 mid out hp2 bp2 vcm ia b21 b22 b23 0 b25 0 b27 b28 vdd 0 section2
+XS1 in s1o bp1 s1o vcm a11 a12 a13 a14 a15 0 a17 a18 b11 b12 b13 b14 b15 0 b17 b18 vdd 0 section1
+XS2 mid out hp2 bp2 vcm a21 a22 a23 0 a25 0 a27 a28 b21 b22 b23 0 b25 0 b27 b28 vdd 0 section2
 RBP1 bp1 vcm 1k
 RBP2 bp2 vcm 1k
 RHP2 hp2 vcm 1k
