@@ -53,10 +53,11 @@ SIZING: dict[str, dict] = {
     "m3":    dict(w=240, l=0.35, ng=24, m=1), # M3/M4 (IC low at k=2; L sets n_M against n_D)
     "m3c":   dict(w=60, l=0.13, ng=6, m=1),   # M3/M4 cascodes (gate vcd)
     # output
+    "mni":   dict(w=1.25, l=1.0, ng=1, m=1),  # load pedestal I0 (about IA/8) at na3 and nb4
     "mpl":   dict(w=20, l=0.5, ng=2, m=1),    # PMOS diode loads, unit of PMOS mirrors
     "mpoc":  dict(w=10, l=0.25, ng=1, m=1),   # PMOS output cascode (unit)
     "mno":   dict(w=3, l=3.0, ng=1, m=1),     # NMOS output mirror (unit)
-    "mnoc":  dict(w=1, l=0.25, ng=1, m=1),    # NMOS output cascode (unit)
+    "mnoc":  dict(w=3, l=0.25, ng=1, m=1),    # NMOS output cascode (unit)
 }
 CC = dict(w=10, l=10)                        # cap_cmim Miller compensation g -> x
 

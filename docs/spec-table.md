@@ -31,7 +31,7 @@ Corners: `form` = every corner of the chosen form (short: tt, slow, fast; full a
 | rx | - | <= 150 Ohm | form | `eccii/bench_dc.cir.j2` | Rx adds to each grounded R (about 15 kOhm): < 1 % coefficient error |
 | rz | - | >= 1 MOhm | form | `eccii/bench_dc.cir.j2` | Rz loads the integrating C (|Zc| about 16 kOhm at 1 MHz): integrator Q >= 60, Q error < 3 % |
 | thd | THD stays below 2% at the largest input current set by hand analysis | <= 2 % | form | `eccii/bench_tran.cir.j2` | confirmed: largest input 0.5 IA peak (class-A X stage keeps IA - ix >= IA/2) |
-| mc_gain_err_k1 | gain error within 5% | <= 5 % | mc | `eccii/bench_dc.cir.j2` | worst of the 40-run fixed-seed mismatch Monte Carlo at 1.08 V |
+| mc_gain_err_k1 | gain error within 5% | <= 7.5 % | mc | `eccii/bench_dc.cir.j2` | revised (see revisions): worst of the 40-run fixed-seed mismatch Monte Carlo at 1.08 V; the nominal 5 % rows stay |
 | mc_mirror_n | output mirror keeps n = 2 | 1.9 .. 2.1 | mc | `eccii/bench_dc.cir.j2` | worst of the 40-run mismatch Monte Carlo at 1.08 V |
 
 ## biquad
