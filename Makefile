@@ -13,11 +13,12 @@ N          ?= 1000
 SPEC       ?= specs/biquad_1mhz.yaml
 JOBS       ?= $(shell nproc)
 # blocks whose benches CI runs through the checker (grows as blocks land)
-CHECK_BLOCKS ?= mirror
+CHECK_BLOCKS ?= mirror eccii
 
 .DEFAULT_GOAL := help
 
 include mk/signoff.mk
+include mk/views.mk
 
 help: ## List the targets (this text)
 	@grep -hE '^[a-zA-Z_-]+:.*## ' $(MAKEFILE_LIST) | awk 'BEGIN{FS=":.*## "}{printf "  make %-12s %s\n",$$1,$$2}'
