@@ -26,6 +26,7 @@ import argparse
 import glob
 import gzip
 import json
+import math
 import os
 import re
 import shutil
@@ -883,6 +884,56 @@ def layout_png(gds, cell: str, png, width: int = 900, height: int = 600) -> Path
     return png
 
 
+def _mos_fingers(text: str, wmax_um: float = 10.0) -> str:
+    """LVS netlists merge parallel fingers into one MOS of the summed W and no ng; the
+    kit models are not meant for a 300 µm single finger. Give such cards ng so no
+    finger is wider than `wmax_um` (the project's finger widths are <= 10 µm)."""
+    out = []
+    for ln in text.splitlines():
+        t = ln.split()
+        if t and t[0][0] in "XxMm" and any(re.fullmatch(r"sg13_(lv|hv)_[np]mos", x, re.I) for x in t) \
+                and not any(x.lower().startswith("ng=") for x in t):
+            w = next((spice_num(x.split("=", 1)[1]) for x in t if x.lower().startswith("w=")), None)
+            if w and w * 1e6 > wmax_um * 1.0001:
+                ln += f" ng={math.ceil(w * 1e6 / wmax_um - 1e-6)}"
+        out.append(ln)
+    return "\n".join(out) + "\n"
+
+
+def _cpar_to_top(text: str, cell: str) -> str:
+    """The lumped-C fallback appends its Cpar_* cards before the last .ENDS of the file;
+    in a hierarchical netlist whose top cell is not last they land in a sub-cell. Move
+    them into `cell`."""
+    lines = text.splitlines()
+    cur, moved, keep = None, [], []
+    for ln in lines:
+        t = ln.split()
+        k = t[0].lower() if t else ""
+        if k == ".subckt":
+            cur = t[1].lower()
+        if t and t[0].startswith("Cpar_") and cur is not None and cur != cell.lower():
+            moved.append(ln)
+            continue
+        keep.append(ln)
+        if k.startswith(".ends"):
+            cur = None
+    if not moved:
+        return text
+    out, cur = [], None
+    for ln in keep:
+        t = ln.split()
+        k = t[0].lower() if t else ""
+        if k == ".subckt":
+            cur = t[1].lower()
+        if k.startswith(".ends") and cur == cell.lower():
+            out += moved
+            moved = []
+        if k.startswith(".ends"):
+            cur = None
+        out.append(ln)
+    return "\n".join(out) + "\n"
+
+
 def post_layout_netlist(pex_netlist, schematic, cell: str, out, name: str | None = None) -> Path:
     """Wrap an extracted (ngspice-ready) `.SUBCKT cell` so it is a drop-in for the
     schematic subckt: same name (or `name`) and the schematic's port order. Ports the
@@ -894,7 +945,15 @@ def post_layout_netlist(pex_netlist, schematic, cell: str, out, name: str | None
     missing = [p for p in sch.ports if p.lower() not in have]
     if missing:
         raise ValueError(f"extracted {cell} lacks ports {missing}")
-    text = Path(pex_netlist).read_text()
+    text = _cpar_to_top(Path(pex_netlist).read_text(), cell)
+    # sub-cells of the extracted netlist (eccii_p ...) get a suffix so they cannot clash
+    # with the schematic library included next to it
+    subs = [m.group(1) for m in re.finditer(r"(?im)^\.subckt\s+(\S+)", text) if m.group(1).lower() != cell.lower()]
+    for sname in subs:
+        text = re.sub(rf"(?im)(^\.subckt\s+|^\.ends\s+|\s){re.escape(sname)}(?=\s|$)", rf"\g<1>{sname}_pex", text)
+    text = re.sub(r"(?i)\s+rfmode=\S+", "", text)           # LVS-only parameter
+    text = _mos_fingers(text)
+    text = re.sub(r"\\?\$(?=\w)", "N_", text)                  # '$12' / '\$12' node names
     inner = f"{cell}_pex_core"
     text = re.sub(rf"(?im)^(\.subckt\s+){re.escape(cell)}(\s)", rf"\g<1>{inner}\g<2>", text)
     text = re.sub(rf"(?im)^(\.ends)\s+{re.escape(cell)}\s*$", r"\1", text)
@@ -908,3 +967,4 @@ def post_layout_netlist(pex_netlist, schematic, cell: str, out, name: str | None
             f".ends {nm}", ""]
     out.write_text("\n".join(body))
     return out
+

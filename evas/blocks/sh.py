@@ -44,7 +44,7 @@ BOOST_EFF = 0.90        # target V(CB on gate) / VDD: CB >= 9 x the gate-node pa
 N_FFT, M_FFT = 256, 127         # tt/slow/fast: fin = 127/256 fs = 9.92 MHz
 N_MC, M_MC = 64, 31             # Monte Carlo: fin = 31/64 fs = 9.69 MHz (argued in README)
 N_TRN = 128                     # trnoise record (rms of 128 samples: +/- 6 % 1-sigma)
-TRN_NT = 99e-12                 # trnoise spacing; its sinc^4 roll-off is included in the
+TRN_NT = 199e-12                # trnoise spacing; its sinc^4 roll-off is included in the
                                 # sizing. Not a divisor of the clock edges (coincident
                                 # breakpoints make ngspice abort with timestep too small)
 MC_SEEDS = None                 # filled from specs/corners.yaml (seed .. seed+n_ci-1)
@@ -215,9 +215,7 @@ def run_all(corners, fault=None, mc=True, trnoise=True, plot=True, n_mc=None,
             sz=None) -> list[Measurement]:
     spec = specmod.load(SPEC_FILE)
     sz = sz or size_sh(spec)["sz"]
-    fnb = fault in FAULTS
-    if fault is not None and not fnb:
-        raise ValueError(f"sh: unknown fault {fault!r} (one of {', '.join(FAULTS)})")
+    fnb = fault in FAULTS      # faults of other blocks leave this cell nominal
     fs = spec.sample_rate
     T = 1 / fs
     Rs = spec.source_impedance
@@ -370,14 +368,14 @@ def run_stress(corners, sz, spec, fnb=False) -> dict:
     def net(c):
         return sim.render("sh/bench_tran.cir.j2", **_ctx(c, sz, fnb, tedge=50e-12, trnoise=None,
                           rs=spec.source_impedance, options="method=gear reltol=1e-4", **ps))
-    an = [sim.Analysis(f"tran 10p {4 * T:.6g} {T:.6g} 10p", save, "tr")]
+    an = [sim.Analysis(f"tran 20p {2 * T:.6g} {T:.6g} 20p", save, "tr")]
     pts = [{"amp": ps["amp"]}, {"amp": 0.0, "vcm": spec.input_max},
            {"amp": 0.0, "vcm": spec.input_min}]
     res = sim.run_corners(corners, net, pts, an, tag="sh_stress")
     out = {}
     for c in corners:
         r = res[c.name]
-        ds = [tran_data(p, 4 * T) for p in r.points]
+        ds = [tran_data(p, 2 * T) for p in r.points]
         if any(d is None for d in ds):
             bad = next(p for p in r.points if not p.ok)
             out[c.name] = (None, "", bad.error or "stress run failed")
@@ -408,16 +406,23 @@ def _trnoise(c, sz, spec, nz, fnb) -> Measurement:
                      rs=spec.source_impedance, options="method=gear reltol=1e-4 interp",
                      fs=fs, fin=1e6, amp=0.0, vcm=vcm))
     an = [sim.Analysis(_tran_cmd(T, N_TRN + SETTLE, TRN_NT), ["v(vout)"], "tr")]
-    r = sim.run_batch(c, net, [{}], an, tag="sh_trnoise")
-    p = r.points[0]
-    d = tran_data(p, (N_TRN + SETTLE) * T)
-    if d is None:
-        return _m("trnoise_agreement", c.name, None, "%", False, p.error)
-    y = held(d["time"], d["v(vout)"], T, N_TRN, SETTLE * T)
-    rms = float(np.std(y, ddof=1))
+    # point 0 with the noise source, point 1 the same deck with NA = 0: the scatter of the
+    # noiseless held values (time-step pattern, clock feed-through) is removed in quadrature
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        rs = list(ex.map(lambda v: sim.run_batch(c, net, [{"trn_na": v}], an, tag="sh_trnoise"),
+                         (na, 0.0)))
+    ys = []
+    for p in (rs[0].points[0], rs[1].points[0]):
+        d = tran_data(p, (N_TRN + SETTLE) * T)
+        if d is None:
+            return _m("trnoise_agreement", c.name, None, "%", False, p.error)
+        ys.append(held(d["time"], d["v(vout)"], T, N_TRN, SETTLE * T))
+    rms_raw, rms0 = (float(np.std(y, ddof=1)) for y in ys)
+    rms = math.sqrt(max(rms_raw ** 2 - rms0 ** 2, 0.0))
     agree = 100 * abs(rms - nz["tot"]) / nz["tot"]
     return _m("trnoise_agreement", c.name, agree, "%", True,
-              f"sampled rms {rms * 1e6:.1f} uV ({N_TRN} samples) vs .noise {nz['tot'] * 1e6:.1f} uV; "
+              f"sampled rms {rms * 1e6:.1f} uV ({N_TRN} samples; raw {rms_raw * 1e6:.1f}, "
+              f"noiseless scatter {rms0 * 1e6:.1f}) vs .noise {nz['tot'] * 1e6:.1f} uV; "
               f"e_n {e_n * 1e9:.3f} nV/rtHz, NA {na * 1e6:.1f} uV, NT {TRN_NT * 1e12:.0f} ps",
               trnoise_rms_uV=rms * 1e6, noise_uV=nz["tot"] * 1e6)
 
@@ -453,7 +458,9 @@ def _plot(res, fs, n, m, corner):
     REPORT_DIR.mkdir(parents=True, exist_ok=True)
     f = np.arange(n // 2 + 1) / n * fs / 1e6
     fig, ax = plt.subplots(figsize=(5, 2.8), dpi=80)
-    ax.stem(f, res["spectrum_db"], basefmt=" ", markerfmt=" ", bottom=-140)
+    sp = np.array(res["spectrum_db"], dtype=float)
+    sp[0] = -200.0                       # DC (the 0.6 V common mode) is not a spur
+    ax.stem(f, sp, basefmt=" ", markerfmt=" ", bottom=-140)
     ax.set_ylim(-140, 5)
     ax.set_xlabel("frequency (MHz)")
     ax.set_ylabel("dBc")

@@ -8,10 +8,11 @@ VCLK clk 0 PULSE(0 {vdd} 0 {{ tedge }} {{ tedge }} {0.5/fs-{{ tedge }}} {1/fs})
 VSIG src 0 DC {vcm} SIN({vcm} {amp} {fin} 0 0 0)
 {% if trnoise %}
 * white noise sized from the .noise run (density {{ trnoise.density }} V/rtHz)
-VTRN srcn src DC 0 TRNOISE({{ trnoise.na }} {{ trnoise.nt }} 0 0)
+.param trn_na={{ trnoise.na }}
+VTRN srcn src DC 0 TRNOISE({trn_na} {{ trnoise.nt }} 0 0)
 RS srcn vin {{ rs }} noisy=0
 {% else %}
 RS src vin {{ rs }}
 {% endif %}
 XSH vin vout clk vdd 0 sh
-.options method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-17 interp
+.options {{ options }}

@@ -38,7 +38,10 @@ XIB2P phi1b phi1 vdd vdd sg13_lv_pmos w={{ sz.wp_buf }} l=0.13u ng=2
 XIB3N phi2 x2 vss vss sg13_lv_nmos w={{ sz.wn_buf }} l=0.13u ng=2
 XIB3P phi2 x2 vdd vdd sg13_lv_pmos w={{ sz.wp_buf }} l=0.13u ng=2
 * ---- bootstrap ----
-* hold: MB1 grounds the bottom plate, MP3 charges the top plate to vdd
+* hold (phi2): MB1 grounds the bottom plate, MP3 charges the top plate to vdd, MD (with
+* the protection cascode MT) discharges the switch gate. MB1 and MD start together at
+* phi2, after the transmission gate MTG/MTGP has isolated bp from vin (phi1 low), so the
+* top plate falls with the gate and vin is not loaded by the bottom-plate reset.
 XMB1 bp phi2 vss vss sg13_lv_nmos w={{ sz.w_mb1 }} l=0.13u ng=1
 XMP3 tp g vdd tp sg13_lv_pmos w={{ sz.w_mp3 }} l=0.13u ng=1
 {% if fault_no_boot %}
@@ -48,21 +51,29 @@ XMPF tp vss vdd vdd sg13_lv_pmos w={{ sz.w_mp3 }} l=0.13u ng=1
 XCB tp bp cap_cmim w={{ sz.cb_w }} l={{ sz.cb_l }}
 {% endif %}
 {% if static_boost is defined and static_boost is not none %}
-* BENCH-ONLY (noise bench): DC stand-in for the charge on CB in track, 1 GOhm feed
-* so that CB stays a capacitor in the small-signal analysis
+* BENCH-ONLY (noise bench): DC stand-in for the charge on CB in track, 10 MOhm feed (the
+* top-plate leakage, ~0.4 nA, must not load it); CB stays a capacitor in the
+* small-signal analysis (it shunts the feed above 20 kHz)
 VSTB tp stb {{ static_boost }}
-RSTB stb bp 1G noisy=0
+RSTB stb bp 10Meg noisy=0
 {% endif %}
-* track: MP8 connects the charged top plate to the gate; MZ3 pulls x to the bottom plate
+* track (phi1): MZ3/MZ1 pull x to the bottom plate, MP8 connects the charged top plate
+* to the gate, MI (gate g) holds the bottom plate at vin: Vgs(MS) = V(CB). MI2 (phi1)
+* supplies the bottom plate while the gate is still rising (else CB pushes bp below
+* ground). MI reaches bp through the transmission gate MTG/MTGP (phi1), which isolates
+* bp from vin in the non-overlap gap before MB1 and MD act at phi2 (vi stays at vin).
+XMI vi g vin vss sg13_lv_nmos w={{ sz.w_mi }} l=0.13u ng=1
+XMTG bp phi1 vi vss sg13_lv_nmos w={{ sz.w_mi }} l=0.13u ng=1
+XMTGP bp phi1b vi vdd sg13_lv_pmos w={{ 2 * sz.w_mi }} l=0.13u ng=1
+{% if sz.w_mi2 > 0 %}
+XMI2 bp phi1 vin vss sg13_lv_nmos w={{ sz.w_mi2 }} l=0.13u ng=1
+{% endif %}
 XMP8 g x tp tp sg13_lv_pmos w={{ sz.w_mp8 }} l=0.13u ng=2
-XMP4 x g tp tp sg13_lv_pmos w={{ sz.w_mp4 }} l=0.13u ng=1
-XMZ3 x phi1 bp vss sg13_lv_nmos w={{ sz.w_mz3 }} l=0.13u ng=1
+XMP4 x g tp tp sg13_lv_pmos w={{ sz.w_mp4 }} l={{ sz.l_mp4 }} ng=1
+XMZ3 x phi1 {{ sz.mz3_src }} vss sg13_lv_nmos w={{ sz.w_mz3 }} l=0.13u ng=1
 XMZ1 x g bp vss sg13_lv_nmos w={{ sz.w_mz3 }} l=0.13u ng=1
-* MI: bottom plate follows the input (Vgs of the switch = voltage on CB)
-XMI bp g vin vss sg13_lv_nmos w={{ sz.w_mi }} l=0.13u ng=1
-* gate discharge at end of track, MT protects MD (|Vgd| <= vdd)
 XMT g vdd k vss sg13_lv_nmos w={{ sz.w_md }} l=0.13u ng=2
-XMD k phi1b vss vss sg13_lv_nmos w={{ sz.w_md }} l=0.13u ng=2
+XMD k phi2 vss vss sg13_lv_nmos w={{ sz.w_md }} l=0.13u ng=2
 * ---- sampling switch and hold capacitor ----
 XMS vin g vout vss sg13_lv_nmos w={{ sz.w_sw }} l={{ sz.l_sw }} ng={{ sz.ng_sw }}
 XCH vout vss cap_cmim w={{ sz.ch_w }} l={{ sz.ch_l }}

@@ -1,0 +1,320 @@
+"""Placement plan and LVS schematic of the biquad section, from the netlist EVAS renders.
+
+Pure Python (no KLayout): run with the project venv. It
+  1. renders build/lib/<tag>/eccii.lib and biquad.lib with evas.blocks.biquad.write_libs
+     (fixed numeric sizes), so the layout follows whatever the ECCII designer changed;
+  2. parses the X lines (device, nets, model, w, l, ng, m);
+  3. finds the matched groups of each ECCII (current mirrors: same model, L, gate and
+     supply source; differential pairs / translinear sets: same model, L and
+     non-supply source) and cuts them into equal units in a common-centroid pattern
+     with dummies;
+  4. packs units into rows (NMOS and PMOS rows, each later drawn in its own guard ring);
+  5. writes the plan (JSON, read by cells/biquad/layout.py under klayout -zz) and the
+     CDL for LVS (cells/biquad/biquad.cdl) including the dummies and the MIM split.
+
+CLI:  .venv/bin/python cells/biquad/plan.py --json build/signoff/biquad/plan.json
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import math
+import os
+import re
+import sys
+from functools import reduce
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+REPO = HERE.parent.parent
+if str(REPO) not in sys.path:
+    sys.path.insert(0, str(REPO))
+
+from evas.layout.cc import cc_pattern  # noqa: E402
+
+SUPPLIES = ("vdd", "vss")
+ROW_WMAX = 100.0          # µm, widest device row
+GAP = 0.8                 # µm, Activ-to-Activ gap between units in a row
+MIM_AMAX = 5600.0         # µm², MIM.g is 5625
+TAG = "layout_biquad"
+
+
+def _num(s: str) -> float:
+    m = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]*)", s)
+    v = float(m.group(1))
+    suf = m.group(2).lower()
+    return v * {"u": 1.0, "n": 1e-3, "m": 1e3, "": 1e6, "p": 1e-6}.get(suf, 1.0)
+
+
+def parse_lib(text: str) -> dict:
+    """{subckt: {ports: [...], devs: [{name, nets, model, w, l, ng, m}]}} (w, l in µm)."""
+    out, cur = {}, None
+    for ln in text.splitlines():
+        t = ln.split()
+        if not t or t[0].startswith("*"):
+            continue
+        k = t[0].lower()
+        if k == ".subckt":
+            cur = {"ports": t[2:], "devs": []}
+            out[t[1]] = cur
+        elif k.startswith(".ends"):
+            cur = None
+        elif cur is not None and k.startswith("x"):
+            pos = [x for x in t[1:] if "=" not in x]
+            par = dict(x.split("=", 1) for x in t[1:] if "=" in x)
+            model = pos[-1]
+            d = {"name": t[0][1:], "nets": pos[:-1], "model": model}
+            for p in ("w", "l"):
+                if p in par:
+                    d[p] = _num(par[p])
+            d["ng"] = int(par.get("ng", 1))
+            d["m"] = int(par.get("m", 1))
+            if "b" in par:
+                d["b"] = par["b"]
+            if model == "rppd":            # drawn length on the 10 nm grid of the PCell
+                d["l"] = round(d["l"], 2)
+            cur["devs"].append(d)
+    return out
+
+
+def render(tag: str = TAG) -> tuple[Path, Path]:
+    from evas.blocks import biquad
+    d = biquad.design()
+    return biquad.write_libs(d, tag, fixed=True)
+
+
+def is_mos(d):
+    return d["model"].startswith("sg13_") and "mos" in d["model"]
+
+
+def kind(d):
+    return "pmos" if "pmos" in d["model"] else "nmos"
+
+
+def groups_of(devs: list[dict]) -> list[list[dict]]:
+    """Matched groups: mirrors (model, L, gate, supply source) and pairs (model, L,
+    non-supply source); at least two devices."""
+    by = {}
+    for d in devs:
+        if not is_mos(d):
+            continue
+        dn, g, s, b = d["nets"]
+        key = (d["model"], d["l"], s, g) if s in SUPPLIES else (d["model"], d["l"], s)
+        by.setdefault(key, []).append(d)
+    return [v for v in by.values() if len(v) >= 2]
+
+
+LETTERS = "ABCEFGHIJKLMNOPQRSTUVWXYZ"
+
+
+def unitize(group: list[dict]) -> tuple[dict, float, int, list[str]] | None:
+    """Cut a group into equal units: (counts per letter, unit w, unit ng, letters)."""
+    wf = {round(d["w"] / d["ng"], 6) for d in group}
+    if len(wf) != 1:
+        return None
+    wf = wf.pop()
+    F = [d["ng"] * d["m"] for d in group]
+    u = reduce(math.gcd, F)
+    counts = [f // u for f in F]
+    if sum(c % 2 for c in counts) > 1:
+        if u % 2 == 0:
+            u //= 2
+            counts = [f // u for f in F]
+        elif u == 1 and wf / 2 >= 0.3:        # split each finger in two (same total W)
+            return ({LETTERS[i]: 2 * f for i, f in enumerate(F)}, wf / 2, 1,
+                    [LETTERS[i] for i in range(len(group))])
+        else:
+            return None
+    letters = [LETTERS[i] for i in range(len(group))]
+    return dict(zip(letters, counts)), wf * u, u, letters
+
+
+def unit_width(w_unit: float, l: float, ng: int) -> float:
+    """Approximate Activ width of an SG13 MOS PCell (µm) for row packing."""
+    return 2 * 0.30 + ng * l + (ng - 1) * 0.38 + 0.08
+
+
+def plan_cell(name: str, sub: dict, wrong_w: bool = False) -> dict:
+    """Rows of units for one ECCII subckt."""
+    devs = sub["devs"]
+    groups = groups_of(devs)
+    grouped = set()
+    blocks = []             # each block: list of units, plus meta
+    gi = 0
+    for grp in groups:
+        cut = unitize(grp)
+        if cut is None:
+            continue
+        counts, wu, ngu, letters = cut
+        gi += 1
+        gname = "g" + "_".join(d["name"] for d in grp)
+        k = kind(grp[0])
+        bulk = "vdd" if k == "pmos" else "vss"
+        total = sum(counts.values())
+        est = total * (unit_width(wu, grp[0]["l"], ngu) + GAP)
+        rows = 2 if est > ROW_WMAX and all(c % 2 == 0 for c in counts.values()) else 1
+        if rows == 2:
+            # two rows, point-symmetric: row 1 is row 0 reversed, so every device's
+            # centroid is the array centre whatever its (even) count
+            from evas.layout.cc import _interleave
+            s = _interleave({k: c // 2 for k, c in counts.items()})
+            pats = ["D" + s + "D", "D" + s[::-1] + "D"]
+        else:
+            pats = cc_pattern(counts, rows=1)
+        dev_of = dict(zip(letters, grp))
+        for r, pat in enumerate(pats):
+            units = []
+            for ch in pat:
+                if ch == "D":
+                    nets = [bulk, bulk, bulk]
+                    units.append(dict(model=grp[0]["model"], w=round(wu / ngu, 4), l=grp[0]["l"], ng=1, nets=nets,
+                                      group=gname, role="D", dev="dummy"))
+                else:
+                    d = dev_of[ch]
+                    units.append(dict(model=d["model"], w=wu, l=d["l"], ng=ngu, nets=d["nets"][:3],
+                                      group=gname, role=ch, dev=d["name"]))
+            blocks.append(dict(kind=k, units=units, solo=rows == 2, group=gname,
+                               pattern=pats, devices={ch: dev_of[ch]["name"] for ch in letters}))
+        grouped.update(d["name"] for d in grp)
+    for d in devs:
+        if not is_mos(d) or d["name"] in grouped:
+            continue
+        u = dict(model=d["model"], w=d["w"] * d["m"], l=d["l"], ng=d["ng"] * d["m"], nets=d["nets"][:3],
+                 group=None, role=None, dev=d["name"])
+        blocks.append(dict(kind=kind(d), units=[u], solo=False, group=None))
+    if wrong_w:
+        # planted fault: one unit of the first PMOS output mirror drawn narrower
+        for b in blocks:
+            for u in b["units"]:
+                if u["dev"] in ("MPO",) and u["role"] not in (None, "D"):
+                    u["w"] = round(u["w"] - 0.5 * u["ng"], 4)
+                    u["fault"] = "wrong_w"
+                    break
+            else:
+                continue
+            break
+    # pack blocks into rows: solo blocks alone (kept together per group), others first-fit
+    rows = []
+    for k in ("nmos", "pmos"):
+        kb = [b for b in blocks if b["kind"] == k]
+        for b in [b for b in kb if b["solo"]]:
+            rows.append(dict(kind=k, blocks=[b]))
+        rest = sorted([b for b in kb if not b["solo"]],
+                      key=lambda b: -max(u["w"] / u["ng"] for u in b["units"]))
+        open_rows = []
+        for b in rest:
+            bw = sum(unit_width(u["w"], u["l"], u["ng"]) + GAP for u in b["units"])
+            cur = next((r for r in open_rows if r["width"] + bw <= ROW_WMAX), None)
+            if cur is None:
+                cur = dict(kind=k, blocks=[], width=0.0)
+                open_rows.append(cur)
+                rows.append(cur)
+            cur["blocks"].append(b)
+            cur["width"] += bw
+    caps = [d for d in devs if d["model"] == "cap_cmim"]
+    return dict(name=name, ports=sub["ports"], rows=rows, caps=caps)
+
+
+def split_cap(d: dict) -> list[dict]:
+    """A MIM above MIM.g (max area) drawn as n equal parallel plates along l."""
+    n = max(1, math.ceil(d["w"] * d["l"] / MIM_AMAX))
+    return [dict(d, w=round(d["w"], 2), l=round(d["l"] / n, 2), name=f"{d['name']}_{i}" if n > 1 else d["name"]) for i in range(n)]
+
+
+def dummies_of(cell: dict) -> dict:
+    """(model, w, l) -> number of dummy units."""
+    out = {}
+    for r in cell["rows"]:
+        for b in r["blocks"]:
+            for u in b["units"]:
+                if u["role"] == "D":
+                    k = (u["model"], u["w"], u["l"])
+                    out[k] = out.get(k, 0) + 1
+    return out
+
+
+def _f(x):
+    return f"{x:.6g}u"
+
+
+def probe_ports(bq: dict) -> list[str]:
+    """Section pins followed by every other net of the section (probe pins)."""
+    out = list(bq["ports"])
+    for d in bq["devs"]:
+        for n in d["nets"]:
+            if n not in out:
+                out.append(n)
+    return out
+
+
+def write_cdl(lib: dict, plans: dict, path: Path) -> Path:
+    lines = ["* EVAS biquad section: schematic netlist for LVS, generated by cells/biquad/plan.py",
+             "* from the netlist rendered by evas.blocks.biquad.write_libs (fixed sizes).",
+             "* Dummy units drawn at the ends of each common-centroid row are listed as MDUM*",
+             "* (all terminals on the bulk net); MIM capacitors above MIM.g (5625 um2) are",
+             "* drawn as parallel plates of equal w and split l."]
+    for name in ("eccii_p", "eccii_n"):
+        sub = lib[name]
+        lines.append(f".SUBCKT {name} {' '.join(sub['ports'])}")
+        lines.append("*.PININFO " + " ".join(f"{p}:B" for p in sub["ports"]))
+        for d in sub["devs"]:
+            if is_mos(d):
+                dn, g, s, b = d["nets"]
+                lines.append(f"M{d['name']} {dn} {g} {s} {b} {d['model']} w={_f(d['w'])} l={_f(d['l'])} "
+                             f"ng={d['ng']} m={d['m']}")
+            elif d["model"] == "cap_cmim":
+                for c in split_cap(d):
+                    lines.append(f"C{c['name']} {c['nets'][0]} {c['nets'][1]} cap_cmim w={_f(c['w'])} l={_f(c['l'])} m=1")
+        for i, ((model, w, l), n) in enumerate(sorted(dummies_of(plans[name]).items())):
+            b = "vdd" if "pmos" in model else "vss"
+            lines.append(f"MDUM{i} {b} {b} {b} {b} {model} w={_f(w)} l={_f(l)} ng=1 m={n}")
+        lines.append(".ENDS")
+    bq = lib["biquad"]
+    ports = probe_ports(bq)
+    lines.append("* Ports: the section pins, then its internal nodes (n1..n3, x2..x8), which the")
+    lines.append("* layout labels as probe pins so extracted netlists name them like the schematic.")
+    lines.append(f".SUBCKT biquad {' '.join(ports)}")
+    lines.append("*.PININFO " + " ".join(f"{p}:B" for p in ports))
+    for d in bq["devs"]:
+        if d["model"] in ("eccii_p", "eccii_n"):
+            lines.append(f"X{d['name']} {' '.join(d['nets'])} {d['model']}")
+        elif d["model"] == "rppd":
+            a, bn, sub = d["nets"]
+            lines.append(f"R{d['name']} {a} {bn} {sub} rppd w={_f(d['w'])} l={_f(d['l'])} b=0 m=1")
+        elif d["model"] == "cap_cmim":
+            for c in split_cap(d):
+                lines.append(f"C{c['name']} {c['nets'][0]} {c['nets'][1]} cap_cmim w={_f(c['w'])} l={_f(c['l'])} m=1")
+    lines.append(".ENDS")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def make(json_path: Path, cdl_path: Path = HERE / "biquad.cdl", fault: str = "", tag: str = TAG) -> dict:
+    e, b = render(tag)
+    lib = parse_lib(e.read_text())
+    lib.update(parse_lib(b.read_text()))
+    plans = {n: plan_cell(n, lib[n], wrong_w=(fault == "wrong_w")) for n in ("eccii_p", "eccii_n")}
+    clean = {n: plan_cell(n, lib[n]) for n in ("eccii_p", "eccii_n")}
+    write_cdl(lib, clean, Path(cdl_path))
+    bq = lib["biquad"]
+    top = dict(ports=bq["ports"], probes=[n for n in probe_ports(bq) if n not in bq["ports"]], insts=[d for d in bq["devs"] if d["model"].startswith("eccii")],
+               res=[d for d in bq["devs"] if d["model"] == "rppd"],
+               caps=[c for d in bq["devs"] if d["model"] == "cap_cmim" for c in split_cap(d)])
+    for p in plans.values():
+        p["caps"] = [c for d in p["caps"] for c in split_cap(d)]
+    out = dict(cells=plans, top=top, libs=[str(e), str(b)])
+    json_path = Path(json_path)
+    json_path.parent.mkdir(parents=True, exist_ok=True)
+    json_path.write_text(json.dumps(out, indent=1))
+    return out
+
+
+if __name__ == "__main__":
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--json", required=True)
+    ap.add_argument("--cdl", default=str(HERE / "biquad.cdl"))
+    ap.add_argument("--fault", default="")
+    a = ap.parse_args()
+    p = make(Path(a.json), Path(a.cdl), a.fault)
+    for n, c in p["cells"].items():
+        print(n, "rows", len(c["rows"]), [(r["kind"], sum(len(b["units"]) for b in r["blocks"])) for r in c["rows"]])

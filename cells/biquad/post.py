@@ -1,0 +1,105 @@
+"""Post-layout figures of the biquad: the AC bench of evas.blocks.biquad run on the
+extracted netlist (drop-in wrapper from evas.signoff.post_layout_netlist) next to the
+schematic, at tt/slow/fast.
+
+    .venv/bin/python cells/biquad/post.py [--pex build/signoff/biquad/pex/biquad_pex.spice]
+
+Rows (evas.blocks.Measurement): f0_pex (after the same kb0 trim as the schematic row
+`f0`), f0_pex_untrimmed, q_pex, lp_gain_pex, with the schematic value and the shift in
+the note. Written to reports/biquad/pex_rows.csv; the lead adds the limits rows.
+"""
+from __future__ import annotations
+
+import argparse
+import csv
+import math
+import sys
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+REPO = HERE.parent.parent
+if str(REPO) not in sys.path:
+    sys.path.insert(0, str(REPO))
+
+from evas import corners as cs, signoff  # noqa: E402
+from evas.blocks import Measurement, biquad  # noqa: E402
+
+PEX = REPO / "build" / "signoff" / "biquad" / "pex" / "biquad_pex.spice"
+CDL = HERE / "biquad.cdl"
+
+
+def post_layout_lib(pex_netlist, biquad_lib) -> Path:
+    """Drop-in for `biquad` in the rendered biquad.lib: the extracted netlist wrapped with
+    the schematic subckt's port order (probe pins stay internal nodes)."""
+    return signoff.post_layout_netlist(pex_netlist, biquad_lib, "biquad", Path(biquad_lib).parent / "biquad_pex.lib")
+
+
+def _fits(corner_list, d, libs, tag):
+    """Untrimmed fit, then the kb0 trim to the target f0 and the trimmed fit."""
+    target = d["f0"]
+    r1 = biquad.run_ac(corner_list, d, libs, lambda c: [dict(name="nom")], tag + "_nom")
+    out, trims = {}, {}
+    for c in corner_list:
+        pts, b = r1[c.name]
+        p = b.points[0]
+        f = biquad._fit(p, d, target) if p.ok else None
+        out[c.name] = {"nom": f, "err": None if p.ok else p.error}
+        trims[c.name] = (target / f["f0"]) ** 2 if f else 1.0
+    r2 = biquad.run_ac(corner_list, d, libs, lambda c: [dict(name="trim", kb0=trims[c.name])], tag + "_trim")
+    for c in corner_list:
+        pts, b = r2[c.name]
+        p = b.points[0]
+        out[c.name]["trim"] = biquad._fit(p, d, target) if p.ok else None
+        out[c.name]["kb0"] = trims[c.name]
+    return out
+
+
+def pex_rows(pex_netlist=PEX, corner_names=("tt", "slow", "fast"), fault=None) -> list[Measurement]:
+    d = biquad.design()
+    corner_list = [cs.get(n) for n in corner_names]
+    tag = "biquad_pex" + (f"_{fault}" if fault else "")
+    e_lib, b_lib = biquad.write_libs(d, tag, fixed=True)
+    wrap = post_layout_lib(pex_netlist, b_lib)
+    sch = _fits(corner_list, d, (e_lib, b_lib), tag + "_sch")
+    pex = _fits(corner_list, d, (e_lib, wrap), tag + "_lay")
+    rows = []
+    nan = math.nan
+    for c in corner_list:
+        s, p = sch[c.name], pex[c.name]
+        ok = p["nom"] is not None and p["trim"] is not None
+
+        def row(param, key, src, scale, unit):
+            v = p[src][key] * scale if p[src] else nan
+            sv = s[src][key] * scale if s[src] else nan
+            note = f"schematic {sv:.4g}, shift {100 * (v / sv - 1):+.2f} %" if ok and s[src] else (p["err"] or "")
+            rows.append(Measurement("biquad", param, c.name, v, unit, p[src] is not None, note))
+
+        row("f0_pex", "f0", "trim", 1e-6, "MHz")
+        rows[-1].note += f"; kb0 trim {p['kb0']:.3f}"
+        row("f0_pex_untrimmed", "f0", "nom", 1e-6, "MHz")
+        row("q_pex", "q", "nom", 1.0, "")
+        row("lp_gain_pex", "g_lp", "nom", 1.0, "")
+    return rows
+
+
+def write_csv(rows, path=REPO / "reports" / "biquad" / "pex_rows.csv") -> Path:
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as f:
+        w = csv.writer(f)
+        w.writerow(["block", "parameter", "corner", "value", "unit", "sim_ok", "note"])
+        for r in rows:
+            w.writerow([r.block, r.parameter, r.corner, f"{r.value:.6g}", r.unit, r.sim_ok, r.note])
+    return path
+
+
+if __name__ == "__main__":
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--pex", default=str(PEX))
+    ap.add_argument("--corners", default="tt,slow,fast")
+    ap.add_argument("--csv", default=str(REPO / "reports" / "biquad" / "pex_rows.csv"))
+    a = ap.parse_args()
+    rows = pex_rows(a.pex, tuple(a.corners.split(",")))
+    for r in rows:
+        print(f"{r.parameter:18s} {r.corner:5s} {r.value:10.5g} {r.unit:4s} {r.note}")
+    print("wrote", write_csv(rows, a.csv))

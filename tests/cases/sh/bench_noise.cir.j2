@@ -1,0 +1,14 @@
+* EVAS bench: bootstrapped S/H, .noise on a static hold (switch on, track mode)
+* corner {{ corner.name }}: {{ corner.mos }} {{ corner.res }} {{ corner.cap }} {{ corner.vdd }} V {{ corner.temp }} C
+* clk is held high (track); the charge state of the boost capacitor in track is set by
+* a bench-only DC stand-in across CB (static_boost = V(tp)-V(bp) measured in the Ron
+* transient bench at the same input), fed through 10 MOhm so CB stays a capacitor above 20 kHz.
+{{ corner_libs }}
+.param vdd={{ corner.vdd }} vcm={{ vcm }}
+{% include "sh/sh.subckt.j2" %}
+VDD vdd 0 {vdd}
+VCLK clk 0 DC {vdd}
+VSIG src 0 DC {vcm} AC 1
+RS src vin {{ rs }}
+XSH vin vout clk vdd 0 sh
+.options reltol=1e-5
