@@ -34,9 +34,12 @@ install: $(STAMP) ## Create .venv and install EVAS with its dependencies from Py
 size: $(STAMP) ## Main job: size the 1 MHz section from specs/biquad_1mhz.yaml (SPEC=… to change)
 	$(EVAS) size $(SPEC)
 
-test: $(STAMP) $(SIGNOFF_STAMP) $(KPEX_STAMP) ## What CI runs: unit tests, bench short forms at tt/slow/fast, spec table, faults
-	$(PYTEST) -n $(JOBS) -q -ra tests
+test: $(STAMP) $(SIGNOFF_STAMP) $(KPEX_STAMP) ## What CI runs: unit + spice tests (not slow), checker short form at tt/slow/fast with MC, faults
+	$(PYTEST) -n $(JOBS) --dist loadfile -q -ra -m "not slow" tests
 	@for b in $(CHECK_BLOCKS); do $(EVAS) check --block $$b --form short || exit 1; done
+
+test-full: $(STAMP) $(SIGNOFF_STAMP) $(KPEX_STAMP) ## Every test incl. slow ones (biquad layout sign-off, S/H benches, Verilog-A vs transistor level)
+	$(PYTEST) -n $(JOBS) -q -ra tests
 
 check: $(STAMP) ## Run the benches of BLOCK at the corner set (FORM=short|full) and write reports/spec_table.*
 	$(EVAS) check --block $(BLOCK) --form $(FORM)
@@ -59,4 +62,4 @@ spec-doc: $(STAMP) ## Regenerate docs/spec-table.md from specs/limits.yaml
 clean: ## Remove generated build output (build/)
 	rm -rf build
 
-.PHONY: help install size test check corners yield hand validate spec-doc clean
+.PHONY: help install size test test-full check corners yield hand validate spec-doc clean

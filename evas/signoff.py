@@ -771,7 +771,7 @@ def draw(block: str, out, fault: str = "", timeout: float = 600) -> Path:
     out = Path(out).resolve()
     out.parent.mkdir(parents=True, exist_ok=True)
     if out.exists():
-        out.unlink()
+        out.unlink(missing_ok=True)
     script = ROOT / "cells" / block / "layout.py"
     cmd = [os.environ.get("KLAYOUT", "klayout"), "-zz", "-rd", f"out={out}", "-rd", f"fault={fault}",
            "-r", str(script)]

@@ -22,6 +22,10 @@ import numpy as np
 from . import ROOT
 from .corners import Corner
 
+import threading
+
+_lock = threading.Lock()
+_count = 0
 CASES = ROOT / "tests" / "cases"
 BUILD = ROOT / "build"
 
@@ -178,7 +182,12 @@ def run_batch(corner: Corner, netlist: str, points: list[dict], analyses: list[A
     `netlist` is a rendered deck without .control/.end; it must define every swept
     parameter with `.param`. Returns a BatchResult; never raises on a simulator failure."""
     h = hashlib.sha1((netlist + repr(points) + repr(seeds)).encode()).hexdigest()[:8]
-    wd = BUILD / "sim" / tag / f"{corner.name}_{h}"
+    # one folder per run: parallel workers (xdist, threads) never share or delete it
+    with _lock:
+        global _count
+        _count += 1
+        n = _count
+    wd = BUILD / "sim" / tag / f"{corner.name}_{h}_{os.getpid()}_{n}"
     if wd.exists():
         shutil.rmtree(wd)
     wd.mkdir(parents=True)
