@@ -50,7 +50,7 @@ def test_changed_limit_accepted_with_written_reason(tmp_path, monkeypatch):
         for r in d["rows"]:
             if r["parameter"] == "sfdr":
                 r["min"] = 58.0
-        d["revisions"] = [{"block": "sh", "parameter": "sfdr",
+        d["revisions"] = (d.get("revisions") or []) + [{"block": "sh", "parameter": "sfdr",
                            "reason": "hand analysis of the kT/C floor at 85 C shows ..."}]
     _copy(tmp_path, monkeypatch, loosen)
     assert limits.load()[("sh", "sfdr")].min == 58.0
