@@ -44,3 +44,23 @@ evas hand SPEC [--json]     # hand analysis (cascade: JSON key H; S/H: ktc_noise
 evas check [--block B] [--form short|full] [--fault NAME]
 evas size SPEC
 ```
+
+## Status (end of the first session, 2026-12-16)
+
+| block | state | where it stands |
+|---|---|---|
+| foundation | done | spec validation, hand analysis (`H` = 0.513, kT/C 64.4 uV), corner set, batched runner, limits table + milestone-1 lock, checker |
+| `eccii` | done, in CI | every row passes at tt/slow/fast; 40-run MC at 1.08 V passes the revised 7.5 % MC limit (written reason in `specs/limits.yaml`) |
+| `biquad` | built, **rows fail** | transistor-level section runs; untrimmed w0 is 12 % above 1/RC and BP/HP gains are 1.10/1.19 (ECCII- excess gain and HF peaking in the loop, see issue notes); not in `CHECK_BLOCKS` yet |
+| biquad layout | DRC 0, LVS match | `make layout drc lvs layout-check BLOCK=biquad`; klayout-pex does not finish on the whole section (42 min, 7 GB): post-layout rows come from the klayout.db lumped-C fallback |
+| `video4` | built | benches and measurements exist; not yet run through the checker at transistor level |
+| `sh` | built, **2 rows fail** | SFDR 68-74 dB, noise, trnoise, MC pass; pedestal (3.4 mV vs 2) and transient vgs_max (1.46-1.6 V vs 1.32) fail |
+| views | done | Verilog-A (OpenVAF), xschem biquad/video4, LEF (Magic), datasheets |
+
+`make test` (CI) runs the non-slow tests and the checker for `mirror` and `eccii`;
+`make test-full` adds the slow ones (biquad layout sign-off, S/H benches, Verilog-A vs
+transistor level), some of which fail on the open rows above.
+
+Kit facts measured on the way (worth knowing): lv NMOS VA is about 1-3 V at any L; the
+mismatch length error (dl_mm, 2 nm) is absolute, so area does not average it; a W = 5 um vs
+10 um pair showed a 25 % narrow-width effect (ratios are made with `m` of one unit device).
