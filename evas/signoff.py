@@ -819,6 +819,7 @@ def main(argv=None) -> int:
     common(sub.add_parser("layout-check", help="guard rings, shields, common centroid"), out=False)
     pa = sub.add_parser("all", help="layout-check + DRC + LVS + PEX")
     common(pa, cdl=True)
+    pa.add_argument("--engine", default="auto", choices=["auto", "kpex", "kdb"])
     a = ap.parse_args(argv)
     if a.cmd == "draw":
         print("wrote", draw(a.block, a.out, a.fault))
@@ -834,7 +835,7 @@ def main(argv=None) -> int:
     else:
         o = Path(a.out)
         res = [layout_check(a.gds, a.cell), drc(a.gds, a.cell, o / "drc"),
-               lvs(a.gds, a.cdl, a.cell, o / "lvs"), pex(a.gds, a.cdl, a.cell, o / "pex")]
+               lvs(a.gds, a.cdl, a.cell, o / "lvs"), pex(a.gds, a.cdl, a.cell, o / "pex", engine=a.engine)]
     for r in res:
         print(r.summary())
     if a.json:
