@@ -81,8 +81,8 @@ def bw_3db(f, h) -> float:
     if below.size == 0:
         return math.nan
     i = below[0]
-    if i == 0:
-        return float(f[0])
+    if i == 0:   # already below -3 dB at the first point: no measurable bandwidth
+        return math.nan
     x0, x1 = math.log(f[i - 1]), math.log(f[i])
     y0, y1 = 20 * math.log10(a[i - 1] / ref), 20 * math.log10(a[i] / ref)
     return float(math.exp(x0 + (-3.0103 - y0) * (x1 - x0) / (y1 - y0)))
@@ -90,13 +90,9 @@ def bw_3db(f, h) -> float:
 
 @measure("thd")
 def thd(y, n_periods: int, n_harm: int = 9) -> float:
-    """THD in % of a record holding exactly n_periods of the fundamental (uniform samples)."""
-    y = np.asarray(y, float)
-    y = y - y.mean()
-    Y = np.abs(np.fft.rfft(y))
-    fund = Y[n_periods]
-    harm = [Y[k * n_periods] for k in range(2, n_harm + 1) if k * n_periods < Y.size]
-    return float(100 * math.sqrt(sum(h * h for h in harm)) / fund)
+    """THD in % of a record holding exactly n_periods of the fundamental (evas.spectral)."""
+    from .spectral import thd as _thd
+    return _thd(y, n_periods, n_harm)
 
 
 def resample_uniform(t, y, t0, t1, n):

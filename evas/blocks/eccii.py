@@ -14,6 +14,7 @@ import numpy as np
 
 from .. import corners as _corners
 from .. import gmid, sim
+from .. import measure as ms
 from . import Measurement, register
 
 BLOCK = "eccii"
@@ -199,20 +200,7 @@ def ac_analysis() -> list[sim.Analysis]:
     return [sim.Analysis(cmd="ac dec 20 1e4 1e9", save=["i(vzp)", "i(vzn)"], name="ac")]
 
 
-def bw3db(f, h) -> float:
-    m = np.abs(h)
-    ref = m[0]
-    below = np.where(m < ref / math.sqrt(2))[0]
-    if len(below) == 0:
-        return math.nan
-    j = below[0]
-    if j == 0:
-        return math.nan
-    # log interpolation between j-1 and j
-    y0, y1 = 20 * np.log10(m[j - 1] / ref), 20 * np.log10(m[j] / ref)
-    x0, x1 = np.log10(f[j - 1]), np.log10(f[j])
-    x = x0 + (-3.0103 - y0) * (x1 - x0) / (y1 - y0)
-    return float(10 ** x)
+bw3db = ms.bw_3db
 
 
 def measure_ac(res, ks=KS) -> tuple:
@@ -242,16 +230,9 @@ def tran_analysis() -> list[sim.Analysis]:
 
 
 def thd(t, y, f0=FSIG, nper=4, nharm=9) -> float:
-    """THD (%) by FFT over an integer number of periods (uniform resampling)."""
+    """THD (%) by FFT over the last `nper` periods (uniform resampling)."""
     T = nper / f0
-    n = 512 * nper
-    tt = t[-1] - T + np.arange(n) * (T / n)
-    yy = np.interp(tt, t, y)
-    yy = yy - yy.mean()
-    Y = np.abs(np.fft.rfft(yy)) / n
-    fund = Y[nper]
-    harm = [Y[nper * h] for h in range(2, nharm + 1) if nper * h < len(Y)]
-    return float(100 * math.sqrt(sum(h * h for h in harm)) / fund)
+    return ms.thd(ms.resample_uniform(t, y, t[-1] - T, t[-1], 512 * nper), nper, nharm)
 
 
 def measure_tran(res, ks=KS) -> tuple:
