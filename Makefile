@@ -50,6 +50,9 @@ corners: $(STAMP) ## Full-form corner run of BLOCK (all corners incl. sf/fs)
 yield: $(STAMP) ## Monte Carlo yield at 1.08 V: BLOCK=… N=… (resumes an interrupted run)
 	$(EVAS) yield --block $(BLOCK) -n $(N)
 
+faults: $(STAMP) $(SIGNOFF_STAMP) ## Planted faults alone (fresh folders), fault matrix in reports/faults.md
+	$(EVAS) faults
+
 hand: $(STAMP) ## Hand analysis of SPEC as JSON
 	$(EVAS) hand $(SPEC) --json
 
@@ -62,4 +65,4 @@ spec-doc: $(STAMP) ## Regenerate docs/spec-table.md from specs/limits.yaml
 clean: ## Remove generated build output (build/)
 	rm -rf build
 
-.PHONY: help install size test test-full check corners yield hand validate spec-doc clean
+.PHONY: help install size test test-full check corners yield faults hand validate spec-doc clean

@@ -179,7 +179,22 @@ def section_sch(d: dict, title: str, eccii_dir: str = "../eccii") -> str:
         out.append(_lab(n, ox, oy - 30, a))
         n += 1
         out.append(_lab(n, ox, oy + 30, "vcm"))
-    for j, (cn, a) in enumerate([("C1", "n2"), ("C2", "n3")]):
+    comp = bq.get("RC1") is not None
+    if comp:   # integrator phase-lead resistors in series with C1 / C2
+        for j, (rn, a, b) in enumerate([("RC1", "n2", "n2c"), ("RC2", "n3", "n3c")]):
+            g = bq[rn]
+            ox, oy = 1500 + j * 150, 400
+            val = d["elements"][rn]["value"]
+            out.append(f"C {{sg13g2_pr/rppd.sym}} {ox} {oy} 0 0 {{name={rn} w={g['w']} l={g['l']} "
+                       f"model=rppd body=vss spiceprefix=X b=0 m=1 value={val:.6g}}}")
+            n += 1
+            out.append(_lab(n, ox, oy - 30, a))
+            n += 1
+            out.append(_lab(n, ox, oy + 30, b))
+    caps = [("C1", "n2c" if comp else "n2"), ("C2", "n3c" if comp else "n3")]
+    if bq.get("CP4") is not None:
+        caps.append(("CP4", "x4"))
+    for j, (cn, a) in enumerate(caps):
         g = bq[cn]
         ox, oy = 1200 + j * 150, 400
         out.append(f"C {{sg13g2_pr/cap_cmim.sym}} {ox} {oy} 0 0 {{name={cn} model=cap_cmim "

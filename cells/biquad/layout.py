@@ -393,7 +393,12 @@ def build(out, fault=""):
     xr0 = ring_in[2] + RING_W + 6.0
     yrb = CH1 + 2.0
     vcm_top = []
-    for k, d in enumerate(T["res"]):
+    # grounded resistors (far end on vcm) first, then the series ones (integrator phase
+    # lead RC1/RC2: far end on the capacitor's own net, taken down beside the body)
+    rnet_b = max((d["nets"][1] for d in T["res"]), key=lambda n: sum(x["nets"][1] == n for x in T["res"]))
+    res_sorted = [d for d in T["res"] if d["nets"][1] == rnet_b] + [d for d in T["res"] if d["nets"][1] != rnet_b]
+    vcm_res = []
+    for k, d in enumerate(res_sorted):
         a, b, sub = d["nets"]
         x = xr0 + k * 3.2
         kit.rppd(top, x, yrb, float(d["w"]), float(d["l"]), b=0)
@@ -404,19 +409,28 @@ def build(out, fault=""):
             kit.box(top, "Metal4", xc - 0.2, ty[a] - 0.3, xc + 0.2, yb)
             kit.box(top, "Via3", xc - 0.095, ty[a] - 0.095, xc + 0.095, ty[a] + 0.095)
             conn[a].append(xc)
-        kit.via(top, xc, yt, "Metal1", "Metal2")
-        vcm_top.append(xc)
-        rnet_b = b
+        if b == rnet_b:
+            kit.via(top, xc, yt, "Metal1", "Metal2")
+            vcm_top.append(xc)
+            vcm_res.append(d)
+        else:
+            xj = x + float(d["w"]) + 0.6
+            kit.via(top, xc, yt, "Metal1", "Metal4")
+            kit.box(top, "Metal4", xc - 0.2, yt - 0.2, xj + 0.2, yt + 0.2)
+            kit.box(top, "Metal4", xj - 0.2, ty[b] - 0.3, xj + 0.2, yt + 0.2)
+            kit.box(top, "Via3", xj - 0.095, ty[b] - 0.095, xj + 0.095, ty[b] + 0.095)
+            conn[b].append(xj)
+    x_res_end = xr0 + (len(res_sorted) - 1) * 3.2 + 1.0
     ymax_r = max(yrb + float(d["l"]) for d in T["res"]) + 0.28
     xv = xr0 - 2.0
     ybar = ymax_r + 1.5
-    for xc, d in zip(vcm_top, T["res"]):
+    for xc, d in zip(vcm_top, vcm_res):
         kit.box(top, "Metal2", xc - 0.2, yrb + float(d["l"]) + 0.28, xc + 0.2, ybar)
     kit.box(top, "Metal2", xv - 0.2, ybar - 0.2, vcm_top[-1] + 0.2, ybar + 0.2)
     kit.box(top, "Metal2", xv - 0.2, ty[rnet_b], xv + 0.2, ybar)
     kit.via(top, xv, ty[rnet_b], "Metal2", "Metal3")
     conn[rnet_b].append(xv)
-    x_right = vcm_top[-1] + 3.0
+    x_right = x_res_end + 3.0
     # ---- capacitors right of the array, below the channel, over a Metal4 vss plate
     cx0 = xr0
     cap_plates_m4 = []
@@ -428,7 +442,7 @@ def build(out, fault=""):
         w = float(cs[0]["w"])
         up = col % 2 == 1                      # odd columns above the channel, right of the resistors
         # (the lower column sits left of the resistor stubs: its vss strap must not cross them)
-        x = (vcm_top[-1] + 6.0 + 2.6) if up else cx0 - 1.55 + (col // 2) * (w + 12.0)
+        x = (x_res_end + 6.0 + 2.6) if up else cx0 - 1.55 + (col // 2) * (w + 12.0)
         if up:
             x += (col // 2) * (w + 12.0)
         yb = CH1 + 2.6 if up else cap_y_top

@@ -49,7 +49,8 @@ def refined(spec_name: str) -> dict | None:
     return (yaml.safe_load(f.read_text()) or {}).get("refined")
 
 
-def design(spec=None, ia: float | None = None, use_refined: bool = True) -> dict:
+def design(spec=None, ia: float | None = None, use_refined: bool = True,
+           compensate: bool = True) -> dict:
     """Element values and geometry from the spec (hand equations, equal R and C), with
     the pymoo refinement of `evas size` applied when it exists."""
     spec = spec or load_spec(SPEC)
@@ -67,6 +68,22 @@ def design(spec=None, ia: float | None = None, use_refined: bool = True) -> dict
         side = math.sqrt(C / C_AREA) * 1e-6
         w = round(side * 1e6, 1) * 1e-6
         elements[n] = dict(value=C * csc, w=w, l_num=cmim_l(C, w) * csc)
+    # integrator phase lead against the conveyors' excess delay tau (measured by EVAS on
+    # the ECCII's filter-drive bench at tt, k = 1): loop kb1 (E2, E5) carries 2 tau and
+    # sees the lead of C1 only, loop kb0 (E2, E3, E7) carries 3 tau and sees both, so
+    # RC1*C1 = 2 tau and RC2*C2 = tau cancel both loops to first order.
+    if compensate:
+        from . import eccii
+        tau = eccii.excess_delay("tt", 1.0, s.f0)
+        for n, cn, mult in (("RC1", "C1", 2.0), ("RC2", "C2", 1.0)):
+            R = mult * tau / elements[cn]["value"]
+            elements[n] = dict(value=R, w=RPPD_W, l_num=rppd_l(R), tau=tau)
+        # the HP path (E4 alone) keeps one conveyor delay; a cap at X4 with R4*CP4 = tau
+        # leads it back, so LP, BP and HP leave with the same net phase (LP-notch depth)
+        if "R4" in elements:
+            C = tau / elements["R4"]["value"]
+            w = round(math.sqrt(C / C_AREA), 1) * 1e-6
+            elements["CP4"] = dict(value=C, w=w, l_num=cmim_l(C, w), tau=tau)
     return dict(elements=elements, f0=s.f0, q=s.q, gains=s.gains.model_dump(), ia=ia,
                 response=s.response, fz=s.fz)
 
@@ -77,7 +94,7 @@ def _fmt_len(x: float) -> str:
 
 def bq_context(d: dict, fixed: bool, prefix: str = "") -> dict:
     bq = {}
-    for n in ["R1", "R2", "R3", "R4", "R5", "R6", "R7", "R8", "C1", "C2"]:
+    for n in ["R1", "R2", "R3", "R4", "R5", "R6", "R7", "R8", "C1", "C2", "RC1", "RC2", "CP4"]:
         g = d["elements"].get(n)
         if g is None:
             bq[n] = None
@@ -164,16 +181,19 @@ def _fit(p, d, f0_guess):
     integrators' low-frequency zero and the conveyors' high-frequency poles disturb the
     LP shape least), with a common second-order parasitic factor P(s). BP and HP gains
     are then read against that fitted denominator: g_bp = |BP(f0)|/|P(f0)|,
-    g_hp = |HP(3 f0)| / |s^2/D(s) P(s)| at 3 f0."""
+    g_hp = |HP(3 f0)| / |s^2/D(s)| at 3 f0 (see below)."""
     a = p["ac"]
     f = a["frequency"].real
     r = ms.fit_section(f, lp=a["i(vlp)"], f0_guess=f0_guess, q_guess=d["q"], band=(0.05, 2.0))
     x0 = 1j * r["f0"] / r["fp"]
     P = lambda x: 1 / (1 + x / r["qp"] + x * x)
     r["g_bp"] = abs(ms.at_freq(f, a["i(vbp)"], r["f0"])) / abs(P(x0))
+    # HP: read at 3 f0 against s^2/D alone. P(s) is fitted on the LP, whose path carries
+    # three conveyors and both integrator leads (RC1, RC2); the HP path is one conveyor
+    # with its own lead (CP4), so dividing it by P would bias it by the leads' difference.
     f3 = 3 * r["f0"]
     lp_, bp_, hp_ = ms._biquad_terms(np.array([f3]), r["f0"], r["q"])
-    r["g_hp"] = abs(ms.at_freq(f, a["i(vhp)"], f3)) / abs(hp_[0] * P(1j * f3 / r["fp"]))
+    r["g_hp"] = abs(ms.at_freq(f, a["i(vhp)"], f3)) / abs(hp_[0])
     return r
 
 
@@ -427,7 +447,7 @@ def area_estimate(d) -> float:
 
 
 MC_FIGURES = {"f0": ("f0", "MHz"), "q": ("q", ""), "lp_gain": ("lp_gain", ""),
-              "bp_gain": ("bp_gain", ""), "hp_gain": ("hp_gain", "")}
+              "bp_gain": ("bp_gain", ""), "hp_gain": ("hp_gain", ""), "kb0_trim": ("kb0_trim", "")}
 _MC_SETUP = {}
 
 
@@ -443,18 +463,29 @@ def _mc_setup():
 
 
 def mc_figures(seeds):
+    """Per instance, as a chip is trimmed: an untrimmed run at the base-corner trim gives
+    Q, the gains and the instance's own kb0 trim; a second run with that trim (kb1 =
+    sqrt(kb0) moves with it, the EVAS law that holds Q) gives the trimmed f0."""
     d, libs, trim = _mc_setup()
     c = cs.mc_corner()
-    b = sim.run_batch(c, _ac_net(d, libs)(c), [dict(kb0=trim)] * len(seeds),
-                      [sim.Analysis(AC_CMD, AC_SAVE, "ac")], "biquad_mc", seeds=list(seeds))
-    recs = []
+    net = _ac_net(d, libs)(c)
+    an = [sim.Analysis(AC_CMD, AC_SAVE, "ac")]
+    b = sim.run_batch(c, net, [dict(kb0=trim)] * len(seeds), an, "biquad_mc", seeds=list(seeds))
+    recs, fits = [], {}
     for s, p in zip(seeds, b.points):
-        if not p.ok:
-            recs.append(dict(seed=s, ok=False, error=p.error))
+        fits[s] = _fit(p, d, d["f0"]) if p.ok else None
+    own = {s: trim * (d["f0"] / f["f0"]) ** 2 for s, f in fits.items() if f is not None}
+    ts = [s for s in seeds if s in own]
+    b2 = sim.run_batch(c, net, [dict(kb0=own[s], kb1=math.sqrt(own[s] / trim)) for s in ts], an,
+                       "biquad_mc_trim", seeds=ts) if ts else None
+    f2 = {s: (_fit(p, d, d["f0"]) if p.ok else None) for s, p in zip(ts, b2.points)} if b2 else {}
+    for s, p in zip(seeds, b.points):
+        f = fits[s]
+        if f is None or f2.get(s) is None:
+            recs.append(dict(seed=s, ok=False, error=p.error or "trimmed run failed"))
             continue
-        f = _fit(p, d, d["f0"])
-        recs.append(dict(seed=s, ok=True, f0=f["f0"] / 1e6, q=f["q"], lp_gain=f["g_lp"],
-                         bp_gain=f["g_bp"], hp_gain=f["g_hp"], kb0_trim=trim))
+        recs.append(dict(seed=s, ok=True, f0=f2[s]["f0"] / 1e6, f0_untrimmed=f["f0"] / 1e6, q=f["q"],
+                         lp_gain=f["g_lp"], bp_gain=f["g_bp"], hp_gain=f["g_hp"], kb0_trim=own[s]))
     return recs
 
 

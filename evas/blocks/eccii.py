@@ -43,7 +43,8 @@ SIZING: dict[str, dict] = {
     "mn1":   dict(w=20, l=0.5, ng=2, m=1),    # input pair
     "mp1":   dict(w=40, l=0.5, ng=4, m=1),    # PMOS mirror load
     "mpx":   dict(w=160, l=0.5, ng=16, m=1),  # X driver (and copy MPC), 4x mp1
-    "mnxc":  dict(w=20, l=0.13, ng=2, m=1),   # its cascode
+    "mpxc":  dict(w=80, l=0.25, ng=8, m=1),   # cascodes of MPX and MPC (gate vcp, mpuc density)
+    "mnxc":  dict(w=20, l=0.13, ng=2, m=1),   # cascode of MNX
     # translinear gain cell
     "md":    dict(w=300, l=0.5, ng=15, m=1),  # D1, D2, D1-copy (L=0.5: kit dl_mm = 2 nm is absolute)
     "mcd":   dict(w=50, l=0.13, ng=5, m=1),   # their cascodes
@@ -51,11 +52,11 @@ SIZING: dict[str, dict] = {
     "mnbu":  dict(w=10, l=4.0, ng=1, m=1),    # IB unit: reference diode x2, tail IB/2 x1
     "mnbc":  dict(w=40, l=0.13, ng=4, m=1),   # their cascodes (unit)
     "mnvb":  dict(w=0.4, l=4.0, ng=1, m=1),   # vcb diode (IA/8)
-    "m3":    dict(w=240, l=0.35, ng=24, m=1), # M3/M4 (IC low at k=2; L sets n_M against n_D)
+    "m3":    dict(w=360, l=0.45, ng=36, m=1), # M3/M4 (IC low at k=2; L sets n_M against n_D)
     "m3c":   dict(w=60, l=0.13, ng=6, m=1),   # M3/M4 cascodes (gate vcd)
     # output
     "mni":   dict(w=1.25, l=1.0, ng=1, m=1),  # load pedestal I0 (about IA/8) at na3 and nb4
-    "mpl":   dict(w=20, l=0.5, ng=2, m=1),    # PMOS diode loads, unit of PMOS mirrors
+    "mpl":   dict(w=20, l=0.75, ng=2, m=1),    # PMOS diode loads, unit of PMOS mirrors
     "mpoc":  dict(w=10, l=0.25, ng=1, m=1),   # PMOS output cascode (unit)
     "mno":   dict(w=3, l=3.0, ng=1, m=1),     # NMOS output mirror (unit)
     "mnoc":  dict(w=3, l=0.25, ng=1, m=1),    # NMOS output cascode (unit)
@@ -217,6 +218,48 @@ def measure_ac(res, ks=KS) -> tuple:
     if any(math.isnan(v) for v in vals):
         return math.nan, False, bws
     return min(vals), True, bws
+
+
+# ---------------------------------------------------------------- filter-drive bench
+def vdrive_analysis(f0: float = FSIG) -> list[sim.Analysis]:
+    return [sim.Analysis(cmd=f"ac lin 1 {f0:g} {f0:g}", save=["i(vzp)", "i(vzn)"], name="ac")]
+
+
+def measure_vdrive(res, ks=KS) -> dict:
+    """Y driven with 1 V AC, X loaded by RLOAD: the conveyor as a filter uses it (X swings
+    with Y). Returns {(pol, k): (|iz/ix|/k, delay s)} at the bench frequency, ix = vy/RLOAD."""
+    out = {}
+    for k, p in zip(ks, res.points):
+        if not p.ok:
+            continue
+        a = p["ac"]
+        w = 2 * math.pi * float(np.real(a["frequency"][0]))
+        for pol, sgn in (("p", 1), ("n", -1)):
+            g = sgn * complex(a[f"i(vz{pol})"][0]) * RLOAD / k
+            out[(pol, k)] = (abs(g), -math.atan2(g.imag, g.real) / w)
+    return out
+
+
+def excess_delay(corner_name: str = "tt", k: float = 1.0, f0: float = FSIG) -> float:
+    """Excess delay (s) of iz behind vy/R at f0, worst of ECCII+/-, as the conveyor sits in a
+    filter (bench_vdrive). The section's integrator phase-lead resistors are sized from it.
+    Cached in build/cache by the hash of the rendered bench."""
+    import hashlib
+    import json
+    c = _corners.get(corner_name)
+    net = sim.render("eccii/bench_vdrive.cir.j2", **ctx(c))
+    key = hashlib.sha1((net + f"{k}{f0}").encode()).hexdigest()[:12]
+    cache = sim.BUILD / "cache" / f"eccii_delay_{key}.json"
+    if cache.exists():
+        return json.loads(cache.read_text())["tau"]
+    res = sim.run_corners([c], lambda _c: net, [dict(ib=k * IA)], vdrive_analysis(f0), "eccii_delay")
+    m = measure_vdrive(res[c.name], ks=(k,))
+    if not m:
+        raise RuntimeError(f"eccii: filter-drive bench failed at {corner_name}: {res[c.name].points[0].error}")
+    tau = max(v[1] for v in m.values())
+    cache.parent.mkdir(parents=True, exist_ok=True)
+    cache.write_text(json.dumps({"tau": tau}))
+    return tau
 
 
 # ---------------------------------------------------------------- transient bench

@@ -33,6 +33,20 @@ X{{ inst }} {{ y }} {{ x }} {{ z }} {{ ib | replace("ib", "ia") }} {{ ib }} vdd 
 X{{ rn }} {{ a }} vcm vss rppd w={{ bq[rn].w }} l={{ bq[rn].l }} b=0
 {% endif %}
 {% endfor %}
+{% if bq.get("CP4") %}
+* HP output phase lead: cap_cmim at X4 (R4*CP4 = tau) gives the HP path the same net
+* delay as LP and BP (zero after RC1/RC2), so LP + HP cancel at w0 (notch)
+XCP4 x4 vss cap_cmim w={{ bq.CP4.w }} l={{ bq.CP4.l }}
+{% endif %}
+{% if bq.get("RC1") %}
+* integrator phase-lead: rppd in series with each C cancels the conveyors' excess delay
+* (loop kb1 = E2+E5: lead RC1*C1 = 2 tau; loop kb0 = E2+E3+E7: RC1*C1 + RC2*C2 = 3 tau)
+XRC1 n2 n2c vss rppd w={{ bq.RC1.w }} l={{ bq.RC1.l }} b=0
+XRC2 n3 n3c vss rppd w={{ bq.RC2.w }} l={{ bq.RC2.l }} b=0
+XC1 n2c vss cap_cmim w={{ bq.C1.w }} l={{ bq.C1.l }}
+XC2 n3c vss cap_cmim w={{ bq.C2.w }} l={{ bq.C2.l }}
+{% else %}
 XC1 n2 vss cap_cmim w={{ bq.C1.w }} l={{ bq.C1.l }}
 XC2 n3 vss cap_cmim w={{ bq.C2.w }} l={{ bq.C2.l }}
+{% endif %}
 .ends {{ name | default("biquad") }}

@@ -36,12 +36,16 @@ X{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} sg13_lv_{{ typ }} w={{ '%g' % p.w }}
 {{ mos('MN2', 'dx', 'x', 't1', 'vss', 'nmos', 'mn1') }}
 {{ mos('MP1', 'g', 'dx', 'vdd', 'vdd', 'pmos', 'mp1') }}
 {{ mos('MP2', 'dx', 'dx', 'vdd', 'vdd', 'pmos', 'mp1') }}
-{{ mos('MPX', 'x', 'g', 'vdd', 'vdd', 'pmos', 'mpx') }}
+* MPX and its copy MPC are cascoded at vcp: both drains sit at the same voltage, so the
+* copy stays exact when X swings with Y (uncascoded, R/r_o of MPX was +3 % of gain in a filter)
+{{ mos('MPX', 'px', 'g', 'vdd', 'vdd', 'pmos', 'mpx') }}
+{{ mos('MPXC', 'x', 'vcp', 'px', 'vdd', 'pmos', 'mpxc') }}
 {{ mos('MNX', 'xs', 'na', 'vss', 'vss', 'nmos', 'mnu', 4) }}
 {{ mos('MNXC', 'x', 'vc', 'xs', 'vss', 'nmos', 'mnxc') }}
 XCC g x cap_cmim w={{ '%g' % cc.w }}u l={{ '%g' % cc.l }}u
 * -- translinear gain cell: D1 <- IA-ix (copy of MPX), D2 <- 2IA-(IA-ix) = IA+ix
-{{ mos('MPC', 'g1', 'g', 'vdd', 'vdd', 'pmos', 'mpx') }}
+{{ mos('MPC', 'pc', 'g', 'vdd', 'vdd', 'pmos', 'mpx') }}
+{{ mos('MPCC', 'g1', 'vcp', 'pc', 'vdd', 'pmos', 'mpxc') }}
 * 2IA source, cascoded like its reference (the gain is n*I_tail/I(MPS2) exactly)
 {{ mos('MPS2', 'ps2', 'ia', 'vdd', 'vdd', 'pmos', 'mpu', 16) }}
 {{ mos('MPS2C', 'g2', 'vcp', 'ps2', 'vdd', 'pmos', 'mpuc', 16) }}

@@ -1,0 +1,224 @@
+"""Planted faults: each is planted in a fresh build folder, the checks that must catch it
+are run, and the fault matrix reports/faults.md says which checks failed (`make faults`).
+
+A fault is `caught` only when every check listed as "must fail" did fail; a check that
+could not run (simulator crash, missing tool) counts as not failed, so the fault is
+`missed` and the run exits non-zero. Each check compares a measured value with the same
+limits row the spec table uses (specs/limits.yaml), or reads the DRC/LVS result database.
+"""
+from __future__ import annotations
+
+import math
+import shutil
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import ROOT, limits
+
+BUILD = ROOT / "build" / "faults"
+REPORT = ROOT / "reports" / "faults.md"
+
+
+@dataclass
+class Check:
+    name: str            # e.g. "eccii.gain_err_k1 @tt" or "LVS"
+    failed: bool         # the check reported a failure (what a planted fault must cause)
+    detail: str = ""
+
+
+@dataclass
+class Fault:
+    name: str
+    planted: str         # what is changed
+    must_fail: list[str]
+    run: object          # callable(outdir) -> list[Check]
+    layout: bool = False
+    checks: list[Check] = field(default_factory=list)
+    seconds: float = 0.0
+    error: str = ""
+
+    @property
+    def caught(self) -> bool:
+        failed = {c.name for c in self.checks if c.failed}
+        return not self.error and all(m in failed for m in self.must_fail)
+
+
+def _row(block, par):
+    return limits.load()[(block, par)]
+
+
+def _limit_check(block, par, corner, value, note="") -> Check:
+    row = _row(block, par)
+    bad = (value is None) or math.isnan(value) or not row.passes(value)
+    v = "nothing" if value is None or math.isnan(value) else f"{value:.4g}"
+    return Check(f"{block}.{par} @{corner}", bad and value is not None and not math.isnan(value),
+                 f"measured {v} against {row.limit_text()}" + (f"; {note}" if note else ""))
+
+
+# ---------------------------------------------------------------- schematic faults
+def _eccii_n1(out: Path) -> list[Check]:
+    from . import corners as cs
+    from .blocks import eccii
+    ms = eccii.run_nominal([cs.get("tt")], fault="n1", tag="fault_eccii_n1")
+    return [_limit_check("eccii", m.parameter, m.corner, m.value)
+            for m in ms if m.parameter in ("gain_err_k1", "mirror_n")]
+
+
+def _biquad_n1(out: Path) -> list[Check]:
+    from . import corners as cs
+    from .blocks import biquad as bq
+    d = bq.design()
+    libs = bq.write_libs(d, "fault_biquad_n1", fault="n1")
+    res = bq.run_ac([cs.get("tt")], d, libs, lambda c: [dict(name="nom")], "fault_biquad_n1")
+    pts, b = res["tt"]
+    p = b.points[0]
+    if not p.ok:
+        return [Check("biquad.lp_gain @tt", False, f"simulation failed: {p.error}")]
+    r = bq._fit(p, d, d["f0"])
+    return [_limit_check("biquad", "lp_gain", "tt", r["g_lp"], "all eight conveyors at n = 1")]
+
+
+def _sh_no_boot(out: Path) -> list[Check]:
+    from . import corners as cs
+    from . import spec as specmod
+    from .blocks import sh
+    spec = specmod.load(sh.SPEC_FILE)
+    sz = sh.size_sh(spec)["sz"]
+    res = sh.run_sine([cs.get("tt")], sz, spec, sh.N_MC, sh.M_MC, "fault_sh_no_boot", fault_no_boot=True)
+    (r, p), = res["tt"]
+    if r is None:
+        return [Check("sh.sfdr @tt", False, f"simulation failed: {p.error}")]
+    return [_limit_check("sh", "sfdr", "tt", r["sfdr"], f"{sh.N_MC}-point coherent record")]
+
+
+# ---------------------------------------------------------------- layout faults
+def _cdl():
+    return ROOT / "cells" / "biquad" / "biquad.cdl"
+
+
+def _draw(out: Path, fault: str) -> Path:
+    from . import signoff
+    return signoff.draw("biquad", out / "biquad.gds", fault=fault)
+
+
+def _lvs_check(gds, out) -> Check:
+    from . import signoff
+    r = signoff.lvs(gds, _cdl(), "biquad", out / "lvs")
+    # failed = the comparison ran and named a mismatch (a crashed run is not a catch)
+    named = bool(r.devices or r.nets or r.pins or any(not v.startswith("Match") for v in r.circuits.values()))
+    return Check("LVS", (not r.match) and r.lvsdb is not None and named, r.summary())
+
+
+def _open_r5(out: Path) -> list[Check]:
+    import importlib.util
+    from . import signoff
+    gds = _draw(out, "open_r5")
+    checks = [_lvs_check(gds, out)]
+    r = signoff.pex(gds, _cdl(), "biquad", out / "pex", engine="kdb")
+    if not r.netlist:
+        return checks + [Check("biquad.q_pex @tt", False, "no extracted netlist: " + r.summary())]
+    spec = importlib.util.spec_from_file_location("biquad_post", ROOT / "cells" / "biquad" / "post.py")
+    post = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(post)
+    rows = {x.parameter: x for x in post.pex_rows(r.netlist, ("tt",), fault="open_r5")}
+    q = rows.get("q_pex")
+    if q is None:
+        return checks + [Check("biquad.q_pex @tt", False, "no q_pex row")]
+    if not q.valid:
+        # the simulation ran but no Q can be fitted (R5 open: undamped) -> the row fails;
+        # a simulator failure is not a catch
+        fitted_none = q.sim_ok
+        return checks + [Check("biquad.q_pex @tt", fitted_none, "no Q could be fitted: " + (q.note or "no value"))]
+    row = _row("biquad", "q")
+    return checks + [Check("biquad.q_pex @tt", not row.passes(q.value),
+                           f"measured {q.value:.4g} against {row.limit_text()} (post-layout)")]
+
+
+def _poly_space(out: Path) -> list[Check]:
+    from . import signoff
+    gds = _draw(out, "poly_space")
+    r = signoff.drc(gds, "biquad", out / "drc")
+    return [Check("DRC", (not r.ok) and r.lyrdb is not None and r.total > 0, r.summary().splitlines()[0])]
+
+
+def _wrong_w(out: Path) -> list[Check]:
+    return [_lvs_check(_draw(out, "wrong_w"), out)]
+
+
+def _short(out: Path) -> list[Check]:
+    return [_lvs_check(_draw(out, "short"), out)]
+
+
+FAULTS: list[Fault] = [
+    Fault("n1_eccii", "ECCII output mirrors 1:1 instead of 1:2 (n = 1, k halves)",
+          ["eccii.gain_err_k1 @tt", "eccii.mirror_n @tt"], _eccii_n1),
+    Fault("n1_biquad", "every conveyor of the section at n = 1 (the mis-sized key device: output mirror)",
+          ["biquad.lp_gain @tt"], _biquad_n1),
+    Fault("no_boot", "S/H bootstrap capacitor removed (gate driven to VDD only)",
+          ["sh.sfdr @tt"], _sh_no_boot),
+    Fault("open_r5", "R5 left unconnected in the biquad layout",
+          ["LVS", "biquad.q_pex @tt"], _open_r5, layout=True),
+    Fault("poly_space", "two gate poly lines drawn below the Gat.b spacing",
+          ["DRC"], _poly_space, layout=True),
+    Fault("wrong_w", "one unit of the MPO output mirror drawn narrower (mis-sized key device)",
+          ["LVS"], _wrong_w, layout=True),
+    Fault("short", "nets zlp and zbp shorted on Metal3",
+          ["LVS"], _short, layout=True),
+]
+
+
+def run(names: list[str] | None = None, layout: bool = True) -> list[Fault]:
+    todo = [f for f in FAULTS if (not names or f.name in names) and (layout or not f.layout)]
+    for f in todo:
+        out = BUILD / f.name
+        if out.exists():
+            shutil.rmtree(out)           # a fresh build folder per fault
+        out.mkdir(parents=True)
+        t0 = time.time()
+        try:
+            f.checks = f.run(out)
+        except Exception as e:           # noqa: BLE001 - a crash is a missed fault, recorded
+            f.error = f"{type(e).__name__}: {e}"
+        f.seconds = time.time() - t0
+        print(f"fault {f.name}: {'caught' if f.caught else 'MISSED'} ({f.seconds:.0f} s)", flush=True)
+    return todo
+
+
+def write_md(faults: list[Fault], path: Path = REPORT) -> Path:
+    lines = ["# Planted faults (`make faults`)", "",
+             "Each fault is planted in a fresh folder under build/faults/; it is `caught` only when "
+             "every check in *must fail* failed. Written by `evas.faults`.", "",
+             "| fault | planted | must fail | did fail | result | s |", "|---|---|---|---|---|---|"]
+    for f in faults:
+        did = [c for c in f.checks if c.failed]
+        didtxt = "<br>".join(f"{c.name}: {c.detail}" for c in did) or (f.error or "none")
+        lines.append(f"| {f.name} | {f.planted} | {', '.join(f.must_fail)} | {didtxt} | "
+                     f"{'caught' if f.caught else '**missed**'} | {f.seconds:.0f} |")
+    not_failed = [(f.name, c) for f in faults for c in f.checks if not c.failed]
+    if not_failed:
+        lines += ["", "Checks run that did not fail:", ""]
+        lines += [f"- {n}: {c.name}: {c.detail}" for n, c in not_failed]
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def main(argv=None) -> int:
+    import argparse
+    ap = argparse.ArgumentParser(prog="evas faults")
+    ap.add_argument("names", nargs="*", help="faults to run (default: all)")
+    ap.add_argument("--no-layout", action="store_true", help="skip the layout faults")
+    ap.add_argument("--report", default=str(REPORT))
+    a = ap.parse_args(argv)
+    known = {f.name for f in FAULTS}
+    for n in a.names:
+        if n not in known:
+            print(f"faults: unknown fault {n!r} (one of {', '.join(sorted(known))})", file=sys.stderr)
+            return 2
+    fs = run(a.names or None, layout=not a.no_layout)
+    p = write_md(fs, Path(a.report))
+    missed = [f.name for f in fs if not f.caught]
+    print(f"fault matrix: {p}  ({len(fs) - len(missed)} caught, {len(missed)} missed)")
+    return 1 if missed else 0
