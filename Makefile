@@ -13,7 +13,7 @@ N          ?= 1000
 SPEC       ?= specs/biquad_1mhz.yaml
 JOBS       ?= $(shell nproc)
 # blocks whose benches CI runs through the checker (grows as blocks land)
-CHECK_BLOCKS ?= mirror eccii
+CHECK_BLOCKS ?= mirror eccii biquad
 
 .DEFAULT_GOAL := help
 
@@ -34,9 +34,12 @@ install: $(STAMP) ## Create .venv and install EVAS with its dependencies from Py
 size: $(STAMP) ## Main job: size the 1 MHz section from specs/biquad_1mhz.yaml (SPEC=… to change)
 	$(EVAS) size $(SPEC)
 
-test: $(STAMP) $(SIGNOFF_STAMP) $(KPEX_STAMP) ## What CI runs: unit + spice tests (not slow), checker short form at tt/slow/fast with MC, faults
-	$(PYTEST) -n $(JOBS) --dist loadfile -q -ra -m "not slow" tests
-	@for b in $(CHECK_BLOCKS); do $(EVAS) check --block $$b --form short || exit 1; done
+test: $(STAMP) $(SIGNOFF_STAMP) $(KPEX_STAMP) ## What CI runs: tests, checker (tt/slow/fast + MC) per CHECK_BLOCKS, biquad sign-off, planted faults; time report
+	$(EVAS_PY) -m evas.steps \
+	  "tests=$(PYTEST) -n $(JOBS) --dist loadfile -q -ra -m 'not slow' tests" \
+	  $(foreach b,$(CHECK_BLOCKS),"check $(b)=$(EVAS) check --block $(b) --form short") \
+	  "signoff biquad=$(MAKE) --no-print-directory signoff BLOCK=biquad" \
+	  "faults=$(EVAS) faults"
 
 test-full: $(STAMP) $(SIGNOFF_STAMP) $(KPEX_STAMP) ## Every test incl. slow ones (biquad layout sign-off, S/H benches, Verilog-A vs transistor level)
 	$(PYTEST) -n $(JOBS) -q -ra tests

@@ -183,7 +183,7 @@ def section_sch(d: dict, title: str, eccii_dir: str = "../eccii") -> str:
     if comp:   # integrator phase-lead resistors in series with C1 / C2
         for j, (rn, a, b) in enumerate([("RC1", "n2", "n2c"), ("RC2", "n3", "n3c")]):
             g = bq[rn]
-            ox, oy = 1500 + j * 150, 400
+            ox, oy = 1800 + j * 150, 400
             val = d["elements"][rn]["value"]
             out.append(f"C {{sg13g2_pr/rppd.sym}} {ox} {oy} 0 0 {{name={rn} w={g['w']} l={g['l']} "
                        f"model=rppd body=vss spiceprefix=X b=0 m=1 value={val:.6g}}}")

@@ -435,16 +435,21 @@ def build(out, fault=""):
     cx0 = xr0
     cap_plates_m4 = []
     plates = {}
-    for c in T["caps"]:
+    for c in sorted(T["caps"], key=lambda c: -float(c["w"]) * float(c["l"])):
         plates.setdefault(c["nets"][0], []).append(c)
     cap_y_top = H0 - 2.0
+    x_up, x_dn = x_res_end + 6.0 + 2.6, cx0 - 1.55
     for col, (tnet, cs) in enumerate(plates.items()):
         w = float(cs[0]["w"])
         up = col % 2 == 1                      # odd columns above the channel, right of the resistors
         # (the lower column sits left of the resistor stubs: its vss strap must not cross them)
-        x = (x_res_end + 6.0 + 2.6) if up else cx0 - 1.55 + (col // 2) * (w + 12.0)
+        # columns alternate below / above the channel; each side packs left to right
         if up:
-            x += (col // 2) * (w + 12.0)
+            x = x_up
+            x_up += w + 12.0
+        else:
+            x = x_dn
+            x_dn += w + 12.0
         yb = CH1 + 2.6 if up else cap_y_top
         ys_ = []
         for c in cs:

@@ -22,6 +22,7 @@ RSH = 260.0
 WEFF_D = 0.006e-6
 C_AREA = 1.5e-15          # F/um^2
 C_PERIM = 40e-18          # F/um
+CAP_W_MAX = 45.0          # um, widest C1/C2 plate (layout: two plates stacked per column)
 VCM = 0.6
 STEP = 0.02               # sensitivity perturbation
 SENS_ELEMENTS = ["R1", "R2", "R3", "R5", "R7", "C1", "C2", "kb0", "kb1"]
@@ -65,7 +66,9 @@ def design(spec=None, ia: float | None = None, use_refined: bool = True,
         if math.isfinite(R):
             elements[n] = dict(value=R * rs, w=RPPD_W, l_num=rppd_l(R) * rs)
     for n, C in el["C"].items():
-        side = math.sqrt(C / C_AREA) * 1e-6
+        # tall, narrow plates: two MIM.g-sized plates stacked fit the conveyor row height
+        # (about 170 um) beside the resistors, which keeps the section inside 0.25 mm2
+        side = min(math.sqrt(C / C_AREA), CAP_W_MAX) * 1e-6
         w = round(side * 1e6, 1) * 1e-6
         elements[n] = dict(value=C * csc, w=w, l_num=cmim_l(C, w) * csc)
     # integrator phase lead against the conveyors' excess delay tau (measured by EVAS on
@@ -181,7 +184,7 @@ def _fit(p, d, f0_guess):
     integrators' low-frequency zero and the conveyors' high-frequency poles disturb the
     LP shape least), with a common second-order parasitic factor P(s). BP and HP gains
     are then read against that fitted denominator: g_bp = |BP(f0)|/|P(f0)|,
-    g_hp = |HP(3 f0)| / |s^2/D(s)| at 3 f0 (see below)."""
+    g_hp = |HP(3 f0)| / |s^2 (1 + s R4 CP4) / D(s)| at 3 f0 (see below)."""
     a = p["ac"]
     f = a["frequency"].real
     r = ms.fit_section(f, lp=a["i(vlp)"], f0_guess=f0_guess, q_guess=d["q"], band=(0.05, 2.0))
@@ -193,7 +196,11 @@ def _fit(p, d, f0_guess):
     # with its own lead (CP4), so dividing it by P would bias it by the leads' difference.
     f3 = 3 * r["f0"]
     lp_, bp_, hp_ = ms._biquad_terms(np.array([f3]), r["f0"], r["q"])
-    r["g_hp"] = abs(ms.at_freq(f, a["i(vhp)"], f3)) / abs(hp_[0])
+    # the designed HP numerator carries the CP4 lead zero (1 + s R4 CP4): part of the ideal
+    lead = 1.0
+    if "CP4" in d["elements"]:
+        lead = abs(1 + 2j * math.pi * f3 * d["elements"]["CP4"]["value"] * d["elements"]["R4"]["value"])
+    r["g_hp"] = abs(ms.at_freq(f, a["i(vhp)"], f3)) / abs(hp_[0]) / lead
     return r
 
 
@@ -214,7 +221,9 @@ def pass1_points(d):
         for v in (0.5, 2.0):
             pts.append(dict(name=f"{k}_{v}", **{k: v}))
     for n in SENS_ELEMENTS:
-        for sgn in (1, -1):
+        # one-sided steps: w0 and Q are power laws of every element (straight in log-log),
+        # so a forward difference from the nominal point carries no first-order error
+        for sgn in (1,):
             if n in d["elements"]:
                 pts.append(dict(name=f"s_{n}_{sgn}", **{f"{n.lower()}_l": d["elements"][n]["l_num"] * (1 + sgn * STEP)}))
             else:
@@ -275,7 +284,9 @@ def analytic():
 
 @register("biquad")
 def run(corners, form, fault=None, eccii_override=None, n_mc=None):
-    d = design()
+    # the phase-lead elements are sized from the EVAS ECCII's measured delay; a foreign
+    # conveyor (eccii_override, e.g. the ideal test-bench one) gets the plain section
+    d = design(compensate=eccii_override is None)
     tag = f"biquad_{fault or 'ok'}"
     libs = write_libs(d, tag, fault=fault, eccii_override=eccii_override)
     target = d["f0"]
@@ -385,14 +396,14 @@ def run(corners, form, fault=None, eccii_override=None, n_mc=None):
         # sensitivities by finite perturbation
         worst, detail = 0.0, {}
         for n in SENS_ELEMENTS:
-            fu, fd = get(f"s_{n}_1"), get(f"s_{n}_-1")
+            fu, fd = get(f"s_{n}_1"), nom
             if fu is None or fd is None or not rcv:
                 worst = nan
                 break
             if n in d["elements"]:
-                dlnx = 2 * STEP * rcv["dln"][n] / (2 * STEP) * (math.log(1 + STEP) - math.log(1 - STEP))
+                dlnx = rcv["dln"][n] * math.log(1 + STEP)
             else:
-                dlnx = math.log(1 + STEP) - math.log(1 - STEP)
+                dlnx = math.log(1 + STEP)
             for p, key in (("w0", "f0"), ("Q", "q")):
                 smeas = (math.log(fu[key]) - math.log(fd[key])) / dlnx
                 detail[f"S_{p}_{n}"] = smeas
@@ -425,10 +436,25 @@ def run(corners, form, fault=None, eccii_override=None, n_mc=None):
                            "ECCII section, 1 MHz Q = 0.707: transistor level (untrimmed) vs ideal",
                            "tests/cases/biquad/bench_ac.cir.j2 at " + ", ".join(curves))
     # ---- area estimate (until the layout exists)
-    M("area", "tt", area_estimate(d), "mm2", True, "device-area estimate x 2 for spacing/routing")
+    M(*layout_area(d, fault))
     # ---- Monte Carlo at the floor
     out += monte_carlo(d, libs, trims.get("tt", 1.0), n_mc, eccii_override)
     return out
+
+
+def layout_area(d, fault=None) -> tuple:
+    """(parameter, corner, value, unit, ok, note) of the `area` row: the bounding box of the
+    drawn section (cells/biquad/layout.py, the same generator `make signoff` runs); the
+    device-area estimate only when the layout cannot be drawn (then the row fails)."""
+    from .. import signoff
+    gds = sim.BUILD / "signoff" / "biquad" / "biquad.gds"
+    try:
+        gds = signoff.draw("biquad", gds)
+        return ("area", "tt", signoff.layout_area_mm2(gds, "biquad"), "mm2", True,
+                "layout bounding box, cells/biquad/layout.py")
+    except Exception as e:       # noqa: BLE001 - recorded as a failed row
+        return ("area", "tt", area_estimate(d), "mm2", False,
+                f"layout not drawn ({type(e).__name__}); device estimate only")
 
 
 def area_estimate(d) -> float:

@@ -4,6 +4,8 @@
 .include {{ eccii_lib }}
 .include {{ s1_lib }}
 .include {{ s2_lib }}
+* KLU: the 8-conveyor op needs source stepping; KLU makes each solve about 1.6x faster
+.options klu
 .param vdd={{ corner.vdd }} vcm={{ vcm }} ia={{ ia }}
 .param kb0_1=1 kb1_1=1 kb0_2=1 kb1_2=1 kint_1=1 kint_2=1 iin_amp=0 fin=3meg
 {% for n, g in s1.items() %}
