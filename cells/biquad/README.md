@@ -30,3 +30,28 @@ split into plates of l/2; rppd `l` and MIM sizes on the 10 nm grid.
 
 Faults: `open_r5`, `poly_space`, `wrong_w` (one MPO unit 0.5 µm/finger narrower),
 `short` (Metal3 bridge zlp–zbp).
+
+## Conveyor excess delay and the phase-lead elements (RC1, RC2, CP4)
+
+Measured first: with the ideal test-bench conveyor in E5/E7 only, or in all but E2/E3, the
+section moved f0 by +3…+7 % and Q, BP and HP by several percent, and each of these
+followed kb1 (w0_kb1_unchanged failed). Two causes, in order of size:
+
+1. **In-circuit gain** (fixed in the ECCII): X swings with Y in a filter; the uncascoded
+   X driver gave the copy an error R/r_o = +3 %. MPX/MPC are now cascoded.
+2. **Excess delay** τ of each conveyor (iz behind vy/R; `eccii.excess_delay()`, 9.3 ns at
+   tt, k = 1, on `bench_vdrive`). In the two loops of the section it adds a real term
+   −2 kb1 τ/T to the denominator (T = RC = 159 ns): f0 up by ≈ τ/T per conveyor, Q up,
+   and both depend on kb1. Loop kb1 (E2 → E5) carries 2τ, loop kb0 (E2 → E3 → E7) 3τ.
+
+EVAS cancels the delay to first order with grounded rppd in series with the capacitors,
+sized from the measured τ: **RC1·C1 = 2τ** (the only lead in loop kb1) and
+**RC2·C2 = τ** (RC1·C1 + RC2·C2 = 3τ in loop kb0). The outputs then leave with net delay
+0 (LP: 3τ − 3τ, BP: E2 + E6 = 2τ − RC1·C1), except HP, which is one conveyor (E4) behind;
+**CP4** (cap_cmim at X4, R4·CP4 = τ) leads it back, so LP + HP cancel at w0 (notch
+23.8 dB → 33.6 dB at tt). RC1 ≈ 1.75 kΩ (l 13.3 µm), RC2 ≈ 0.88 kΩ, CP4 ≈ 0.62 pF.
+The HP gain row is read against the designed numerator s²(1 + s·R4·CP4).
+The lead is exact only at tt, k = 1: τ is 13.5 ns at k = 0.5 and 11.9 ns at the slow corner,
+which is what remains in q_kb1_scaling (4.6–5.6 %) and w0_kb1_unchanged (2.2–2.4 %).
+A foreign conveyor (`eccii_override`, e.g. the ideal one of the topology test) gets the plain
+section.
