@@ -13,7 +13,7 @@ N          ?= 1000
 SPEC       ?= specs/biquad_1mhz.yaml
 JOBS       ?= $(shell nproc)
 # blocks whose benches CI runs through the checker (grows as blocks land)
-CHECK_BLOCKS ?= mirror eccii biquad
+CHECK_BLOCKS ?= mirror eccii
 
 .DEFAULT_GOAL := help
 

@@ -175,12 +175,39 @@ def _parse_wrdata(path: Path, save: list[str]) -> dict[str, np.ndarray]:
     return out
 
 
+KLU_LINE = re.compile(r"(?mi)^\.options?\s+klu\s*$")
+
+
 def run_batch(corner: Corner, netlist: str, points: list[dict], analyses: list[Analysis],
               tag: str, seeds: list[int] | None = None, timeout: float = 1800.0) -> BatchResult:
     """Run all points of one corner in one ngspice process.
 
     `netlist` is a rendered deck without .control/.end; it must define every swept
-    parameter with `.param`. Returns a BatchResult; never raises on a simulator failure."""
+    parameter with `.param`. Returns a BatchResult; never raises on a simulator failure.
+    A deck that asks for the KLU solver (`.options klu`, faster) gets its failed points
+    run once more with ngspice's default sparse solver, which converges some operating
+    points KLU does not; a point that fails both stays a failed point."""
+    res = _run_batch(corner, netlist, points, analyses, tag, seeds, timeout)
+    bad = [i for i, p in enumerate(res.points) if not p.ok]
+    if bad and KLU_LINE.search(netlist):
+        plain = KLU_LINE.sub("* EVAS retry: default sparse solver", netlist)
+        # keep each point's own analyses: re-run the failed ones as a batch of their own
+        sub_an = [Analysis(a.cmd, a.save, a.name, None if a.points is None else
+                           frozenset(j for j, i in enumerate(bad) if i in a.points)) for a in analyses]
+        retry = _run_batch(corner, plain, [points[i] for i in bad], sub_an, tag + "_retry",
+                           [seeds[i] for i in bad] if seeds else None, timeout)
+        for j, i in enumerate(bad):
+            r = retry.points[j]
+            r.index = i
+            if r.ok:
+                res.points[i] = r
+            else:
+                res.points[i].error += " (and with the default solver: " + (r.error or "failed") + ")"
+        res.log += "\n--- EVAS retry without KLU ---\n" + retry.log
+    return res
+
+
+def _run_batch(corner, netlist, points, analyses, tag, seeds, timeout) -> BatchResult:
     h = hashlib.sha1((netlist + repr(points) + repr(seeds)).encode()).hexdigest()[:8]
     # one folder per run: parallel workers (xdist, threads) never share or delete it
     with _lock:

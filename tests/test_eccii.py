@@ -54,6 +54,9 @@ def test_limits_cover_block():
         assert E.UNITS[p] == (r.get("unit") or ""), f"{p}: unit {E.UNITS[p]!r} != {r.get('unit')!r}"
 
 
+# the checker step of `make test` (evas check --block eccii) runs the same benches against
+# the same rows, and `make faults` plants n = 1: these three run in `make test-full`
+@pytest.mark.slow
 @pytest.mark.spice
 @pytest.mark.parametrize("corner", SHORT)
 @pytest.mark.parametrize("param", NOMINAL)
@@ -65,6 +68,7 @@ def test_eccii_within_limits(nominal, param, corner):
                        f"[{r.get('min')}, {r.get('max')}] {m.extra}")
 
 
+@pytest.mark.slow
 @pytest.mark.spice
 def test_fault_n1_is_caught(faulted):
     for p in ("mirror_n", "gain_err_k0p5", "gain_err_k1", "gain_err_k2"):
@@ -73,6 +77,7 @@ def test_fault_n1_is_caught(faulted):
         assert not passes(m), f"planted n=1 fault not caught by {p} ({m.value:.4g})"
 
 
+@pytest.mark.slow
 @pytest.mark.spice
 def test_mc_mismatch_at_floor():
     ms = {m.parameter: m for m in E.run_mc()}

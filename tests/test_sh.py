@@ -125,6 +125,7 @@ def test_mc_sfdr(measured):
     assert row.passes(m.value), m.note
 
 
+@pytest.mark.slow          # `make faults` runs the same planted fault in make test
 @pytest.mark.spice
 def test_fault_no_boot_fails_sfdr():
     """Planted fault: without the boost capacitor the gate is driven to VDD only;

@@ -45,12 +45,19 @@ def _fits(corner_list, d, libs, tag):
         f = biquad._fit(p, d, target) if p.ok else None
         out[c.name] = {"nom": f, "err": None if p.ok else p.error}
         trims[c.name] = (target / f["f0"]) ** 2 if f else 1.0
-    r2 = biquad.run_ac(corner_list, d, libs, lambda c: [dict(name="trim", kb0=trims[c.name])], tag + "_trim")
-    for c in corner_list:
-        pts, b = r2[c.name]
-        p = b.points[0]
-        out[c.name]["trim"] = biquad._fit(p, d, target) if p.ok else None
-        out[c.name]["kb0"] = trims[c.name]
+    # two trim steps (as a tester would): w0 follows sqrt(kb0) only to within the conveyor
+    # delay's change with k, so the second step takes out what the first one leaves
+    for step in (1, 2):
+        r2 = biquad.run_ac(corner_list, d, libs, lambda c: [dict(name="trim", kb0=trims[c.name])],
+                           f"{tag}_trim{step}")
+        for c in corner_list:
+            pts, b = r2[c.name]
+            p = b.points[0]
+            f = biquad._fit(p, d, target) if p.ok else None
+            out[c.name]["trim"] = f
+            out[c.name]["kb0"] = trims[c.name]
+            if step == 1 and f is not None:
+                trims[c.name] = min(2.0, max(0.5, trims[c.name] * (target / f["f0"]) ** 2))
     return out
 
 

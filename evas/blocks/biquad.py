@@ -22,6 +22,11 @@ RSH = 260.0
 WEFF_D = 0.006e-6
 C_AREA = 1.5e-15          # F/um^2
 C_PERIM = 40e-18          # F/um
+# Every R 4 % above the hand value (Q and the gains are ratios and do not move): the kb0
+# trim range (k = 0.5..2, f0 x 0.71..1.41) must cover process (untrimmed f0 0.80..1.30 MHz
+# at slow/fast) and the layout, whose extraction lifts f0 by a further ~5 % (n1 routing C
+# against R1, reports/biquad/pex_rows.csv): centred, fast after layout needs kb0 ~0.52.
+R_CENTRE = 1.04
 CAP_W_MAX = 45.0          # um, widest C1/C2 plate (layout: two plates stacked per column)
 VCM = 0.6
 STEP = 0.02               # sensitivity perturbation
@@ -64,6 +69,7 @@ def design(spec=None, ia: float | None = None, use_refined: bool = True,
     elements = {}
     for n, R in el["R"].items():
         if math.isfinite(R):
+            R = R * R_CENTRE
             elements[n] = dict(value=R * rs, w=RPPD_W, l_num=rppd_l(R) * rs)
     for n, C in el["C"].items():
         # tall, narrow plates: two MIM.g-sized plates stacked fit the conveyor row height
@@ -436,7 +442,13 @@ def run(corners, form, fault=None, eccii_override=None, n_mc=None):
                            "ECCII section, 1 MHz Q = 0.707: transistor level (untrimmed) vs ideal",
                            "tests/cases/biquad/bench_ac.cir.j2 at " + ", ".join(curves))
     # ---- area estimate (until the layout exists)
-    M(*layout_area(d, fault))
+    if fault is None and eccii_override is None:
+        M(*layout_area(d, fault))
+    else:   # a planted fault or a foreign conveyor: the layout is the clean section's
+        M("area", "tt", area_estimate(d), "mm2", True, "device-area estimate (fault/override run)")
+    # ---- post-layout: the same AC fits on the extracted netlist (own kb0 trim per corner)
+    if fault is None and eccii_override is None:
+        out += post_layout_rows(corners)
     # ---- Monte Carlo at the floor
     out += monte_carlo(d, libs, trims.get("tt", 1.0), n_mc, eccii_override)
     return out
@@ -455,6 +467,35 @@ def layout_area(d, fault=None) -> tuple:
     except Exception as e:       # noqa: BLE001 - recorded as a failed row
         return ("area", "tt", area_estimate(d), "mm2", False,
                 f"layout not drawn ({type(e).__name__}); device estimate only")
+
+
+PEX_ROWS = ("f0_pex", "q_pex", "lp_gain_pex")
+
+
+def post_layout_rows(corners) -> list[Measurement]:
+    """f0_pex / q_pex / lp_gain_pex from the extracted layout (klayout.db R/C extraction of
+    the GDS that layout_area() drew; klayout-pex does not finish on the whole section), via
+    cells/biquad/post.py. An extraction whose pins or devices do not match the schematic
+    gives failed rows."""
+    import importlib.util
+    from .. import signoff
+    gds = sim.BUILD / "signoff" / "biquad" / "biquad.gds"
+    names = [c.name for c in corners]
+    bad = lambda why: [Measurement("biquad", p, n, math.nan, "MHz" if p == "f0_pex" else "", False, why)
+                       for p in PEX_ROWS for n in names]
+    try:
+        r = signoff.pex(gds, ROOT / "cells" / "biquad" / "biquad.cdl", "biquad",
+                        sim.BUILD / "signoff" / "biquad" / "pex_check", engine="kdb")
+    except Exception as e:       # noqa: BLE001
+        return bad(f"extraction failed: {type(e).__name__}: {e}")
+    if not r.netlist or not r.ok:
+        return bad("extraction: " + r.summary())
+    spec = importlib.util.spec_from_file_location("biquad_post", ROOT / "cells" / "biquad" / "post.py")
+    post = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(post)
+    rows = post.pex_rows(r.netlist, tuple(names))
+    post.write_csv(rows)
+    return [m for m in rows if m.parameter in PEX_ROWS]
 
 
 def area_estimate(d) -> float:

@@ -45,21 +45,24 @@ evas check [--block B] [--form short|full] [--fault NAME]
 evas size SPEC
 ```
 
-## Status (end of the first session, 2026-12-16)
+## Status (end of the second session, 2026-12-16)
 
 | block | state | where it stands |
 |---|---|---|
-| foundation | done | spec validation, hand analysis (`H` = 0.513, kT/C 64.4 uV), corner set, batched runner, limits table + milestone-1 lock, checker |
-| `eccii` | done, in CI | every row passes at tt/slow/fast; 40-run MC at 1.08 V passes the revised 7.5 % MC limit (written reason in `specs/limits.yaml`) |
-| `biquad` | built, **rows fail** | transistor-level section runs; untrimmed w0 is 12 % above 1/RC and BP/HP gains are 1.10/1.19 (ECCII- excess gain and HF peaking in the loop, see issue notes); not in `CHECK_BLOCKS` yet |
-| biquad layout | DRC 0, LVS match | `make layout drc lvs layout-check BLOCK=biquad`; klayout-pex does not finish on the whole section (42 min, 7 GB): post-layout rows come from the klayout.db lumped-C fallback |
-| `video4` | built | benches and measurements exist; not yet run through the checker at transistor level |
+| foundation | done | spec validation, hand analysis (`H` = 0.513, kT/C 64.4 uV), corner set, batched runner (KLU with a default-solver retry of failed points), limits table + milestone-1 lock, checker |
+| `eccii` | done, in CI | X driver and its copy cascoded (in a filter X swings: +3 % gain error before), M3/M4 and PMOS mirrors resized; every row passes at tt/slow/fast and in the 40-run MC |
+| `biquad` | rows pass (by hand) | integrator phase-lead rppd (RC1, RC2) and HP lead cap CP4 sized from the conveyor's measured delay; `make check BLOCK=biquad` passes f0/Q/tuning/invariants/sensitivities/gains/notch/THD/area/MC at tt/slow/fast (see `reports/spec_table.csv`); not yet in the default `CHECK_BLOCKS` of `make test` (time and a 90 % MC yield at its limit) |
+| biquad layout | DRC 0, LVS match, 0.2425 mm2 | `make signoff BLOCK=biquad` (in `make test`); post-layout rows `f0_pex`, `q_pex`, `lp_gain_pex` come from the klayout.db R/C extraction (klayout-pex does not finish on the whole section) |
+| `video4` | built | not yet moved to the compensated section; blocked on that |
 | `sh` | built, **2 rows fail** | SFDR 68-74 dB, noise, trnoise, MC pass; pedestal (3.4 mV vs 2) and transient vgs_max (1.46-1.6 V vs 1.32) fail |
-| views | done | Verilog-A (OpenVAF), xschem biquad/video4, LEF (Magic), datasheets |
+| views | done | Verilog-A (OpenVAF), xschem eccii/biquad/video4, LEF (Magic), datasheets |
+| faults | `make faults` | n = 1 (eccii, biquad), no bootstrap (sh), open R5, poly spacing, narrow mirror unit, shorted nets; matrix in `reports/faults.md` |
 
-`make test` (CI) runs the non-slow tests and the checker for `mirror` and `eccii`;
-`make test-full` adds the slow ones (biquad layout sign-off, S/H benches, Verilog-A vs
-transistor level), some of which fail on the open rows above.
+`make test` (CI) runs the non-slow tests, the checker for `CHECK_BLOCKS` (default
+`mirror eccii`; `make test CHECK_BLOCKS="mirror eccii biquad"` adds the section), the
+biquad sign-off and `make faults`, then prints a time report (also in
+`build/time_report.txt`). `make test-full` adds the slow tests (benches that the checker
+step repeats, biquad layout faults one by one, S/H benches, Verilog-A vs transistor level).
 
 Kit facts measured on the way (worth knowing): lv NMOS VA is about 1-3 V at any L; the
 mismatch length error (dl_mm, 2 nm) is absolute, so area does not average it; a W = 5 um vs

@@ -59,6 +59,9 @@ Corners: `form` = every corner of the chosen form (short: tt, slow, fast; full a
 | thd | THD stays below 2% | <= 2 % | form | `biquad/bench_tran.cir.j2` | confirmed, at the hand-analysis largest input current |
 | supply_current | each conveyor draws at most 250 uA | <= 2000 uA | form | `biquad/bench_ac.cir.j2` | eight conveyors at the 250 uA budget each |
 | area | the section fits in 0.25 mm2 | <= 0.25 mm2 | tt | `layout` | confirmed: capacitors about 0.015 mm2 at 1.5 fF/um2, conveyors well under |
+| f0_pex | still in spec after parasitic extraction (f0 is 1 MHz) | 0.98 .. 1.02 MHz | form | `layout PEX (klayout.db R/C) + biquad/bench_ac.cir.j2` | as f0: the extracted section after its own kb0 trim per corner |
+| q_pex | still in spec after parasitic extraction (Q = 0.707) | 0.636 .. 0.778 | form | `layout PEX (klayout.db R/C) + biquad/bench_ac.cir.j2` | as q |
+| lp_gain_pex | still in spec after parasitic extraction (LP gain 1) | 0.9 .. 1.1 | form | `layout PEX (klayout.db R/C) + biquad/bench_ac.cir.j2` | as lp_gain |
 | mc_yield | Monte Carlo yield at the 1.08 V floor | >= 90 % | mc | `biquad/bench_ac.cir.j2` | 40 fixed-seed mismatch runs at 1.08 V against the table's f0/q/gain rows |
 
 ## video4
