@@ -122,7 +122,7 @@ def _open_r5(out: Path) -> list[Check]:
     spec = importlib.util.spec_from_file_location("biquad_post", ROOT / "cells" / "biquad" / "post.py")
     post = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(post)
-    rows = {x.parameter: x for x in post.pex_rows(r.netlist, ("tt",), fault="open_r5")}
+    rows = {x.parameter: x for x in post.pex_rows(r.netlist, ("tt",), fault="open_r5", trim=False)}
     q = rows.get("q_pex")
     if q is None:
         return checks + [Check("biquad.q_pex @tt", False, "no q_pex row")]

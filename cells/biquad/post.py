@@ -34,10 +34,10 @@ def post_layout_lib(pex_netlist, biquad_lib) -> Path:
     return signoff.post_layout_netlist(pex_netlist, biquad_lib, "biquad", Path(biquad_lib).parent / "biquad_pex.lib")
 
 
-def _fits(corner_list, d, libs, tag):
+def _fits(corner_list, d, libs, tag, klu=True, trim=True):
     """Untrimmed fit, then the kb0 trim to the target f0 and the trimmed fit."""
     target = d["f0"]
-    r1 = biquad.run_ac(corner_list, d, libs, lambda c: [dict(name="nom")], tag + "_nom")
+    r1 = biquad.run_ac(corner_list, d, libs, lambda c: [dict(name="nom")], tag + "_nom", klu=klu)
     out, trims = {}, {}
     for c in corner_list:
         pts, b = r1[c.name]
@@ -47,9 +47,12 @@ def _fits(corner_list, d, libs, tag):
         trims[c.name] = (target / f["f0"]) ** 2 if f else 1.0
     # two trim steps (as a tester would): w0 follows sqrt(kb0) only to within the conveyor
     # delay's change with k, so the second step takes out what the first one leaves
-    for step in (1, 2):
+    for c in corner_list:
+        out[c.name].setdefault("trim", None)
+        out[c.name].setdefault("kb0", math.nan)
+    for step in ((1, 2) if trim else ()):
         r2 = biquad.run_ac(corner_list, d, libs, lambda c: [dict(name="trim", kb0=trims[c.name])],
-                           f"{tag}_trim{step}")
+                           f"{tag}_trim{step}", klu=klu)
         for c in corner_list:
             pts, b = r2[c.name]
             p = b.points[0]
@@ -61,14 +64,17 @@ def _fits(corner_list, d, libs, tag):
     return out
 
 
-def pex_rows(pex_netlist=PEX, corner_names=("tt", "slow", "fast"), fault=None) -> list[Measurement]:
+def pex_rows(pex_netlist=PEX, corner_names=("tt", "slow", "fast"), fault=None,
+             trim: bool = True) -> list[Measurement]:
+    """trim=False: untrimmed fits only (f0_pex then has no value); a planted fault needs Q only."""
     d = biquad.design()
     corner_list = [cs.get(n) for n in corner_names]
     tag = "biquad_pex" + (f"_{fault}" if fault else "")
     e_lib, b_lib = biquad.write_libs(d, tag, fixed=True)
     wrap = post_layout_lib(pex_netlist, b_lib)
-    sch = _fits(corner_list, d, (e_lib, b_lib), tag + "_sch")
-    pex = _fits(corner_list, d, (e_lib, wrap), tag + "_lay")
+    sch = _fits(corner_list, d, (e_lib, b_lib), tag + "_sch", trim=trim)
+    # the extracted netlist: KLU rarely converges its op, so the default solver directly
+    pex = _fits(corner_list, d, (e_lib, wrap), tag + "_lay", klu=False, trim=trim)
     rows = []
     nan = math.nan
     for c in corner_list:

@@ -177,11 +177,11 @@ AC_CMD = "ac dec 15 20k 200meg"
 AC_SAVE = ["i(vlp)", "i(vbp)", "i(vhp)"]
 
 
-def _ac_net(d, libs, n_conv=N_CONV):
+def _ac_net(d, libs, n_conv=N_CONV, klu=True):
     def net(c):
         return sim.render("biquad/bench_ac.cir.j2", corner=c, corner_libs=sim.lib_lines(c),
                           eccii_lib=libs[0], biquad_lib=libs[1], vcm=VCM, ia=d["ia"],
-                          elements=_elements_ctx(d), n_conv=n_conv)
+                          elements=_elements_ctx(d), n_conv=n_conv, klu=klu)
     return net
 
 
@@ -241,8 +241,8 @@ def _strip(pts):
     return [{k: v for k, v in p.items() if k != "name"} for p in pts]
 
 
-def run_ac(corners, d, libs, points_fn, tag):
-    net = _ac_net(d, libs)
+def run_ac(corners, d, libs, points_fn, tag, klu=True):
+    net = _ac_net(d, libs, klu=klu)
     # the op of the supply current only at point 0 (an ac solves its own op anyway)
     an = [sim.Analysis("op", ["i(vdd)"], "op", frozenset({0})), sim.Analysis(AC_CMD, AC_SAVE, "ac")]
     pts = {c.name: points_fn(c) for c in corners}

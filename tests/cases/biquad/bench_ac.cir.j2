@@ -3,8 +3,10 @@
 {{ corner_libs }}
 .include {{ eccii_lib }}
 .include {{ biquad_lib }}
+{% if klu | default(true) %}
 * KLU: the 8-conveyor op needs source stepping; KLU makes each solve about 1.6x faster
 .options klu
+{% endif %}
 .param vdd={{ corner.vdd }} vcm={{ vcm }} ia={{ ia }}
 .param kin=1 ka0=1 ka1=1 ka2=1 kb0=1 kb1=1 kint2=1 kint3=1 iin_dc=0 iin_amp=0 fin=100k
 {% for n, g in elements.items() %}
