@@ -177,7 +177,14 @@ AC_CMD = "ac dec 15 20k 200meg"
 AC_SAVE = ["i(vlp)", "i(vbp)", "i(vhp)"]
 
 
-def _ac_net(d, libs, n_conv=N_CONV, klu=True):
+# KLU (1.6x faster per op) is off: its op does not converge at every point, and a point
+# solved by the other solver lands a few 0.1 % away, which a 2 % forward difference
+# (sens rows) turns into an error of 0.3. One solver for every point of a bench.
+KLU = False
+
+
+def _ac_net(d, libs, n_conv=N_CONV, klu=None):
+    klu = KLU if klu is None else klu
     def net(c):
         return sim.render("biquad/bench_ac.cir.j2", corner=c, corner_libs=sim.lib_lines(c),
                           eccii_lib=libs[0], biquad_lib=libs[1], vcm=VCM, ia=d["ia"],
@@ -241,7 +248,7 @@ def _strip(pts):
     return [{k: v for k, v in p.items() if k != "name"} for p in pts]
 
 
-def run_ac(corners, d, libs, points_fn, tag, klu=True):
+def run_ac(corners, d, libs, points_fn, tag, klu=None):
     net = _ac_net(d, libs, klu=klu)
     # the op of the supply current only at point 0 (an ac solves its own op anyway)
     an = [sim.Analysis("op", ["i(vdd)"], "op", frozenset({0})), sim.Analysis(AC_CMD, AC_SAVE, "ac")]
@@ -513,7 +520,7 @@ def area_estimate(d) -> float:
     return 2 * a * 1e-6
 
 
-MC_FIGURES = {"f0": ("f0", "MHz"), "q": ("q", ""), "lp_gain": ("lp_gain", ""),
+MC_FIGURES = {"q": ("q", ""), "lp_gain": ("lp_gain", ""),
               "bp_gain": ("bp_gain", ""), "hp_gain": ("hp_gain", ""), "kb0_trim": ("kb0_trim", "")}
 _MC_SETUP = {}
 
@@ -530,29 +537,25 @@ def _mc_setup():
 
 
 def mc_figures(seeds):
-    """Per instance, as a chip is trimmed: an untrimmed run at the base-corner trim gives
-    Q, the gains and the instance's own kb0 trim; a second run with that trim (kb1 =
-    sqrt(kb0) moves with it, the EVAS law that holds Q) gives the trimmed f0."""
+    """One run per instance at the base-corner trim, with the EVAS trim law: kb0 sets w0,
+    ka0 = kb0 keeps the LP gain (ka0/kb0), kb1 = sqrt(kb0) keeps Q and ka1 = kb1 keeps the BP gain. Every instance is
+    then trimmed on its own: f0 is judged by the trim it needs (kb0_trim inside 0.5..2),
+    the trim's accuracy by the corner rows f0 / w0_kb0_scaling. (A second batch re-run with
+    the instance's own trim and the same seeds did not reproduce the instances: its f0
+    scattered by 1.5 %, so it is not used.)"""
     d, libs, trim = _mc_setup()
     c = cs.mc_corner()
-    net = _ac_net(d, libs)(c)
-    an = [sim.Analysis(AC_CMD, AC_SAVE, "ac")]
-    b = sim.run_batch(c, net, [dict(kb0=trim)] * len(seeds), an, "biquad_mc", seeds=list(seeds))
-    recs, fits = [], {}
+    law = dict(kb0=trim, ka0=trim, kb1=math.sqrt(trim), ka1=math.sqrt(trim))
+    b = sim.run_batch(c, _ac_net(d, libs)(c), [law] * len(seeds),
+                      [sim.Analysis(AC_CMD, AC_SAVE, "ac")], "biquad_mc", seeds=list(seeds))
+    recs = []
     for s, p in zip(seeds, b.points):
-        fits[s] = _fit(p, d, d["f0"]) if p.ok else None
-    own = {s: trim * (d["f0"] / f["f0"]) ** 2 for s, f in fits.items() if f is not None}
-    ts = [s for s in seeds if s in own]
-    b2 = sim.run_batch(c, net, [dict(kb0=own[s], kb1=math.sqrt(own[s] / trim)) for s in ts], an,
-                       "biquad_mc_trim", seeds=ts) if ts else None
-    f2 = {s: (_fit(p, d, d["f0"]) if p.ok else None) for s, p in zip(ts, b2.points)} if b2 else {}
-    for s, p in zip(seeds, b.points):
-        f = fits[s]
-        if f is None or f2.get(s) is None:
-            recs.append(dict(seed=s, ok=False, error=p.error or "trimmed run failed"))
+        if not p.ok:
+            recs.append(dict(seed=s, ok=False, error=p.error))
             continue
-        recs.append(dict(seed=s, ok=True, f0=f2[s]["f0"] / 1e6, f0_untrimmed=f["f0"] / 1e6, q=f["q"],
-                         lp_gain=f["g_lp"], bp_gain=f["g_bp"], hp_gain=f["g_hp"], kb0_trim=own[s]))
+        f = _fit(p, d, d["f0"])
+        recs.append(dict(seed=s, ok=True, f0_at_base_trim=f["f0"] / 1e6, q=f["q"], lp_gain=f["g_lp"],
+                         bp_gain=f["g_bp"], hp_gain=f["g_hp"], kb0_trim=trim * (d["f0"] / f["f0"]) ** 2))
     return recs
 
 
