@@ -97,11 +97,11 @@ def test_lef_mirror_pins_match_cdl(tmp_path):
 BQ_GDS = ROOT / "build/signoff/biquad/biquad.gds"
 
 
-@pytest.mark.skipif(not MAGIC or not BQ_GDS.exists(), reason="magic or biquad GDS missing")
-@pytest.mark.xfail(reason="biquad layout (in progress) labels one shared `ia` pin; the "
-                          "symbol/template have ia1..ia8", strict=False)
+@pytest.mark.skipif(not MAGIC, reason="magic missing")
 def test_lef_biquad_pins_match_symbol(tmp_path):
-    lef = views.write_lef(BQ_GDS, "biquad", tmp_path / "biquad.lef", hide=True)
+    from evas import signoff
+    gds = signoff.draw("biquad", tmp_path / "biquad.gds")     # the layout of the current sizing
+    lef = views.write_lef(gds, "biquad", tmp_path / "biquad.lef", hide=True)
     pins = set(views.lef_pins(lef.read_text()))
     assert set(views.sym_pins(ROOT / "cells/biquad/biquad.sym")) <= pins
 
