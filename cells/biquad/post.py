@@ -34,7 +34,7 @@ def post_layout_lib(pex_netlist, biquad_lib) -> Path:
     return signoff.post_layout_netlist(pex_netlist, biquad_lib, "biquad", Path(biquad_lib).parent / "biquad_pex.lib")
 
 
-def _fits(corner_list, d, libs, tag, klu=True, trim=True):
+def _fits(corner_list, d, libs, tag, klu=None, trim=True):
     """Untrimmed fit, then the kb0 trim to the target f0 and the trimmed fit."""
     target = d["f0"]
     r1 = biquad.run_ac(corner_list, d, libs, lambda c: [dict(name="nom")], tag + "_nom", klu=klu)
