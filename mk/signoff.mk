@@ -47,7 +47,8 @@ layout-check: layout ## Guard rings closed, shield present, matched groups commo
 pex: layout $(KPEX_STAMP) ## klayout-pex 2.5D RC extraction of BLOCK, checked against the schematic
 	$(EVAS_PY) -m evas.signoff pex $(GDS) $(CDL) --cell $(BLOCK) --out $(SIGNOFF_DIR)/pex --engine $(PEX_ENGINE)
 
-signoff: layout $(KPEX_STAMP) ## layout + layout-check + DRC + LVS + PEX of BLOCK; fails if any check fails
+signoff: layout $(KPEX_STAMP) ## layout + layout-check + DRC + LVS + PEX of BLOCK (+ post-layout rows for biquad); fails if any check fails
 	$(EVAS_PY) -m evas.signoff all $(GDS) $(CDL) --cell $(BLOCK) --out $(SIGNOFF_DIR) --engine $(PEX_ENGINE)
+	@if [ -f cells/$(BLOCK)/post.py ]; then $(EVAS_PY) cells/$(BLOCK)/post.py --pex $(SIGNOFF_DIR)/pex/$(BLOCK)_pex.spice --check; fi
 
 .PHONY: install-signoff kpex-venv layout drc lvs layout-check pex signoff

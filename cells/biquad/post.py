@@ -111,8 +111,23 @@ if __name__ == "__main__":
     ap.add_argument("--pex", default=str(PEX))
     ap.add_argument("--corners", default="tt,slow,fast")
     ap.add_argument("--csv", default=str(REPO / "reports" / "biquad" / "pex_rows.csv"))
+    ap.add_argument("--check", action="store_true",
+                    help="hold f0_pex/q_pex/lp_gain_pex against specs/limits.yaml; exit 1 on a failure")
     a = ap.parse_args()
     rows = pex_rows(a.pex, tuple(a.corners.split(",")))
+    bad = 0
+    lim = None
+    if a.check:
+        from evas import limits
+        lim = limits.load()
     for r in rows:
-        print(f"{r.parameter:18s} {r.corner:5s} {r.value:10.5g} {r.unit:4s} {r.note}")
+        verdict = ""
+        if lim is not None and ("biquad", r.parameter) in lim:
+            ok = r.valid and lim[("biquad", r.parameter)].passes(r.value)
+            bad += not ok
+            verdict = ("pass" if ok else "FAIL") + f" ({lim[('biquad', r.parameter)].limit_text()})"
+        print(f"{r.parameter:18s} {r.corner:5s} {r.value:10.5g} {r.unit:4s} {verdict} {r.note}")
     print("wrote", write_csv(rows, a.csv))
+    if a.check:
+        print(f"post-layout: {'PASS' if not bad else f'FAIL ({bad} rows)'}")
+        sys.exit(1 if bad else 0)
