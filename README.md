@@ -51,8 +51,8 @@ evas size SPEC
 |---|---|---|
 | foundation | done | spec validation, hand analysis (`H` = 0.513, kT/C 64.4 uV), corner set, batched runner (KLU with a default-solver retry of failed points), limits table + milestone-1 lock, checker |
 | `eccii` | done, in CI | X driver and its copy cascoded (in a filter X swings: +3 % gain error before), M3/M4 and PMOS mirrors resized; every row passes at tt/slow/fast and in the 40-run MC |
-| `biquad` | rows pass (by hand) | integrator phase-lead rppd (RC1, RC2) and HP lead cap CP4 sized from the conveyor's measured delay; `make check BLOCK=biquad` passes f0/Q/tuning/invariants/sensitivities/gains/notch/THD/area/MC at tt/slow/fast (see `reports/spec_table.csv`); not yet in the default `CHECK_BLOCKS` of `make test` (time and a 90 % MC yield at its limit) |
-| biquad layout | DRC 0, LVS match, 0.2425 mm2 | `make signoff BLOCK=biquad` (in `make test`); post-layout rows `f0_pex`, `q_pex`, `lp_gain_pex` come from the klayout.db R/C extraction (klayout-pex does not finish on the whole section) |
+| `biquad` | all 71 rows pass | integrator phase-lead rppd (RC1, RC2) and HP lead cap CP4 sized from the conveyor's measured delay; `make check BLOCK=biquad` passes every row at tt/slow/fast, post-layout rows and the 40-run MC (97.5 %) included (17.7 min on 8 cores); not in the default `CHECK_BLOCKS` of `make test` (time) |
+| biquad layout | DRC 0, LVS match, 0.2425 mm2 | `make signoff BLOCK=biquad` (in `make test`, 6 min): layout check, DRC, LVS, PEX, then `f0_pex`/`q_pex`/`lp_gain_pex` against the limits (klayout.db R/C extraction; klayout-pex does not finish on the whole section) |
 | `video4` | built | not yet moved to the compensated section; blocked on that |
 | `sh` | built, **2 rows fail** | SFDR 68-74 dB, noise, trnoise, MC pass; pedestal (3.4 mV vs 2) and transient vgs_max (1.46-1.6 V vs 1.32) fail |
 | views | done | Verilog-A (OpenVAF), xschem eccii/biquad/video4, LEF (Magic), datasheets |
