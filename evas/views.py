@@ -167,30 +167,24 @@ def section_sch(d: dict, title: str, eccii_dir: str = "../eccii") -> str:
         for pin, (dx, dy) in _EPINS.items():
             n += 1
             out.append(_lab(n, ox + dx, oy + dy, nets[pin]))
-    for j, (rn, a) in enumerate(_RES):
+    comp = bq.get("RC1") is not None
+    # grounded resistors (far end on vcm), then the integrator phase-lead resistors in
+    # series with C1 / C2 (far end on the capacitor node)
+    res = [(rn, a, "vcm", j * 150) for j, (rn, a) in enumerate(_RES)]
+    if comp:
+        res += [("RC1", "n2", "n2c", 1800), ("RC2", "n3", "n3c", 1950)]
+    for rn, a, b, ox in res:
         g = bq[rn]
         if g is None:
             continue
-        ox, oy = j * 150, 400
+        oy = 400
         val = d["elements"][rn]["value"]
         out.append(f"C {{sg13g2_pr/rppd.sym}} {ox} {oy} 0 0 {{name={rn} w={g['w']} l={g['l']} "
                    f"model=rppd body=vss spiceprefix=X b=0 m=1 value={val:.6g}}}")
         n += 1
         out.append(_lab(n, ox, oy - 30, a))
         n += 1
-        out.append(_lab(n, ox, oy + 30, "vcm"))
-    comp = bq.get("RC1") is not None
-    if comp:   # integrator phase-lead resistors in series with C1 / C2
-        for j, (rn, a, b) in enumerate([("RC1", "n2", "n2c"), ("RC2", "n3", "n3c")]):
-            g = bq[rn]
-            ox, oy = 1800 + j * 150, 400
-            val = d["elements"][rn]["value"]
-            out.append(f"C {{sg13g2_pr/rppd.sym}} {ox} {oy} 0 0 {{name={rn} w={g['w']} l={g['l']} "
-                       f"model=rppd body=vss spiceprefix=X b=0 m=1 value={val:.6g}}}")
-            n += 1
-            out.append(_lab(n, ox, oy - 30, a))
-            n += 1
-            out.append(_lab(n, ox, oy + 30, b))
+        out.append(_lab(n, ox, oy + 30, b))
     caps = [("C1", "n2c" if comp else "n2"), ("C2", "n3c" if comp else "n3")]
     if bq.get("CP4") is not None:
         caps.append(("CP4", "x4"))
