@@ -94,21 +94,34 @@ def _eccii_n1(out: Path) -> list[Check]:
             for m in ms if m.parameter in ("gain_err_k1", "mirror_n")]
 
 
+def trim_checks(tr, corner: str, note: str) -> list[Check]:
+    """The checks of the n = 1 run on the block a user gets: lp_gain_untrimmed (the raw
+    figure the brief names, the tester's first measurement, all codes at k = 1), then the
+    trimmed rows and codes of the same run, so the matrix says which of them also shows
+    the fault. A run without a first measurement is not judged."""
+    if tr.untrimmed is None:
+        return [not_judged(f"biquad.lp_gain_untrimmed @{corner}", tr.error or "no measured state")]
+    checks = [_limit_check("biquad", "lp_gain_untrimmed", corner, tr.untrimmed["g_lp"], note)]
+    if not tr.judged:
+        return checks + [not_judged(f"biquad.lp_gain @{corner}", tr.error or "not trimmed")]
+    for par, k, scale in (("lp_gain", "g_lp", 1.0), ("q", "q", 1.0), ("f0", "f0", 1e-6)):
+        checks.append(_limit_check("biquad", par, corner, tr.fit[k] * scale, "trimmed state"))
+    for bus, code in tr.codes.items():
+        checks.append(_limit_check("biquad", f"{bus}_code", corner, float(code), "code the trim set"))
+    return checks
+
+
 def _biquad_n1(out: Path) -> list[Check]:
+    """n = 1 planted in every conveyor of the block a user gets (biquad_top: one iref, bias
+    tree, coded DACs, vcm buffer); the tester's trim is run on it as on any part, and the
+    raw LP gain (lp_gain_untrimmed, the tester's first measurement) must fail."""
     from . import corners as cs
     from .blocks import biquad as bq
     d = bq.design()
-    libs = bq.write_libs(d, "fault_biquad_n1", fault="n1")
-    res = bq.run_ac([cs.get("tt")], d, libs, lambda c: [dict(name="nom")], "fault_biquad_n1")
-    pts, b = res["tt"]
-    p = b.points[0]
-    if not p.ok:
-        return [not_judged("biquad.lp_gain @tt", f"simulation failed: {p.error}")]
-    try:
-        r = bq._fit(p, d, d["f0"])
-    except Exception as e:               # noqa: BLE001 - nan/empty data: no fit, no verdict
-        return [not_judged("biquad.lp_gain @tt", f"no fit: {type(e).__name__}: {e}")]
-    return [_limit_check("biquad", "lp_gain", "tt", r["g_lp"], "all eight conveyors at n = 1")]
+    tag = "fault_biquad_n1"
+    libs = bq.write_all_libs(d, tag, fault="n1")
+    tr = bq.trim_corners([cs.get("tt")], d, bq.top_net(d, libs), tag)["tt"]
+    return trim_checks(tr, "tt", "biquad_top, all codes 160, every conveyor at n = 1")
 
 
 def _sh_no_boot(out: Path) -> list[Check]:
@@ -181,8 +194,15 @@ def _open_r5(out: Path) -> list[Check]:
     r = signoff.pex(gds, _cdl(), "biquad", out / "pex", engine="kdb")
     if not r.netlist:
         return checks + [not_judged("biquad.q_pex @tt", "no extracted netlist: " + r.summary())]
-    rows = {x.parameter: x for x in load_post().pex_rows(r.netlist, ("tt",), fault="open_r5", trim=False)}
-    return checks + [q_pex_check(rows.get("q_pex"))]
+    # the q_pex row's own definition: the tester's trim on the extracted core inside the block
+    rows = {x.parameter: x for x in load_post().pex_rows(r.netlist, ("tt",), fault="open_r5", trim=True)}
+    checks.append(q_pex_check(rows.get("q_pex")))
+    for par, m in rows.items():         # what else the same run shows (information)
+        base = par.replace("_pex", "") if par.endswith("_code_pex") else None
+        if base and m.valid:
+            checks.append(_limit_check("biquad", base, "tt", m.value, "code the trim set on the extracted core"))
+            checks[-1].name = f"biquad.{par} @tt"
+    return checks
 
 
 def _poly_space(out: Path) -> list[Check]:
@@ -205,8 +225,9 @@ def _short(out: Path) -> list[Check]:
 FAULTS: list[Fault] = [
     Fault("n1_eccii", "ECCII output mirrors 1:1 instead of 1:2 (n = 1, k halves)",
           ["eccii.gain_err_k1 @tt", "eccii.mirror_n @tt"], _eccii_n1),
-    Fault("n1_biquad", "every conveyor of the section at n = 1 (the mis-sized key device: output mirror)",
-          ["biquad.lp_gain @tt"], _biquad_n1),
+    Fault("n1_biquad", "every conveyor of biquad_top (the block a user gets, tester's trim) at n = 1 "
+          "(the mis-sized key device: output mirror)",
+          ["biquad.lp_gain_untrimmed @tt"], _biquad_n1),
     Fault("no_boot", "S/H bootstrap capacitor removed (gate driven to VDD only)",
           ["sh.sfdr @tt"], _sh_no_boot),
     Fault("open_r5", "R5 left unconnected in the biquad layout",

@@ -1,18 +1,33 @@
-"""The one list of figures not yet met: specs/gaps.yaml.
+"""The one list of what stands between EVAS and a release: specs/gaps.yaml.
 
-Every row of the spec table that fails is either listed here (one entry: block,
-parameter, corner or `all`, the brief's figure, the limit, the latest measured value,
-why it is not met and what would meet it) or it fails the check. An entry whose rows
-now pass is stale and fails the check too, so the list stays true. `make test` prints
-the whole list at the end (`python -m evas.gaps`); no release is cut while it holds a
-row.
+Two kinds of entry, one list:
 
-    python -m evas.gaps [--table reports/spec_table.csv]   # print the list, with count
+* `kind: figure` (the default): a row of the spec table that fails. Every failing row
+  is either listed (block, parameter, corner or `all`, the brief's figure, the limit,
+  the latest measured value, why it is not met and what would meet it) or it fails the
+  check. An entry whose rows now pass is stale and fails the check too, so the list
+  stays true.
+* `kind: not_built`: a row, cell, view or fault of the brief that is not built yet, so
+  no table row can show it (block, item, the brief's words, what is missing today, what
+  would build it, and `done_when`: the CI evidence that lets it leave the list). Such an
+  entry never covers a table row and is never stale by a table: it leaves the list by
+  hand, when the evidence it names is in CI and passing.
+
+`make test` prints the whole list at the end (`python -m evas.gaps`); no release is cut
+while it holds an entry of either kind.
+
+    python -m evas.gaps [--table reports/spec_table.csv]   # print the list, with counts
+
+API: `load()` -> the figure entries (`Gap`, what the checker holds rows against);
+`not_built()` -> the not-built entries (`Missing`); `load_all()` -> both, from one read
+and one validation of the file; `find`/`stale` take figure entries (others are ignored);
+`render(figures, missing)` -> the printed list.
 """
 from __future__ import annotations
 
 import argparse
 import csv
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -22,11 +37,14 @@ import yaml
 from . import ROOT
 
 GAPS = ROOT / "specs" / "gaps.yaml"
+KINDS = ("figure", "not_built")
 FIELDS = ("block", "parameter", "corner", "brief", "limit", "measured", "why", "fix")
 # optional: `specs: all` marks a figure of EVAS's circuit itself, the same whatever the
 # user's numbers (e.g. the coded DACs' mismatch DNL): it stands for every spec sized with
 # the block, not only the worked example. Default `worked`.
 OPTIONAL = {"specs": ("worked", "all")}
+MISSING_FIELDS = ("block", "item", "brief", "missing", "build", "done_when")
+NAME = re.compile(r"^[a-z][a-z0-9_]*$")
 
 
 class GapsError(ValueError):
@@ -35,6 +53,7 @@ class GapsError(ValueError):
 
 @dataclass(frozen=True)
 class Gap:
+    """A figure not met: a row of specs/limits.yaml that fails."""
     block: str
     parameter: str
     corner: str          # a corner name, `mc`, or `all`
@@ -54,52 +73,126 @@ class Gap:
         return f"{self.block}.{self.parameter}@{self.corner}"
 
 
-def load(path: Path | None = None) -> list[Gap]:
-    """The gaps list; a malformed entry raises GapsError with `gaps[i].field: reason`."""
+@dataclass(frozen=True)
+class Missing:
+    """A row, cell, view or fault of the brief not built yet (`kind: not_built`)."""
+    block: str
+    item: str
+    brief: str
+    missing: str
+    build: str
+    done_when: str
+
+    def covers(self, block: str, parameter: str, corner: str) -> bool:
+        return False     # it names no row of the table
+
+    @property
+    def key(self) -> str:
+        return f"{self.block}.{self.item}"
+
+
+def _text(i: int, r: dict, fields) -> dict[str, str]:
+    for f in fields:
+        if f not in r or r[f] is None or not str(r[f]).strip():
+            raise GapsError(f"gaps[{i}].{f}: missing or empty")
+    return {f: str(r[f]).strip() for f in fields}
+
+
+def _figure(i: int, r: dict, table) -> Gap:
+    extra = set(r) - set(FIELDS) - set(OPTIONAL) - {"kind"}
+    if extra:
+        raise GapsError(f"gaps[{i}].{sorted(extra)[0]}: unknown field")
+    v = _text(i, r, FIELDS)
+    for f, allowed in OPTIONAL.items():
+        if f in r and r[f] not in allowed:
+            raise GapsError(f"gaps[{i}].{f}: must be one of {', '.join(allowed)}")
+    g = Gap(**v, **{f: r[f] for f in OPTIONAL if f in r})
+    if (g.block, g.parameter) not in table:
+        raise GapsError(f"gaps[{i}].parameter: {g.block}.{g.parameter} is not a row of specs/limits.yaml")
+    return g
+
+
+def _not_built(i: int, r: dict, table) -> Missing:
+    for f in ("parameter", "corner"):
+        if f in r:
+            raise GapsError(f"gaps[{i}].{f}: a not_built entry names no row of specs/limits.yaml "
+                            f"(no parameter or corner); a failing row is a `kind: figure` entry")
+    extra = set(r) - set(MISSING_FIELDS) - {"kind"}
+    if extra:
+        raise GapsError(f"gaps[{i}].{sorted(extra)[0]}: unknown field (not_built entries have "
+                        f"{', '.join(MISSING_FIELDS)})")
+    m = Missing(**_text(i, r, MISSING_FIELDS))
+    for f in ("block", "item"):
+        if not NAME.match(getattr(m, f)):
+            raise GapsError(f"gaps[{i}].{f}: {getattr(m, f)!r} is not a short lower-case name "
+                            f"(letters, digits, _)")
+    if (m.block, m.item) in table:
+        raise GapsError(f"gaps[{i}].item: {m.key} is a row of specs/limits.yaml: a row that fails "
+                        f"is a `kind: figure` entry, not a not_built one")
+    return m
+
+
+def load_all(path: Path | None = None) -> tuple[list[Gap], list[Missing]]:
+    """(figure entries, not-built entries) of the list; a malformed entry of either kind
+    raises GapsError with `gaps[i].field: reason`."""
     path = path or GAPS
     if not path.exists():
-        return []
+        return [], []
     d = yaml.safe_load(path.read_text()) or {}
+    if not isinstance(d, dict):
+        raise GapsError("gaps: the file must be a mapping with a `gaps:` list")
     rows = d.get("gaps") or []
     if not isinstance(rows, list):
         raise GapsError("gaps: must be a list of entries")
-    out, seen = [], set()
-    from . import limits
-    table = limits.load()
+    figs: list[Gap] = []
+    miss: list[Missing] = []
+    seen: set[str] = set()
+    table = None
     for i, r in enumerate(rows):
         if not isinstance(r, dict):
             raise GapsError(f"gaps[{i}]: must be a mapping")
-        for f in FIELDS:
-            if f not in r or r[f] is None or not str(r[f]).strip():
-                raise GapsError(f"gaps[{i}].{f}: missing or empty")
-        extra = set(r) - set(FIELDS) - set(OPTIONAL)
-        if extra:
-            raise GapsError(f"gaps[{i}].{sorted(extra)[0]}: unknown field")
-        for f, allowed in OPTIONAL.items():
-            if f in r and r[f] not in allowed:
-                raise GapsError(f"gaps[{i}].{f}: must be one of {', '.join(allowed)}")
-        g = Gap(**{f: str(r[f]).strip() for f in FIELDS}, **{f: r[f] for f in OPTIONAL if f in r})
-        if (g.block, g.parameter) not in table:
-            raise GapsError(f"gaps[{i}].parameter: {g.block}.{g.parameter} is not a row of specs/limits.yaml")
+        kind = r.get("kind", "figure")
+        if kind not in KINDS:
+            raise GapsError(f"gaps[{i}].kind: must be one of {', '.join(KINDS)}")
+        if table is None:
+            from . import limits
+            table = limits.load()
+        g = _figure(i, r, table) if kind == "figure" else _not_built(i, r, table)
         if g.key in seen:
             raise GapsError(f"gaps[{i}]: duplicate entry {g.key}")
         seen.add(g.key)
-        out.append(g)
-    return out
+        (figs if kind == "figure" else miss).append(g)
+    return figs, miss
 
 
-def find(gaps: list[Gap], row: dict) -> Gap | None:
-    for g in gaps:
+def load(path: Path | None = None) -> list[Gap]:
+    """The figure entries (what failing rows may stand in); the whole file is validated."""
+    return load_all(path)[0]
+
+
+def not_built(path: Path | None = None) -> list[Missing]:
+    """The not-built entries; the whole file is validated."""
+    return load_all(path)[1]
+
+
+def _figures(gaps) -> list[Gap]:
+    return [g for g in gaps if isinstance(g, Gap)]
+
+
+def find(gaps: list, row: dict) -> Gap | None:
+    """The figure entry that covers a table row (not-built entries never do)."""
+    for g in _figures(gaps):
         if g.covers(row["block"], row["parameter"], row["corner"]):
             return g
     return None
 
 
-def stale(gaps: list[Gap], rows: list[dict], blocks_run: list[str]) -> list[tuple[Gap, str]]:
-    """Entries of the blocks just checked that no failing row justifies any more:
-    (gap, why) -- every covered row passes, or the entry covers no row at all."""
+def stale(gaps: list, rows: list[dict], blocks_run: list[str]) -> list[tuple[Gap, str]]:
+    """Figure entries of the blocks just checked that no failing row justifies any more:
+    (gap, why) -- every covered row passes, or the entry covers no row at all. A not-built
+    entry is never stale by a table."""
     out = []
-    for g in gaps:
+    for g in _figures(gaps):
         if g.block not in blocks_run:
             continue
         cov = [r for r in rows if g.covers(r["block"], r["parameter"], r["corner"])]
@@ -117,12 +210,19 @@ def _latest(table: Path) -> dict[tuple[str, str, str], dict]:
         return {(r["block"], r["parameter"], r["corner"]): r for r in csv.DictReader(f)}
 
 
-def render(gaps: list[Gap], table: Path | None = None) -> str:
+def render(gaps: list[Gap], missing: list[Missing], table: Path | None = None) -> str:
+    """The list as `make test` prints it: counts per kind, the figures not met (with the
+    last table's values), then what is not built. `gaps: none` only when both are empty."""
     table = table or ROOT / "reports" / "spec_table.csv"
-    if not gaps:
+    gaps, missing = list(gaps), list(missing)
+    if not gaps and not missing:
         return "gaps: none"
-    latest = _latest(table)
-    lines = [f"gaps: {len(gaps)} figure(s) not yet met (specs/gaps.yaml); no release while any stands"]
+    n = len(gaps) + len(missing)
+    lines = [f"gaps: {n} entries ({len(gaps)} figure(s) not met, {len(missing)} not built) in "
+             f"specs/gaps.yaml; no release while any stands"]
+    if gaps:
+        latest = _latest(table)
+        lines.append(f"figures not met ({len(gaps)}):")
     for i, g in enumerate(gaps, 1):
         now = [f"{c}={r['measured'] or '-'} ({r['status']})" for (b, p, c), r in latest.items()
                if g.covers(b, p, c)]
@@ -132,6 +232,14 @@ def render(gaps: list[Gap], table: Path | None = None) -> str:
                   f"    measured (last table): {', '.join(now) if now else 'not in the table'}",
                   f"    why: {g.why}",
                   f"    fix: {g.fix}"]
+    if missing:
+        lines.append(f"not built ({len(missing)}):")
+    for i, m in enumerate(missing, len(gaps) + 1):
+        lines += [f"{i:2d}. {m.key} (not built)",
+                  f"    brief: {m.brief}",
+                  f"    missing: {m.missing}",
+                  f"    build: {m.build}",
+                  f"    done_when: {m.done_when}"]
     return "\n".join(lines)
 
 
@@ -139,12 +247,16 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m evas.gaps", description="print specs/gaps.yaml")
     ap.add_argument("--table", type=Path, default=None)
     a = ap.parse_args(argv)
+    from . import limits
     try:
-        gaps = load()
+        figs, miss = load_all()
     except GapsError as e:
         print(f"specs/gaps.yaml: {e}", file=sys.stderr)
         return 2
-    print(render(gaps, a.table))
+    except limits.LimitsError as e:     # the figure entries are checked against the table
+        print(f"specs/gaps.yaml: not checked, the spec table does not load: {e}", file=sys.stderr)
+        return 2
+    print(render(figs, miss, a.table))
     return 0
 
 

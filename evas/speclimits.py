@@ -1,8 +1,8 @@
 """Limits computed from the user's spec (issue 20 item 2).
 
 specs/limits.yaml is the one spec table. Its fixed min/max are the worked examples'
-(specs/biquad_1mhz.yaml, specs/video_4th.yaml, specs/sh_20msps.yaml) and stay frozen by
-specs/limits_m1.lock. A row whose limit depends on the spec's numbers also carries a
+(specs/biquad_1mhz.yaml, specs/video_4th.yaml, specs/sh_20msps.yaml) and stay locked by
+specs/limits.lock. A row whose limit depends on the spec's numbers also carries a
 written `rule:` that computes the limit from any spec of that kind:
 
     rule: {min: "f0 * (1 - 0.02)", max: "f0 * (1 + 0.02)", sig: 3,
@@ -14,7 +14,7 @@ to that many significant digits (half up, on the decimal value: 0.6075 -> 0.608)
 is the reasoning; `brief` is the row's brief for the user's spec, each `{expression}` in
 it filled in (4 significant digits). Expressions are parsed with `ast` and evaluated
 here: numbers, names, + - * / **, unary minus, parentheses and the functions sqrt, log10,
-ceil, min, max, abs; anything else raises RuleError. Rows without a rule (invariant
+ceil, floor, min, max, abs; anything else raises RuleError. Rows without a rule (invariant
 percentages, THD 2 %, mc_yield 90 %, the kit rating, every mirror/eccii row) keep
 their fixed limit for every spec.
 
@@ -77,7 +77,7 @@ QUANTITY_UNITS = {
 # cascade per-section quantities: fp<i> [MHz], qp<i>, fz<i> [MHz], i = 1, 2, ...
 _SECTION_NAME = re.compile(r"(fp|qp|fz)([1-9][0-9]*)")
 
-FUNCTIONS = {"sqrt": math.sqrt, "log10": math.log10, "ceil": math.ceil,
+FUNCTIONS = {"sqrt": math.sqrt, "log10": math.log10, "ceil": math.ceil, "floor": math.floor,
              "min": min, "max": max, "abs": abs}
 _BINOPS = {ast.Add: lambda a, b: a + b, ast.Sub: lambda a, b: a - b,
            ast.Mult: lambda a, b: a * b, ast.Div: lambda a, b: a / b,

@@ -45,12 +45,14 @@ def _run(cmd: str, limit_s: float) -> tuple[int | None, float]:
     return rc, time.time() - t0
 
 
-def gaps_text() -> str:
+def gaps_text() -> tuple[str, bool]:
+    """(the gaps list as printed, whether it could be read): both kinds of entry, figures
+    not met and what is not built (evas.gaps.render)."""
     try:
         from . import gaps
-        return gaps.render(gaps.load())
+        return gaps.render(*gaps.load_all()), True
     except Exception as e:      # noqa: BLE001 - a broken list is reported, and fails
-        return f"gaps: specs/gaps.yaml unreadable ({type(e).__name__}: {e})"
+        return f"gaps: specs/gaps.yaml unreadable ({type(e).__name__}: {e})", False
 
 
 def main(argv=None) -> int:
@@ -98,14 +100,14 @@ def main(argv=None) -> int:
     lines += ["-" * (w + 24), f"{'total':<{w}}  {'':>4}  {total / 60:7.1f} min"]
     if overran:
         lines.append(f"budget: step '{overran}' overran the {budget:g} min budget")
-    gtext = gaps_text()
+    gtext, gaps_ok = gaps_text()
     lines += ["", gtext]
     text = "\n".join(lines)
     print(text)
     out = ROOT / "build" / "time_report.txt"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text + "\n")
-    ok = all(rc == 0 for _, rc, _ in res) and "unreadable" not in gtext
+    ok = all(rc == 0 for _, rc, _ in res) and gaps_ok
     return 0 if ok else 1
 
 

@@ -50,16 +50,19 @@ def test_crashed_post_layout_q_never_catches_open_r5():
 def test_crashed_simulation_is_not_judged_in_the_fault_runners(monkeypatch, tmp_path):
     """_biquad_n1 and _sh_no_boot fed a crashed point: the check is not judged."""
     from evas.blocks import biquad, sh
-    monkeypatch.setattr(biquad, "write_libs", lambda *a, **k: (tmp_path / "e.lib", tmp_path / "b.lib"))
-    monkeypatch.setattr(biquad, "run_ac", lambda corners, *a, **k: {
-        c.name: ([], _batch([_crashed_point()])) for c in corners})
+    monkeypatch.setattr(biquad, "write_all_libs", lambda *a, **k: tuple(
+        tmp_path / f for f in ("e.lib", "b.lib", "bias.lib", "top.lib")))
+    monkeypatch.setattr(biquad, "top_net", lambda *a, **k: (lambda c: "* deck"))
+    # the block's trim measures through sim.run_corners: every measurement crashes
+    monkeypatch.setattr(sim, "run_corners", lambda corners, *a, **k: {
+        c.name: _batch([_crashed_point()]) for c in corners})
     (c,) = faults._biquad_n1(tmp_path)
-    assert c.name == "biquad.lp_gain @tt" and not c.failed and not c.judged
+    assert c.name == "biquad.lp_gain_untrimmed @tt" and not c.failed and not c.judged
     # an ngspice run that 'succeeded' with nan data: no fit, not judged
     nan_ac = {"frequency": np.logspace(4, 8, 50) + 0j,
               **{v: np.full(50, np.nan + 0j) for v in ("i(vlp)", "i(vbp)", "i(vhp)")}}
-    monkeypatch.setattr(biquad, "run_ac", lambda corners, *a, **k: {
-        c.name: ([], _batch([sim.PointResult(0, {}, True, {"ac": nan_ac})])) for c in corners})
+    monkeypatch.setattr(sim, "run_corners", lambda corners, *a, **k: {
+        c.name: _batch([sim.PointResult(0, {}, True, {"ac": nan_ac})]) for c in corners})
     (c,) = faults._biquad_n1(tmp_path)
     assert not c.failed and not c.judged, c
     monkeypatch.setattr(sh, "run_sine", lambda corners, *a, **k: {
@@ -131,3 +134,70 @@ def test_post_layout_rows_of_a_crashed_run_have_no_value(monkeypatch, tmp_path):
             assert not q.sim_ok and not q.valid and q.note, q
             assert not faults.q_pex_check(q).judged
     assert calls, "the post-layout rows did not go through the simulator"
+
+
+def _trim(untrimmed_lp, fit=None, codes=None, rails=(), error=""):
+    from evas.blocks import biquad_bias as bb
+    r = bb.TrimResult()
+    r.untrimmed = None if untrimmed_lp is None else dict(f0=1e6, q=0.707, g_lp=untrimmed_lp)
+    r.fit, r.codes, r.rails = fit, codes, list(rails)
+    r.error = error or r.rail_error()
+    return r
+
+
+def test_n1_is_judged_by_the_untrimmed_lp_gain_at_both_edges():
+    """Issue 25: the n = 1 fault is judged on biquad_top by lp_gain_untrimmed (0.85..1.15):
+    just outside either edge fails, just inside passes; the trimmed rows and codes of the
+    same run are listed beside it."""
+    row = limits.load()[("biquad", "lp_gain_untrimmed")]
+    assert (row.min, row.max) == (0.85, 1.15) and "untrimmed" in row.trim
+    fit = dict(f0=1.0e6, q=0.706, g_lp=0.9993)
+    codes = dict(ktr=481, kb0=160, kb1=219, ka0=328, ka1=480, ka2=511)
+    for v, fails in ((0.4991, True), (0.8499, True), (0.8501, False), (1.1499, False), (1.1501, True)):
+        cs_ = faults.trim_checks(_trim(v, fit, codes, rails=["ka2"]), "tt", "n = 1")
+        first = cs_[0]
+        assert first.name == "biquad.lp_gain_untrimmed @tt" and first.judged and first.failed == fails, (v, first)
+        by = {c.name: c for c in cs_}
+        assert not by["biquad.lp_gain @tt"].failed            # the trim hides it ...
+        assert by["biquad.ka2_code @tt"].failed               # ... but its HP code sits at the rail
+        assert not by["biquad.kb0_code @tt"].failed
+    f = faults.Fault("n1_biquad", "x", ["biquad.lp_gain_untrimmed @tt"], None,
+                     checks=faults.trim_checks(_trim(0.4991, fit, codes, rails=["ka2"]), "tt", "n = 1"))
+    assert f.caught
+    # no first measurement: not judged, never caught
+    c = faults.trim_checks(_trim(None, error="measurement 1 failed: x"), "tt", "n = 1")
+    assert len(c) == 1 and not c[0].judged
+    # a trim whose measurement failed later: the raw row is judged, the trimmed rows are not
+    c = faults.trim_checks(_trim(0.5, None, None, error="measurement 2 failed: x"), "tt", "n = 1")
+    assert c[0].failed and c[0].judged and not c[1].judged
+
+
+def test_n1_and_open_r5_are_judged_on_the_block_a_user_gets():
+    by = {f.name: f for f in faults.FAULTS}
+    assert by["n1_biquad"].must_fail == ["biquad.lp_gain_untrimmed @tt"]
+    assert "biquad_top" in by["n1_biquad"].planted
+    assert by["open_r5"].must_fail == ["LVS", "biquad.q_pex @tt"]
+    import inspect
+    src = inspect.getsource(faults._open_r5)
+    assert "trim=True" in src and "trim=False" not in src
+
+
+def test_a_railed_post_layout_trim_keeps_its_value_for_faults_and_fails_in_the_table(monkeypatch):
+    """cells/biquad/post.py keeps the measured value of a trim that ended with a code at a
+    rail (a planted fault is judged by it: q_pex 39.6 with R5 open fails Q), and the checker
+    (biquad.post_layout_rows) fails such a row: a railed trim never passes."""
+    from types import SimpleNamespace as NS
+    from evas import signoff
+    from evas.blocks import biquad
+    rows = [Measurement("biquad", "q_pex", "tt", 0.70, "", True, "x", {"rails": ["kb1"]}),
+            Measurement("biquad", "f0_pex", "tt", 1.0, "MHz", True, "x", {"rails": []})]
+    monkeypatch.setattr(signoff, "pex", lambda *a, **k: NS(netlist="n.spice", ok=True, summary=lambda: ""))
+    monkeypatch.setattr(biquad, "post_module", lambda: NS(pex_rows=lambda *a, **k: rows,
+                                                           write_csv=lambda r: None))
+    out = {m.parameter: m for m in biquad.post_layout_rows([cs.get("tt")])}
+    assert not out["q_pex"].valid and out["f0_pex"].valid
+    # the fault check reads the value the post-layout bench measured
+    q = Measurement("biquad", "q_pex", "tt", 39.63, "", True, "trim failed: code at a rail: kb1=511",
+                    {"rails": ["kb1"]})
+    c = faults.q_pex_check(q)
+    assert c.judged and c.failed

@@ -87,9 +87,11 @@ def test_gap_for_every_spec_excuses_a_users_row_a_worked_one_does_not(tmp_path, 
 
 
 def test_committed_gaps_list_loads_and_prints():
-    g = gaps.load()
-    text = gaps.render(g)
-    assert text == "gaps: none" if not g else text.startswith(f"gaps: {len(g)} ")
+    g, m = gaps.load_all()
+    assert gaps.load() == g and gaps.not_built() == m
+    text = gaps.render(g, m)
+    assert text == "gaps: none" if not (g or m) else text.startswith(
+        f"gaps: {len(g) + len(m)} entries ({len(g)} figure(s) not met, {len(m)} not built) ")
     p = subprocess.run([sys.executable, "-m", "evas.gaps"], capture_output=True, text=True, cwd=ROOT)
     assert p.returncode == 0 and p.stdout.startswith("gaps: ")
 
@@ -101,7 +103,7 @@ def test_steps_report_ends_with_gaps_and_budget_kills_the_overrunning_step(tmp_p
     assert p.returncode == 1
     assert "step 'hang' overran" in p.stdout
     assert "after     SKIP" in p.stdout or "after  SKIP" in p.stdout or "NOT RUN" in p.stdout
-    assert p.stdout.rstrip().splitlines()[-1].startswith(("gaps:", "    fix:"))
+    assert p.stdout.rstrip().splitlines()[-1].startswith(("gaps:", "    fix:", "    done_when:"))
 
 
 # ------------------------------------------------------------------ no phantom pass
@@ -329,11 +331,15 @@ def test_mc_instance_whose_trim_measurement_fails_is_a_failed_run(monkeypatch):
 
 
 # ------------------------------------------------------------------ limits and lock
-def test_definition_change_needs_a_written_revision(tmp_path, monkeypatch):
+def test_definition_change_refused_even_with_a_written_revision(tmp_path, monkeypatch):
+    """Issue 25: a locked row's definition never changes, whatever reason is written."""
     d = yaml.safe_load(limits.LIMITS.read_text())
     for r in d["rows"]:
         if (r["block"], r["parameter"]) == ("sh", "vgs_max"):
             r["measures"] = "worst |Vgs| less the supply excess"
+    d["revisions"] = list(d.get("revisions") or []) + [dict(
+        block="sh", parameter="vgs_max", kind="definition", frm="a", to="b",
+        reason="a written engineering reason of some length")]
     p = tmp_path / "limits.yaml"
     p.write_text(yaml.safe_dump(d))
     monkeypatch.setattr(limits, "LIMITS", p)
@@ -341,23 +347,22 @@ def test_definition_change_needs_a_written_revision(tmp_path, monkeypatch):
     try:
         with pytest.raises(limits.LimitsError, match="sh.vgs_max: definition differs"):
             limits.load()
-        d["revisions"] = list(d.get("revisions") or []) + [dict(
-            block="sh", parameter="vgs_max", kind="definition", frm="a", to="b",
-            reason="a written engineering reason of some length")]
-        p.write_text(yaml.safe_dump(d))
-        limits.load.cache_clear()
-        limits.load()
     finally:
         limits.load.cache_clear()
 
 
 def test_restored_limits():
     rows = limits.load()
-    assert rows[("eccii", "mc_gain_err_k1")].max == 5.0
+    for k in ("k0p5", "k1", "k2"):
+        assert rows[("eccii", f"mc_gain_err_{k}")].max == 5.0
     v = rows[("sh", "vgs_max")]
     assert v.max == 1.32 and "raw" in v.measures and "Vds" in v.measures
+    assert rows[("sh", "noise")].max == 64.0
+    assert (rows[("biquad", "f0_tune_min")].min, rows[("biquad", "f0_tune_min")].max) == (None, 0.707)
+    assert (rows[("biquad", "f0_tune_max")].min, rows[("biquad", "f0_tune_max")].max) == (1.41, None)
     lock = json.loads(limits.LOCK.read_text())
-    assert all(isinstance(x, dict) and "definition" in x for x in lock.values())
+    assert lock["sh.vgs_max"]["max"] == 1.32 and lock["sh.noise"]["max"] == 64.0
+    assert set(lock) == {f"{b}.{p}" for b, p in rows}
 
 
 def test_kpex_python_is_found_at_run_time_not_hard_coded():

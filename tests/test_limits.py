@@ -1,7 +1,11 @@
-"""The spec table: every brief row present, brief figure beside each limit, and the
-milestone-1 lock refusing an unexplained change."""
-import yaml
+"""The spec table: every brief row present, brief figure beside each limit, and the lock
+(specs/limits.lock) refusing a changed limit whatever reason is written beside it. The
+table is held against a temporary lock written by `init` from it (tests/test_lock.py has
+the lock's own tests)."""
+import shutil
+
 import pytest
+import yaml
 
 from evas import limits
 
@@ -11,6 +15,19 @@ BRIEF_ROWS = [  # (block, parameter) that carry the brief's starting spec
     ("biquad", "f0_tune_max"), ("biquad", "thd"), ("sh", "sfdr"), ("sh", "noise"),
     ("biquad", "area"), ("eccii", "mirror_n"),
 ]
+
+
+@pytest.fixture(autouse=True)
+def locked_copy(tmp_path, monkeypatch):
+    """A temporary copy of limits.yaml and a lock written by `init` from it."""
+    f = tmp_path / "limits.yaml"
+    shutil.copy(limits.LIMITS, f)
+    monkeypatch.setattr(limits, "LIMITS", f)
+    monkeypatch.setattr(limits, "LOCK", tmp_path / "limits.lock")
+    limits.load.cache_clear()
+    assert limits.main(["init"]) == 0
+    yield f
+    limits.load.cache_clear()
 
 
 def test_every_brief_row_present_with_brief_figure():
@@ -25,45 +42,47 @@ def test_every_brief_row_present_with_brief_figure():
     assert rows[("sh", "sfdr")].min >= 60.0
 
 
-def _copy(tmp_path, monkeypatch, mutate):
+def _copy(mutate):
     d = yaml.safe_load(limits.LIMITS.read_text())
     mutate(d)
-    f = tmp_path / "limits.yaml"
-    f.write_text(yaml.safe_dump(d))
-    monkeypatch.setattr(limits, "LIMITS", f)
+    limits.LIMITS.write_text(yaml.safe_dump(d))
     limits.load.cache_clear()
 
 
-def test_changed_limit_refused_without_reason(tmp_path, monkeypatch):
-    def loosen(d):
+def _sfdr_min(value):
+    def put(d):
         for r in d["rows"]:
-            if r["parameter"] == "sfdr":
-                r["min"] = 50.0
-    _copy(tmp_path, monkeypatch, loosen)
-    with pytest.raises(limits.LimitsError, match="sh.sfdr"):
+            if (r["block"], r["parameter"]) == ("sh", "sfdr"):
+                r["min"] = value
+    return put
+
+
+def test_changed_limit_refused_without_reason():
+    _copy(_sfdr_min(50.0))
+    with pytest.raises(limits.LimitsError, match=r"^sh\.sfdr: min loosened \(60\.0 -> 50\.0\)"):
         limits.load()
-    limits.load.cache_clear()
 
 
-def test_changed_limit_accepted_with_written_reason(tmp_path, monkeypatch):
+def test_changed_limit_refused_even_with_written_reason():
+    """`revisions:` is history only: a long engineering reason lets no loosening through."""
     def loosen(d):
-        for r in d["rows"]:
-            if r["parameter"] == "sfdr":
-                r["min"] = 58.0
-        d["revisions"] = (d.get("revisions") or []) + [{"block": "sh", "parameter": "sfdr",
-                           "reason": "hand analysis of the kT/C floor at 85 C shows ..."}]
-    _copy(tmp_path, monkeypatch, loosen)
-    assert limits.load()[("sh", "sfdr")].min == 58.0
-    limits.load.cache_clear()
+        _sfdr_min(58.0)(d)
+        d["revisions"] = (d.get("revisions") or []) + [
+            {"block": "sh", "parameter": "sfdr", "kind": "limit",
+             "reason": "hand analysis of the kT/C floor at 85 C shows 58 dB is the honest floor"}]
+    _copy(loosen)
+    with pytest.raises(limits.LimitsError) as e:
+        limits.load()
+    assert str(e.value) == "sh.sfdr: min loosened (60.0 -> 58.0); a locked limit is never loosened"
+    assert limits.read_lock()["sh.sfdr"]["min"] == 60.0
 
 
-def test_removed_row_refused(tmp_path, monkeypatch):
+def test_removed_row_refused():
     def drop(d):
         d["rows"] = [r for r in d["rows"] if r["parameter"] != "thd" or r["block"] != "biquad"]
-    _copy(tmp_path, monkeypatch, drop)
-    with pytest.raises(limits.LimitsError, match="biquad.thd"):
+    _copy(drop)
+    with pytest.raises(limits.LimitsError, match=r"^biquad\.thd: locked row deleted from .*never deleted$"):
         limits.load()
-    limits.load.cache_clear()
 
 
 def test_limit_pass_fail_and_nan():

@@ -48,7 +48,7 @@ def test_worked_spec_through_general_path_gives_fixed_table(name):
             assert r.reason.startswith(f"computed from spec {name}")
         else:
             assert r == f and r.reason == f.reason
-    assert ruled == {"biquad_1mhz": 16, "video_4th": 7, "sh_20msps": 6}[name]
+    assert ruled == {"biquad_1mhz": 19, "video_4th": 7, "sh_20msps": 6}[name]
 
 
 def test_worked_example_needs_name_and_numbers(tmp_path):
@@ -77,8 +77,10 @@ def test_bp_only_biquad_250khz_q5(tmp_path):
     assert (rows["f0_pex"].min, rows["f0_pex"].max) == (0.245, 0.255)
     assert (rows["q"].min, rows["q"].max) == (4.5, 5.5)
     assert (rows["q_pex"].min, rows["q_pex"].max) == (4.5, 5.5)
-    assert (rows["f0_tune_min"].min, rows["f0_tune_min"].max) == (0.19, 0.21)
-    assert (rows["f0_tune_max"].min, rows["f0_tune_max"].max) == (0.285, 0.315)
+    # tuning ends one-sided (issue 25): reached at 0.2 and 0.3 MHz by codes, Q inside +-10 %
+    assert (rows["f0_tune_min"].min, rows["f0_tune_min"].max) == (None, 0.2)
+    assert (rows["f0_tune_max"].min, rows["f0_tune_max"].max) == (0.3, None)
+    assert (rows["q_tune_min"].min, rows["q_tune_min"].max) == (4.5, 5.5)
     assert (rows["bp_gain"].min, rows["bp_gain"].max) == (1.8, 2.2)
     assert (rows["kb0_trim"].min, rows["kb0_trim"].max) == (0.5, 2.0)
     assert rows["supply_current"].max == 1600.0      # 8 conveyors x 200 uA
@@ -119,9 +121,10 @@ def test_sh_40msps_2pf_66db(tmp_path):
     rows, omitted = _rows(s)
     assert omitted == {}
     assert rows["sfdr"].min == 66.0 and rows["mc_sfdr"].min == 66.0
-    # kT/C of 2 pF at 85 C: 49.7 uV, +6.5 % -> 52.95 -> 53 (2 digits)
-    ktc = math.sqrt(1.380649e-23 * (85 + 273.15) / 2e-12) * 1e6
-    assert 49.6 < ktc < 49.8 and rows["noise"].max == 53.0
+    # the brief's kT/C figure of 2 pF at 27 C: 45.5 uV, in whole uV rounded down -> 45,
+    # held at every corner (the hold capacitor is drawn for the hot corner)
+    ktc = math.sqrt(1.380649e-23 * (27 + 273.15) / 2e-12) * 1e6
+    assert 45.4 < ktc < 45.6 and rows["noise"].max == 45.0
     # 66 dB asks for 11 bits: 1/2 LSB of 0.6 V = 0.146 mV -> 0.1 (1 digit)
     assert rows["droop"].max == 0.1
     # 0.6 V at -56 dB: 0.951 mV -> 1 (1 digit)
@@ -237,7 +240,7 @@ def test_every_rule_names_only_quantities_of_its_kind():
         assert used and used <= set(worked[kind]), (row.key, used - set(worked[kind]))
         ruled.append(row.key)
     assert not any(b in ("mirror", "eccii") for b, _ in ruled)
-    assert len(ruled) == 29
+    assert len(ruled) == 32
 
 
 def test_quantities_units():

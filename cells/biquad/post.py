@@ -47,8 +47,10 @@ def _fits(corner_list, d, libs, tag, trim=True):
 
 def _as_fits(r, trim: bool) -> dict:
     """One corner's TrimResult as the rows read it: untrimmed fit, trimmed fit, codes."""
-    return {"nom": r.untrimmed, "trim": r.fit if trim and r.ok else None, "codes": r.codes,
-            "steps": r.measurements, "err": r.error, "note": r.note()}
+    # a trim that ends with a code at a rail is judged (the rows fail by their limits); a
+    # failed measurement is not
+    return {"nom": r.untrimmed, "trim": r.fit if trim and r.judged else None, "codes": r.codes,
+            "rails": list(r.rails), "steps": r.measurements, "err": r.error, "note": r.note()}
 
 
 def pex_rows(pex_netlist=PEX, corner_names=("tt", "slow", "fast"), fault=None,
@@ -77,14 +79,25 @@ def pex_rows(pex_netlist=PEX, corner_names=("tt", "slow", "fast"), fault=None,
             v = p[src][key] * scale if p[src] else nan
             sv = s[src][key] * scale if s[src] else nan
             note = f"schematic {sv:.4g}, shift {100 * (v / sv - 1):+.2f} %" if ok and s[src] else (p["err"] or "")
-            rows.append(Measurement("biquad", param, c.name, v, unit, p[src] is not None, note))
+            # a trim that ends with a code at a rail keeps its measured value (a planted fault
+            # is judged by it) and names the rail; the checker fails such a row
+            # (evas.blocks.biquad.post_layout_rows)
+            rails = p["rails"] if src == "trim" else []
+            if rails:
+                note += f"; trim failed: {p['err']}"
+            rows.append(Measurement("biquad", param, c.name, v, unit, p[src] is not None, note,
+                                    {"rails": rails}))
 
         row("f0_pex", "f0", "trim", 1e-6, "MHz")
         rows[-1].note += f"; {p['note']}"
         row("f0_pex_untrimmed", "f0", "nom", 1e-6, "MHz")
-        # trim=False (a planted fault needs Q only): the untrimmed state, the only one measured
+        # trim=False: the untrimmed state, the only one measured
         row("q_pex", "q", "trim" if trim else "nom", 1.0, "")
         row("lp_gain_pex", "g_lp", "trim" if trim else "nom", 1.0, "")
+        if trim and p["codes"]:
+            for bus, code in p["codes"].items():
+                rows.append(Measurement("biquad", f"{bus}_code_pex", c.name, float(code), "", True,
+                                        "the tester's trim on the extracted core inside the block"))
     return rows
 
 

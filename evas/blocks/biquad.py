@@ -486,6 +486,48 @@ def thd_run(corners, d, net, codes: dict, amp, tones, periods=1):
     return out
 
 
+TUNE_MEAS = 3              # measurements per tuning end: the law's code, then up to two steps
+TUNE_REACH = 0.01          # an end counts as reached 1 % beyond it (a pass within 1 % is a risk)
+TUNE_AIM = 0.015           # the code step aims 1.5 % beyond the end
+
+
+def tune_ends(corners, d, net, T: dict, first: dict, tag: str) -> dict:
+    """The tester shows the tuning range: at each end the kb0 code from the law (80/320
+    for the worked section) is measured first (`first`: {corner: {"tmin"|"tmax": (codes,
+    fit or None, point)}}); while f0 is not TUNE_REACH beyond the spec's end, the kb0 code
+    is scaled by (aim/f0)^2 (w0 ~ sqrt(kb0), aim TUNE_AIM beyond the end), kb1/ka0/ka1 by
+    the tuning law, and measured again, at most TUNE_MEAS measurements. Returns the same
+    mapping with the last measured state of each end."""
+    from . import biquad_bias as bb
+    state = {c: dict(v) for c, v in first.items()}
+    an = [sim.Analysis(ac_cmd(d["f0"]), AC_SAVE, "ac")]
+    ends = {"tmin": (d["f0_min"], -1), "tmax": (d["f0_max"], +1)}
+    for step in range(1, TUNE_MEAS):
+        todo = {}
+        for c, st in state.items():
+            for end, (codes, fit, _) in st.items():
+                if fit is None or codes is None:
+                    continue              # a failed measurement stays failed (a failed row)
+                target, sgn = ends[end]
+                if sgn * (fit["f0"] / target - 1) >= TUNE_REACH:
+                    continue
+                aim = target * (1 + sgn * TUNE_AIM)
+                new = bb._clamp(codes["kb0"] * (aim / fit["f0"]) ** 2)
+                if new == codes["kb0"]:
+                    continue
+                todo.setdefault(c, []).append((end, bb.tuned(T[c], new)))
+        if not todo:
+            break
+        cl = [c for c in corners if c.name in todo]
+        res = sim.run_corners(cl, net, lambda c: [bb.params(x) for _, x in todo[c.name]], an,
+                              f"{tag}_tune{step}")
+        for c in cl:
+            for (end, codes), pr in zip(todo[c.name], res[c.name].points):
+                f, err = fit_or_none(pr, d)
+                state[c.name][end] = (codes, f, err)
+    return state
+
+
 @register("biquad")
 def run(corners, form, fault=None, eccii_override=None, n_mc=None):
     """The block (bias tree, coded DACs, core section) at each corner: the tester's trim
@@ -522,6 +564,17 @@ def run(corners, form, fault=None, eccii_override=None, n_mc=None):
         res2 = f_p2.result() if f_p2 else {}
         thd = f_thd.result() if f_thd else {}
 
+    # the tuning ends: the law's codes (pass 2), then the tester's code steps
+    first = {}
+    for c in live:
+        byname = {pt["name"]: (pt, pr) for pt, pr in zip(pts[c.name], res2[c.name].points)}
+        first[c.name] = {}
+        for end in ("tmin", "tmax"):
+            pt, pr = byname[end]
+            f, err = fit_or_none(pr, d)
+            first[c.name][end] = ({b: pt[b] for b in bb.buses(d)}, f, err)
+    tuned_ends = tune_ends(live, d, net, T, first, tag)
+
     ana = analytic()
     curves = {}
     nom_fits = {}             # the trimmed state's fit per corner (vcm_rows compares with it)
@@ -557,13 +610,13 @@ def run(corners, form, fault=None, eccii_override=None, n_mc=None):
             """The pass-2 point (codes and element lengths) of that name, or None."""
             return next((p for p in pts[c.name] if p["name"] == name), None) if t_ok else None
 
-        def point_codes(name):
-            p = point(name)
-            return "codes " + " ".join(f"{b}={p[b]}" for b in bb.buses(d)) if p else ""
-        M("f0_tune_min", c.name, tl["tmin"]["f0"] / 1e6 if tl["tmin"] else nan, "MHz", tl["tmin"] is not None,
-          point_codes("tmin"))
-        M("f0_tune_max", c.name, tl["tmax"]["f0"] / 1e6 if tl["tmax"] else nan, "MHz", tl["tmax"] is not None,
-          point_codes("tmax"))
+        for end, fp, qp in (("tmin", "f0_tune_min", "q_tune_min"), ("tmax", "f0_tune_max", "q_tune_max")):
+            codes_e, fe, err_e = tuned_ends.get(c.name, {}).get(end, (None, None, tr.error or "not trimmed"))
+            why = ("codes " + " ".join(f"{b}={codes_e[b]}" for b in bb.buses(d))) if fe else (err_e or "no fit")
+            M(fp, c.name, fe["f0"] / 1e6 if fe else nan, "MHz", fe is not None, why)
+            M(qp, c.name, fe["q"] if fe else nan, "", fe is not None, why)
+        M("lp_gain_untrimmed", c.name, un["g_lp"] if un and has_lp else nan, "", un is not None and has_lp,
+          "all codes at k = 1 (the tester's first measurement)" if un else tr.error)
         # ---- invariants, in the trimmed state (k = code / NU)
         k = {b: v / bb.NU for b, v in T[c.name].items()} if t_ok else {}
         rcv = rc.get(c.name)
@@ -758,6 +811,9 @@ def post_layout_rows(corners, sch=None) -> list[Measurement]:
     post = post_module()
     rows = post.pex_rows(r.netlist, tuple(names), sch=sch)
     post.write_csv(rows)
+    for m in rows:
+        if m.extra.get("rails"):        # a code at a rail is a failed trim: the row fails
+            m.sim_ok = False
     return [m for m in rows if m.parameter in PEX_ROWS]
 
 

@@ -193,6 +193,18 @@ class TrimResult:
         self.history: list = []            # [(codes, fit or None)]
         self.settled = False
         self.error = ""
+        self.rails: list[str] = []         # buses whose trimmed code sits at a rail
+
+    @property
+    def judged(self) -> bool:
+        """A trimmed state was measured and the procedure ran to its end: the rows are read
+        there. A code at a rail is a failed trim that is still judged (its rows and the code
+        rows fail by their limits); a measurement that failed is not (no stale state)."""
+        return self.codes is not None and (not self.error or self.error == self.rail_error())
+
+    def rail_error(self) -> str:
+        return ("code at a rail: " + ", ".join(f"{b}={self.codes[b]}" for b in self.rails)
+                if self.rails and self.codes else "")
 
     @property
     def ok(self) -> bool:
@@ -248,9 +260,9 @@ def tester_trim(instances, measure, d: dict, max_meas: int = MAX_MEAS) -> dict:
             continue
         c, f = meas[-1] if r.settled else min(meas, key=lambda cf: miss(cf[1], d))
         r.codes, r.fit = c, f
-        rails = at_rail(c)
-        if rails:
-            r.error = "code at a rail: " + ", ".join(f"{b}={c[b]}" for b in rails)
+        r.rails = at_rail(c)
+        if r.rails and not r.error:
+            r.error = r.rail_error()
     return res
 
 

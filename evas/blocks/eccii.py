@@ -9,6 +9,8 @@ Design note and measured table: cells/eccii/README.md."""
 from __future__ import annotations
 
 import math
+import os
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -296,7 +298,8 @@ def measure_tran(res, ks=KS) -> tuple:
 # ---------------------------------------------------------------- runner
 UNITS = {"gain_err_k0p5": "%", "gain_err_k1": "%", "gain_err_k2": "%", "mirror_n": "",
          "supply_current": "uA", "bw_3db": "MHz", "vgain_yx": "", "offset_yx": "mV",
-         "rx": "Ohm", "rz": "MOhm", "thd": "%", "mc_gain_err_k1": "%", "mc_mirror_n": ""}
+         "rx": "Ohm", "rz": "MOhm", "thd": "%", "mc_gain_err_k0p5": "%", "mc_gain_err_k1": "%",
+         "mc_gain_err_k2": "%", "mc_mirror_n": ""}
 
 
 def _bench(name, corner, fault, sizing):
@@ -323,52 +326,83 @@ def run_nominal(corners, fault=None, sizing=None, tag="eccii") -> list[Measureme
     return ms
 
 
-# `make yield BLOCK=eccii`: figure -> (limits parameter, unit)
-MC_FIGURES = {"gain_err_k1": ("mc_gain_err_k1", "%"), "mirror_n": ("mc_mirror_n", "")}
+# `make yield BLOCK=eccii`: figure -> (limits parameter, unit). The brief: "k is tunable
+# from 0.5 to 2, with gain error within 5%": every mismatch instance is held at the range's
+# ends and middle.
+MC_JOBS = 4                # ngspice processes of the mismatch Monte Carlo (at most the cores)
+GAIN_FIGURES = {k: "gain_err_k" + f"{k:g}".replace(".", "p") for k in KS}
+MC_FIGURES = {**{f: ("mc_" + f, "%") for f in GAIN_FIGURES.values()}, "mirror_n": ("mc_mirror_n", "")}
 
 
 def mc_figures(seeds, fault=None, sizing=None, tag="eccii_mc") -> list[dict]:
-    """One record per mismatch instance at the supply floor (three DC points each):
-    {seed, ok, gain_err_k1 (%), mirror_n}."""
+    """One record per mismatch instance at the supply floor (three DC points at each k of
+    KS): {seed, ok, gain_err_k0p5, gain_err_k1, gain_err_k2 (%), mirror_n}."""
     c = _corners.mc_corner()
-    pts, sds = [], []
-    for s in seeds:
-        for ix in (-DELTA, 0.0, DELTA):
-            pts.append(dict(ib=IA, ix=ix, vy=VCM, vz=VCM))
-            sds.append(s)
-    res = sim.run_batch(c, _bench("bench_dc.cir.j2", c, fault, sizing), pts, dc_analysis(),
-                        tag=tag, seeds=sds)
+    per = 3 * len(KS)
+    deck = _bench("bench_dc.cir.j2", c, fault, sizing)
+
+    def chunk(j, part):
+        pts, sds = [], []
+        for s in part:
+            for k in KS:
+                for ix in (-DELTA, 0.0, DELTA):
+                    pts.append(dict(ib=k * IA, ix=ix, vy=VCM, vz=VCM))
+                    sds.append(s)
+        return sim.run_batch(c, deck, pts, dc_analysis(), tag=f"{tag}{j}", seeds=sds)
+
+    # every point re-seeds the mismatch (setseed + reset, about 1 s each): the instances run
+    # in one ngspice process per core, each instance whole inside one process
+    n_jobs = max(1, min(MC_JOBS, os.cpu_count() or 1, len(seeds)))
+    parts = [seeds[j::n_jobs] for j in range(n_jobs)]
+    with ThreadPoolExecutor(n_jobs) as ex:
+        results = list(ex.map(chunk, range(n_jobs), parts))
+    by_seed = {}
+    for part, res in zip(parts, results):
+        for r, s in enumerate(part):
+            by_seed[s] = sim.BatchResult(corner=c, points=res.points[per * r:per * (r + 1)], wall=0,
+                                         log="", deck=res.deck)
     recs = []
-    for r, s in enumerate(seeds):
-        sub = sim.BatchResult(corner=c, points=res.points[3 * r:3 * r + 3], wall=0, log="",
-                              deck=res.deck)
-        m = measure_dc(sub, ks=(1.0,))
-        e, ok1, _ = m["gain_err_k1"]
-        nn, ok2, _ = m["mirror_n"]
-        recs.append(dict(seed=int(s), ok=bool(ok1 and ok2), gain_err_k1=float(e), mirror_n=float(nn),
-                         sim_failed=not bool(ok1 and ok2)))
+    for s in seeds:
+        sub = by_seed[s]
+        m = measure_dc(sub, ks=KS)
+        rec = dict(seed=int(s))
+        oks = []
+        for f in list(GAIN_FIGURES.values()) + ["mirror_n"]:
+            v, ok, _ = m[f]
+            rec[f] = float(v)
+            oks.append(bool(ok))
+        rec["ok"] = all(oks)
+        rec["sim_failed"] = not rec["ok"]
+        recs.append(rec)
     return recs
 
 
 def run_mc(fault=None, sizing=None, n=None, tag="eccii_mc") -> list[Measurement]:
-    """Mismatch Monte Carlo at the supply floor: worst |gain error| at k = 1 and worst n."""
+    """Mismatch Monte Carlo at the supply floor: worst |gain error| at k = 0.5, 1, 2 and
+    worst n. A run that failed to simulate fails every MC row (never a pass)."""
     mc = _corners.monte_carlo()
     n = n or int(mc["n_ci"])
     rng = np.random.default_rng(int(mc["seed"]))
     seeds = [int(s) for s in rng.integers(1, 2**31 - 1, size=n)]
     recs = mc_figures(seeds, fault, sizing, tag)
     bad = sum(1 for r in recs if not r["ok"])
-    errs = [r["gain_err_k1"] for r in recs if r["ok"]]
-    ns = [r["mirror_n"] for r in recs if r["ok"]]
     note = f"{n} runs, seed {mc['seed']}, {bad} failed"
-    if bad or not errs:
-        return [Measurement(BLOCK, "mc_gain_err_k1", "mc", math.nan, "%", False, note),
-                Measurement(BLOCK, "mc_mirror_n", "mc", math.nan, "", False, note)]
+    good = [r for r in recs if r["ok"]]
+    if bad or not good:
+        return [Measurement(BLOCK, par, "mc", math.nan, unit, False, note)
+                for par, unit in MC_FIGURES.values()]
+    out = []
+    for f in GAIN_FIGURES.values():
+        errs = [r[f] for r in good]
+        within = sum(e <= 5.0 for e in errs)
+        out.append(Measurement(BLOCK, "mc_" + f, "mc", max(errs), "%", True,
+                               note + f"; {within}/{n} within 5 %, mean {np.mean(errs):.2f} %",
+                               {"mean": float(np.mean(errs)), "std": float(np.std(errs))}))
+    ns = [r["mirror_n"] for r in good]
     nworst = max(ns, key=lambda v: abs(v - N_OUT))
-    return [Measurement(BLOCK, "mc_gain_err_k1", "mc", max(errs), "%", True, note,
-                        {"mean": float(np.mean(errs)), "std": float(np.std(errs))}),
-            Measurement(BLOCK, "mc_mirror_n", "mc", nworst, "", True, note,
-                        {"mean": float(np.mean(ns)), "std": float(np.std(ns))})]
+    out.append(Measurement(BLOCK, "mc_mirror_n", "mc", nworst, "", True, note,
+                           {"mean": float(np.mean(ns)), "std": float(np.std(ns))}))
+    return out
 
 
 @register("eccii")

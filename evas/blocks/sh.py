@@ -42,6 +42,11 @@ BOOST_EFF = 0.90        # target V(CB on gate) / VDD: CB >= 9 x the gate-node pa
 KICK_MAX = 0.04         # V, hold-island kick bound (bottom-plate switch MBP stays off)
 CLAMP_W = 4             # um, width of each of the three diode-connected clamp NMOS (L 0.5 um)
 DEC_RATIO = 3.0         # vddi decoupling cap / CB
+# kit fact (cornerCAP.lib): cap_cmim area capacitance x0.9 at cap_bcs, x1.1 at cap_wcs
+CAP_SCALE = {"cap_typ": 1.0, "cap_bcs": 0.9, "cap_wcs": 1.1}
+NOISE_C_MARGIN = 1.06   # hold C above the bare kT/C need at the worst corner: the switch
+                        # and clock add about 1 % rms (64.5 uV measured against 64.4 uV kT/C
+                        # at tt, 1 pF), and 2 % rms of margin keeps the row out of the 1 % risk band
 
 # record lengths
 N_FFT, M_FFT = 256, 127         # tt/slow/fast: fin = 127/256 fs = 9.92 MHz
@@ -54,8 +59,32 @@ MC_SEEDS = None                 # filled from specs/corners.yaml (seed .. seed+n
 FAULTS = ("no_boot", "fault_no_boot", "sh_no_boot")
 
 
+def noise_limit(spec) -> float:
+    """The sh.noise row's limit for this spec (V rms): the table's rule, the brief's kT/C of
+    the spec's hold capacitor at 27 C (1 pF: 64 uV), held at every corner."""
+    from .. import speclimits
+    rows, _ = speclimits.rows_for(spec)
+    row = next(r for r in rows if r.parameter == "noise")
+    return row.max * 1e-6
+
+
+def hold_cap_for_noise(spec, v_lim: float) -> tuple[float, str]:
+    """(drawn hold capacitance, worst corner): kT/C <= v_lim at every corner of the full
+    form (specs/corners.yaml), each corner's temperature and cap_cmim scale (cap_wcs is 1.1 x: the hot slow
+    corner, 85 C, needs C_nom >= kB T / (1.1 v_lim^2)), times NOISE_C_MARGIN; never below the
+    spec's own hold capacitance."""
+    need, worst = 0.0, "tt"
+    for c in cs.form("full"):
+        cn = K_B * (c.temp + 273.15) / (CAP_SCALE[c.cap] * v_lim ** 2)
+        if cn > need:
+            need, worst = cn, c.name
+    return max(spec.hold_cap, need * NOISE_C_MARGIN), worst
+
+
 def size_sh(spec=None) -> dict:
-    """Device sizes from the S/H spec. Returns dict(sz=template sizes, why=derivation)."""
+    """Device sizes from the S/H spec. Returns dict(sz=template sizes, why=derivation).
+    The switch, bootstrap and clock are sized for the spec's hold capacitance; the hold
+    capacitor itself is drawn for the noise row (hold_cap_for_noise)."""
     spec = spec or active.spec_for("sh")
     fs, C, Rs = spec.sample_rate, spec.hold_cap, spec.source_impedance
     vdd_min = spec.supply.vdd_floor
@@ -78,7 +107,9 @@ def size_sh(spec=None) -> dict:
     c_par = 1.6 * c_gate + 20e-15
     cb = BOOST_EFF / (1 - BOOST_EFF) * c_par
     cb_side = math.ceil(math.sqrt(cb / C_CMIM) * 2) / 2                  # um, 0.5 um grid
-    ch_side = round(math.sqrt(C / C_CMIM), 1)
+    v_lim = noise_limit(spec)
+    c_hold, c_worst = hold_cap_for_noise(spec, v_lim)
+    ch_side = math.ceil(math.sqrt(c_hold / C_CMIM) * 10) / 10            # 0.1 um grid, up
     um = 1e-6
     w_drv = max(2, round(w_sw_um / 4))       # MP8, MBP: slew in < 0.5 ns
     # bottom-plate sampling: MBP (w_drv) opens first and sets the sampling instant; MS's gate
@@ -113,7 +144,7 @@ def size_sh(spec=None) -> dict:
               # XPU: weak always-on pull-up of x1 (0.15/4 um, a few uA): x1 sits a few mV
               # above ground while the external clock (at vdd's level) is high
               w_pu=0.15 * um, l_pu=4 * um,
-              cb_w=cb_side * um, cb_l=cb_side * um, ch_w=ch_side * um, ch_l=ch_side * um,
+              cb_w=cb_side * um, cb_l=cb_side * um, ch_w=float(f"{ch_side:g}e-6"), ch_l=float(f"{ch_side:g}e-6"),
               # MI2 (phi1) supplies bp while the gate still rises at the start of track
               # (1 um: bp stays above -20 mV once MB1 lets go)
               w_mp8=w_drv * um, w_mi=1 * um, w_mi2=1 * um, mz3_src="bp",
@@ -144,6 +175,7 @@ def size_sh(spec=None) -> dict:
                cb_ratio=cb_side ** 2 * C_CMIM / c_par, ch_F=ch_side ** 2 * C_CMIM,
                q_ov_C=q_ov, cx_F=cx_side ** 2 * C_CMIM, cc_F=cc_side * cc_len * C_CMIM,
                c_dec_F=c_dec_side ** 2 * C_CMIM,
+               noise_limit_uV=v_lim * 1e6, hold_cap_need_F=c_hold, noise_worst_corner=c_worst,
                fs=fs, C=C, Rs=Rs, vin_min=spec.input_min, vin_max=spec.input_max)
     return dict(sz=sz, why=why)
 
@@ -363,14 +395,16 @@ def run_all(corners, fault=None, mc=True, trnoise=True, plot=True, n_mc=None,
         f, on, inn = d["frequency"], d["noise1.onoise_spectrum"], d["noise1.inoise_spectrum"]
         tot = float(np.sqrt(np.trapezoid(on ** 2, f)))
         enbw = float(np.trapezoid((on / inn) ** 2, f))        # integral of |H|^2 df
-        ktc = math.sqrt(K_B * (c.temp + 273.15) / spec.hold_cap)
+        c_drawn = sz["ch_w"] * sz["ch_l"] * 1e12 * C_CMIM * CAP_SCALE[c.cap]
+        ktc = math.sqrt(K_B * (c.temp + 273.15) / c_drawn)
         h2 = (on / inn) ** 2
         # trnoise (linear interpolation of white samples every NT): one-sided PSD
         # 2 NA^2 NT sinc^4(f NT); integral of sinc^4 * |H|^2 for the sizing
         enbw_trn = float(np.trapezoid(h2 * np.sinc(f * TRN_NT) ** 4, f))
         noise_res[c.name] = dict(tot=tot, enbw=enbw, enbw_trn=enbw_trn, ktc=ktc)
         out.append(_m("noise", c.name, tot * 1e6, "uV", True,
-                      f"kT/C {ktc * 1e6:.1f} uV at {c.temp:g} C; ENBW {enbw / 1e9:.3f} GHz",
+                      f"kT/C {ktc * 1e6:.1f} uV at {c.temp:g} C of the drawn hold {c_drawn * 1e12:.3f} pF "
+                      f"({c.cap}); ENBW {enbw / 1e9:.3f} GHz",
                       ktc_uV=ktc * 1e6, enbw_hz=enbw))
 
     # ---- bench_tran: coherent sine ----

@@ -27,7 +27,8 @@ pydantic, matplotlib, rich, pytest). No package named in the brief is substitute
 | `evas/analysis.py` | hand equations: eq. (5)–(7) of seed 000, sensitivities, element values, cascade H, kT/C, Ron, THD input limit |
 | `evas/sim.py` | Jinja2 rendering from `tests/cases/`, one ngspice process per corner running all points (`alterparam` + `reset`), parsing; failed points are reported, never passed |
 | `evas/corners.py`, `specs/corners.yaml` | the one corner set (tt, slow, fast, sf, fs; Monte Carlo base) |
-| `evas/limits.py`, `specs/limits.yaml` | the one spec table (brief figure, limit, reason); frozen at milestone 1 by `specs/limits_m1.lock` |
+| `evas/limits.py`, `specs/limits.yaml` | the one spec table (brief figure, limit, reason); locked for good by `specs/limits.lock` |
+| `evas/briefcheck.py` | the table, the specs and the corner set held against the brief's own words and the kit's corner libraries (`tests/test_brief.py`) |
 | `evas/check.py`, `evas/blocks/` | checker and per-block bench runners → `reports/spec_table.csv` / `.md` |
 | `evas/size.py` | `evas size`: first cut, refinement, acceptance on the spec's own table → `reports/<spec>/` |
 | `evas/active.py` | the spec a run works for (worked example or user's spec): design, limits and report folders follow it |
@@ -51,16 +52,29 @@ sh 20; a process still running is killed and its points fail), and `make test` h
 overall budget of 58 min (`EVAS_TEST_BUDGET_MIN`): the step that overruns is killed and
 named in the time report.
 
-**`specs/gaps.yaml` is the one list of figures not yet met**: block, parameter, corner
-(or `all`), the brief's figure, the limit, the latest measured value, why it is not met and
-what would meet it. A failing row not in the list fails `evas check` (and CI); an entry
-whose rows now pass is stale and fails it too. `make test` prints the whole list, with its
-count, at the end of the time report (`gaps: none` when empty; `python -m evas.gaps` prints
-it alone). **No release is cut while the list holds a row.**
+**`specs/gaps.yaml` is the one list of what is not done**, of two kinds. A *figure* entry:
+block, parameter, corner (or `all`), the brief's figure, the limit, the latest measured
+value, why it is not met and what would meet it; a failing row not in the list fails `evas
+check` (and CI), and an entry whose rows now pass is stale and fails it too. A *not_built*
+entry: a row, cell, view or fault of the brief not built yet (the S/H at a real output pin
+and laid out, the video cascade as a block and laid out, the vcm buffer in the block
+layout, extraction with wire R, the ECCII signed off alone, antenna in the DRC gate, the
+next release ...), with what is missing, what would build it and the CI evidence that lets
+it leave (`done_when`). `make test` prints the whole list with the count of each kind at
+the end of the time report (`gaps: none` only when both are empty; `python -m evas.gaps`
+prints it alone). **No release is cut while the list holds an entry.**
 
-Limits are frozen in `specs/limits_m1.lock` with their measurement definition (bench,
-corners, measured quantity, trim state): changing either needs a written engineering reason
-under `revisions:` in `specs/limits.yaml` (kind `limit` or `definition`).
+**The table is locked for good** (`specs/limits.lock`, issue 25): every row with its limit
+and its whole definition (unit, corners, bench, measured quantity, trim state, brief). A
+locked row is never loosened, redefined or deleted, whatever reason is written (the
+`revisions:` list in `specs/limits.yaml` is history only); `limits.load()` refuses the
+table otherwise, and a row not in the lock is refused too. New rows are locked when added
+(`python -m evas.limits lock-new --reason TEXT`); a tightening is recorded in the lock
+(`python -m evas.limits tighten BLOCK.PARAMETER --reason TEXT`). `tests/test_brief.py`
+reads the brief itself (`../shared/references/brief.md`, `EVAS_BRIEF` overrides) and holds
+the table's limits, units and directions, the specs and `specs/corners.yaml` (the kit's
+corner sections and pairs, supplies, temperatures, Monte Carlo count, seed and floor, the
+post-layout corners and the parasitic corner) against its numbers.
 
 ## Commands
 
@@ -104,19 +118,23 @@ after layout); the S/H has no layout, so an S/H spec has no sign-off.
   conveyors. Outside: exit 2 with one line naming the field and the limiting figure.
 - **Limits from the spec** (`evas/speclimits.py`): every row whose limit depends on the
   user's numbers carries a written `rule:` in `specs/limits.yaml` (f0 +-2 %, Q +-10 %,
-  tuning ends +-5 %, gains +-10 %, supply = conveyors x budget, area = budget, S/H noise from
-  kT/C at the top temperature, droop and pedestal from the ADC's LSB, Ron from the SFDR
-  budget ...). The worked specs run through the same rules give exactly the fixed
-  milestone-1 table (`tests/test_speclimits.py`). Rows of an output the spec leaves unused
+  tuning ends reached one-sided at the spec's f0_min and f0_max with Q inside +-10 %, gains
+  +-10 % (untrimmed LP +-15 %), supply = conveyors x budget, area = budget, S/H noise the
+  kT/C of the spec's hold C at 27 C in whole uV held at every corner, droop and pedestal
+  from the ADC's LSB, Ron from the SFDR budget ...). The worked specs run through the same
+  rules give exactly the fixed table (`tests/test_speclimits.py`). Rows of an output the spec leaves unused
   (BP/HP gain of an LP section, notch depth without LP and HP) are left out and listed.
 - **Design from the spec**: R and C from the hand equations at a conveyor bias IA that
   follows Q f0_max (`evas.analysis.ia_for`: 20 uA for the worked section, down to a
   measured floor of 15 uA: at 11 uA w0_equal_rc read 5.7 % at slow), every R scaled to
   centre the kb0 trim range over process and the layout's f0 shift (`biquad.r_centre`,
   measured at 20 and 15 uA), phase-lead RC1/RC2/CP4 from the conveyor's delay measured at
-  that bias and at that f0, AC sweep from 0.02 f0, THD at f0/10, tuning rows at
-  kb0 = (f0_min/f0)^2 and (f0_max/f0)^2. A cascade's passband, THD frequency and sweep
-  scale with its fZ1.
+  that bias and at that f0, AC sweep from 0.02 f0, THD at f0/10; the tuning ends are
+  shown as a tester would: kb0 = (f0_min/f0)^2 and (f0_max/f0)^2 by the tuning law first,
+  then the kb0 code stepped by (aim/f0)^2 until f0 is 1 % beyond the end (at most 3
+  measurements; worked section: 0.697 / 1.430 MHz at tt, Q 0.71 / 0.69). The S/H's hold
+  capacitor is drawn for the noise row at the worst corner (kT/C at 85 C with cap_wcs), never
+  below the spec's. A cascade's passband, THD frequency and sweep scale with its fZ1.
 - **Refinement** (biquad): pymoo NSGA2 over IA (0.6-1.5x), R and C scales; minimises the
   supply current, then area, subject to every row the loop can see from the same AC data at
   tt/slow/fast (kb0 trim with 1.1x room for the post-layout shift, Q and the spec's gains
@@ -138,14 +156,14 @@ after layout); the S/H has no layout, so an S/H spec has no sign-off.
 
 | block | state | where it stands |
 |---|---|---|
-| foundation | done | spec validation, hand analysis (`H` = 0.513, kT/C 64.4 uV), corner set, batched runner (warm start, one OpenMP thread per ngspice, KLU retry), limits table + milestone-1 lock, checker |
-| `eccii` | in CI, one gap | X driver and its copy cascoded; every row passes at tt/slow/fast; **`mc_gain_err_k1` is held at the brief's 5 % again and fails: 6.81 % worst of 40 (37/40 within), in `specs/gaps.yaml`** with the longer-cascode fix measured (4.10 %) and not kept for its area (section 0.345 mm2) |
+| foundation | done | spec validation, hand analysis (`H` = 0.513, kT/C 64.4 uV), corner set, batched runner (warm start, one OpenMP thread per ngspice, KLU retry), limits table locked for good (`specs/limits.lock`) and held against the brief's own text (`tests/test_brief.py`), checker, gaps list of figures and of what is not built |
+| `eccii` | in CI, three gaps | X driver and its copy cascoded; every row passes at tt/slow/fast; **the brief's 5 % under mismatch is held at k = 0.5, 1 and 2 (issue 25) and fails at all three: 6.85 / 6.81 / 7.77 % worst of 40 (36, 37, 36 of 40 within), in `specs/gaps.yaml`** with the longer-cascode fix measured at k = 1 (4.10 %) and not kept for its area (section 0.345 mm2) |
 | `biquad` | block, in CI, 5 gaps | the section as a block (issue 16, part): one 10 uA reference `iref`, on-chip bias tree, seven 9-bit coded current DACs (k = code/160), the common-mode buffer (vcm = vdd/2, `cells/vcmbuf`), outputs into 1 kOhm loads, an input snubber (5 kOhm + 5 pF) that stops E1's 57-88 MHz oscillation (`cells/biquad/STABILITY.md`); the tester's trim (`evas/blocks/biquad_bias.py`) finds the codes from the response alone at each corner, on the extracted core and on every MC instance, and every row is read in that one state. Not met (in `specs/gaps.yaml`): w0_equal_rc at fast, q_kb0_eq7 at slow (the f0 trim moves the integrators' k and delay), the DACs' mismatch DNL (3.4 LSB), dynamic range (41.6 dB against 60: conveyor flicker noise), vcm_coeff_shift (buffer Zout). Risk: sens_max_err 0.097 at slow (limit 0.1) |
 | biquad layout | core: DRC 0, LVS match; block: DRC 0, LVS match, 0.844 mm2 | `make signoff BLOCK=biquad` (in `make test`): the core's layout check, DRC, LVS, PEX and post-layout rows (the extracted core inside the schematic block, same tester trim). `make block-signoff`: bias tree and DAC cells alone and the whole block, DRC 0 and LVS match against the block without its buffer (vcmbuf not drawn yet); 0.844 mm2 (DACs 0.226 mm2) is far over the brief's 0.25 mm2: segmented DACs and a two-row floorplan are the way back (`cells/biquad/README.md`); the `area` row still measures the core |
 | `video4` | done, in CI | both sections are the biquad's compensated section, trims kb0/kb1/ka0 per section, a passive inter-section lag (RM 15 k rppd, CM 1.33 pF cmim, pole at 8 MHz) cancels the conveyors' high-frequency rise; 31/31 rows pass: response_dev 0.16/0.25/0.14 dB, MC 40/40; H = 0.513 recomputed (printed 2) (`cells/video4/README.md`) |
-| `sh` | done, in CI | bottom-plate sampling, inverter clock chain (no NAND latch), every device on an internal supply vddi (rppd + diode clamp, 40-60 mV below vdd at 1.32 V); SFDR 69.5/66.9/69.9 dB, MC min 67.7 dB, pedestal 0.09-0.19 mV; `vgs_max` is the raw worst \|Vgs\|/\|Vgd\|/\|Vds\|: 1.200/1.110/1.320 V at tt/slow/fast, the fast figure being the external clock across the first inverter's gate (next 1.317 V, XID1N gd; inside the bootstrap 1.302 V, XMP3 gd): it meets 1.32 V by equality, a risk (`cells/sh/README.md`) |
+| `sh` | done, in CI | bottom-plate sampling, inverter clock chain (no NAND latch), every device on an internal supply vddi (rppd + diode clamp, 40-60 mV below vdd at 1.32 V); hold capacitor drawn at 1.168 pF so the noise row holds the brief's 64 uV at every corner (59.9/62.8/55.3 uV, issue 25; the 75 uV limit withdrawn); SFDR 69.1/66.0/70.8 dB, MC min 67.0 dB, pedestal 0.09-0.17 mV; `vgs_max` is the raw worst \|Vgs\|/\|Vgd\|/\|Vds\|: 1.200/1.110/1.320 V at tt/slow/fast, the fast figure being the external clock across the first inverter's gate (next 1.317 V, XID1N gd; inside the bootstrap 1.302 V, XMP3 gd): it meets 1.32 V by equality, a risk (`cells/sh/README.md`) |
 | views | done | Verilog-A (OpenVAF), xschem of every block (`make views`), LEF (Magic), datasheets (`make datasheet`) |
-| faults | `make faults` | n = 1 (eccii, biquad), no bootstrap (sh), open R5, poly spacing, narrow mirror unit, shorted nets; matrix in `reports/faults.md` |
+| faults | `make faults` | n = 1 (eccii; biquad planted in biquad_top and read through the tester's trim: the raw `lp_gain_untrimmed` 0.499 fails, the trim hides it in `lp_gain` 0.999 but runs the HP-gain code to its rail, 511), no bootstrap (sh), open R5 (LVS, and `q_pex` 39.6 through the tester's trim on the extracted core inside the block), poly spacing, narrow mirror unit, shorted nets; matrix in `reports/faults.md` |
 
 `make test` (CI) runs the non-slow tests (the Verilog-A vs transistor-level section among
 them), the checker for every block (`CHECK_BLOCKS`, default `mirror eccii biquad video4 sh`)

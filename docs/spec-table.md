@@ -1,9 +1,10 @@
 # EVAS spec table — milestone 1
 
 Generated from `specs/limits.yaml` by `make spec-doc`; do not edit by hand.
-The brief's own figure stands beside each EVAS limit. After milestone 1 a limit
-changes only with a written reason under `revisions:` in `specs/limits.yaml`;
-the checker refuses any other change (`specs/limits_m1.lock`).
+The brief's own figure stands beside each EVAS limit. Every row is locked in
+`specs/limits.lock`: a locked row is never loosened, redefined or deleted, and
+the checker refuses any such change whatever reason is written beside it; a
+tightening is recorded in `specs/limits.lock` (`python -m evas.limits tighten`).
 
 Corners: `form` = every corner of the chosen form (short: tt, slow, fast; full adds sf, fs),
 `tt` = typical only, `mc` = 40-run fixed-seed mismatch Monte Carlo at 1.08 V.
@@ -32,6 +33,8 @@ Corners: `form` = every corner of the chosen form (short: tt, slow, fast; full a
 | rz | - | >= 1 MOhm | form | `eccii/bench_dc.cir.j2` | Rz loads the integrating C (|Zc| about 16 kOhm at 1 MHz): integrator Q >= 60, Q error < 3 % |
 | thd | THD stays below 2% at the largest input current set by hand analysis | <= 2 % | form | `eccii/bench_tran.cir.j2` | confirmed: largest input 0.5 IA peak (class-A X stage keeps IA - ix >= IA/2) |
 | mc_gain_err_k1 | gain error within 5% | <= 5 % | mc | `eccii/bench_dc.cir.j2` | the brief's 5 % held by every mismatch instance: worst of the 40-run fixed-seed mismatch Monte Carlo at 1.08 V (the 7.5 % revision of session 3 was withdrawn: it argued from a simulated spread, not from hand analysis) |
+| mc_gain_err_k0p5 | k is tunable from 0.5 to 2, with gain error within 5% | <= 5 % | mc | `eccii/bench_dc.cir.j2` | the brief's 5 % over its whole k range: held at the bottom end k = 0.5 by every mismatch instance (issue 25) |
+| mc_gain_err_k2 | k is tunable from 0.5 to 2, with gain error within 5% | <= 5 % | mc | `eccii/bench_dc.cir.j2` | the brief's 5 % over its whole k range: held at the top end k = 2 by every mismatch instance (issue 25) |
 | mc_mirror_n | output mirror keeps n = 2 | 1.9 .. 2.1 | mc | `eccii/bench_dc.cir.j2` | worst of the 40-run mismatch Monte Carlo at 1.08 V |
 
 ## biquad
@@ -41,8 +44,10 @@ Corners: `form` = every corner of the chosen form (short: tt, slow, fast; full a
 | f0 | f0 is 1 MHz | 0.98 .. 1.02 MHz | form | `biquad/bench_top.cir.j2` | revised: process moves 1/RC by up to -17/+23 %; f0 is held after the tester's f0 trim (ktr code, f0 step <= 1 %; +-2 % covers the step and the fit), untrimmed f0 is reported by f0_untrimmed<br>For another spec: min = `f0 * (1 - 0.02)`, max = `f0 * (1 + 0.02)`, 3 significant digits. |
 | kb0_trim | tunable from 0.707 to 1.41 MHz | 0.5 .. 2 | form | `biquad/bench_top.cir.j2` | the kb0 needed to bring f0 back to 1 MHz must lie inside the k range 0.5..2<br>For another spec: min = `k_min`, max = `k_max`, 3 significant digits. |
 | q | Q = 0.707 | 0.636 .. 0.778 | form | `biquad/bench_top.cir.j2` | Q = R5/R is a matched ratio; +-10 % for conveyor excess phase and finite Rz<br>For another spec: min = `q * (1 - 0.10)`, max = `q * (1 + 0.10)`, 3 significant digits. |
-| f0_tune_min | tunable from 0.707 | 0.672 .. 0.742 MHz | form | `biquad/bench_top.cir.j2` | kb0 = 0.5 after the trim: 0.707 MHz +-5 % (conveyor gain error 5 %, halved by the square root, plus fit)<br>For another spec: min = `f0_min * (1 - 0.05)`, max = `f0_min * (1 + 0.05)`, 3 significant digits. |
-| f0_tune_max | to 1.41 MHz | 1.34 .. 1.48 MHz | form | `biquad/bench_top.cir.j2` | kb0 = 2 after the trim: 1.41 MHz +-5 %<br>For another spec: min = `f0_max * (1 - 0.05)`, max = `f0_max * (1 + 0.05)`, 3 significant digits. |
+| f0_tune_min | tunable from 0.707 | <= 0.707 MHz | form | `biquad/bench_top.cir.j2` | the brief: tunable from 0.707 MHz; one-sided, the section must reach the end at every corner (issue 25: a window around k = 0.5 let a range narrower than the brief's pass)<br>For another spec: max = `f0_min`, 4 significant digits. |
+| f0_tune_max | to 1.41 MHz | >= 1.41 MHz | form | `biquad/bench_top.cir.j2` | the brief: tunable to 1.41 MHz; one-sided, the section must reach the end at every corner (issue 25)<br>For another spec: min = `f0_max`, 4 significant digits. |
+| q_tune_min | tunable from 0.707 (Q = 0.707) | 0.636 .. 0.778 | form | `biquad/bench_top.cir.j2` | a tuning end counts only with Q still inside the q row's limit (issue 25)<br>For another spec: min = `q * (1 - 0.10)`, max = `q * (1 + 0.10)`, 3 significant digits. |
+| q_tune_max | to 1.41 MHz (Q = 0.707) | 0.636 .. 0.778 | form | `biquad/bench_top.cir.j2` | a tuning end counts only with Q still inside the q row's limit (issue 25)<br>For another spec: min = `q * (1 - 0.10)`, max = `q * (1 + 0.10)`, 3 significant digits. |
 | w0_equal_rc | with equal R and C, w0 = 1/RC | <= 5 % | form | `biquad/bench_top.cir.j2` | R and C measured from the kit models at the corner; Rx (< 1 %) and conveyor gain (sqrt of 5 %) bound the error |
 | q_r5_over_r | Q = R5/R | <= 10 % | form | `biquad/bench_top.cir.j2` | as q |
 | w0_kb0_scaling | stepping kb0 scales w0 by sqrt(kb0) | <= 5 % | form | `biquad/bench_top.cir.j2` | worst of kb0 = 0.5, 2; conveyor gain error 5 % enters as its square root |
@@ -59,12 +64,13 @@ Corners: `form` = every corner of the chosen form (short: tt, slow, fast; full a
 | thd | THD stays below 2% | <= 2 % | form | `biquad/bench_top.cir.j2` | confirmed, at the hand-analysis largest input current |
 | supply_current | each conveyor draws at most 250 uA | <= 2000 uA | form | `biquad/bench_top.cir.j2` | eight conveyors at the 250 uA budget each<br>For another spec: max = `n_conv * conveyor_current`, 3 significant digits. |
 | area | the section fits in 0.25 mm2 | <= 0.25 mm2 | tt | `layout` | confirmed: capacitors about 0.015 mm2 at 1.5 fF/um2, conveyors well under; the block's bias tree and DACs count (issue 16)<br>For another spec: max = `area`, 3 significant digits. |
-| f0_pex | still in spec after parasitic extraction (f0 is 1 MHz) | 0.98 .. 1.02 MHz | form | `layout PEX (klayout.db R/C) of the core + biquad/bench_top.cir.j2` | as f0: the extracted section after its own kb0 trim per corner<br>For another spec: min = `f0 * (1 - 0.02)`, max = `f0 * (1 + 0.02)`, 3 significant digits. |
-| q_pex | still in spec after parasitic extraction (Q = 0.707) | 0.636 .. 0.778 | form | `layout PEX (klayout.db R/C) of the core + biquad/bench_top.cir.j2` | as q<br>For another spec: min = `q * (1 - 0.10)`, max = `q * (1 + 0.10)`, 3 significant digits. |
-| lp_gain_pex | still in spec after parasitic extraction (LP gain 1) | 0.9 .. 1.1 | form | `layout PEX (klayout.db R/C) of the core + biquad/bench_top.cir.j2` | as lp_gain<br>For another spec: min = `lp * (1 - 0.10)`, max = `lp * (1 + 0.10)`, 3 significant digits. |
+| f0_pex | still in spec after parasitic extraction (f0 is 1 MHz) | 0.98 .. 1.02 MHz | form | `layout PEX (klayout.db lumped C to ground, no wire R) of the core + biquad/bench_top.cir.j2` | as f0: the extracted section after its own kb0 trim per corner<br>For another spec: min = `f0 * (1 - 0.02)`, max = `f0 * (1 + 0.02)`, 3 significant digits. |
+| q_pex | still in spec after parasitic extraction (Q = 0.707) | 0.636 .. 0.778 | form | `layout PEX (klayout.db lumped C to ground, no wire R) of the core + biquad/bench_top.cir.j2` | as q<br>For another spec: min = `q * (1 - 0.10)`, max = `q * (1 + 0.10)`, 3 significant digits. |
+| lp_gain_pex | still in spec after parasitic extraction (LP gain 1) | 0.9 .. 1.1 | form | `layout PEX (klayout.db lumped C to ground, no wire R) of the core + biquad/bench_top.cir.j2` | as lp_gain<br>For another spec: min = `lp * (1 - 0.10)`, max = `lp * (1 + 0.10)`, 3 significant digits. |
 | mc_yield | Monte Carlo yield at the 1.08 V floor | >= 90 % | mc | `biquad/bench_top.cir.j2` | 40 fixed-seed mismatch runs at 1.08 V against the table's f0/q/gain rows |
 | f0_untrimmed | - | 0.75 .. 1.33 MHz | form | `biquad/bench_top.cir.j2` | information with the process spread's own limit: 1/RC moves by -17/+23 % over the R and C corners (kit), the conveyors' excess phase by a few %; the f0 trim (t = 0.5..2) covers far more<br>For another spec: min = `f0 * 0.75`, max = `f0 * 1.33`, 3 significant digits. |
 | q_untrimmed | - | 0.636 .. 0.778 | form | `biquad/bench_top.cir.j2` | information: Q = R5/R is a matched ratio, +-10 % for conveyor excess phase (the former untrimmed q row)<br>For another spec: min = `q * (1 - 0.10)`, max = `q * (1 + 0.10)`, 3 significant digits. |
+| lp_gain_untrimmed | Halve the output mirror so that n = 1: the LP gain must fail | 0.85 .. 1.15 | form | `biquad/bench_top.cir.j2` | the raw LP gain the brief's n = 1 fault must fail: LP = kin ka0/kb0 (R8/R7), each k = n IB/(2 IA) a ratio of currents from one reference; the three conveyor gains on the path each within the brief's 5 % (gain_err rows), partly cancelling in ka0/kb0, worst-case sum 15 %; the resistor ratio matched (< 0.5 %); n = 1 halves it (0.5)<br>For another spec: min = `lp * (1 - 0.15)`, max = `lp * (1 + 0.15)`, 3 significant digits. |
 | ktr_code | - | 1 .. 510 | form | `biquad/bench_top.cir.j2` | 9-bit DAC 0..511: a code at a rail (0 or 511) has no step of margin left and is a failed trim |
 | kb0_code | - | 1 .. 510 | form | `biquad/bench_top.cir.j2` | 9-bit DAC 0..511: a code at a rail (0 or 511) has no step of margin left and is a failed trim |
 | kb1_code | - | 1 .. 510 | form | `biquad/bench_top.cir.j2` | 9-bit DAC 0..511: a code at a rail (0 or 511) has no step of margin left and is a failed trim |
@@ -104,7 +110,7 @@ Corners: `form` = every corner of the chosen form (short: tt, slow, fast; full a
 | ron_flatness | - | <= 1.3 | form | `sh/bench_dc.cir.j2` | max/min Ron over the input range; with Ron C w = 0.9 mrad a 30 % swing keeps HD3 < -66 dB |
 | pedestal | - | <= 2 mV | form | `sh/bench_tran.cir.j2` | signal-dependent part (max - min over input) of the held error: under 2 mV (-54 dBFS of 0.6 V, a gain/offset, mostly linear)<br>For another spec: max = `span * 10**(-(sfdr - 10) / 20) * 1e3`, 1 significant digits. |
 | droop | - | <= 0.3 mV | form | `sh/bench_tran.cir.j2` | leakage over one hold (25 ns) below 1/2 LSB at 10 b of 0.6 V<br>For another spec: max = `0.5 * span / 2**ceil((sfdr - 1.76) / 6.02) * 1e3`, 1 significant digits. |
-| noise | 1 pF hold gives 64 uV rms kT/C noise | <= 75 uV | form | `sh/bench_noise.cir.j2` | revised: kT/C is 64.3 uV at 27 C but 70.4 uV at 85 C (slow corner); limit 75 uV<br>For another spec: max = `1.065 * sqrt(kB * T_max / C_hold) * 1e6`, 2 significant digits. |
+| noise | 1 pF hold gives 64 uV rms kT/C noise | <= 64 uV | form | `sh/bench_noise.cir.j2` | the brief's 64 uV (kT/C of the 1 pF hold at room temperature) at every corner; the hold capacitor is drawn for the worst corner (85 C, cap_wcs), argued from kT/C (evas.blocks.sh.size_sh) — the 75 uV of session 2 is withdrawn (issue 25)<br>For another spec: max = `floor(sqrt(kB * 300.15 / C_hold) * 1e6)`. |
 | trnoise_agreement | trnoise sized from .noise | <= 20 % | tt | `sh/bench_tran.cir.j2` | sampled-noise rms of the transient vs .noise; 20 % is the 1-sigma spread of an rms estimate from about 50 samples x 3 |
 | vgs_max | - | <= 1.32 V | form | `sh/bench_tran.cir.j2` | kit rating of sg13_lv devices: 1.2 V nominal + 10 % (1.32 V); the raw worst transient |Vgs|, |Vgd|, |Vds| of every device as the oxide sees it, at every corner, no subtraction of the corner supply and no duration rule (none is quoted from the kit documentation) |
 | mc_sfdr | SFDR of at least 60 dB | >= 60 dB | mc | `sh/bench_tran.cir.j2` | worst of 40 mismatch runs at 1.08 V<br>For another spec: min = `sfdr`. |

@@ -23,8 +23,10 @@ min/typ/max over the measured corners (typ = tt); the brief's figure and the lim
 | f0 | MHz | 0.9964 | 1.001 | 1.001 | tt, slow, fast | 0.98 .. 1.02 MHz | f0 is 1 MHz | pass |
 | kb0_trim |  | 0.7875 | 1.025 | 1.306 | tt, slow, fast | 0.5 .. 2 | tunable from 0.707 to 1.41 MHz | pass |
 | q |  | 0.706 | 0.706 | 0.707 | tt, slow, fast | 0.636 .. 0.778 | Q = 0.707 | pass |
-| f0_tune_min | MHz | 0.7094 | 0.7152 | 0.7192 | tt, slow, fast | 0.672 .. 0.742 MHz | tunable from 0.707 | pass |
-| f0_tune_max | MHz | 1.387 | 1.389 | 1.413 | tt, slow, fast | 1.34 .. 1.48 MHz | to 1.41 MHz | pass |
+| f0_tune_min | MHz | 0.6962 | 0.6974 | 0.6974 | tt, slow, fast | <= 0.707 MHz | tunable from 0.707 | pass |
+| f0_tune_max | MHz | 1.428 | 1.43 | 1.43 | tt, slow, fast | >= 1.41 MHz | to 1.41 MHz | pass |
+| q_tune_min |  | 0.7086 | 0.7115 | 0.719 | tt, slow, fast | 0.636 .. 0.778 | tunable from 0.707 (Q = 0.707) | pass |
+| q_tune_max |  | 0.6815 | 0.6911 | 0.6958 | tt, slow, fast | 0.636 .. 0.778 | to 1.41 MHz (Q = 0.707) | pass |
 | w0_equal_rc | % | 1.295 | 1.295 | 5.291 | tt, slow, fast | <= 5 % | with equal R and C, w0 = 1/RC | **fail** |
 | q_r5_over_r | % | 0.6164 | 0.7689 | 1.298 | tt, slow, fast | <= 10 % | Q = R5/R | pass |
 | w0_kb0_scaling | % | 0.372 | 0.372 | 0.5883 | tt, slow, fast | <= 5 % | stepping kb0 scales w0 by sqrt(kb0) | pass |
@@ -47,6 +49,7 @@ min/typ/max over the measured corners (typ = tt); the brief's figure and the lim
 | mc_yield | % | 100 | – | 100 | mc | >= 90 % | Monte Carlo yield at the 1.08 V floor | pass |
 | f0_untrimmed | MHz | 0.7696 | 0.9768 | 1.261 | tt, slow, fast | 0.75 .. 1.33 MHz | - | pass |
 | q_untrimmed |  | 0.6926 | 0.7025 | 0.7129 | tt, slow, fast | 0.636 .. 0.778 | - | pass |
+| lp_gain_untrimmed |  | 0.976 | 0.9958 | 1.018 | tt, slow, fast | 0.85 .. 1.15 | Halve the output mirror so that n = 1: the LP gain must fail | pass |
 | ktr_code |  | 126 | 164 | 209 | tt, slow, fast | 1 .. 510 | - | pass |
 | kb0_code |  | 160 | 160 | 160 | tt, slow, fast | 1 .. 510 | - | pass |
 | kb1_code |  | 158 | 159 | 159 | tt, slow, fast | 1 .. 510 | - | pass |

@@ -26,6 +26,8 @@ min/typ/max over the measured corners (typ = tt); the brief's figure and the lim
 | rz | MOhm | 2.636 | 2.741 | 2.741 | tt, slow, fast | >= 1 MOhm | - | pass |
 | thd | % | 0.5969 | 0.6968 | 0.7372 | tt, slow, fast | <= 2 % | THD stays below 2% at the largest input current set by hand analysis | pass |
 | mc_gain_err_k1 | % | 6.812 | – | 6.812 | mc | <= 5 % | gain error within 5% | **fail** |
+| mc_gain_err_k0p5 | % | 6.848 | – | 6.848 | mc | <= 5 % | k is tunable from 0.5 to 2, with gain error within 5% | **fail** |
+| mc_gain_err_k2 | % | 7.765 | – | 7.765 | mc | <= 5 % | k is tunable from 0.5 to 2, with gain error within 5% | **fail** |
 | mc_mirror_n |  | 2.081 | – | 2.081 | mc | 1.9 .. 2.1 | output mirror keeps n = 2 | pass |
 
 ## Figures
