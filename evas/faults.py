@@ -195,7 +195,8 @@ def _open_r5(out: Path) -> list[Check]:
     if not r.netlist:
         return checks + [not_judged("biquad.q_pex @tt", "no extracted netlist: " + r.summary())]
     # the q_pex row's own definition: the tester's trim on the extracted core inside the block
-    rows = {x.parameter: x for x in load_post().pex_rows(r.netlist, ("tt",), fault="open_r5", trim=True)}
+    rows = {x.parameter: x for x in load_post().pex_rows(r.netlist, ("tt",), fault="open_r5", trim=True,
+                                                            schematic=False)}
     checks.append(q_pex_check(rows.get("q_pex")))
     for par, m in rows.items():         # what else the same run shows (information)
         base = par.replace("_pex", "") if par.endswith("_code_pex") else None

@@ -54,8 +54,9 @@ def _as_fits(r, trim: bool) -> dict:
 
 
 def pex_rows(pex_netlist=PEX, corner_names=("tt", "slow", "fast"), fault=None,
-             trim: bool = True, sch=None) -> list[Measurement]:
-    """trim=False: untrimmed fits only (f0_pex then has no value); a planted fault needs Q only.
+             trim: bool = True, sch=None, schematic: bool = True) -> list[Measurement]:
+    """trim=False: untrimmed fits only (f0_pex then has no value). schematic=False: the
+    extracted core alone, no schematic run beside it (a planted fault needs its own rows only).
     sch: the schematic's trim results of the same design ({corner: TrimResult}, from the
     checker's own run), so they are not simulated twice."""
     d = biquad.design()
@@ -63,7 +64,9 @@ def pex_rows(pex_netlist=PEX, corner_names=("tt", "slow", "fast"), fault=None,
     tag = "biquad_pex" + (f"_{fault}" if fault else "") + active.build_tag()
     libs = biquad.write_all_libs(d, tag, fixed=True)
     wrap = post_layout_lib(pex_netlist, libs[1])
-    if sch is not None and all(n in sch for n in corner_names):
+    if not schematic:          # the layout alone (a planted fault): no schematic beside it
+        sch = {n: {"nom": None, "trim": None} for n in corner_names}
+    elif sch is not None and all(n in sch for n in corner_names):
         sch = {n: _as_fits(r, trim) for n, r in sch.items()}
     else:
         sch = _fits(corner_list, d, libs, tag + "_sch", trim=trim)

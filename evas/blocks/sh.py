@@ -44,9 +44,10 @@ CLAMP_W = 4             # um, width of each of the three diode-connected clamp N
 DEC_RATIO = 3.0         # vddi decoupling cap / CB
 # kit fact (cornerCAP.lib): cap_cmim area capacitance x0.9 at cap_bcs, x1.1 at cap_wcs
 CAP_SCALE = {"cap_typ": 1.0, "cap_bcs": 0.9, "cap_wcs": 1.1}
-NOISE_C_MARGIN = 1.06   # hold C above the bare kT/C need at the worst corner: the switch
-                        # and clock add about 1 % rms (64.5 uV measured against 64.4 uV kT/C
-                        # at tt, 1 pF), and 2 % rms of margin keeps the row out of the 1 % risk band
+NOISE_C_MARGIN = 1.10   # hold C above the bare kT/C need at the worst corner: the switches
+                        # and clock add to kT/C, measured at slow +1.0 % rms (1 pF, 20 MS/s:
+                        # 67.7 uV against 67.0) and +3.0 % rms (2 pF, 10 MS/s: 44.9 against
+                        # 43.6); x1.10 in C (5 % rms) keeps the row 2 % out of the 1 % risk band
 
 # record lengths
 N_FFT, M_FFT = 256, 127         # tt/slow/fast: fin = 127/256 fs = 9.92 MHz
@@ -268,11 +269,12 @@ def sine_points(c, fs, n, m, spec):
 
 
 def run_sine(corners, sz, spec, n, m, tag, fault_no_boot=False, seeds=None,
-             tmax=0.5e-9, jobs=None, retry=True):
+             tmax=0.5e-9, jobs=None, retry: int = 2):
     """Coherent sine -> {corner: (coherent-dict or None, PointResult list)}.
     A point whose transient aborts (ngspice 'timestep too small', seen where a clock edge
-    meets a time-step boundary) is run once more with a 0.6x maximum step; if that fails
-    too it stays a failed point (value None)."""
+    meets a time-step boundary) is run again with a 0.6x maximum step, at most `retry`
+    times (0.3 and 0.18 ns; the 2 pF, 10 MS/s example at fast converged only at 0.18 ns);
+    if that fails too it stays a failed point (value None)."""
     fs = spec.sample_rate
     T = 1 / fs
     p = sine_points(None, fs, n, m, spec)
@@ -313,9 +315,9 @@ def run_sine(corners, sz, spec, n, m, tag, fault_no_boot=False, seeds=None,
                 continue
             again = run_sine([c], sz, spec, n, m, tag + "_retry", fault_no_boot,
                              None if seeds is None else [seeds[i] for i in bad],
-                             tmax * 0.6, jobs, retry=False)[c.name]
+                             tmax * 0.6, jobs, retry=retry - 1)[c.name]
             for i, v in zip(bad, again):
-                if v[0] is not None:
+                if v[0] is not None and not v[1].error:
                     v[1].error = f"retried with tmax {tmax * 0.6:.3g} s"
                 out[c.name][i] = v
     return out

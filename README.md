@@ -101,7 +101,7 @@ its own table, datasheet and plots in `reports/<name>/`:
 | `specs/examples/video_half.yaml` | cascade, eq. (8) an octave lower (fP1 1.73 MHz, fZ1 2.415 MHz) | 31/31; sized in CI |
 | `specs/examples/bw4_1mhz.yaml` | cascade, 4th-order Butterworth at 1 MHz as LP + LP | 25/25 |
 | `specs/examples/bp4_stagger.yaml` | cascade, staggered band-pass BP + BP (0.9/1.1 MHz, Q 3) | 22/22 |
-| `specs/examples/sh_10msps.yaml` | S/H, 10 MS/s, 2 pF, 200 Ohm source | 23/23 (`vgs_max` 1.200/1.113/1.320 V at tt/slow/fast, was 1.355 V at fast) |
+| `specs/examples/sh_10msps.yaml` | S/H, 10 MS/s, 2 pF, 200 Ohm source | 23/23 (hold drawn 2.45 pF for the 45 uV noise row: 42.1/44.2/38.9 uV; SFDR 70.7/66.6/73.1 dB, the fast transient converging at the second retry, 0.18 ns step; `vgs_max` 1.200/1.113/1.320 V at tt/slow/fast) |
 
 Not yet: a BP- or HP-only biquad passes its schematic rows (a 400 kHz Q 2 band-pass: 52/52)
 but its post-layout Q falls 11 % and the fast-corner trim runs off (kb1 is not trimmed
@@ -161,7 +161,7 @@ after layout); the S/H has no layout, so an S/H spec has no sign-off.
 | `biquad` | block, in CI, 5 gaps | the section as a block (issue 16, part): one 10 uA reference `iref`, on-chip bias tree, seven 9-bit coded current DACs (k = code/160), the common-mode buffer (vcm = vdd/2, `cells/vcmbuf`), outputs into 1 kOhm loads, an input snubber (5 kOhm + 5 pF) that stops E1's 57-88 MHz oscillation (`cells/biquad/STABILITY.md`); the tester's trim (`evas/blocks/biquad_bias.py`) finds the codes from the response alone at each corner, on the extracted core and on every MC instance, and every row is read in that one state. Not met (in `specs/gaps.yaml`): w0_equal_rc at fast, q_kb0_eq7 at slow (the f0 trim moves the integrators' k and delay), the DACs' mismatch DNL (3.4 LSB), dynamic range (41.6 dB against 60: conveyor flicker noise), vcm_coeff_shift (buffer Zout). Risk: sens_max_err 0.097 at slow (limit 0.1) |
 | biquad layout | core: DRC 0, LVS match; block: DRC 0, LVS match, 0.844 mm2 | `make signoff BLOCK=biquad` (in `make test`): the core's layout check, DRC, LVS, PEX and post-layout rows (the extracted core inside the schematic block, same tester trim). `make block-signoff`: bias tree and DAC cells alone and the whole block, DRC 0 and LVS match against the block without its buffer (vcmbuf not drawn yet); 0.844 mm2 (DACs 0.226 mm2) is far over the brief's 0.25 mm2: segmented DACs and a two-row floorplan are the way back (`cells/biquad/README.md`); the `area` row still measures the core |
 | `video4` | done, in CI | both sections are the biquad's compensated section, trims kb0/kb1/ka0 per section, a passive inter-section lag (RM 15 k rppd, CM 1.33 pF cmim, pole at 8 MHz) cancels the conveyors' high-frequency rise; 31/31 rows pass: response_dev 0.16/0.25/0.14 dB, MC 40/40; H = 0.513 recomputed (printed 2) (`cells/video4/README.md`) |
-| `sh` | done, in CI | bottom-plate sampling, inverter clock chain (no NAND latch), every device on an internal supply vddi (rppd + diode clamp, 40-60 mV below vdd at 1.32 V); hold capacitor drawn at 1.168 pF so the noise row holds the brief's 64 uV at every corner (59.9/62.8/55.3 uV, issue 25; the 75 uV limit withdrawn); SFDR 69.1/66.0/70.8 dB, MC min 67.0 dB, pedestal 0.09-0.17 mV; `vgs_max` is the raw worst \|Vgs\|/\|Vgd\|/\|Vds\|: 1.200/1.110/1.320 V at tt/slow/fast, the fast figure being the external clock across the first inverter's gate (next 1.317 V, XID1N gd; inside the bootstrap 1.302 V, XMP3 gd): it meets 1.32 V by equality, a risk (`cells/sh/README.md`) |
+| `sh` | done, in CI | bottom-plate sampling, inverter clock chain (no NAND latch), every device on an internal supply vddi (rppd + diode clamp, 40-60 mV below vdd at 1.32 V); hold capacitor drawn at 1.210 pF so the noise row holds the brief's 64 uV at every corner (58.9/61.8/54.4 uV, issue 25; the 75 uV limit withdrawn); SFDR 69.1/65.8/71.1 dB, MC min 66.8 dB, pedestal 0.09-0.17 mV; `vgs_max` is the raw worst \|Vgs\|/\|Vgd\|/\|Vds\|: 1.200/1.110/1.320 V at tt/slow/fast, the fast figure being the external clock across the first inverter's gate (next 1.317 V, XID1N gd; inside the bootstrap 1.302 V, XMP3 gd): it meets 1.32 V by equality, a risk (`cells/sh/README.md`) |
 | views | done | Verilog-A (OpenVAF), xschem of every block (`make views`), LEF (Magic), datasheets (`make datasheet`) |
 | faults | `make faults` | n = 1 (eccii; biquad planted in biquad_top and read through the tester's trim: the raw `lp_gain_untrimmed` 0.499 fails, the trim hides it in `lp_gain` 0.999 but runs the HP-gain code to its rail, 511), no bootstrap (sh), open R5 (LVS, and `q_pex` 39.6 through the tester's trim on the extracted core inside the block), poly spacing, narrow mirror unit, shorted nets; matrix in `reports/faults.md` |
 

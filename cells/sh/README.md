@@ -49,14 +49,15 @@ sees at **100 Ohm** (`specs/sh_20msps.yaml: source_impedance`), and every S/H be
   phi1bd, derived from phi1 itself.)
 - **Switch MS**: sg13_lv_nmos, W = 16 um (ng = 4), L = 0.13 um, bulk at vss (no isolated
   p-well used: the body effect sets the Ron flatness).
-- **Hold capacitor** CH: cap_cmim 27.9 um x 27.9 um = 1.168 pF between `vout` and `voutb`:
+- **Hold capacitor** CH: cap_cmim 28.4 um x 28.4 um = 1.210 pF between `vout` and `voutb`:
   the spec's 1 pF raised so that the noise row holds the brief's 64 uV (kT/C of 1 pF at
   27 C) at every corner (issue 25, `evas.blocks.sh.hold_cap_for_noise`). The worst corner
   by kT/C is slow: 85 C with cap_wcs (cap_cmim 1.1 x), kB T / (1.1 C) <= (64 uV)^2 needs
-  C >= 1.097 pF; x 1.06 for the switch and clock noise (about 1 % rms) and 2 % rms of
-  margin: 1.163 pF, drawn on the 0.1 um grid. The switch, bootstrap and clock stay sized
-  for the spec's 1 pF (measured cost: SFDR -0.4 / -0.9 / +0.9 dB at tt/slow/fast, MC
-  -0.7 dB).
+  C >= 1.097 pF; x 1.10 for the switches' and clock's noise on top of kT/C (measured at
+  slow: +1.0 % rms here, +3.0 % rms for the 2 pF, 10 MS/s example) with 2 % rms of margin:
+  1.207 pF, drawn on the 0.1 um grid. (x 1.06 left the 10 MS/s example at 44.9 uV against
+  45, inside the 1 % risk band.) The switch, bootstrap and clock stay sized for the spec's
+  1 pF (measured cost: SFDR -0.5 / -1.1 / +1.3 dB at tt/slow/fast, MC -0.9 dB).
 - **Bottom-plate switch MBP** (12 um, gate phi1) grounds `voutb` in track and opens first,
   when phi1 falls: that instant is the sample. Its charge injection sees a bottom plate at
   ground and a fixed gate swing, so it is an offset (+5..7 mV with the 12 um MBP), not a function of the
@@ -97,7 +98,7 @@ sees at **100 Ohm** (`specs/sh_20msps.yaml: source_impedance`), and every S/H be
 | Ron for distortion | HD = 0.5 w C dRon at fin = fs/2, dRon = 17 % Ron, SFDR + 8 dB | 74.5 Ohm (binding) |
 | switch W | L / (k'n Ron Vov), Vov = 0.9 x 1.08 V - Vth(0.9 V in) = 0.47 V, k'n = 240 uA/V2 | 16 um |
 | CB | 9 x (1.6 Cgate + 20 fF), Cgate = W L Cox + 2 W Cov | 0.79 pF |
-| hold cap | max(spec C, kB T / (cap scale x (64 uV)^2) over the corners x 1.06) / 1.5 fF/um2 (slow: 85 C, cap_wcs 1.1 x) | 27.9 um square (1.168 pF) |
+| hold cap | max(spec C, kB T / (cap scale x (64 uV)^2) over the corners x 1.10) / 1.5 fF/um2 (slow: 85 C, cap_wcs 1.1 x) | 28.4 um square (1.210 pF) |
 | MP8 | W/4 (slew in < 0.5 ns) | 4 um |
 | MBP | 3 W/4: the track-start recharge current of CH flows through it, voutb dips dV Rbp/(Rs+Ron+Rbp) below ground under a gate at vdd | 12 um |
 | MZ3, MZ1, MI2 | MZ3 small (its overlap couples the fall of bp into phi1), MI2 supplies bp after MB1 lets go | 1, 4, 1 um |
@@ -142,23 +143,23 @@ sees at **100 Ohm** (`specs/sh_20msps.yaml: source_impedance`), and every S/H be
 
 Measured by `evas check --block sh` (ngspice 45, kit models), 5.1 min on 2 cores;
 rows in `reports/spec_table.csv`. Rows marked (1.00 pF) are from the 1.00 pF hold before
-issue 25; the others with the drawn 1.168 pF.
+issue 25; the others with the drawn 1.210 pF.
 
 | parameter | limit | tt (1.2 V, 27 C) | slow (ss, 1.08 V, 85 C) | fast (ff, 1.32 V, -40 C) | status |
 |---|---|---|---|---|---|
-| sfdr (dB), fin 9.92 MHz, N 256 | >= 60 | 69.1 | 66.0 | 70.8 | pass |
+| sfdr (dB), fin 9.92 MHz, N 256 | >= 60 | 69.1 | 65.8 | 71.1 | pass |
 | THD / SNDR (dB) (1.00 pF) | - | -69.5 / 69.4 | -66.8 / 66.8 | -69.8 / 69.6 | (info) |
 | ron_max (Ohm) | <= 300 | 70.1 | 105.9 | 52.3 | pass |
 | ron_flatness (max/min, 0.3..0.9 V) | <= 1.3 | 1.219 | 1.264 | 1.186 | pass |
-| pedestal (mV, max-min) | <= 2.0 | 0.092 | 0.104 | 0.168 | pass |
+| pedestal (mV, max-min) | <= 2.0 | 0.091 | 0.105 | 0.165 | pass |
 |   gain part / residual / mean offset (1.00 pF) | - | -0.04 mV/V / 0.11 / 5.9 mV | -0.13 mV/V / 0.06 / 5.0 mV | 0.19 mV/V / 0.13 / 6.9 mV | (info) |
-| droop (mV, 0.56 T -> 0.95 T) | <= 0.3 | 0.072 | 0.044 | 0.101 | pass |
-| noise (uV, .noise; kT/C of the drawn C at the corner's temperature and cap scale beside) | <= 64 | 59.9 (59.6) | 62.8 (62.7) | 55.3 (55.4) | pass (slow 1.8 % inside) |
+| droop (mV, 0.56 T -> 0.95 T) | <= 0.3 | 0.070 | 0.043 | 0.098 | pass |
+| noise (uV, .noise; kT/C of the drawn C at the corner's temperature and cap scale beside) | <= 64 | 58.9 (58.5) | 61.8 (61.6) | 54.4 (54.4) | pass (slow 3.5 % inside) |
 | noise with the 1.00 pF hold (before issue 25) | <= 64 | 64.5 | 67.7 | 59.5 | fail at tt and slow |
 | vgs_max (V), raw | <= 1.32 | 1.200 | 1.110 | 1.320 | pass |
 |   worst device / next inside the cell | - | XID1N gs (clk) / 1.198 XID1N gd | XMT ds / 1.079 XMP3 gd | XID1N gs (clk) / 1.317 XID1N gd, 1.302 XMP3 gd | (info) |
-| trnoise_agreement (%) | <= 20 | 7.3 | - | - | pass |
-| mc_sfdr (dB), 40 seeds, 1.08 V, N 64 | >= 60 | min 67.0 | | | pass |
+| trnoise_agreement (%) | <= 20 | 3.6 | - | - | pass |
+| mc_sfdr (dB), 40 seeds, 1.08 V, N 64 | >= 60 | min 66.8 | | | pass |
 
 Before bottom-plate sampling (single-ended hold on vout) the pedestal was 3.2-3.7 mV, a
 -5.3..-6.2 mV/V gain error (the switch's overlap charge scales with the gate swing

@@ -14,15 +14,15 @@ min/typ/max over the measured corners (typ = tt); the brief's figure and the lim
 
 | parameter | unit | min | typ (tt) | max | corners | limit | brief | status |
 |---|---|---|---|---|---|---|---|---|
-| sfdr | dB | 65.97 | 69.13 | 70.8 | tt, slow, fast | >= 60 dB | SFDR of at least 60 dB near Nyquist | pass |
+| sfdr | dB | 65.77 | 69.07 | 71.15 | tt, slow, fast | >= 60 dB | SFDR of at least 60 dB near Nyquist | pass |
 | ron_max | Ohm | 52.26 | 70.05 | 105.9 | tt, slow, fast | <= 300 Ohm | - | pass |
 | ron_flatness |  | 1.186 | 1.219 | 1.264 | tt, slow, fast | <= 1.3 | - | pass |
-| pedestal | mV | 0.09248 | 0.09248 | 0.1681 | tt, slow, fast | <= 2 mV | - | pass |
-| droop | mV | 0.04444 | 0.07228 | 0.1011 | tt, slow, fast | <= 0.3 mV | - | pass |
-| noise | uV | 55.28 | 59.91 | 62.83 | tt, slow, fast | <= 64 uV | 1 pF hold gives 64 uV rms kT/C noise | pass |
-| trnoise_agreement | % | 7.269 | 7.269 | 7.269 | tt | <= 20 % | trnoise sized from .noise | pass |
+| pedestal | mV | 0.0906 | 0.0906 | 0.1647 | tt, slow, fast | <= 2 mV | - | pass |
+| droop | mV | 0.04288 | 0.06982 | 0.09762 | tt, slow, fast | <= 0.3 mV | - | pass |
+| noise | uV | 54.36 | 58.91 | 61.78 | tt, slow, fast | <= 64 uV | 1 pF hold gives 64 uV rms kT/C noise | pass |
+| trnoise_agreement | % | 3.584 | 3.584 | 3.584 | tt | <= 20 % | trnoise sized from .noise | pass |
 | vgs_max | V | 1.11 | 1.2 | 1.32 | tt, slow, fast | <= 1.32 V | - | pass |
-| mc_sfdr | dB | 66.99 | – | 66.99 | mc | >= 60 dB | SFDR of at least 60 dB | pass |
+| mc_sfdr | dB | 66.81 | – | 66.81 | mc | >= 60 dB | SFDR of at least 60 dB | pass |
 
 ## Figures
 

@@ -14,15 +14,15 @@ min/typ/max over the measured corners (typ = tt); the brief's figure and the lim
 
 | parameter | unit | min | typ (tt) | max | corners | limit | brief | status |
 |---|---|---|---|---|---|---|---|---|
-| sfdr | dB | 67.98 | 71.41 | 72.91 | tt, slow, fast | >= 60 dB | SFDR of at least 60 dB near Nyquist (spec) | pass |
-| ron_max | Ohm | 52.23 | 70.03 | 105.9 | tt, slow, fast | <= 300 Ohm | - | pass |
+| sfdr | dB | 66.61 | 70.7 | 73.13 | tt, slow, fast | >= 60 dB | SFDR of at least 60 dB near Nyquist (spec) | pass |
+| ron_max | Ohm | 52.22 | 70.03 | 105.8 | tt, slow, fast | <= 300 Ohm | - | pass |
 | ron_flatness |  | 1.186 | 1.218 | 1.264 | tt, slow, fast | <= 1.3 | - | pass |
-| pedestal | mV | 0.0608 | 0.1193 | 0.2113 | tt, slow, fast | <= 2 mV | - | pass |
-| droop | mV | 0.0284 | 0.03199 | 0.03398 | tt, slow, fast | <= 0.3 mV | - | pass |
-| noise | uV | 42.82 | 46.36 | 48.58 | tt, slow, fast | <= 53 uV | 2 pF hold capacitor (spec) | pass |
-| trnoise_agreement | % | 0.9755 | 0.9755 | 0.9755 | tt | <= 20 % | trnoise sized from .noise | pass |
+| pedestal | mV | 0.04951 | 0.1019 | 0.1707 | tt, slow, fast | <= 2 mV | - | pass |
+| droop | mV | 0.02324 | 0.02623 | 0.02784 | tt, slow, fast | <= 0.3 mV | - | pass |
+| noise | uV | 38.92 | 42.14 | 44.16 | tt, slow, fast | <= 45 uV | 2 pF hold gives 45 uV rms kT/C noise (spec) | pass |
+| trnoise_agreement | % | 1.818 | 1.818 | 1.818 | tt | <= 20 % | trnoise sized from .noise | pass |
 | vgs_max | V | 1.113 | 1.2 | 1.32 | tt, slow, fast | <= 1.32 V | - | pass |
-| mc_sfdr | dB | 69 | – | 69 | mc | >= 60 dB | SFDR of at least 60 dB (spec) | pass |
+| mc_sfdr | dB | 67.83 | – | 67.83 | mc | >= 60 dB | SFDR of at least 60 dB (spec) | pass |
 
 ## Figures
 
