@@ -338,17 +338,25 @@ def mc_figures(seeds, fault=None, sizing=None, tag="eccii_mc") -> list[dict]:
     """One record per mismatch instance at the supply floor (three DC points at each k of
     KS): {seed, ok, gain_err_k0p5, gain_err_k1, gain_err_k2 (%), mirror_n}."""
     c = _corners.mc_corner()
-    per = 3 * len(KS)
+    # per instance: the +-DELTA steps at each k (the gain), and ix = 0 at k = 1 only (the
+    # mirror's n); measure_dc's ix = 0 slots at the other k are filled with a point that
+    # was not run (they feed only the supply row, which the MC does not report)
+    grid = [(k, ix) for k in KS for ix in (-DELTA, 0.0, DELTA) if ix != 0.0 or k == 1.0]
+    per = len(grid)
     deck = _bench("bench_dc.cir.j2", c, fault, sizing)
 
     def chunk(j, part):
         pts, sds = [], []
         for s in part:
-            for k in KS:
-                for ix in (-DELTA, 0.0, DELTA):
-                    pts.append(dict(ib=k * IA, ix=ix, vy=VCM, vz=VCM))
-                    sds.append(s)
+            for k, ix in grid:
+                pts.append(dict(ib=k * IA, ix=ix, vy=VCM, vz=VCM))
+                sds.append(s)
         return sim.run_batch(c, deck, pts, dc_analysis(), tag=f"{tag}{j}", seeds=sds)
+
+    def padded(points):
+        it = iter(points)
+        return [next(it) if (ix != 0.0 or k == 1.0) else sim.PointResult(-1, {}, False, {}, "not run")
+                for k in KS for ix in (-DELTA, 0.0, DELTA)]
 
     # every point re-seeds the mismatch (setseed + reset, about 1 s each): the instances run
     # in one ngspice process per core, each instance whole inside one process
@@ -359,8 +367,8 @@ def mc_figures(seeds, fault=None, sizing=None, tag="eccii_mc") -> list[dict]:
     by_seed = {}
     for part, res in zip(parts, results):
         for r, s in enumerate(part):
-            by_seed[s] = sim.BatchResult(corner=c, points=res.points[per * r:per * (r + 1)], wall=0,
-                                         log="", deck=res.deck)
+            by_seed[s] = sim.BatchResult(corner=c, points=padded(res.points[per * r:per * (r + 1)]),
+                                         wall=0, log="", deck=res.deck)
     recs = []
     for s in seeds:
         sub = by_seed[s]
