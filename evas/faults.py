@@ -242,21 +242,33 @@ FAULTS: list[Fault] = [
 ]
 
 
-def run(names: list[str] | None = None, layout: bool = True) -> list[Fault]:
+def _run_one(f: Fault) -> Fault:
+    out = BUILD / f.name
+    if out.exists():
+        shutil.rmtree(out)               # a fresh build folder per fault
+    out.mkdir(parents=True)
+    t0 = time.time()
+    try:
+        f.checks = f.run(out)
+    except Exception as e:               # noqa: BLE001 - a crash is not judged, never caught
+        f.error = f"{type(e).__name__}: {e}"
+    f.seconds = time.time() - t0
+    st = f.status
+    print(f"fault {f.name}: {st if st == 'caught' else st.upper()} ({f.seconds:.0f} s)", flush=True)
+    return f
+
+
+def run(names: list[str] | None = None, layout: bool = True, jobs: int | None = None) -> list[Fault]:
+    """Each fault in its own folder; the faults share the cores (EVAS_FAULT_JOBS, default
+    the core count, at most 4): each runs its own ngspice/klayout processes and tags, the
+    longest first so the others fill in beside it."""
+    import os
+    from concurrent.futures import ThreadPoolExecutor
     todo = [f for f in FAULTS if (not names or f.name in names) and (layout or not f.layout)]
-    for f in todo:
-        out = BUILD / f.name
-        if out.exists():
-            shutil.rmtree(out)           # a fresh build folder per fault
-        out.mkdir(parents=True)
-        t0 = time.time()
-        try:
-            f.checks = f.run(out)
-        except Exception as e:           # noqa: BLE001 - a crash is not judged, never caught
-            f.error = f"{type(e).__name__}: {e}"
-        f.seconds = time.time() - t0
-        st = f.status
-        print(f"fault {f.name}: {st if st == 'caught' else st.upper()} ({f.seconds:.0f} s)", flush=True)
+    jobs = jobs or int(os.environ.get("EVAS_FAULT_JOBS", 0)) or min(4, os.cpu_count() or 1)
+    order = sorted(todo, key=lambda f: not f.layout)        # the layout faults take longest
+    with ThreadPoolExecutor(max(1, min(jobs, len(todo) or 1))) as ex:
+        list(ex.map(_run_one, order))
     return todo
 
 

@@ -17,6 +17,7 @@ A point that does not simulate gives value=nan and sim_ok=False (never a pass)."
 from __future__ import annotations
 
 import math
+import os
 import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -288,11 +289,12 @@ def run_sine(corners, sz, spec, n, m, tag, fault_no_boot=False, seeds=None,
     out = {}
     if seeds is None:
         res = sim.run_corners(corners, net, pts, an, tag=tag, jobs=jobs)
-    else:   # one corner, seeds split over two processes
+    else:   # one corner, seeds split over up to four processes (the cores there are)
         c = corners[0]
-        half = (len(seeds) + 1) // 2
-        chunks = [ch for ch in (seeds[:half], seeds[half:]) if ch]
-        with ThreadPoolExecutor(max_workers=2) as ex:
+        nj = max(1, min(4, os.cpu_count() or 1, len(seeds)))
+        size = -(-len(seeds) // nj)
+        chunks = [seeds[i:i + size] for i in range(0, len(seeds), size)]
+        with ThreadPoolExecutor(max_workers=len(chunks)) as ex:
             parts = list(ex.map(lambda s: sim.run_batch(c, net(c), [{} for _ in s], an,
                                                         tag=tag, seeds=s), chunks))
         res = {c.name: parts}
