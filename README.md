@@ -170,11 +170,20 @@ them), the checker for every block (`CHECK_BLOCKS`, default `mirror eccii biquad
 at tt/slow/fast with each block's 40-run Monte Carlo, `evas size --no-refine` of the
 `SIZE_EXAMPLES`, the biquad sign-off and `make faults`,
 then prints a time report (also in `build/time_report.txt`). Measured on a fresh clone of
+7f193d2 (issue 25) on the 8 cores of this machine on 2026-12-17: 52.3 min of steps (tests
+1.5, checks 2.9 + 12.4 + 4.4 + 5.1, sizing lp_500k 9.2 and video_half 6.7, sign-off 5.7,
+faults 4.4), green. The same machine was slow that day: pinned to 2 cores the steps did
+not fit the 58 min budget (c65e92d: tests 2.6, checks 5.4 + 18.0 + 8.6 + 9.1, then lp_500k
+overran), and the untouched video4 check of 8237ebb alone took 9.7 min there against the
+3.2 min measured for 2789924 below. What issue 25 adds to a run: the eccii MC at three k
+(7 points an instance instead of 3), the tuning-end code steps (one AC run per corner in
+the biquad check and in each biquad sizing), and the faults read through the tester's trim
+(n = 1 on biquad_top: 4 block measurements; open R5: 4 on the extracted core); the faults
+now share the cores and the S/H MC runs in up to 4 processes. Earlier: a fresh clone of
 2789924 pinned to 2 cores (`taskset -c 2,3 bash .ci/run`, a second CI run on 4 other
 cores beside it): 41.5 min of steps (tests 3.3, checks 3.7 + 13.4 + 3.2 + 3.2, sizing
 lp_500k 5.3 and video_half 4.2, sign-off 2.7, faults 2.5), about 45 min with the installs;
-the same commit on 4 cores: 28.3 min. The biquad check is the block now (bias tree, DACs,
-buffer; trims at every corner and every MC instance): 13.4 min of the 41.5.
+the same commit on 4 cores: 28.3 min.
 `make test-full` adds the slow tests (benches that the checker step repeats, biquad layout
 faults one by one).
 

@@ -23,8 +23,10 @@ min/typ/max over the measured corners (typ = tt); the brief's figure and the lim
 | f0 | MHz | 0.4991 | 0.4994 | 0.501 | tt, slow, fast | 0.49 .. 0.51 MHz | f0 is 0.5 MHz (spec) | pass |
 | kb0_trim |  | 0.7875 | 1.019 | 1.3 | tt, slow, fast | 0.5 .. 2 | tunable from 0.354 to 0.707 MHz (spec) | pass |
 | q |  | 0.7061 | 0.7061 | 0.7082 | tt, slow, fast | 0.636 .. 0.778 | Q = 0.707 (spec) | pass |
-| f0_tune_min | MHz | 0.355 | 0.3561 | 0.3591 | tt, slow, fast | 0.336 .. 0.372 MHz | tunable from 0.354 MHz (spec) | pass |
-| f0_tune_max | MHz | 0.6953 | 0.6953 | 0.6961 | tt, slow, fast | 0.672 .. 0.742 MHz | to 0.707 MHz (spec) | pass |
+| f0_tune_min | MHz | 0.3483 | 0.3495 | 0.3495 | tt, slow, fast | <= 0.354 MHz | tunable from 0.354 MHz (spec) | pass |
+| f0_tune_max | MHz | 0.7157 | 0.7159 | 0.716 | tt, slow, fast | >= 0.707 MHz | to 0.707 MHz (spec) | pass |
+| q_tune_min |  | 0.706 | 0.7079 | 0.7122 | tt, slow, fast | 0.636 .. 0.778 | tunable from 0.354 MHz (Q = 0.707) (spec) | pass |
+| q_tune_max |  | 0.7006 | 0.7006 | 0.7054 | tt, slow, fast | 0.636 .. 0.778 | to 0.707 MHz (Q = 0.707) (spec) | pass |
 | w0_equal_rc | % | 1.656 | 1.656 | 5.48 | tt, slow, fast | <= 5 % | with equal R and C, w0 = 1/RC | **fail** |
 | q_r5_over_r | % | 0.1214 | 0.1214 | 1.104 | tt, slow, fast | <= 10 % | Q = R5/R | pass |
 | w0_kb0_scaling | % | 0.9817 | 0.9817 | 1.298 | tt, slow, fast | <= 5 % | stepping kb0 scales w0 by sqrt(kb0) | pass |
@@ -44,6 +46,7 @@ min/typ/max over the measured corners (typ = tt); the brief's figure and the lim
 | mc_yield | % | 100 | – | 100 | mc | >= 90 % | Monte Carlo yield at the 1.08 V floor | pass |
 | f0_untrimmed | MHz | 0.3877 | 0.4903 | 0.6313 | tt, slow, fast | 0.375 .. 0.665 MHz | - (spec) | pass |
 | q_untrimmed |  | 0.6975 | 0.7063 | 0.7147 | tt, slow, fast | 0.636 .. 0.778 | - (spec) | pass |
+| lp_gain_untrimmed |  | 0.9756 | 0.9961 | 1.018 | tt, slow, fast | 0.85 .. 1.15 | Halve the output mirror so that n = 1: the LP gain must fail (spec) | pass |
 | ktr_code |  | 126 | 163 | 208 | tt, slow, fast | 1 .. 510 | - | pass |
 | kb0_code |  | 160 | 160 | 160 | tt, slow, fast | 1 .. 510 | - | pass |
 | kb1_code |  | 158 | 160 | 161 | tt, slow, fast | 1 .. 510 | - | pass |
