@@ -31,24 +31,22 @@ help: ## List the targets (this text)
 $(STAMP): pyproject.toml
 	$(PY) -m venv $(VENV)
 	$(VENV)/bin/pip install -q --upgrade pip
-	$(VENV)/bin/pip install -q -e '.[dev]'
+	$(VENV)/bin/pip install -q -e '.[dev,signoff]'
 	touch $@
 
-install: $(STAMP) ## Create .venv and install EVAS with its dependencies from PyPI
+install: $(STAMP) ## Create .venv and install EVAS with everything `evas size` and the tests import (klayout module included) from PyPI
 
 size: $(STAMP) $(SIGNOFF_STAMP) ## Main job: size the 1 MHz section from specs/biquad_1mhz.yaml (SPEC=… to change); its acceptance table draws the layout (klayout module)
 	$(EVAS) size $(SPEC)
 
-test: $(STAMP) $(SIGNOFF_STAMP) $(KPEX_STAMP) ## What CI runs: tests, checker (tt/slow/fast + MC) per CHECK_BLOCKS, the SIZE_EXAMPLES sized, biquad sign-off, planted faults; time report
+test: $(STAMP) $(SIGNOFF_STAMP) $(KPEX_STAMP) ## What CI runs: checker (tt/slow/fast + MC) per CHECK_BLOCKS, the SIZE_EXAMPLES sized, biquad and biquad_top sign-off, planted faults, then every test (none deselected; they read what the steps wrote); time report
 	$(EVAS_PY) -m evas.steps \
-	  "tests=$(PYTEST) -n $(JOBS) --dist loadfile -q -ra -m 'not slow' tests" \
 	  $(foreach b,$(CHECK_BLOCKS),"check $(b)=$(EVAS) check --block $(b) --form short") \
 	  $(foreach s,$(SIZE_EXAMPLES),"size $(notdir $(basename $(s)))=$(EVAS) size $(s) --no-refine") \
 	  "signoff biquad=$(MAKE) --no-print-directory signoff BLOCK=biquad" \
-	  "faults=$(EVAS) faults"
-
-test-full: $(STAMP) $(SIGNOFF_STAMP) $(KPEX_STAMP) ## Every test incl. slow ones (biquad layout sign-off, S/H benches, Verilog-A vs transistor level)
-	$(PYTEST) -n $(JOBS) -q -ra tests
+	  "signoff biquad_top=$(MAKE) --no-print-directory block-signoff BLOCK=biquad" \
+	  "faults=$(EVAS) faults" \
+	  "tests=$(PYTEST) -n $(JOBS) --dist loadfile -q -ra tests"
 
 check: $(STAMP) ## Run the benches of BLOCK at the corner set (FORM=short|full) and write reports/spec_table.*
 	$(EVAS) check --block $(BLOCK) --form $(FORM)
@@ -74,4 +72,4 @@ spec-doc: $(STAMP) ## Regenerate docs/spec-table.md from specs/limits.yaml
 clean: ## Remove generated build output (build/)
 	rm -rf build
 
-.PHONY: help install size test test-full check corners yield faults hand validate spec-doc clean
+.PHONY: help install size test check corners yield faults hand validate spec-doc clean

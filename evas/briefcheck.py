@@ -84,7 +84,8 @@ def default_brief() -> Path:
 
 
 def default_kit_models() -> Path:
-    return (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT / "libs.tech" / "ngspice"
+    from . import pdk_root
+    return (pdk_root() / KIT / "libs.tech" / "ngspice"
             / "models")
 
 

@@ -72,7 +72,90 @@ def run_block(block: str, form: str, fault: str | None = None) -> tuple[list[dic
             meas = BLOCKS[block](cornerset.form(form), form, fault=fault)
         except Exception as e:       # noqa: BLE001 - a crash is recorded as failed rows
             cause = f"checker crashed: {type(e).__name__}: {e}"
-    return table(block, meas, form, cause), time.perf_counter() - t0
+    rows = table(block, meas, form, cause)
+    if not fault and active.user_spec() is None:
+        save_measurements(block, form, meas, cause)
+    return rows, time.perf_counter() - t0
+
+
+# ---------------------------------------------------------------- measurements kept
+# `evas check` keeps what it measured (every Measurement with its extras) in
+# build/check/<block>-<form>.json, stamped with a fingerprint of everything the result
+# depends on (EVAS's sources, the bench templates, the specs, the cells, the kit path).
+# A test that needs more than the table (e.g. kT/C beside the .noise figure) reads it
+# through measurements(): the check step of `make test` has written it; when the
+# fingerprint differs (or the file is missing) the block is run again, so a stale
+# result is never read.
+MEAS_DIR = ROOT / "build" / "check"
+_FP_DIRS = ("evas", "tests/cases", "specs", "cells")
+
+
+def fingerprint() -> str:
+    import hashlib
+    h = hashlib.sha256()
+    for d in _FP_DIRS:
+        for f in sorted((ROOT / d).rglob("*")):
+            if (f.is_file() and "__pycache__" not in f.parts and f.suffix not in (".pyc", ".log")
+                    and f.name != "gaps.yaml"):        # the list judges rows, it measures nothing
+                h.update(str(f.relative_to(ROOT)).encode())
+                h.update(f.read_bytes())
+    h.update(os.environ.get("PDK_ROOT", "").encode())
+    return h.hexdigest()[:16]
+
+
+def _meas_path(block: str, form: str) -> Path:
+    return MEAS_DIR / f"{block}-{form}.json"
+
+
+def save_measurements(block: str, form: str, meas: list[Measurement], cause: str = "") -> Path:
+    import json
+    import math
+
+    def num(v):
+        return None if v is None or (isinstance(v, float) and math.isnan(v)) else v
+
+    def clean(x):
+        if isinstance(x, dict):
+            return {str(k): clean(v) for k, v in x.items()}
+        if isinstance(x, (list, tuple)):
+            return [clean(v) for v in x]
+        if isinstance(x, float):
+            return num(x)
+        if isinstance(x, (int, str, bool)) or x is None:
+            return x
+        try:
+            return float(x)
+        except (TypeError, ValueError):
+            return str(x)
+    recs = [dict(parameter=m.parameter, corner=m.corner, value=num(m.value), unit=m.unit,
+                 sim_ok=m.sim_ok, note=m.note, extra=clean(m.extra)) for m in meas]
+    path = _meas_path(block, form)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    _replace(path, json.dumps(dict(fingerprint=fingerprint(), block=block, form=form, cause=cause,
+                                   measurements=recs), indent=1))
+    return path
+
+
+def measurements(block: str, form: str = "short") -> dict[tuple[str, str], Measurement]:
+    """{(parameter, corner): Measurement} of the block's last check at this form, run
+    again unless it was measured from exactly the sources here (fingerprint)."""
+    import json
+    path = _meas_path(block, form)
+    data = None
+    if path.exists():
+        data = json.loads(path.read_text())
+        if data.get("fingerprint") != fingerprint():
+            data = None
+    if data is None:
+        run_block(block, form)
+        data = json.loads(path.read_text())
+    out = {}
+    for r in data["measurements"]:
+        v = r["value"]
+        out[(r["parameter"], r["corner"])] = Measurement(
+            block, r["parameter"], r["corner"], float("nan") if v is None else v, r["unit"],
+            r["sim_ok"], r["note"], r["extra"])
+    return out
 
 
 def crashed_rows(block: str, form: str, cause: str) -> list[dict]:

@@ -11,6 +11,7 @@ limits row the spec table uses (specs/limits.yaml), or reads the DRC/LVS result 
 from __future__ import annotations
 
 import math
+import os
 import shutil
 import sys
 import time
@@ -18,6 +19,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import ROOT, limits
+from .executor import LocalExecutor
 
 BUILD = ROOT / "build" / "faults"
 REPORT = ROOT / "reports" / "faults.md"
@@ -212,7 +214,12 @@ def _poly_space(out: Path) -> list[Check]:
     r = signoff.drc(gds, "biquad", out / "drc")
     if r.lyrdb is None:
         return [not_judged("DRC", "no .lyrdb (the deck did not run): " + r.summary().splitlines()[0])]
-    return [Check("DRC", (not r.ok) and r.total > 0, r.summary().splitlines()[0])]
+    # caught only by the rule the fault breaks (Gat.b), on a run of the whole deck: a
+    # violation of another rule (antenna, say) is not this fault's catch
+    whole = r.full_deck > 0 and r.rules_checked >= r.full_deck and not r.missing and not r.problem
+    if not whole:
+        return [not_judged("DRC", "the deck did not check every rule category: " + r.summary().splitlines()[0])]
+    return [Check("DRC", r.errors.get("Gat.b", 0) > 0, r.summary().splitlines()[0])]
 
 
 def _wrong_w(out: Path) -> list[Check]:
@@ -262,13 +269,10 @@ def run(names: list[str] | None = None, layout: bool = True, jobs: int | None = 
     """Each fault in its own folder; the faults share the cores (EVAS_FAULT_JOBS, default
     the core count, at most 4): each runs its own ngspice/klayout processes and tags, the
     longest first so the others fill in beside it."""
-    import os
-    from concurrent.futures import ThreadPoolExecutor
     todo = [f for f in FAULTS if (not names or f.name in names) and (layout or not f.layout)]
     jobs = jobs or int(os.environ.get("EVAS_FAULT_JOBS", 0)) or min(4, os.cpu_count() or 1)
     order = sorted(todo, key=lambda f: not f.layout)        # the layout faults take longest
-    with ThreadPoolExecutor(max(1, min(jobs, len(todo) or 1))) as ex:
-        list(ex.map(_run_one, order))
+    LocalExecutor(jobs).map(_run_one, order)
     return todo
 
 

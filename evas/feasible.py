@@ -6,8 +6,9 @@ designed and measured for (RANGES), or against the physics of its conveyor and o
 sample-and-hold. `check(spec)` returns None or raises `evas.spec.SpecError` with one line
 'field: reason naming the limiting figure', the field being the spec's dotted YAML path.
 
-Every figure a designer writes is accepted within TOL = 1 % of a bound (0.354 MHz for
-0.25 MHz x sqrt(2), a x2 span written as 0.177..0.354 MHz).
+Every figure a designer writes is accepted within TOL = 1 % of a bound, exactly 1 %
+included (TOL_CMP): 0.354 MHz for 0.25 MHz x sqrt(2), a x2 span written as
+0.177..0.354 MHz, a supply written 1.212 V.
 
 The criteria (constants below, each with its source):
 
@@ -54,6 +55,10 @@ from . import analysis, units
 from .spec import SpecError
 
 TOL = 0.01   # rounded figures a designer writes are accepted within 1 % of a bound
+# The comparisons use TOL_CMP: a figure exactly 1 % off is within (inclusive, as a spec
+# row's limit in evas.limits.Row.passes); the 1e-9 absorbs the float rounding of a written
+# figure ("1.212 V" / 1.2 - 1 = 0.010000000000000009 was refused, "5.05 MHz" accepted).
+TOL_CMP = TOL + 1e-9
 
 
 class Range(NamedTuple):
@@ -151,7 +156,7 @@ def _range(field: str, x, key: str) -> float:
     """x inside RANGES[key] within TOL, else SpecError naming the bound."""
     r = RANGES[key]
     x = _num(field, x)
-    if x < r.lo - TOL * abs(r.lo) or x > r.hi + TOL * abs(r.hi):
+    if x < r.lo - TOL_CMP * abs(r.lo) or x > r.hi + TOL_CMP * abs(r.hi):
         bound = _fmt(r.hi, r.unit) if x > r.hi else _fmt(r.lo, r.unit)
         side = "above" if x > r.hi else "below"
         raise SpecError(f"{field}: {_fmt(x, r.unit)} is {side} EVAS's range "
@@ -164,15 +169,15 @@ def _supply(spec) -> None:
     for field, key in (("supply.vdd", "vdd"), ("supply.vdd_floor", "vdd_floor")):
         r = RANGES[key]
         v = _num(field, getattr(s, key))
-        if abs(v / r.lo - 1.0) > TOL:
+        if abs(v / r.lo - 1.0) > TOL_CMP:
             raise SpecError(f"{field}: {_fmt(v, 'V')}; EVAS designs for {_fmt(r.lo, 'V')} "
                             f"(within 1 %: {r.why})")
     r = RANGES["temp"]
     tmin, tmax = _num("supply.temp_min", s.temp_min), _num("supply.temp_max", s.temp_max)
-    if tmin < r.lo - TOL * abs(r.lo):
+    if tmin < r.lo - TOL_CMP * abs(r.lo):
         raise SpecError(f"supply.temp_min: {tmin:g} degC is below EVAS's coldest corner "
                         f"{r.lo:g} degC ({r.why})")
-    if tmax > r.hi + TOL * abs(r.hi):
+    if tmax > r.hi + TOL_CMP * abs(r.hi):
         raise SpecError(f"supply.temp_max: {tmax:g} degC is above EVAS's hottest corner "
                         f"{r.hi:g} degC ({r.why})")
 
@@ -180,17 +185,17 @@ def _supply(spec) -> None:
 def _k(t) -> None:
     r = RANGES["k"]
     kmin, kmax = _num("tuning.k_min", t.k_min), _num("tuning.k_max", t.k_max)
-    if kmin < r.lo * (1 - TOL):
+    if kmin < r.lo * (1 - TOL_CMP):
         raise SpecError(f"tuning.k_min: {kmin:g} is below the conveyor's k range "
                         f"{r.lo:g}..{r.hi:g} ({r.why})")
-    if kmax > r.hi * (1 + TOL):
+    if kmax > r.hi * (1 + TOL_CMP):
         raise SpecError(f"tuning.k_max: {kmax:g} is above the conveyor's k range "
                         f"{r.lo:g}..{r.hi:g} ({r.why})")
 
 
 def _bandwidth(field: str, q: float, f: float, what: str) -> None:
     need = needed_conveyor_bw(q, f)
-    if not math.isfinite(need) or need > CONVEYOR_BW_HZ * (1 + TOL):
+    if not math.isfinite(need) or need > CONVEYOR_BW_HZ * (1 + TOL_CMP):
         raise SpecError(
             f"{field}: {what} needs conveyor bandwidth >= {_fmt(need, 'Hz')} "
             f"(2*Q*f/{EXCESS_PHASE_MAX:.2f}: excess-phase Q rise 2*Q*f/f_bw = "
@@ -201,7 +206,7 @@ def _bandwidth(field: str, q: float, f: float, what: str) -> None:
 
 def _current(spec) -> None:
     i = _num("budget.conveyor_current", spec.budget.conveyor_current)
-    if i < CONVEYOR_CURRENT_A * (1 - TOL):
+    if i < CONVEYOR_CURRENT_A * (1 - TOL_CMP):
         raise SpecError(
             f"budget.conveyor_current: {_fmt(i, 'A')} is below what one EVAS conveyor draws, "
             f"{_fmt(CONVEYOR_CURRENT_A, 'A')} (measured worst: fast corner, k = 2; hand count "
@@ -216,7 +221,7 @@ def _area(spec, cap_mm2: float, n_sections: int, cap_text: str) -> None:
     a = _num("budget.area", spec.budget.area) * 1e6   # mm2
     n = CONVEYORS_PER_SECTION * n_sections
     need = cap_mm2 + n * CONVEYOR_AREA_MM2
-    if not math.isfinite(need) or a < need * (1 - TOL):
+    if not math.isfinite(need) or a < need * (1 - TOL_CMP):
         raise SpecError(
             f"budget.area: {a:.4g} mm2 is below the capacitors alone {cap_mm2:.4g} mm2 "
             f"({cap_text} at {analysis.C_CMIM * 1e15:g} fF/um2) plus {n} conveyors "
@@ -234,7 +239,7 @@ def _biquad(spec) -> None:
     fmin = _range("tuning.f0_min", t.f0_min, "f0")
     fmax = _range("tuning.f0_max", t.f0_max, "f0")
     span = fmax / fmin
-    if span > RANGES["tuning_span"].hi * (1 + TOL):
+    if span > RANGES["tuning_span"].hi * (1 + TOL_CMP):
         raise SpecError(f"tuning.f0_max: span f0_max/f0_min = {span:.2f} exceeds "
                         f"x{RANGES['tuning_span'].hi:g} (bound held to 1 %; "
                         f"{RANGES['tuning_span'].why})")
@@ -295,7 +300,7 @@ def _sh(spec) -> None:
     h = analysis.sh(fs, ch, sfdr, _num("source_impedance", spec.source_impedance), span, tmax)
     ktc = h["ktc_noise_V"]
     allowed = span / (2 * math.sqrt(2)) / 10 ** (sfdr / 20)
-    if ktc > allowed * (1 + TOL):
+    if ktc > allowed * (1 + TOL_CMP):
         c_need = analysis.K_B * (tmax + 273.15) / allowed ** 2
         raise SpecError(
             f"hold_cap: kT/C noise {ktc * 1e6:.1f} uV rms at {tmax:g} degC with {_fmt(ch, 'F')} "
@@ -303,6 +308,6 @@ def _sh(spec) -> None:
             f"sine over {sfdr:g} dB SFDR; needs hold_cap >= {_fmt(c_need, 'F')}")
     a = _num("budget.area", spec.budget.area) * 1e6
     cap = analysis.cmim_geometry(ch)["area"] * 1e6
-    if a < cap * (1 - TOL):
+    if a < cap * (1 - TOL_CMP):
         raise SpecError(f"budget.area: {a:.4g} mm2 is below the hold capacitor alone "
                         f"{cap:.4g} mm2 ({_fmt(ch, 'F')} at {analysis.C_CMIM * 1e15:g} fF/um2)")

@@ -7,6 +7,11 @@ Two kinds of entry, one list:
   the latest measured value, why it is not met and what would meet it) or it fails the
   check. An entry whose rows now pass is stale and fails the check too, so the list
   stays true.
+* `kind: layout`: a layout gate of a drawn cell that fails (block = the cell, e.g.
+  biquad_top; check = drc, lvs or layout_check; count = violations, mismatches or
+  problems as the gate reads them; measured, why, fix). The sign-off steps hold each
+  gate against it: a failing gate needs an entry with exactly its count, and an entry
+  whose gate passes (or reads another count) fails the step, so the list stays true.
 * `kind: not_built`: a row, cell, view or fault of the brief that is not built yet, so
   no table row can show it (block, item, the brief's words, what is missing today, what
   would build it, and `done_when`: the CI evidence that lets it leave the list). Such an
@@ -37,7 +42,9 @@ import yaml
 from . import ROOT
 
 GAPS = ROOT / "specs" / "gaps.yaml"
-KINDS = ("figure", "not_built")
+KINDS = ("figure", "not_built", "layout")
+LAYOUT_FIELDS = ("block", "check", "count", "measured", "why", "fix")
+LAYOUT_CHECKS = ("drc", "lvs", "layout_check")
 FIELDS = ("block", "parameter", "corner", "brief", "limit", "measured", "why", "fix")
 # optional: `specs: all` marks a figure of EVAS's circuit itself, the same whatever the
 # user's numbers (e.g. the coded DACs' mismatch DNL): it stands for every spec sized with
@@ -91,6 +98,61 @@ class Missing:
         return f"{self.block}.{self.item}"
 
 
+@dataclass(frozen=True)
+class LayoutGap:
+    """A layout gate of a drawn cell that fails, with the count it reads (`kind: layout`)."""
+    block: str
+    check: str
+    count: int
+    measured: str
+    why: str
+    fix: str
+
+    def covers(self, block: str, parameter: str, corner: str) -> bool:
+        return False     # it names no row of the table
+
+    @property
+    def key(self) -> str:
+        return f"{self.block}.{self.check}"
+
+
+def _layout(i: int, r: dict) -> LayoutGap:
+    extra = set(r) - set(LAYOUT_FIELDS) - {"kind"}
+    if extra:
+        raise GapsError(f"gaps[{i}].{sorted(extra)[0]}: unknown field (layout entries have "
+                        f"{', '.join(LAYOUT_FIELDS)})")
+    v = _text(i, r, LAYOUT_FIELDS)
+    if not NAME.match(v["block"]):
+        raise GapsError(f"gaps[{i}].block: {v['block']!r} is not a cell name")
+    if v["check"] not in LAYOUT_CHECKS:
+        raise GapsError(f"gaps[{i}].check: must be one of {', '.join(LAYOUT_CHECKS)}")
+    if not isinstance(r["count"], int) or isinstance(r["count"], bool) or r["count"] < 1:
+        raise GapsError(f"gaps[{i}].count: must be a whole number >= 1 (the failing gate's count)")
+    return LayoutGap(v["block"], v["check"], int(r["count"]), v["measured"], v["why"], v["fix"])
+
+
+def layout_gaps(path: Path | None = None) -> list[LayoutGap]:
+    """The layout entries; the whole file is validated."""
+    return load_all(path, with_layout=True)[2]
+
+
+def layout_verdict(gaps: list, cell: str, check: str, ok: bool, count: int) -> tuple[bool, str]:
+    """Hold one layout gate (cell, check) that read `count` against the list:
+    (step passes, text). A passing gate with an entry is stale; a failing gate passes
+    the step only with an entry of exactly its count."""
+    g = next((x for x in gaps if isinstance(x, LayoutGap) and x.block == cell and x.check == check), None)
+    if ok and g is None:
+        return True, f"{cell} {check}: pass"
+    if ok:
+        return False, f"STALE gap {g.key}: the gate passes now: remove the entry"
+    if g is None:
+        return False, f"FAIL {cell} {check}: {count} (not in specs/gaps.yaml)"
+    if g.count != count:
+        return False, (f"FAIL {cell} {check}: reads {count}, specs/gaps.yaml lists {g.count}: "
+                       f"update the entry (measured, why) or mend the layout")
+    return True, f"GAP  {cell} {check}: {count} (in specs/gaps.yaml)"
+
+
 def _text(i: int, r: dict, fields) -> dict[str, str]:
     for f in fields:
         if f not in r or r[f] is None or not str(r[f]).strip():
@@ -132,12 +194,13 @@ def _not_built(i: int, r: dict, table) -> Missing:
     return m
 
 
-def load_all(path: Path | None = None) -> tuple[list[Gap], list[Missing]]:
-    """(figure entries, not-built entries) of the list; a malformed entry of either kind
-    raises GapsError with `gaps[i].field: reason`."""
+def load_all(path: Path | None = None, with_layout: bool = False):
+    """(figure entries, not-built entries) of the list, and the layout entries third
+    with with_layout=True; a malformed entry of any kind raises GapsError with
+    `gaps[i].field: reason`."""
     path = path or GAPS
     if not path.exists():
-        return [], []
+        return ([], [], []) if with_layout else ([], [])
     d = yaml.safe_load(path.read_text()) or {}
     if not isinstance(d, dict):
         raise GapsError("gaps: the file must be a mapping with a `gaps:` list")
@@ -146,6 +209,7 @@ def load_all(path: Path | None = None) -> tuple[list[Gap], list[Missing]]:
         raise GapsError("gaps: must be a list of entries")
     figs: list[Gap] = []
     miss: list[Missing] = []
+    lay: list[LayoutGap] = []
     seen: set[str] = set()
     table = None
     for i, r in enumerate(rows):
@@ -157,12 +221,13 @@ def load_all(path: Path | None = None) -> tuple[list[Gap], list[Missing]]:
         if table is None:
             from . import limits
             table = limits.load()
-        g = _figure(i, r, table) if kind == "figure" else _not_built(i, r, table)
+        g = (_figure(i, r, table) if kind == "figure" else _not_built(i, r, table)
+             if kind == "not_built" else _layout(i, r))
         if g.key in seen:
             raise GapsError(f"gaps[{i}]: duplicate entry {g.key}")
         seen.add(g.key)
-        (figs if kind == "figure" else miss).append(g)
-    return figs, miss
+        {"figure": figs, "not_built": miss, "layout": lay}[kind].append(g)
+    return (figs, miss, lay) if with_layout else (figs, miss)
 
 
 def load(path: Path | None = None) -> list[Gap]:
@@ -210,16 +275,18 @@ def _latest(table: Path) -> dict[tuple[str, str, str], dict]:
         return {(r["block"], r["parameter"], r["corner"]): r for r in csv.DictReader(f)}
 
 
-def render(gaps: list[Gap], missing: list[Missing], table: Path | None = None) -> str:
+def render(gaps: list[Gap], missing: list[Missing], table: Path | None = None,
+           layout: list[LayoutGap] | None = None) -> str:
     """The list as `make test` prints it: counts per kind, the figures not met (with the
-    last table's values), then what is not built. `gaps: none` only when both are empty."""
+    last table's values), the layout gates that fail, then what is not built. `gaps:
+    none` only when all are empty."""
     table = table or ROOT / "reports" / "spec_table.csv"
-    gaps, missing = list(gaps), list(missing)
-    if not gaps and not missing:
+    gaps, missing, layout = list(gaps), list(missing), list(layout or [])
+    if not gaps and not missing and not layout:
         return "gaps: none"
-    n = len(gaps) + len(missing)
-    lines = [f"gaps: {n} entries ({len(gaps)} figure(s) not met, {len(missing)} not built) in "
-             f"specs/gaps.yaml; no release while any stands"]
+    n = len(gaps) + len(missing) + len(layout)
+    lines = [f"gaps: {n} entries ({len(gaps)} figure(s) not met, {len(layout)} layout gate(s) "
+             f"failing, {len(missing)} not built) in specs/gaps.yaml; no release while any stands"]
     if gaps:
         latest = _latest(table)
         lines.append(f"figures not met ({len(gaps)}):")
@@ -232,9 +299,16 @@ def render(gaps: list[Gap], missing: list[Missing], table: Path | None = None) -
                   f"    measured (last table): {', '.join(now) if now else 'not in the table'}",
                   f"    why: {g.why}",
                   f"    fix: {g.fix}"]
+    if layout:
+        lines.append(f"layout gates failing ({len(layout)}):")
+    for i, g in enumerate(layout, len(gaps) + 1):
+        lines += [f"{i:2d}. {g.key}: {g.count} (must be 0 / match)",
+                  f"    measured: {g.measured}",
+                  f"    why: {g.why}",
+                  f"    fix: {g.fix}"]
     if missing:
         lines.append(f"not built ({len(missing)}):")
-    for i, m in enumerate(missing, len(gaps) + 1):
+    for i, m in enumerate(missing, len(gaps) + len(layout) + 1):
         lines += [f"{i:2d}. {m.key} (not built)",
                   f"    brief: {m.brief}",
                   f"    missing: {m.missing}",
@@ -249,14 +323,14 @@ def main(argv=None) -> int:
     a = ap.parse_args(argv)
     from . import limits
     try:
-        figs, miss = load_all()
+        figs, miss, lay = load_all(with_layout=True)
     except GapsError as e:
         print(f"specs/gaps.yaml: {e}", file=sys.stderr)
         return 2
     except limits.LimitsError as e:     # the figure entries are checked against the table
         print(f"specs/gaps.yaml: not checked, the spec table does not load: {e}", file=sys.stderr)
         return 2
-    print(render(figs, miss, a.table))
+    print(render(figs, miss, a.table, lay))
     return 0
 
 

@@ -72,7 +72,9 @@ class Row:
         return f"<= {self.max:g}{u}"
 
     def passes(self, value: float) -> bool:
-        if value is None or math.isnan(value):
+        """Inclusive: a value exactly on its limit passes (min <= value <= max). None, NaN
+        and +-inf fail: a non-finite figure is no measurement (+inf passed a min-only row)."""
+        if value is None or not math.isfinite(value):
             return False
         if self.min is not None and value < self.min:
             return False

@@ -4,7 +4,9 @@ Every function returns a structured result with `.ok` and `.summary()` (one line
 none trusts a tool's exit code:
 
 * drc(gds, cell, outdir)        kit deck run_drc.py, full deck (main + extra rules)
-                                with --no_density; counts read from the .lyrdb.
+                                with antenna, --no_density; counts read from the
+                                .lyrdb; fails too when the run wrote fewer rule
+                                categories than the full deck (drc_full_deck()).
 * lvs(gds, cdl, cell, outdir)   kit run_lvs.py --run_mode=deep; the verdict is read
                                 from the .lvsdb cross-reference (and the log's
                                 Outcome line), since run_lvs.py exits 0 on a mismatch.
@@ -15,8 +17,9 @@ none trusts a tool's exit code:
                                 the schematic (pins, devices, summed W per terminal
                                 nets).
 * layout_check(gds, cell)       closed guard rings, shields tied to a ring, and
-                                common-centroid matched groups, from the markers
-                                evas.layout.kit writes on TEXT (63/0).
+                                common-centroid matched groups, read from the
+                                geometry (the TEXT markers of evas.layout.kit on
+                                63/0 only name groups, dummies, rings and shields).
 
 CLI: python -m evas.signoff drc|lvs|pex|layout-check|all ...  (exit 1 on failure).
 """
@@ -45,7 +48,8 @@ BUILD = ROOT / "build"
 
 # ---------------------------------------------------------------------- environment
 def pdk_root() -> Path:
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    from . import pdk_root as _root
+    return _root()
 
 
 def kit_tech() -> Path:
@@ -118,32 +122,51 @@ def _fresh(outdir) -> Path:
 
 
 # ---------------------------------------------------------------------- DRC
+# Options of every DRC gate: the kit's full deck (main tables + extra rules) with the
+# antenna rules (off by default in run_drc.py) and without density (a lone block always
+# fails density; density and fill belong to a finished tile).
+DRC_OPTIONS = ("--no_density", "--antenna")
+ANTENNA_PREFIX = "Ant."             # antenna categories: Ant.a, Ant.b_Metal1, ..., Ant.i
+
+
 @dataclass
 class DRCResult:
     gds: str
     cell: str
     lyrdb: str | None
     errors: dict[str, int]          # rule -> count (only rules with violations)
-    rules_checked: int
+    rules_checked: int              # rule categories the run's lyrdb(s) hold
     wall: float
     log: str
-    problem: str = ""               # tool failure (no database written, ...)
+    problem: str = ""               # tool failure, or fewer categories than the full deck
+    full_deck: int = 0              # categories of the full deck (drc_full_deck()); 0: unknown
+    missing: list[str] = field(default_factory=list)   # full-deck categories the run lacks
 
     @property
     def total(self) -> int:
         return sum(self.errors.values())
 
     @property
+    def antenna(self) -> dict[str, int]:
+        return {k: v for k, v in self.errors.items() if k.startswith(ANTENNA_PREFIX)}
+
+    @property
     def ok(self) -> bool:
-        return not self.problem and self.lyrdb is not None and self.total == 0
+        # a run that checked fewer rule categories than the full deck fails, even clean;
+        # so does one whose full deck is unknown
+        return (not self.problem and self.lyrdb is not None and self.total == 0
+                and self.full_deck > 0 and self.rules_checked >= self.full_deck and not self.missing)
 
     def summary(self) -> str:
-        if self.problem:
+        if self.lyrdb is None:
             return f"DRC {self.cell}: ERROR {self.problem} ({self.wall:.1f} s)"
         head = "PASS" if self.ok else "FAIL"
         worst = ", ".join(f"{k}:{v}" for k, v in sorted(self.errors.items(), key=lambda kv: -kv[1])[:6])
-        return (f"DRC {self.cell}: {head} {self.total} errors in {len(self.errors)} rules "
-                f"({self.rules_checked} checked, {self.wall:.1f} s){' — ' + worst if worst else ''}")
+        ant = sum(self.antenna.values())
+        return (f"DRC {self.cell}: {head} {self.total} errors in {len(self.errors)} rules, "
+                f"{ant} antenna ({self.rules_checked}/{self.full_deck or '?'} categories checked, "
+                f"{self.wall:.1f} s){' — ' + self.problem if self.problem else ''}"
+                f"{' — ' + worst if worst else ''}")
 
 
 def _unq(s: str) -> str:
@@ -151,8 +174,15 @@ def _unq(s: str) -> str:
     return s[1:-1] if len(s) >= 2 and s[0] == s[-1] == "'" else s
 
 
-def parse_lyrdb(path) -> tuple[dict[str, int], int]:
-    """(violations per rule, number of rule categories) from a KLayout .lyrdb."""
+def lyrdb_categories(path) -> set[str]:
+    """Names of the rule categories a KLayout .lyrdb holds (sub-categories as a.b)."""
+    return parse_lyrdb(path, names=True)[1]
+
+
+def parse_lyrdb(path, names: bool = False) -> tuple[dict[str, int], int | set[str]]:
+    """(violations per rule, number of rule categories) from a KLayout .lyrdb;
+    names=True: (violations per rule, set of category names). Antenna categories
+    keep the kit's names (Ant.a, Ant.b_Metal1 ... Ant.i), distinct from the rest."""
     root = ET.parse(path).getroot()
     cats = set()
 
@@ -173,28 +203,106 @@ def parse_lyrdb(path) -> tuple[dict[str, int], int]:
     for it in (items.findall("item") if items is not None else []):
         cat = ".".join(_unq(p) for p in re.findall(r"'[^']*'|[^.]+", it.findtext("category", "")))
         counts[cat] = counts.get(cat, 0) + 1
-    return counts, len(cats)
+    return counts, (cats if names else len(cats))
+
+
+# The full deck's rule categories, from the kit deck itself. A text count of the deck
+# files is wrong: categories are written by `output()` calls inside loops (antenna.drc
+# has 9 output calls writing 31 categories: Ant.b_/Ant.e_ per metal, Ant.d_/Ant.f_ per
+# via) and under switches (PRECHECK_DRC, RECOMMENDED, FEOL/BEOL, the extra-rules deck).
+# So the deck is run, with the options of every gate (DRC_OPTIONS), on a reference
+# layout of one 1 um Metal1 square: KLayout writes a category at each output() call
+# whether or not anything violates it, so the names do not depend on the layout
+# (measured: the same 893 names for the square and for the mirror cell, 862 without
+# --antenna). Cached under build/drc_ref/ per hash of the deck files, the options and
+# the klayout version, so a changed deck is re-measured.
+def _drc_ref_key() -> str:
+    import hashlib
+    h = hashlib.sha256(" ".join(DRC_OPTIONS).encode())
+    deck = kit_tech() / "drc"
+    for f in sorted([deck / "run_drc.py", *deck.rglob("*.drc")]):
+        h.update(str(f.relative_to(deck)).encode())
+        h.update(f.read_bytes())
+    try:
+        v = subprocess.run([os.environ.get("KLAYOUT", "klayout"), "-v"], capture_output=True,
+                           text=True, timeout=60).stdout.strip()
+    except (OSError, subprocess.TimeoutExpired):
+        v = "?"
+    h.update(v.encode())
+    return h.hexdigest()[:16]
+
+
+def drc_full_deck(timeout: float = 900) -> frozenset[str]:
+    """Rule categories of the kit's full deck with DRC_OPTIONS (see above)."""
+    import fcntl
+    ref = BUILD / "drc_ref"
+    ref.mkdir(parents=True, exist_ok=True)
+    cache = ref / f"{_drc_ref_key()}.json"
+    with open(ref / ".lock", "w") as lk:           # one reference run at a time (xdist)
+        fcntl.flock(lk, fcntl.LOCK_EX)
+        if cache.exists():
+            return frozenset(json.loads(cache.read_text())["categories"])
+        run = _fresh(ref / "run")
+        gds = run / "evas_drc_ref.gds"
+        mk = ("import klayout.db as k, sys; ly = k.Layout(); ly.dbu = 0.001; c = ly.create_cell('evas_drc_ref'); "
+              "c.shapes(ly.layer(8, 0)).insert(k.Box(0, 0, 1000, 1000)); ly.write(sys.argv[1])")
+        subprocess.run([kit_python(), "-c", mk, str(gds)], check=True, timeout=120)
+        cmd = [kit_python(), str(kit_tech() / "drc" / "run_drc.py"), f"--path={gds}",
+               "--topcell=evas_drc_ref", f"--run_dir={run}", *DRC_OPTIONS]
+        rc, wall = _run(cmd, run, run / "evas_drc.log", timeout)
+        cats: set[str] = set()
+        for d in glob.glob(str(run / "*.lyrdb")):
+            cats |= lyrdb_categories(d)
+        if not cats:
+            raise RuntimeError(f"full-deck reference run wrote no categories (exit {rc}, {run})")
+        tmp = cache.with_suffix(".tmp")
+        tmp.write_text(json.dumps({"options": list(DRC_OPTIONS), "count": len(cats), "wall_s": round(wall, 1),
+                                   "categories": sorted(cats)}, indent=0))
+        os.replace(tmp, cache)
+        return frozenset(cats)
+
+
+def drc_verdict(dbs: list, gds, cell: str, wall: float = 0.0, log: str = "",
+                full: frozenset[str] | None = None) -> DRCResult:
+    """DRCResult of a run's lyrdb file(s): violations per rule, and the run's rule
+    categories held against the full deck's (`full`, default drc_full_deck())."""
+    errors: dict[str, int] = {}
+    cats: set[str] = set()
+    for d in dbs:
+        e, names = parse_lyrdb(d, names=True)
+        cats |= names
+        for k, v in e.items():
+            errors[k] = errors.get(k, 0) + v
+    r = DRCResult(str(gds), cell, ";".join(str(d) for d in dbs), errors, len(cats), wall, str(log))
+    try:
+        full = drc_full_deck() if full is None else full
+    except (RuntimeError, OSError, subprocess.SubprocessError) as e:
+        r.problem = f"full deck unknown: {e}"
+        return r
+    r.full_deck = len(full)
+    r.missing = sorted(full - cats)
+    if r.rules_checked < r.full_deck or r.missing:
+        ant = sum(1 for m in r.missing if m.startswith(ANTENNA_PREFIX))
+        r.problem = (f"deck checked {r.rules_checked} of the full deck's {r.full_deck} rule categories "
+                     f"({len(r.missing)} missing, {ant} of them antenna: "
+                     f"{', '.join(r.missing[:5])}{' ...' if len(r.missing) > 5 else ''})")
+    return r
 
 
 def drc(gds, cell: str, outdir, extra: list[str] | None = None, timeout: float = 3600) -> DRCResult:
-    """Kit DRC, full deck without density (main + extra rules)."""
+    """Kit DRC, full deck with antenna and without density (DRC_OPTIONS). Fails on any
+    violation, and when the run's lyrdb(s) hold fewer rule categories than the full deck
+    (`extra` options that drop tables or rules make a run that cannot pass)."""
     out = _fresh(outdir)
     gds = Path(gds).resolve()
     cmd = [kit_python(), str(kit_tech() / "drc" / "run_drc.py"), f"--path={gds}",
-           f"--topcell={cell}", f"--run_dir={out}", "--no_density"] + list(extra or [])
+           f"--topcell={cell}", f"--run_dir={out}", *DRC_OPTIONS] + list(extra or [])
     log = out / "evas_drc.log"
     rc, wall = _run(cmd, out, log, timeout)
     dbs = sorted(glob.glob(str(out / "*.lyrdb")))
     if not dbs:
         return DRCResult(str(gds), cell, None, {}, 0, wall, str(log), f"no .lyrdb (exit {rc})")
-    errors: dict[str, int] = {}
-    ncat = 0
-    for d in dbs:
-        e, n = parse_lyrdb(d)
-        ncat += n
-        for k, v in e.items():
-            errors[k] = errors.get(k, 0) + v
-    return DRCResult(str(gds), cell, dbs[0] if len(dbs) == 1 else ";".join(dbs), errors, ncat, wall, str(log))
+    return drc_verdict(dbs, gds, cell, wall, str(log))
 
 
 # ---------------------------------------------------------------------- LVS
@@ -474,6 +582,70 @@ def ngspice_ready(text: str) -> str:
     return "\n".join(res) + "\n"
 
 
+_MOS = re.compile(r"sg13_(lv|hv)_[np]mos$", re.I)
+
+
+def _mos_cards(text: str):
+    """(subckt, line index, model, [d g s b], {param: value}) of every MOS card."""
+    sub = ""
+    for i, ln in enumerate(text):
+        tok = ln.split()
+        if not tok:
+            continue
+        if tok[0].lower() == ".subckt" and len(tok) > 1:
+            sub = tok[1].lower()
+            continue
+        if tok[0][0] not in "XxMm":
+            continue
+        pos = [t for t in tok[1:] if "=" not in t]
+        model = next((t for t in pos if _MOS.match(t)), None)
+        if model is None:
+            continue
+        nets = pos[:pos.index(model)]
+        par = {}
+        for t in tok[1:]:
+            if "=" in t:
+                k, v = t.split("=", 1)
+                par[k.lower()] = spice_num(v)
+        yield sub, i, model.lower(), [n.lower() for n in nets], par
+
+
+def restore_fingers(text: str, schematic: str) -> str:
+    """LVS merges parallel units of a MOS into one card of the summed W; the kit's models
+    are not additive in W (a 1:2 mirror of 4/2 um units in weak inversion reads 2.38 with
+    one 8 um device and 2.04 with two 4 um ones). Give each merged card ng = W / the
+    schematic's unit finger width (w/ng of the schematic devices with the same model, L
+    and gate net in the same subcircuit, else the same model and L) when W is a whole
+    multiple of it, so the extracted netlist simulates the drawn fingers."""
+    sch_lines = _logical(schematic)
+    by_gate: dict[tuple, set] = {}
+    by_l: dict[tuple, set] = {}
+    for sub, _, model, nets, par in _mos_cards(sch_lines):
+        w, l, ng = par.get("w"), par.get("l"), par.get("ng") or 1
+        if not w or not l:
+            continue
+        wu = round(w / ng * 1e9)                  # nm
+        lk = round(l * 1e9)
+        if len(nets) >= 2:
+            by_gate.setdefault((sub, model, lk, nets[1]), set()).add(wu)
+        by_l.setdefault((model, lk), set()).add(wu)
+    lines = text.splitlines()
+    for sub, i, model, nets, par in list(_mos_cards(lines)):
+        w, l = par.get("w"), par.get("l")
+        if "ng" in par or not w or not l:
+            continue
+        lk, wn = round(l * 1e9), w * 1e9
+        for cands in (by_gate.get((sub, model, lk, nets[1] if len(nets) > 1 else "")), by_l.get((model, lk))):
+            fits = sorted((u for u in (cands or ()) if u > 0 and abs(wn / u - round(wn / u)) < 1e-3 * wn / u),
+                          reverse=True)
+            if fits:
+                n = round(wn / fits[0])
+                if n >= 2:
+                    lines[i] += f" ng={n}"
+                break
+    return "\n".join(lines) + "\n"
+
+
 # ---------------------------------------------------------------------- PEX
 @dataclass
 class PEXResult:
@@ -544,7 +716,7 @@ def pex(gds, cdl, cell: str, outdir, engine: str = "auto", timeout: float = 3600
                              time.perf_counter() - t0, lr.log, "LVS wrote no extracted netlist")
         raw = _lumped_c(gds, cell, Path(lr.extracted).read_text())
         wall, log, eng = time.perf_counter() - t0, Path(lr.log), "klayout.db-lumpedC"
-    ready = ngspice_ready(raw)
+    ready = restore_fingers(ngspice_ready(raw), Path(cdl).read_text())
     dst = out / f"{cell}_pex.spice"
     dst.write_text(f"* EVAS post-layout netlist of {cell} ({eng}); kit devices as X subcircuits\n" + ready)
     ext = parse_subckt(ready, cell)
@@ -609,9 +781,9 @@ def _lumped_c(gds: Path, cell: str, extracted: str) -> str:
 @dataclass
 class LayoutCheckResult:
     cell: str
-    rings: list[dict]
-    shields: list[dict]
-    groups: dict[str, dict]
+    rings: list[dict]               # every Activ frame found in the geometry (name, kind, closed, contacts, encloses)
+    shields: list[dict]             # every metal plate that covers a whole matched group
+    groups: dict[str, dict]         # '<group>' (in the top cell) or '<group>@<cell>(x,y)' per placed instance
     problems: list[str]
     wall: float
 
@@ -620,25 +792,58 @@ class LayoutCheckResult:
         return not self.problems
 
     def summary(self) -> str:
-        g = ", ".join(f"{k} spread {v['spread_um'] * 1e3:.1f} nm" for k, v in self.groups.items())
+        g = ", ".join(f"{k} spread {v['spread_um'] * 1e3:.1f} nm" for k, v in list(self.groups.items())[:6])
+        more = f" (+{len(self.groups) - 6} more)" if len(self.groups) > 6 else ""
         return (f"layout-check {self.cell}: {'PASS' if self.ok else 'FAIL'} — {len(self.rings)} rings "
-                f"({sum(r['closed'] for r in self.rings)} closed), {len(self.shields)} shields, groups: {g or 'none'}"
-                + (f"; {'; '.join(self.problems[:4])}" if self.problems else ""))
+                f"({sum(r['closed'] for r in self.rings)} closed), {len(self.shields)} shields, "
+                f"{len(self.groups)} groups: {(g + more) or 'none'}"
+                + (f"; {len(self.problems)} problems: {'; '.join(self.problems[:4])}" if self.problems else ""))
 
 
 def layout_check(gds, cell: str, tol_um: float = 0.01, require_ring: bool = True,
                  require_shield: bool = True, min_ring_contacts: int = 8) -> LayoutCheckResult:
-    """Checks from the GDS geometry, located by the kit.py markers on TEXT (63/0):
+    """Guard rings, shields and matched groups of `cell`, read from the geometry.
 
-    rings    'ring:<name>': the Activ, Metal1 (and pSD or NWell) polygons under the
-             marker each have a hole (closed), carry >= min_ring_contacts Cont, and
-             every matched-group unit lies inside the ring's hole.
-    shields  'shield:<name>:<Metal>': a plate on that metal under the marker,
-             covering every matched group, connected by vias down to a ring's Metal1.
-    groups   'cc:<group>:<dev>': per unit, the gate area (GatPoly & Activ of the
-             Activ under the marker); the area-weighted centroids of the group's
-             devices (dummies 'D' excluded) must coincide within tol_um, and the
-             group needs dummies."""
+    The TEXT markers on 63/0 that evas.layout.kit writes only NAME things: 'cc:<group>:<dev>'
+    says which gates form a matched group (design intent no geometry can carry) and which
+    unit is a dummy ('D'); 'ring:<name>' and 'shield:<name>:<Metal>' name the frame or
+    plate they sit on in the report. Rings and shields are found without them, so a ring
+    deleted together with its marker is a missing ring, and a marker left on nothing fails.
+
+    rings    every Activ polygon with a hole. It is a closed guard ring when the Metal1 on
+             it, and its tap implant, each surround every hole (p+ substrate tap: pSD
+             outside NWell; n+ well tap: NWell without pSD), and it carries at least
+             min_ring_contacts Cont. Its inside is its outer contour.
+    units    each 'cc:' marker's Activ polygon; weight its gate area (Activ & GatPoly),
+             position the area-weighted centre of its gates; NMOS outside NWell, PMOS in it.
+             A group is keyed by the cell instance that places its markers (the 8 conveyors
+             of a section are 8 groups each, not one pooled group that could hide one
+             conveyor's error).
+    ring rule (require_ring)
+             (a) every MOS gate (Activ & GatPoly) lies inside a closed ring of its body's
+                 tap: NMOS inside a p+ ring, PMOS inside an n+ ring;
+             (b) for each unit of a matched group, the INNERMOST closed ring of its body's
+                 tap kind around it encloses no unit of a matched group placed by another
+                 cell instance.
+             Why (b): a guard ring collects what the neighbours inject into the substrate
+             or well and ties the body next to the devices; a ring shared with another
+             circuit shares that circuit's injected current and IR drop, so it is no longer
+             the group's own ring. The old rule ("the group lies inside some closed ring")
+             was met by the section's outer ring around all eight conveyors once one
+             conveyor's rings were deleted together with their markers; under (b) those
+             units' innermost p+ ring is then the outer ring, which also holds the other
+             conveyors' units: FAIL. A group folded over several rows, each row in its own
+             ring of the same instance, meets (b): every unit sits in a ring of its own
+             circuit (the rows' rings are the group's, not a neighbour's); a row whose ring
+             is deleted falls to the next ring out (another circuit's: FAIL) or to none
+             (FAIL by (a)).
+    groups   the weighted centroids of the group's devices (dummies excluded) coincide
+             within tol_um (largest pairwise distance); the group has dummies and every
+             row of it (units whose Activ overlap in y) starts and ends with a dummy, as
+             evas.layout.cc pads every row.
+    shields  (require_shield) every matched group lies under one metal plate (one merged
+             polygon on Metal2..Metal5 that covers each unit's whole Activ), tied by vias
+             down to a closed ring's Metal1."""
     import klayout.db as kdb
     t0 = time.perf_counter()
     ly = kdb.Layout()
@@ -656,7 +861,38 @@ def layout_check(gds, cell: str, tol_um: float = 0.01, require_ring: bool = True
 
     activ, poly, cont, psd, nwell = R(1), R(5), R(6), R(14), R(31)
     metals = {"Metal1": R(8), "Metal2": R(10), "Metal3": R(30), "Metal4": R(50), "Metal5": R(67)}
-    vias = [R(19), R(29), R(49), R(66)]
+    names = list(metals)
+    vias = [R(19), R(29), R(49), R(66)]          # vias[i] joins names[i] and names[i + 1]
+    problems: list[str] = []
+    bad_groups: set[str] = set()
+
+    def gproblem(key, msg):
+        bad_groups.add(key)
+        problems.append(msg)
+
+    xy = lambda p: f"({p.x * dbu:.2f},{p.y * dbu:.2f})"
+
+    class Grid:
+        """Bucket index of polygons by bounding box (a few µm to tens of µm per bucket)."""
+        def __init__(self, polys, step=20000):
+            self.items, self.step, self.b = list(polys), step, {}
+            for i, p in enumerate(self.items):
+                bb = p.bbox()
+                for gx in range(bb.left // step, bb.right // step + 1):
+                    for gy in range(bb.bottom // step, bb.top // step + 1):
+                        self.b.setdefault((gx, gy), []).append(i)
+
+        def near(self, box):
+            s, out = self.step, set()
+            for gx in range(box.left // s, box.right // s + 1):
+                for gy in range(box.bottom // s, box.top // s + 1):
+                    out.update(self.b.get((gx, gy), ()))
+            return sorted(out)
+
+        def containing(self, pt):
+            return [i for i in self.near(kdb.Box(pt, pt)) if self.items[i].inside(pt)]
+
+    # markers, each with the cell instance that placed it ('' for the top cell)
     marks = []
     li = ly.find_layer(63, 0)
     if li is not None:
@@ -664,120 +900,255 @@ def layout_check(gds, cell: str, tol_um: float = 0.01, require_ring: bool = True
         while not it.at_end():
             if it.shape().is_text():
                 t = it.shape().text.transformed(it.trans())
-                marks.append((t.string, t.x, t.y))
+                path = it.path()
+                owner = ""
+                if path:
+                    d = it.trans().disp
+                    owner = f"{ly.cell(path[-1].inst().cell_index).name}({d.x * dbu:.1f},{d.y * dbu:.1f})"
+                marks.append((t.string, kdb.Point(t.x, t.y), owner))
             it.next()
-    problems: list[str] = []
-    at = lambda reg, x, y: [p for p in reg.each() if p.inside(kdb.Point(x, y))
-                            or kdb.Region(p).interacting(kdb.Region(kdb.Box(x - 1, y - 1, x + 1, y + 1))).count()]
 
-    # matched groups
-    groups: dict[str, dict] = {}
-    unit_boxes: dict[str, list] = {}
-    for s, x, y in marks:
-        if not s.startswith("cc:"):
-            continue
-        _, g, dev = s.split(":", 2)
-        act = at(activ, x, y)
-        if not act:
-            problems.append(f"group {g}: marker {dev} at ({x * dbu:.2f},{y * dbu:.2f}) has no Activ")
-            continue
-        gates = kdb.Region(act[0]) & poly
-        area = gates.area() * dbu * dbu
-        if area <= 0:
-            problems.append(f"group {g}: unit {dev} has no gate")
-            continue
-        cx = sum(p.bbox().center().x * p.area() for p in gates.each()) / gates.area() * dbu
-        cy = sum(p.bbox().center().y * p.area() for p in gates.each()) / gates.area() * dbu
-        groups.setdefault(g, {"units": []})["units"].append((dev, cx, cy, area))
-        unit_boxes.setdefault(g, []).append(act[0].bbox())
-    for g, d in groups.items():
-        real = [u for u in d["units"] if u[0] != _cc.DUMMY]
-        cents = _cc.centroids(real)
-        d["centroids"] = {k: (round(v[0], 4), round(v[1], 4)) for k, v in cents.items()}
-        d["spread_um"] = _cc.centroid_spread(cents)
-        d["dummies"] = sum(1 for u in d["units"] if u[0] == _cc.DUMMY)
-        d["devices"] = {k: sum(1 for u in real if u[0] == k) for k in cents}
-        d["ok"] = d["spread_um"] <= tol_um and d["dummies"] > 0 and len(cents) >= 1
-        if d["spread_um"] > tol_um:
-            problems.append(f"group {g} not common-centroid: spread {d['spread_um'] * 1e3:.1f} nm > {tol_um * 1e3:.0f} nm")
-        if d["dummies"] == 0:
-            problems.append(f"group {g} has no dummies")
-        del d["units"]
+    # ---- rings: every Activ polygon with a hole
+    ring_polys = [p for p in activ.each() if p.holes() > 0]
+    rgrid = Grid(ring_polys)
+    ring_reg = kdb.Region(ring_polys)
 
-    # rings
-    rings = []
-    for s, x, y in marks:
+    def pieces(reg):                             # pieces of reg on the rings, per ring
+        out = [[] for _ in ring_polys]
+        for q in (ring_reg & reg).each():
+            own = rgrid.containing(q.point_hull(0))
+            if own:
+                out[own[0]].append(q)
+        return out
+
+    m1_on, p_on, n_on = pieces(metals["Metal1"]), pieces(psd - nwell), pieces(nwell - psd)
+    n_cont = [0] * len(ring_polys)
+    for q in cont.inside(ring_reg).each():
+        own = rgrid.containing(q.bbox().center())
+        if own:
+            n_cont[own[0]] += 1
+
+    def hole_points(p):
+        pts = []
+        for h in range(p.holes()):
+            hp = kdb.Polygon(list(p.each_point_hole(h)))
+            c = hp.bbox().center()
+            if not hp.inside(c) or any(e.contains(c) for e in hp.each_edge()):
+                # an L- or U-shaped hole: the centre of its largest convex piece
+                c = max(kdb.Region(hp).decompose_convex_to_region().each(), key=lambda q: q.area()).bbox().center()
+            pts.append(c)
+        return pts
+
+    def surrounds(qs, pts):                      # pieces of the ring (which exclude its holes)
+        hulls = [kdb.Polygon(list(q.each_point_hull())) for q in qs]
+        return all(any(h.inside(pt) for h in hulls) for pt in pts)
+
+    ring_names: dict[int, str] = {}
+    for s, pt, _ in marks:
         if not s.startswith("ring:"):
             continue
         name = s.split(":", 1)[1]
-        info = {"name": name, "closed": False}
-        a, m1 = at(activ, x, y), at(metals["Metal1"], x, y)
-        info["activ_closed"] = bool(a) and a[0].holes() > 0
-        info["metal1_closed"] = bool(m1) and m1[0].holes() > 0
-        ar = kdb.Region(a[0]) if a else kdb.Region()
-        if a and (ar - nwell).is_empty():         # n+ tap ring in an NWell: the well covers it
-            info["kind"] = "n"
-            info["implant_closed"] = True
-        else:                                     # p+ tap ring: a closed pSD frame over it
-            info["kind"] = "p"
-            imp = at(psd, x, y)
-            info["implant_closed"] = bool(imp) and imp[0].holes() > 0 and (ar - psd).is_empty()
-        info["contacts"] = (kdb.Region(a[0]) & cont).count() if a else 0
-        info["closed"] = info["activ_closed"] and info["metal1_closed"] and info["implant_closed"]
-        hole = kdb.Region()
-        if a and a[0].holes():
-            for h in range(a[0].holes()):
-                hole += kdb.Region(kdb.Polygon(list(a[0].each_point_hole(h))))
-        info["encloses"] = sorted(g for g, bxs in unit_boxes.items()
-                                  if all((kdb.Region(b) - hole).is_empty() for b in bxs))
-        info["m1_poly"] = m1[0] if m1 else None
-        if not info["closed"]:
-            problems.append(f"ring {name} not closed (activ {info['activ_closed']}, metal1 "
-                            f"{info['metal1_closed']}, implant {info['implant_closed']})")
-        if info["contacts"] < min_ring_contacts:
-            problems.append(f"ring {name}: only {info['contacts']} contacts")
+        own = rgrid.containing(pt)
+        if own:
+            ring_names.setdefault(own[0], name)
+        elif require_ring:
+            a = [p for p in activ.interacting(kdb.Region(kdb.Box(pt, pt).enlarged(1))).each()]
+            problems.append(f"ring {name}: {'its Activ frame is open' if a else 'no Activ'} at {xy(pt)}")
+    rings = []
+    for i, p in enumerate(ring_polys):
+        pts = hole_points(p)
+        pk, nk = surrounds(p_on[i], pts), surrounds(n_on[i], pts)
+        kind = "p" if pk else "n" if nk else (
+            "p" if sum(q.area() for q in p_on[i]) >= sum(q.area() for q in n_on[i]) else "n")
+        info = {"name": ring_names.get(i, f"ring@{xy(p.bbox().p1)}"), "kind": kind,
+                "activ_closed": True, "metal1_closed": surrounds(m1_on[i], pts),
+                "implant_closed": pk or nk, "contacts": n_cont[i]}
+        info["closed"] = info["metal1_closed"] and info["implant_closed"]
+        info["_hull"] = kdb.Polygon(list(p.each_point_hull()))
+        info["_area"] = info["_hull"].area()
         rings.append(info)
-    for g in groups:
-        if require_ring and not any(g in r["encloses"] and r["closed"] for r in rings):
-            problems.append(f"group {g} not inside a closed guard ring")
-    if require_ring and not rings:
-        problems.append("no guard ring")
+        if require_ring and not info["closed"]:
+            problems.append(f"ring {info['name']} not closed (metal1 {info['metal1_closed']}, "
+                            f"implant {info['implant_closed']})")
+        if require_ring and info["contacts"] < min_ring_contacts:
+            problems.append(f"ring {info['name']}: {info['contacts']} contacts < {min_ring_contacts}")
+    closed = [i for i, r in enumerate(rings) if r["closed"]]
+    hgrid = Grid([rings[i]["_hull"] for i in closed])
 
-    # shields
-    shields = []
-    names = list(metals)
-    for s, x, y in marks:
+    def rings_around(box):                       # closed rings whose inside holds box
+        out = []
+        for j in hgrid.near(box):
+            h = hgrid.items[j]
+            if box.inside(h.bbox()) and (h.is_box() or (kdb.Region(box) - kdb.Region(h)).is_empty()):
+                out.append(closed[j])
+        return out
+
+    # ---- matched-group units
+    gates = activ & poly
+    ggrid, agrid = Grid(gates.each()), Grid(activ.each(), 10000)
+    nwgrid = Grid(nwell.each(), 50000)
+    units, groups = [], {}
+    for s, pt, owner in marks:
+        if not s.startswith("cc:"):
+            continue
+        _, g, dev = s.split(":", 2)
+        key = f"{g}@{owner}" if owner else g
+        act = [agrid.items[i] for i in agrid.containing(pt)]
+        if not act:
+            gproblem(key, f"group {key}: marker {dev} at {xy(pt)} has no Activ")
+            continue
+        a = act[0]
+        gs = [ggrid.items[i] for i in ggrid.near(a.bbox()) if a.inside(ggrid.items[i].bbox().center())]
+        area = sum(q.area() for q in gs)
+        if area <= 0:
+            gproblem(key, f"group {key}: unit {dev} at {xy(pt)} has no gate")
+            continue
+        cx = sum(q.bbox().center().x * q.area() for q in gs) / area * dbu
+        cy = sum(q.bbox().center().y * q.area() for q in gs) / area * dbu
+        pmos = bool(nwgrid.containing(a.bbox().center()))
+        u = dict(group=key, dev=dev, owner=owner, box=a.bbox(), cx=cx, cy=cy, area=area * dbu * dbu,
+                 tap="n" if pmos else "p", rings=rings_around(a.bbox()))
+        units.append(u)
+        groups.setdefault(key, {"owner": owner, "units": []})["units"].append(u)
+
+    # ---- groups: centroid, dummies at every row end
+    for key, d in groups.items():
+        us = d["units"]
+        real = [(u["dev"], u["cx"], u["cy"], u["area"]) for u in us if u["dev"] != _cc.DUMMY]
+        cents = _cc.centroids(real)
+        d["centroids"] = {k: (round(v[0], 4), round(v[1], 4)) for k, v in cents.items()}
+        d["spread_um"] = _cc.centroid_spread(cents)
+        d["dummies"] = sum(1 for u in us if u["dev"] == _cc.DUMMY)
+        d["devices"] = {k: sum(1 for r in real if r[0] == k) for k in cents}
+        rows, cur, ytop = [], [], None
+        for u in sorted(us, key=lambda u: u["box"].bottom):
+            if cur and u["box"].bottom >= ytop:
+                rows.append(cur)
+                cur = []
+            ytop = u["box"].top if not cur else max(ytop, u["box"].top)
+            cur.append(u)
+        rows += [cur] if cur else []
+        bad = [r for r in rows if {sorted(r, key=lambda u: u["box"].left)[k]["dev"] for k in (0, -1)} != {_cc.DUMMY}]
+        d["rows"] = len(rows)
+        if d["spread_um"] > tol_um:
+            gproblem(key, f"group {key} not common-centroid: spread {d['spread_um'] * 1e3:.1f} nm "
+                            f"> {tol_um * 1e3:.0f} nm")
+        if d["dummies"] == 0:
+            gproblem(key, f"group {key} has no dummies")
+        elif bad:
+            r0 = sorted(bad[0], key=lambda u: u["box"].left)
+            gproblem(key, f"group {key}: {len(bad)} of {len(rows)} rows not ended by dummies "
+                            f"(row at y {r0[0]['box'].bottom * dbu:.2f}: {r0[0]['dev']}...{r0[-1]['dev']})")
+
+    # ---- ring rule
+    ring_owners: dict[int, set] = {}
+    for u in units:
+        for i in u["rings"]:
+            ring_owners.setdefault(i, set()).add(u["owner"])
+    for i, r in enumerate(rings):
+        r["encloses"] = sorted(k for k, d in groups.items() if all(i in u["rings"] for u in d["units"]))
+    if require_ring:
+        if not closed:
+            problems.append("no closed guard ring")
+        for key, d in groups.items():
+            none, shared, inner = 0, {}, set()
+            for u in d["units"]:
+                own = [i for i in u["rings"] if rings[i]["kind"] == u["tap"]]
+                if not own:
+                    none += 1
+                    continue
+                i = min(own, key=lambda i: rings[i]["_area"])
+                inner.add(rings[i]["name"])
+                if ring_owners[i] - {d["owner"]}:
+                    shared[i] = ring_owners[i] - {d["owner"]}
+            d["ring"] = sorted(inner)  # innermost ring(s) of its tap kind
+            if none:
+                tap = "p+ (substrate tap)" if d["units"][0]["tap"] == "p" else "n+ (well tap)"
+                gproblem(key, f"group {key}: {none} of {len(d['units'])} units inside no closed "
+                                f"{tap} guard ring")
+            for i, oth in shared.items():
+                gproblem(key, f"group {key}: not in a guard ring of its own: its innermost closed "
+                                f"{rings[i]['kind']}+ ring {rings[i]['name']} also encloses units of "
+                                f"{len(oth)} other instance(s) ({', '.join(sorted(o or cell for o in oth)[:3])})")
+        for tap, sel, what in (("p", gates - nwell, "NMOS"), ("n", gates & nwell, "PMOS")):
+            hulls = kdb.Region([rings[i]["_hull"] for i in closed if rings[i]["kind"] == tap])
+            out = sel.not_inside(hulls)
+            if not out.is_empty():
+                problems.append(f"{out.count()} {what} gate(s) outside every closed {tap}+ guard ring "
+                                f"(first at {xy(out.bbox().p1)})")
+
+    # ---- shields: one plate per group covering all its units, tied to a ring
+    ring_m1 = kdb.Region([q for i in closed for q in m1_on[i]])
+    shields, plate_of = [], {}
+    if units:
+        ureg = kdb.Region([kdb.Polygon(u["box"]) for u in units])
+        for li_i, lname in enumerate(names[1:], start=1):
+            M = metals[lname]
+            cov = ureg.inside(M)
+            if cov.is_empty():
+                continue
+            cset = {(b.left, b.bottom, b.right, b.top) for b in (q.bbox() for q in cov.each())}
+            pgrid = Grid(M.interacting(cov).each(), 50000)
+            for key, d in groups.items():
+                if key in plate_of and plate_of[key]["tied_to_ring"]:
+                    continue                     # a tied plate below already covers it
+                ids = set()
+                for u in d["units"]:
+                    b = u["box"]
+                    if (b.left, b.bottom, b.right, b.top) not in cset:
+                        ids = None
+                        break
+                    ids.update(pgrid.containing(b.center())[:1])
+                if ids is not None and len(ids) == 1:
+                    plate = pgrid.items[ids.pop()]
+                    sh = next((x for x in shields if x["layer"] == lname and x["_plate"] == plate), None)
+                    if sh is None:
+                        cur = kdb.Region(plate)
+                        for k in range(li_i, 0, -1):
+                            cur = metals[names[k - 1]].interacting(vias[k - 1].interacting(cur))
+                        sh = {"name": f"{lname}@{xy(plate.bbox().p1)}", "layer": lname, "present": True,
+                              "covers": [], "tied_to_ring": not cur.interacting(ring_m1).is_empty(),
+                              "_plate": plate}
+                        shields.append(sh)
+                    sh["covers"].append(key)
+                    if key not in plate_of or sh["tied_to_ring"]:
+                        plate_of[key] = sh
+    for s, pt, _ in marks:
         if not s.startswith("shield:"):
             continue
         parts = s.split(":")
         name, layer = parts[1], parts[2] if len(parts) > 2 else "Metal3"
-        plate = at(metals.get(layer, kdb.Region()), x, y)
-        info = {"name": name, "layer": layer, "present": bool(plate), "covers": [], "tied_to_ring": False}
-        if plate:
-            pr = kdb.Region(plate[0])
-            info["covers"] = sorted(g for g, bxs in unit_boxes.items()
-                                    if all((kdb.Region(b) - pr).is_empty() for b in bxs))
-            cur = pr
-            for i in range(names.index(layer), 0, -1):
-                v = vias[i - 1].interacting(cur)
-                cur = metals[names[i - 1]].interacting(v)
-            ring_m1 = kdb.Region()
-            for r in rings:
-                if r["m1_poly"] is not None:
-                    ring_m1.insert(r["m1_poly"])
-            info["tied_to_ring"] = (not cur.is_empty()) and not cur.interacting(ring_m1).is_empty()
-        if not info["present"]:
-            problems.append(f"shield {name}: no {layer} plate")
-        elif not info["tied_to_ring"]:
-            problems.append(f"shield {name} not tied to a guard ring")
-        missing = sorted(set(groups) - set(info["covers"]))
-        if info["present"] and missing:
-            problems.append(f"shield {name} does not cover groups {missing}")
-        shields.append(info)
-    if require_shield and not shields:
+        sh = next((x for x in shields if x["layer"] == layer and x["_plate"].inside(pt)), None)
+        if sh is not None:
+            sh["name"] = name
+        elif require_shield and metals.get(layer, kdb.Region()).interacting(
+                kdb.Region(kdb.Box(pt, pt).enlarged(1))).is_empty():
+            problems.append(f"shield {name}: no {layer} plate under its marker at {xy(pt)}")
+    for key, d in groups.items():
+        sh = plate_of.get(key)
+        d["shield"] = sh["name"] if sh else None
+        if not require_shield:
+            continue
+        if sh is None:
+            best = 0
+            for lname in names[1:]:
+                best = max(best, kdb.Region([kdb.Polygon(u["box"]) for u in d["units"]]).inside(metals[lname]).count())
+            gproblem(key, f"group {key}: no shield plate covers it ({best} of {len(d['units'])} "
+                            f"units under one metal at best)")
+        elif not sh["tied_to_ring"]:
+            gproblem(key, f"shield {sh['name']} over group {key} not tied to a guard ring")
+    if require_shield and not shields and not groups:
         problems.append("no shield")
+    for key, d in groups.items():
+        d["units"] = len(d["units"])
+        d.setdefault("ring", [])
+        d["ok"] = key not in bad_groups
     for r in rings:
-        r.pop("m1_poly", None)
+        r.pop("_hull", None)
+        r.pop("_area", None)
+    for sh in shields:
+        sh["covers"].sort()
+        sh.pop("_plate", None)
     return LayoutCheckResult(cell, rings, shields, groups, problems, time.perf_counter() - t0)
 
 
@@ -869,6 +1240,13 @@ def main(argv=None) -> int:
     if a.json:
         Path(a.json).parent.mkdir(parents=True, exist_ok=True)
         Path(a.json).write_text(json.dumps([_jsonable(r) for r in res], indent=1, default=str))
+    if a.cmd in ("block", "all"):
+        # the sign-off steps of `make test`: a failing gate stands in specs/gaps.yaml
+        # with its count (printed here), or fails the step
+        ok, lines = held_by_gaps(res)
+        for line in lines:
+            print(line)
+        return 0 if ok else 1
     return 0 if all(r.ok for r in res) else 1
 
 
@@ -884,11 +1262,58 @@ def block_signoff(block: str, outdir) -> list:
     res = []
     for c in BLOCK_CELLS.get(block, ()):
         gds = draw(block, out / c / f"{c}.gds", cell=c)
-        res += [drc(gds, c, out / c / "drc"), lvs(gds, gds.parent / f"{c}.cdl", c, out / c / "lvs")]
+        # a cell alone is drawn without a shield (whether the block shields it is read on
+        # the whole block below); its matched groups (DAC arrays, bias mirrors) are
+        # checked for rings, dummies and common centroid here
+        res += [layout_check(gds, c, require_shield=False), drc(gds, c, out / c / "drc"),
+                lvs(gds, gds.parent / f"{c}.cdl", c, out / c / "lvs")]
     top = f"{block}_top"
     gds = draw(block, out / f"{top}.gds", whole=True)
-    res += [drc(gds, top, out / "drc"), lvs(gds, ROOT / "cells" / block / f"{top}.cdl", top, out / "lvs")]
+    res += [layout_check(gds, top), drc(gds, top, out / "drc"),
+            lvs(gds, ROOT / "cells" / block / f"{top}.cdl", top, out / "lvs")]
     return res
+
+
+def gate_count(r) -> tuple[str, bool, int | None]:
+    """(check, passes, count) of one sign-off result: DRC violations, LVS mismatched
+    nets + devices + pins, layout-check problems. count None: the gate could not be
+    read (tool failure, fewer rule categories than the full deck, no LVS database) --
+    such a result is never held by the gaps list."""
+    if isinstance(r, DRCResult):
+        whole = (not r.problem and r.lyrdb is not None and r.full_deck > 0
+                 and r.rules_checked >= r.full_deck and not r.missing)
+        return "drc", r.ok, (r.total if whole else None)
+    if isinstance(r, LVSResult):
+        n = len(r.nets) + len(r.devices) + len(r.pins)
+        return "lvs", r.match, (None if not r.lvsdb else max(n, 0 if r.match else 1))
+    if isinstance(r, LayoutCheckResult):
+        return "layout_check", r.ok, len(r.problems)
+    return "pex", r.ok, None
+
+
+def held_by_gaps(results, gaps=None) -> tuple[bool, list[str]]:
+    """Hold every gate against specs/gaps.yaml (`kind: layout`): a failing DRC, LVS or
+    layout check passes the step only when listed with exactly its count; a listed gate
+    that passes (or reads another count) fails it. PEX and unreadable gates are never held."""
+    from . import gaps as gapslist
+    gaps = gapslist.layout_gaps() if gaps is None else gaps
+    ok, lines = True, []
+    for r in results:
+        check, passed, n = gate_count(r)
+        if check == "pex" or (n is None and not passed):
+            ok = ok and passed
+            if not passed:
+                lines.append(f"FAIL {r.cell} {check}: {r.summary()}")
+            continue
+        good, text = gapslist.layout_verdict(gaps, r.cell, check, passed, n or 0)
+        ok = ok and good
+        lines.append(text)
+    cells = {r.cell for r in results}
+    for g in gaps:
+        if g.block in cells and not any(gate_count(r)[0] == g.check and r.cell == g.block for r in results):
+            ok = False
+            lines.append(f"STALE gap {g.key}: no such gate was run for {g.block}")
+    return ok, lines
 
 
 def signoff_spec(spec_path) -> int:

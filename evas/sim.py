@@ -31,7 +31,8 @@ BUILD = Path(os.environ.get("EVAS_BUILD_DIR") or ROOT / "build")   # tests point
 
 
 def pdk_root() -> Path:
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    from . import pdk_root as _root
+    return _root()
 
 
 def spiceinit() -> Path:
@@ -139,6 +140,16 @@ def param_defaults(netlist: str) -> dict[str, str]:
     return out
 
 
+# Every ngspice run is bounded by counts it states, not by the clock: ITL1 Newton
+# iterations per operating-point try, then one dynamic gmin-stepping and one source-stepping
+# pass (ngspice 45's own gminsteps/srcsteps = 1), ITL2 per DC-sweep point, ITL4 per time
+# point (a time point that needs more halves its step; below ngspice's DELMIN, 1e-11 of the
+# analysis' max step, the run stops with 'timestep too small' and its points fail). These
+# are ngspice 45's defaults, written into every deck so the run says what bounds it.
+# BENCH_TIMEOUT_S below is only a far backstop against a hung process (it fails the run).
+ITERATION_LIMITS = "option itl1=100 itl2=50 itl4=10 gminsteps=1 srcsteps=1"
+
+
 def control_block(points: list[dict], analyses: list[Analysis], outdir: Path,
                   seeds: list[int] | None = None, defaults: dict | None = None) -> str:
     """Every point sets every swept parameter (its own value or the deck default), so a
@@ -153,7 +164,7 @@ def control_block(points: list[dict], analyses: list[Analysis], outdir: Path,
     if missing:
         raise ValueError(f"swept parameter(s) without a .param default: {', '.join(missing)}")
     lines = [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
-             "option noinit"]
+             "option noinit", ITERATION_LIMITS]
     for i, pt in enumerate(points):
         lines.append(f"echo EVAS_BEGIN {i}")
         for k in swept:
@@ -213,13 +224,14 @@ _nodeset_cache: dict[str, str] = {}
 _nodeset_locks: dict[str, threading.Lock] = {}
 
 
-# Per-bench time limit of one ngspice process (s), by the block its run tag names (first
-# match). A process still running then is killed and its points are failed points
-# ("ngspice timed out"), never a pass. Set from the longest batch measured on 2 cores
-# (video4 cold operating point with 16 conveyors 30-90 s, S/H sine transients 1-4 min,
-# biquad AC batches under 2 min) with a margin of about 4; EVAS_BENCH_TIMEOUT_S overrides all.
-BENCH_TIMEOUT_S = {"mirror": 120, "eccii": 600, "biquad": 900, "video4": 1200, "sh": 1200}
-DEFAULT_TIMEOUT_S = 900
+# A far backstop, not a limit: one ngspice process still running after this long (s, by
+# the block its run tag names) is hung, is killed, and its points are failed points
+# ("ngspice timed out"), never a pass. What bounds a run is the counts above
+# (ITERATION_LIMITS); the backstop sits about 12x above the longest batch measured on 2
+# cores of a slow day (video4 cold operating point 30-90 s, S/H sine transients 1-4 min,
+# biquad AC batches under 2 min). EVAS_BENCH_TIMEOUT_S overrides all.
+BENCH_TIMEOUT_S = {"mirror": 600, "eccii": 1800, "biquad": 2700, "video4": 3600, "sh": 3600}
+DEFAULT_TIMEOUT_S = 2700
 
 
 def bench_timeout(tag: str) -> float:
@@ -266,7 +278,7 @@ def _solve_nodesets(corner, netlist, tag, key, timeout) -> str:
     wd = _workdir(BUILD / "sim" / tag / f"{corner.name}_nodeset_{key[:8]}_{os.getpid()}")
     out = wd / "op.dat"
     (wd / "deck.cir").write_text(netlist.rstrip().removesuffix(".end") + "\n" + "\n".join(
-        [".control", "set wr_vecnames", "set numdgt=12", "option noinit", "op",
+        [".control", "set wr_vecnames", "set numdgt=12", "option noinit", ITERATION_LIMITS, "op",
          f"wrdata {out} all", "quit", ".endc", ".end"]) + "\n")
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(pdk_root()))
     lines = ""

@@ -32,7 +32,8 @@ K_PARAM = {"E1": "kin", "E2": "kint2", "E3": "kint3", "E4": "ka2", "E5": "kb1",
 
 
 def pdk_root() -> Path:
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    from . import pdk_root as _root
+    return _root()
 
 
 # ------------------------------------------------------------------ Verilog-A

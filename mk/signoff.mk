@@ -37,7 +37,7 @@ kpex-venv: $(KPEX_STAMP) ## Install klayout-pex into build/kpex-venv (Python 3.1
 layout: $(SIGNOFF_STAMP) ## Draw BLOCK (klayout -zz -r cells/BLOCK/layout.py) into build/signoff/BLOCK/ (FAULT=… plants a fault)
 	$(EVAS_PY) -m evas.signoff draw $(BLOCK) --out $(GDS) --fault '$(FAULT)'
 
-drc: layout ## Kit full DRC deck (no density) on BLOCK; fails on any violation
+drc: layout ## Kit full DRC deck with antenna (no density) on BLOCK; fails on any violation or a short deck
 	$(EVAS_PY) -m evas.signoff drc $(GDS) --cell $(BLOCK) --out $(SIGNOFF_DIR)/drc
 
 lvs: layout ## Kit LVS (deep) of BLOCK against cells/BLOCK/BLOCK.cdl; fails unless match
@@ -52,7 +52,7 @@ pex: layout $(KPEX_STAMP) ## klayout-pex 2.5D RC extraction of BLOCK, checked ag
 # SPEC=… on the command line signs off the section sized for that spec instead of BLOCK
 SIGNOFF_SPEC   := $(if $(filter command line,$(origin SPEC)),$(SPEC))
 
-signoff: $(if $(SIGNOFF_SPEC),$(SIGNOFF_STAMP),layout) $(KPEX_STAMP) ## layout + layout-check + DRC + LVS + PEX of BLOCK (+ post-layout rows for biquad), or of the section sized for SPEC=…; fails if any check fails
+signoff: $(if $(SIGNOFF_SPEC),$(SIGNOFF_STAMP),layout) $(KPEX_STAMP) ## layout + layout-check + DRC + LVS + PEX of BLOCK (+ post-layout rows for biquad), or of the section sized for SPEC=…; a failing layout gate passes only as listed in specs/gaps.yaml with its count
 ifneq ($(SIGNOFF_SPEC),)
 	$(VENV)/bin/evas signoff-spec $(SIGNOFF_SPEC)
 else
@@ -60,7 +60,7 @@ else
 	@if [ -f cells/$(BLOCK)/post.py ]; then $(EVAS_PY) cells/$(BLOCK)/post.py --pex $(SIGNOFF_DIR)/pex/$(BLOCK)_pex.spice --check; fi
 endif
 
-block-signoff: $(SIGNOFF_STAMP) ## The block around the core (biquad_top): bias tree and DAC cells alone, then the whole block: DRC + LVS
+block-signoff: $(SIGNOFF_STAMP) ## The block around the core (biquad_top): bias tree and DAC cells alone, then the whole block: layout check + full DRC with antenna + LVS; a failing gate passes only as listed in specs/gaps.yaml with its count
 	$(EVAS_PY) -m evas.signoff block $(BLOCK) --out $(SIGNOFF_DIR)/block
 
 .PHONY: block-signoff install-signoff kpex-venv layout drc lvs layout-check pex signoff

@@ -3,7 +3,11 @@ import shutil
 
 import pytest
 
-os.environ.setdefault("PDK_ROOT", "/opt/pdk")
+# the kit comes from the machine (PDK_ROOT, as the Makefile passes it); without it every
+# test that needs the kit would fail on a path, so the run stops here with one line
+if not os.environ.get("PDK_ROOT"):
+    raise pytest.UsageError("PDK_ROOT is not set: run the tests through `make test` or set it "
+                            "to the folder that holds ihp-sg13g2")
 os.environ["PDK"] = "ihp-sg13g2"
 
 # Tools the tests need on PATH. A missing tool is a test FAILURE with this message, never
@@ -16,9 +20,9 @@ TOOLS = {
     "klayout": "KLayout (layout drawing, DRC, LVS, PEX)",
 }
 
-# Why a test can be deselected, by marker (printed in the summary of every run).
+# Why a test can be deselected, by marker (printed in the summary of every run). `make
+# test` deselects nothing: its summary reads `deselected: 0`.
 DESELECT_REASONS = {
-    "slow": "run by make test-full",
     "spice": "needs ngspice and the IHP kit",
 }
 
@@ -36,7 +40,7 @@ def require(tool: str) -> str:
 @pytest.hookimpl(hookwrapper=True)
 def pytest_runtest_makereport(item, call):
     """A skipped or xfailed test is reported as FAILED: nothing may be skipped or xfailed
-    (missing tools fail through require(); slow tests are deselected, not skipped)."""
+    (missing tools fail through require())."""
     outcome = yield
     rep = outcome.get_result()
     if rep.skipped:

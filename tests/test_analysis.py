@@ -21,35 +21,47 @@ def _hand(name):
 
 
 def test_worked_section_paper_values():
-    # seed 000: R5 = R6 = 5.65k, Ri = 8k, C = 20 pF -> f0 = 1 MHz, Q = 0.707
+    """Seed 000: R5 = R6 = 5.65k, Ri = 8k, C = 20 pF. By hand: 2 pi x 8e3 x 20e-12 =
+    1.00531e-6 s, so f0 = 994.72 kHz (the paper's "1 MHz"); Q = R5/R = 5.65/8 = 0.70625;
+    with all k = 1 the gains of eq. (5) are R7/R8 = 1 (LP), R5/R6 = 1 (BP), R1/R4 = 1 (HP)."""
     R = {f"R{i}": 8e3 for i in range(1, 9)}
     R["R5"] = R["R6"] = 5.65e3
     co = analysis.coefficients(R, {"C1": 20e-12, "C2": 20e-12},
                                dict(ka0=1, ka1=1, ka2=1, kb0=1, kb1=1))
-    assert co["f0"] == pytest.approx(1 / (2 * math.pi * 8e3 * 20e-12))
-    assert co["f0"] == pytest.approx(0.995e6, rel=0.01)
-    assert co["Q"] == pytest.approx(5.65 / 8)
-    assert co["lp_gain"] == pytest.approx(1) and co["hp_gain"] == pytest.approx(1)
+    assert co["f0"] == pytest.approx(994.718e3, rel=1e-6)
+    assert co["w0"] == pytest.approx(6.25e6, rel=1e-9)          # 1/(8e3 x 20e-12) rad/s
+    assert co["Q"] == pytest.approx(0.70625, rel=1e-9)
+    assert co["lp_gain"] == pytest.approx(1) and co["bp_gain"] == pytest.approx(1)
+    assert co["hp_gain"] == pytest.approx(1)
 
 
 def test_equal_rc_w0_and_q_r5_over_r():
+    """The 1 MHz, Q 0.707 section by hand: R = 0.15 V / (0.5 x 20 uA) = 15 kOhm, C =
+    1/(2 pi x 1 MHz x 15 kOhm) = 10.610 pF, R5 = Q R = 10.605 kOhm; its coefficients are
+    then w0 = 1/RC = 2 pi x 1e6 = 6.2832e6 rad/s and Q = R5/R = 0.707."""
     h = analysis.section_elements(1e6, 0.707, {"lp": 1, "bp": 1, "hp": 1})
-    R, C = h["R"]["R1"], h["C"]["C1"]
-    assert h["coefficients"]["w0"] == pytest.approx(1 / (R * C))
-    assert h["coefficients"]["Q"] == pytest.approx(h["R"]["R5"] / R)
+    assert all(h["R"][n] == pytest.approx(15e3) for n in ("R1", "R2", "R3", "R7"))
+    assert h["C"]["C1"] == pytest.approx(10.610e-12, rel=1e-4) == h["C"]["C2"]
+    assert h["R"]["R5"] == pytest.approx(10.605e3, rel=1e-9)
+    assert h["coefficients"]["w0"] == pytest.approx(6.28319e6, rel=1e-6)
+    assert h["coefficients"]["Q"] == pytest.approx(0.707, rel=1e-9)
 
 
 def test_kb0_kb1_scaling():
+    """Of the 1 MHz, Q 0.707 section: kb0 = 0.5 / 2 moves f0 to 707.11 kHz / 1.41421 MHz
+    (x sqrt(kb0)); alone it moves Q too, since eq. (7) has Q ~ sqrt(kb0)/kb1 (0.707 x
+    0.70711 = 0.49992, 0.707 x 1.41421 = 0.99985), and with kb1 = sqrt(kb0) (the tuning
+    law) Q stays 0.707. kb1 = 0.5 / 2 moves Q to 1.414 / 0.3535 (x 1/kb1) with f0 held at
+    1 MHz."""
     h = analysis.section_elements(1e6, 0.707, {"lp": 1})
-    for kb0 in (0.5, 2):
-        k = dict(h["k"], kb0=kb0)
-        co = analysis.coefficients(h["R"], h["C"], k)
-        assert co["w0"] / h["coefficients"]["w0"] == pytest.approx(math.sqrt(kb0))
-    for kb1 in (0.5, 2):
-        k = dict(h["k"], kb1=kb1)
-        co = analysis.coefficients(h["R"], h["C"], k)
-        assert co["Q"] / h["coefficients"]["Q"] == pytest.approx(1 / kb1)
-        assert co["w0"] == pytest.approx(h["coefficients"]["w0"])
+    for kb0, f0, q in ((0.5, 707.107e3, 0.49992), (2, 1.414214e6, 0.99985)):
+        co = analysis.coefficients(h["R"], h["C"], dict(h["k"], kb0=kb0))
+        assert co["f0"] == pytest.approx(f0, rel=1e-6) and co["Q"] == pytest.approx(q, abs=1e-5)
+        co = analysis.coefficients(h["R"], h["C"], dict(h["k"], kb0=kb0, kb1=math.sqrt(kb0)))
+        assert co["f0"] == pytest.approx(f0, rel=1e-6) and co["Q"] == pytest.approx(0.707)
+    for kb1, q in ((0.5, 1.414), (2, 0.3535)):
+        co = analysis.coefficients(h["R"], h["C"], dict(h["k"], kb1=kb1))
+        assert co["Q"] == pytest.approx(q, rel=1e-9) and co["f0"] == pytest.approx(1e6)
 
 
 # ---------------------------------------------------------------- section by nodal analysis

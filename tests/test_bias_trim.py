@@ -62,10 +62,23 @@ def test_a_failed_measurement_fails_the_instance():
 
 
 def test_tuning_law_holds_q_and_gains():
+    """Trimmed codes T, tuned to kb0 = 80 (x 0.5) and 320 (x 2), by hand:
+    kb1 = 150 x sqrt(0.5) = 106.07 -> 106 and 150 x sqrt(2) = 212.13 -> 212;
+    ka0 = 158 x 0.5 = 79 and x 2 = 316; ka1 = 149 x 0.7071 = 105.36 -> 105 and
+    149 x 1.4142 = 210.72 -> 211; ktr and ka2 untouched. What the codes hold, with the hand
+    laws Q ~ sqrt(kb0)/kb1, LP = ka0/kb0, BP = ka1/kb1: Q moves by (0.70711/(106/150)) - 1
+    = +0.06 % and (1.41421/(212/150)) - 1 = +0.06 %; LP 79/80 = 316/320 = 158/160 exactly;
+    BP 105/106 = 0.99057 and 211/212 = 0.99528 against 149/150 = 0.99333: -0.28 % and
+    +0.20 %, within one LSB of rounding (1/106 = 0.94 %)."""
     T = dict(ktr=140, kb0=160, kb1=150, ka0=158, ka1=149, ka2=161)
-    lo = bb.tuned(T, 80)
-    assert lo["kb0"] == 80 and lo["ka0"] == 79 and lo["kb1"] == round(150 / math.sqrt(2))
-    assert lo["ktr"] == 140 and lo["ka2"] == 161
+    lo, hi = bb.tuned(T, 80), bb.tuned(T, 320)
+    assert lo == dict(ktr=140, kb0=80, kb1=106, ka0=79, ka1=105, ka2=161)
+    assert hi == dict(ktr=140, kb0=320, kb1=212, ka0=316, ka1=211, ka2=161)
+    q = lambda c: math.sqrt(c["kb0"] / 160) / (c["kb1"] / 160)
+    for c in (lo, hi):
+        assert q(c) / q(T) - 1 == pytest.approx(0.0006, abs=0.0001)
+        assert c["ka0"] / c["kb0"] == T["ka0"] / T["kb0"]
+        assert abs((c["ka1"] / c["kb1"]) / (T["ka1"] / T["kb1"]) - 1) < 1 / c["kb1"]
 
 
 def test_dnl_of_an_ideal_and_a_bad_dac():
@@ -128,8 +141,12 @@ def test_tuning_ends_are_reached_by_codes(monkeypatch):
     lo, hi = st["tmin"], st["tmax"]
     assert lo[1]["f0"] <= d["f0_min"] * (1 - biquad.TUNE_REACH)
     assert hi[1]["f0"] >= d["f0_max"] * (1 + biquad.TUNE_REACH)
-    assert lo[0]["kb0"] < 80 and hi[0]["kb0"] == 320       # 2 % high: only the bottom is stepped
-    assert lo[0]["kb1"] == round(T["kb1"] * math.sqrt(lo[0]["kb0"] / T["kb0"]))   # the tuning law
+    # 2 % high: only the bottom is stepped. By hand: kb0 = 80 gives 1.02 x sqrt(0.5) =
+    # 0.72125 MHz, not 1 % under 0.707 (0.69993); the step aims 1.5 % under, 0.69640 MHz:
+    # 80 x (0.69640/0.72125)^2 = 74.58 -> 75, f0 = 1.02 x sqrt(75/160) = 0.69834 MHz, and
+    # kb1 follows the law: 160 x sqrt(75/160) = 109.54 -> 110
+    assert lo[0]["kb0"] == 75 and hi[0]["kb0"] == 320 and lo[0]["kb1"] == 110
+    assert lo[1]["f0"] == pytest.approx(0.69834e6, rel=1e-4)
     assert len(calls) <= biquad.TUNE_MEAS - 1
     d, T, first, calls, tt = _tune_model(monkeypatch, scale=0.97)   # 3 % low: the top is stepped
     st = biquad.tune_ends([tt], d, lambda c: "", {"tt": T}, first, "t")["tt"]

@@ -5,6 +5,7 @@ never written here. The n = 1 planted fault must make mirror_n and the gain rows
 from __future__ import annotations
 
 import math
+import os
 
 import numpy as np
 import pytest
@@ -24,29 +25,6 @@ MC = [p for p, r in ROWS.items() if r["corners"] == "mc"]
 SHORT = [c.name for c in corners.form("short")]
 
 
-def passes(m) -> bool:
-    r = ROWS[m.parameter]
-    if not m.valid:
-        return False
-    if r.get("min") is not None and m.value < r["min"]:
-        return False
-    if r.get("max") is not None and m.value > r["max"]:
-        return False
-    return True
-
-
-@pytest.fixture(scope="module")
-def nominal():
-    ms = E.run_nominal(corners.form("short"))
-    return {(m.parameter, m.corner): m for m in ms}
-
-
-@pytest.fixture(scope="module")
-def faulted():
-    ms = E.run_nominal([corners.get("tt")], fault="n1", tag="eccii_fault")
-    return {m.parameter: m for m in ms}
-
-
 def test_limits_cover_block():
     produced = set(E.UNITS)
     assert set(ROWS) <= produced, f"rows without a measurement: {set(ROWS) - produced}"
@@ -54,42 +32,10 @@ def test_limits_cover_block():
         assert E.UNITS[p] == (r.get("unit") or ""), f"{p}: unit {E.UNITS[p]!r} != {r.get('unit')!r}"
 
 
-# the checker step of `make test` (evas check --block eccii) runs the same benches against
-# the same rows, and `make faults` plants n = 1: these three run in `make test-full`
-@pytest.mark.slow
-@pytest.mark.spice
-@pytest.mark.parametrize("corner", SHORT)
-@pytest.mark.parametrize("param", NOMINAL)
-def test_eccii_within_limits(nominal, param, corner):
-    m = nominal[(param, corner)]
-    r = ROWS[param]
-    assert m.valid, f"{param}@{corner}: simulation failed ({m.note})"
-    assert passes(m), (f"{param}@{corner} = {m.value:.4g} {m.unit} outside "
-                       f"[{r.get('min')}, {r.get('max')}] {m.extra}")
 
-
-@pytest.mark.slow
-@pytest.mark.spice
-def test_fault_n1_is_caught(faulted):
-    for p in ("mirror_n", "gain_err_k0p5", "gain_err_k1", "gain_err_k2"):
-        m = faulted[p]
-        assert m.valid, f"{p}: fault run did not simulate"
-        assert not passes(m), f"planted n=1 fault not caught by {p} ({m.value:.4g})"
-
-
-@pytest.mark.slow
-@pytest.mark.spice
-def test_mc_mismatch_at_floor():
-    from evas import gaps
-    listed = gaps.load()
-    ms = {m.parameter: m for m in E.run_mc()}
-    for p in MC:
-        m = ms[p]
-        # a figure in specs/gaps.yaml must still fail (else the entry is stale), as in the checker
-        if gaps.find(listed, dict(block="eccii", parameter=p, corner="mc")):
-            assert m.valid and not passes(m), f"{p} = {m.value:.4g} passes: remove it from specs/gaps.yaml"
-        else:
-            assert passes(m), f"{p} = {m.value:.4g} {m.note} {m.extra}"
+# Every row of the conveyor (tt/slow/fast and the mismatch MC at 1.08 V) is gated by the
+# check step of `make test` (evas check --block eccii: limits, gaps list, stale entries)
+# and the n = 1 fault by its faults step (n1_eccii): no test repeats them.
 
 
 def test_failed_point_is_nan_not_pass():
@@ -129,7 +75,7 @@ def test_xschem_view_matches_cell(tmp_path):
     from conftest import require
     require("xschem")
     E.write_xschem(tmp_path)
-    rc = "/opt/pdk/ihp-sg13g2/libs.tech/xschem/xschemrc"
+    rc = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "xschem", "xschemrc")
     txt = E.render_subckt()
     for pol, stem in (("p", "eccii"), ("n", "eccii_n")):
         subprocess.run(["xschem", "--rcfile", rc, "-n", "-s", "-q", "-x", "-o", str(tmp_path),

@@ -97,7 +97,7 @@ def test_duplicate_not_built_entry_is_refused(tmp_path, table):
 
 
 def test_unknown_kind_and_bad_names_are_refused(tmp_path, table):
-    with pytest.raises(gaps.GapsError, match=r"^gaps\[0\]\.kind: must be one of figure, not_built$"):
+    with pytest.raises(gaps.GapsError, match=r"^gaps\[0\]\.kind: must be one of figure, not_built, layout$"):
         gaps.load_all(_write(tmp_path, [dict(NB, kind="todo")]))
     with pytest.raises(gaps.GapsError, match=r"^gaps\[0\]\.item: 'Output Pin' is not a short"):
         gaps.load_all(_write(tmp_path, [dict(NB, item="Output Pin")]))
@@ -131,7 +131,7 @@ def test_render_counts_both_kinds_and_prints_every_not_built_entry(tmp_path, tab
                                                                missing="no antenna rules")]))
     text = gaps.render(figs, miss, table=tmp_path / "no_table.csv")
     lines = text.splitlines()
-    assert lines[0] == ("gaps: 3 entries (1 figure(s) not met, 2 not built) in specs/gaps.yaml; "
+    assert lines[0] == ("gaps: 3 entries (1 figure(s) not met, 0 layout gate(s) failing, 2 not built) in specs/gaps.yaml; "
                         "no release while any stands")
     assert lines[1] == "figures not met (1):"
     assert lines[2] == " 1. mirror.mirror_ratio@slow: limit 1.9 .. 2.1 (brief: -)"
@@ -153,10 +153,10 @@ def test_gaps_none_only_when_both_kinds_are_empty(tmp_path, table):
     assert gaps.render([], []) == "gaps: none"
     assert gaps.render(*gaps.load_all(_write(tmp_path, [], "empty.yaml"))) == "gaps: none"
     only_nb = gaps.render([], miss)
-    assert only_nb.splitlines()[0].startswith("gaps: 1 entries (0 figure(s) not met, 1 not built)")
+    assert only_nb.splitlines()[0].startswith("gaps: 1 entries (0 figure(s) not met, 0 layout gate(s) failing, 1 not built)")
     assert "figures not met" not in only_nb and " 1. sh.layout (not built)" in only_nb
     only_fig = gaps.render(figs, [], table=tmp_path / "no_table.csv")
-    assert only_fig.splitlines()[0].startswith("gaps: 1 entries (1 figure(s) not met, 0 not built)")
+    assert only_fig.splitlines()[0].startswith("gaps: 1 entries (1 figure(s) not met, 0 layout gate(s) failing, 0 not built)")
     assert "not built (" not in only_fig
 
 
@@ -166,26 +166,26 @@ def test_gaps_main_refuses_a_malformed_list(tmp_path, table, monkeypatch, capsys
     assert capsys.readouterr().err.strip() == "specs/gaps.yaml: gaps[0].build: missing or empty"
     monkeypatch.setattr(gaps, "GAPS", _write(tmp_path, [FIG, NB], "ok.yaml"))
     assert gaps.main(["--table", str(tmp_path / "no_table.csv")]) == 0
-    assert capsys.readouterr().out.startswith("gaps: 2 entries (1 figure(s) not met, 1 not built)")
+    assert capsys.readouterr().out.startswith("gaps: 2 entries (1 figure(s) not met, 0 layout gate(s) failing, 1 not built)")
 
 
 # ------------------------------------------------------------------ time report
 def test_steps_report_prints_both_kinds_and_fails_on_a_broken_list(tmp_path, table, monkeypatch, capsys):
     # a good list whose text holds the word the old check looked for does not fail the run
     monkeypatch.setattr(gaps, "GAPS", _write(tmp_path, [FIG, dict(NB, missing="unreadable words")]))
-    assert steps.main(["--budget-min", "1", "a=true"]) == 0
+    assert steps.main(["a=true"]) == 0
     out = capsys.readouterr().out
-    assert "gaps: 2 entries (1 figure(s) not met, 1 not built)" in out
+    assert "gaps: 2 entries (1 figure(s) not met, 0 layout gate(s) failing, 1 not built)" in out
     assert out.rstrip().splitlines()[-1] == "    done_when: make signoff BLOCK=sh in CI"
     monkeypatch.setattr(gaps, "GAPS", _write(tmp_path, [dict(NB, kind="todo")], "bad.yaml"))
-    assert steps.main(["--budget-min", "1", "a=true"]) == 1
+    assert steps.main(["a=true"]) == 1
     last = capsys.readouterr().out.rstrip().splitlines()[-1]
     assert last.startswith("gaps: specs/gaps.yaml unreadable (GapsError: gaps[0].kind: must be one of")
 
 
 # ------------------------------------------------------------------ the committed list
 REQUIRED = {"sh.output_pin", "sh.layout", "video4.block", "video4.layout", "biquad.vcmbuf_in_layout",
-            "biquad.pex_wire_rc", "eccii.signed_off_cell", "biquad.antenna",
+            "biquad.pex_wire_rc", "eccii.signed_off_cell",
             "next_release.nth_order", "next_release.cccii_active_c"}
 
 
@@ -193,12 +193,16 @@ def test_committed_list_names_what_is_not_built_and_prints_it():
     figs, miss = gaps.load_all()          # needs specs/limits.yaml and its lock to load
     keys = {m.key for m in miss}
     assert REQUIRED <= keys
+    # the block's antenna markers and its layout check stand as layout gates with counts
+    assert {g.key for g in gaps.layout_gaps()} >= {"biquad_top.drc", "biquad_top.layout_check"}
     assert all(m.block in limits.blocks() + ["size", "next_release"] for m in miss)
     p = subprocess.run([sys.executable, "-m", "evas.gaps"], capture_output=True, text=True, cwd=ROOT)
     assert p.returncode == 0, p.stderr
     first = p.stdout.splitlines()[0]
-    assert first == (f"gaps: {len(figs) + len(miss)} entries ({len(figs)} figure(s) not met, "
-                     f"{len(miss)} not built) in specs/gaps.yaml; no release while any stands")
+    lay = gaps.layout_gaps()
+    assert first == (f"gaps: {len(figs) + len(miss) + len(lay)} entries ({len(figs)} figure(s) not met, "
+                     f"{len(lay)} layout gate(s) failing, {len(miss)} not built) in specs/gaps.yaml; "
+                     f"no release while any stands")
     shown = re.findall(r"^\s*\d+\. (\S+) \(not built\)$", p.stdout, re.M)
     assert shown == [m.key for m in miss]
     for m in miss:

@@ -1,6 +1,6 @@
 """The spec table cannot say less than the truth (issue 15): one gaps list, no missing or
 stale pass, crash and interrupt give failed rows, a locked and atomically replaced table,
-bench timeouts, the fault registry, yield exits and resumes, definitions in the lock."""
+decks bounded by iteration counts, the fault registry, yield exits and resumes, definitions in the lock."""
 from __future__ import annotations
 
 import csv
@@ -11,7 +11,6 @@ import subprocess
 import sys
 import textwrap
 import threading
-import time
 from pathlib import Path
 
 import pytest
@@ -89,21 +88,31 @@ def test_gap_for_every_spec_excuses_a_users_row_a_worked_one_does_not(tmp_path, 
 def test_committed_gaps_list_loads_and_prints():
     g, m = gaps.load_all()
     assert gaps.load() == g and gaps.not_built() == m
-    text = gaps.render(g, m)
-    assert text == "gaps: none" if not (g or m) else text.startswith(
-        f"gaps: {len(g) + len(m)} entries ({len(g)} figure(s) not met, {len(m)} not built) ")
+    lay = gaps.layout_gaps()
+    text = gaps.render(g, m, layout=lay)
+    assert text == "gaps: none" if not (g or m or lay) else text.startswith(
+        f"gaps: {len(g) + len(m) + len(lay)} entries ({len(g)} figure(s) not met, "
+        f"{len(lay)} layout gate(s) failing, {len(m)} not built) ")
     p = subprocess.run([sys.executable, "-m", "evas.gaps"], capture_output=True, text=True, cwd=ROOT)
     assert p.returncode == 0 and p.stdout.startswith("gaps: ")
 
 
-def test_steps_report_ends_with_gaps_and_budget_kills_the_overrunning_step(tmp_path):
-    p = subprocess.run([sys.executable, "-m", "evas.steps", "--budget-min", "0.05",
-                        "fast=true", "hang=sleep 30", "after=true"],
-                       capture_output=True, text=True, cwd=ROOT, timeout=60)
+def test_steps_run_every_step_report_times_and_end_with_gaps(tmp_path):
+    """Every step runs (a failed one does not stop the others), none is cut off by the
+    clock, the run fails if any step failed, and the report ends with the gaps list."""
+    p = subprocess.run([sys.executable, "-m", "evas.steps", "good=true", "bad=exit 3", "after=true"],
+                       capture_output=True, text=True, cwd=ROOT)
     assert p.returncode == 1
-    assert "step 'hang' overran" in p.stdout
-    assert "after     SKIP" in p.stdout or "after  SKIP" in p.stdout or "NOT RUN" in p.stdout
+    rep = p.stdout[p.stdout.index("time report"):].splitlines()
+    status = {l.split()[0]: l.split()[1] for l in rep[2:5]}
+    assert status == {"good": "ok", "bad": "FAIL", "after": "ok"}
     assert p.stdout.rstrip().splitlines()[-1].startswith(("gaps:", "    fix:", "    done_when:"))
+    ok = subprocess.run([sys.executable, "-m", "evas.steps", "a=true", "b=true"],
+                        capture_output=True, text=True, cwd=ROOT)
+    assert ok.returncode == (0 if "gaps:" in ok.stdout else 1)
+    # the budget option is gone: an argument that is not name=command is refused
+    assert subprocess.run([sys.executable, "-m", "evas.steps", "--budget-min", "1", "a=true"],
+                          capture_output=True, text=True, cwd=ROOT).returncode == 2
 
 
 # ------------------------------------------------------------------ no phantom pass
@@ -216,14 +225,20 @@ def test_concurrent_writes_keep_every_block(tmp_path):
     assert len(rows) == 3 * len(names) and not seen_bad
 
 
-# ------------------------------------------------------------------ timeouts
-def test_every_bench_has_a_timeout_of_minutes():
-    for tag, block in [("mirror", "mirror"), ("eccii_mc", "eccii"), ("biquad_ok_p1", "biquad"),
-                       ("fault_biquad_n1", "biquad"), ("video4_mc_it0", "video4"), ("sh_yield", "sh")]:
-        t = sim.bench_timeout(tag)
-        assert t == sim.BENCH_TIMEOUT_S[block]
-        assert 60 <= t <= 1800
-    assert sim.bench_timeout("anything_else") == sim.DEFAULT_TIMEOUT_S
+# ------------------------------------------------------------------ bounded by counts
+def test_every_deck_states_its_iteration_counts(tmp_path):
+    """What bounds an ngspice run is written in its deck: ITL1/ITL2/ITL4 and the stepping
+    passes; ngspice itself reads them back (a deck whose counts did not take would show
+    another value), and a DC op that cannot converge in them fails its point, never hangs."""
+    from evas import corners as cs
+    text = sim.control_block([{}], [sim.Analysis("op", ["v(a)"], "op")], tmp_path)
+    assert sim.ITERATION_LIMITS in text.splitlines()
+    deck = tmp_path / "deck.cir"
+    deck.write_text("* counts\nR1 a 0 1k\nV1 a 0 1\n" + text.replace("quit", "option\nquit"))
+    log = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path).stdout
+    for name, want in [("itl1 (DC iterations)", "100"), ("itl2 (DC transfer curve iterations)", "50"),
+                       ("itl4 (transient iterations)", "10"), ("gminsteps", "1"), ("srcsteps", "1")]:
+        assert f"{name} = {want}" in log, name
 
 
 # ------------------------------------------------------------------ yield
@@ -277,31 +292,57 @@ def test_yield_resumes_from_saved_runs(fake_mc):
 
 def test_yield_cli_exit_code_and_sigint(tmp_path):
     """`evas yield` exits 1 below the block's limit; SIGINT says 'k of n saved' and a
-    second run resumes from them."""
+    second run resumes from them. No clock: the first three runs finish at once, the others
+    wait on an event that only the SIGINT sets, and the test sends SIGINT when the child has
+    said that three runs are saved."""
     script = textwrap.dedent("""
-        import sys, time
+        import signal, sys, threading
         import evas.blocks.mirror as m
+        from evas import corners, yieldmc
         m.MC_FIGURES = {"ratio": ("mirror_ratio", "")}
+        seed0 = corners.monte_carlo()["seed"]
+        hold = sys.argv[1] == "hold"
+        release = threading.Event()
+        def on_int(sig, frame):
+            release.set()
+            raise KeyboardInterrupt
+        signal.signal(signal.SIGINT, on_int)
         def mc(seeds):
-            time.sleep(float(sys.argv[1]))
+            if hold and any(s - seed0 >= 3 for s in seeds):
+                release.wait()
             return [dict(seed=s, ok=True, ratio=1.5 if s % 10 == 7 else 2.0) for s in seeds]
         m.mc_figures = mc
+        run = yieldmc.run
+        def counted(*a, progress=None, **k):
+            n = [0]
+            def prog(c):
+                n[0] += c
+                print(f"saved {n[0]}", flush=True)
+                if progress:
+                    progress(c)
+            return run(*a, progress=prog, **k)
+        yieldmc.run = counted
         from evas import cli
         cli.main(["yield", "--block", "mirror", "-n", "30", "--chunk", "1"])
     """)
     env = _env(tmp_path, EVAS_EXECUTOR="local")
-    p = subprocess.Popen([sys.executable, "-c", script, "1.5"], cwd=ROOT, env=env, text=True,
+    p = subprocess.Popen([sys.executable, "-c", script, "hold"], cwd=ROOT, env=env, text=True,
                          stdout=subprocess.PIPE, stderr=subprocess.PIPE)
-    time.sleep(5)       # 30 runs of 1.5 s on at most 8 threads take >= 6 s
+    seen = []
+    for line in p.stdout:            # the child's own count of saved runs: the event
+        seen.append(line)
+        if line.strip() == "saved 3":
+            break
+    assert seen and seen[-1].strip() == "saved 3", seen
     p.send_signal(signal.SIGINT)
     out, err = p.communicate(timeout=60)
     assert p.returncode == 130, err
     import re
     m = re.search(r"interrupted: (\d+) of 30 saved", err)
-    assert m and 0 < int(m.group(1)) < 30, err
-    q = subprocess.run([sys.executable, "-c", script, "0"], cwd=ROOT, env=env, text=True,
+    assert m and int(m.group(1)) == 3, err
+    q = subprocess.run([sys.executable, "-c", script, "free"], cwd=ROOT, env=env, text=True,
                        capture_output=True, timeout=120)
-    assert f"resuming: {m.group(1)} of 30 runs saved" in q.stdout
+    assert "resuming: 3 of 30 runs saved" in q.stdout
     assert q.returncode == 1 and "below its limit" in q.stderr     # seeds ...7 fail
 
 

@@ -158,70 +158,45 @@ def test_stress_reads_every_device():
 
 # ------------------------------------------------------------------ ngspice
 
+# The rows of the S/H (sfdr, ron_max, ..., noise, vgs_max at tt/slow/fast, trnoise_agreement,
+# mc_sfdr) are gated by the check step of `make test` (evas check --block sh: limits,
+# gaps list, stale entries) and the no_boot fault by its faults step: no test repeats
+# them. What the table does not show is read from the measurements that step kept
+# (evas.check.measurements: run again here when the sources changed since).
+
 @pytest.fixture(scope="module")
 def measured():
-    meas = sh.run_all([cs.get(c) for c in SHORT], mc=True, plot=True)
-    return {(m.parameter, m.corner): m for m in meas}
+    from evas import check
+    return check.measurements("sh", "short")
 
 
 @pytest.mark.spice
-@pytest.mark.slow
-@pytest.mark.parametrize("param", ["sfdr", "ron_max", "ron_flatness", "pedestal", "droop",
-                                   "noise", "vgs_max"])
-@pytest.mark.parametrize("corner", SHORT)
-def test_sh_meets_limits(measured, param, corner):
-    row = _row(param)
-    m = measured[(param, corner)]
-    assert m.unit == row.unit
-    assert m.valid, f"{param}@{corner}: simulation failed ({m.note})"
-    assert row.passes(m.value), f"{param}@{corner} = {m.value:.4g} {row.unit}, limit {row.limit_text()} ({m.note})"
-
-
-@pytest.mark.spice
-@pytest.mark.slow
 def test_noise_is_ktc(measured):
-    """.noise on the static track state integrates to kT/C within 15 % at every corner."""
+    """The second method for the noise row: the .noise of the static track state,
+    integrated, against kT/C of the hold capacitor as drawn (cap_cmim at the corner's
+    CAP model and temperature: 1.210 pF nominal, 1.331 pF x1.1 at slow/85 C -> 58.5,
+    61.6, 54.4 uV at tt/slow/fast); the switches add a little (+1 % at slow), the
+    parasitics at the hold node can take a little off (-0.02 % at fast). A switch-noise
+    excess of more than 15 % rms, a noise below kT/C by more than 2 %, a C off by a factor
+    2 (41 %) or a corner swapped (slow vs fast differ 13 %) fails."""
     for c in SHORT:
         m = measured[("noise", c)]
-        assert m.valid
-        assert abs(m.value - m.extra["ktc_uV"]) / m.extra["ktc_uV"] < 0.15, m.note
+        assert m.valid, m.note
+        k = m.extra["ktc_uV"]
+        assert -0.02 <= (m.value - k) / k < 0.15, (c, m.value, k, m.note)
+    # the corner order kT/C implies: larger C and hotter at slow, smaller C and colder at fast
+    kt = {c: measured[("noise", c)].extra["ktc_uV"] for c in SHORT}
+    assert kt["fast"] < kt["tt"] < kt["slow"], kt
 
 
 @pytest.mark.spice
-@pytest.mark.slow
-def test_trnoise_agrees_with_noise(measured):
-    row = _row("trnoise_agreement")
+def test_trnoise_is_seeded_and_sized(measured):
+    """The transient noise record is drawn from the one seed (specs/corners.yaml) and
+    its rms stands beside the .noise figure it was sized from."""
     m = measured[("trnoise_agreement", "tt")]
     assert m.valid, m.note
-    assert row.passes(m.value), m.note
-
-
-@pytest.mark.spice
-@pytest.mark.slow
-def test_mc_sfdr(measured):
-    row = _row("mc_sfdr")
-    m = measured[("mc_sfdr", "mc")]
-    assert m.valid, m.note
-    assert len(m.extra["sfdr_all"]) == cs.monte_carlo()["n_ci"]
-    assert row.passes(m.value), m.note
-
-
-@pytest.mark.slow          # `make faults` runs the same planted fault in make test
-@pytest.mark.spice
-def test_fault_no_boot_fails_sfdr():
-    """Planted fault: without the boost capacitor the gate is driven to VDD only;
-    Ron then swings with the input and the SFDR limit must fail."""
-    spec = specmod.load(sh.SPEC_FILE)
-    sz = sh.size_sh(spec)["sz"]
-    row = _row("sfdr")
-    res = sh.run_sine([cs.get("tt")], sz, spec, sh.N_MC, sh.M_MC, "sh_fault", fault_no_boot=True)
-    (r, p), = res["tt"]
-    assert r is not None, p.error                 # it simulates ...
-    assert not row.passes(r["sfdr"]), f"fault not caught: SFDR {r['sfdr']:.1f} dB"
-    # ... and the same short record of the good cell passes (the test can tell them apart)
-    res = sh.run_sine([cs.get("tt")], sz, spec, sh.N_MC, sh.M_MC, "sh_fault_ref")
-    (r, p), = res["tt"]
-    assert r is not None and row.passes(r["sfdr"]), p.error
+    assert f"seed {cs.monte_carlo()['seed']}" in m.note, m.note
+    assert abs(m.extra["trnoise_rms_uV"] / m.extra["noise_uV"] - 1) * 100 == pytest.approx(m.value, abs=1e-6)
 
 
 def test_failed_point_is_nan_not_pass():
@@ -246,7 +221,7 @@ def test_xschem_schematic_matches_template(tmp_path):
     g = importlib.util.module_from_spec(spec_)
     spec_.loader.exec_module(g)
     ref = {n: (m, tuple(nets.values())) for n, m, nets, p in g.devices()}
-    rc = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/xschem/xschemrc")
+    rc = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/xschem/xschemrc")
     subprocess.run(["xschem", "--rcfile", rc, "-n", "-s", "-q", "-x", "-o", str(tmp_path),
                     "-N", "sh.spice", str(ROOT / "cells/sh/sh.sch")], cwd=tmp_path,
                    capture_output=True, timeout=120)

@@ -71,21 +71,18 @@ def test_clean_layout_check(clean_gds):
     assert g["devices"] == {"A": 1, "B": 2} and g["dummies"] == 2 and g["spread_um"] < 1e-3
 
 
-@pytest.mark.slow
 def test_clean_drc(clean_gds):
     r = signoff.drc(clean_gds, CELL, OUT / "clean" / "drc")
     assert r.lyrdb and r.rules_checked > 500, r.summary()   # the full deck ran
     assert r.ok and r.total == 0, r.summary()
 
 
-@pytest.mark.slow
 def test_clean_lvs(clean_gds):
     r = signoff.lvs(clean_gds, CDL, CELL, OUT / "clean" / "lvs")
     assert r.match, r.summary()
     assert r.circuits and all(v.startswith("Match") for v in r.circuits.values())
 
 
-@pytest.mark.slow
 @pytest.mark.spice
 def test_clean_pex_simulates(clean_gds):
     r = signoff.pex(clean_gds, CDL, CELL, OUT / "clean" / "pex")
@@ -108,14 +105,29 @@ def test_clean_pex_simulates(clean_gds):
     assert 0.2 < p["op"]["v(d)"][0] < 1.0
 
 
+def test_restore_fingers_gives_merged_units_back():
+    """LVS merges the two 4 um units of the mirror's output into one 8 um card: the
+    extracted netlist gets ng = 2 (the schematic's unit, same L and gate net), a unit
+    alone keeps no ng, and a width that is no whole multiple of a unit is left alone."""
+    sch = CDL.read_text()
+    ext = """.SUBCKT mirror vss o d
+XM$3 vss d o vss sg13_lv_nmos L=2u W=8u
+XM$4 vss d d vss sg13_lv_nmos L=2u W=4u
+XM$5 vss d o vss sg13_lv_nmos L=2u W=6u
+XM$6 vss d o vss sg13_lv_nmos L=1u W=8u
+.ENDS mirror
+"""
+    got = signoff.restore_fingers(ext, sch).splitlines()
+    assert got[1].endswith("W=8u ng=2") and got[2].endswith("W=4u")
+    assert got[3].endswith("W=6u") and got[4].endswith("W=8u")
+
+
 # ---------------------------------------------------------------- planted faults
-@pytest.mark.slow
 def test_fault_poly_space_caught_by_drc():
     r = signoff.drc(_fault("poly_space"), CELL, OUT / "poly_space" / "drc")
     assert not r.ok and r.errors.get("Gat.b", 0) > 0, r.summary()
 
 
-@pytest.mark.slow
 @pytest.mark.parametrize("fault", ["wrong_w", "short", "open"])
 def test_fault_caught_by_lvs(fault):
     g = _fault(fault)
@@ -124,7 +136,6 @@ def test_fault_caught_by_lvs(fault):
     assert r.devices or r.nets or r.pins
 
 
-@pytest.mark.slow
 def test_fault_wrong_w_caught_by_pex_check():
     r = signoff.pex(_fault("wrong_w", "wrong_w_pex"), CDL, CELL, OUT / "wrong_w_pex" / "pex")
     assert r.netlist and r.check is not None and not r.check.ok, r.summary()

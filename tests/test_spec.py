@@ -182,27 +182,63 @@ def _sh(rate, cap, sfdr):
 @pytest.mark.parametrize("f0", [100e3, 1e6, 5e6])
 @pytest.mark.parametrize("q", [0.5, 0.707, 10])
 def test_issue20_biquad_range_valid(f0, q):
+    """The corners of issue 20's range validate, and the hand analysis designs them by the
+    brief's equal-R, equal-C laws: w0 = 1/RC and Q = R5/R. R is set by the node swing:
+    0.15 V across R at the largest node current 0.5 IA = 10 uA (IA = 20 uA) gives
+    R = 15 kOhm, so C = 1/(2 pi f0 x 15 kOhm): 106.1 pF at 100 kHz, 10.61 pF at 1 MHz,
+    2.122 pF at 5 MHz (2 pi x 1e6 x 15e3 = 9.425e10, 1/that = 1.0610e-11)."""
     from evas import analysis
     s = spec.from_dict(_biquad(f0, q))
-    analysis.hand(s)
+    assert s.section.f0 == pytest.approx(f0) and s.section.q == q
+    h = analysis.hand(s)
+    R, C = h["section"]["R"], h["section"]["C"]
+    assert R["R1"] == R["R2"] == R["R3"] == R["R7"] and C["C1"] == C["C2"]
+    assert analysis.ia_for(q, s.tuning.f0_max) == 20e-6        # IA floor = ceiling (20 uA)
+    assert R["R1"] == pytest.approx(15e3)
+    assert C["C1"] == pytest.approx({100e3: 106.10e-12, 1e6: 10.610e-12, 5e6: 2.1221e-12}[f0], rel=1e-4)
+    assert R["R5"] == pytest.approx(q * 15e3)
+    co = h["section"]["coefficients"]
+    assert co["f0"] == pytest.approx(f0) and co["Q"] == pytest.approx(q)
+    # tuning by kb0: (f0_min/f0)^2 = 0.5 and (f0_max/f0)^2 = 2 x 0.999^2 = 1.996002
+    assert h["tuning"]["kb0_for_f0_min"] == pytest.approx(0.5)
+    assert h["tuning"]["kb0_for_f0_max"] == pytest.approx(1.996002)
 
 
 @pytest.mark.parametrize("rate", [1e6, 40e6])
 @pytest.mark.parametrize("cap", [0.5e-12, 4e-12])
 @pytest.mark.parametrize("sfdr", [50, 70])
 def test_issue20_sh_range_valid(rate, cap, sfdr):
+    """The corners of issue 20's S/H range validate. kT/C at 27 C by hand: kT =
+    1.380649e-23 x 300.15 = 4.1440e-21 J; sqrt(kT / 0.5 pF) = 91.04 uV, sqrt(kT / 4 pF) =
+    32.19 uV. The track phase is 0.45 T: 450 ns at 1 MS/s, 11.25 ns at 40 MS/s. The spec's
+    settling check passed, so the Ron budget left for the switch is positive."""
     from evas import analysis
     d = _sh(rate, cap, sfdr)
     if rate == 40e6 and cap == 4e-12 and sfdr == 70:
         d["source_impedance"] = "1 Ohm"
     s = spec.from_dict(d)
-    analysis.hand(s)
+    assert (s.sample_rate, s.hold_cap, s.sfdr) == pytest.approx((rate, cap, sfdr))
+    h = analysis.hand(s)
+    assert h["ktc_noise_uV"] == pytest.approx({0.5e-12: 91.04, 4e-12: 32.19}[cap], abs=0.01)
+    assert h["t_track_s"] == pytest.approx({1e6: 450e-9, 40e6: 11.25e-9}[rate])
+    assert h["ron_max_ohm"] > 0
 
 
 @pytest.mark.parametrize("name", list(GOOD))
 def test_hand_on_good_specs_no_crash(name):
+    """The worked specs, with a figure from each worked out by hand: the 1 MHz section's C
+    = 1/(2 pi x 1 MHz x 15 kOhm) = 10.61 pF; the cascade's H = (fP1/fZ1)^2 =
+    (3.46/4.83)^2 = 0.7164^2 = 0.5132 (not the printed 2); the S/H's kT/C at 1 pF and
+    27 C = sqrt(4.1440e-21 / 1e-12) = 64.37 uV (the brief's 64 uV)."""
     from evas import analysis
-    analysis.hand(spec.from_dict(GOOD[name]))
+    h = analysis.hand(spec.from_dict(GOOD[name]))
+    if name == "biquad_1mhz":
+        assert h["section"]["C"]["C1"] == pytest.approx(10.61e-12, rel=1e-3)
+        assert h["section"]["coefficients"]["Q"] == pytest.approx(0.707)
+    elif name == "video_4th":
+        assert h["H"] == pytest.approx(0.5132, abs=1e-4) and h["H_printed"] == 2.0
+    else:
+        assert h["ktc_noise_uV"] == pytest.approx(64.37, abs=0.01)
 
 
 @pytest.mark.parametrize("response,gains", [

@@ -9,6 +9,8 @@ over the array tied to the ring, pins d, o (Metal2) and vss (Metal1 on the ring)
 Planted faults (-rd fault=...):
   poly_space  a poly stub 0.15 µm from a gate head (Gat.b is 0.18)  -> DRC
   wrong_w     one M2 unit drawn at w=3.5u                          -> LVS
+  wrong_w_1grid  one M2 unit drawn one grid (5 nm) narrow, w=3.995u  -> LVS
+  no_label    the pin text of o left out (the net is drawn)        -> LVS
   short       Metal2 bridge between d and o                        -> LVS
   open        one M2 unit's drain not connected to o               -> LVS
   no_ring     guard ring left out                                  -> layout_check
@@ -24,7 +26,7 @@ if REPO not in sys.path:
 from evas.layout import kit            # noqa: E402
 from evas.layout.cc import cc_pattern  # noqa: E402
 
-FAULTS = ("", "poly_space", "wrong_w", "short", "open", "no_ring")
+FAULTS = ("", "poly_space", "wrong_w", "short", "open", "no_ring", "wrong_w_1grid", "no_label")
 
 
 def build(out: str, fault: str = "", w: float = 4.0, l: float = 2.0, ratio: int = 2):
@@ -39,6 +41,8 @@ def build(out: str, fault: str = "", w: float = 4.0, l: float = 2.0, ratio: int 
         wu = w
         if fault == "wrong_w" and ch == "B" and not wrong_done:
             wu, wrong_done = w - 0.5, True
+        if fault == "wrong_w_1grid" and ch == "B" and not wrong_done:
+            wu, wrong_done = round(w - 0.005, 3), True
         d = kit.nmos(top, i * pitch, 0.0, w=wu, l=l)
         d.role = ch
         devs.append(d)
@@ -81,7 +85,8 @@ def build(out: str, fault: str = "", w: float = 4.0, l: float = 2.0, ratio: int 
     kit.wire(top, "Metal2", [(x0 - 0.2, 2.6), (xpin, 2.6)], 0.4)
     kit.wire(top, "Metal2", [(x0 - 0.2, 1.4), (xpin, 1.4)], 0.4)
     kit.label(top, "Metal2.text", "d", xpin, 2.6)
-    kit.label(top, "Metal2.text", "o", xpin, 1.4)
+    if fault != "no_label":
+        kit.label(top, "Metal2.text", "o", xpin, 1.4)
     if fault == "short":
         kit.box(top, "Metal2", xpin - 0.4, 1.4, xpin - 0.1, 2.6)
 

@@ -564,15 +564,13 @@ def run(corners, form, fault=None, eccii_override=None, n_mc=None):
         res2 = f_p2.result() if f_p2 else {}
         thd = f_thd.result() if f_thd else {}
 
+    # every pass-2 point fitted once: {corner: {name: ((fit, error), point result)}}
+    fits2 = {c.name: {pt["name"]: (fit_or_none(pr, d), pr)
+                      for pt, pr in zip(pts[c.name], res2[c.name].points)} for c in live}
     # the tuning ends: the law's codes (pass 2), then the tester's code steps
-    first = {}
-    for c in live:
-        byname = {pt["name"]: (pt, pr) for pt, pr in zip(pts[c.name], res2[c.name].points)}
-        first[c.name] = {}
-        for end in ("tmin", "tmax"):
-            pt, pr = byname[end]
-            f, err = fit_or_none(pr, d)
-            first[c.name][end] = ({b: pt[b] for b in bb.buses(d)}, f, err)
+    first = {c.name: {pt["name"]: ({b: pt[b] for b in bb.buses(d)}, *fits2[c.name][pt["name"]][0])
+                      for pt in pts[c.name] if pt["name"] in ("tmin", "tmax")}
+             for c in live}
     tuned_ends = tune_ends(live, d, net, T, first, tag)
 
     ana = analytic()
@@ -590,10 +588,7 @@ def run(corners, form, fault=None, eccii_override=None, n_mc=None):
         for bus in bb.buses(d):
             M(f"{bus}_code", c.name, T[c.name][bus] if t_ok else nan, "", t_ok and tr.ok,
               f"k = {T[c.name][bus] / bb.NU:.4f}" if t_ok else tr.error)
-        fits = {}
-        if t_ok:
-            for pt, pr in zip(pts[c.name], res2[c.name].points):
-                fits[pt["name"]] = (fit_or_none(pr, d)[0], pr)
+        fits = {name: (fe[0], pr) for name, (fe, pr) in fits2.get(c.name, {}).items()}
         get = lambda k: fits.get(k, (None, None))[0]
         nom = nom_fits[c.name] = get("trim")
         nom_pr = fits.get("trim", (None, None))[1]

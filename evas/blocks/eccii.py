@@ -10,12 +10,12 @@ from __future__ import annotations
 
 import math
 import os
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 from .. import corners as _corners
 from .. import analysis, gmid, sim
+from ..executor import LocalExecutor
 from .. import measure as ms
 from . import Measurement, register
 
@@ -334,52 +334,35 @@ GAIN_FIGURES = {k: "gain_err_k" + f"{k:g}".replace(".", "p") for k in KS}
 MC_FIGURES = {**{f: ("mc_" + f, "%") for f in GAIN_FIGURES.values()}, "mirror_n": ("mc_mirror_n", "")}
 
 
+MC_POINTS = [(k, ix) for k in KS for ix in (-DELTA, 0.0, DELTA)]     # measure_dc's order
+# simulated per instance: the +-DELTA steps at each k (the gain) and ix = 0 at k = 1 only
+# (the mirror's n); measure_dc's other ix = 0 slots feed only the supply row, not an MC row
+MC_RUN = [(k, ix) for k, ix in MC_POINTS if ix != 0.0 or k == 1.0]
+
+
 def mc_figures(seeds, fault=None, sizing=None, tag="eccii_mc") -> list[dict]:
-    """One record per mismatch instance at the supply floor (three DC points at each k of
-    KS): {seed, ok, gain_err_k0p5, gain_err_k1, gain_err_k2 (%), mirror_n}."""
+    """One record per mismatch instance at the supply floor, all in one ngspice process
+    (evas.yieldmc and run_mc split the seeds over processes): {seed, ok, gain_err_k0p5,
+    gain_err_k1, gain_err_k2 (%), mirror_n}."""
     c = _corners.mc_corner()
-    # per instance: the +-DELTA steps at each k (the gain), and ix = 0 at k = 1 only (the
-    # mirror's n); measure_dc's ix = 0 slots at the other k are filled with a point that
-    # was not run (they feed only the supply row, which the MC does not report)
-    grid = [(k, ix) for k in KS for ix in (-DELTA, 0.0, DELTA) if ix != 0.0 or k == 1.0]
-    per = len(grid)
-    deck = _bench("bench_dc.cir.j2", c, fault, sizing)
-
-    def chunk(j, part):
-        pts, sds = [], []
-        for s in part:
-            for k, ix in grid:
-                pts.append(dict(ib=k * IA, ix=ix, vy=VCM, vz=VCM))
-                sds.append(s)
-        return sim.run_batch(c, deck, pts, dc_analysis(), tag=f"{tag}{j}", seeds=sds)
-
-    def padded(points):
-        it = iter(points)
-        return [next(it) if (ix != 0.0 or k == 1.0) else sim.PointResult(-1, {}, False, {}, "not run")
-                for k in KS for ix in (-DELTA, 0.0, DELTA)]
-
-    # every point re-seeds the mismatch (setseed + reset, about 1 s each): the instances run
-    # in one ngspice process per core, each instance whole inside one process
-    n_jobs = max(1, min(MC_JOBS, os.cpu_count() or 1, len(seeds)))
-    parts = [seeds[j::n_jobs] for j in range(n_jobs)]
-    with ThreadPoolExecutor(n_jobs) as ex:
-        results = list(ex.map(chunk, range(n_jobs), parts))
-    by_seed = {}
-    for part, res in zip(parts, results):
-        for r, s in enumerate(part):
-            by_seed[s] = sim.BatchResult(corner=c, points=padded(res.points[per * r:per * (r + 1)]),
-                                         wall=0, log="", deck=res.deck)
-    recs = []
+    pts, sds = [], []
     for s in seeds:
-        sub = by_seed[s]
+        for k, ix in MC_RUN:
+            pts.append(dict(ib=k * IA, ix=ix, vy=VCM, vz=VCM))
+            sds.append(s)
+    res = sim.run_batch(c, _bench("bench_dc.cir.j2", c, fault, sizing), pts, dc_analysis(),
+                        tag=tag, seeds=sds)
+    per = len(MC_RUN)
+    recs = []
+    for r, s in enumerate(seeds):
+        got = dict(zip(MC_RUN, res.points[per * r:per * (r + 1)]))
+        sub = sim.BatchResult(corner=c, wall=0, log="", deck=res.deck, points=[
+            got.get(p) or sim.PointResult(-1, {}, False, {}, "not run") for p in MC_POINTS])
         m = measure_dc(sub, ks=KS)
         rec = dict(seed=int(s))
-        oks = []
         for f in list(GAIN_FIGURES.values()) + ["mirror_n"]:
-            v, ok, _ = m[f]
-            rec[f] = float(v)
-            oks.append(bool(ok))
-        rec["ok"] = all(oks)
+            rec[f] = float(m[f][0])
+        rec["ok"] = all(m[f][1] for f in list(GAIN_FIGURES.values()) + ["mirror_n"])
         rec["sim_failed"] = not rec["ok"]
         recs.append(rec)
     return recs
@@ -390,9 +373,17 @@ def run_mc(fault=None, sizing=None, n=None, tag="eccii_mc") -> list[Measurement]
     worst n. A run that failed to simulate fails every MC row (never a pass)."""
     mc = _corners.monte_carlo()
     n = n or int(mc["n_ci"])
-    rng = np.random.default_rng(int(mc["seed"]))
-    seeds = [int(s) for s in rng.integers(1, 2**31 - 1, size=n)]
-    recs = mc_figures(seeds, fault, sizing, tag)
+    # the one seed scheme (evas.yieldmc): seeds seed .. seed+n-1, so these n instances are
+    # the first n of `make yield BLOCK=eccii`
+    seeds = [int(mc["seed"]) + i for i in range(n)]
+    # every point re-seeds the mismatch (setseed + reset, about 1 s each): the instances
+    # are shared out over one ngspice process per core, each instance whole in one process
+    jobs = max(1, min(MC_JOBS, os.cpu_count() or 1, n))
+    parts = [seeds[j::jobs] for j in range(jobs)]
+    got = {r["seed"]: r for part in LocalExecutor(jobs).map(
+        lambda jp: mc_figures(jp[1], fault, sizing, f"{tag}{jp[0]}"), list(enumerate(parts)))
+        for r in part}
+    recs = [got[s] for s in seeds]
     bad = sum(1 for r in recs if not r["ok"])
     note = f"{n} runs, seed {mc['seed']}, {bad} failed"
     good = [r for r in recs if r["ok"]]

@@ -529,16 +529,22 @@ def _trnoise(c, sz, spec, nz, fnb) -> Measurement:
     e_n = nz["tot"] / math.sqrt(nz["enbw_trn"])   # low-frequency density of the source
     na = e_n / math.sqrt(2 * TRN_NT)              # trnoise: one-sided PSD = 2 NT NA^2
     vcm = 0.5 * (spec.input_min + spec.input_max)
-    net = sim.render("sh/bench_tran.cir.j2", **_ctx(c, sz, fnb, tedge=50e-12,
-                     trnoise=dict(na=f"{na:.6g}", nt=f"{TRN_NT:.6g}", density=f"{e_n:.4g}"),
-                     rs=spec.source_impedance, options="method=gear reltol=1e-4 interp",
-                     fs=fs, fin=1e6, amp=0.0, vcm=vcm))
+    tstop = (N_TRN + SETTLE) * T
+    seed = trn_seed()
+    g = noise_samples(seed, int(tstop / TRN_NT) + 2)
+
+    def net(scale):
+        return sim.render("sh/bench_tran.cir.j2", **_ctx(c, sz, fnb, tedge=50e-12,
+                          trnoise=dict(pwl=pwl_text(g * scale, TRN_NT), nt=f"{TRN_NT:.6g}",
+                                       density=f"{e_n:.4g}", seed=seed),
+                          rs=spec.source_impedance, options="method=gear reltol=1e-4 interp",
+                          fs=fs, fin=1e6, amp=0.0, vcm=vcm))
     an = [sim.Analysis(_tran_cmd(T, N_TRN + SETTLE, TRN_NT), OUT_SAVE, "tr")]
-    # point 0 with the noise source, point 1 the same deck with NA = 0: the scatter of the
-    # noiseless held values (time-step pattern, clock feed-through) is removed in quadrature
+    # point 0 with the noise source, point 1 the same deck with the samples zero: the
+    # scatter of the noiseless held values (time-step pattern, clock feed-through) is
+    # removed in quadrature
     with ThreadPoolExecutor(max_workers=2) as ex:
-        rs = list(ex.map(lambda v: sim.run_batch(c, net, [{"trn_na": v}], an, tag="sh_trnoise"),
-                         (na, 0.0)))
+        rs = list(ex.map(lambda v: sim.run_batch(c, net(v), [{}], an, tag="sh_trnoise"), (na, 0.0)))
     ys = []
     for p in (rs[0].points[0], rs[1].points[0]):
         d = tran_data(p, (N_TRN + SETTLE) * T)
@@ -551,8 +557,24 @@ def _trnoise(c, sz, spec, nz, fnb) -> Measurement:
     return _m("trnoise_agreement", c.name, agree, "%", True,
               f"sampled rms {rms * 1e6:.1f} uV ({N_TRN} samples; raw {rms_raw * 1e6:.1f}, "
               f"noiseless scatter {rms0 * 1e6:.1f}) vs .noise {nz['tot'] * 1e6:.1f} uV; "
-              f"e_n {e_n * 1e9:.3f} nV/rtHz, NA {na * 1e6:.1f} uV, NT {TRN_NT * 1e12:.0f} ps",
+              f"e_n {e_n * 1e9:.3f} nV/rtHz, NA {na * 1e6:.1f} uV, NT {TRN_NT * 1e12:.0f} ps, seed {seed}",
               trnoise_rms_uV=rms * 1e6, noise_uV=nz["tot"] * 1e6)
+
+
+def trn_seed() -> int:
+    """The noise record's seed: the one seed of specs/corners.yaml (monte_carlo.seed)."""
+    return int(cs.monte_carlo()["seed"])
+
+
+def noise_samples(seed: int, n: int) -> np.ndarray:
+    """n unit Gaussian samples from numpy's PCG64 at `seed`: the same on any machine."""
+    return np.random.default_rng(seed).standard_normal(n)
+
+
+def pwl_text(values, dt: float, per_line: int = 8) -> str:
+    """PWL(...) body for samples `values` every `dt` s (continuation lines)."""
+    pairs = [f"{i * dt:.6e} {v:.6e}" for i, v in enumerate(values)]
+    return "\n".join("+ " + " ".join(pairs[i:i + per_line]) for i in range(0, len(pairs), per_line))
 
 
 def mc_seeds(n=None):

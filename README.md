@@ -46,23 +46,34 @@ holds every row of `specs/limits.yaml` at every corner it names; a row is `pass`
 never `missing` or skipped. A block that does not import, a bench runner or measurement
 that crashes, a missing `ngspice`, an interrupted check: each gives `fail` rows with the
 cause (printed on the FAIL line), so no pass of an earlier run survives. Concurrent checks
-take a file lock and replace the table atomically. Every ngspice process has a per-bench
-time limit (`evas/sim.py` `BENCH_TIMEOUT_S`: mirror 2 min, eccii 10, biquad 15, video4 and
-sh 20; a process still running is killed and its points fail), and `make test` has an
-overall budget of 58 min (`EVAS_TEST_BUDGET_MIN`): the step that overruns is killed and
-named in the time report.
+take a file lock and replace the table atomically. Every ngspice run is bounded by counts
+its deck states (`evas/sim.py` `ITERATION_LIMITS`: ITL1 100 Newton iterations per
+operating-point try, one gmin- and one source-stepping pass, ITL2 50 per DC-sweep point,
+ITL4 10 per time point, a time step below ngspice's DELMIN ending the run); a wall-clock
+backstop (`BENCH_TIMEOUT_S`, 10-60 min, about 12x the longest batch) only kills a hung
+process and fails its points. `make test` judges no time: it reports the time of each step.
+Every random draw is seeded from the one seed of `specs/corners.yaml` (12345): the
+mismatch instances (seed .. seed+39 in every block's check, the first 40 of `make yield`)
+and the S/H transient noise record (numpy PCG64 samples in a PWL source; ngspice's own
+TRNOISE draws from a pool it fills from its process id at start-up, which no option
+reseeds), so a check gives the same table on any machine.
 
-**`specs/gaps.yaml` is the one list of what is not done**, of two kinds. A *figure* entry:
+**`specs/gaps.yaml` is the one list of what is not done**, of three kinds. A *figure* entry:
 block, parameter, corner (or `all`), the brief's figure, the limit, the latest measured
 value, why it is not met and what would meet it; a failing row not in the list fails `evas
 check` (and CI), and an entry whose rows now pass is stale and fails it too. A *not_built*
 entry: a row, cell, view or fault of the brief not built yet (the S/H at a real output pin
 and laid out, the video cascade as a block and laid out, the vcm buffer in the block
-layout, extraction with wire R, the ECCII signed off alone, antenna in the DRC gate, the
-next release ...), with what is missing, what would build it and the CI evidence that lets
-it leave (`done_when`). `make test` prints the whole list with the count of each kind at
-the end of the time report (`gaps: none` only when both are empty; `python -m evas.gaps`
-prints it alone). **No release is cut while the list holds an entry.**
+layout, extraction with wire R, the ECCII signed off alone, the next release ...), with
+what is missing, what would build it and the CI evidence that lets it leave (`done_when`).
+A *layout* entry: a layout gate of a drawn cell that fails (cell, `drc` / `lvs` /
+`layout_check`, the count the gate reads, why, fix); the sign-off steps print every gate
+and pass a failing one only when it is listed with exactly its count, and fail on a listed
+gate that passes or reads another count (`evas.signoff.held_by_gaps`). A DRC that checked
+fewer rule categories than the full deck (antenna included) or wrote no database is never
+held by the list. `make test` prints the whole list with the count of each kind at the end
+of the time report (`gaps: none` only when all are empty; `python -m evas.gaps` prints it
+alone). **No release is cut while the list holds an entry.**
 
 **The table is locked for good** (`specs/limits.lock`, issue 25): every row with its limit
 and its whole definition (unit, corners, bench, measured quantity, trim state, brief). A
@@ -157,9 +168,9 @@ after layout); the S/H has no layout, so an S/H spec has no sign-off.
 | block | state | where it stands |
 |---|---|---|
 | foundation | done | spec validation, hand analysis (`H` = 0.513, kT/C 64.4 uV), corner set, batched runner (warm start, one OpenMP thread per ngspice, KLU retry), limits table locked for good (`specs/limits.lock`) and held against the brief's own text (`tests/test_brief.py`), checker, gaps list of figures and of what is not built |
-| `eccii` | in CI, three gaps | X driver and its copy cascoded; every row passes at tt/slow/fast; **the brief's 5 % under mismatch is held at k = 0.5, 1 and 2 (issue 25) and fails at all three: 6.85 / 6.81 / 7.77 % worst of 40 (36, 37, 36 of 40 within), in `specs/gaps.yaml`** with the longer-cascode fix measured at k = 1 (4.10 %) and not kept for its area (section 0.345 mm2) |
+| `eccii` | in CI, three gaps | X driver and its copy cascoded; every row passes at tt/slow/fast; **the brief's 5 % under mismatch is held at k = 0.5, 1 and 2 (issue 25) and fails at all three: 5.43 / 5.12 / 7.14 % worst of 40 (39, 39, 28 of 40 within; the instances of seeds 12345..12384, the first 40 of `make yield`, since issue 26; the former numpy draw read 6.85 / 6.81 / 7.77 %), in `specs/gaps.yaml`** with the longer-cascode fix measured at k = 1 (4.10 %) and not kept for its area (section 0.345 mm2) |
 | `biquad` | block, in CI, 5 gaps | the section as a block (issue 16, part): one 10 uA reference `iref`, on-chip bias tree, seven 9-bit coded current DACs (k = code/160), the common-mode buffer (vcm = vdd/2, `cells/vcmbuf`), outputs into 1 kOhm loads, an input snubber (5 kOhm + 5 pF) that stops E1's 57-88 MHz oscillation (`cells/biquad/STABILITY.md`); the tester's trim (`evas/blocks/biquad_bias.py`) finds the codes from the response alone at each corner, on the extracted core and on every MC instance, and every row is read in that one state. Not met (in `specs/gaps.yaml`): w0_equal_rc at fast, q_kb0_eq7 at slow (the f0 trim moves the integrators' k and delay), the DACs' mismatch DNL (3.4 LSB), dynamic range (41.6 dB against 60: conveyor flicker noise), vcm_coeff_shift (buffer Zout). Risk: sens_max_err 0.097 at slow (limit 0.1) |
-| biquad layout | core: DRC 0, LVS match; block: DRC 0, LVS match, 0.844 mm2 | `make signoff BLOCK=biquad` (in `make test`): the core's layout check, DRC, LVS, PEX and post-layout rows (the extracted core inside the schematic block, same tester trim). `make block-signoff`: bias tree and DAC cells alone and the whole block, DRC 0 and LVS match against the block without its buffer (vcmbuf not drawn yet); 0.844 mm2 (DACs 0.226 mm2) is far over the brief's 0.25 mm2: segmented DACs and a two-row floorplan are the way back (`cells/biquad/README.md`); the `area` row still measures the core |
+| biquad layout | core: layout check pass, DRC 0 with antenna, LVS match; block: 630 antenna markers, layout check 11 problems, LVS match, 0.844 mm2 | `make signoff BLOCK=biquad` (in `make test`): the core's layout check, full DRC with antenna (893 rule categories), LVS, PEX and post-layout rows (the extracted core inside the schematic block, same tester trim). `make block-signoff` (in `make test` since issue 26): bias tree and DAC cells alone and the whole block, layout check, DRC and LVS against the block without its buffer (vcmbuf not drawn yet); what fails stands in `specs/gaps.yaml` with its count (126 gates flagged on Metal3..TopMetal2 by the antenna rules; the bias tree's two folded groups off-centre by 0.18/0.23 um, nine groups of biasgen and the DACs under no shield); 0.844 mm2 (DACs 0.226 mm2) is far over the brief's 0.25 mm2: segmented DACs and a two-row floorplan are the way back (`cells/biquad/README.md`); the `area` row still measures the core |
 | `video4` | done, in CI | both sections are the biquad's compensated section, trims kb0/kb1/ka0 per section, a passive inter-section lag (RM 15 k rppd, CM 1.33 pF cmim, pole at 8 MHz) cancels the conveyors' high-frequency rise; 31/31 rows pass: response_dev 0.16/0.25/0.14 dB, MC 40/40; H = 0.513 recomputed (printed 2) (`cells/video4/README.md`) |
 | `sh` | done, in CI | bottom-plate sampling, inverter clock chain (no NAND latch), every device on an internal supply vddi (rppd + diode clamp, 40-60 mV below vdd at 1.32 V); hold capacitor drawn at 1.210 pF so the noise row holds the brief's 64 uV at every corner (58.9/61.8/54.4 uV, issue 25; the 75 uV limit withdrawn); SFDR 69.1/65.8/71.1 dB, MC min 66.8 dB, pedestal 0.09-0.17 mV; `vgs_max` is the raw worst \|Vgs\|/\|Vgd\|/\|Vds\|: 1.200/1.110/1.320 V at tt/slow/fast, the fast figure being the external clock across the first inverter's gate (next 1.317 V, XID1N gd; inside the bootstrap 1.302 V, XMP3 gd): it meets 1.32 V by equality, a risk (`cells/sh/README.md`) |
 | views | done | Verilog-A (OpenVAF), xschem of every block (`make views`), LEF (Magic), datasheets (`make datasheet`) |

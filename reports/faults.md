@@ -4,13 +4,13 @@ Each fault is planted in a fresh folder under build/faults/; it is `caught` only
 
 | fault | planted | must fail | did fail | result | s |
 |---|---|---|---|---|---|
-| n1_eccii | ECCII output mirrors 1:1 instead of 1:2 (n = 1, k halves) | eccii.gain_err_k1 @tt, eccii.mirror_n @tt | eccii.gain_err_k1 @tt: measured 50.12 against <= 5 %; fault n1<br>eccii.mirror_n @tt: measured 1.001 against 1.9 .. 2.1; fault n1 | caught | 49 |
-| n1_biquad | every conveyor of biquad_top (the block a user gets, tester's trim) at n = 1 (the mis-sized key device: output mirror) | biquad.lp_gain_untrimmed @tt | biquad.lp_gain_untrimmed @tt: measured 0.4991 against 0.85 .. 1.15; biquad_top, all codes 160, every conveyor at n = 1<br>biquad.ka2_code @tt: measured 511 against 1 .. 510; code the trim set | caught | 77 |
-| no_boot | S/H bootstrap capacitor removed (gate driven to VDD only) | sh.sfdr @tt | sh.sfdr @tt: measured 14.1 against >= 60 dB; 64-point coherent record | caught | 11 |
-| open_r5 | R5 left unconnected in the biquad layout | LVS, biquad.q_pex @tt | LVS: LVS biquad: FAIL (Comparison mode: FAIL (netlists do not match).; 13.6 s) — 2 nets, 1 devices, 0 pins mismatched: dev $8/R5:Mismatch; net $I58/-:Mismatch; net x5/X5:Mismatch<br>biquad.q_pex @tt: measured 39.63 against 0.636 .. 0.778 (post-layout) | caught | 266 |
-| poly_space | two gate poly lines drawn below the Gat.b spacing | DRC | DRC: DRC biquad: FAIL 6 errors in 1 rules (862 checked, 81.9 s) — Gat.b:6 | caught | 91 |
-| wrong_w | one unit of the MPO output mirror drawn narrower (mis-sized key device) | LVS | LVS: LVS biquad: FAIL (Comparison mode: FAIL (netlists do not match).; 15.6 s) — 6 nets, 2 devices, 0 pins mismatched: dev $50/MPO:MatchWithWarning; dev $51/MPO:MatchWithWarning; net $138/NB4:Mismatch; net $133/PO:Mismatch | caught | 25 |
-| short | nets zlp and zbp shorted on Metal3 | LVS | LVS: LVS biquad: FAIL (Comparison mode: FAIL (netlists do not match).; 11.8 s) — 5 nets, 0 devices, 5 pins mismatched: net -/IA6:Mismatch; net -/IB6:Mismatch; net -/ZBP:Mismatch; net -/ZLP:Mismatch | caught | 23 |
+| n1_eccii | ECCII output mirrors 1:1 instead of 1:2 (n = 1, k halves) | eccii.gain_err_k1 @tt, eccii.mirror_n @tt | eccii.gain_err_k1 @tt: measured 50.12 against <= 5 %; fault n1<br>eccii.mirror_n @tt: measured 1.001 against 1.9 .. 2.1; fault n1 | caught | 30 |
+| n1_biquad | every conveyor of biquad_top (the block a user gets, tester's trim) at n = 1 (the mis-sized key device: output mirror) | biquad.lp_gain_untrimmed @tt | biquad.lp_gain_untrimmed @tt: measured 0.4991 against 0.85 .. 1.15; biquad_top, all codes 160, every conveyor at n = 1<br>biquad.ka2_code @tt: measured 511 against 1 .. 510; code the trim set | caught | 52 |
+| no_boot | S/H bootstrap capacitor removed (gate driven to VDD only) | sh.sfdr @tt | sh.sfdr @tt: measured 14.1 against >= 60 dB; 64-point coherent record | caught | 7 |
+| open_r5 | R5 left unconnected in the biquad layout | LVS, biquad.q_pex @tt | LVS: LVS biquad: FAIL (Comparison mode: FAIL (netlists do not match).; 8.5 s) — 2 nets, 1 devices, 0 pins mismatched: dev $8/R5:Mismatch; net $I58/-:Mismatch; net x5/X5:Mismatch<br>biquad.q_pex @tt: measured 16.09 against 0.636 .. 0.778 (post-layout)<br>biquad.kb1_code_pex @tt: measured 511 against 1 .. 510; code the trim set on the extracted core | caught | 81 |
+| poly_space | two gate poly lines drawn below the Gat.b spacing | DRC | DRC: DRC biquad: FAIL 6 errors in 1 rules, 0 antenna (893/893 categories checked, 61.8 s) — Gat.b:6 | caught | 68 |
+| wrong_w | one unit of the MPO output mirror drawn narrower (mis-sized key device) | LVS | LVS: LVS biquad: FAIL (Comparison mode: FAIL (netlists do not match).; 7.5 s) — 6 nets, 2 devices, 0 pins mismatched: dev $50/MPO:MatchWithWarning; dev $51/MPO:MatchWithWarning; net $138/NB4:Mismatch; net $133/PO:Mismatch | caught | 14 |
+| short | nets zlp and zbp shorted on Metal3 | LVS | LVS: LVS biquad: FAIL (Comparison mode: FAIL (netlists do not match).; 7.6 s) — 5 nets, 0 devices, 5 pins mismatched: net -/IA6:Mismatch; net -/IB6:Mismatch; net -/ZBP:Mismatch; net -/ZLP:Mismatch | caught | 14 |
 
 Checks run that did not fail:
 
@@ -22,9 +22,8 @@ Checks run that did not fail:
 - n1_biquad: biquad.ka1_code @tt: measured 480 against 1 .. 510; code the trim set
 - n1_biquad: biquad.kb0_code @tt: measured 160 against 1 .. 510; code the trim set
 - n1_biquad: biquad.ka0_code @tt: measured 328 against 1 .. 510; code the trim set
-- open_r5: biquad.ktr_code_pex @tt: measured 160 against 1 .. 510; code the trim set on the extracted core
-- open_r5: biquad.ka2_code_pex @tt: measured 160 against 1 .. 510; code the trim set on the extracted core
-- open_r5: biquad.kb1_code_pex @tt: measured 160 against 1 .. 510; code the trim set on the extracted core
-- open_r5: biquad.ka1_code_pex @tt: measured 160 against 1 .. 510; code the trim set on the extracted core
+- open_r5: biquad.ktr_code_pex @tt: measured 179 against 1 .. 510; code the trim set on the extracted core
+- open_r5: biquad.ka2_code_pex @tt: measured 172 against 1 .. 510; code the trim set on the extracted core
+- open_r5: biquad.ka1_code_pex @tt: measured 19 against 1 .. 510; code the trim set on the extracted core
 - open_r5: biquad.kb0_code_pex @tt: measured 160 against 1 .. 510; code the trim set on the extracted core
-- open_r5: biquad.ka0_code_pex @tt: measured 160 against 1 .. 510; code the trim set on the extracted core
+- open_r5: biquad.ka0_code_pex @tt: measured 161 against 1 .. 510; code the trim set on the extracted core
