@@ -9,11 +9,20 @@ import os
 from concurrent.futures import ThreadPoolExecutor
 
 
+def cores() -> int:
+    """The cores this process may run on (its CPU affinity: a run pinned with taskset, or
+    a container's share), not the machine's count."""
+    try:
+        return max(1, len(os.sched_getaffinity(0)))
+    except (AttributeError, OSError):
+        return os.cpu_count() or 1
+
+
 class LocalExecutor:
     """Threads, each driving one ngspice process (the GIL is released while it runs)."""
 
     def __init__(self, workers: int | None = None):
-        self.workers = workers or os.cpu_count() or 1
+        self.workers = workers or cores()
 
     def map(self, fn, items):
         items = list(items)

@@ -18,6 +18,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .executor import cores
 from . import ROOT, limits
 from .executor import LocalExecutor
 
@@ -270,7 +271,7 @@ def run(names: list[str] | None = None, layout: bool = True, jobs: int | None = 
     the core count, at most 4): each runs its own ngspice/klayout processes and tags, the
     longest first so the others fill in beside it."""
     todo = [f for f in FAULTS if (not names or f.name in names) and (layout or not f.layout)]
-    jobs = jobs or int(os.environ.get("EVAS_FAULT_JOBS", 0)) or min(4, os.cpu_count() or 1)
+    jobs = jobs or int(os.environ.get("EVAS_FAULT_JOBS", 0)) or min(4, cores())
     order = sorted(todo, key=lambda f: not f.layout)        # the layout faults take longest
     LocalExecutor(jobs).map(_run_one, order)
     return todo

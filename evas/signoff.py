@@ -40,6 +40,7 @@ import xml.etree.ElementTree as ET
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
+from .executor import cores
 from . import ROOT
 from .layout import cc as _cc
 
@@ -700,7 +701,7 @@ def pex(gds, cdl, cell: str, outdir, engine: str = "auto", timeout: float = 3600
         log = out / "evas_kpex.log"
         cmd = [exe, "extract", "--pdk", "ihp-sg13g2", "--gds", str(gds), "--schematic", str(cdl),
                "--cell", cell, "--2.5D", "--mode", "RC", "--blackbox", "true",
-               "--threads", str(min(4, os.cpu_count() or 1)), "--out-dir", str(out / "kpex")]
+               "--threads", str(min(4, cores())), "--out-dir", str(out / "kpex")]
         rc, wall = _run(cmd, out, log, timeout)
         nets = sorted(glob.glob(str(out / "kpex" / "**" / "*_k25d_pex_netlist.spice"), recursive=True))
         if not nets:

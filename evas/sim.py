@@ -19,6 +19,7 @@ from pathlib import Path
 import jinja2
 import numpy as np
 
+from .executor import cores
 from . import ROOT
 from .corners import Corner
 
@@ -429,7 +430,7 @@ def run_corners(corners: list[Corner], build_netlist, points, analyses, tag: str
 
     build_netlist(corner) -> netlist text (renders the template with the corner libs)."""
     from .executor import LocalExecutor
-    ex = executor or LocalExecutor(jobs or min(len(corners), os.cpu_count() or 1))
+    ex = executor or LocalExecutor(jobs or min(len(corners), cores()))
 
     def one(c):
         pts = points(c) if callable(points) else points

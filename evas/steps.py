@@ -15,6 +15,7 @@ import subprocess
 import sys
 import time
 
+from .executor import cores
 from . import ROOT
 
 
@@ -61,7 +62,7 @@ def main(argv=None) -> int:
         print(f"==> step {name}: {'ok' if rc == 0 else f'FAILED (exit {rc})'} in {t:.0f} s", flush=True)
     total = time.time() - t_all
     w = max(len(n) for n, _, _ in res)
-    lines = ["", f"time report (make test on {os.cpu_count()} cores)", "-" * (w + 24)]
+    lines = ["", f"time report (make test on {cores()} cores)", "-" * (w + 24)]
     lines += [f"{n:<{w}}  {'ok' if rc == 0 else 'FAIL':>4}  {t / 60:7.1f} min" for n, rc, t in res]
     lines += ["-" * (w + 24), f"{'total':<{w}}  {'':>4}  {total / 60:7.1f} min"]
     gtext, gaps_ok = gaps_text()

@@ -13,6 +13,7 @@ import os
 
 import numpy as np
 
+from ..executor import cores
 from .. import corners as _corners
 from .. import analysis, gmid, sim
 from ..executor import LocalExecutor
@@ -378,7 +379,7 @@ def run_mc(fault=None, sizing=None, n=None, tag="eccii_mc") -> list[Measurement]
     seeds = [int(mc["seed"]) + i for i in range(n)]
     # every point re-seeds the mismatch (setseed + reset, about 1 s each): the instances
     # are shared out over one ngspice process per core, each instance whole in one process
-    jobs = max(1, min(MC_JOBS, os.cpu_count() or 1, n))
+    jobs = max(1, min(MC_JOBS, cores(), n))
     parts = [seeds[j::jobs] for j in range(jobs)]
     got = {r["seed"]: r for part in LocalExecutor(jobs).map(
         lambda jp: mc_figures(jp[1], fault, sizing, f"{tag}{jp[0]}"), list(enumerate(parts)))

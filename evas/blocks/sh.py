@@ -24,6 +24,7 @@ from pathlib import Path
 
 import numpy as np
 
+from ..executor import cores
 from .. import ROOT, active, corners as cs, sim, spec as specmod, spectral
 from . import Measurement, register
 
@@ -291,7 +292,7 @@ def run_sine(corners, sz, spec, n, m, tag, fault_no_boot=False, seeds=None,
         res = sim.run_corners(corners, net, pts, an, tag=tag, jobs=jobs)
     else:   # one corner, seeds split over up to four processes (the cores there are)
         c = corners[0]
-        nj = max(1, min(4, os.cpu_count() or 1, len(seeds)))
+        nj = max(1, min(4, cores(), len(seeds)))
         size = -(-len(seeds) // nj)
         chunks = [seeds[i:i + size] for i in range(0, len(seeds), size)]
         with ThreadPoolExecutor(max_workers=len(chunks)) as ex:
