@@ -154,26 +154,38 @@ ITERATION_LIMITS = "option itl1=100 itl2=50 itl4=10 gminsteps=1 srcsteps=1"
 def control_block(points: list[dict], analyses: list[Analysis], outdir: Path,
                   seeds: list[int] | None = None, defaults: dict | None = None) -> str:
     """Every point sets every swept parameter (its own value or the deck default), so a
-    value altered for one point never leaks into the next."""
+    value altered for one point never leaks into the next.
+
+    A point may carry `_alter` ({instance: "param=value"}): those instance values are set
+    with ngspice's `alter` after the circuit is (re)loaded. A point whose parameters and
+    seed equal the previous point's is not reloaded (no `reset`): it keeps that point's
+    mismatch draw and starts from its solution, and only its `_alter` values change (one
+    mismatch instance measured in several bias states for the cost of one draw)."""
     defaults = defaults or {}
     swept = []
     for pt in points:
         for k in pt:
-            if k not in swept:
+            if k not in swept and not k.startswith("_"):
                 swept.append(k)
     missing = [k for k in swept if k.lower() not in defaults]
     if missing:
         raise ValueError(f"swept parameter(s) without a .param default: {', '.join(missing)}")
     lines = [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
              "option noinit", ITERATION_LIMITS]
+    prev = None
     for i, pt in enumerate(points):
         lines.append(f"echo EVAS_BEGIN {i}")
-        for k in swept:
-            v = pt[k] if k in pt else defaults[k.lower()]
-            lines.append(f"alterparam {k}={_fmt(v)}")
-        if seeds is not None:
-            lines.append(f"setseed {int(seeds[i])}")
-        lines.append("reset")
+        state = ([(k, pt[k] if k in pt else defaults[k.lower()]) for k in swept],
+                 None if seeds is None else int(seeds[i]))
+        if state != prev or not pt.get("_alter"):
+            for k, v in state[0]:
+                lines.append(f"alterparam {k}={_fmt(v)}")
+            if seeds is not None:
+                lines.append(f"setseed {int(seeds[i])}")
+            lines.append("reset")
+        prev = state
+        for inst, val in (pt.get("_alter") or {}).items():
+            lines.append(f"alter {inst} {val}")
         for a in analyses:
             if not a.runs_at(i):
                 continue

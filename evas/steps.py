@@ -1,6 +1,13 @@
-"""Run named steps one after another and print a time report (what `make test` uses).
+"""Run named steps and print a time report (what `make test` uses).
 
-    python -m evas.steps "name=command" ["name=command" ...]
+    python -m evas.steps "name=command" ["lane|name=command" ...]
+
+Steps run one after another, except that consecutive steps whose names carry a lane
+(`lane|name`) form a block in which each lane runs its steps one after another and the
+lanes run side by side (a lane of single-threaded layout runs beside one of simulations
+that leave a core idle while their last corner runs alone); the block ends at the next
+step without a lane. A laned step's output goes to build/steps/<name>.log and is printed
+whole when it ends, so two steps' lines never mix.
 
 Every step runs even when an earlier one failed (the report shows all of them); the exit
 status is non-zero if any step failed. Time is reported, never judged: no step is cut
@@ -10,25 +17,56 @@ build/time_report.txt."""
 from __future__ import annotations
 
 import os
+import re
 import signal
 import subprocess
 import sys
+import threading
 import time
+from pathlib import Path
 
 from .executor import cores
 from . import ROOT
 
 
-def _run(cmd: str) -> tuple[int, float]:
-    """(exit code, seconds)."""
+_LIVE: list = []
+_PRINT = threading.Lock()
+
+
+def _run(cmd: str, log: Path | None = None) -> tuple[int, float]:
+    """(exit code, seconds); output to the terminal, or to `log` when given."""
     t0 = time.time()
-    p = subprocess.Popen(cmd, shell=True, executable="/bin/bash", start_new_session=True)
+    out = open(log, "w") if log else None
     try:
+        p = subprocess.Popen(cmd, shell=True, executable="/bin/bash", start_new_session=True,
+                             stdout=out, stderr=subprocess.STDOUT if out else None)
+        _LIVE.append(p)
         rc = p.wait()
     except KeyboardInterrupt:
-        os.killpg(p.pid, signal.SIGTERM)
+        for q in _LIVE:
+            try:
+                os.killpg(q.pid, signal.SIGTERM)
+            except ProcessLookupError:
+                pass
         raise
+    finally:
+        if out:
+            out.close()
     return rc, time.time() - t0
+
+
+def _lane(steps, res: dict) -> None:
+    for name, cmd in steps:
+        log = ROOT / "build" / "steps" / (re.sub(r"[^A-Za-z0-9_.-]+", "_", name) + ".log")
+        log.parent.mkdir(parents=True, exist_ok=True)
+        with _PRINT:
+            print(f"==> step {name} (beside the others): {cmd}", flush=True)
+        rc, t = _run(cmd, log)
+        res[name] = (rc, t)
+        with _PRINT:
+            print(f"----- output of step {name} ({log.relative_to(ROOT)})", flush=True)
+            print(log.read_text(errors="replace").rstrip(), flush=True)
+            print(f"==> step {name}: {'ok' if rc == 0 else f'FAILED (exit {rc})'} in {t:.0f} s", flush=True)
 
 
 def gaps_text() -> tuple[str, bool]:
@@ -52,19 +90,41 @@ def main(argv=None) -> int:
         if "=" not in a or a.startswith("-"):
             print(f"steps: argument {a!r} is not name=command", file=sys.stderr)
             return 2
-        steps.append(a.split("=", 1))
+        name, cmd = a.split("=", 1)
+        lane, _, name = name.rpartition("|")
+        steps.append((lane, name, cmd))
     res = []
     t_all = time.time()
-    for name, cmd in steps:
-        print(f"==> step {name}: {cmd}", flush=True)
-        rc, t = _run(cmd)
-        res.append((name, rc, t))
-        print(f"==> step {name}: {'ok' if rc == 0 else f'FAILED (exit {rc})'} in {t:.0f} s", flush=True)
+    i = 0
+    while i < len(steps):
+        lane, name, cmd = steps[i]
+        if not lane:
+            print(f"==> step {name}: {cmd}", flush=True)
+            rc, t = _run(cmd)
+            res.append((name, rc, t))
+            print(f"==> step {name}: {'ok' if rc == 0 else f'FAILED (exit {rc})'} in {t:.0f} s", flush=True)
+            i += 1
+            continue
+        block = []
+        while i < len(steps) and steps[i][0]:
+            block.append(steps[i])
+            i += 1
+        lanes: dict[str, list] = {}
+        for ln, n, c in block:
+            lanes.setdefault(ln, []).append((n, c))
+        got: dict = {}
+        ts = [threading.Thread(target=_lane, args=(v, got)) for v in lanes.values()]
+        for t in ts:
+            t.start()
+        for t in ts:
+            t.join()
+        res += [(f"{ln}|{n}", *got[n]) for ln, n, _ in block]
     total = time.time() - t_all
     w = max(len(n) for n, _, _ in res)
     lines = ["", f"time report (make test on {cores()} cores)", "-" * (w + 24)]
     lines += [f"{n:<{w}}  {'ok' if rc == 0 else 'FAIL':>4}  {t / 60:7.1f} min" for n, rc, t in res]
-    lines += ["-" * (w + 24), f"{'total':<{w}}  {'':>4}  {total / 60:7.1f} min"]
+    lines += ["-" * (w + 24), f"{'total':<{w}}  {'':>4}  {total / 60:7.1f} min"
+              + (" (lane|step: side by side, their times overlap)" if any("|" in n for n, _, _ in res) else "")]
     gtext, gaps_ok = gaps_text()
     lines += ["", gtext]
     text = "\n".join(lines)

@@ -21,3 +21,37 @@ def test_idac_array_common_centroid():
     g = r.groups["gidac"]
     assert g["spread_um"] < 1e-3 and g["dummies"] > 0
     assert g["devices"] == {"ABCEFGHIJ"[b]: 2 ** b for b in range(1, 9)}
+
+
+def test_post_layout_rows_of_one_extraction_are_kept(tmp_path, monkeypatch):
+    """The post-layout rows of an extracted netlist are kept under a name made of the
+    netlist's bytes, the corners and options and EVAS's source fingerprint: the sign-off
+    step reads the check step's rows of the same extraction instead of simulating them
+    again, and a netlist one byte different (or another corner set) is simulated."""
+    import importlib.util
+    import json
+    from evas import check
+    spec = importlib.util.spec_from_file_location("biquad_post", ROOT / "cells" / "biquad" / "post.py")
+    post = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(post)
+    monkeypatch.setattr(check, "MEAS_DIR", tmp_path / "kept")
+    net = tmp_path / "biquad_pex.spice"
+    net.write_text(".subckt biquad a b\nR1 a b 1k\n.ends\n")
+    ran = []
+    monkeypatch.setattr(post, "_pex_rows", lambda *a: ran.append(a) or [
+        post.Measurement("biquad", "q_pex", "tt", 0.7071, "", True, "simulated")])
+    first = post.pex_rows(net, ("tt",))
+    again = post.pex_rows(net, ("tt",))
+    assert len(ran) == 1 and again[0].value == first[0].value == 0.7071 and again[0].note == "simulated"
+    post.pex_rows(net, ("tt", "slow"))
+    net.write_text(".subckt biquad a b\nR1 a b 1.1k\n.ends\n")
+    post.pex_rows(net, ("tt",))
+    assert len(ran) == 3
+    kept = sorted((tmp_path / "kept").glob("biquad_post_*.json"))
+    assert len(kept) == 3 and json.loads(kept[0].read_text())[0]["parameter"] == "q_pex"
+    # a failed run is never kept
+    monkeypatch.setattr(post, "_pex_rows", lambda *a: ran.append(a) or [
+        post.Measurement("biquad", "q_pex", "fast", float("nan"), "", False, "sim failed")])
+    post.pex_rows(net, ("fast",))
+    post.pex_rows(net, ("fast",))
+    assert len(ran) == 5

@@ -115,6 +115,21 @@ def test_steps_run_every_step_report_times_and_end_with_gaps(tmp_path):
                           capture_output=True, text=True, cwd=ROOT).returncode == 2
 
 
+def test_steps_lanes_run_side_by_side(tmp_path):
+    """Two lanes of a block run at once: lane a waits (a bounded count of looks) for the
+    file lane b writes, which only a concurrent lane can do; a later step runs after both."""
+    a, b = tmp_path / "a", tmp_path / "b"
+    wait_b = f"touch {a}; for i in $(seq 1 200000); do [ -e {b} ] && exit 0; done; exit 1"
+    wait_a = f"for i in $(seq 1 200000); do [ -e {a} ] && touch {b} && exit 0; done; exit 1"
+    p = subprocess.run([sys.executable, "-m", "evas.steps", f"x|first={wait_b}", f"y|second={wait_a}",
+                        f"after=test -e {b}"], capture_output=True, text=True, cwd=ROOT)
+    rep = p.stdout[p.stdout.index("time report"):].splitlines()
+    status = {l.split()[0]: l.split()[1] for l in rep[2:5]}
+    assert status == {"x|first": "ok", "y|second": "ok", "after": "ok"}, p.stdout[-2000:]
+    assert "(lane|step: side by side, their times overlap)" in p.stdout
+    assert "----- output of step first" in p.stdout and "----- output of step second" in p.stdout
+
+
 # ------------------------------------------------------------------ no phantom pass
 def test_block_whose_module_does_not_import_fails(monkeypatch):
     monkeypatch.setitem(blocks.IMPORT_ERRORS, "mirror", "evas.blocks.mirror does not import (SyntaxError: x)")

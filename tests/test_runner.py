@@ -89,6 +89,24 @@ def test_mc_seeds_reproducible_and_vary():
     assert i[0] == i[2] and i[0] != i[1]
 
 
+def test_alter_points_keep_the_draw_and_change_the_bias():
+    """A point that carries `_alter` with the same parameters and seed as the one before it
+    is not reloaded: it keeps that mismatch draw (the same instance) and only the altered
+    values change. Here the output voltage is altered: seed 7 at 0.45 V, at 0.6 V by alter
+    and then back at 0.45 V by alter reads the plain seed-7 point again, and differs from
+    seed 8 -- so the draw was kept and no new one was made."""
+    c = corners.mc_corner()
+    pts = [{"iref": 1e-5}, {"iref": 1e-5, "_alter": {"vout": "dc=0.6"}},
+           {"iref": 1e-5, "_alter": {"vout": "dc=0.45"}}, {"iref": 1e-5}]
+    ctl = sim.control_block(pts, [sim.Analysis("op", ["i(vmeas)"], "op")], Path("x"), [7, 7, 7, 8],
+                            {"iref": "1e-5"})
+    assert ctl.count("reset") == 2 and "alter vout dc=0.6" in ctl
+    r = sim.run_batch(c, _net(c), pts, [sim.Analysis("op", ["i(vmeas)"], "op")], "t_alter", seeds=[7, 7, 7, 8])
+    i = [p["op"]["i(vmeas)"][0] for p in r.points]
+    assert i[2] == pytest.approx(i[0], rel=1e-6) and i[1] != pytest.approx(i[0], rel=1e-3)
+    assert i[3] != pytest.approx(i[0], rel=1e-4)
+
+
 def test_checker_mirror_rows_and_fault():
     rows, _ = check.run_block("mirror", "short")
     assert {r["corner"] for r in rows} == {"tt", "slow", "fast"}

@@ -53,12 +53,40 @@ def _as_fits(r, trim: bool) -> dict:
             "rails": list(r.rails), "steps": r.measurements, "err": r.error, "note": r.note()}
 
 
+def _kept(pex_netlist, corner_names, fault, trim, schematic) -> Path:
+    """Where the rows of exactly this extraction are kept: the extracted netlist's text,
+    the corners and options, and the fingerprint of EVAS's sources (evas.check) name the
+    file. The extraction is deterministic (the same GDS gives the same netlist, byte for
+    byte), so the check step's post-layout rows serve the sign-off step of the same
+    sources; any change in the layout, the extraction or the benches runs them again."""
+    import hashlib
+    from evas import check
+    h = hashlib.sha256(Path(pex_netlist).read_bytes())
+    h.update(repr((tuple(corner_names), fault, trim, schematic, active.build_tag(), check.fingerprint())).encode())
+    return check.MEAS_DIR / f"biquad_post_{h.hexdigest()[:16]}.json"
+
+
 def pex_rows(pex_netlist=PEX, corner_names=("tt", "slow", "fast"), fault=None,
              trim: bool = True, sch=None, schematic: bool = True) -> list[Measurement]:
     """trim=False: untrimmed fits only (f0_pex then has no value). schematic=False: the
     extracted core alone, no schematic run beside it (a planted fault needs its own rows only).
     sch: the schematic's trim results of the same design ({corner: TrimResult}, from the
-    checker's own run), so they are not simulated twice."""
+    checker's own run), so they are not simulated twice. The rows of an extraction already
+    measured from the same sources are read back (_kept), not simulated again."""
+    import json
+    kept = _kept(pex_netlist, corner_names, fault, trim, schematic)
+    if kept.exists():
+        return [Measurement(**r) for r in json.loads(kept.read_text())]
+    rows = _pex_rows(pex_netlist, corner_names, fault, trim, sch, schematic)
+    if all(m.sim_ok for m in rows):          # a failed run is never kept
+        kept.parent.mkdir(parents=True, exist_ok=True)
+        kept.write_text(json.dumps([dict(block=m.block, parameter=m.parameter, corner=m.corner,
+                                         value=m.value, unit=m.unit, sim_ok=m.sim_ok, note=m.note,
+                                         extra=m.extra) for m in rows], indent=1))
+    return rows
+
+
+def _pex_rows(pex_netlist, corner_names, fault, trim, sch, schematic) -> list[Measurement]:
     d = biquad.design()
     corner_list = [cs.get(n) for n in corner_names]
     tag = "biquad_pex" + (f"_{fault}" if fault else "") + active.build_tag()

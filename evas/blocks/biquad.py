@@ -922,10 +922,14 @@ def dnl_rows(corners, d, libs) -> list[Measurement]:
     mc = cs.mc_corner()
     nmc = cs.monte_carlo()["n_ci"]
     seeds = [cs.monte_carlo()["seed"] + i for i in range(nmc)]
+    # per instance one draw (setseed + reset at code 0), then each bit alone by `alter` of
+    # the bit sources: the same instance in ten states, without drawing it ten times
     pts, sd = [], []
     for s in seeds:
-        for k in [0] + [2 ** j for j in range(bb.NB)]:
-            pts.append(dict(code=k))
+        pts.append(dict(code=0))
+        sd.append(s)
+        for j in range(bb.NB):
+            pts.append(dict(code=0, _alter={f"vb{i}": f"dc={mc.vdd if i == j else 0}" for i in range(bb.NB)}))
             sd.append(s)
     b = sim.run_batch(mc, net(mc), pts, an, "biquad_dac_mc", seeds=sd)
     worst, bad = 0.0, 0
