@@ -74,6 +74,8 @@ def pex_rows(pex_netlist=PEX, corner_names=("tt", "slow", "fast"), fault=None,
     checker's own run), so they are not simulated twice. The rows of an extraction already
     measured from the same sources are read back (_kept), not simulated again."""
     import json
+    if not Path(pex_netlist).is_file():      # nothing to key the rows by: measured, not kept
+        return _pex_rows(pex_netlist, corner_names, fault, trim, sch, schematic)
     kept = _kept(pex_netlist, corner_names, fault, trim, schematic)
     if kept.exists():
         return [Measurement(**r) for r in json.loads(kept.read_text())]

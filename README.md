@@ -176,27 +176,24 @@ after layout); the S/H has no layout, so an S/H spec has no sign-off.
 | views | done | Verilog-A (OpenVAF), xschem of every block (`make views`), LEF (Magic), datasheets (`make datasheet`) |
 | faults | `make faults` | n = 1 (eccii; biquad planted in biquad_top and read through the tester's trim: the raw `lp_gain_untrimmed` 0.499 fails, the trim hides it in `lp_gain` 0.999 but runs the HP-gain code to its rail, 511), no bootstrap (sh), open R5 (LVS, and `q_pex` 39.6 through the tester's trim on the extracted core inside the block), poly spacing, narrow mirror unit, shorted nets; matrix in `reports/faults.md` |
 
-`make test` (CI) runs the non-slow tests (the Verilog-A vs transistor-level section among
-them), the checker for every block (`CHECK_BLOCKS`, default `mirror eccii biquad video4 sh`)
-at tt/slow/fast with each block's 40-run Monte Carlo, `evas size --no-refine` of the
-`SIZE_EXAMPLES`, the biquad sign-off and `make faults`,
-then prints a time report (also in `build/time_report.txt`). Measured on a fresh clone of
-7f193d2 (issue 25) on the 8 cores of this machine on 2026-12-17: 52.3 min of steps (tests
-1.5, checks 2.9 + 12.4 + 4.4 + 5.1, sizing lp_500k 9.2 and video_half 6.7, sign-off 5.7,
-faults 4.4), green. The same machine was slow that day: pinned to 2 cores the steps did
-not fit the 58 min budget (c65e92d: tests 2.6, checks 5.4 + 18.0 + 8.6 + 9.1, then lp_500k
-overran), and the untouched video4 check of 8237ebb alone took 9.7 min there against the
-3.2 min measured for 2789924 below. What issue 25 adds to a run: the eccii MC at three k
-(7 points an instance instead of 3), the tuning-end code steps (one AC run per corner in
-the biquad check and in each biquad sizing), and the faults read through the tester's trim
-(n = 1 on biquad_top: 4 block measurements; open R5: 4 on the extracted core); the faults
-now share the cores and the S/H MC runs in up to 4 processes. Earlier: a fresh clone of
-2789924 pinned to 2 cores (`taskset -c 2,3 bash .ci/run`, a second CI run on 4 other
-cores beside it): 41.5 min of steps (tests 3.3, checks 3.7 + 13.4 + 3.2 + 3.2, sizing
-lp_500k 5.3 and video_half 4.2, sign-off 2.7, faults 2.5), about 45 min with the installs;
-the same commit on 4 cores: 28.3 min.
-`make test-full` adds the slow tests (benches that the checker step repeats, biquad layout
-faults one by one).
+`make test` (CI) runs, in this order: the checker on `mirror` and `biquad` (tt/slow/fast
+with the 40-run Monte Carlo; the section's post-layout rows are kept for the sign-off
+step), then two lanes side by side (`evas.steps`, `lane|step`): *sim* -- the checks of
+`sh` and `video4` and `evas size --no-refine` of the `SIZE_EXAMPLES` -- and *rest* -- the
+`eccii` check, the sign-off of the section (`make signoff BLOCK=biquad`: layout check,
+full DRC with antenna, LVS, extraction, post-layout rows), the block sign-off (`make
+block-signoff`: biasgen, idac and biquad_top, layout check, DRC, LVS; failing gates held
+by the gaps list with their counts), `make faults`, and then every test (`pytest -n
+$(nproc)`, nothing deselected: the summary says `deselected: 0`). A test that needs more
+than a step's table (kT/C beside the S/H noise row) reads the measurements that step kept
+(`build/check/<block>-<form>.json`, stamped with a fingerprint of the sources; measured
+again when the sources differ). The time report (also `build/time_report.txt`) gives each
+step's minutes and the wall total; nothing is cut off by the clock. Measured on fresh
+clones, `HOME` an empty folder, pinned to 2 cores (`taskset -c 0,1 bash .ci/run`) on
+2026-12-17: a346950 with the steps one after another, 68.8 min of steps (checks eccii 3.3,
+biquad 14.6, video4 6.3, sh 5.4; sizing lp_500k 10.5, video_half 10.2; sign-off 6.2 and
+4.4; faults 3.2; tests 4.8, 1291 passed), 70.2 min in all, green but over the hour;
+TIMING_B.
 
 Runner facts that set those times: every 8- or 16-conveyor operating point needs gmin and
 then source stepping cold (5-10 s, 30-90 s for video4); a deck marked `* EVAS: warm-start`
