@@ -40,10 +40,11 @@ size: $(STAMP) $(SIGNOFF_STAMP) ## Main job: size the 1 MHz section from specs/b
 	$(EVAS) size $(SPEC)
 
 # CI's steps: the section checked first (its post-layout rows are kept for the sign-off
-# step), then two lanes side by side -- simulations (the S/H and cascade checks, the
-# sizing examples) and the rest (the conveyor's check, sign-off of biquad and biquad_top,
-# the planted faults, then every test, reading what the steps wrote; a result not yet
-# written when a test asks for it is measured by the test itself)
+# step), then two lanes side by side, each about half of the rest: *sim* (the S/H and
+# cascade checks, the first sizing example, then every test, reading what the steps
+# wrote; a result not yet written when a test asks for it is measured by the test) and
+# *rest* (the conveyor's check, sign-off of biquad and biquad_top, the planted faults,
+# the other sizing examples)
 FIRST_CHECKS := $(filter mirror biquad,$(CHECK_BLOCKS))
 SIM_CHECKS   := $(filter sh,$(CHECK_BLOCKS)) $(filter video4,$(CHECK_BLOCKS))
 REST_CHECKS  := $(filter-out $(FIRST_CHECKS) $(SIM_CHECKS),$(CHECK_BLOCKS))
@@ -52,12 +53,13 @@ test: $(STAMP) $(SIGNOFF_STAMP) $(KPEX_STAMP) ## What CI runs: checker (tt/slow/
 	$(EVAS_PY) -m evas.steps \
 	  $(foreach b,$(FIRST_CHECKS),"check $(b)=$(EVAS) check --block $(b) --form short") \
 	  $(foreach b,$(SIM_CHECKS),"sim|check $(b)=$(EVAS) check --block $(b) --form short") \
-	  $(foreach s,$(SIZE_EXAMPLES),"sim|size $(notdir $(basename $(s)))=$(EVAS) size $(s) --no-refine") \
+	  $(foreach s,$(firstword $(SIZE_EXAMPLES)),"sim|size $(notdir $(basename $(s)))=$(EVAS) size $(s) --no-refine") \
+	  "sim|tests=$(PYTEST) -n $(JOBS) --dist loadfile -q -ra tests" \
 	  $(foreach b,$(REST_CHECKS),"rest|check $(b)=$(EVAS) check --block $(b) --form short") \
 	  "rest|signoff biquad=$(MAKE) --no-print-directory signoff BLOCK=biquad" \
 	  "rest|signoff biquad_top=$(MAKE) --no-print-directory block-signoff BLOCK=biquad" \
 	  "rest|faults=$(EVAS) faults" \
-	  "rest|tests=$(PYTEST) -n $(JOBS) --dist loadfile -q -ra tests"
+	  $(foreach s,$(wordlist 2,99,$(SIZE_EXAMPLES)),"rest|size $(notdir $(basename $(s)))=$(EVAS) size $(s) --no-refine")
 
 check: $(STAMP) ## Run the benches of BLOCK at the corner set (FORM=short|full) and write reports/spec_table.*
 	$(EVAS) check --block $(BLOCK) --form $(FORM)

@@ -474,7 +474,10 @@ def run(corners, form, fault=None, eccii_override=None, n_mc=None):
     trims = {k: v[0] for k, v in res.items()}
     i_max = hand_imax(d)
     curve_amps = sorted(set([a * 1e-6 for a in THD_AMPS] + [i_max]))
-    amps_of = lambda c: curve_amps if (form == "full" or c.name == "tt") else [i_max]
+    # the THD-vs-input curve (the 2 % crossing against the paper's 120 uApp) is
+    # characterization: the full form (`make corners BLOCK=video4`) draws it at every
+    # corner; the short form (CI, `evas size`) measures the row's point only
+    amps_of = lambda c: curve_amps if form == "full" else [i_max]
     with ThreadPoolExecutor(2) as ex:
         f_thd = ex.submit(thd_curve, corners, d, libs, trims, tag + "_thd", amps_of)
         f_mc = ex.submit(monte_carlo, d, libs, trims[base.name], n_mc, tag)
@@ -524,6 +527,8 @@ def plot(d, responses, curves, i_max):
                            f"video4: trimmed transistor level vs eq. (8), H = {d['H']:.4f} recomputed"
                            + (f" (printed {d['H_printed']:g})" if d.get("H_printed") is not None else ""),
                            "tests/cases/video4/bench_ac.cir.j2 at " + ", ".join(responses))
+    if all(len(am) < 2 for am, _ in curves.values()):
+        return          # no curve measured (short form): the last full form's curve stays
     plots.thd_vs_input(rep / "thd.png", {c: ([2 * a * 1e6 for a in am], cu) for c, (am, cu) in curves.items()},
                        f"video4 output THD at {d['fin_thd'] / 1e6:g} MHz vs input, 1.2 V "
                        f"(tests/cases/video4/bench_tran.cir.j2)\nhand limit {2 * i_max * 1e6:.1f} uApp (dotted), 2 % (dashed)",

@@ -137,7 +137,9 @@ Monte Carlo after each instance's trim (40 runs, 1.08 V): fp1 σ 0.05 %, qp1 σ 
 fz1 σ 0.01 %, fp2 σ 0.04 %, dc_gain σ 0.01 %; trims 0.90–1.37; response_dev 0.06–0.23 dB
 (not a Monte Carlo row), notch 32–45 dB.
 
-**THD vs input** (tt, 1.2 V, 3 MHz, output current; `reports/video4/thd_curve.csv`):
+**THD vs input** (tt, 1.2 V, 3 MHz, output current; `reports/video4/thd_curve.csv`, drawn
+by the full form, `make corners BLOCK=video4`; since issue 26 the short form of CI and
+`evas size` measures only the row's point at each corner):
 0.27 % at 2 µApp, 0.36 % at 4, 0.43 % at 5.85 (hand limit 0.5·IA/QP1 = 2.92 µA peak),
 0.57 % at 8, then 6.5 % at 10 µApp: THD crosses **2 % at about 9.0 µApp** (log
 interpolation between 8 and 10 µApp). Above that the class-A X stages clip (the notch
