@@ -163,7 +163,7 @@ after layout); the S/H has no layout, so an S/H spec has no sign-off.
 - `bench/size.py` times `evas size` per spec with the ngspice processes and points it ran
   (`build/sim/runs.log`).
 
-## Status (fifth session, 2026-12-16)
+## Status (seventh session, 2026-12-17)
 
 | block | state | where it stands |
 |---|---|---|
@@ -179,12 +179,13 @@ after layout); the S/H has no layout, so an S/H spec has no sign-off.
 `make test` (CI) runs, in this order: the checker on `mirror` and `biquad` (tt/slow/fast
 with the 40-run Monte Carlo; the section's post-layout rows are kept for the sign-off
 step), then two lanes side by side (`evas.steps`, `lane|step`): *sim* -- the checks of
-`sh` and `video4` and `evas size --no-refine` of the `SIZE_EXAMPLES` -- and *rest* -- the
-`eccii` check, the sign-off of the section (`make signoff BLOCK=biquad`: layout check,
-full DRC with antenna, LVS, extraction, post-layout rows), the block sign-off (`make
-block-signoff`: biasgen, idac and biquad_top, layout check, DRC, LVS; failing gates held
-by the gaps list with their counts), `make faults`, and then every test (`pytest -n
-$(nproc)`, nothing deselected: the summary says `deselected: 0`). A test that needs more
+`sh` and `video4`, `evas size --no-refine` of the first of the `SIZE_EXAMPLES`, then every
+test (`pytest -n $(nproc)`, nothing deselected: the summary says `deselected: 0`) -- and
+*rest* -- the `eccii` check, the sign-off of the section (`make signoff BLOCK=biquad`:
+layout check, full DRC with antenna, LVS, extraction, post-layout rows), the block
+sign-off (`make block-signoff`: biasgen, idac and biquad_top, layout check, DRC, LVS;
+failing gates held by the gaps list with their counts), `make faults`, and the other
+sizing examples. A test that needs more
 than a step's table (kT/C beside the S/H noise row) reads the measurements that step kept
 (`build/check/<block>-<form>.json`, stamped with a fingerprint of the sources; measured
 again when the sources differ). The time report (also `build/time_report.txt`) gives each
@@ -193,7 +194,12 @@ clones, `HOME` an empty folder, pinned to 2 cores (`taskset -c 0,1 bash .ci/run`
 2026-12-17: a346950 with the steps one after another, 68.8 min of steps (checks eccii 3.3,
 biquad 14.6, video4 6.3, sh 5.4; sizing lp_500k 10.5, video_half 10.2; sign-off 6.2 and
 4.4; faults 3.2; tests 4.8, 1291 passed), 70.2 min in all, green but over the hour;
-TIMING_B.
+ca977b3 in two lanes, with the sign-off step reading the check's post-layout rows:
+53.4 min of steps, 54.7 min in all, green (first checks 14.8; sim lane sh 9.7, video4
+9.2, lp_500k 12.8, video_half 6.8; rest lane eccii 5.6, sign-off 2.9 and 4.8, faults
+5.1, tests 8.0, 1294 passed; lane times overlap, so each step reads longer than alone).
+The next commit draws the video4 THD curve in the full form only (`make corners`) and
+balances the lanes (the tests in the sim lane, video_half in the rest lane).
 
 Runner facts that set those times: every 8- or 16-conveyor operating point needs gmin and
 then source stepping cold (5-10 s, 30-90 s for video4); a deck marked `* EVAS: warm-start`
