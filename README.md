@@ -198,8 +198,11 @@ ca977b3 in two lanes, with the sign-off step reading the check's post-layout row
 53.4 min of steps, 54.7 min in all, green (first checks 14.8; sim lane sh 9.7, video4
 9.2, lp_500k 12.8, video_half 6.8; rest lane eccii 5.6, sign-off 2.9 and 4.8, faults
 5.1, tests 8.0, 1294 passed; lane times overlap, so each step reads longer than alone).
-The next commit draws the video4 THD curve in the full form only (`make corners`) and
-balances the lanes (the tests in the sim lane, video_half in the rest lane).
+fce33cf, with the video4 THD curve drawn in the full form only (`make corners`) and the
+lanes balanced (the tests in the sim lane, video_half in the rest lane): 46.4 min of
+steps, 47.5 min in all, green, 1294 passed, 0 deselected (first checks 13.5; sim lane sh
+8.3, video4 7.2, lp_500k 13.7, tests 3.6; rest lane eccii 5.0, sign-off 3.2 and 5.5,
+faults 5.2, video_half 8.2).
 
 Runner facts that set those times: every 8- or 16-conveyor operating point needs gmin and
 then source stepping cold (5-10 s, 30-90 s for video4); a deck marked `* EVAS: warm-start`
