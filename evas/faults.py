@@ -217,8 +217,7 @@ def _poly_space(out: Path) -> list[Check]:
         return [not_judged("DRC", "no .lyrdb (the deck did not run): " + r.summary().splitlines()[0])]
     # caught only by the rule the fault breaks (Gat.b), on a run of the whole deck: a
     # violation of another rule (antenna, say) is not this fault's catch
-    whole = r.full_deck > 0 and r.rules_checked >= r.full_deck and not r.missing and not r.problem
-    if not whole:
+    if not r.whole:
         return [not_judged("DRC", "the deck did not check every rule category: " + r.summary().splitlines()[0])]
     return [Check("DRC", r.errors.get("Gat.b", 0) > 0, r.summary().splitlines()[0])]
 

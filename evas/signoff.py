@@ -152,11 +152,16 @@ class DRCResult:
         return {k: v for k, v in self.errors.items() if k.startswith(ANTENNA_PREFIX)}
 
     @property
-    def ok(self) -> bool:
-        # a run that checked fewer rule categories than the full deck fails, even clean;
-        # so does one whose full deck is unknown
-        return (not self.problem and self.lyrdb is not None and self.total == 0
+    def whole(self) -> bool:
+        """The run wrote its database and checked every category of the full deck (a run
+        with fewer categories, or whose full deck is unknown, is not)."""
+        return (not self.problem and self.lyrdb is not None
                 and self.full_deck > 0 and self.rules_checked >= self.full_deck and not self.missing)
+
+    @property
+    def ok(self) -> bool:
+        # a run that is not whole fails, even clean
+        return self.whole and self.total == 0
 
     def summary(self) -> str:
         if self.lyrdb is None:
@@ -1281,9 +1286,7 @@ def gate_count(r) -> tuple[str, bool, int | None]:
     read (tool failure, fewer rule categories than the full deck, no LVS database) --
     such a result is never held by the gaps list."""
     if isinstance(r, DRCResult):
-        whole = (not r.problem and r.lyrdb is not None and r.full_deck > 0
-                 and r.rules_checked >= r.full_deck and not r.missing)
-        return "drc", r.ok, (r.total if whole else None)
+        return "drc", r.ok, (r.total if r.whole else None)
     if isinstance(r, LVSResult):
         n = len(r.nets) + len(r.devices) + len(r.pins)
         return "lvs", r.match, (None if not r.lvsdb else max(n, 0 if r.match else 1))
