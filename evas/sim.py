@@ -21,6 +21,7 @@ import numpy as np
 
 from .executor import cores
 from . import ROOT
+from . import corners as cornerset
 from .corners import Corner
 
 import threading
@@ -268,6 +269,13 @@ def bench_timeout(tag: str) -> float:
 SKIP_LINE = re.compile(r"^\*\s*EVAS:\s*nodeset-skip\s+(.+)$", re.M)
 
 
+# the seed of the warm-start op: a Monte Carlo deck's mismatch instance is drawn by
+# ngspice's random generator, which without `setseed` starts from the process id (one run
+# of issue 26 drew an instance whose op failed: every MC point then started cold, 8x
+# slower). Any fixed seed will do (the nodeset only seeds Newton): the corner set's
+# Monte Carlo seed (specs/corners.yaml), read when the op is solved.
+
+
 def nodesets(corner: Corner, netlist: str, tag: str, timeout: float | None = None) -> str:
     """`.nodeset` lines from one solved operating point of `netlist` (at its defaults).
 
@@ -291,7 +299,9 @@ def _solve_nodesets(corner, netlist, tag, key, timeout) -> str:
     wd = _workdir(BUILD / "sim" / tag / f"{corner.name}_nodeset_{key[:8]}_{os.getpid()}")
     out = wd / "op.dat"
     (wd / "deck.cir").write_text(netlist.rstrip().removesuffix(".end") + "\n" + "\n".join(
-        [".control", "set wr_vecnames", "set numdgt=12", "option noinit", ITERATION_LIMITS, "op",
+        [".control", "set wr_vecnames", "set numdgt=12", "option noinit", ITERATION_LIMITS,
+         # a deck with mismatch draws its instance from the seed: fixed, never ngspice's pid
+         f"setseed {int(cornerset.monte_carlo()['seed'])}", "reset", "op",
          f"wrdata {out} all", "quit", ".endc", ".end"]) + "\n")
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(pdk_root()))
     lines = ""

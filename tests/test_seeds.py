@@ -84,3 +84,25 @@ def test_noise_record_is_seeded():
     txt = sh.pwl_text(a[:3] * 2.0, 1e-9, per_line=2)
     assert txt.splitlines() == [f"+ 0.000000e+00 {2 * a[0]:.6e} 1.000000e-09 {2 * a[1]:.6e}",
                                 f"+ 2.000000e-09 {2 * a[2]:.6e}"]
+
+
+def test_warm_start_op_is_seeded(monkeypatch, tmp_path):
+    """The warm-start op of a Monte Carlo deck (evas.sim._solve_nodesets) draws its mismatch
+    instance from the corner file's seed, set (and the circuit reset) before the op, never
+    from ngspice's process id; a deck written without it fails here."""
+    from evas import sim
+    decks = []
+
+    class Done:
+        stdout = stderr = ""
+
+    def fake_run(cmd, cwd, **kw):
+        decks.append((cwd / "deck.cir").read_text())
+        return Done()
+    monkeypatch.setattr(sim, "BUILD", tmp_path)
+    monkeypatch.setattr(sim.subprocess, "run", fake_run)
+    assert sim._solve_nodesets(cs.get("tt"), "* deck\nr1 a 0 1k\n.end", "seedtest", "0" * 40, 10) == ""
+    ctl = decks[0].split(".control", 1)[1].splitlines()
+    ctl = [l.strip() for l in ctl if l.strip()]
+    i = ctl.index(f"setseed {SEED0}")
+    assert ctl[i + 1] == "reset" and ctl[i + 2] == "op"
