@@ -45,6 +45,9 @@ size: $(STAMP) $(SIGNOFF_STAMP) ## Main job: size the 1 MHz section from specs/b
 # wrote; a result not yet written when a test asks for it is measured by the test) and
 # *rest* (the conveyor's check, sign-off of biquad and biquad_top, the planted faults,
 # the other sizing examples)
+# blocks whose every figure has a second, independent measurement (evas.pairs, issue 27);
+# each `pairs` step reads what its block's check step kept
+PAIR_BLOCKS  := eccii biquad
 FIRST_CHECKS := $(filter mirror biquad,$(CHECK_BLOCKS))
 SIM_CHECKS   := $(filter sh,$(CHECK_BLOCKS)) $(filter video4,$(CHECK_BLOCKS))
 REST_CHECKS  := $(filter-out $(FIRST_CHECKS) $(SIM_CHECKS),$(CHECK_BLOCKS))
@@ -56,6 +59,7 @@ test: $(STAMP) $(SIGNOFF_STAMP) $(KPEX_STAMP) ## What CI runs: checker (tt/slow/
 	  $(foreach s,$(firstword $(SIZE_EXAMPLES)),"sim|size $(notdir $(basename $(s)))=$(EVAS) size $(s) --no-refine") \
 	  "sim|tests=$(PYTEST) -n $(JOBS) --dist loadfile -q -ra tests" \
 	  $(foreach b,$(REST_CHECKS),"rest|check $(b)=$(EVAS) check --block $(b) --form short") \
+	  $(foreach b,$(filter $(PAIR_BLOCKS),$(CHECK_BLOCKS)),"rest|pairs $(b)=$(EVAS) pairs --block $(b)") \
 	  "rest|signoff biquad=$(MAKE) --no-print-directory signoff BLOCK=biquad" \
 	  "rest|signoff biquad_top=$(MAKE) --no-print-directory block-signoff BLOCK=biquad" \
 	  "rest|faults=$(EVAS) faults" \
@@ -63,6 +67,9 @@ test: $(STAMP) $(SIGNOFF_STAMP) $(KPEX_STAMP) ## What CI runs: checker (tt/slow/
 
 check: $(STAMP) ## Run the benches of BLOCK at the corner set (FORM=short|full) and write reports/spec_table.*
 	$(EVAS) check --block $(BLOCK) --form $(FORM)
+
+pairs: $(STAMP) ## Second, independent measurement of every figure of BLOCK (eccii, biquad) against its row: reports/BLOCK/pairs.csv
+	$(EVAS) pairs --block $(BLOCK)
 
 corners: $(STAMP) ## Full-form corner run of BLOCK (all corners incl. sf/fs)
 	$(EVAS) check --block $(BLOCK) --form full

@@ -237,6 +237,25 @@ def cmd_yield(a):
         sys.exit(1)
 
 
+def cmd_pairs(a):
+    from . import pairs
+    from .blocks import BLOCKS, load_all
+    load_all()
+    if a.block not in BLOCKS:
+        _die(f"block: no block {a.block!r} (one of {', '.join(sorted(BLOCKS))})")
+    got, problems = pairs.run(a.block)
+    for p in got:
+        print(f"{'ok ' if p.agrees() else 'BAD'} {p.parameter}@{p.corner}: {p.row:.6g} / {p.second:.6g} "
+              f"{p.unit} (tol {p.tol:.3g}; {p.method})")
+    left = pairs.unpaired(a.block, [dict(parameter=p.parameter) for p in got])
+    print(f"pairs {a.block}: {len(got)} pairs, {len(problems)} disagree, {len(left)} rows without a pair "
+          f"-> {pairs.pairs_path(a.block)}")
+    for m in problems:
+        print(m, file=sys.stderr)
+    if problems:
+        sys.exit(1)
+
+
 def main(argv=None):
     p = argparse.ArgumentParser(prog="evas", description=__doc__)
     sub = p.add_subparsers(dest="cmd", required=True)
@@ -269,6 +288,9 @@ def main(argv=None):
     fa = sub.add_parser("faults", help="run the planted faults, write reports/faults.md (evas.faults)")
     fa.add_argument("args", nargs=argparse.REMAINDER)
     fa.set_defaults(fn=lambda a: sys.exit(__import__("evas.faults", fromlist=["main"]).main(a.args)))
+    pr = sub.add_parser("pairs", help="second, independent measurement of every figure of BLOCK (evas.pairs)")
+    pr.add_argument("--block", required=True)
+    pr.set_defaults(fn=cmd_pairs)
     y = sub.add_parser("yield", help="Monte Carlo yield at the 1.08 V floor")
     y.add_argument("--block", default="biquad")
     y.add_argument("-n", type=int, default=1000)

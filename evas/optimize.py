@@ -71,7 +71,7 @@ def evaluate(d, libs, X, seed=1, progress=None):
     rows = active.table()
     corners = cs.form("short")
     net = biquad._ac_net(d, libs)
-    an = [sim.Analysis("op", ["i(vdd)"], "op"), sim.Analysis(biquad.ac_cmd(d["f0"]), biquad.AC_SAVE, "ac")]
+    an = [sim.Analysis("op", ["i(vdd)"], "op"), sim.Analysis(biquad.ac_cmd(d["f0"], d["q"]), biquad.AC_SAVE, "ac")]
     pts = _points(d, X)
     res = sim.run_corners(corners, net, pts, an, "opt" + active.build_tag())
     if progress:
@@ -121,7 +121,7 @@ def evaluate(d, libs, X, seed=1, progress=None):
     def run_chunk(ch):
         if not ch:
             return []
-        b = sim.run_batch(mc, net(mc), [c[2] for c in ch], [sim.Analysis(biquad.ac_cmd(d["f0"]), biquad.AC_SAVE, "ac")],
+        b = sim.run_batch(mc, net(mc), [c[2] for c in ch], [sim.Analysis(biquad.ac_cmd(d["f0"], d["q"]), biquad.AC_SAVE, "ac")],
                           "opt_mc" + active.build_tag(), seeds=[c[1] for c in ch])
         return list(zip(ch, b.points))
 

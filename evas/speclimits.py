@@ -304,11 +304,11 @@ def apply_rule(row: limits.Row, q: dict[str, float], spec_name: str) -> limits.R
 
 def _biquad_omit(param: str, q) -> str | None:
     unused = {x: f"the {x.upper()} output is unused (section.gains.{x} = 0)" for x in ("lp", "bp", "hp")}
-    if param in ("lp_gain", "lp_gain_pex") and q["lp"] == 0:
+    if param in ("lp_gain", "lp_gain_pex", "lp_gain_read", "lp_rejection_10f0") and q["lp"] == 0:
         return unused["lp"]
-    if param == "bp_gain" and q["bp"] == 0:
+    if param in ("bp_gain", "bp_gain_read") and q["bp"] == 0:
         return unused["bp"]
-    if param == "hp_gain" and q["hp"] == 0:
+    if param in ("hp_gain", "hp_gain_read") and q["hp"] == 0:
         return unused["hp"]
     for bus, out in (("ka0", "lp"), ("ka1", "bp"), ("ka2", "hp")):
         if param == f"{bus}_code" and q[out] == 0:

@@ -577,10 +577,21 @@ def datasheet(block: str, table: Path | None = None, out: Path | None = None,
             seen.add(r["parameter"])
             params.append(r["parameter"])
     if params:
+        from . import pairs as pairs_
+        second = {}
+        for pr in pairs_.read(block) if block in limits.blocks() else []:
+            if pr["corner"] in ("tt", "mc"):
+                second[pr["parameter"]] = (f"{pr['second']} ({'agrees' if pr['agree'] == 'yes' else '**differs**'}, "
+                                           f"tol {pr['tol']}): {pr['method']}")
         L += ["min/typ/max over the measured corners (typ = tt); the brief's figure and the "
-              "limit beside each row; status is the worst over corners.", "",
-              "| parameter | unit | min | typ (tt) | max | corners | limit | brief | status |",
-              "|---|---|---|---|---|---|---|---|---|"]
+              "limit beside each row; status is the worst over corners. *Definition* is how the "
+              "row is measured (`specs/limits.yaml` measures: `*_read` rows are read at the pins as a "
+              "user with a network analyser reads them, without a model; `f0`, `q` and the `*_gain` rows "
+              "are the fitted biquad coefficients, kept and gated beside them); *second* is the same "
+              "figure at tt (or on the MC instance) by another bench or method (`evas pairs`, "
+              f"`reports/{block}/pairs.csv`).", "",
+              "| parameter | unit | min | typ (tt) | max | corners | limit | brief | status | definition | second |",
+              "|---|---|---|---|---|---|---|---|---|---|---|"]
         for p in params:
             rs = [r for r in rows if r["parameter"] == p]
             vals = [(_num(r["measured"]), r["corner"]) for r in rs]
@@ -591,7 +602,9 @@ def datasheet(block: str, table: Path | None = None, out: Path | None = None,
                 "**" + ", ".join(sorted({r["status"] for r in rs if r["status"] != "pass"})) + "**"
             L.append(f"| {p} | {rs[0]['unit']} | {fmt(min(nums) if nums else None)} | {fmt(typ)} | "
                      f"{fmt(max(nums) if nums else None)} | {', '.join(c for _, c in vals)} | "
-                     f"{rs[0]['limit']} | {rs[0]['brief']} | {status} |")
+                     f"{rs[0]['limit']} | {rs[0]['brief']} | {status} | "
+                     f"{lim[p].measures.replace('|', '/') if p in lim else ''} | "
+                     f"{second.get(p, 'none yet (specs/gaps.yaml)' if block in pairs_.PAIR_TABLE_BLOCKS else '').replace('|', '/')} |")
         L.append("")
     missing = [p for p in lim if p not in seen]
     if missing:

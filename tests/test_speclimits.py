@@ -48,7 +48,7 @@ def test_worked_spec_through_general_path_gives_fixed_table(name):
             assert r.reason.startswith(f"computed from spec {name}")
         else:
             assert r == f and r.reason == f.reason
-    assert ruled == {"biquad_1mhz": 19, "video_4th": 7, "sh_20msps": 6}[name]
+    assert ruled == {"biquad_1mhz": 25, "video_4th": 7, "sh_20msps": 6}[name]   # issue 27: +6 read rows
 
 
 def test_worked_example_needs_name_and_numbers(tmp_path):
@@ -240,7 +240,7 @@ def test_every_rule_names_only_quantities_of_its_kind():
         assert used and used <= set(worked[kind]), (row.key, used - set(worked[kind]))
         ruled.append(row.key)
     assert not any(b in ("mirror", "eccii") for b, _ in ruled)
-    assert len(ruled) == 32
+    assert len(ruled) == 38          # issue 27: f0_read, q_read, three read gains, response_dev
 
 
 def test_quantities_units():

@@ -203,7 +203,9 @@ def test_datasheet_from_table(tmp_path):
                      "mirror,mirror_ratio,tt,-,1.9 .. 2.1,2.0,,pass\n")
     out = views.datasheet("eccii", table=table, out=tmp_path / "datasheet.md")
     md = out.read_text()
-    assert re.search(r"^\| rx \| ohm \| 50 \| 89 \| 146 \| tt, slow, fast \| <= 150 ohm \| - \| pass \|$", md, re.M)
+    # the row, then its definition (limits.yaml measures) and its second measurement
+    assert re.search(r"^\| rx \| ohm \| 50 \| 89 \| 146 \| tt, slow, fast \| <= 150 ohm \| - \| pass \| "
+                     r"dvx/dix at X \(DC step\) \| [^|]+ \|$", md, re.M)
     assert "mirror_ratio" not in md
     for p in ("`y`", "`x`", "`z`", "`ia`", "`ib`", "`vdd`", "`vss`"):
         assert p in md

@@ -209,11 +209,16 @@ def rc_values(corners, d) -> dict:
 AC_CMD = "ac dec 15 20k 200meg"     # the worked 1 MHz section: 0.02 f0 .. 200 f0
 
 
-def ac_cmd(f0: float) -> str:
+def ac_cmd(f0: float, q: float = 0.707) -> str:
     """AC sweep of a section at f0: from 0.02 f0 (the LP fit band starts at 0.05 f0) to
-    200 MHz, past the conveyors' own poles (the same sweep as AC_CMD at f0 = 1 MHz)."""
+    200 MHz, past the conveyors' own poles (the same sweep as AC_CMD at f0 = 1 MHz, Q <=
+    1). The outputs are read without a model (evas.measure.read_section: phase -90 deg,
+    BP peak and -3 dB width on a cubic through the points), which needs about 15 Q points
+    a decade: at 15 a decade Q 5 reads 17 % low, at 75 within 0.1 % (synthetic, exact
+    biquad; tests/test_read.py)."""
     start = min(20e3, 0.02 * f0)
-    return AC_CMD if start == 20e3 else f"ac dec 15 {start:.6g} 200meg"
+    n = max(15, math.ceil(15 * q))
+    return AC_CMD if (start == 20e3 and n == 15) else f"ac dec {n} {start:.6g} 200meg"
 
 
 def thd_freq(f0: float) -> float:
@@ -271,6 +276,41 @@ def _fit(p, d, f0_guess):
     if prim != "hp":
         r["g_hp"] = (abs(ms.at_freq(f, a["i(vhp)"], f3)) / abs(hp_[0]) / lead
                      if used.get("hp", 1.0) > 0 else math.nan)
+    r["read"] = read_outputs(a, d)
+    return r
+
+
+def read_outputs(a, d) -> dict:
+    """The section's figures as a user reads them at its used outputs (issue 27; evas.
+    measure.read_section: LP phase -90 deg, BP peak and -3 dB width, passband gains, no
+    model), plus what the fit does not show: response_dev (worst |dB| against the spec's
+    ideal biquad from f0/10 to 3 f0), hf_peak (worst out-of-band level, 3 f0..100 MHz, over
+    each output's passband) and lp_rejection_10f0."""
+    f = a["frequency"].real
+    used = d.get("gains", {})
+    outs = {k: a[f"i(v{k})"] for k in ("lp", "bp", "hp") if used.get(k, 1.0) > 0}
+    r = ms.read_section(f, **outs)
+    f0 = d["f0"]
+    band = (f >= f0 / 10) & (f <= 3 * f0)
+    ideal = dict(zip(("lp", "bp", "hp"), ms._biquad_terms(f[band], f0, d["q"])))
+    dev, hf = [], []
+    ref = {"lp": r["g_lp"], "bp": r["g_bp"], "hp": r["g_hp"]}
+    oob = (f >= 3 * f0) & (f <= 100e6)
+    for k, h in outs.items():
+        g = used.get(k, 1.0)
+        # the largest |deviation| and the largest out-of-band level between the sweep's
+        # points too (measure.peak: on the cubic through them), not only at a point
+        dv = np.abs(20 * np.log10(np.abs(h[band]) / (g * np.abs(ideal[k]))))
+        edges = [abs(20 * math.log10(ms.mag_at(f, h, fe) / (g * abs(ms._biquad_terms(
+            np.array([fe]), f0, d["q"])[("lp", "bp", "hp").index(k)][0])))) for fe in (f0 / 10, 3 * f0)]
+        dev.append(max(20 * math.log10(ms.peak(f[band], 10 ** (dv / 20))[1]), *edges))
+        if math.isfinite(ref[k]) and ref[k] > 0 and oob.any():
+            hf.append(float(20 * math.log10(ms.peak(f, h, lo=3 * f0, hi=100e6)[1] / ref[k])))
+    r["response_dev"] = max(dev) if dev else math.nan
+    r["hf_peak"] = max(hf) if hf else math.nan
+    r["hf_peak_by"] = dict(zip([k for k in outs if math.isfinite(ref[k])], hf))
+    r["lp_rejection_10f0"] = (20 * math.log10(r["g_lp"] / ms.mag_at(f, outs["lp"], 10 * f0))
+                              if "lp" in outs and 10 * f0 <= f[-1] else math.nan)
     return r
 
 
@@ -286,10 +326,13 @@ def _strip(pts):
 def run_ac(corners, d, libs, points_fn, tag, klu=None):
     net = _ac_net(d, libs, klu=klu)
     # the op of the supply current only at point 0 (an ac solves its own op anyway)
-    an = [sim.Analysis("op", ["i(vdd)"], "op", frozenset({0})), sim.Analysis(ac_cmd(d["f0"]), AC_SAVE, "ac")]
+    an = [sim.Analysis("op", ["i(vdd)"], "op", frozenset({0})), sim.Analysis(ac_cmd(d["f0"], d["q"]), AC_SAVE, "ac")]
     pts = {c.name: points_fn(c) for c in corners}
     res = sim.run_corners(corners, net, lambda c: _strip(pts[c.name]), an, tag)
     return {c.name: (pts[c.name], res[c.name]) for c in corners}
+
+
+NOTCH_POINTS = 301          # the notch sweep: 0.5-2 f0 in 0.005 f0 steps
 
 
 def notch_min(f, h):
@@ -346,7 +389,7 @@ def vcm_rows(corners, d, libs, codes: dict, fits: dict) -> list[Measurement]:
     vcm an ideal source holds at vdd/2."""
     from . import biquad_bias as bb
     cl = [c for c in corners if c.name in codes and fits.get(c.name)]
-    an = [sim.Analysis(ac_cmd(d["f0"]), AC_SAVE, "ac")]
+    an = [sim.Analysis(ac_cmd(d["f0"], d["q"]), AC_SAVE, "ac")]
     base, cmp_ = top_net(d, libs), top_net(d, libs, ideal_vcm=True)
 
     def net(c):
@@ -388,6 +431,9 @@ def fit_or_none(p, d, target=None):
     need = ("f0", "q") + (("g_lp",) if d.get("gains", {}).get("lp", 1.0) > 0 else ())
     if not all(math.isfinite(f[k]) for k in need):
         return None, "no fit: nan in the fitted values"
+    if not all(math.isfinite(f["read"][k]) for k in need):
+        return None, "no reading: " + ", ".join(k for k in need if not math.isfinite(f["read"][k])) + \
+            " not found at the outputs (no -90 deg phase, no BP peak or no -3 dB points in the sweep)"
     return f, None
 
 
@@ -395,7 +441,7 @@ def trim_corners(corners, d, net, tag, max_meas=None):
     """The tester's trim (biquad_bias.tester_trim) at each corner, corners in parallel:
     {corner: TrimResult}."""
     from . import biquad_bias as bb
-    an = [sim.Analysis(ac_cmd(d["f0"]), AC_SAVE, "ac")]
+    an = [sim.Analysis(ac_cmd(d["f0"], d["q"]), AC_SAVE, "ac")]
     step = [0]
     byname = {c.name: c for c in corners}
 
@@ -500,7 +546,7 @@ def tune_ends(corners, d, net, T: dict, first: dict, tag: str) -> dict:
     mapping with the last measured state of each end."""
     from . import biquad_bias as bb
     state = {c: dict(v) for c, v in first.items()}
-    an = [sim.Analysis(ac_cmd(d["f0"]), AC_SAVE, "ac")]
+    an = [sim.Analysis(ac_cmd(d["f0"], d["q"]), AC_SAVE, "ac")]
     ends = {"tmin": (d["f0_min"], -1), "tmax": (d["f0_max"], +1)}
     for step in range(1, TUNE_MEAS):
         todo = {}
@@ -553,7 +599,13 @@ def run(corners, form, fault=None, eccii_override=None, n_mc=None):
     has_lp = d["gains"].get("lp", 0) > 0
     has_notch = has_lp and d["gains"].get("hp", 0) > 0
     amp = analysis.LINEAR_FRACTION * d["ia"]
-    an = [sim.Analysis("op", ["i(vdd)"], "op", frozenset({0})), sim.Analysis(ac_cmd(target), AC_SAVE, "ac")]
+    an = [sim.Analysis("op", ["i(vdd)"], "op", frozenset({0})), sim.Analysis(ac_cmd(target, d["q"]), AC_SAVE, "ac")]
+    if has_notch:
+        # the notch read on its own dense sweep (0.5 % steps over 0.5-2 f0) in the trimmed
+        # state: on the 15-a-decade sweep a deep zero falls between points (issue 27: the
+        # transient pair read 38.9 dB where that sweep read 35.7)
+        an.append(sim.Analysis(f"ac lin {NOTCH_POINTS} {0.5 * target:.6g} {2 * target:.6g}",
+                               ["i(vlp)", "i(vhp)"], "acn", frozenset({0})))
     pts = {n: pass2_points(d, t) for n, t in T.items()}
     live = [c for c in corners if c.name in T]
     with ThreadPoolExecutor(2) as ex:
@@ -599,6 +651,27 @@ def run(corners, form, fault=None, eccii_override=None, n_mc=None):
         note = tr.note()
         M("f0", c.name, nom["f0"] / 1e6 if ok else nan, "MHz", ok, note)
         M("q", c.name, nom["q"] if ok else nan, "", ok, "trimmed state")
+        # ---- as read at the pins (issue 27): the figures the trim sets, and what the fit hid
+        rd = nom["read"] if ok else {}
+        fitnote = (f"fit: f0 {nom['f0'] / 1e6:.4f} MHz, Q {nom['q']:.4f} (parasitic pair "
+                   f"{nom['fp'] / 1e6:.2f} MHz, Q {nom['qp']:.2f})") if ok else note
+        for name, key, sc, unit, how in (
+                ("f0_read", "f0", 1e-6, "MHz", "LP phase -90 deg" if has_lp else "BP peak"),
+                ("q_read", "q", 1.0, "", "BP peak / -3 dB width" if d["gains"].get("bp", 0) > 0
+                 else "|LP(f0)| / |LP(DC)|"),
+                ("lp_gain_read", "g_lp", 1.0, "", "|LP| at 0.02 f0"),
+                ("bp_gain_read", "g_bp", 1.0, "", "|BP| at its peak"),
+                ("hp_gain_read", "g_hp", 1.0, "", "|HP(3 f0)| / ideal |s^2/D|")):
+            v = rd.get(key, nan) * sc
+            M(name, c.name, v, unit, ok and math.isfinite(v),
+              f"{how}; {fitnote}" + (f"; BP peak at {rd['f_bp_peak'] / 1e6:.4f} MHz" if key == "f0" and "f_bp_peak" in rd else ""))
+        v = rd.get("response_dev", nan)
+        M("response_dev", c.name, v, "dB", ok and math.isfinite(v), "used outputs against the spec's ideal biquad, f0/10..3 f0")
+        v = rd.get("hf_peak", nan)
+        M("hf_peak", c.name, v, "dB", ok and math.isfinite(v),
+          "3 f0..100 MHz over passband: " + " ".join(f"{k.upper()} {x:+.1f}" for k, x in rd.get("hf_peak_by", {}).items()))
+        v = rd.get("lp_rejection_10f0", nan)
+        M("lp_rejection_10f0", c.name, v, "dB", ok and math.isfinite(v), "|LP(0.02 f0)| / |LP(10 f0)|")
         tl = {k: get(k) for k in ("tmin", "tmax")}
 
         def point(name):
@@ -687,11 +760,9 @@ def run(corners, form, fault=None, eccii_override=None, n_mc=None):
         # notch: LP + HP at w0 vs DC
         if ok and has_notch:
             a = nom_pr["ac"]
-            f = a["frequency"].real
-            notch = a["i(vlp)"] + a["i(vhp)"]
-            dc = abs(notch[0])
-            win = (f > 0.5 * target) & (f < 2.0 * target)
-            fz, nmin = notch_min(f[win], notch[win])
+            dc = abs(a["i(vlp)"][0] + a["i(vhp)"][0])
+            an_ = nom_pr["acn"]
+            fz, nmin = notch_min(an_["frequency"].real, an_["i(vlp)"] + an_["i(vhp)"])
             M("notch_depth", c.name, 20 * math.log10(dc / nmin), "dB", True, f"notch at {fz / 1e6:.3f} MHz")
         elif has_notch:
             M("notch_depth", c.name, nan, "dB", False)
@@ -829,7 +900,10 @@ def area_estimate(d) -> float:
 
 MC_FIGURES = {"f0": ("f0", "MHz"), "q": ("q", ""), "lp_gain": ("lp_gain", ""),
               "bp_gain": ("bp_gain", ""), "hp_gain": ("hp_gain", ""), "kb0_trim": ("kb0_trim", ""),
-              **{f"{b}_code": (f"{b}_code", "") for b in ("ktr", "kb1", "ka0", "ka1", "ka2")}}
+              **{f"{b}_code": (f"{b}_code", "") for b in ("ktr", "kb1", "ka0", "ka1", "ka2")},
+              # as read at the pins (issue 27): the figures the trim sets
+              **{n: (n, u) for n, u in (("f0_read", "MHz"), ("q_read", ""), ("lp_gain_read", ""),
+                                        ("bp_gain_read", ""), ("hp_gain_read", ""))}}
 _MC_SETUP = {}
 
 
@@ -851,7 +925,7 @@ def mc_figures(seeds):
     d, libs = _mc_setup()
     c = cs.mc_corner()
     net = top_net(d, libs)(c)
-    an = [sim.Analysis(ac_cmd(d["f0"]), AC_SAVE, "ac")]
+    an = [sim.Analysis(ac_cmd(d["f0"], d["q"]), AC_SAVE, "ac")]
     step = [0]
 
     def measure(codes):
@@ -870,6 +944,8 @@ def mc_figures(seeds):
         f = r.fit
         rec = dict(seed=s, ok=r.ok, f0=f["f0"] / 1e6, q=f["q"], lp_gain=f["g_lp"], bp_gain=f["g_bp"],
                    hp_gain=f["g_hp"], kb0_trim=r.codes["ktr"] / bb.NU, measurements=r.measurements,
+                   f0_read=f["read"]["f0"] / 1e6, q_read=f["read"]["q"], lp_gain_read=f["read"]["g_lp"],
+                   bp_gain_read=f["read"]["g_bp"], hp_gain_read=f["read"]["g_hp"],
                    settled=r.settled, f0_untrimmed=r.untrimmed["f0"] / 1e6 if r.untrimmed else math.nan,
                    **{f"{b}_code": v for b, v in r.codes.items()})
         if r.error:
@@ -932,17 +1008,20 @@ def dnl_rows(corners, d, libs) -> list[Measurement]:
             pts.append(dict(code=0, _alter={f"vb{i}": f"dc={mc.vdd if i == j else 0}" for i in range(bb.NB)}))
             sd.append(s)
     b = sim.run_batch(mc, net(mc), pts, an, "biquad_dac_mc", seeds=sd)
-    worst, bad = 0.0, 0
+    worst, bad, wseed = 0.0, 0, None
     for i, s in enumerate(seeds):
         ps = b.points[i * (bb.NB + 1):(i + 1) * (bb.NB + 1)]
         if not all(p.ok for p in ps):
             bad += 1
             continue
         cur = [p["op"]["i(vout)"][0].real for p in ps]
-        worst = max(worst, bb.bit_dnl(cur[1:], cur[0]))
+        v = bb.bit_dnl(cur[1:], cur[0])
+        if v > worst:
+            worst, wseed = v, s
     out.append(Measurement("biquad", "mc_dac_dnl", "mc", worst if not bad else math.nan, "LSB", not bad,
                            f"worst of {nmc} mismatch instances at 1.08 V, every code from the bit currents"
-                           + (f"; {bad} instances failed" if bad else "")))
+                           + (f"; {bad} instances failed" if bad else ""),
+                           {"seed": wseed}))       # the instance that sets it (its pair re-draws it)
     return out
 
 

@@ -156,11 +156,19 @@ def _clamp(c: float) -> int:
     return int(min(CODE_MAX, max(0, round(c))))
 
 
+def read(fit: dict) -> dict:
+    """The figures the tester trims on: those read at the pins (issue 27: LP phase -90 deg,
+    BP -3 dB width, passband gains; `fit["read"]`, evas.blocks.biquad.read_outputs), or the
+    fitted ones where a measurement carries no reading."""
+    return fit.get("read", fit)
+
+
 def next_codes(codes: dict, fit: dict, d: dict) -> dict:
-    """The tester's next codes from one measured response (fitted f0, Q and gains), each
-    from the hand law of its coefficient: w0 ~ t (ktr), Q ~ 1/kb1, LP = ka0/kb0,
+    """The tester's next codes from one measured response (f0, Q and gains as read at the
+    pins), each from the hand law of its coefficient: w0 ~ t (ktr), Q ~ 1/kb1, LP = ka0/kb0,
     BP = ka1/kb1 (ka1 follows kb1), HP ~ ka2. A figure the section has no output for is
     not trimmed."""
+    fit = read(fit)
     g = d.get("gains", {})
     c = dict(codes)
     c["ktr"] = _clamp(codes["ktr"] * d["f0"] / fit["f0"])
@@ -175,7 +183,8 @@ def next_codes(codes: dict, fit: dict, d: dict) -> dict:
 
 
 def miss(fit: dict, d: dict) -> float:
-    """Worst relative distance of a measured state from the targets (f0, Q, gains)."""
+    """Worst relative distance of a measured state from the targets (f0, Q, gains as read)."""
+    fit = read(fit)
     g = d.get("gains", {})
     errs = [abs(fit["f0"] / d["f0"] - 1), abs(fit["q"] / d["q"] - 1)]
     for k in ("lp", "bp", "hp"):

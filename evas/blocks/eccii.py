@@ -395,13 +395,20 @@ def run_mc(fault=None, sizing=None, n=None, tag="eccii_mc") -> list[Measurement]
     for f in GAIN_FIGURES.values():
         errs = [r[f] for r in good]
         within = sum(e <= 5.0 for e in errs)
+        worst, best = max(good, key=lambda r: r[f]), min(good, key=lambda r: r[f])
         out.append(Measurement(BLOCK, "mc_" + f, "mc", max(errs), "%", True,
                                note + f"; {within}/{n} within 5 %, mean {np.mean(errs):.2f} %",
-                               {"mean": float(np.mean(errs)), "std": float(np.std(errs))}))
+                               {"mean": float(np.mean(errs)), "std": float(np.std(errs)),
+                                # the instance that sets the row and the best one (their
+                                # seeds re-draw them: evas/blocks/eccii_pairs.py)
+                                "seed": worst["seed"], "best": best[f], "best_seed": best["seed"]}))
     ns = [r["mirror_n"] for r in good]
-    nworst = max(ns, key=lambda v: abs(v - N_OUT))
+    wr = max(good, key=lambda r: abs(r["mirror_n"] - N_OUT))
+    br = min(good, key=lambda r: abs(r["mirror_n"] - N_OUT))
+    nworst = wr["mirror_n"]
     out.append(Measurement(BLOCK, "mc_mirror_n", "mc", nworst, "", True, note,
-                           {"mean": float(np.mean(ns)), "std": float(np.std(ns))}))
+                           {"mean": float(np.mean(ns)), "std": float(np.std(ns)),
+                            "seed": wr["seed"], "best": br["mirror_n"], "best_seed": br["seed"]}))
     return out
 
 

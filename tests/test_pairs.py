@@ -1,0 +1,91 @@
+"""Every figure of the eccii and biquad tables has a second, independent measurement
+(evas.pairs, issue 27): the pair agrees within its stated tolerance, each error kind
+planted in the row (x2, a half, a swapped sign or edge, min for max) disagrees, and a row
+without a pair stands in specs/gaps.yaml as `kind: not_built`, item `second_<parameter>`
+(an entry whose row has its pair is stale)."""
+from __future__ import annotations
+
+import math
+
+import pytest
+
+from evas import gaps, limits, pairs
+
+BLOCKS = ("eccii", "biquad")
+
+
+@pytest.fixture(scope="module")
+def table():
+    """{block: [pair rows]} from reports/<block>/pairs.csv, written by CI's `pairs` steps
+    (`evas pairs --block B`); measured here when a file is missing."""
+    out = {}
+    for b in BLOCKS:
+        rows = pairs.read(b)
+        if not rows:
+            pairs.run(b)
+            rows = pairs.read(b)
+        out[b] = rows
+    return out
+
+
+def _f(x):
+    return float(x) if x not in ("", None) else math.nan
+
+
+@pytest.mark.parametrize("block", BLOCKS)
+def test_every_row_has_its_pair_or_stands_in_the_gaps_list(table, block):
+    have = {p["parameter"] for p in table[block]}
+    listed = {m.item[len(pairs.ITEM_PREFIX):] for m in gaps.not_built()
+              if m.block == block and m.item.startswith(pairs.ITEM_PREFIX)}
+    rows = {r.parameter for r in limits.rows_for(block)}
+    assert sorted(rows - have - listed) == [], "rows with neither a pair nor a gaps entry"
+    assert sorted(listed & have) == [], "gaps entries whose row now has its pair (stale)"
+    assert sorted(listed - rows) == [], "gaps entries naming no row of the table"
+
+
+@pytest.mark.parametrize("block", BLOCKS)
+def test_every_pair_agrees(table, block):
+    bad = [f"{p['parameter']}@{p['corner']}: {p['row']} vs {p['second']} (tol {p['tol']}; {p['method']})"
+           for p in table[block] if p["agree"] != "yes"]
+    assert bad == []
+
+
+@pytest.mark.parametrize("block", BLOCKS)
+def test_every_planted_error_disagrees(table, block):
+    import json
+    caught, missed = 0, []
+    for p in table[block]:
+        pr = pairs.Pair(block, p["parameter"], p["corner"], _f(p["row"]), _f(p["second"]), _f(p["tol"]))
+        plants = json.loads(p["planted"])
+        # x2 and a half are planted in every row its pair resolves (|row| > tol); a row
+        # within its pair's resolution of zero carries the error that changes its verdict
+        need = {"x2", "half"} if abs(pr.row) > pr.tol else set()
+        assert need <= set(plants) and plants, f"{p['parameter']}: planted {sorted(plants)}, needs {sorted(need)}"
+        for kind, v in plants.items():
+            if pr.agrees(row=v):
+                missed.append(f"{p['parameter']}@{p['corner']} {kind}: {v}")
+            else:
+                caught += 1
+    assert missed == [] and caught > 0
+
+
+# ---------------------------------------------------------------- the gate itself
+def test_pair_gate_just_inside_and_just_past():
+    p = pairs.Pair("biquad", "f0_read", "tt", 1.000, 1.004, 0.005)
+    assert p.agrees()
+    assert p.agrees(row=1.004 + 0.00499)
+    assert not p.agrees(row=1.004 + 0.00501)
+    assert not p.agrees(row=1.004 - 0.00501)
+    assert not pairs.Pair("biquad", "f0_read", "tt", math.nan, 1.0, 0.005).agrees()
+    assert not pairs.Pair("biquad", "f0_read", "tt", 1.0, math.nan, 0.005).agrees()
+
+
+def test_tolerance_is_a_fraction_of_the_window_and_below_the_row():
+    # f0_read 0.98..1.02: 1/8 of the window is 0.005
+    assert pairs.tolerance("biquad", "f0_read", 1.0, 0.125) == pytest.approx(0.005)
+    # a one-sided row: the limit's size; capped at a quarter of a small row
+    assert pairs.tolerance("biquad", "thd", 1.0, 0.05) == pytest.approx(0.1)
+    assert pairs.tolerance("biquad", "thd", 0.2, 0.5) == pytest.approx(0.05)
+    t = pairs.tolerance("biquad", "thd", 0.2, 0.5)
+    p = pairs.Pair("biquad", "thd", "tt", 0.2, 0.2, t, planted=pairs.standard_plants(0.2, signed=True))
+    assert all(not p.agrees(row=v) for v in p.planted.values())

@@ -87,6 +87,25 @@ the table's limits, units and directions, the specs and `specs/corners.yaml` (th
 corner sections and pairs, supplies, temperatures, Monte Carlo count, seed and floor, the
 post-layout corners and the parasitic corner) against its numbers.
 
+**Definitions: read at the pins, fitted, and a second measurement** (issue 27). Each row's
+definition is its `measures` text in `specs/limits.yaml`, printed beside it in the block's
+datasheet. The biquad's `f0_read`, `q_read` and `*_gain_read` are what a user with a network
+analyser reads at the block's outputs without a model (`evas.measure.read_section`: LP
+phase -90 deg from its DC phase, BP peak over its -3 dB width, LP passband at 0.02 f0, BP at
+its peak, HP at 3 f0 against the ideal HP there; the sweep carries max(15, 15 Q) points a
+decade); the tester's trim sets the codes on these. The locked `f0`, `q` and `*_gain` rows
+are the fitted biquad coefficients (a biquad times a free second-order parasitic factor,
+`measure.fit_section`), kept and gated beside them. `response_dev`, `hf_peak` and
+`lp_rejection_10f0` hold what the fit hid (the deviation from the spec's ideal biquad over
+f0/10..3 f0, the out-of-band peak to 100 MHz, the LP rejection a decade up). Every eccii
+and biquad row has a second measurement by another bench or method (`evas pairs --block
+B`, `make pairs BLOCK=B`, CI steps `pairs eccii` and `pairs biquad`; `reports/<B>/pairs.csv`
+with row, second, stated tolerance, method and the error kinds planted: x2, a half, a
+swapped sign or edge, min for max), e.g. the biquad's AC rows against a plain ngspice deck
+of `biquad_top` at the reported codes read by ngspice's own `.meas`; a row without one
+stands in the gaps list as `not_built`, item `second_<parameter>`
+(`tests/test_pairs.py`).
+
 ## Commands
 
 ```
@@ -94,6 +113,7 @@ evas validate SPEC          # exit 0 or 2 with 'field: reason'
 evas hand SPEC [--json]     # hand analysis, strict JSON (an open resistor is null; cascade: key H; S/H: ktc_noise_uV)
 evas check [--block B] [--form short|full] [--fault NAME]   # the worked examples; NAME from the fault registry, else exit 2
 evas check --spec SPEC      # the block sized for SPEC against SPEC's own limits -> reports/<spec name>/
+evas pairs --block B        # second measurement of every figure of B (eccii, biquad) -> reports/B/pairs.csv; exit 1 if a pair disagrees
 evas yield --block B -n N   # exit 1 below the block's yield limit; resumes saved runs, re-runs failed ones
 evas size SPEC [--no-refine | --first-cut]   # make size [SPEC=...]
 evas signoff-spec SPEC      # make signoff SPEC=...: layout, DRC, LVS, extraction, post-layout rows of the sized section

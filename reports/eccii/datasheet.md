@@ -10,25 +10,25 @@ Symbol: `cells/eccii/eccii.sym` (xschem, kit `sg13g2_pr` devices inside).
 
 ## Specification
 
-min/typ/max over the measured corners (typ = tt); the brief's figure and the limit beside each row; status is the worst over corners.
+min/typ/max over the measured corners (typ = tt); the brief's figure and the limit beside each row; status is the worst over corners. *Definition* is how the row is measured (`specs/limits.yaml` measures: `*_read` rows are read at the pins as a user with a network analyser reads them, without a model; `f0`, `q` and the `*_gain` rows are the fitted biquad coefficients, kept and gated beside them); *second* is the same figure at tt (or on the MC instance) by another bench or method (`evas pairs`, `reports/eccii/pairs.csv`).
 
-| parameter | unit | min | typ (tt) | max | corners | limit | brief | status |
-|---|---|---|---|---|---|---|---|---|
-| gain_err_k0p5 | % | 0.4909 | 0.5723 | 2.103 | tt, slow, fast | <= 5 % | gain error within 5% | pass |
-| gain_err_k1 | % | 0.2375 | 0.2375 | 1.915 | tt, slow, fast | <= 5 % | gain error within 5% | pass |
-| gain_err_k2 | % | 0.2384 | 1.84 | 3.897 | tt, slow, fast | <= 5 % | gain error within 5% | pass |
-| mirror_n |  | 2.007 | 2.008 | 2.009 | tt, slow, fast | 1.9 .. 2.1 | output mirror keeps n = 2 | pass |
-| supply_current | uA | 233.9 | 239.7 | 245.1 | tt, slow, fast | <= 250 uA | each conveyor draws at most 250 uA | pass |
-| bw_3db | MHz | 21.8 | 25.54 | 30.77 | tt, slow, fast | >= 20 MHz | - | pass |
-| vgain_yx |  | 1.001 | 1.001 | 1.001 | tt, slow, fast | 0.98 .. 1.02 | - | pass |
-| offset_yx | mV | -0.03573 | -0.007244 | -0.005534 | tt, slow, fast | -10 .. 10 mV | - | pass |
-| rx | Ohm | 53.1 | 92.25 | 149 | tt, slow, fast | <= 150 Ohm | - | pass |
-| rz | MOhm | 2.636 | 2.741 | 2.741 | tt, slow, fast | >= 1 MOhm | - | pass |
-| thd | % | 0.5969 | 0.6968 | 0.7372 | tt, slow, fast | <= 2 % | THD stays below 2% at the largest input current set by hand analysis | pass |
-| mc_gain_err_k1 | % | 6.812 | – | 6.812 | mc | <= 5 % | gain error within 5% | **fail** |
-| mc_gain_err_k0p5 | % | 6.848 | – | 6.848 | mc | <= 5 % | k is tunable from 0.5 to 2, with gain error within 5% | **fail** |
-| mc_gain_err_k2 | % | 7.765 | – | 7.765 | mc | <= 5 % | k is tunable from 0.5 to 2, with gain error within 5% | **fail** |
-| mc_mirror_n |  | 2.081 | – | 2.081 | mc | 1.9 .. 2.1 | output mirror keeps n = 2 | pass |
+| parameter | unit | min | typ (tt) | max | corners | limit | brief | status | definition | second |
+|---|---|---|---|---|---|---|---|---|---|---|
+| gain_err_k0p5 | % | 0.4909 | 0.5723 | 2.103 | tt, slow, fast | <= 5 % | gain error within 5% | pass | /diz/dix / k - 1/ in %, +-2 uA DC step at X, k = IB/IA = 0.5, Y and Z at 0.6 V | 0.572258 (agrees, tol 0.1): AC 100 Hz iz/ix (1 A into X) at ix = 0, +-2 uA, Simpson mean (pairs_ss), k = 0.5 |
+| gain_err_k1 | % | 0.2375 | 0.2375 | 1.915 | tt, slow, fast | <= 5 % | gain error within 5% | pass | as gain_err_k0p5 at k = 1 | 0.237591 (agrees, tol 0.0594): AC 100 Hz iz/ix (1 A into X) at ix = 0, +-2 uA, Simpson mean (pairs_ss), k = 1 |
+| gain_err_k2 | % | 0.2384 | 1.84 | 3.897 | tt, slow, fast | <= 5 % | gain error within 5% | pass | as gain_err_k0p5 at k = 2 | 1.84021 (agrees, tol 0.1): AC 100 Hz iz/ix (1 A into X) at ix = 0, +-2 uA, Simpson mean (pairs_ss), k = 2 |
+| mirror_n |  | 2.007 | 2.008 | 2.009 | tt, slow, fast | 1.9 .. 2.1 | output mirror keeps n = 2 | pass | output mirror ratio n from the Z current of each mirror half (DC) | 2.00752 (agrees, tol 0.002): DC ratio of output-mirror terminal currents, 0 V ammeters in the source leads, op at ix = 0 (pairs_ss), k = 1 |
+| supply_current | uA | 233.9 | 239.7 | 245.1 | tt, slow, fast | <= 250 uA | each conveyor draws at most 250 uA | pass | supply current from vdd plus the IA/IB references, worst of k = 0.5/1/2 (op) | 239.747 (agrees, tol 2.5): mean vdd current over the last period of the 1 MHz 0.5 IA sine transient (pairs_tran), worst of k, polarity |
+| bw_3db | MHz | 21.8 | 25.54 | 30.77 | tt, slow, fast | >= 20 MHz | - | pass | -3 dB frequency of iz/ix (AC), X loaded by 15 kOhm to 0.6 V | 25.4162 (agrees, tol 1): spectrum of the 0.5 uA step response (FFT d iz / FFT d ix), -3 dB point (pairs_tran), worst of k, polarity |
+| vgain_yx |  | 1.001 | 1.001 | 1.001 | tt, slow, fast | 0.98 .. 1.02 | - | pass | dvx/dvy (DC, +-small step at Y) | 1.00078 (agrees, tol 0.0008): AC 100 Hz vx/vy at vy = VCM, +-50 mV, Simpson mean (pairs_ss) |
+| offset_yx | mV | -0.03573 | -0.007244 | -0.005534 | tt, slow, fast | -10 .. 10 mV | - | pass | vx - vy at vy = 0.6 V (op), mV | -0.00724438 (agrees, tol 0.00181): DC sweep of vy: vy where vx = VCM, times dvx/dvy (pairs_ss) |
+| rx | Ohm | 53.1 | 92.25 | 149 | tt, slow, fast | <= 150 Ohm | - | pass | dvx/dix at X (DC step) | 92.2475 (agrees, tol 1.5): AC 100 Hz v(x) for 1 A into X at ix = 0, +-2 uA, Simpson mean (pairs_ss), k = 1 |
+| rz | MOhm | 2.636 | 2.741 | 2.741 | tt, slow, fast | >= 1 MOhm | - | pass | dvz/diz at Z (DC step of vz) | 2.74049 (agrees, tol 0.02): AC 100 Hz 1/iz for 1 V at Z at vz = VCM, +-50 mV, Simpson mean (pairs_ss), k = 1 |
+| thd | % | 0.5969 | 0.6968 | 0.7372 | tt, slow, fast | <= 2 % | THD stays below 2% at the largest input current set by hand analysis | pass | THD of iz for a 1 MHz sine ix of 0.5 IA peak (transient, 9 harmonics) | 0.695805 (agrees, tol 0.1): ngspice fourier of iz over the last period, THD of harmonics 2..9 (pairs_tran), worst of k, polarity |
+| mc_gain_err_k1 | % | 5.118 | – | 5.118 | mc | <= 5 % | gain error within 5% | **fail** | worst /gain error at k = 1/ of the 40 fixed-seed mismatch runs at 1.08 V | 5.11773 (agrees, tol 0.1): AC 100 Hz iz/ix (1 A into X) at ix = 0, +-2 uA, Simpson mean (pairs_ss), k = 1, mismatch seed 12365 |
+| mc_gain_err_k0p5 | % | 5.43 | – | 5.43 | mc | <= 5 % | k is tunable from 0.5 to 2, with gain error within 5% | **fail** | worst /gain error at k = 0.5/ of the 40 fixed-seed mismatch runs at 1.08 V | 5.43023 (agrees, tol 0.1): AC 100 Hz iz/ix (1 A into X) at ix = 0, +-2 uA, Simpson mean (pairs_ss), k = 0.5, mismatch seed 12367 |
+| mc_gain_err_k2 | % | 7.136 | – | 7.136 | mc | <= 5 % | k is tunable from 0.5 to 2, with gain error within 5% | **fail** | worst /gain error at k = 2/ of the 40 fixed-seed mismatch runs at 1.08 V | 7.13633 (agrees, tol 0.1): AC 100 Hz iz/ix (1 A into X) at ix = 0, +-2 uA, Simpson mean (pairs_ss), k = 2, mismatch seed 12365 |
+| mc_mirror_n |  | 1.927 | – | 1.927 | mc | 1.9 .. 2.1 | output mirror keeps n = 2 | pass | worst n of the 40 fixed-seed mismatch runs at 1.08 V | 1.92688 (agrees, tol 0.002): DC ratio of output-mirror terminal currents, 0 V ammeters in the source leads, op at ix = 0 (pairs_ss), k = 1, mismatch seed 12365 |
 
 ## Figures
 

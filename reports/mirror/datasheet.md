@@ -8,12 +8,12 @@ From `cells/mirror/mirror.cdl` (in subckt order): `d`, `o`, `vss`.
 
 ## Specification
 
-min/typ/max over the measured corners (typ = tt); the brief's figure and the limit beside each row; status is the worst over corners.
+min/typ/max over the measured corners (typ = tt); the brief's figure and the limit beside each row; status is the worst over corners. *Definition* is how the row is measured (`specs/limits.yaml` measures: `*_read` rows are read at the pins as a user with a network analyser reads them, without a model; `f0`, `q` and the `*_gain` rows are the fitted biquad coefficients, kept and gated beside them); *second* is the same figure at tt (or on the MC instance) by another bench or method (`evas pairs`, `reports/mirror/pairs.csv`).
 
-| parameter | unit | min | typ (tt) | max | corners | limit | brief | status |
-|---|---|---|---|---|---|---|---|---|
-| mirror_ratio |  | 2.019 | 2.041 | 2.067 | tt, slow, fast | 1.9 .. 2.1 | - | pass |
-| mirror_vin | V | 0.3606 | 0.3867 | 0.4163 | tt, slow, fast | 0.2 .. 0.7 V | - | pass |
+| parameter | unit | min | typ (tt) | max | corners | limit | brief | status | definition | second |
+|---|---|---|---|---|---|---|---|---|---|---|
+| mirror_ratio |  | 2.019 | 2.041 | 2.067 | tt, slow, fast | 1.9 .. 2.1 | - | pass | /I(out)//Iref at Iref = 10 uA, output held at 0.45 V (op) |  |
+| mirror_vin | V | 0.3606 | 0.3867 | 0.4163 | tt, slow, fast | 0.2 .. 0.7 V | - | pass | diode voltage V(d) at Iref = 10 uA (op) |  |
 
 ## Figures
 

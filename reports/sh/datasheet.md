@@ -10,19 +10,19 @@ Symbol: `cells/sh/sh.sym` (xschem, kit `sg13g2_pr` devices inside).
 
 ## Specification
 
-min/typ/max over the measured corners (typ = tt); the brief's figure and the limit beside each row; status is the worst over corners.
+min/typ/max over the measured corners (typ = tt); the brief's figure and the limit beside each row; status is the worst over corners. *Definition* is how the row is measured (`specs/limits.yaml` measures: `*_read` rows are read at the pins as a user with a network analyser reads them, without a model; `f0`, `q` and the `*_gain` rows are the fitted biquad coefficients, kept and gated beside them); *second* is the same figure at tt (or on the MC instance) by another bench or method (`evas pairs`, `reports/sh/pairs.csv`).
 
-| parameter | unit | min | typ (tt) | max | corners | limit | brief | status |
-|---|---|---|---|---|---|---|---|---|
-| sfdr | dB | 65.77 | 69.07 | 71.15 | tt, slow, fast | >= 60 dB | SFDR of at least 60 dB near Nyquist | pass |
-| ron_max | Ohm | 52.26 | 70.05 | 105.9 | tt, slow, fast | <= 300 Ohm | - | pass |
-| ron_flatness |  | 1.186 | 1.219 | 1.264 | tt, slow, fast | <= 1.3 | - | pass |
-| pedestal | mV | 0.0906 | 0.0906 | 0.1647 | tt, slow, fast | <= 2 mV | - | pass |
-| droop | mV | 0.04288 | 0.06982 | 0.09762 | tt, slow, fast | <= 0.3 mV | - | pass |
-| noise | uV | 54.36 | 58.91 | 61.78 | tt, slow, fast | <= 64 uV | 1 pF hold gives 64 uV rms kT/C noise | pass |
-| trnoise_agreement | % | 3.584 | 3.584 | 3.584 | tt | <= 20 % | trnoise sized from .noise | pass |
-| vgs_max | V | 1.11 | 1.2 | 1.32 | tt, slow, fast | <= 1.32 V | - | pass |
-| mc_sfdr | dB | 66.81 | – | 66.81 | mc | >= 60 dB | SFDR of at least 60 dB | pass |
+| parameter | unit | min | typ (tt) | max | corners | limit | brief | status | definition | second |
+|---|---|---|---|---|---|---|---|---|---|---|
+| sfdr | dB | 65.77 | 69.07 | 71.15 | tt, slow, fast | >= 60 dB | SFDR of at least 60 dB near Nyquist | pass | SFDR of v(vout)-v(voutb) held samples, coherent FFT, fin = 127/256 fs |  |
+| ron_max | Ohm | 52.26 | 70.05 | 105.9 | tt, slow, fast | <= 300 Ohm | - | pass | largest switch Ron over the input range (DC) |  |
+| ron_flatness |  | 1.186 | 1.219 | 1.264 | tt, slow, fast | <= 1.3 | - | pass | max/min switch Ron over the input range (DC) |  |
+| pedestal | mV | 0.0906 | 0.0906 | 0.1647 | tt, slow, fast | <= 2 mV | - | pass | max - min over input levels of the held error v(vout)-v(voutb) - vin (DC levels, transient) |  |
+| droop | mV | 0.04288 | 0.06982 | 0.09762 | tt, slow, fast | <= 0.3 mV | - | pass | largest change of the held value from 0.56 T to 0.95 T |  |
+| noise | uV | 54.36 | 58.91 | 61.78 | tt, slow, fast | <= 64 uV | 1 pF hold gives 64 uV rms kT/C noise | pass | rms noise of v(vout,voutb) from .noise over the sampling bandwidth |  |
+| trnoise_agreement | % | 2.408 | 2.408 | 2.408 | tt | <= 20 % | trnoise sized from .noise | pass | /rms of trnoise held samples / .noise rms - 1/ |  |
+| vgs_max | V | 1.11 | 1.2 | 1.32 | tt, slow, fast | <= 1.32 V | - | pass | raw worst transient /Vgs/, /Vgd/, /Vds/ of every device over the sine and DC-extreme runs (10 ps steps), no subtraction |  |
+| mc_sfdr | dB | 66.81 | – | 66.81 | mc | >= 60 dB | SFDR of at least 60 dB | pass | worst SFDR of the 40 fixed-seed mismatch runs at 1.08 V (fin = 31/64 fs) |  |
 
 ## Figures
 

@@ -10,21 +10,21 @@ Symbol: `cells/video4/video4.sym` (xschem, kit `sg13g2_pr` devices inside).
 
 ## Specification
 
-min/typ/max over the measured corners (typ = tt); the brief's figure and the limit beside each row; status is the worst over corners.
+min/typ/max over the measured corners (typ = tt); the brief's figure and the limit beside each row; status is the worst over corners. *Definition* is how the row is measured (`specs/limits.yaml` measures: `*_read` rows are read at the pins as a user with a network analyser reads them, without a model; `f0`, `q` and the `*_gain` rows are the fitted biquad coefficients, kept and gated beside them); *second* is the same figure at tt (or on the MC instance) by another bench or method (`evas pairs`, `reports/video4/pairs.csv`).
 
-| parameter | unit | min | typ (tt) | max | corners | limit | brief | status |
-|---|---|---|---|---|---|---|---|---|
-| fp1 | MHz | 3.456 | 3.46 | 3.461 | tt, slow, fast | 3.36 .. 3.56 MHz | fP1 3.46 MHz | pass |
-| qp1 |  | 3.401 | 3.42 | 3.433 | tt, slow, fast | 3.08 .. 3.76 | QP1 3.42 | pass |
-| fz1 | MHz | 4.829 | 4.83 | 4.83 | tt, slow, fast | 4.69 .. 4.97 MHz | fZ1 4.83 MHz | pass |
-| fp2 | MHz | 2.649 | 2.65 | 2.651 | tt, slow, fast | 2.57 .. 2.73 MHz | fP2 2.65 MHz | pass |
-| qp2 |  | 0.675 | 0.6751 | 0.6751 | tt, slow, fast | 0.608 .. 0.743 | QP2 0.675 | pass |
-| dc_gain |  | 0.9999 | 1 | 1 | tt, slow, fast | 0.9 .. 1.1 | H recomputed from poles and zeros | pass |
-| response_dev | dB | 0.1396 | 0.16 | 0.2519 | tt, slow, fast | <= 1 dB | good agreement with the ideal response | pass |
-| notch_depth | dB | 32.57 | 38.86 | 43.43 | tt, slow, fast | >= 25 dB | - | pass |
-| thd | % | 0.2779 | 0.432 | 1.057 | tt, slow, fast | <= 2 % | THD < 2 % below 120 uApp (paper, +-1.5 V) | pass |
-| supply_current | uA | 2502 | 2539 | 2593 | tt, slow, fast | <= 4000 uA | each conveyor at most 250 uA | pass |
-| mc_yield | % | 100 | – | 100 | mc | >= 90 % | Monte Carlo yield at the 1.08 V floor | pass |
+| parameter | unit | min | typ (tt) | max | corners | limit | brief | status | definition | second |
+|---|---|---|---|---|---|---|---|---|---|---|
+| fp1 | MHz | 3.456 | 3.46 | 3.461 | tt, slow, fast | 3.36 .. 3.56 MHz | fP1 3.46 MHz | pass | fP1 fitted to the cascade AC response |  |
+| qp1 |  | 3.401 | 3.42 | 3.433 | tt, slow, fast | 3.08 .. 3.76 | QP1 3.42 | pass | QP1 fitted |  |
+| fz1 | MHz | 4.829 | 4.83 | 4.83 | tt, slow, fast | 4.69 .. 4.97 MHz | fZ1 4.83 MHz | pass | notch frequency fZ1 |  |
+| fp2 | MHz | 2.649 | 2.65 | 2.651 | tt, slow, fast | 2.57 .. 2.73 MHz | fP2 2.65 MHz | pass | fP2 fitted |  |
+| qp2 |  | 0.675 | 0.6751 | 0.6751 | tt, slow, fast | 0.608 .. 0.743 | QP2 0.675 | pass | QP2 fitted |  |
+| dc_gain |  | 0.9999 | 1 | 1 | tt, slow, fast | 0.9 .. 1.1 | H recomputed from poles and zeros | pass | /H/ at the lowest frequency |  |
+| response_dev | dB | 0.1396 | 0.16 | 0.2519 | tt, slow, fast | <= 1 dB | good agreement with the ideal response | pass | worst /dB deviation/ from the ideal cascade over 0-3 MHz |  |
+| notch_depth | dB | 32.57 | 38.86 | 43.43 | tt, slow, fast | >= 25 dB | - | pass | depth at fZ1 below DC, dB |  |
+| thd | % | 0.2779 | 0.432 | 1.057 | tt, slow, fast | <= 2 % | THD < 2 % below 120 uApp (paper, +-1.5 V) | pass | THD of the output current at 3 MHz at the hand-analysis largest input |  |
+| supply_current | uA | 2502 | 2539 | 2593 | tt, slow, fast | <= 4000 uA | each conveyor at most 250 uA | pass | supply current of both sections with bench bias sources (op) |  |
+| mc_yield | % | 100 | – | 100 | mc | >= 90 % | Monte Carlo yield at the 1.08 V floor | pass | share of 40 fixed-seed mismatch runs at 1.08 V in spec |  |
 
 ## Figures
 
