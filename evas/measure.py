@@ -120,17 +120,22 @@ def _spline(f, y):
     return CubicSpline(np.log(np.asarray(f, dtype=float)), np.asarray(y, dtype=float))
 
 
-def _crossing(f, y, level, lo=None, hi=None, rising=None):
-    """First frequency in [lo, hi] where y (on the sweep's points) crosses `level`, refined
-    on the cubic through the points; nan if it does not cross there."""
-    f = np.asarray(f, dtype=float)
-    y = np.asarray(y, dtype=float)
+def _band(f, lo=None, hi=None):
+    """Indices of the sweep's points in [lo, hi] (an open end where None)."""
     m = np.ones(f.size, bool)
     if lo is not None:
         m &= f >= lo
     if hi is not None:
         m &= f <= hi
-    idx = np.nonzero(m)[0]
+    return np.nonzero(m)[0]
+
+
+def _crossing(f, y, level, lo=None, hi=None, rising=None):
+    """First frequency in [lo, hi] where y (on the sweep's points) crosses `level`, refined
+    on the cubic through the points; nan if it does not cross there."""
+    f = np.asarray(f, dtype=float)
+    y = np.asarray(y, dtype=float)
+    idx = _band(f, lo, hi)
     s = _spline(f, y)
     for i in idx[:-1]:
         a, b = y[i] - level, y[i + 1] - level
@@ -146,7 +151,7 @@ def _crossing(f, y, level, lo=None, hi=None, rising=None):
 @measure("phase_cross")
 def phase_cross(f, h, deg: float, lo=None, hi=None) -> float:
     """Frequency where the phase of h, relative to its DC phase, reaches `deg` degrees
-    (e.g. -90: an LP or HP section's f0). The DC phase is the multiple of 180 deg nearest
+    (e.g. -90: an LP or HP section's f0). The DC phase is the multiple of 90 deg nearest
     the sweep's first point (an LP reads 0 or 180 there, an HP 180 or 0, a BP +-90): the
     first point itself already lags (1.6 deg at 0.02 f0, Q 0.707)."""
     ph = np.degrees(np.unwrap(np.angle(np.asarray(h))))
@@ -159,12 +164,7 @@ def peak(f, h, lo=None, hi=None) -> tuple[float, float]:
     through the sweep's points around the largest point."""
     f = np.asarray(f, dtype=float)
     a = np.abs(np.asarray(h))
-    m = np.ones(f.size, bool)
-    if lo is not None:
-        m &= f >= lo
-    if hi is not None:
-        m &= f <= hi
-    idx = np.nonzero(m)[0]
+    idx = _band(f, lo, hi)
     i = idx[np.argmax(a[idx])]
     if i in (0, f.size - 1) or i in (idx[0], idx[-1]):
         return float(f[i]), float(a[i])

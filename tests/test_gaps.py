@@ -207,3 +207,20 @@ def test_committed_list_names_what_is_not_built_and_prints_it():
     assert shown == [m.key for m in miss]
     for m in miss:
         assert f"    done_when: {m.done_when}" in p.stdout
+
+
+def test_post_layout_rows_are_held_by_the_gaps_list_as_in_check(capsys):
+    """The sign-off's post-layout rows (cells/biquad/post.py hold): a failing row that stands
+    in specs/gaps.yaml is held (GAP, not counted), one that does not stand there fails, and
+    a passing row passes; just inside and just past the f0_pex window."""
+    from evas.blocks import Measurement, biquad
+    post = biquad.post_module()
+    listed = {(g.parameter, g.corner) for g in gaps.load()}
+    assert ("f0_pex", "all") in listed and not any(p == "q_pex" for p, _ in listed)
+    M = lambda p, v: Measurement("biquad", p, "tt", v, "MHz" if p == "f0_pex" else "")
+    assert post.hold([M("f0_pex", 1.0199), M("q_pex", 0.707)]) == 0          # both inside
+    assert post.hold([M("f0_pex", 1.0201)]) == 0                              # past, but listed
+    assert "GAP" in capsys.readouterr().out
+    assert post.hold([M("q_pex", 0.7781)]) == 1                               # past, not listed
+    assert post.hold([M("q_pex", 0.6359)]) == 1
+    assert post.hold([M("q_pex", 0.6361)]) == 0

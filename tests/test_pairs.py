@@ -89,3 +89,18 @@ def test_tolerance_is_a_fraction_of_the_window_and_below_the_row():
     t = pairs.tolerance("biquad", "thd", 0.2, 0.5)
     p = pairs.Pair("biquad", "thd", "tt", 0.2, 0.2, t, planted=pairs.standard_plants(0.2, signed=True))
     assert all(not p.agrees(row=v) for v in p.planted.values())
+
+
+def test_bad_block_is_refused_with_one_line(tmp_path):
+    """`evas pairs --block nokit`: one line `block: reason`, exit 2, nothing written."""
+    import subprocess
+    import sys
+    from evas import ROOT
+    before = {p: p.stat().st_mtime for p in (ROOT / "reports").rglob("pairs.csv")}
+    r = subprocess.run([sys.executable, "-m", "evas.cli", "pairs", "--block", "nokit"],
+                       capture_output=True, text=True, cwd=ROOT)
+    assert r.returncode == 2
+    lines = [l for l in r.stderr.splitlines() if l.strip()]
+    assert len(lines) == 1 and lines[0].startswith("block: ")
+    assert not (ROOT / "reports" / "nokit").exists()
+    assert {p: p.stat().st_mtime for p in (ROOT / "reports").rglob("pairs.csv")} == before

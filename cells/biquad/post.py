@@ -148,16 +148,22 @@ def write_csv(rows, path=None) -> Path:
 
 def hold(rows, table=None, check: bool = True) -> int:
     """Print each row; with check, hold those the limits table has (active.table()) and
-    return how many fail."""
+    return how many fail. A failing row that stands in the gaps list (active.gaps(): every
+    entry for the worked example, `specs: all` ones for a user's spec) is held there, as in
+    `evas check` (GAP, not counted)."""
+    from evas import gaps as gapslist
     lim = (table or active.table()) if check else {}
+    held_by = active.gaps() if check else []
     bad = 0
     for r in rows:
         verdict = ""
         row = lim.get(("biquad", r.parameter))
         if row is not None:
             ok = r.valid and row.passes(r.value)
-            bad += not ok
-            verdict = ("pass" if ok else "FAIL") + f" ({row.limit_text()})"
+            held = not ok and gapslist.find(held_by, dict(block="biquad", parameter=r.parameter,
+                                                           corner=r.corner)) is not None
+            bad += not ok and not held
+            verdict = ("pass" if ok else "GAP" if held else "FAIL") + f" ({row.limit_text()})"
         print(f"{r.parameter:18s} {r.corner:5s} {r.value:10.5g} {r.unit:4s} {verdict} {r.note}")
     return bad
 

@@ -24,7 +24,7 @@ from . import biquad as B, biquad_bias as bb
 
 BLOCK = "biquad"
 REL = 0.005                 # the agreement for f0, Q and gains: 0.5 % of the row
-CHUNK = 4                   # states per plain deck
+CHUNK = 9                   # states per plain deck (each deck solves one cold op, about 25 s)
 CODE_TOL = 2.5              # codes: one trim step (<= 1 % of f0 at code >= 112) and a half
 ROW_MAP = {                 # read row -> .meas figure
     "f0_read": "f0", "q_read": "q", "lp_gain_read": "g_lp", "bp_gain_read": "g_bp", "hp_gain_read": "g_hp"}

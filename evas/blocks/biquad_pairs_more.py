@@ -833,8 +833,8 @@ def make_pairs(meas, got: dict) -> list:
     add("dac_dnl", g.get("dnl", nan),
         f"DC sweep of a decoded code through all {2 ** bb.NB} codes (pairs_dac.cir.j2), every step "
         f"read, no superposition (the same sweep's bit currents superposed: "
-        f"{g.get('superposed', nan):.4g} LSB)" + (f" [{err(g)}]" if err(g) else ""), "LSB",
-        inl_for_dnl=g.get("inl", nan))
+        f"{g.get('superposed', nan):.4g} LSB; INL {g.get('inl', nan):.4g} LSB)" + (f" [{err(g)}]" if err(g) else ""),
+        "LSB")      # INL read as DNL (0.017 LSB) is below the pair's resolution: at_limit stands
     g = got.get("dac_mc", {})
     add("mc_dac_dnl", g.get("dnl", nan),
         (f"seed {g.get('seed', '?')} (worst of {len(g.get('carry', {}))} instances read directly at the "

@@ -183,13 +183,13 @@ after layout); the S/H has no layout, so an S/H spec has no sign-off.
 - `bench/size.py` times `evas size` per spec with the ngspice processes and points it ran
   (`build/sim/runs.log`).
 
-## Status (seventh session, 2026-12-17)
+## Status (eighth session, 2026-12-17)
 
 | block | state | where it stands |
 |---|---|---|
 | foundation | done | spec validation, hand analysis (`H` = 0.513, kT/C 64.4 uV), corner set, batched runner (warm start, one OpenMP thread per ngspice, KLU retry), limits table locked for good (`specs/limits.lock`) and held against the brief's own text (`tests/test_brief.py`), checker, gaps list of figures and of what is not built |
-| `eccii` | in CI, three gaps | X driver and its copy cascoded; every row passes at tt/slow/fast; **the brief's 5 % under mismatch is held at k = 0.5, 1 and 2 (issue 25) and fails at all three: 5.43 / 5.12 / 7.14 % worst of 40 (39, 39, 28 of 40 within; the instances of seeds 12345..12384, the first 40 of `make yield`, since issue 26; the former numpy draw read 6.85 / 6.81 / 7.77 %), in `specs/gaps.yaml`** with the longer-cascode fix measured at k = 1 (4.10 %) and not kept for its area (section 0.345 mm2) |
-| `biquad` | block, in CI, 5 gaps | the section as a block (issue 16, part): one 10 uA reference `iref`, on-chip bias tree, seven 9-bit coded current DACs (k = code/160), the common-mode buffer (vcm = vdd/2, `cells/vcmbuf`), outputs into 1 kOhm loads, an input snubber (5 kOhm + 5 pF) that stops E1's 57-88 MHz oscillation (`cells/biquad/STABILITY.md`); the tester's trim (`evas/blocks/biquad_bias.py`) finds the codes from the response alone at each corner, on the extracted core and on every MC instance, and every row is read in that one state. Not met (in `specs/gaps.yaml`): w0_equal_rc at fast, q_kb0_eq7 at slow (the f0 trim moves the integrators' k and delay), the DACs' mismatch DNL (3.4 LSB), dynamic range (41.6 dB against 60: conveyor flicker noise), vcm_coeff_shift (buffer Zout). Risk: sens_max_err 0.097 at slow (limit 0.1) |
+| `eccii` | in CI, three gaps, every row paired | second measurements of all 15 rows agree (`reports/eccii/pairs.csv`: AC against DC slopes, ngspice `fourier` against the FFT, a step's spectrum against the AC bandwidth, the worst MC seed drawn again);  X driver and its copy cascoded; every row passes at tt/slow/fast; **the brief's 5 % under mismatch is held at k = 0.5, 1 and 2 (issue 25) and fails at all three: 5.43 / 5.12 / 7.14 % worst of 40 (39, 39, 28 of 40 within; the instances of seeds 12345..12384, the first 40 of `make yield`, since issue 26; the former numpy draw read 6.85 / 6.81 / 7.77 %), in `specs/gaps.yaml`** with the longer-cascode fix measured at k = 1 (4.10 %) and not kept for its area (section 0.345 mm2) |
+| `biquad` | block, in CI, 12 gaps | **read at the pins (issue 27)**: the tester trims the figures a user reads without a model (`f0_read` 1.000 / 0.998 / 1.001 MHz at tt/slow/fast, `q_read` 0.709 / 0.708 / 0.707, read gains within 0.3 %, all 40 MC instances in their windows); the locked fitted rows stay gated beside them and now fail: the response carries a parasitic pair (6.1 MHz Q 3.0 at tt) from the phase-lead elements, so the fitted f0 sits 3-4 % above the read one (f0, f0_pex, mc_yield 0/40, q_tune_min at slow), and the new rows show what the fit hid: response_dev 2.66 / 3.81 / 1.88 dB (limit 2.0), hf_peak +11.2 / +10.7 / +14.4 dB (HP, limit 1), lp_rejection_10f0 24.2 / 20.3 / 28.4 dB (limit 34); all in `specs/gaps.yaml` with three measured attempts. Every row has a second measurement in `reports/biquad/pairs.csv` (71 pairs agree) but six (not_built `second_*`). The section as a block (issue 16, part): one 10 uA reference `iref`, on-chip bias tree, seven 9-bit coded current DACs (k = code/160), the common-mode buffer (vcm = vdd/2, `cells/vcmbuf`), outputs into 1 kOhm loads, an input snubber (5 kOhm + 5 pF) that stops E1's 57-88 MHz oscillation (`cells/biquad/STABILITY.md`); the tester's trim (`evas/blocks/biquad_bias.py`) finds the codes from the response alone at each corner, on the extracted core and on every MC instance, and every row is read in that one state. Not met (in `specs/gaps.yaml`): w0_equal_rc at fast, q_kb0_eq7 at slow (the f0 trim moves the integrators' k and delay), the DACs' mismatch DNL (3.4 LSB), dynamic range (41.6 dB against 60: conveyor flicker noise), vcm_coeff_shift (buffer Zout). Risk: sens_max_err 0.097 at slow (limit 0.1) |
 | biquad layout | core: layout check pass, DRC 0 with antenna, LVS match; block: 630 antenna markers, layout check 11 problems, LVS match, 0.844 mm2 | `make signoff BLOCK=biquad` (in `make test`): the core's layout check, full DRC with antenna (893 rule categories), LVS, PEX and post-layout rows (the extracted core inside the schematic block, same tester trim). `make block-signoff` (in `make test` since issue 26): bias tree and DAC cells alone and the whole block, layout check, DRC and LVS against the block without its buffer (vcmbuf not drawn yet); what fails stands in `specs/gaps.yaml` with its count (126 gates flagged on Metal3..TopMetal2 by the antenna rules; the bias tree's two folded groups off-centre by 0.18/0.23 um, nine groups of biasgen and the DACs under no shield); 0.844 mm2 (DACs 0.226 mm2) is far over the brief's 0.25 mm2: segmented DACs and a two-row floorplan are the way back (`cells/biquad/README.md`); the `area` row still measures the core |
 | `video4` | done, in CI | both sections are the biquad's compensated section, trims kb0/kb1/ka0 per section, a passive inter-section lag (RM 15 k rppd, CM 1.33 pF cmim, pole at 8 MHz) cancels the conveyors' high-frequency rise; 31/31 rows pass: response_dev 0.16/0.25/0.14 dB, MC 40/40; H = 0.513 recomputed (printed 2) (`cells/video4/README.md`) |
 | `sh` | done, in CI | bottom-plate sampling, inverter clock chain (no NAND latch), every device on an internal supply vddi (rppd + diode clamp, 40-60 mV below vdd at 1.32 V); hold capacitor drawn at 1.210 pF so the noise row holds the brief's 64 uV at every corner (58.9/61.8/54.4 uV, issue 25; the 75 uV limit withdrawn); SFDR 69.1/65.8/71.1 dB, MC min 66.8 dB, pedestal 0.09-0.17 mV; `vgs_max` is the raw worst \|Vgs\|/\|Vgd\|/\|Vds\|: 1.200/1.110/1.320 V at tt/slow/fast, the fast figure being the external clock across the first inverter's gate (next 1.317 V, XID1N gd; inside the bootstrap 1.302 V, XMP3 gd): it meets 1.32 V by equality, a risk (`cells/sh/README.md`) |

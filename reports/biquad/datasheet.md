@@ -58,7 +58,7 @@ min/typ/max over the measured corners (typ = tt); the brief's figure and the lim
 | ka2_code |  | 141 | 142 | 142 | tt, slow, fast | 1 .. 510 | - | pass | code of the ka2 (E4, HP gain trim) DAC that the tester's trim sets | 142.433 (agrees, tol 2.5): the hand law's code from the plain deck's reading at the reported codes |
 | thd_f0 | % | 0.2389 | 0.311 | 0.3308 | tt, slow, fast | <= 2 % | THD stays below 2% | pass | THD of the LP output current, sine at f0 at the hand-analysis largest input (transient) | 0.309146 (agrees, tol 0.02): ngspice fourier of v(llp,vcm) (the LP load's voltage), last period of a transient of its own (3.5 Q/f0 settling, step T/250), 2048-point grid, harmonics 2..9; pairs_top.cir.j2 |
 | thd_fmax | % | 0.1927 | 0.3227 | 0.3979 | tt, slow, fast | <= 2 % | THD stays below 2% | pass | THD of the LP output current, sine at the top of the tuning range (f0_max) at the hand-analysis largest input | 0.322758 (agrees, tol 0.02): ngspice fourier of v(llp,vcm) (the LP load's voltage), last period of a transient of its own (3.5 Q/f0 settling, step T/250), 2048-point grid, harmonics 2..9; pairs_top.cir.j2 |
-| dac_dnl | LSB | 0.005824 | 0.01141 | 0.01453 | tt, slow, fast | <= 0.5 LSB | - | pass | worst /DNL/ over codes 0..511 of a coded DAC with its bias tree, output at the ib pin voltage | 0.000228956 (agrees, tol 0.05): DC sweep of a decoded code through all 512 codes (pairs_dac.cir.j2), every step read, no superposition (the same sweep's bit currents superposed: 0.01143 LSB) |
+| dac_dnl | LSB | 0.005824 | 0.01141 | 0.01453 | tt, slow, fast | <= 0.5 LSB | - | pass | worst /DNL/ over codes 0..511 of a coded DAC with its bias tree, output at the ib pin voltage | 0.000228956 (agrees, tol 0.05): DC sweep of a decoded code through all 512 codes (pairs_dac.cir.j2), every step read, no superposition (the same sweep's bit currents superposed: 0.01143 LSB; INL 0.01728 LSB) |
 | mc_dac_dnl | LSB | 3.407 | – | 3.407 | mc | <= 0.5 LSB | - | **fail** | worst /DNL/ of the 40 fixed-seed mismatch instances at 1.08 V, every code from the bit currents | 3.41853 (agrees, tol 0.025): seed 12377 (worst of 40 instances read directly at the binary carries) drawn again in pairs_dac.cir.j2, DC sweep through all 512 codes |
 | dr_lp | dB | 41.42 | 41.58 | 41.87 | tt, slow, fast | >= 60 dB | - | **fail** | 20 log of the hand-analysis largest input (0.5 IA peak, rms) times the LP gain over the integrated LP output noise current (.noise across the 1 kOhm load, 1 kHz..10 f0) | 41.5055 (agrees, tol 0.6): signal: fundamental of i(vlp) in the 0.5 IA f0/10 transient (sine fit) / rt2; noise: .noise input-referred x /i(vlp)/iin/ (AC, same 40/decade grid, no load R), power-law integral 1 kHz..10 f0 |
 | power_per_pole | mW | 0.8855 | 1.004 | 1.125 | tt, slow, fast | <= 1.2 mW | each conveyor draws at most 250 uA | pass | supply current of the whole block x vdd / 2 poles | 1.0037 (agrees, tol 0.0024): mean of ngspice's source power -@vdd[p] over the same periods, / 2 poles |

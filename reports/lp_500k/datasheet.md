@@ -16,48 +16,54 @@ Trim procedure (a tester's, `evas.blocks.biquad_bias.tester_trim`): set every co
 
 ## Specification
 
-min/typ/max over the measured corners (typ = tt); the brief's figure and the limit beside each row; status is the worst over corners.
+min/typ/max over the measured corners (typ = tt); the brief's figure and the limit beside each row; status is the worst over corners. *Definition* is how the row is measured (`specs/limits.yaml` measures: `*_read` rows are read at the pins as a user with a network analyser reads them, without a model; `f0`, `q` and the `*_gain` rows are the fitted biquad coefficients, kept and gated beside them); *second* is the same figure at tt (or on the MC instance) by another bench or method (`evas pairs`, `reports/biquad/pairs.csv`).
 
-| parameter | unit | min | typ (tt) | max | corners | limit | brief | status |
-|---|---|---|---|---|---|---|---|---|
-| f0 | MHz | 0.4991 | 0.4994 | 0.501 | tt, slow, fast | 0.49 .. 0.51 MHz | f0 is 0.5 MHz (spec) | pass |
-| kb0_trim |  | 0.7875 | 1.019 | 1.3 | tt, slow, fast | 0.5 .. 2 | tunable from 0.354 to 0.707 MHz (spec) | pass |
-| q |  | 0.7061 | 0.7061 | 0.7082 | tt, slow, fast | 0.636 .. 0.778 | Q = 0.707 (spec) | pass |
-| f0_tune_min | MHz | 0.3483 | 0.3495 | 0.3495 | tt, slow, fast | <= 0.354 MHz | tunable from 0.354 MHz (spec) | pass |
-| f0_tune_max | MHz | 0.7157 | 0.7159 | 0.716 | tt, slow, fast | >= 0.707 MHz | to 0.707 MHz (spec) | pass |
-| q_tune_min |  | 0.706 | 0.7079 | 0.7122 | tt, slow, fast | 0.636 .. 0.778 | tunable from 0.354 MHz (Q = 0.707) (spec) | pass |
-| q_tune_max |  | 0.7006 | 0.7006 | 0.7054 | tt, slow, fast | 0.636 .. 0.778 | to 0.707 MHz (Q = 0.707) (spec) | pass |
-| w0_equal_rc | % | 1.656 | 1.656 | 5.48 | tt, slow, fast | <= 5 % | with equal R and C, w0 = 1/RC | **fail** |
-| q_r5_over_r | % | 0.1214 | 0.1214 | 1.104 | tt, slow, fast | <= 10 % | Q = R5/R | pass |
-| w0_kb0_scaling | % | 0.9817 | 0.9817 | 1.298 | tt, slow, fast | <= 5 % | stepping kb0 scales w0 by sqrt(kb0) | pass |
-| q_kb0_unchanged | % | 0.2472 | 0.4081 | 0.8981 | tt, slow, fast | <= 5 % | and leaves Q unchanged | pass |
-| q_kb0_eq7 | % | 1.539 | 2.107 | 3.212 | tt, slow, fast | <= 5 % | The analytic w0 and Q formulas must hold | pass |
-| q_kb1_scaling | % | 3.324 | 4.213 | 5.77 | tt, slow, fast | <= 8 % | stepping kb1 scales Q by 1/kb1 | pass |
-| w0_kb1_unchanged | % | 0.8084 | 1.603 | 1.861 | tt, slow, fast | <= 5 % | and leaves w0 unchanged | pass |
-| sens_max_err |  | 0.03578 | 0.04088 | 0.05653 | tt, slow, fast | <= 0.1 | sensitivities of 1/2 and 1 reproduced by finite perturbation | pass |
-| lp_gain |  | 0.9988 | 1.002 | 1.002 | tt, slow, fast | 0.9 .. 1.1 | LP gain 1 (spec) | pass |
-| gain_ka_scaling | % | 1.608 | 1.608 | 2.278 | tt, slow, fast | <= 5 % | gains tuned by ka2, ka1, ka0 | pass |
-| thd | % | 0.3846 | 0.4615 | 0.5967 | tt, slow, fast | <= 2 % | THD stays below 2% | pass |
-| supply_current | uA | 1265 | 1286 | 1308 | tt, slow, fast | <= 2000 uA | each conveyor draws at most 250 uA (spec) | pass |
-| area | mm2 | 0.9022 | 0.9022 | 0.9022 | tt | <= 0.5 mm2 | the section fits in 0.5 mm2 (spec) | **fail** |
-| f0_pex | MHz | 0.4999 | 0.4999 | 0.5007 | tt, slow, fast | 0.49 .. 0.51 MHz | still in spec after parasitic extraction (f0 is 0.5 MHz) (spec) | pass |
-| q_pex |  | 0.705 | 0.7072 | 0.7088 | tt, slow, fast | 0.636 .. 0.778 | still in spec after parasitic extraction (Q = 0.707) (spec) | pass |
-| lp_gain_pex |  | 0.9973 | 1.003 | 1.003 | tt, slow, fast | 0.9 .. 1.1 | still in spec after parasitic extraction (LP gain 1) (spec) | pass |
-| mc_yield | % | 100 | – | 100 | mc | >= 90 % | Monte Carlo yield at the 1.08 V floor | pass |
-| f0_untrimmed | MHz | 0.3877 | 0.4903 | 0.6313 | tt, slow, fast | 0.375 .. 0.665 MHz | - (spec) | pass |
-| q_untrimmed |  | 0.6975 | 0.7063 | 0.7147 | tt, slow, fast | 0.636 .. 0.778 | - (spec) | pass |
-| lp_gain_untrimmed |  | 0.9756 | 0.9961 | 1.018 | tt, slow, fast | 0.85 .. 1.15 | Halve the output mirror so that n = 1: the LP gain must fail (spec) | pass |
-| ktr_code |  | 126 | 163 | 208 | tt, slow, fast | 1 .. 510 | - | pass |
-| kb0_code |  | 160 | 160 | 160 | tt, slow, fast | 1 .. 510 | - | pass |
-| kb1_code |  | 158 | 160 | 161 | tt, slow, fast | 1 .. 510 | - | pass |
-| ka0_code |  | 157 | 161 | 164 | tt, slow, fast | 1 .. 510 | - | pass |
-| thd_f0 | % | 0.1334 | 0.1607 | 0.2 | tt, slow, fast | <= 2 % | THD stays below 2% | pass |
-| thd_fmax | % | 0.06997 | 0.09588 | 0.1369 | tt, slow, fast | <= 2 % | THD stays below 2% | pass |
-| dac_dnl | LSB | 0.005816 | 0.0114 | 0.01454 | tt, slow, fast | <= 0.5 LSB | - | pass |
-| mc_dac_dnl | LSB | 2.272 | – | 2.272 | mc | <= 0.5 LSB | - | **fail** |
-| dr_lp | dB | 43.39 | 43.66 | 44.05 | tt, slow, fast | >= 60 dB | - | **fail** |
-| power_per_pole | mW | 0.6833 | 0.7714 | 0.8633 | tt, slow, fast | <= 1.2 mW | each conveyor draws at most 250 uA (spec) | pass |
-| vcm_coeff_shift | % | 0.1307 | 0.214 | 0.405 | tt, slow, fast | <= 1 % | - | pass |
+| parameter | unit | min | typ (tt) | max | corners | limit | brief | status | definition | second |
+|---|---|---|---|---|---|---|---|---|---|---|
+| f0 | MHz | 0.5098 | 0.5112 | 0.5112 | tt, slow, fast | 0.49 .. 0.51 MHz | f0 is 0.5 MHz (spec) | **fail** | f0 fitted to the LP/BP/HP AC response of the block (one iref, bias tree, coded DACs) | none yet (specs/gaps.yaml) |
+| kb0_trim |  | 0.8063 | 1.044 | 1.325 | tt, slow, fast | 0.5 .. 2 | tunable from 0.354 to 0.707 MHz (spec) | pass | f0 trim gain t = ktr code / 160 (integrators E2, E3) that the tester's trim finds | none yet (specs/gaps.yaml) |
+| q |  | 0.6853 | 0.6853 | 0.6868 | tt, slow, fast | 0.636 .. 0.778 | Q = 0.707 (spec) | pass | Q fitted to the AC response | none yet (specs/gaps.yaml) |
+| f0_tune_min | MHz | 0.3487 | 0.3487 | 0.3502 | tt, slow, fast | <= 0.354 MHz | tunable from 0.354 MHz (spec) | pass | lowest f0 the tester reaches by the kb0 code (kb1, ka0, ka1 codes from the tuning law): code 80 (k 0.5) first, then the code scaled by (aim/f0)^2 with aim 1.5 % below the end, at most 3 measurements; fitted f0 of the last one | none yet (specs/gaps.yaml) |
+| f0_tune_max | MHz | 0.7171 | 0.7175 | 0.7175 | tt, slow, fast | >= 0.707 MHz | to 0.707 MHz (spec) | pass | highest f0 the tester reaches by the kb0 code (kb1, ka0, ka1 codes from the tuning law): code 320 (k 2) first, then the code scaled by (aim/f0)^2 with aim 1.5 % above the end, at most 3 measurements; fitted f0 of the last one | none yet (specs/gaps.yaml) |
+| q_tune_min |  | 0.6863 | 0.6898 | 0.6912 | tt, slow, fast | 0.636 .. 0.778 | tunable from 0.354 MHz (Q = 0.707) (spec) | pass | Q fitted at the state that gives f0_tune_min | none yet (specs/gaps.yaml) |
+| q_tune_max |  | 0.6805 | 0.6805 | 0.6848 | tt, slow, fast | 0.636 .. 0.778 | to 0.707 MHz (Q = 0.707) (spec) | pass | Q fitted at the state that gives f0_tune_max | none yet (specs/gaps.yaml) |
+| w0_equal_rc | % | 1.564 | 1.564 | 5.425 | tt, slow, fast | <= 5 % | with equal R and C, w0 = 1/RC | **fail** | /w0 fitted / (t sqrt(kb0)/(R C) of the kit R and C at the corner) - 1/, t = ktr/160 | none yet (specs/gaps.yaml) |
+| q_r5_over_r | % | 0.04642 | 0.04642 | 1.049 | tt, slow, fast | <= 10 % | Q = R5/R | pass | /Q fitted / (R5/R sqrt(kb0)/kb1) - 1/ with the trimmed codes | none yet (specs/gaps.yaml) |
+| w0_kb0_scaling | % | 0.9586 | 0.9586 | 1.23 | tt, slow, fast | <= 5 % | stepping kb0 scales w0 by sqrt(kb0) | pass | worst /w0(kb0)/w0(1)/sqrt(kb0) - 1/ at kb0 = 0.5, 2 | none yet (specs/gaps.yaml) |
+| q_kb0_unchanged | % | 0.3421 | 0.3421 | 0.8204 | tt, slow, fast | <= 5 % | and leaves Q unchanged | pass | worst /Q/Q(trimmed) - 1/ at the tuning ends (kb0 codes 80, 320, kb1 = sqrt law) | none yet (specs/gaps.yaml) |
+| q_kb0_eq7 | % | 1.59 | 2.165 | 3.26 | tt, slow, fast | <= 5 % | The analytic w0 and Q formulas must hold | pass | worst /Q(kb0)/Q(1)/sqrt(kb0) - 1/ at kb0 = 0.5, 2 | none yet (specs/gaps.yaml) |
+| q_kb1_scaling | % | 3.547 | 4.487 | 6.069 | tt, slow, fast | <= 8 % | stepping kb1 scales Q by 1/kb1 | pass | worst /Q(kb1)/Q(trimmed) kb1 ratio - 1/ at kb1 code x0.5, x2 | none yet (specs/gaps.yaml) |
+| w0_kb1_unchanged | % | 0.9166 | 1.766 | 1.884 | tt, slow, fast | <= 5 % | and leaves w0 unchanged | pass | worst /w0(kb1)/w0(trimmed) - 1/ at kb1 code x0.5, x2 | none yet (specs/gaps.yaml) |
+| sens_max_err |  | 0.03729 | 0.04249 | 0.05878 | tt, slow, fast | <= 0.1 | sensitivities of 1/2 and 1 reproduced by finite perturbation | pass | largest /S measured (+2 % step of element length or code) - S analytic/ of w0 and Q | none yet (specs/gaps.yaml) |
+| lp_gain |  | 0.9986 | 1.002 | 1.002 | tt, slow, fast | 0.9 .. 1.1 | LP gain 1 (spec) | pass | fitted LP gain (output current / input current) | none yet (specs/gaps.yaml) |
+| gain_ka_scaling | % | 1.606 | 1.606 | 2.275 | tt, slow, fast | <= 5 % | gains tuned by ka2, ka1, ka0 | pass | worst /g(ka)/g(trimmed)/(code ratio) - 1/ over ka0/ka1/ka2 codes x0.5, x2 | none yet (specs/gaps.yaml) |
+| thd | % | 0.3842 | 0.4611 | 0.5989 | tt, slow, fast | <= 2 % | THD stays below 2% | pass | THD of the LP output current, 100 kHz sine at the hand-analysis largest input (transient) | none yet (specs/gaps.yaml) |
+| supply_current | uA | 1269 | 1289 | 1311 | tt, slow, fast | <= 2000 uA | each conveyor draws at most 250 uA (spec) | pass | supply current of the whole block (core, bias tree, DACs) from vdd (op) | none yet (specs/gaps.yaml) |
+| area | mm2 | 0.9022 | 0.9022 | 0.9022 | tt | <= 0.5 mm2 | the section fits in 0.5 mm2 (spec) | **fail** | bounding box of the drawn block biquad_top (cells/biquad/layout.py), every cell of the block a user gets inside it (a cell not drawn stands as not_built in specs/gaps.yaml) | none yet (specs/gaps.yaml) |
+| f0_pex | MHz | 0.5075 | 0.5075 | 0.5112 | tt, slow, fast | 0.49 .. 0.51 MHz | still in spec after parasitic extraction (f0 is 0.5 MHz) (spec) | **fail** | f0 fitted on the extracted core inside the block | none yet (specs/gaps.yaml) |
+| q_pex |  | 0.6891 | 0.6904 | 0.6904 | tt, slow, fast | 0.636 .. 0.778 | still in spec after parasitic extraction (Q = 0.707) (spec) | pass | Q fitted on the extracted netlist | none yet (specs/gaps.yaml) |
+| lp_gain_pex |  | 0.9973 | 0.9973 | 1.001 | tt, slow, fast | 0.9 .. 1.1 | still in spec after parasitic extraction (LP gain 1) (spec) | pass | LP gain fitted on the extracted netlist | none yet (specs/gaps.yaml) |
+| mc_yield | % | 7.5 | – | 7.5 | mc | >= 90 % | Monte Carlo yield at the 1.08 V floor | **fail** | share of 40 fixed-seed mismatch runs at 1.08 V (bias tree and DACs included) with f0, q, lp/bp/hp gains and the f0 trim gain in their limits | none yet (specs/gaps.yaml) |
+| f0_untrimmed | MHz | 0.3877 | 0.4903 | 0.6313 | tt, slow, fast | 0.375 .. 0.665 MHz | - (spec) | pass | f0 fitted with every code at k = 1 (the tester's first measurement) | none yet (specs/gaps.yaml) |
+| q_untrimmed |  | 0.6975 | 0.7063 | 0.7147 | tt, slow, fast | 0.636 .. 0.778 | - (spec) | pass | Q fitted with every code at k = 1 | none yet (specs/gaps.yaml) |
+| lp_gain_untrimmed |  | 0.9756 | 0.9961 | 1.018 | tt, slow, fast | 0.85 .. 1.15 | Halve the output mirror so that n = 1: the LP gain must fail (spec) | pass | LP gain fitted with every code at k = 1 (the tester's first measurement, before any trim) | none yet (specs/gaps.yaml) |
+| ktr_code |  | 129 | 167 | 212 | tt, slow, fast | 1 .. 510 | - | pass | code of the f0 trim (E2, E3) DAC that the tester's trim sets | none yet (specs/gaps.yaml) |
+| kb0_code |  | 160 | 160 | 160 | tt, slow, fast | 1 .. 510 | - | pass | code of the kb0 (E7, tuning) DAC that the tester's trim sets | none yet (specs/gaps.yaml) |
+| kb1_code |  | 163 | 165 | 166 | tt, slow, fast | 1 .. 510 | - | pass | code of the kb1 (E5, Q trim) DAC that the tester's trim sets | none yet (specs/gaps.yaml) |
+| ka0_code |  | 157 | 161 | 164 | tt, slow, fast | 1 .. 510 | - | pass | code of the ka0 (E8, LP gain trim) DAC that the tester's trim sets | none yet (specs/gaps.yaml) |
+| thd_f0 | % | 0.1362 | 0.1642 | 0.2005 | tt, slow, fast | <= 2 % | THD stays below 2% | pass | THD of the LP output current, sine at f0 at the hand-analysis largest input (transient) | none yet (specs/gaps.yaml) |
+| thd_fmax | % | 0.07315 | 0.09981 | 0.1445 | tt, slow, fast | <= 2 % | THD stays below 2% | pass | THD of the LP output current, sine at the top of the tuning range (f0_max) at the hand-analysis largest input | none yet (specs/gaps.yaml) |
+| dac_dnl | LSB | 0.005816 | 0.0114 | 0.01454 | tt, slow, fast | <= 0.5 LSB | - | pass | worst /DNL/ over codes 0..511 of a coded DAC with its bias tree, output at the ib pin voltage | none yet (specs/gaps.yaml) |
+| mc_dac_dnl | LSB | 2.272 | – | 2.272 | mc | <= 0.5 LSB | - | **fail** | worst /DNL/ of the 40 fixed-seed mismatch instances at 1.08 V, every code from the bit currents | none yet (specs/gaps.yaml) |
+| dr_lp | dB | 43.36 | 43.63 | 44.02 | tt, slow, fast | >= 60 dB | - | **fail** | 20 log of the hand-analysis largest input (0.5 IA peak, rms) times the LP gain over the integrated LP output noise current (.noise across the 1 kOhm load, 1 kHz..10 f0) | none yet (specs/gaps.yaml) |
+| power_per_pole | mW | 0.6853 | 0.7736 | 0.8654 | tt, slow, fast | <= 1.2 mW | each conveyor draws at most 250 uA (spec) | pass | supply current of the whole block x vdd / 2 poles | none yet (specs/gaps.yaml) |
+| vcm_coeff_shift | % | 0.1399 | 0.246 | 0.4301 | tt, slow, fast | <= 1 % | - | pass | largest /change/ of f0, Q or an output gain between the block and the same block with vcm held by an ideal source at vdd/2, same trimmed codes | none yet (specs/gaps.yaml) |
+| f0_read | MHz | 0.4988 | 0.4996 | 0.5002 | tt, slow, fast | 0.49 .. 0.51 MHz | f0 is 0.5 MHz (spec) | pass | f0 read at the block's main output without a model: the LP output current's phase -90 deg from its DC phase (a section without LP: the BP peak; HP only: the HP phase -90 deg), on a cubic through the AC points (evas.measure.read_section) | none yet (specs/gaps.yaml) |
+| q_read |  | 0.7058 | 0.7058 | 0.7081 | tt, slow, fast | 0.636 .. 0.778 | Q = 0.707 (spec) | pass | Q read at the pins: the BP output's peak frequency over its -3 dB width (an LP-only section: /LP(f0)/ / /LP(DC)/ at the read f0) | none yet (specs/gaps.yaml) |
+| lp_gain_read |  | 0.9986 | 1.002 | 1.002 | tt, slow, fast | 0.9 .. 1.1 | LP gain 1 (spec) | pass | /LP output current / input current/ in the passband (the sweep's first point, 0.02 f0), into the block's own load | none yet (specs/gaps.yaml) |
+| response_dev | dB | 0.5676 | 0.8094 | 1.109 | tt, slow, fast | <= 2 dB | - (spec) | pass | largest /20 log10(/out/ / /ideal/)/ over the used outputs (LP, BP, HP) from f0/10 to 3 f0, the ideal being the spec's biquad (f0, Q, gains), in the trimmed state | none yet (specs/gaps.yaml) |
+| hf_peak | dB | -20.14 | -19.88 | -19.49 | tt, slow, fast | <= 1 dB | - | pass | largest /out/ of each used output (LP, BP, HP) from 3 f0 to 100 MHz over that output's passband gain (LP at 0.02 f0, BP at its peak, HP read in its passband), dB, in the trimmed state | none yet (specs/gaps.yaml) |
+| lp_rejection_10f0 | dB | 29.97 | 33.52 | 36.06 | tt, slow, fast | >= 34 dB | - | **fail** | 20 log10(/LP(0.02 f0)/ / /LP(10 f0)/), dB, in the trimmed state | none yet (specs/gaps.yaml) |
 
 ## Figures
 
