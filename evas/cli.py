@@ -247,7 +247,7 @@ def cmd_pairs(a):
     for p in got:
         print(f"{'ok ' if p.agrees() else 'BAD'} {p.parameter}@{p.corner}: {p.row:.6g} / {p.second:.6g} "
               f"{p.unit} (tol {p.tol:.3g}; {p.method})")
-    left = pairs.unpaired(a.block, [dict(parameter=p.parameter) for p in got])
+    left = pairs.unpaired(a.block, (p.parameter for p in got))
     print(f"pairs {a.block}: {len(got)} pairs, {len(problems)} disagree, {len(left)} rows without a pair "
           f"-> {pairs.pairs_path(a.block)}")
     for m in problems:

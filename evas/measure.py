@@ -181,7 +181,7 @@ def mag_at(f, h, f1) -> float:
 
 
 @measure("read_section")
-def read_section(f, lp=None, bp=None, hp=None, f_pass: float | None = None) -> dict:
+def read_section(f, lp=None, bp=None, hp=None) -> dict:
     """The section's figures as read at its outputs (each given output a complex current
     response on the sweep f):
     - f0: the main output's reading: LP phase -90 deg from its DC phase; for a section
@@ -192,15 +192,14 @@ def read_section(f, lp=None, bp=None, hp=None, f_pass: float | None = None) -> d
       has no solution at Q <= 0.707); an HP-only section |HP(f0)| / its passband.
     - g_lp: |LP| at the sweep's first point (the passband, <= 0.02 f0);
       g_bp: |BP| at its peak; g_hp: |HP| in its passband, read at 3 f0 against the ideal
-      second-order HP's own |s^2/D| there with the read f0 and Q (0.994 at Q 0.707).
-    f_pass: where a passband read must stay below (default: none)."""
+      second-order HP's own |s^2/D| there with the read f0 and Q (0.994 at Q 0.707)."""
     f = np.asarray(f, dtype=float)
     out = dict(f0=math.nan, q=math.nan, g_lp=math.nan, g_bp=math.nan, g_hp=math.nan)
     if lp is not None:
         out["g_lp"] = float(abs(lp[0]))
         out["f0"] = phase_cross(f, lp, -90.0)
     if bp is not None:
-        fpk, apk = peak(f, bp, hi=f_pass)
+        fpk, apk = peak(f, bp)
         out["g_bp"] = apk
         if lp is None:
             out["f0"] = fpk

@@ -59,6 +59,17 @@ class Pair:
         ok = all(isinstance(x, (int, float)) and math.isfinite(x) for x in (r, self.second, self.tol))
         return ok and abs(r - self.second) <= self.tol
 
+    @classmethod
+    def from_row(cls, r: dict) -> "Pair":
+        """The pair of one row of reports/<block>/pairs.csv (as_row's inverse)."""
+        num = lambda x: float(x) if x not in ("", None) else math.nan
+        return cls(r["block"], r["parameter"], r["corner"], num(r["row"]), num(r["second"]), num(r["tol"]),
+                   r["unit"], r["method"], json.loads(r["planted"]))
+
+    def missed_plants(self) -> list[str]:
+        """The planted error kinds this pair would not catch (their value agrees)."""
+        return [k for k, v in self.planted.items() if self.agrees(row=v)]
+
     def as_row(self) -> dict:
         return dict(block=self.block, parameter=self.parameter, corner=self.corner,
                     row=f"{self.row:.6g}", second=f"{self.second:.6g}", tol=f"{self.tol:.3g}",
@@ -117,9 +128,9 @@ def read(block: str) -> list[dict]:
         return list(csv.DictReader(f))
 
 
-def unpaired(block: str, pairs: list[dict]) -> list[str]:
-    """Parameters of the block's table rows with no pair."""
-    have = {p["parameter"] for p in pairs}
+def unpaired(block: str, paired) -> list[str]:
+    """Parameters of the block's table rows not among `paired` (parameter names)."""
+    have = set(paired)
     return [r.parameter for r in limits.rows_for(block) if r.parameter not in have]
 
 
@@ -142,8 +153,4 @@ def run(block: str) -> tuple[list[Pair], list[str]]:
 def _load_modules():
     import importlib
     for m in MODULES:
-        try:
-            importlib.import_module(f"evas.blocks.{m}")
-        except ModuleNotFoundError as e:
-            if e.name != f"evas.blocks.{m}":
-                raise
+        importlib.import_module(f"evas.blocks.{m}")

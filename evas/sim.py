@@ -37,6 +37,12 @@ def pdk_root() -> Path:
     return _root()
 
 
+def kit_env() -> dict:
+    """The environment of a kit tool run (ngspice, magic): the kit's name and root, which its
+    .spiceinit and magicrc read."""
+    return dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(pdk_root()))
+
+
 def spiceinit() -> Path:
     return pdk_root() / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
 
@@ -269,13 +275,6 @@ def bench_timeout(tag: str) -> float:
 SKIP_LINE = re.compile(r"^\*\s*EVAS:\s*nodeset-skip\s+(.+)$", re.M)
 
 
-# the seed of the warm-start op: a Monte Carlo deck's mismatch instance is drawn by
-# ngspice's random generator, which without `setseed` starts from the process id (one run
-# of issue 26 drew an instance whose op failed: every MC point then started cold, 8x
-# slower). Any fixed seed will do (the nodeset only seeds Newton): the corner set's
-# Monte Carlo seed (specs/corners.yaml), read when the op is solved.
-
-
 def nodesets(corner: Corner, netlist: str, tag: str, timeout: float | None = None) -> str:
     """`.nodeset` lines from one solved operating point of `netlist` (at its defaults).
 
@@ -300,10 +299,13 @@ def _solve_nodesets(corner, netlist, tag, key, timeout) -> str:
     out = wd / "op.dat"
     (wd / "deck.cir").write_text(netlist.rstrip().removesuffix(".end") + "\n" + "\n".join(
         [".control", "set wr_vecnames", "set numdgt=12", "option noinit", ITERATION_LIMITS,
-         # a deck with mismatch draws its instance from the seed: fixed, never ngspice's pid
+         # a deck with mismatch draws its instance from ngspice's generator, which without
+         # setseed starts from the process id (issue 26: one such draw failed its op and
+         # every MC point then ran cold, 8x slower); any fixed seed will do (a nodeset only
+         # seeds Newton): the corner set's Monte Carlo seed
          f"setseed {int(cornerset.monte_carlo()['seed'])}", "reset", "op",
          f"wrdata {out} all", "quit", ".endc", ".end"]) + "\n")
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(pdk_root()))
+    env = kit_env()
     lines = ""
     try:
         p = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=wd, env=env,
@@ -400,7 +402,7 @@ def _run_batch(corner, netlist, points, analyses, tag, seeds, timeout) -> BatchR
     deck = wd / "deck.cir"
     deck.write_text(netlist.rstrip().removesuffix(".end") + "\n"
                     + control_block(points, analyses, wd, seeds, param_defaults(netlist)))
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(pdk_root()))
+    env = kit_env()
     t0 = time.perf_counter()
     try:
         p = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=wd, env=env,

@@ -427,7 +427,7 @@ def write_lef(gds: Path, cell: str, out: Path, hide: bool = False) -> Path:
         "gds readonly true", f"gds read {{{gds}}}", f"load {cell}", "select top cell",
         "port makeall", f"lef write {{{wd / (cell + '.lef')}}}" + (" -hide" if hide else ""),
         "quit -noprompt", ""]))
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(pdk_root()))
+    env = sim.kit_env()
     p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(tcl)],
                        cwd=wd, env=env, capture_output=True, text=True, timeout=600)
     (wd / "magic.log").write_text(p.stdout + p.stderr)

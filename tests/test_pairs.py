@@ -11,7 +11,7 @@ import pytest
 
 from evas import gaps, limits, pairs
 
-BLOCKS = ("eccii", "biquad")
+BLOCKS = pairs.PAIR_TABLE_BLOCKS
 
 
 @pytest.fixture(scope="module")
@@ -28,17 +28,13 @@ def table():
     return out
 
 
-def _f(x):
-    return float(x) if x not in ("", None) else math.nan
-
-
 @pytest.mark.parametrize("block", BLOCKS)
 def test_every_row_has_its_pair_or_stands_in_the_gaps_list(table, block):
     have = {p["parameter"] for p in table[block]}
     listed = {m.item[len(pairs.ITEM_PREFIX):] for m in gaps.not_built()
               if m.block == block and m.item.startswith(pairs.ITEM_PREFIX)}
     rows = {r.parameter for r in limits.rows_for(block)}
-    assert sorted(rows - have - listed) == [], "rows with neither a pair nor a gaps entry"
+    assert sorted(set(pairs.unpaired(block, have)) - listed) == [], "rows with neither a pair nor a gaps entry"
     assert sorted(listed & have) == [], "gaps entries whose row now has its pair (stale)"
     assert sorted(listed - rows) == [], "gaps entries naming no row of the table"
 
@@ -52,20 +48,16 @@ def test_every_pair_agrees(table, block):
 
 @pytest.mark.parametrize("block", BLOCKS)
 def test_every_planted_error_disagrees(table, block):
-    import json
     caught, missed = 0, []
-    for p in table[block]:
-        pr = pairs.Pair(block, p["parameter"], p["corner"], _f(p["row"]), _f(p["second"]), _f(p["tol"]))
-        plants = json.loads(p["planted"])
+    for r in table[block]:
+        pr = pairs.Pair.from_row(r)
         # x2 and a half are planted in every row its pair resolves (|row| > tol); a row
         # within its pair's resolution of zero carries the error that changes its verdict
         need = {"x2", "half"} if abs(pr.row) > pr.tol else set()
-        assert need <= set(plants) and plants, f"{p['parameter']}: planted {sorted(plants)}, needs {sorted(need)}"
-        for kind, v in plants.items():
-            if pr.agrees(row=v):
-                missed.append(f"{p['parameter']}@{p['corner']} {kind}: {v}")
-            else:
-                caught += 1
+        assert need <= set(pr.planted) and pr.planted, \
+            f"{pr.parameter}: planted {sorted(pr.planted)}, needs {sorted(need)}"
+        missed += [f"{pr.parameter}@{pr.corner} {k}: {pr.planted[k]}" for k in pr.missed_plants()]
+        caught += len(pr.planted) - len(pr.missed_plants())
     assert missed == [] and caught > 0
 
 

@@ -10,7 +10,6 @@ the right value, and a pair built on it agrees just inside its tolerance and not
 outside."""
 from __future__ import annotations
 
-import json
 import math
 import shutil
 import subprocess
@@ -29,9 +28,7 @@ WORST_OF = {"mc_dac_dnl", "vcm_coeff_shift"}
 
 
 # ---------------------------------------------------------------- (a) the pairs of the table
-def _pair(r: dict) -> pairs.Pair:
-    return pairs.Pair(r["block"], r["parameter"], r["corner"], float(r["row"]), float(r["second"]),
-                      float(r["tol"]), r["unit"], r["method"], json.loads(r["planted"]))
+_pair = pairs.Pair.from_row
 
 
 @pytest.fixture(scope="module")
@@ -78,8 +75,7 @@ def test_pair_agrees_and_every_planted_error_disagrees(biquad_pairs, parameter):
         assert "at_limit" in p.planted or parameter == "mc_yield"
     if parameter in WORST_OF:
         assert "min_for_max" in p.planted
-    for kind, v in p.planted.items():
-        assert not p.agrees(row=v), f"{parameter}: planted {kind} = {v} agrees with {p.second} (tol {p.tol})"
+    assert p.missed_plants() == [], f"{parameter}: planted {p.planted} against {p.second} (tol {p.tol})"
 
 
 # ---------------------------------------------------------------- (b) measurement functions

@@ -7,7 +7,6 @@ not. (b) every measurement function of evas/blocks/eccii_pairs.py on synthetic d
 right value, and a pair built on it agrees just inside its tolerance and not just outside."""
 from __future__ import annotations
 
-import json
 import math
 
 import numpy as np
@@ -33,15 +32,13 @@ def csv_rows():
     return {r["parameter"]: r for r in rows}
 
 
-def _pair(r: dict) -> pairs.Pair:
-    return pairs.Pair(r["block"], r["parameter"], r["corner"], float(r["row"]), float(r["second"]),
-                      float(r["tol"]), r["unit"], r["method"], json.loads(r["planted"]))
+_pair = pairs.Pair.from_row
 
 
 @pytest.mark.spice
 def test_every_eccii_row_has_a_pair(csv_rows):
     assert set(csv_rows) == set(ROWS), f"rows without a pair: {set(ROWS) - set(csv_rows)}"
-    assert pairs.unpaired("eccii", list(csv_rows.values())) == []
+    assert pairs.unpaired("eccii", csv_rows) == []          # csv_rows is keyed by parameter
     for p, r in csv_rows.items():
         assert r["corner"] == ("mc" if ROWS[p]["corners"] == "mc" else "tt"), p
         assert r["unit"] == (ROWS[p].get("unit") or ""), p
@@ -60,8 +57,7 @@ def test_pair_agrees_and_every_planted_error_disagrees(csv_rows, parameter):
     assert {"x2", "half"} <= set(p.planted)
     if parameter in SIGNED:
         assert "sign" in p.planted
-    for kind, v in p.planted.items():
-        assert not p.agrees(row=v), f"{parameter}: planted {kind} = {v} agrees with {p.second} (tol {p.tol})"
+    assert p.missed_plants() == [], f"{parameter}: planted {p.planted} against {p.second} (tol {p.tol})"
 
 
 # ---------------------------------------------------------------- (b) measurement functions

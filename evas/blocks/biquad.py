@@ -293,6 +293,8 @@ def read_outputs(a, d) -> dict:
     f0 = d["f0"]
     band = (f >= f0 / 10) & (f <= 3 * f0)
     ideal = dict(zip(("lp", "bp", "hp"), ms._biquad_terms(f[band], f0, d["q"])))
+    edges = (f0 / 10, 3 * f0)
+    ideal_e = dict(zip(("lp", "bp", "hp"), ms._biquad_terms(np.array(edges), f0, d["q"])))
     dev, hf = [], []
     ref = {"lp": r["g_lp"], "bp": r["g_bp"], "hp": r["g_hp"]}
     oob = (f >= 3 * f0) & (f <= 100e6)
@@ -301,9 +303,9 @@ def read_outputs(a, d) -> dict:
         # the largest |deviation| and the largest out-of-band level between the sweep's
         # points too (measure.peak: on the cubic through them), not only at a point
         dv = np.abs(20 * np.log10(np.abs(h[band]) / (g * np.abs(ideal[k]))))
-        edges = [abs(20 * math.log10(ms.mag_at(f, h, fe) / (g * abs(ms._biquad_terms(
-            np.array([fe]), f0, d["q"])[("lp", "bp", "hp").index(k)][0])))) for fe in (f0 / 10, 3 * f0)]
-        dev.append(max(20 * math.log10(ms.peak(f[band], 10 ** (dv / 20))[1]), *edges))
+        at_edges = [abs(20 * math.log10(ms.mag_at(f, h, fe) / (g * abs(ie))))
+                    for fe, ie in zip(edges, ideal_e[k])]
+        dev.append(max(20 * math.log10(ms.peak(f[band], 10 ** (dv / 20))[1]), *at_edges))
         if math.isfinite(ref[k]) and ref[k] > 0 and oob.any():
             hf.append(float(20 * math.log10(ms.peak(f, h, lo=3 * f0, hi=100e6)[1] / ref[k])))
     r["response_dev"] = max(dev) if dev else math.nan

@@ -9,7 +9,8 @@ Pairs: the read rows and the fitted rows at tt, slow and fast (agreement 0.5 % o
 the issue's figure); the untrimmed and tuning-end rows at tt; the code rows from the hand
 law applied to the plain deck's reading at the reported codes (the code the tester's next
 step would set: the trim has converged when it is the reported one); response_dev, hf_peak
-and lp_rejection_10f0 from the plain sweep's points (no interpolation)."""
+and lp_rejection_10f0 from the plain sweep's points (maxima by a parabola through them,
+band ends linear in log f: not the table's cubic)."""
 from __future__ import annotations
 
 import math
@@ -71,8 +72,7 @@ def run_plain(corner, d, libs, states: dict, tag: str = "biquad_pairs") -> dict:
                       iteration_limits=sim.ITERATION_LIMITS)
     (wd / "deck.cir").write_text(deck)
     sim.put_spiceinit(wd)
-    env = dict(__import__("os").environ, PDK="ihp-sg13g2", PDK_ROOT=str(sim.pdk_root()))
-    p = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=wd, env=env, capture_output=True, text=True,
+    p = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=wd, env=sim.kit_env(), capture_output=True, text=True,
                        timeout=sim.bench_timeout(tag))
     (wd / "ngspice.log").write_text(p.stdout + p.stderr)
     res = {n: {"error": "ngspice measured nothing for this state (see ngspice.log)"} for n in states}
@@ -112,16 +112,16 @@ def figures(m: dict, d: dict) -> dict:
         band = (f >= d["f0"] / 10) & (f <= 3 * d["f0"])
         oob = (f >= 3 * d["f0"]) & (f <= 100e6)
         ideal = dict(zip(("lp", "bp", "hp"), ms._biquad_terms(f[band], d["f0"], d["q"])))
+        edges = (d["f0"] / 10, 3 * d["f0"])
+        ideal_e = dict(zip(("lp", "bp", "hp"), ms._biquad_terms(np.array(edges), d["f0"], d["q"])))
         ref = {"lp": out["g_lp"], "bp": out["g_bp"], "hp": out["g_hp"]}
         dev, hf = [], []
         for k in ("lp", "bp", "hp"):
             if used.get(k, 0) > 0:
                 h = np.abs(a[f"i(v{k})"])
                 # at the band's two ends too (linear in log f between the points there)
-                i_k = ("lp", "bp", "hp").index(k)
-                ends = [abs(np.interp(math.log(fe), np.log(f), 20 * np.log10(h)) - 20 * math.log10(
-                    used[k] * abs(ms._biquad_terms(np.array([fe]), d["f0"], d["q"])[i_k][0])))
-                    for fe in (d["f0"] / 10, 3 * d["f0"])]
+                ends = [abs(np.interp(math.log(fe), np.log(f), 20 * np.log10(h))
+                            - 20 * math.log10(used[k] * abs(ie))) for fe, ie in zip(edges, ideal_e[k])]
                 dev.append(max(_vertex(f[band], np.abs(20 * np.log10(h[band] / (used[k] * np.abs(ideal[k]))))), *ends))
                 hf.append(_vertex(f[oob], 20 * np.log10(h[oob] / ref[k])))
         out["response_dev"] = max(dev)
@@ -190,7 +190,8 @@ def biquad_pairs(meas) -> list[pairs.Pair]:
             jobs.append((c, {n: st[n] for n in names[i:i + CHUNK]}, f"biquad_pairs_{i // CHUNK}"))
     got = {c.name: {} for c in todo}
     with ThreadPoolExecutor(max(1, min(len(jobs), cores()))) as ex:
-        for (c, _, _), fut in [(j, ex.submit(run_plain, j[0], d, libs, j[1], j[2])) for j in jobs]:
+        futs = [(c, ex.submit(run_plain, c, d, libs, st, tag)) for c, st, tag in jobs]
+        for c, fut in futs:
             got[c.name].update(fut.result())
     out: list[pairs.Pair] = []
 

@@ -51,7 +51,6 @@ meas ac flo when dbbp=-3.0103 rise=1
 meas ac fhi when dbbp=-3.0103 fall=1
 let f3 = 3 * f0lp
 meas ac mhp3 find mhp at=$&f3
-let f10 = 10 * f0lp
 meas ac mlp10 find mlp at={{ f_ten }}
 echo "f0lp $&f0lp glp $&glp gbp $&gbp fpk $&fpk flo $&flo fhi $&fhi mhp3 $&mhp3 mlp10 $&mlp10" >> {{ out }}
 wrdata {{ dat }}_{{ st.name }}.dat i(vlp) i(vbp) i(vhp)
