@@ -56,14 +56,14 @@ test: $(STAMP) $(SIGNOFF_STAMP) $(KPEX_STAMP) ## What CI runs: checker (tt/slow/
 	$(EVAS_PY) -m evas.steps \
 	  $(foreach b,$(FIRST_CHECKS),"check $(b)=$(EVAS) check --block $(b) --form short") \
 	  $(foreach b,$(SIM_CHECKS),"sim|check $(b)=$(EVAS) check --block $(b) --form short") \
-	  $(foreach s,$(firstword $(SIZE_EXAMPLES)),"sim|size $(notdir $(basename $(s)))=$(EVAS) size $(s) --no-refine") \
+	  $(foreach s,$(firstword $(SIZE_EXAMPLES)),"sim|size $(notdir $(basename $(s)))=$(EVAS) size $(s) --no-refine --held-by-gaps") \
 	  "sim|tests=$(PYTEST) -n $(JOBS) --dist loadfile -q -ra tests" \
 	  $(foreach b,$(REST_CHECKS),"rest|check $(b)=$(EVAS) check --block $(b) --form short") \
 	  $(foreach b,$(filter $(PAIR_BLOCKS),$(CHECK_BLOCKS)),"rest|pairs $(b)=$(EVAS) pairs --block $(b)") \
 	  "rest|signoff biquad=$(MAKE) --no-print-directory signoff BLOCK=biquad" \
 	  "rest|signoff biquad_top=$(MAKE) --no-print-directory block-signoff BLOCK=biquad" \
 	  "rest|faults=$(EVAS) faults" \
-	  $(foreach s,$(wordlist 2,99,$(SIZE_EXAMPLES)),"rest|size $(notdir $(basename $(s)))=$(EVAS) size $(s) --no-refine")
+	  $(foreach s,$(wordlist 2,99,$(SIZE_EXAMPLES)),"rest|size $(notdir $(basename $(s)))=$(EVAS) size $(s) --no-refine --held-by-gaps")
 
 check: $(STAMP) ## Run the benches of BLOCK at the corner set (FORM=short|full) and write reports/spec_table.*
 	$(EVAS) check --block $(BLOCK) --form $(FORM)

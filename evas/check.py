@@ -131,7 +131,7 @@ def save_measurements(block: str, form: str, meas: list[Measurement], cause: str
                  sim_ok=m.sim_ok, note=m.note, extra=clean(m.extra)) for m in meas]
     path = _meas_path(block, form)
     path.parent.mkdir(parents=True, exist_ok=True)
-    _replace(path, json.dumps(dict(fingerprint=fingerprint(), block=block, form=form, cause=cause,
+    write_atomic(path, json.dumps(dict(fingerprint=fingerprint(), block=block, form=form, cause=cause,
                                    measurements=recs), indent=1))
     return path
 
@@ -188,7 +188,7 @@ def _locked(path: Path):
             fcntl.flock(fh, fcntl.LOCK_UN)
 
 
-def _replace(path: Path, text: str) -> None:
+def write_atomic(path: Path, text: str) -> None:
     """Write a file atomically (temporary file in the same folder, then rename)."""
     fd, tmp = tempfile.mkstemp(dir=path.parent, prefix="." + path.name + ".")
     try:
@@ -220,8 +220,8 @@ def write(rows: list[dict], blocks_run: list[str], path: Path | None = None) -> 
         w = csv.DictWriter(buf, FIELDS, lineterminator="\n")
         w.writeheader()
         w.writerows(allrows)
-        _replace(path, buf.getvalue())
-        _replace(path.with_suffix(".md"), render_md(allrows))
+        write_atomic(path, buf.getvalue())
+        write_atomic(path.with_suffix(".md"), render_md(allrows))
     return path
 
 

@@ -101,6 +101,9 @@ def _print_hand(h):
 def cmd_check(a):
     if a.spec:
         return cmd_check_spec(a)
+    if a.held_by_gaps:
+        _die("held-by-gaps: goes with --spec; the worked examples' check holds every row against "
+             "specs/gaps.yaml already")
     from . import check, gaps as gapslist, limits
     from .blocks import FAULTS, fault_names, load_all
     try:
@@ -163,7 +166,7 @@ def cmd_check(a):
 def cmd_check_spec(a):
     """`evas check --spec SPEC`: the user's sized block, its own limits, its own table
     (reports/<spec name>/spec_table.csv); the worked examples' table is not touched."""
-    from . import active, check
+    from . import active, check, gaps as gapslist
     if a.fault or a.block:
         _die("spec: --spec checks the spec's own block; --block/--fault go with the worked examples")
     s = load_user_spec(a.spec)
@@ -171,21 +174,25 @@ def cmd_check_spec(a):
         block = active.block_of(s)
         rows, t = check.run_block(block, a.form)
         path = check.write(rows, [block])
-        bad = check.failing(rows)
+        bad = [r for r in rows if r["status"] != "pass"]     # every failing row, held or not
+        gaps = active.gaps()
+        held = [r for r in bad if gapslist.find(gaps, r)]
         for r in bad:
             print(f"FAIL {r['block']}.{r['parameter']} @{r['corner']}: measured {r['measured'] or 'nothing'} "
-                  f"limit {r['limit']} (brief: {r['brief']})" + (f" -- {r['_note']}" if r.get("_note") else ""))
-        for r in check.gapped(rows):
-            print(f"GAP  {r['block']}.{r['parameter']} @{r['corner']}: measured {r['measured']} limit "
-                  f"{r['limit']}: a figure of EVAS's circuit not yet met for any spec (specs/gaps.yaml)")
+                  f"limit {r['limit']} (brief: {r['brief']})" + (f" -- {r['_note']}" if r.get("_note") else "")
+                  + gapslist.held_mark(gapslist.find(gaps, r)))
         for p, why in active.omitted(block):
             print(f"not applicable: {block}.{p} ({why})")
         print(f"time {block}: {t:.1f} s")
-        print(f"spec table of {s.name}: {path}  ({len(rows) - len(bad)} pass, {len(bad)} fail)")
+        print(f"spec table of {s.name}: {path}  ({len(rows) - len(bad)} pass, {len(bad)} fail"
+              + (f", {len(held)} of them in specs/gaps.yaml" if held else "") + ")")
         if active.user_spec() is not None:
             from . import views
             print("datasheet:", views.datasheet(block, table=path, out=path.parent / "datasheet.md",
                                                 figdir=path.parent, title=f"{block} sized for {s.name}"))
+    if bad and a.held_by_gaps and len(held) == len(bad):
+        print("--held-by-gaps: every failing row stands in specs/gaps.yaml, so this step passes")
+        sys.exit(0)
     sys.exit(1 if bad else 0)
 
 
@@ -193,7 +200,8 @@ def cmd_size(a):
     from . import active, size
     s = load_user_spec(a.spec)
     with active.use(a.spec):
-        sys.exit(size.size(s, a.spec, refine=not (a.first_cut or a.no_refine), accept=not a.first_cut))
+        sys.exit(size.size(s, a.spec, refine=not (a.first_cut or a.no_refine), accept=not a.first_cut,
+                           held_by_gaps=a.held_by_gaps))
 
 
 def cmd_signoff_spec(a):
@@ -256,6 +264,10 @@ def cmd_pairs(a):
         sys.exit(1)
 
 
+HELP_HELD = ("exit 0 when every failing row stands in specs/gaps.yaml (CI's verdict, as `evas check` "
+             "judges the worked examples); the table and the sizing still say fail")
+
+
 def main(argv=None):
     p = argparse.ArgumentParser(prog="evas", description=__doc__)
     sub = p.add_subparsers(dest="cmd", required=True)
@@ -272,12 +284,14 @@ def main(argv=None):
     c.add_argument("--fault", help="plant a named fault (results go to build/faults/)")
     c.add_argument("--spec", help="check the block sized for this spec against its own limits "
                    "(reports/<spec name>/spec_table.csv)")
+    c.add_argument("--held-by-gaps", action="store_true", help="with --spec: " + HELP_HELD)
     c.set_defaults(fn=cmd_check)
     s = sub.add_parser("size", help="size a block from its spec")
     s.add_argument("spec")
     s.add_argument("--first-cut", action="store_true", help="hand/gm-ID first cut only (not checked)")
     s.add_argument("--no-refine", action="store_true",
                    help="first cut held to the full spec table, no pymoo loop (the CI form)")
+    s.add_argument("--held-by-gaps", action="store_true", help=HELP_HELD)
     s.set_defaults(fn=cmd_size)
     so = sub.add_parser("signoff", help="layout sign-off: draw|drc|lvs|pex|layout-check|all (evas.signoff)")
     so.add_argument("args", nargs=argparse.REMAINDER)

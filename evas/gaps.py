@@ -252,6 +252,15 @@ def find(gaps: list, row: dict) -> Gap | None:
     return None
 
 
+def held_mark(g: Gap | None) -> str:
+    """What a failing row's line says of the entry that holds it (nothing when none does):
+    a held row still fails; the list only says it is known."""
+    if g is None:
+        return ""
+    return (" [in specs/gaps.yaml: a figure of EVAS's circuit not yet met for any spec]"
+            if g.specs == "all" else " [in specs/gaps.yaml]")
+
+
 def stale(gaps: list, rows: list[dict], blocks_run: list[str]) -> list[tuple[Gap, str]]:
     """Figure entries of the blocks just checked that no failing row justifies any more:
     (gap, why) -- every covered row passes, or the entry covers no row at all. A not-built

@@ -1343,7 +1343,7 @@ def signoff_spec(spec_path) -> int:
         if res[-1].netlist and res[-1].ok:
             post = biquad.post_module()
             rows = post.pex_rows(res[-1].netlist)
-            ok &= post.hold(rows) == 0
+            ok &= post.hold(rows, excuse=False) == 0       # a user's rows: the gaps list passes none
             print("wrote", post.write_csv(rows))
         print(f"sign-off of {s.name}: {'PASS' if ok else 'FAIL'}")
         return 0 if ok else 1

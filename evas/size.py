@@ -11,8 +11,10 @@ written to reports/<spec name>/:
                             reports/spec_table.csv, which no other spec touches)
   bode.png (biquad)         the sized section over the corners
 
-A sizing whose acceptance fails is written with `status: failed` and every failing row;
-it never looks like a valid one."""
+A sizing is `accepted` only when every row of its table passes. Otherwise it is written
+with `status: failed` and every row of the table that does not pass, whether or not
+specs/gaps.yaml names it (such a row is marked held there: the list may keep CI's verdict,
+`--held-by-gaps`, never a user's sizing); it never looks like a valid one."""
 from __future__ import annotations
 
 import math
@@ -21,7 +23,7 @@ from pathlib import Path
 
 import yaml
 
-from . import active, analysis
+from . import active, analysis, gaps as gapslist
 from .units import fmt
 
 
@@ -91,7 +93,10 @@ def _biquad_fields(d: dict) -> dict:
 
 def _md(d: dict, outdir: Path | None = None) -> str:
     lines = [f"# Sizing of `{d['spec']}` ({d['kind']})", "",
-             f"- stage: {d['stage']}", f"- status: **{d['status']}**", ""]
+             f"- stage: {d['stage']}", f"- status: **{d['status']}**"]
+    if d.get("table"):
+        lines.append(f"- spec table: {d['table']}")
+    lines.append("")
     if d.get("failing"):
         lines += ["## Failing rows", ""] + [f"- {r}" for r in d["failing"]] + [""]
 
@@ -163,8 +168,10 @@ class _Out:
         self.yml, self.md = self.dir / "sizing.yaml", self.dir / "sizing.md"
 
     def write(self, d: dict) -> None:
-        self.yml.write_text(yaml.safe_dump(_plain(d), sort_keys=False))
-        self.md.write_text(_md(d, self.dir))
+        """Both files replaced whole (a reader never sees half a sizing)."""
+        from .check import write_atomic
+        write_atomic(self.yml, yaml.safe_dump(_plain(d), sort_keys=False))
+        write_atomic(self.md, _md(d, self.dir))
 
 
 def _netlist(spec, outdir: Path) -> None:
@@ -202,32 +209,47 @@ def _datasheet(spec, outdir: Path) -> None:
                     figdir=outdir, title=f"{block} sized for {spec.name}")
 
 
-def _accept(spec, d: dict, i: int, n: int) -> list[dict]:
-    """Run the block's full short-form table for the sizing just written; return its
-    failing rows (the gaps list excuses worked-example rows, and for any spec only the
-    entries marked `specs: all`)."""
+def _accept(spec, d: dict, i: int, n: int) -> tuple[str, list[dict]]:
+    """Run the block's full short-form table for the sizing just written and return its
+    count line ("P pass, F fail ...", each row by its own status) and every row that does
+    not pass, each with `_held`: the specs/gaps.yaml entry that names
+    it (for a user's spec only entries marked `specs: all`), else None. A held row fails
+    the sizing all the same; the list only says it is known."""
     from . import check
     block = active.block_of(spec)
     t0 = time.time()
     print(f"candidate {i}/{n} ({d['stage']}): full spec table of {block} ...", flush=True)
     rows, _ = check.run_block(block, "short")
     path = check.write(rows, [block])
-    bad = check.failing(rows)
+    gaps = active.gaps()
+    bad = [dict(r, _held=gapslist.find(gaps, r)) for r in rows if r["status"] != "pass"]
     for r in bad:
         print(f"FAIL {r['parameter']} @{r['corner']}: {r['measured']} (limit {r['limit']}, brief {r['brief']})"
-              + (f" -- {r['_note']}" if r.get("_note") else ""), flush=True)
-    for r in check.gapped(rows):
-        print(f"GAP  {r['parameter']} @{r['corner']}: {r['measured']} (limit {r['limit']}): a figure of "
-              "EVAS's circuit not yet met for any spec (specs/gaps.yaml)", flush=True)
-    print(f"candidate {i}/{n}: {len(rows) - len(bad)} pass, {len(bad)} fail in {time.time() - t0:.0f} s "
-          f"-> {path}", flush=True)
-    return bad
+              + (f" -- {r['_note']}" if r.get("_note") else "") + gapslist.held_mark(r["_held"]), flush=True)
+    nheld = sum(r["_held"] is not None for r in bad)
+    counts = (f"{len(rows) - len(bad)} pass, {len(bad)} fail"
+              + (f" ({nheld} of them in specs/gaps.yaml)" if nheld else ""))
+    print(f"candidate {i}/{n}: {counts} in {time.time() - t0:.0f} s -> {path}", flush=True)
+    return counts, bad
 
 
-def size(spec, spec_path: str, refine: bool = True, accept: bool = True) -> int:
+def _circuit_figures(bad: list[dict]) -> bool:
+    """Every failing row stands in specs/gaps.yaml as a figure of EVAS's circuit for every
+    spec (`specs: all`): no other candidate of the same circuit passes the whole table."""
+    return bool(bad) and all(r["_held"] is not None and r["_held"].specs == "all" for r in bad)
+
+
+def size(spec, spec_path: str, refine: bool = True, accept: bool = True,
+         held_by_gaps: bool = False) -> int:
     """First cut, refinement (biquad: pymoo over batched ngspice), then the full spec table
     of the sized block as the acceptance test. Candidates are tried best first, up to
-    MAX_CHECKS, the first cut last; the first whose whole table passes is the sizing."""
+    MAX_CHECKS, the first cut last; the first whose every row passes is the sizing
+    (`accepted`, exit 0). When none does, the sizing is `failed` (exit 1) and lists every
+    row of its table that does not pass: the first candidate whose failing rows all stand
+    in specs/gaps.yaml as figures of EVAS's circuit (`specs: all`: the rest would fail them
+    too, so they are not run), else the last one tried. `held_by_gaps` (CI's steps) turns
+    only the exit code to 0, and only when every failing row stands in the gaps list, as
+    `evas check` judges the worked examples; the sizing stays `failed`."""
     out = _Out(spec)
     d = first_cut(spec)
     if out.yml.exists():
@@ -260,13 +282,13 @@ def size(spec, spec_path: str, refine: bool = True, accept: bool = True) -> int:
             from .blocks import biquad
             cand.update(_biquad_fields(biquad.design(spec)))
             out.write(cand)
-        bad = _accept(spec, cand, i, len(tries))
+        cand["table"], bad = _accept(spec, cand, i, len(tries))
+        if "refined" in cand:
+            cand["gain_over_first_cut"] = _gain(cand, ref.get("first_cut_estimate", {}))
         if not bad:
             cand["status"] = "accepted"
             cand["acceptance"] = log + [f"candidate {i}: every row of the table passes"]
-            if "refined" in cand:
-                cand["gain_over_first_cut"] = _gain(cand, ref.get("first_cut_estimate", {}))
-            elif len(tries) > 1:
+            if "refined" not in cand and len(tries) > 1:
                 cand["gain_over_first_cut"] = ["none: every refined candidate failed a row the loop "
                                                "does not score (see acceptance); the first cut is the sizing"]
             out.write(cand)
@@ -274,18 +296,29 @@ def size(spec, spec_path: str, refine: bool = True, accept: bool = True) -> int:
             _datasheet(spec, out.dir)
             print(f"sizing accepted: {out.yml}")
             return 0
-        log.append(f"candidate {i} ({_cand_text(cand)}): " + ", ".join(
-            f"{r['parameter']}@{r['corner']} {r['measured']} vs {r['limit']}" for r in bad))
-        last_bad = bad
-        last = cand
+        log.append(f"candidate {i} ({_cand_text(cand)}): {cand['table']}: " + ", ".join(
+                       f"{r['parameter']}@{r['corner']} {r['measured']} vs {r['limit']}" for r in bad))
+        last_bad, last = bad, cand
+        if _circuit_figures(bad) and i < len(tries):
+            log.append(f"candidates {i + 1}..{len(tries)} not held to the table: every row candidate {i} "
+                       "fails stands in specs/gaps.yaml as a figure of EVAS's circuit for every spec "
+                       "(`specs: all`), so no other candidate of this circuit passes the whole table; "
+                       f"candidate {i} is the sizing written")
+            break
     last["status"] = "failed"
     last["acceptance"] = log
     last["failing"] = [f"{r['parameter']} @{r['corner']}: {r['measured']} (limit {r['limit']})"
-                       + (f" -- {r['_note']}" if r.get("_note") else "") for r in last_bad]
+                       + (f" -- {r['_note']}" if r.get("_note") else "") + gapslist.held_mark(r["_held"]) for r in last_bad]
     out.write(last)
     _netlist(spec, out.dir)
     _datasheet(spec, out.dir)
-    print(f"sizing FAILED: no candidate passes the whole spec table ({out.yml} is marked failed)")
+    nheld = sum(r["_held"] is not None for r in last_bad)
+    print(f"sizing FAILED: {len(last_bad)} rows of its table fail ({nheld} of them in specs/gaps.yaml); "
+          f"{out.yml} is marked failed with every failing row", flush=True)
+    if held_by_gaps and nheld == len(last_bad):
+        print("--held-by-gaps: every failing row stands in specs/gaps.yaml (printed in full by make "
+              "test), so this step passes; the sizing stays failed")
+        return 0
     return 1
 
 

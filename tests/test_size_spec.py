@@ -120,8 +120,8 @@ def test_failed_acceptance_is_marked(tmp_path, monkeypatch):
     monkeypatch.setenv("EVAS_REPORTS_DIR", str(tmp_path))
     monkeypatch.setattr(check, "REPORTS", tmp_path)
     bad = [dict(block="biquad", parameter="q", corner="tt", brief="", limit="0.636 .. 0.778",
-                measured="0.9", unit="", status="fail", _note="planted")]
-    monkeypatch.setattr(sizemod, "_accept", lambda *a, **k: bad)
+                measured="0.9", unit="", status="fail", _note="planted", _held=None)]
+    monkeypatch.setattr(sizemod, "_accept", lambda *a, **k: ("0 pass, 1 fail", bad))
     monkeypatch.setattr(sizemod, "_netlist", lambda *a, **k: None)
     from evas import optimize
     monkeypatch.setattr(optimize, "refine", lambda spec, d: dict(d, ranked=[]))

@@ -146,11 +146,12 @@ def write_csv(rows, path=None) -> Path:
     return path
 
 
-def hold(rows, table=None, check: bool = True) -> int:
+def hold(rows, table=None, check: bool = True, excuse: bool = True) -> int:
     """Print each row; with check, hold those the limits table has (active.table()) and
     return how many fail. A failing row that stands in the gaps list (active.gaps(): every
     entry for the worked example, `specs: all` ones for a user's spec) is held there, as in
-    `evas check` (GAP, not counted)."""
+    `evas check` (GAP, not counted); with excuse False (the sign-off of a user's sizing) it
+    is counted and printed FAIL with the entry named: the list never passes a user's row."""
     from evas import gaps as gapslist
     lim = (table or active.table()) if check else {}
     held_by = active.gaps() if check else []
@@ -160,10 +161,12 @@ def hold(rows, table=None, check: bool = True) -> int:
         row = lim.get(("biquad", r.parameter))
         if row is not None:
             ok = r.valid and row.passes(r.value)
-            held = not ok and gapslist.find(held_by, dict(block="biquad", parameter=r.parameter,
-                                                           corner=r.corner)) is not None
+            g = None if ok else gapslist.find(held_by, dict(block="biquad", parameter=r.parameter,
+                                                            corner=r.corner))
+            held = g is not None and excuse
             bad += not ok and not held
-            verdict = ("pass" if ok else "GAP" if held else "FAIL") + f" ({row.limit_text()})"
+            verdict = ("pass" if ok else "GAP" if held else "FAIL") + f" ({row.limit_text()})" \
+                + ("" if held else gapslist.held_mark(g))
         print(f"{r.parameter:18s} {r.corner:5s} {r.value:10.5g} {r.unit:4s} {verdict} {r.note}")
     return bad
 

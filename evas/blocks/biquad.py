@@ -61,7 +61,7 @@ def cmim_l(C: float, w: float) -> float:
 def refined(spec_name: str) -> dict | None:
     """The refinement `evas size` wrote for this spec (reports/<spec>/sizing.yaml)."""
     import yaml
-    f = ROOT / "reports" / spec_name / "sizing.yaml"
+    f = active.reports_base() / spec_name / "sizing.yaml"
     if not f.exists():
         return None
     return (yaml.safe_load(f.read_text()) or {}).get("refined")

@@ -25,6 +25,11 @@ XRC1 n2 n2c vss rppd w=2.000u l=13.263u b=0
 XRC2 n3 n3c vss rppd w=2.000u l=6.496u b=0
 XC1 n2c vss cap_cmim w=45.000u l=156.951u
 XC2 n3c vss cap_cmim w=45.000u l=156.951u
+* input snubber: E1's X (in) has no resistive load (current-driven input); without it E1's
+* follower loop has PM -5 / +1 / -11 deg (tt/slow/fast) and the section oscillates at
+* 57-88 MHz (cells/biquad/STABILITY.md); 5 kOhm + 5 pF give 49-56 deg at every corner
+XRSN in in_sn vss rppd w=0.5u l=8.9u b=0
+XCSN in_sn vss cap_cmim w=57.7u l=57.7u
 .ends biquad
 
 * ---------------- eccii_p

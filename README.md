@@ -8,7 +8,8 @@ ADC. Target: IHP SG13G2 1.2 V CMOS (sg13_lv_nmos/pmos, rppd, cap_cmim).
 ## Set-up on a fresh machine — two commands
 
 ```
-make size     # the main job: sizes the 1 MHz section from specs/biquad_1mhz.yaml (installs .venv on first use)
+make size     # the main job: sizes the 1 MHz section from specs/biquad_1mhz.yaml (installs .venv on first use);
+              # today it ends `sizing FAILED`, exit 1: 26 rows of its table fail (all in specs/gaps.yaml)
 make test     # what CI runs (.ci/run): unit tests, bench short forms at tt/slow/fast, spec table, faults
 ```
 
@@ -112,10 +113,10 @@ stands in the gaps list as `not_built`, item `second_<parameter>`
 evas validate SPEC          # exit 0 or 2 with 'field: reason'
 evas hand SPEC [--json]     # hand analysis, strict JSON (an open resistor is null; cascade: key H; S/H: ktc_noise_uV)
 evas check [--block B] [--form short|full] [--fault NAME]   # the worked examples; NAME from the fault registry, else exit 2
-evas check --spec SPEC      # the block sized for SPEC against SPEC's own limits -> reports/<spec name>/
+evas check --spec SPEC [--held-by-gaps]   # the block sized for SPEC against SPEC's own limits -> reports/<spec name>/; exit 1 on any failing row
 evas pairs --block B        # second measurement of every figure of B (eccii, biquad) -> reports/B/pairs.csv; exit 1 if a pair disagrees
 evas yield --block B -n N   # exit 1 below the block's yield limit; resumes saved runs, re-runs failed ones
-evas size SPEC [--no-refine | --first-cut]   # make size [SPEC=...]
+evas size SPEC [--no-refine | --first-cut] [--held-by-gaps]   # make size [SPEC=...]; exit 0 only when accepted
 evas signoff-spec SPEC      # make signoff SPEC=...: layout, DRC, LVS, extraction, post-layout rows of the sized section
 ```
 
@@ -128,7 +129,7 @@ its own table, datasheet and plots in `reports/<name>/`:
 
 | spec | what | result |
 |---|---|---|
-| `specs/examples/lp_500k.yaml` | biquad, 500 kHz Q 0.707, LP only, 0.354-0.707 MHz | 62/62 rows, `make signoff SPEC=` pass (DRC 0, LVS match, post-layout rows); sized in CI |
+| `specs/examples/lp_500k.yaml` | biquad, 500 kHz Q 0.707, LP only, 0.354-0.707 MHz | **failed**: 114 pass, 12 fail, every one a figure of EVAS's circuit in `specs/gaps.yaml` (f0 0.511 MHz at tt and fast against 0.49 .. 0.51, f0_pex at fast, w0_equal_rc at fast, area 0.902 mm2 against 0.5, mc_yield 7.5 %, mc_dac_dnl, dr_lp 43.6 dB, lp_rejection_10f0 at tt and slow); sized in CI (`--held-by-gaps`) |
 | `specs/examples/video_half.yaml` | cascade, eq. (8) an octave lower (fP1 1.73 MHz, fZ1 2.415 MHz) | 31/31; sized in CI |
 | `specs/examples/bw4_1mhz.yaml` | cascade, 4th-order Butterworth at 1 MHz as LP + LP | 25/25 |
 | `specs/examples/bp4_stagger.yaml` | cascade, staggered band-pass BP + BP (0.9/1.1 MHz, Q 3) | 22/22 |
@@ -174,9 +175,23 @@ after layout); the S/H has no layout, so an S/H spec has no sign-off.
   current, worst margin), a rich bar on a terminal. Candidates are then held to the full
   table best first; `sizing.md` says what the refinement gained over the first cut.
   `--no-refine` holds the first cut to the table (what CI runs).
+- **Verdict** (issue 39): a sizing is `accepted` (exit 0) only when every row of its own
+  table passes. A row that fails is a failure of the sizing whether or not
+  `specs/gaps.yaml` names it: the counts (`P pass, F fail (H of them in
+  specs/gaps.yaml)`) take each row by its own status, and `sizing.md` lists every failing
+  row, a held one marked `[in specs/gaps.yaml ...]`. When no candidate passes, the sizing
+  is `failed` (exit 1): the first candidate whose failing rows all stand in the list as
+  figures of EVAS's circuit for every spec (`specs: all`; the other candidates would fail
+  them too and are not run), else the last one tried (the first cut). `--held-by-gaps`
+  (CI's sizing steps) changes only the exit code, to 0, and only when the list holds
+  every failing row, as `evas check` judges the worked examples; the sizing stays
+  `failed`. `evas check --spec` counts and exits the same way, and `make signoff SPEC=`
+  fails on any post-layout row past its limit, listed or not. **Today no biquad spec is
+  accepted**: the section fails the figures its gaps entries mark `specs: all` (fitted
+  f0, dr_lp, mc_yield, area ...) whatever the numbers; the cascades and the S/H pass.
 - **Output** in `reports/<spec name>/`: `sizing.yaml`/`sizing.md` (every element the
   netlist holds, RC1/RC2/CP4 included, with the drawn geometry; bias; device tables;
-  status `accepted` or `failed` with every failing row), the rendered netlist,
+  status `accepted` or `failed` with every failing row and the table's counts), the rendered netlist,
   `spec_table.csv/.md` with the spec's limits, `datasheet.md`, the Bode plot over the
   corners, the layout picture and the post-layout rows. `make signoff SPEC=...` draws the
   sized section with the same generator and runs layout check, DRC, LVS and extraction.
@@ -236,11 +251,16 @@ per ngspice (`EVAS_NGSPICE_THREADS` overrides).
 sizing, pymoo refinement over batched ngspice (supply current then area, under every row
 the loop can see and a 6-run MC), then the full spec table of the sized block as the
 acceptance test, best candidate first (up to 3, the first cut last); `sizing.md` lists the
-rejected ones and what the refinement gained. Measured on a fresh clone (8 cores shared
-with other jobs, about 25 min with the install): the loop's best (IA 18.6 uA, R x1.008,
-C x0.999) passed all 71 rows; supply current at tt 1560.8 -> 1454.1 uA (loop estimate).
-The committed `reports/biquad_1mhz/sizing.*` is the `--no-refine` sizing the CI table
-measures (a refined sizing.yaml changes the worked design: `biquad.design()` reads it).
+rejected ones and what the refinement gained. It is `accepted` only when every row of
+the table passes, and **today it is not**: the `--no-refine` sizing of the worked spec
+reads 121 pass, 26 fail (all 26 in `specs/gaps.yaml`: fitted f0 and f0_pex, q_tune_min
+and q_kb0_eq7 at slow, w0_equal_rc at fast, area 0.845 mm2, mc_yield 0/40, mc_dac_dnl,
+dr_lp, vcm_coeff_shift, response_dev, hf_peak, lp_rejection_10f0), so `make size` ends
+`sizing FAILED` with exit 1 and `sizing.md` lists the 26 rows. (Before issue 39 it said
+`accepted` and "every row of the table passes": the gaps list's rows were counted as
+passes.) The committed `reports/biquad_1mhz/sizing.*` is the `--no-refine` sizing the CI
+table measures (a refined sizing.yaml changes the worked design: `biquad.design()` reads
+it, failed or not).
 How the time grows: the acceptance table is a fixed set of benches (3 corners x 38 AC
 points, THD transients of 4 periods at f0/10, 40-run MC, layout and extraction), so it
 costs about the same for any f0 and Q (lp_500k 5.1 min, worked 8.3 min, video_half

@@ -10,19 +10,19 @@ Symbol: `cells/sh/sh.sym` (xschem, kit `sg13g2_pr` devices inside).
 
 ## Specification
 
-min/typ/max over the measured corners (typ = tt); the brief's figure and the limit beside each row; status is the worst over corners.
+min/typ/max over the measured corners (typ = tt); the brief's figure and the limit beside each row; status is the worst over corners. *Definition* is how the row is measured (`specs/limits.yaml` measures: `*_read` rows are read at the pins as a user with a network analyser reads them, without a model; `f0`, `q` and the `*_gain` rows are the fitted biquad coefficients, kept and gated beside them); *second* is the same figure at tt (or on the MC instance) by another bench or method (`evas pairs`, `reports/sh/pairs.csv`).
 
-| parameter | unit | min | typ (tt) | max | corners | limit | brief | status |
-|---|---|---|---|---|---|---|---|---|
-| sfdr | dB | 66.61 | 70.7 | 73.13 | tt, slow, fast | >= 60 dB | SFDR of at least 60 dB near Nyquist (spec) | pass |
-| ron_max | Ohm | 52.22 | 70.03 | 105.8 | tt, slow, fast | <= 300 Ohm | - | pass |
-| ron_flatness |  | 1.186 | 1.218 | 1.264 | tt, slow, fast | <= 1.3 | - | pass |
-| pedestal | mV | 0.04951 | 0.1019 | 0.1707 | tt, slow, fast | <= 2 mV | - | pass |
-| droop | mV | 0.02324 | 0.02623 | 0.02784 | tt, slow, fast | <= 0.3 mV | - | pass |
-| noise | uV | 38.92 | 42.14 | 44.16 | tt, slow, fast | <= 45 uV | 2 pF hold gives 45 uV rms kT/C noise (spec) | pass |
-| trnoise_agreement | % | 1.818 | 1.818 | 1.818 | tt | <= 20 % | trnoise sized from .noise | pass |
-| vgs_max | V | 1.113 | 1.2 | 1.32 | tt, slow, fast | <= 1.32 V | - | pass |
-| mc_sfdr | dB | 67.83 | – | 67.83 | mc | >= 60 dB | SFDR of at least 60 dB (spec) | pass |
+| parameter | unit | min | typ (tt) | max | corners | limit | brief | status | definition | second |
+|---|---|---|---|---|---|---|---|---|---|---|
+| sfdr | dB | 66.61 | 70.7 | 73.13 | tt, slow, fast | >= 60 dB | SFDR of at least 60 dB near Nyquist (spec) | pass | SFDR of v(vout)-v(voutb) held samples, coherent FFT, fin = 127/256 fs |  |
+| ron_max | Ohm | 52.22 | 70.03 | 105.8 | tt, slow, fast | <= 300 Ohm | - | pass | largest switch Ron over the input range (DC) |  |
+| ron_flatness |  | 1.186 | 1.218 | 1.264 | tt, slow, fast | <= 1.3 | - | pass | max/min switch Ron over the input range (DC) |  |
+| pedestal | mV | 0.04951 | 0.1019 | 0.1707 | tt, slow, fast | <= 2 mV | - | pass | max - min over input levels of the held error v(vout)-v(voutb) - vin (DC levels, transient) |  |
+| droop | mV | 0.02324 | 0.02623 | 0.02784 | tt, slow, fast | <= 0.3 mV | - | pass | largest change of the held value from 0.56 T to 0.95 T |  |
+| noise | uV | 38.92 | 42.14 | 44.16 | tt, slow, fast | <= 45 uV | 2 pF hold gives 45 uV rms kT/C noise (spec) | pass | rms noise of v(vout,voutb) from .noise over the sampling bandwidth |  |
+| trnoise_agreement | % | 2.118 | 2.118 | 2.118 | tt | <= 20 % | trnoise sized from .noise | pass | /rms of trnoise held samples / .noise rms - 1/ |  |
+| vgs_max | V | 1.113 | 1.2 | 1.32 | tt, slow, fast | <= 1.32 V | - | pass | raw worst transient /Vgs/, /Vgd/, /Vds/ of every device over the sine and DC-extreme runs (10 ps steps), no subtraction |  |
+| mc_sfdr | dB | 67.83 | – | 67.83 | mc | >= 60 dB | SFDR of at least 60 dB (spec) | pass | worst SFDR of the 40 fixed-seed mismatch runs at 1.08 V (fin = 31/64 fs) |  |
 
 ## Figures
 

@@ -2,6 +2,7 @@
 
 - stage: first cut (the simulation refinement is built for the biquad; this kind is sized from its hand equations and accepted on its full table)
 - status: **accepted**
+- spec table: 23 pass, 0 fail
 
 ## Acceptance (full spec table of the sized block)
 

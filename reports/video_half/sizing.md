@@ -2,6 +2,7 @@
 
 - stage: first cut (the simulation refinement is built for the biquad; this kind is sized from its hand equations and accepted on its full table)
 - status: **accepted**
+- spec table: 31 pass, 0 fail
 
 ## Section 1 (lpnotch: fp 1.73 MHz, Qp 3.42, fz 2.415 MHz)
 
