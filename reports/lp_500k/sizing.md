@@ -2,6 +2,7 @@
 
 - stage: first cut (refinement not run: --no-refine)
 - status: **failed**
+- spec table: 114 pass, 12 fail (12 of them in specs/gaps.yaml)
 
 ## Failing rows
 
@@ -50,7 +51,7 @@
 
 ## Acceptance (full spec table of the sized block)
 
-- candidate 1 (first cut): 12 rows fail (12 of them in specs/gaps.yaml): f0@tt 0.511171 vs 0.49 .. 0.51 MHz, f0@fast 0.51073 vs 0.49 .. 0.51 MHz, w0_equal_rc@fast 5.42491 vs <= 5 %, area@tt 0.902202 vs <= 0.5 mm2, f0_pex@fast 0.51119 vs 0.49 .. 0.51 MHz, mc_yield@mc 7.5 vs >= 90 %, mc_dac_dnl@mc 2.27186 vs <= 0.5 LSB, dr_lp@tt 43.6285 vs >= 60 dB, dr_lp@slow 44.0218 vs >= 60 dB, dr_lp@fast 43.3583 vs >= 60 dB, lp_rejection_10f0@tt 33.5235 vs >= 34 dB, lp_rejection_10f0@slow 29.9731 vs >= 34 dB
+- candidate 1 (first cut): 114 pass, 12 fail (12 of them in specs/gaps.yaml): f0@tt 0.511171 vs 0.49 .. 0.51 MHz, f0@fast 0.51073 vs 0.49 .. 0.51 MHz, w0_equal_rc@fast 5.42491 vs <= 5 %, area@tt 0.902202 vs <= 0.5 mm2, f0_pex@fast 0.51119 vs 0.49 .. 0.51 MHz, mc_yield@mc 7.5 vs >= 90 %, mc_dac_dnl@mc 2.27186 vs <= 0.5 LSB, dr_lp@tt 43.6285 vs >= 60 dB, dr_lp@slow 44.0218 vs >= 60 dB, dr_lp@fast 43.3583 vs >= 60 dB, lp_rejection_10f0@tt 33.5235 vs >= 34 dB, lp_rejection_10f0@slow 29.9731 vs >= 34 dB
 
 ## ECCII device sizes (each conveyor)
 
