@@ -234,24 +234,33 @@ def _failing(table: list[dict]) -> list[str]:
             for r in table if r["status"] != "pass"]
 
 
+def _committed(path) -> str:
+    import subprocess
+    rel = path.relative_to(ROOT).as_posix()
+    return subprocess.run(["git", "show", f"HEAD:{rel}"], cwd=ROOT, capture_output=True, text=True,
+                          check=True).stdout
+
+
 @pytest.mark.parametrize("name", sorted(p.parent.name for p in (ROOT / "reports").glob("*/sizing.yaml")))
 def test_written_sizings_agree_with_their_tables(name):
     """Every sizing under reports/ (the committed ones, and lp_500k as CI's step `size
     lp_500k` wrote it before this test): `accepted` exactly when every row of the table
     beside it passes, and `failed` with exactly the table's failing rows otherwise. The
-    worked spec's table is reports/spec_table.csv (its block's rows)."""
+    worked spec's table is reports/spec_table.csv (its block's rows). A sizing that another
+    CI lane is writing right now (status `checking`) is read as committed."""
     from evas import spec as specmod, speclimits
-    y = yaml.safe_load((ROOT / "reports" / name / "sizing.yaml").read_text())
-    if y["status"] == "checking":       # another CI lane is sizing it right now
-        return
+    ypath = ROOT / "reports" / name / "sizing.yaml"
     path = ROOT / "reports" / name / "spec_table.csv"
     if not path.exists():
         assert name in {specmod.load(p).name for p in active.WORKED.values()}, \
             f"reports/{name}: a sizing without its table"
         path = ROOT / "reports" / "spec_table.csv"
-    with open(path) as f:
-        block = speclimits.BLOCK_OF_KIND[y["kind"]]
-        table = [r for r in csv.DictReader(f) if r["block"] == block]
+    y = yaml.safe_load(ypath.read_text())
+    text = path.read_text()
+    if y["status"] == "checking":
+        y, text = yaml.safe_load(_committed(ypath)), _committed(path)
+    block = speclimits.BLOCK_OF_KIND[y["kind"]]
+    table = [r for r in csv.DictReader(text.splitlines()) if r["block"] == block]
     assert table, path
     fails = _failing(table)
     assert y["status"] == ("failed" if fails else "accepted"), (name, fails)
