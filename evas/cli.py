@@ -174,13 +174,13 @@ def cmd_check_spec(a):
         block = active.block_of(s)
         rows, t = check.run_block(block, a.form)
         path = check.write(rows, [block])
-        bad = [r for r in rows if r["status"] != "pass"]     # every failing row, held or not
         gaps = active.gaps()
-        held = [r for r in bad if gapslist.find(gaps, r)]
-        for r in bad:
+        bad = [(r, gapslist.find(gaps, r)) for r in rows if r["status"] != "pass"]   # held or not
+        held = [r for r, g in bad if g is not None]
+        for r, g in bad:
             print(f"FAIL {r['block']}.{r['parameter']} @{r['corner']}: measured {r['measured'] or 'nothing'} "
                   f"limit {r['limit']} (brief: {r['brief']})" + (f" -- {r['_note']}" if r.get("_note") else "")
-                  + gapslist.held_mark(gapslist.find(gaps, r)))
+                  + gapslist.held_mark(g))
         for p, why in active.omitted(block):
             print(f"not applicable: {block}.{p} ({why})")
         print(f"time {block}: {t:.1f} s")

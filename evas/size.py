@@ -297,7 +297,7 @@ def size(spec, spec_path: str, refine: bool = True, accept: bool = True,
             print(f"sizing accepted: {out.yml}")
             return 0
         log.append(f"candidate {i} ({_cand_text(cand)}): {cand['table']}: " + ", ".join(
-                       f"{r['parameter']}@{r['corner']} {r['measured']} vs {r['limit']}" for r in bad))
+            f"{r['parameter']}@{r['corner']} {r['measured']} vs {r['limit']}" for r in bad))
         last_bad, last = bad, cand
         if _circuit_figures(bad) and i < len(tries):
             log.append(f"candidates {i + 1}..{len(tries)} not held to the table: every row candidate {i} "
@@ -308,7 +308,8 @@ def size(spec, spec_path: str, refine: bool = True, accept: bool = True,
     last["status"] = "failed"
     last["acceptance"] = log
     last["failing"] = [f"{r['parameter']} @{r['corner']}: {r['measured']} (limit {r['limit']})"
-                       + (f" -- {r['_note']}" if r.get("_note") else "") + gapslist.held_mark(r["_held"]) for r in last_bad]
+                       + (f" -- {r['_note']}" if r.get("_note") else "") + gapslist.held_mark(r["_held"])
+                       for r in last_bad]
     out.write(last)
     _netlist(spec, out.dir)
     _datasheet(spec, out.dir)
