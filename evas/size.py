@@ -300,7 +300,8 @@ def size(spec, spec_path: str, refine: bool = True, accept: bool = True,
             f"{r['parameter']}@{r['corner']} {r['measured']} vs {r['limit']}" for r in bad))
         last_bad, last = bad, cand
         if _circuit_figures(bad) and i < len(tries):
-            log.append(f"candidates {i + 1}..{len(tries)} not held to the table: every row candidate {i} "
+            rest = f"candidate {len(tries)}" if i + 1 == len(tries) else f"candidates {i + 1}..{len(tries)}"
+            log.append(f"{rest} not held to the table: every row candidate {i} "
                        "fails stands in specs/gaps.yaml as a figure of EVAS's circuit for every spec "
                        "(`specs: all`), so no other candidate of this circuit passes the whole table; "
                        f"candidate {i} is the sizing written")

@@ -258,7 +258,13 @@ and q_kb0_eq7 at slow, w0_equal_rc at fast, area 0.845 mm2, mc_yield 0/40, mc_da
 dr_lp, vcm_coeff_shift, response_dev, hf_peak, lp_rejection_10f0), so `make size` ends
 `sizing FAILED` with exit 1 and `sizing.md` lists the 26 rows. (Before issue 39 it said
 `accepted` and "every row of the table passes": the gaps list's rows were counted as
-passes.) The committed `reports/biquad_1mhz/sizing.*` is the `--no-refine` sizing the CI
+passes.) `make size` with the refinement, fresh clone, empty HOME, 6 cores (9.8 min with
+the install): the loop found 0 of 8 candidates feasible in each of its 3 generations;
+candidate 1 (IA 12.62 uA, R x1.149, C x1.286) the block cannot build (`CodeError: IA of 6
+units does not divide the PMOS line (4 x 160)`: 147 rows fail, the crash's cause on each);
+candidate 2 (IA 16.55 uA, R x1.000, C x1.021; loop estimate 1297 uA against the first
+cut's 1561 uA at tt) reads 121 pass, 26 fail, every one in the list as a figure of the
+circuit, so candidate 3 is not run; `sizing FAILED`, exit 1 (make reports Error 2). The committed `reports/biquad_1mhz/sizing.*` is the `--no-refine` sizing the CI
 table measures (a refined sizing.yaml changes the worked design: `biquad.design()` reads
 it, failed or not).
 How the time grows: the acceptance table is a fixed set of benches (3 corners x 38 AC
