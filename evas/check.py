@@ -162,15 +162,23 @@ def crashed_rows(block: str, form: str, cause: str) -> list[dict]:
     return table(block, [], form, cause)
 
 
+def failures(rows: list[dict]) -> list[dict]:
+    """Every row that does not pass, held or not (a sizing's verdict: `evas size`, `evas
+    check --spec`), each with `_held`: the active.gaps() entry that names it, else None."""
+    gaps = active.gaps()
+    return [dict(r, _held=gapslist.find(gaps, r)) for r in rows if r["status"] != "pass"]
+
+
 def gapped(rows: list[dict], gaps: list | None = None) -> list[dict]:
-    """Failing rows that stand in specs/gaps.yaml (none for a user's spec)."""
+    """Failing rows that stand in specs/gaps.yaml (for a user's spec only the entries
+    marked `specs: all`: active.gaps())."""
     gaps = active.gaps() if gaps is None else gaps
     return [r for r in rows if r["status"] != "pass" and gapslist.find(gaps, r)]
 
 
 def failing(rows: list[dict], gaps: list | None = None) -> list[dict]:
-    """Rows that fail the check: every row that does not pass and is not in the gaps list
-    (a user's spec has none: active.gaps())."""
+    """Rows that fail the worked examples' check (CI's verdict): every row that does not
+    pass and is not in the gaps list. A sizing's verdict counts them all: failures()."""
     gaps = active.gaps() if gaps is None else gaps
     return [r for r in rows if r["status"] != "pass" and not gapslist.find(gaps, r)]
 

@@ -174,13 +174,12 @@ def cmd_check_spec(a):
         block = active.block_of(s)
         rows, t = check.run_block(block, a.form)
         path = check.write(rows, [block])
-        gaps = active.gaps()
-        bad = [(r, gapslist.find(gaps, r)) for r in rows if r["status"] != "pass"]   # held or not
-        held = [r for r, g in bad if g is not None]
-        for r, g in bad:
+        bad = check.failures(rows)                  # every failing row, held or not
+        held = [r for r in bad if r["_held"] is not None]
+        for r in bad:
             print(f"FAIL {r['block']}.{r['parameter']} @{r['corner']}: measured {r['measured'] or 'nothing'} "
                   f"limit {r['limit']} (brief: {r['brief']})" + (f" -- {r['_note']}" if r.get("_note") else "")
-                  + gapslist.held_mark(g))
+                  + gapslist.held_mark(r["_held"]))
         for p, why in active.omitted(block):
             print(f"not applicable: {block}.{p} ({why})")
         print(f"time {block}: {t:.1f} s")

@@ -221,8 +221,7 @@ def _accept(spec, d: dict, i: int, n: int) -> tuple[str, list[dict]]:
     print(f"candidate {i}/{n} ({d['stage']}): full spec table of {block} ...", flush=True)
     rows, _ = check.run_block(block, "short")
     path = check.write(rows, [block])
-    gaps = active.gaps()
-    bad = [dict(r, _held=gapslist.find(gaps, r)) for r in rows if r["status"] != "pass"]
+    bad = check.failures(rows)
     for r in bad:
         print(f"FAIL {r['parameter']} @{r['corner']}: {r['measured']} (limit {r['limit']}, brief {r['brief']})"
               + (f" -- {r['_note']}" if r.get("_note") else "") + gapslist.held_mark(r["_held"]), flush=True)
