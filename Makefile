@@ -19,6 +19,10 @@ CHECK_BLOCKS ?= mirror eccii biquad video4 sh
 # measured 47.1 min of steps on 2 cores (52 min with the installs). bw4_1mhz and sh_10msps (23/23, 7 min
 # on 2 cores) are sized by `make size SPEC=...` outside CI
 SIZE_EXAMPLES ?= specs/examples/lp_500k.yaml specs/examples/video_half.yaml
+# the case file of rows once met (issue 40), beside the record specs/met_rows.csv, relative
+# to the checkout (the folder `shared` sits beside it); a missing file fails `make met`
+# (exit 2). Not in `make test` yet: the committed table misses 8 met biquad rows (README)
+MET_CASE ?= ../shared/cases/c-met-rows/met_rows.csv
 
 .DEFAULT_GOAL := help
 
@@ -65,6 +69,9 @@ test: $(STAMP) $(SIGNOFF_STAMP) $(KPEX_STAMP) ## What CI runs: checker (tt/slow/
 	  "rest|faults=$(EVAS) faults" \
 	  $(foreach s,$(wordlist 2,99,$(SIZE_EXAMPLES)),"rest|size $(notdir $(basename $(s)))=$(EVAS) size $(s) --no-refine --held-by-gaps")
 
+met: $(STAMP) ## Hold reports/spec_table.csv against every row once met (specs/met_rows.csv and MET_CASE); exit 1 on a met row absent, unmeasured or failing (today: 8 biquad rows, README)
+	$(EVAS) met --rows specs/met_rows.csv $(MET_CASE)
+
 check: $(STAMP) ## Run the benches of BLOCK at the corner set (FORM=short|full) and write reports/spec_table.*
 	$(EVAS) check --block $(BLOCK) --form $(FORM)
 
@@ -92,4 +99,4 @@ spec-doc: $(STAMP) ## Regenerate docs/spec-table.md from specs/limits.yaml
 clean: ## Remove generated build output (build/)
 	rm -rf build
 
-.PHONY: help install size test check corners yield faults hand validate spec-doc clean
+.PHONY: help install size test check corners yield faults hand validate spec-doc clean met

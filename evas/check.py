@@ -96,7 +96,7 @@ def fingerprint() -> str:
     for d in _FP_DIRS:
         for f in sorted((ROOT / d).rglob("*")):
             if (f.is_file() and "__pycache__" not in f.parts and f.suffix not in (".pyc", ".log")
-                    and f.name != "gaps.yaml"):        # the list judges rows, it measures nothing
+                    and f.name not in ("gaps.yaml", "met_rows.csv")):   # both judge rows, they measure nothing
                 h.update(str(f.relative_to(ROOT)).encode())
                 h.update(f.read_bytes())
     h.update(os.environ.get("PDK_ROOT", "").encode())

@@ -244,6 +244,11 @@ def cmd_yield(a):
         sys.exit(1)
 
 
+def cmd_met(a):
+    from . import met
+    sys.exit(met.run(a))
+
+
 def cmd_pairs(a):
     from . import pairs
     from .blocks import BLOCKS, load_all
@@ -301,6 +306,12 @@ def main(argv=None):
     fa = sub.add_parser("faults", help="run the planted faults, write reports/faults.md (evas.faults)")
     fa.add_argument("args", nargs=argparse.REMAINDER)
     fa.set_defaults(fn=lambda a: sys.exit(__import__("evas.faults", fromlist=["main"]).main(a.args)))
+    from . import met
+    me = sub.add_parser("met", help="hold reports/spec_table.csv against every row once met "
+                        "(specs/met_rows.csv); --record appends the rows it newly passes (evas.met)",
+                        description=met.DESCRIPTION)
+    met.add_arguments(me)
+    me.set_defaults(fn=cmd_met)
     pr = sub.add_parser("pairs", help="second, independent measurement of every figure of BLOCK (evas.pairs)")
     pr.add_argument("--block", required=True)
     pr.set_defaults(fn=cmd_pairs)

@@ -31,6 +31,7 @@ pydantic, matplotlib, rich, pytest). No package named in the brief is substitute
 | `evas/limits.py`, `specs/limits.yaml` | the one spec table (brief figure, limit, reason); locked for good by `specs/limits.lock` |
 | `evas/briefcheck.py` | the table, the specs and the corner set held against the brief's own words and the kit's corner libraries (`tests/test_brief.py`) |
 | `evas/check.py`, `evas/blocks/` | checker and per-block bench runners → `reports/spec_table.csv` / `.md` |
+| `evas/met.py`, `specs/met_rows.csv` | the record of every row once met (append only) and `evas met`, which holds a table against it (not in `make test` yet: see "What does not hold") |
 | `evas/size.py` | `evas size`: first cut, refinement, acceptance on the spec's own table → `reports/<spec>/` |
 | `evas/active.py` | the spec a run works for (worked example or user's spec): design, limits and report folders follow it |
 | `evas/speclimits.py`, `evas/feasible.py` | limits computed from a user's spec by the rules in `specs/limits.yaml`; sizing range and physics checks |
@@ -76,6 +77,32 @@ held by the list. `make test` prints the whole list with the count of each kind 
 of the time report (`gaps: none` only when all are empty; `python -m evas.gaps` prints it
 alone). **No release is cut while the list holds an entry.**
 
+**What does not hold: a row once met can fail and CI stays green** (issue 40, blocked).
+`specs/met_rows.csv` records every row of the table once met (block, parameter, corner, the
+limit and the value measured then, the commit; append only, seeded from the tables of
+40dc5ff and 921b0c7, 223 rows), and `evas met` / `make met` hold a table against it and
+against the case file `../shared/cases/c-met-rows/met_rows.csv` (exit 1 on a met row absent,
+unmeasured or not passing, whatever the gaps list says; 2 on a missing or malformed file).
+A test fails until a committed table's newly passing rows are recorded (`evas met --record`).
+But **`make test` does not run it, and the gaps list still takes in regressions**: 8 rows
+met at 40dc5ff fail today and stand in `specs/gaps.yaml` (entries `f0 all`, `f0_pex all`,
+`q_tune_min all`, `mc_yield mc`; `response_dev all` also covers its fast row, met at
+921b0c7): the fitted `f0` 1.039 / 1.029 / 1.044 MHz and `f0_pex` 1.031 / 1.028 / 1.037 MHz at
+tt/slow/fast (0.98 .. 1.02), `q_tune_min` 0.783 at slow (0.636 .. 0.778) and `mc_yield` 0 %
+(>= 90). They fail because the tester trims the read figures (issue 27: `f0_read`, met at
+921b0c7) and this circuit cannot meet the fitted and the read f0 together: the conveyors
+are a pure delay (9.2 ns at tt, flat to 27 MHz; 11.9 ns at slow) that the RC phase leads
+cancel only with a magnitude rise the fit reads as a higher w0. Measured (fitted minus read
+f0): 3.9 / 3.1 / 4.3 % at tt/slow/fast as built; RC1/RC2 rescaled (16 settings at tt, 11
+at three corners), the worst corner never below 3.2 %; 2.4 % at tt with an LP output lead
+(cap at X8, the LP's net delay cancelled: the -90 deg point moves onto the BP peak and the
+fit moves with it), 1.6 % with that lead and an ideal vcm;
+with that lead and the read trim the fit reads 1.026 / 1.032 / 1.020 MHz; on the exact model
+(a biquad behind four conveyor delays and the leads) the floor is 1.0 %. Wiring `evas met`
+into `make test` makes CI fail on these 8 rows until a faster conveyor (within its 250 uA;
+it draws 240 today) or leads that track the conveyor's delay over corners meet them; the
+gate (the two steps and a gaps list that refuses an entry on a met row) waits for that.
+
 **The table is locked for good** (`specs/limits.lock`, issue 25): every row with its limit
 and its whole definition (unit, corners, bench, measured quantity, trim state, brief). A
 locked row is never loosened, redefined or deleted, whatever reason is written (the
@@ -114,6 +141,7 @@ evas validate SPEC          # exit 0 or 2 with 'field: reason'
 evas hand SPEC [--json]     # hand analysis, strict JSON (an open resistor is null; cascade: key H; S/H: ktc_noise_uV)
 evas check [--block B] [--form short|full] [--fault NAME]   # the worked examples; NAME from the fault registry, else exit 2
 evas check --spec SPEC [--held-by-gaps]   # the block sized for SPEC against SPEC's own limits -> reports/<spec name>/; exit 1 on any failing row
+evas met [--rows FILE ...] [--table T] [--record]   # make met: the table against every row once met (specs/met_rows.csv); exit 1 on a met row missed (8 today), 2 on bad input; --record appends newly passing rows
 evas pairs --block B        # second measurement of every figure of B (eccii, biquad) -> reports/B/pairs.csv; exit 1 if a pair disagrees
 evas yield --block B -n N   # exit 1 below the block's yield limit; resumes saved runs, re-runs failed ones
 evas size SPEC [--no-refine | --first-cut] [--held-by-gaps]   # make size [SPEC=...]; exit 0 only when accepted
