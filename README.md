@@ -91,7 +91,7 @@ met at 40dc5ff fail today and stand in `specs/gaps.yaml` (entries `f0 all`, `f0_
 tt/slow/fast (0.98 .. 1.02), `q_tune_min` 0.783 at slow (0.636 .. 0.778) and `mc_yield` 0 %
 (>= 90). They fail because the tester trims the read figures (issue 27: `f0_read`, met at
 921b0c7) and this circuit cannot meet the fitted and the read f0 together: the conveyors
-are a pure delay (9.2 ns at tt, flat to 27 MHz; 11.9 ns at slow) that the RC phase leads
+are near a pure delay (9.2 ns at tt, gain within 0.7 dB up to 27 MHz; 11.9 ns at slow) that the RC phase leads
 cancel only with a magnitude rise the fit reads as a higher w0. Measured (fitted minus read
 f0): 3.9 / 3.1 / 4.3 % at tt/slow/fast as built; RC1/RC2 rescaled (16 settings at tt, 11
 at three corners), the worst corner never below 3.2 %; 2.4 % at tt with an LP output lead
