@@ -94,22 +94,9 @@ def load_table(path: Path | str) -> list[dict]:
     return _read(Path(path), TABLE_COLUMNS, KEY + ("status",))
 
 
-_KEYS: dict = {}
-
-
 def keys(path: Path | str | None = None) -> dict[tuple[str, str, str], dict]:
-    """{(block, parameter, corner): met row} of the record (read again when it changes)."""
-    p = Path(path or MET_ROWS)
-    try:
-        st = p.stat()
-        stamp = (str(p.resolve()), st.st_mtime_ns, st.st_size)
-    except OSError:
-        stamp = None
-    if stamp is None or _KEYS.get("stamp") != stamp:
-        got = {key(r): r for r in load(p)}
-        _KEYS.clear()
-        _KEYS.update(stamp=stamp, keys=got)
-    return _KEYS["keys"]
+    """{(block, parameter, corner): met row} of a met-rows file (default the record)."""
+    return {key(r): r for r in load(path)}
 
 
 def measured(value: str) -> float | None:
