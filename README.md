@@ -101,7 +101,7 @@ with that lead and the read trim the fit reads 1.026 / 1.032 / 1.020 MHz; on the
 (a biquad behind four conveyor delays and the leads) the floor is 1.0 %. Wiring `evas met`
 into `make test` makes CI fail on these 8 rows until a faster conveyor (within its 250 uA;
 it draws 240 today; 7.7 of its 9.3 ns sit at the translinear cell's second diode, g2, fed
-through the copy MDK) or leads that track the conveyor's delay over corners meet them; the
+through the copy MDK, in ECCII+ at tt) or leads that track the conveyor's delay over corners meet them; the
 gate (the two steps and a gaps list that refuses an entry on a met row) waits for that.
 
 **The table is locked for good** (`specs/limits.lock`, issue 25): every row with its limit
