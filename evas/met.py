@@ -14,7 +14,7 @@ ever appended to it, never removed or rewritten.
 Not yet a gate (issue 40, blocked): `make test` does not run `evas met`, and the gaps list
 still holds entries that cover met rows, because the committed table misses 8 met biquad
 rows (the fitted f0 and f0_pex at tt/slow/fast, q_tune_min at slow, mc_yield) that the
-circuit cannot meet beside the read rows met since (README, "Rows once met"). `make met`
+circuit cannot meet beside the read rows met since (README, "What does not hold"). `make met`
 lists them.
 
     evas met [--rows FILE ...] [--table reports/spec_table.csv] [--record [--commit ID]]
@@ -29,7 +29,6 @@ import argparse
 import csv
 import io
 import math
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -213,8 +212,8 @@ def run(a: argparse.Namespace) -> int:
         return 2
 
     rows_files = a.rows or [_shown(MET_ROWS)]
-    reports = Path(os.environ.get("EVAS_REPORTS_DIR") or ROOT / "reports")
-    table_path = a.table or _shown(reports / "spec_table.csv")
+    from .active import reports_base
+    table_path = a.table or _shown(reports_base() / "spec_table.csv")
     if a.commit is not None and not a.record:
         return bad("commit", "goes with --record")
     if a.record and len(rows_files) != 1:

@@ -1,4 +1,4 @@
-"""A row once met must not be missed again (issue 40, blocked: see README, "Rows once met").
+"""A row once met must not be missed again (issue 40, blocked: see README, "What does not hold").
 
 specs/met_rows.csv records every row of reports/spec_table.csv that has passed; `evas met`
 holds a table against it (absent, not measured or not `pass`: exit 1, whatever the gaps
