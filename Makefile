@@ -23,6 +23,11 @@ SIZE_EXAMPLES ?= specs/examples/lp_500k.yaml specs/examples/video_half.yaml
 # to the checkout (the folder `shared` sits beside it); a missing file fails `make met`
 # (exit 2). Not in `make test` yet: the committed table misses 8 met biquad rows (README)
 MET_CASE ?= ../shared/cases/c-met-rows/met_rows.csv
+# the snapshot of every row's limit as locked at 921b0c7 (issue 41), kept outside the
+# product so that a change of specs/limits.yaml and specs/limits.lock together cannot
+# rewrite it; `make test` ends by holding the table and the run's spec_table.csv against it
+# (a missing or unreadable file fails that step: evas limits exits 2)
+LIMITS_CASE ?= ../shared/cases/c-limits/limits_snapshot.csv
 
 .DEFAULT_GOAL := help
 
@@ -48,7 +53,8 @@ size: $(STAMP) $(SIGNOFF_STAMP) ## Main job: size the 1 MHz section from specs/b
 # cascade checks, the first sizing example, then every test, reading what the steps
 # wrote; a result not yet written when a test asks for it is measured by the test) and
 # *rest* (the conveyor's check, sign-off of biquad and biquad_top, the planted faults,
-# the other sizing examples)
+# the other sizing examples), then, once every lane has ended and the table is whole, the
+# limits held against LIMITS_CASE (`limits case`)
 # blocks whose every figure has a second, independent measurement (evas.pairs, issue 27);
 # each `pairs` step reads what its block's check step kept
 PAIR_BLOCKS  := eccii biquad
@@ -67,7 +73,11 @@ test: $(STAMP) $(SIGNOFF_STAMP) $(KPEX_STAMP) ## What CI runs: checker (tt/slow/
 	  "rest|signoff biquad=$(MAKE) --no-print-directory signoff BLOCK=biquad" \
 	  "rest|signoff biquad_top=$(MAKE) --no-print-directory block-signoff BLOCK=biquad" \
 	  "rest|faults=$(EVAS) faults" \
-	  $(foreach s,$(wordlist 2,99,$(SIZE_EXAMPLES)),"rest|size $(notdir $(basename $(s)))=$(EVAS) size $(s) --no-refine --held-by-gaps")
+	  $(foreach s,$(wordlist 2,99,$(SIZE_EXAMPLES)),"rest|size $(notdir $(basename $(s)))=$(EVAS) size $(s) --no-refine --held-by-gaps") \
+	  "limits case=$(EVAS) limits --snapshot $(LIMITS_CASE) --table reports/spec_table.csv"
+
+limits: $(STAMP) ## Hold specs/limits.yaml, its rules and reports/spec_table.csv against LIMITS_CASE, the limits as locked at 921b0c7 kept outside the product; exit 1 on a row absent, loosened or of another unit or corner set
+	$(EVAS) limits --snapshot $(LIMITS_CASE) --table reports/spec_table.csv
 
 met: $(STAMP) ## Hold reports/spec_table.csv against every row once met (specs/met_rows.csv and MET_CASE); exit 1 on a met row absent, unmeasured or failing (today: 8 biquad rows, README)
 	$(EVAS) met --rows specs/met_rows.csv $(MET_CASE)
@@ -99,4 +109,4 @@ spec-doc: $(STAMP) ## Regenerate docs/spec-table.md from specs/limits.yaml
 clean: ## Remove generated build output (build/)
 	rm -rf build
 
-.PHONY: help install size test check corners yield faults hand validate spec-doc clean met
+.PHONY: help install size test check corners yield faults hand validate spec-doc clean met limits

@@ -249,6 +249,11 @@ def cmd_met(a):
     sys.exit(met.run(a))
 
 
+def cmd_limits(a):
+    from . import heldlimits
+    sys.exit(heldlimits.run(a))
+
+
 def cmd_pairs(a):
     from . import pairs
     from .blocks import BLOCKS, load_all
@@ -312,6 +317,12 @@ def main(argv=None):
                         description=met.DESCRIPTION)
     met.add_arguments(me)
     me.set_defaults(fn=cmd_met)
+    from . import heldlimits
+    li = sub.add_parser("limits", help="hold the spec table (and with --table a run's "
+                        "spec_table.csv) against snapshots of the limits kept outside the "
+                        "product (evas.heldlimits)", description=heldlimits.DESCRIPTION)
+    heldlimits.add_arguments(li)
+    li.set_defaults(fn=cmd_limits)
     pr = sub.add_parser("pairs", help="second, independent measurement of every figure of BLOCK (evas.pairs)")
     pr.add_argument("--block", required=True)
     pr.set_defaults(fn=cmd_pairs)

@@ -9,6 +9,11 @@ being recorded in the lock, or when a row is not in the lock at all. Whatever re
 limits.yaml carries (`revisions:` is history only), it gives no permission: changing how a
 figure is measured is a change of the limit, and a locked limit is never eased.
 
+The lock is the product's own file and moves with the table: a change that edits a row in
+both files loads here without a word. What holds the limits against such a change is a
+snapshot kept outside the product (evas.heldlimits, `evas limits`, the last step of
+`make test`; issue 41).
+
 The lock changes only through the CLI (`python -m evas.limits`):
     init                                   write the lock once from limits.yaml (no lock yet)
     lock-new --reason TEXT                 lock the rows of limits.yaml not yet in the lock

@@ -28,7 +28,8 @@ pydantic, matplotlib, rich, pytest). No package named in the brief is substitute
 | `evas/analysis.py` | hand equations: eq. (5)–(7) of seed 000, sensitivities, element values, cascade H, kT/C, Ron, THD input limit |
 | `evas/sim.py` | Jinja2 rendering from `tests/cases/`, one ngspice process per corner running all points (`alterparam` + `reset`), parsing; failed points are reported, never passed |
 | `evas/corners.py`, `specs/corners.yaml` | the one corner set (tt, slow, fast, sf, fs; Monte Carlo base) |
-| `evas/limits.py`, `specs/limits.yaml` | the one spec table (brief figure, limit, reason); locked for good by `specs/limits.lock` |
+| `evas/limits.py`, `specs/limits.yaml` | the one spec table (brief figure, limit, reason); its lock `specs/limits.lock` (which moves with it) |
+| `evas/heldlimits.py` | `evas limits`: the table, its rules and a run's `spec_table.csv` held against a snapshot of the limits kept outside the product (in CI the case `c-limits`, the last step of `make test`) |
 | `evas/briefcheck.py` | the table, the specs and the corner set held against the brief's own words and the kit's corner libraries (`tests/test_brief.py`) |
 | `evas/check.py`, `evas/blocks/` | checker and per-block bench runners → `reports/spec_table.csv` / `.md` |
 | `evas/met.py`, `specs/met_rows.csv` | the record of every row once met (append only) and `evas met`, which holds a table against it (not in `make test` yet: see "What does not hold") |
@@ -104,13 +105,33 @@ it draws 240 today; 7.7 of its 9.3 ns sit at the translinear cell's second diode
 through the copy MDK, in ECCII+ at tt) or leads that track the conveyor's delay over corners meet them; the
 gate (the two steps and a gaps list that refuses an entry on a met row) waits for that.
 
-**The table is locked for good** (`specs/limits.lock`, issue 25): every row with its limit
-and its whole definition (unit, corners, bench, measured quantity, trim state, brief). A
-locked row is never loosened, redefined or deleted, whatever reason is written (the
-`revisions:` list in `specs/limits.yaml` is history only); `limits.load()` refuses the
-table otherwise, and a row not in the lock is refused too. New rows are locked when added
+**The table is locked** (`specs/limits.lock`, issue 25): every row with its limit and its
+whole definition (unit, corners, bench, measured quantity, trim state, brief). A change of
+`specs/limits.yaml` alone that loosens, redefines or deletes a locked row is refused by
+`limits.load()` whatever reason is written (the `revisions:` list in `specs/limits.yaml`
+is history only), and a row not in the lock is refused too. New rows are locked when added
 (`python -m evas.limits lock-new --reason TEXT`); a tightening is recorded in the lock
-(`python -m evas.limits tighten BLOCK.PARAMETER --reason TEXT`). `tests/test_brief.py`
+(`python -m evas.limits tighten BLOCK.PARAMETER --reason TEXT`).
+
+**What the lock does not hold, and what does** (issue 41). The lock is the product's own
+file and moves with the table: a change that edits both (`eccii.rx` max 150 -> 160 Ohm in
+`specs/limits.yaml` and in the `eccii.rx` entry of `specs/limits.lock`) loads without a
+word from `limits.load()`, and `tests/test_brief.py` holds only the rows that carry a
+figure of the brief (`rx`, `rz`, `bw_3db`, `vgain_yx`, `ron_max`, `pedestal`, `droop` and
+most others carry none). What holds every row is a record that such a change cannot
+rewrite, kept outside the product: `../shared/cases/c-limits/limits_snapshot.csv`, each of
+the 88 rows' limit, unit and corner set as locked at 921b0c7 (`LIMITS_CASE` in the
+Makefile). `make test` ends, after every lane, with the step `limits case`
+(`evas limits --snapshot $(LIMITS_CASE) --table reports/spec_table.csv`, also `make
+limits`), which fails CI when a row of the snapshot is absent, has a lower min or a higher
+max (a bound emptied counts as loosened), another unit or another corner set in
+`specs/limits.yaml` as written (the lock is not read), in the limits its `rule:`s compute
+for the worked examples, or in the table the run wrote (a line missing at a corner of its
+set, a printed limit looser, or a `pass` measured outside the snapshot's bounds). A missing
+or unreadable snapshot fails the step too (exit 2). A limit may only stay or tighten; rows
+added since the snapshot are held by the lock alone. Without `../shared` beside the
+checkout, `make test` fails that step (as `tests/test_brief.py` fails without the brief);
+`tests/fixtures/c-limits/` is the case file as it came, for the tests. `tests/test_brief.py`
 reads the brief itself (`../shared/references/brief.md`, `EVAS_BRIEF` overrides) and holds
 the table's limits, units and directions, the specs and `specs/corners.yaml` (the kit's
 corner sections and pairs, supplies, temperatures, Monte Carlo count, seed and floor, the
@@ -142,6 +163,7 @@ evas validate SPEC          # exit 0 or 2 with 'field: reason'
 evas hand SPEC [--json]     # hand analysis, strict JSON (an open resistor is null; cascade: key H; S/H: ktc_noise_uV)
 evas check [--block B] [--form short|full] [--fault NAME]   # the worked examples; NAME from the fault registry, else exit 2
 evas check --spec SPEC [--held-by-gaps]   # the block sized for SPEC against SPEC's own limits -> reports/<spec name>/; exit 1 on any failing row
+evas limits --snapshot FILE [--table T]   # make limits: the table, its rules and T held against a snapshot of the limits (in CI the case c-limits); exit 1 on a row absent, loosened or of another unit or corner set, 2 on bad input
 evas met [--rows FILE ...] [--table T] [--record]   # make met: the table against every row once met (specs/met_rows.csv); exit 1 on a met row missed (8 today), 2 on bad input; --record appends newly passing rows
 evas pairs --block B        # second measurement of every figure of B (eccii, biquad) -> reports/B/pairs.csv; exit 1 if a pair disagrees
 evas yield --block B -n N   # exit 1 below the block's yield limit; resumes saved runs, re-runs failed ones
@@ -231,7 +253,7 @@ after layout); the S/H has no layout, so an S/H spec has no sign-off.
 
 | block | state | where it stands |
 |---|---|---|
-| foundation | done | spec validation, hand analysis (`H` = 0.513, kT/C 64.4 uV), corner set, batched runner (warm start, one OpenMP thread per ngspice, KLU retry), limits table locked for good (`specs/limits.lock`) and held against the brief's own text (`tests/test_brief.py`), checker, gaps list of figures and of what is not built |
+| foundation | done | spec validation, hand analysis (`H` = 0.513, kT/C 64.4 uV), corner set, batched runner (warm start, one OpenMP thread per ngspice, KLU retry), limits table locked (`specs/limits.lock`), held against a snapshot of its limits kept outside the product (`make limits`, last step of `make test`) and against the brief's own text (`tests/test_brief.py`), checker, gaps list of figures and of what is not built |
 | `eccii` | in CI, three gaps, every row paired | second measurements of all 15 rows agree (`reports/eccii/pairs.csv`: AC against DC slopes, ngspice `fourier` against the FFT, a step's spectrum against the AC bandwidth, the worst MC seed drawn again);  X driver and its copy cascoded; every row passes at tt/slow/fast; **the brief's 5 % under mismatch is held at k = 0.5, 1 and 2 (issue 25) and fails at all three: 5.43 / 5.12 / 7.14 % worst of 40 (39, 39, 28 of 40 within; the instances of seeds 12345..12384, the first 40 of `make yield`, since issue 26; the former numpy draw read 6.85 / 6.81 / 7.77 %), in `specs/gaps.yaml`** with the longer-cascode fix measured at k = 1 (4.10 %) and not kept for its area (section 0.345 mm2) |
 | `biquad` | block, in CI, 12 gaps | **read at the pins (issue 27)**: the tester trims the figures a user reads without a model (`f0_read` 1.000 / 0.998 / 1.001 MHz at tt/slow/fast, `q_read` 0.709 / 0.708 / 0.707, read gains within 0.3 %, all 40 MC instances in their windows); the locked fitted rows stay gated beside them and now fail: the response carries a parasitic pair (6.1 MHz Q 3.0 at tt) from the phase-lead elements, so the fitted f0 sits 3-4 % above the read one (f0, f0_pex, mc_yield 0/40, q_tune_min at slow), and the new rows show what the fit hid: response_dev 2.66 / 3.81 / 1.88 dB (limit 2.0), hf_peak +11.2 / +10.7 / +14.4 dB (HP, limit 1), lp_rejection_10f0 24.2 / 20.3 / 28.4 dB (limit 34); all in `specs/gaps.yaml` with three measured attempts. Every row has a second measurement in `reports/biquad/pairs.csv` (71 pairs agree) but six (not_built `second_*`). The section as a block (issue 16, part): one 10 uA reference `iref`, on-chip bias tree, seven 9-bit coded current DACs (k = code/160), the common-mode buffer (vcm = vdd/2, `cells/vcmbuf`), outputs into 1 kOhm loads, an input snubber (5 kOhm + 5 pF) that stops E1's 57-88 MHz oscillation (`cells/biquad/STABILITY.md`); the tester's trim (`evas/blocks/biquad_bias.py`) finds the codes from the response alone at each corner, on the extracted core and on every MC instance, and every row is read in that one state. Not met (in `specs/gaps.yaml`): w0_equal_rc at fast, q_kb0_eq7 at slow (the f0 trim moves the integrators' k and delay), the DACs' mismatch DNL (3.4 LSB), dynamic range (41.6 dB against 60: conveyor flicker noise), vcm_coeff_shift (buffer Zout). Risk: sens_max_err 0.097 at slow (limit 0.1) |
 | biquad layout | core: layout check pass, DRC 0 with antenna, LVS match; block: 630 antenna markers, layout check 11 problems, LVS match, 0.844 mm2 | `make signoff BLOCK=biquad` (in `make test`): the core's layout check, full DRC with antenna (893 rule categories), LVS, PEX and post-layout rows (the extracted core inside the schematic block, same tester trim). `make block-signoff` (in `make test` since issue 26): bias tree and DAC cells alone and the whole block, layout check, DRC and LVS against the block without its buffer (vcmbuf not drawn yet); what fails stands in `specs/gaps.yaml` with its count (126 gates flagged on Metal3..TopMetal2 by the antenna rules; the bias tree's two folded groups off-centre by 0.18/0.23 um, nine groups of biasgen and the DACs under no shield); 0.844 mm2 (DACs 0.226 mm2) is far over the brief's 0.25 mm2: segmented DACs and a two-row floorplan are the way back (`cells/biquad/README.md`); the `area` row still measures the core |
