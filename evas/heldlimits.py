@@ -32,7 +32,6 @@ bad input, so it fails the step that runs this."""
 from __future__ import annotations
 
 import argparse
-import csv
 import math
 import re
 import sys
@@ -88,28 +87,12 @@ def load_snapshot(path: Path | str) -> dict[tuple[str, str], Limit]:
     missing, unreadable, not CSV with the snapshot's columns, empty of rows, or a row has
     an empty block/parameter/corners, a bound that is not a finite number, no bound at all,
     min above max, or comes twice."""
+    from .met import read_csv
     path = Path(path)
-    if not path.exists():
-        raise SnapshotError(f"{path}: no such file")
-    if not path.is_file():
-        raise SnapshotError(f"{path}: not a file")
-    try:
-        with open(path, newline="", encoding="utf-8") as f:
-            rd = csv.DictReader(f)
-            header = rd.fieldnames or []
-            raw = list(rd)
-    except (OSError, UnicodeDecodeError, csv.Error) as e:
-        raise SnapshotError(f"{path}: unreadable ({type(e).__name__}: {e})") from None
-    if not header:
-        raise SnapshotError(f"{path}: empty file (no header line)")
-    missing = [c for c in COLUMNS if c not in header]
-    if missing:
-        raise SnapshotError(f"{path}: missing column {', '.join(missing)} (has {', '.join(header)})")
+    _, raw = read_csv(path, COLUMNS, SnapshotError)
     out: dict[tuple[str, str], Limit] = {}
     lines: dict[tuple[str, str], int] = {}
     for n, r in enumerate(raw, 2):                  # line 1 is the header
-        if None in r or any(v is None for v in r.values()):
-            raise SnapshotError(f"{path}: line {n}: {len(header)} fields expected")
         for c in ("block", "parameter", "corners"):
             if not r[c].strip():
                 raise SnapshotError(f"{path}: line {n}: empty {c}")

@@ -49,28 +49,42 @@ def key(row: dict) -> tuple[str, str, str]:
     return (row["block"], row["parameter"], row["corner"])
 
 
-def _read(path: Path, columns, required) -> list[dict]:
-    """The rows of a CSV with at least `columns`; every `required` field non-empty and
-    no (block, parameter, corner) twice."""
+def read_csv(path: Path | str, columns, error=None) -> tuple[list[str], list[dict]]:
+    """(header, rows) of a CSV with at least `columns`, every line as long as the header.
+    `error` (default MetError) is raised with `path: reason` when the file is missing, not
+    a file, unreadable (not UTF-8, a UTF-8 BOM is read as none), empty, or short of a column
+    or a field. Shared by evas.heldlimits."""
+    error = error or MetError
     path = Path(path)
     if not path.exists():
-        raise MetError(f"{path}: no such file")
+        raise error(f"{path}: no such file")
+    if not path.is_file():
+        raise error(f"{path}: not a file")
     try:
-        with open(path, newline="") as f:
+        with open(path, newline="", encoding="utf-8-sig") as f:
             rd = csv.DictReader(f)
             header = rd.fieldnames or []
             rows = list(rd)
     except (OSError, UnicodeDecodeError, csv.Error) as e:
-        raise MetError(f"{path}: unreadable ({type(e).__name__}: {e})") from None
+        raise error(f"{path}: unreadable ({type(e).__name__}: {e})") from None
     if not header:
-        raise MetError(f"{path}: empty file (no header line)")
+        raise error(f"{path}: empty file (no header line)")
     missing = [c for c in columns if c not in header]
     if missing:
-        raise MetError(f"{path}: missing column {', '.join(missing)} (has {', '.join(header)})")
-    seen: dict[tuple, int] = {}
+        raise error(f"{path}: missing column {', '.join(missing)} (has {', '.join(header)})")
     for n, r in enumerate(rows, 2):             # line 1 is the header
         if None in r or any(v is None for v in r.values()):
-            raise MetError(f"{path}: line {n}: {len(header)} fields expected")
+            raise error(f"{path}: line {n}: {len(header)} fields expected")
+    return header, rows
+
+
+def _read(path: Path, columns, required) -> list[dict]:
+    """The rows of a CSV with at least `columns`; every `required` field non-empty and
+    no (block, parameter, corner) twice."""
+    path = Path(path)
+    _, rows = read_csv(path, columns)
+    seen: dict[tuple, int] = {}
+    for n, r in enumerate(rows, 2):             # line 1 is the header
         for c in required:
             if not r[c].strip():
                 raise MetError(f"{path}: line {n}: empty {c}")

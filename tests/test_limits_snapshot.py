@@ -13,7 +13,6 @@ temporary copies of limits.yaml and tables; the issue's own case runs on a copy 
 product (evas/ and specs/) in a child process, its lock edited with the table."""
 from __future__ import annotations
 
-import csv
 import json
 import re
 import shutil
@@ -26,6 +25,7 @@ import yaml
 from evas import ROOT, active, check, cli, heldlimits as hl, limits
 from evas.blocks import Measurement
 from test_gates import STEP, _nominal
+from test_met_rows import _write as _write_csv
 
 CASE = ROOT / ".." / "shared" / "cases" / "c-limits" / "limits_snapshot.csv"
 FIXTURE = ROOT / "tests" / "fixtures" / "c-limits" / "limits_snapshot.csv"
@@ -40,14 +40,6 @@ def _snapshot_rows() -> list[dict]:
         return "" if v is None else repr(float(v))
     return [dict(block=r.block, parameter=r.parameter, min=b(r.min), max=b(r.max), unit=r.unit,
                  corners=r.corners, brief=r.brief) for r in limits._read_rows().values()]
-
-
-def _write_csv(path, rows, columns):
-    with open(path, "w", newline="") as f:
-        w = csv.DictWriter(f, columns, lineterminator="\n", extrasaction="ignore")
-        w.writeheader()
-        w.writerows(rows)
-    return path
 
 
 @pytest.fixture
@@ -475,3 +467,16 @@ def test_the_case_step_fails_the_step_runner_on_a_loosened_copy(tmp_path):
     _loosen_rx(dst, lock=True)
     bad = subprocess.run(cmd, shell=True, cwd=dst, capture_output=True, text=True, timeout=300)
     assert bad.returncode == 1, bad.stdout + bad.stderr
+
+
+def test_a_snapshot_with_a_bom_and_crlf_lines_is_read_as_written(world, capsys):
+    """A spreadsheet's save (UTF-8 BOM, CRLF) is the same snapshot: it holds, and the
+    issue's loosening still fails against it."""
+    tmp, data, snap = world
+    text = snap.read_text().replace("\n", "\r\n")
+    snap.write_bytes(b"\xef\xbb\xbf" + text.encode())
+    assert _run(capsys, "--snapshot", snap)[0] == 0
+    _row(data, "eccii", "rx")["max"] = 160.0
+    _save(tmp, data)
+    rc, out, _ = _run(capsys, "--snapshot", snap)
+    assert rc == 1 and out[0] == "limits: eccii.rx: max loosened (150.0 -> 160.0 Ohm) in specs/limits.yaml"
