@@ -18,8 +18,8 @@ limits_snapshot.csv, every row as locked at 921b0c7), with the columns
   without the lock, so an edited lock hides nothing) and, for each worked example, the
   limits its rows' `rule:`s compute through the path a user's spec takes (evas.speclimits).
 * `hold_table(table, snapshot)`: the spec table a run wrote (reports/spec_table.csv) against
-  the snapshot: every snapshot row present at each corner of its set (form: the short form's
-  corners; tt; mc), the limit printed beside it no looser, the unit the same, and every
+  the snapshot: every snapshot row present at each corner of its set (as the checker
+  expands it: tt, mc, else the short form's corners), the limit printed beside it no looser, the unit the same, and every
   line marked `pass` measured inside the snapshot's bounds (so a pass can come from no
   looser limit, whatever the code between the table and the status did).
 
@@ -204,19 +204,12 @@ def parse_limit(text: str) -> tuple[float | None, float | None, str] | None:
     return lo, hi, m["unit"]
 
 
-def corner_set(name: str) -> set[str]:
-    """The corners a row of corner set `name` is read at in a run of the short form."""
-    if name == "form":
-        from . import corners
-        return {c.name for c in corners.form("short")}
-    return {name}
-
-
 def hold_table(table: list[dict], snapshot: dict[tuple[str, str], Limit],
                where: str = "reports/spec_table.csv") -> list[str]:
     """`block.parameter[@corner]: reason` for every snapshot row the run's table does not
     hold: absent at a corner of its set, a limit text that does not parse or is looser, a
     unit that differs, a `pass` measured outside the snapshot's bounds."""
+    from .check import expected_corners
     from .met import measured
     by_key: dict[tuple[str, str], list[dict]] = {}
     for r in table:
@@ -225,7 +218,7 @@ def hold_table(table: list[dict], snapshot: dict[tuple[str, str], Limit],
     for k, was in snapshot.items():
         lines = by_key.get(k, [])
         have = {r["corner"] for r in lines}
-        for c in sorted(corner_set(was.corners) - have):
+        for c in sorted(set(expected_corners(was, "short")) - have):   # the checker's own
             out.append(f"{was.name}@{c}: absent from {where} (corner set {was.corners})")
         for r in lines:
             at = f"{was.name}@{r['corner']}"
