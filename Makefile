@@ -15,13 +15,12 @@ JOBS       ?= $(shell nproc)
 # blocks whose benches CI runs through the checker: every block
 CHECK_BLOCKS ?= mirror eccii biquad video4 sh
 # unseen specs CI sizes (first cut held to the spec's own table, short form): one biquad
-# (lp_500k, 5.1 min on 2 cores) and one cascade (video_half, 7.8 min); the whole make test
-# measured 47.1 min of steps on 2 cores (52 min with the installs). bw4_1mhz and sh_10msps (23/23, 7 min
-# on 2 cores) are sized by `make size SPEC=...` outside CI
+# and one cascade; bw4_1mhz, bp4_stagger and sh_10msps are sized by `make size SPEC=...`
+# outside CI (their committed reports are listed in reports/README.md with the commit)
 SIZE_EXAMPLES ?= specs/examples/lp_500k.yaml specs/examples/video_half.yaml
 # the case file of rows once met (issue 40), beside the record specs/met_rows.csv, relative
 # to the checkout (the folder `shared` sits beside it); a missing file fails `make met`
-# (exit 2). Not in `make test` yet: the committed table misses 8 met biquad rows (README)
+# (exit 2). Not in `make test` yet: the table CI writes misses met biquad rows (README)
 MET_CASE ?= ../shared/cases/c-met-rows/met_rows.csv
 # the snapshot of every row's limit as locked at 921b0c7 (issue 41), kept outside the
 # product so that a change of specs/limits.yaml and specs/limits.lock together cannot
@@ -54,7 +53,9 @@ size: $(STAMP) $(SIGNOFF_STAMP) ## Main job: size the 1 MHz section from specs/b
 # wrote; a result not yet written when a test asks for it is measured by the test) and
 # *rest* (the conveyor's check, sign-off of biquad and biquad_top, the planted faults,
 # the other sizing examples), then, once every lane has ended and the table is whole, the
-# limits held against LIMITS_CASE (`limits case`)
+# limits held against LIMITS_CASE (`limits case`), the datasheets written from the table
+# (`datasheets`), every committed report held to what this run wrote (`reports held`) and
+# every figure of the README to the files the run wrote (`readme figures`; evas.figures)
 # blocks whose every figure has a second, independent measurement (evas.pairs, issue 27);
 # each `pairs` step reads what its block's check step kept
 PAIR_BLOCKS  := eccii biquad
@@ -74,12 +75,19 @@ test: $(STAMP) $(SIGNOFF_STAMP) $(KPEX_STAMP) ## What CI runs: checker (tt/slow/
 	  "rest|signoff biquad_top=$(MAKE) --no-print-directory block-signoff BLOCK=biquad" \
 	  "rest|faults=$(EVAS) faults" \
 	  $(foreach s,$(wordlist 2,99,$(SIZE_EXAMPLES)),"rest|size $(notdir $(basename $(s)))=$(EVAS) size $(s) --no-refine --held-by-gaps") \
-	  "limits case=$(EVAS) limits --snapshot $(LIMITS_CASE) --table reports/spec_table.csv"
+	  "limits case=$(EVAS) limits --snapshot $(LIMITS_CASE) --table reports/spec_table.csv" \
+	  "datasheets=$(VIEWS_PY) datasheet" \
+	  "reports held=$(EVAS) figures --reports --since build/steps/started" \
+	  "readme figures=$(EVAS) figures --readme README.md"
+
+figures: $(STAMP) ## Hold the README's figures against the files the runs wrote (reports/, specs/gaps.yaml, the kit decks) and the index of reports/README.md; `make test` also holds every committed report to what it wrote
+	$(EVAS) figures --readme README.md
+	$(EVAS) figures --reports
 
 limits: $(STAMP) ## Hold specs/limits.yaml, its rules and reports/spec_table.csv against LIMITS_CASE, the limits as locked at 921b0c7 kept outside the product; exit 1 on a row absent, loosened or of another unit or corner set
 	$(EVAS) limits --snapshot $(LIMITS_CASE) --table reports/spec_table.csv
 
-met: $(STAMP) ## Hold reports/spec_table.csv against every row once met (specs/met_rows.csv and MET_CASE); exit 1 on a met row absent, unmeasured or failing (today: 8 biquad rows, README)
+met: $(STAMP) ## Hold reports/spec_table.csv against every row once met (specs/met_rows.csv and MET_CASE); exit 1 on a met row absent, unmeasured or failing (biquad rows fail today: README)
 	$(EVAS) met --rows specs/met_rows.csv $(MET_CASE)
 
 check: $(STAMP) ## Run the benches of BLOCK at the corner set (FORM=short|full) and write reports/spec_table.*
@@ -109,4 +117,4 @@ spec-doc: $(STAMP) ## Regenerate docs/spec-table.md from specs/limits.yaml
 clean: ## Remove generated build output (build/)
 	rm -rf build
 
-.PHONY: help install size test check corners yield faults hand validate spec-doc clean met limits
+.PHONY: help install size test check corners yield faults hand validate spec-doc clean met limits figures

@@ -323,6 +323,13 @@ def main(argv=None):
                         "product (evas.heldlimits)", description=heldlimits.DESCRIPTION)
     heldlimits.add_arguments(li)
     li.set_defaults(fn=cmd_limits)
+    from . import figures
+    fg = sub.add_parser("figures", help="hold the committed reports against what this run wrote "
+                        "and the README's figures against the files a run writes (evas.figures)",
+                        description=figures.DESCRIPTION,
+                        formatter_class=argparse.RawDescriptionHelpFormatter)
+    figures.add_arguments(fg)
+    fg.set_defaults(fn=lambda a: sys.exit(figures.run(a)))
     pr = sub.add_parser("pairs", help="second, independent measurement of every figure of BLOCK (evas.pairs)")
     pr.add_argument("--block", required=True)
     pr.set_defaults(fn=cmd_pairs)

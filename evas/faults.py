@@ -160,13 +160,13 @@ def lvs_verdict(r) -> Check:
     """failed = the comparison ran and named a mismatch; a crashed run (no .lvsdb) or a
     'no match' that names nothing is not judged."""
     if r.lvsdb is None:
-        return not_judged("LVS", "no .lvsdb (the comparison did not run): " + r.summary())
+        return not_judged("LVS", "no .lvsdb (the comparison did not run): " + r.summary(timed=False))
     if r.match:
-        return Check("LVS", False, r.summary())
+        return Check("LVS", False, r.summary(timed=False))
     named = bool(r.devices or r.nets or r.pins or any(not v.startswith("Match") for v in r.circuits.values()))
     if not named:
-        return not_judged("LVS", "no match, but no mismatch named: " + r.summary())
-    return Check("LVS", True, r.summary())
+        return not_judged("LVS", "no match, but no mismatch named: " + r.summary(timed=False))
+    return Check("LVS", True, r.summary(timed=False))
 
 
 def load_post():
@@ -196,7 +196,7 @@ def _open_r5(out: Path) -> list[Check]:
     checks = [_lvs_check(gds, out)]
     r = signoff.pex(gds, _cdl(), "biquad", out / "pex", engine="kdb")
     if not r.netlist:
-        return checks + [not_judged("biquad.q_pex @tt", "no extracted netlist: " + r.summary())]
+        return checks + [not_judged("biquad.q_pex @tt", "no extracted netlist: " + r.summary(timed=False))]
     # the q_pex row's own definition: the tester's trim on the extracted core inside the block
     rows = {x.parameter: x for x in load_post().pex_rows(r.netlist, ("tt",), fault="open_r5", trim=True,
                                                             schematic=False)}
@@ -214,12 +214,12 @@ def _poly_space(out: Path) -> list[Check]:
     gds = _draw(out, "poly_space")
     r = signoff.drc(gds, "biquad", out / "drc")
     if r.lyrdb is None:
-        return [not_judged("DRC", "no .lyrdb (the deck did not run): " + r.summary().splitlines()[0])]
+        return [not_judged("DRC", "no .lyrdb (the deck did not run): " + r.summary(timed=False).splitlines()[0])]
     # caught only by the rule the fault breaks (Gat.b), on a run of the whole deck: a
     # violation of another rule (antenna, say) is not this fault's catch
     if not r.whole:
-        return [not_judged("DRC", "the deck did not check every rule category: " + r.summary().splitlines()[0])]
-    return [Check("DRC", r.errors.get("Gat.b", 0) > 0, r.summary().splitlines()[0])]
+        return [not_judged("DRC", "the deck did not check every rule category: " + r.summary(timed=False).splitlines()[0])]
+    return [Check("DRC", r.errors.get("Gat.b", 0) > 0, r.summary(timed=False).splitlines()[0])]
 
 
 def _wrong_w(out: Path) -> list[Check]:
@@ -282,14 +282,14 @@ def write_md(faults: list[Fault], path: Path = REPORT) -> Path:
              "every check in *must fail* failed on a judged result; a check that crashed or "
              "gave no value is *not judged* (a failure of the fault run, never a catch). "
              "Written by `evas.faults`.", "",
-             "| fault | planted | must fail | did fail | result | s |", "|---|---|---|---|---|---|"]
+             "| fault | planted | must fail | did fail | result |", "|---|---|---|---|---|"]
     for f in faults:
         did = [c for c in f.checks if c.failed and c.judged]
         didtxt = "<br>".join(f"{c.name}: {c.detail}" for c in did) or (
             f"crashed: {f.error}" if f.error else "none")
         st = f.status
         lines.append(f"| {f.name} | {f.planted} | {', '.join(f.must_fail)} | {didtxt} | "
-                     f"{st if st == 'caught' else f'**{st}**'} | {f.seconds:.0f} |")
+                     f"{st if st == 'caught' else f'**{st}**'} |")
     unjudged = [(f.name, c) for f in faults for c in f.checks if not c.judged]
     if unjudged:
         lines += ["", "Checks not judged (crashed or no value; never counted as a catch):", ""]

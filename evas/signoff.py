@@ -163,15 +163,18 @@ class DRCResult:
         # a run that is not whole fails, even clean
         return self.whole and self.total == 0
 
-    def summary(self) -> str:
+    def summary(self, timed: bool = True) -> str:
+        """One line; timed=False leaves out the wall time (a committed report holds only
+        what every run gives again)."""
+        wall = f", {self.wall:.1f} s" if timed else ""
         if self.lyrdb is None:
-            return f"DRC {self.cell}: ERROR {self.problem} ({self.wall:.1f} s)"
+            return f"DRC {self.cell}: ERROR {self.problem}" + (f" ({self.wall:.1f} s)" if timed else "")
         head = "PASS" if self.ok else "FAIL"
         worst = ", ".join(f"{k}:{v}" for k, v in sorted(self.errors.items(), key=lambda kv: -kv[1])[:6])
         ant = sum(self.antenna.values())
         return (f"DRC {self.cell}: {head} {self.total} errors in {len(self.errors)} rules, "
-                f"{ant} antenna ({self.rules_checked}/{self.full_deck or '?'} categories checked, "
-                f"{self.wall:.1f} s){' — ' + self.problem if self.problem else ''}"
+                f"{ant} antenna ({self.rules_checked}/{self.full_deck or '?'} categories checked"
+                f"{wall}){' — ' + self.problem if self.problem else ''}"
                 f"{' — ' + worst if worst else ''}")
 
 
@@ -331,13 +334,15 @@ class LVSResult:
     def ok(self) -> bool:
         return self.match
 
-    def summary(self) -> str:
+    def summary(self, timed: bool = True) -> str:
+        """One line; timed=False leaves out the wall time (for a committed report)."""
         head = "MATCH" if self.match else "FAIL"
         extra = ""
         if not self.match:
             extra = (f" — {len(self.nets)} nets, {len(self.devices)} devices, {len(self.pins)} pins "
                      f"mismatched{': ' + '; '.join((self.devices + self.nets + self.pins)[:4]) if self.devices or self.nets or self.pins else ''}")
-        return f"LVS {self.cell}: {head} ({self.status}; {self.wall:.1f} s){extra}"
+        wall = f"; {self.wall:.1f} s" if timed else ""
+        return f"LVS {self.cell}: {head} ({self.status}{wall}){extra}"
 
 
 def _xref(lvsdb: str):
@@ -671,12 +676,14 @@ class PEXResult:
     def ok(self) -> bool:
         return not self.problem and self.netlist is not None and self.check is not None and self.check.ok
 
-    def summary(self) -> str:
+    def summary(self, timed: bool = True) -> str:
+        """One line; timed=False leaves out the wall time (for a committed report)."""
+        wall = f" ({self.wall:.1f} s)" if timed else ""
         if self.problem:
-            return f"PEX {self.cell}: ERROR {self.problem} ({self.wall:.1f} s)"
+            return f"PEX {self.cell}: ERROR {self.problem}{wall}"
         return (f"PEX {self.cell}: {'PASS' if self.ok else 'FAIL'} {self.engine}, {self.n_res} R, "
                 f"{self.n_cap} C ({self.c_total_f * 1e15:.2f} fF), ports {' '.join(self.ports)}; "
-                f"{self.check.summary() if self.check else 'no check'} ({self.wall:.1f} s)")
+                f"{self.check.summary() if self.check else 'no check'}{wall}")
 
 
 def _count_rc(text: str) -> tuple[int, int, float]:

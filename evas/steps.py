@@ -95,6 +95,15 @@ def main(argv=None) -> int:
         steps.append((lane, name, cmd))
     res = []
     t_all = time.time()
+    # the stamp a step reads to tell what this run wrote (evas.figures --reports --since);
+    # written by the outermost run only: a run inside a step (a test of this module) leaves
+    # it alone, as its environment says
+    if not os.environ.get("EVAS_STEPS_STARTED"):
+        started = ROOT / "build" / "steps" / "started"
+        started.parent.mkdir(parents=True, exist_ok=True)
+        started.write_text(f"{t_all}\n")
+        os.utime(started, (t_all - 1, t_all - 1))
+        os.environ["EVAS_STEPS_STARTED"] = str(started)
     i = 0
     while i < len(steps):
         lane, name, cmd = steps[i]

@@ -100,14 +100,14 @@ def test_crashed_fault_run_is_reported_not_judged(monkeypatch, tmp_path):
 def test_lvs_and_drc_without_a_result_database_are_not_judged():
     from types import SimpleNamespace as NS
     crashed = NS(lvsdb=None, match=False, devices=[], nets=[], pins=[], circuits={},
-                 summary=lambda: "klayout exited 1")
+                 summary=lambda **k: "klayout exited 1")
     c = faults.lvs_verdict(crashed)
     assert not c.failed and not c.judged
     nameless = NS(lvsdb="x.lvsdb", match=False, devices=[], nets=[], pins=[], circuits={"biquad": "Match"},
-                  summary=lambda: "no match")
+                  summary=lambda **k: "no match")
     assert not faults.lvs_verdict(nameless).judged
     named = NS(lvsdb="x.lvsdb", match=False, devices=[], nets=["x5"], pins=[], circuits={},
-               summary=lambda: "1 net")
+               summary=lambda **k: "1 net")
     assert faults.lvs_verdict(named).failed
 
 
@@ -191,7 +191,7 @@ def test_a_railed_post_layout_trim_keeps_its_value_for_faults_and_fails_in_the_t
     from evas.blocks import biquad
     rows = [Measurement("biquad", "q_pex", "tt", 0.70, "", True, "x", {"rails": ["kb1"]}),
             Measurement("biquad", "f0_pex", "tt", 1.0, "MHz", True, "x", {"rails": []})]
-    monkeypatch.setattr(signoff, "pex", lambda *a, **k: NS(netlist="n.spice", ok=True, summary=lambda: ""))
+    monkeypatch.setattr(signoff, "pex", lambda *a, **k: NS(netlist="n.spice", ok=True, summary=lambda **k: ""))
     monkeypatch.setattr(biquad, "post_module", lambda: NS(pex_rows=lambda *a, **k: rows,
                                                            write_csv=lambda r: None))
     out = {m.parameter: m for m in biquad.post_layout_rows([cs.get("tt")])}

@@ -444,14 +444,19 @@ def _makefile() -> str:
 
 
 def test_make_test_ends_with_the_case_step():
-    """`make test` (CI's command) ends, after every lane, with the step that holds the
-    table and the run's spec_table.csv against LIMITS_CASE, the case file by default."""
+    """`make test` (CI's command) runs, after every lane (an unlaned step), the step that
+    holds the table and the run's spec_table.csv against LIMITS_CASE, the case file by
+    default; only the unlaned steps of issue 42 (datasheets, reports and README figures
+    held) come after it."""
     mk = _makefile()
     assert re.search(r"^LIMITS_CASE \?= \.\./shared/cases/c-limits/limits_snapshot\.csv$", mk, re.M)
     recipe = mk.split("\ntest:", 1)[1].split("\n\n", 1)[0]
     steps = re.findall(r'"([^"=]+)=([^"]*)"', recipe)
-    assert steps[-1] == ("limits case",
-                         "$(EVAS) limits --snapshot $(LIMITS_CASE) --table reports/spec_table.csv")
+    names = [n for n, _ in steps]
+    i = names.index("limits case")
+    assert steps[i] == ("limits case",
+                        "$(EVAS) limits --snapshot $(LIMITS_CASE) --table reports/spec_table.csv")
+    assert names[i + 1:] == ["datasheets", "reports held", "readme figures"], names
 
 
 def test_the_case_step_fails_the_step_runner_on_a_loosened_copy(tmp_path):

@@ -180,11 +180,11 @@ def test_lef_biquad_pins_match_symbol(tmp_path):
     assert set(views.lef_pins((ROOT / "cells/biquad/biquad.lef").read_text())) == pins
 
 
-# the figures each block's datasheet must link (written by the block's benches, `make
-# yield`, the layout script); eccii has none
+# the figures each block's datasheet must link (written by the block's benches and the
+# layout script in CI); eccii has none. `make yield`'s histograms (mc_*.png) are not
+# committed: no CI step writes them (issue 42)
 DATASHEET_PNGS = {
-    "biquad": ["bode.png", "layout.png", "mc_bp_gain.png", "mc_hp_gain.png", "mc_kb0_trim.png",
-               "mc_lp_gain.png", "mc_q.png"],
+    "biquad": ["bode.png", "layout.png"],
     "sh": ["spectrum.png"],
     "video4": ["response.png", "thd.png"],
     "eccii": [],

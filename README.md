@@ -9,7 +9,7 @@ ADC. Target: IHP SG13G2 1.2 V CMOS (sg13_lv_nmos/pmos, rppd, cap_cmim).
 
 ```
 make size     # the main job: sizes the 1 MHz section from specs/biquad_1mhz.yaml (installs .venv on first use);
-              # today it ends `sizing FAILED`, exit 1: 26 rows of its table fail (all in specs/gaps.yaml)
+              # today it ends `sizing FAILED`, exit 1 (rows of its table fail: "Sizing your own spec")
 make test     # what CI runs (.ci/run): unit tests, bench short forms at tt/slow/fast, spec table, faults
 ```
 
@@ -29,6 +29,7 @@ pydantic, matplotlib, rich, pytest). No package named in the brief is substitute
 | `evas/sim.py` | Jinja2 rendering from `tests/cases/`, one ngspice process per corner running all points (`alterparam` + `reset`), parsing; failed points are reported, never passed |
 | `evas/corners.py`, `specs/corners.yaml` | the one corner set (tt, slow, fast, sf, fs; Monte Carlo base) |
 | `evas/limits.py`, `specs/limits.yaml` | the one spec table (brief figure, limit, reason); its lock `specs/limits.lock` (which moves with it) |
+| `evas/figures.py`, `reports/README.md`, `docs/kit/` | `evas figures`: every figure of the README tied to the file a command writes (or to the commit it was measured at), every committed report held to what the run wrote, the index of reports no CI step writes; plain ngspice decks of kit facts |
 | `evas/heldlimits.py` | `evas limits`: the table, its rules and a run's `spec_table.csv` held against a snapshot of the limits kept outside the product (in CI the case `c-limits`, the last step of `make test`) |
 | `evas/briefcheck.py` | the table, the specs and the corner set held against the brief's own words and the kit's corner libraries (`tests/test_brief.py`) |
 | `evas/check.py`, `evas/blocks/` | checker and per-block bench runners → `reports/spec_table.csv` / `.md` |
@@ -85,23 +86,24 @@ limit and the value measured then, the commit; append only, seeded from the tabl
 against the case file `../shared/cases/c-met-rows/met_rows.csv` (exit 1 on a met row absent,
 unmeasured or not passing, whatever the gaps list says; 2 on a missing or malformed file).
 A test fails until a committed table's newly passing rows are recorded (`evas met --record`).
-But **`make test` does not run it, and the gaps list still takes in regressions**: 8 rows
-met at 40dc5ff fail today and stand in `specs/gaps.yaml` (entries `f0 all`, `f0_pex all`,
-`q_tune_min all`, `mc_yield mc`; `response_dev all` also covers its fast row, met at
-921b0c7): the fitted `f0` 1.039 / 1.029 / 1.044 MHz and `f0_pex` 1.031 / 1.028 / 1.037 MHz at
-tt/slow/fast (0.98 .. 1.02), `q_tune_min` 0.783 at slow (0.636 .. 0.778) and `mc_yield` 0 %
-(>= 90). They fail because the tester trims the read figures (issue 27: `f0_read`, met at
+But **`make test` does not run it, and the gaps list still takes in regressions**: 8<!--fig met:missed--> rows
+once met fail in the table CI writes and stand in `specs/gaps.yaml` (entries `f0 all`, `f0_pex all`,
+`q_tune_min all`, `mc_yield mc`; `response_dev all` also covers its fast row): the fitted `f0`
+1.039 / 1.029 / 1.044 MHz<!--fig biquad.f0@tt biquad.f0@slow biquad.f0@fast--> and `f0_pex`
+1.031 / 1.028 / 1.037 MHz<!--fig biquad.f0_pex@tt biquad.f0_pex@slow biquad.f0_pex@fast--> at
+tt/slow/fast (0.98 .. 1.02), `q_tune_min` 0.783<!--fig biquad.q_tune_min@slow--> at slow (0.636 .. 0.778)
+and `mc_yield` 0 %<!--fig biquad.mc_yield@mc--> (>= 90). They fail because the tester trims the read figures (issue 27: `f0_read`, met at
 921b0c7) and this circuit cannot meet the fitted and the read f0 together: the conveyors
-are near a pure delay (9.2 ns at tt, gain within 0.7 dB up to 27 MHz; 11.9 ns at slow) that the RC phase leads
-cancel only with a magnitude rise the fit reads as a higher w0. Measured (fitted minus read
-f0): 3.9 / 3.1 / 4.3 % at tt/slow/fast as built; RC1/RC2 rescaled (16 settings at tt, 11
+are near a pure delay (9.2 ns at tt, gain within 0.7 dB up to 27 MHz; 11.9 ns at slow; at abd3751) that the RC phase leads
+cancel only with a magnitude rise the fit reads as a higher w0. Measured in issue 40's
+attempts on abd3751 (fitted minus read f0): 3.9 / 3.1 / 4.3 % at tt/slow/fast as built; RC1/RC2 rescaled (16 settings at tt, 11
 at three corners), the worst corner never below 3.2 %; 2.4 % at tt with an LP output lead
 (cap at X8, the LP's net delay cancelled: the -90 deg point moves onto the BP peak and the
-fit moves with it), 1.6 % with that lead and an ideal vcm;
-with that lead and the read trim the fit reads 1.026 / 1.032 / 1.020 MHz; on the exact model
-(a biquad behind four conveyor delays and the leads) the floor is 1.0 %. Wiring `evas met`
-into `make test` makes CI fail on these 8 rows until a faster conveyor (within its 250 uA;
-it draws 240 today; 7.7 of its 9.3 ns sit at the translinear cell's second diode, g2, fed
+fit moves with it), 1.6 % with that lead and an ideal vcm, and with that lead and the read
+trim the fit read 1.026 / 1.032 / 1.020 MHz (all on abd3751); on the exact model
+(a biquad behind four conveyor delays and the leads) the floor is 1.0 % (abd3751). Wiring `evas met`
+into `make test` makes CI fail on these rows until a faster conveyor (within its 250 uA;
+it drew 240 at abd3751, where 7.7 of its 9.3 ns sat at the translinear cell's second diode, g2, fed
 through the copy MDK, in ECCII+ at tt) or leads that track the conveyor's delay over corners meet them; the
 gate (the two steps and a gaps list that refuses an entry on a met row) waits for that.
 
@@ -137,6 +139,31 @@ the table's limits, units and directions, the specs and `specs/corners.yaml` (th
 corner sections and pairs, supplies, temperatures, Monte Carlo count, seed and floor, the
 post-layout corners and the parasitic corner) against its numbers.
 
+**Figures of this README and the committed reports** (issue 42). A figure stated here is
+one of three kinds. (1) Tied to the file a command writes by a marker in the source,
+`<!--fig KEY-->` after the figure (KEY: a row of `reports/spec_table.csv` or of a sizing's
+table, a table's pass/fail counts, `reports/<B>/pairs.csv`, `reports/faults.md`, a count
+of `specs/gaps.yaml`, a plain kit deck under `docs/kit/` run by ngspice; `evas figures
+--help`). `make figures`, `tests/test_figures.py` and the CI step `readme figures` (after
+every lane, reading what the run wrote) fail on a tied figure that differs from its file
+by more than half a unit of its last digit (a count: at all). (2) Measured at an earlier
+commit, named in its sentence (the CI times, issue 40's attempts, the refined `make size`);
+no run checks these. (3) A figure of the brief, the specs or the limits. Anything else with
+a unit or a count of rows fails the same check as a figure tied to no run. The committed
+reports are what the run writes: the CI step `reports held` compares every file under
+`reports/` that git holds and the run wrote (`build/steps/started` marks the run's start;
+the datasheets are written by the step `datasheets` before it) with its committed text
+(words exact, numbers to half a unit of the last digit and 1e-4 relative, pictures by
+pixel), and fails on a difference, so a change that moves a figure commits the reports its
+run wrote. A committed report that no CI step writes stands in `reports/README.md` with
+the command that writes it and the commit it was written at; an unlisted one fails the
+step. **What this does not hold**: the check finds a figure by its unit or count word, so
+a bare number (a Q written without a marker) or a claim without a number is not caught; a
+number equal to one of the specs, limits or brief passes as given; the design notes
+(`cells/*/README.md`, `cells/biquad/STABILITY.md`, `docs/`) are records of what was
+measured on their day and are not held; a figure named with an earlier commit is not run
+again.
+
 **Definitions: read at the pins, fitted, and a second measurement** (issue 27). Each row's
 definition is its `measures` text in `specs/limits.yaml`, printed beside it in the block's
 datasheet. The biquad's `f0_read`, `q_read` and `*_gain_read` are what a user with a network
@@ -164,7 +191,8 @@ evas hand SPEC [--json]     # hand analysis, strict JSON (an open resistor is nu
 evas check [--block B] [--form short|full] [--fault NAME]   # the worked examples; NAME from the fault registry, else exit 2
 evas check --spec SPEC [--held-by-gaps]   # the block sized for SPEC against SPEC's own limits -> reports/<spec name>/; exit 1 on any failing row
 evas limits --snapshot FILE [--table T]   # make limits: the table, its rules and T held against a snapshot of the limits (in CI the case c-limits); exit 1 on a row absent, loosened or of another unit or corner set, 2 on bad input
-evas met [--rows FILE ...] [--table T] [--record]   # make met: the table against every row once met (specs/met_rows.csv); exit 1 on a met row missed (8 today), 2 on bad input; --record appends newly passing rows
+evas met [--rows FILE ...] [--table T] [--record]   # make met: the table against every row once met (specs/met_rows.csv); exit 1 on a met row missed, 2 on bad input; --record appends newly passing rows
+evas figures [--readme FILE ...] [--reports [--since STAMP]]   # make figures: README figures against the files a run wrote; committed reports against this run; exit 1 on a difference, 2 on bad input
 evas pairs --block B        # second measurement of every figure of B (eccii, biquad) -> reports/B/pairs.csv; exit 1 if a pair disagrees
 evas yield --block B -n N   # exit 1 below the block's yield limit; resumes saved runs, re-runs failed ones
 evas size SPEC [--no-refine | --first-cut] [--held-by-gaps]   # make size [SPEC=...]; exit 0 only when accepted
@@ -180,15 +208,18 @@ its own table, datasheet and plots in `reports/<name>/`:
 
 | spec | what | result |
 |---|---|---|
-| `specs/examples/lp_500k.yaml` | biquad, 500 kHz Q 0.707, LP only, 0.354-0.707 MHz | **failed**: 114 pass, 12 fail, every one a figure of EVAS's circuit in `specs/gaps.yaml` (f0 0.511 MHz at tt and fast against 0.49 .. 0.51, f0_pex at fast, w0_equal_rc at fast, area 0.902 mm2 against 0.5, mc_yield 7.5 %, mc_dac_dnl, dr_lp 43.6 dB, lp_rejection_10f0 at tt and slow); sized in CI (`--held-by-gaps`) |
-| `specs/examples/video_half.yaml` | cascade, eq. (8) an octave lower (fP1 1.73 MHz, fZ1 2.415 MHz) | 31/31; sized in CI |
-| `specs/examples/bw4_1mhz.yaml` | cascade, 4th-order Butterworth at 1 MHz as LP + LP | 25/25 |
-| `specs/examples/bp4_stagger.yaml` | cascade, staggered band-pass BP + BP (0.9/1.1 MHz, Q 3) | 22/22 |
-| `specs/examples/sh_10msps.yaml` | S/H, 10 MS/s, 2 pF, 200 Ohm source | 23/23 (hold drawn 2.45 pF for the 45 uV noise row: 42.1/44.2/38.9 uV; SFDR 70.7/66.6/73.1 dB, the fast transient converging at the second retry, 0.18 ns step; `vgs_max` 1.200/1.113/1.320 V at tt/slow/fast) |
+| `specs/examples/lp_500k.yaml` | biquad, 500 kHz Q 0.707, LP only, 0.354-0.707 MHz | sized in CI (`--held-by-gaps`): **failed**, 114 pass, 12 fail<!--fig lp_500k/count:pass lp_500k/count:fail-->, every one a figure of EVAS's circuit in `specs/gaps.yaml` (f0 0.511 MHz<!--fig lp_500k/biquad.f0@tt--> at tt and fast against 0.49 .. 0.51, f0_pex at fast, w0_equal_rc at fast, area 0.902 mm2<!--fig lp_500k/biquad.area@tt--> against 0.5, mc_yield 7.5 %<!--fig lp_500k/biquad.mc_yield@mc-->, mc_dac_dnl, dr_lp 43.6 dB<!--fig lp_500k/biquad.dr_lp@tt--> at tt, lp_rejection_10f0 at tt and slow) |
+| `specs/examples/video_half.yaml` | cascade, eq. (8) an octave lower (fP1 1.73 MHz, fZ1 2.415 MHz) | sized in CI: 31 pass, 0 fail<!--fig video_half/count:pass video_half/count:fail--> |
+| `specs/examples/bw4_1mhz.yaml` | cascade, 4th-order Butterworth at 1 MHz as LP + LP | not in CI, sized at 7a7d113: 25 pass, 0 fail<!--fig bw4_1mhz/count:pass bw4_1mhz/count:fail--> |
+| `specs/examples/bp4_stagger.yaml` | cascade, staggered band-pass BP + BP (0.9/1.1 MHz, Q 3) | not in CI, sized at 7a7d113: 22 pass, 0 fail<!--fig bp4_stagger/count:pass bp4_stagger/count:fail--> |
+| `specs/examples/sh_10msps.yaml` | S/H, 10 MS/s, 2 pF, 200 Ohm source | not in CI, sized at 7a7d113: 23 pass, 0 fail<!--fig sh_10msps/count:pass sh_10msps/count:fail--> (noise 42.1 / 44.2 / 38.9 uV<!--fig sh_10msps/sh.noise@tt sh_10msps/sh.noise@slow sh_10msps/sh.noise@fast--> against 45, SFDR 70.7 / 66.6 / 73.1 dB<!--fig sh_10msps/sh.sfdr@tt sh_10msps/sh.sfdr@slow sh_10msps/sh.sfdr@fast-->, `vgs_max` 1.200 / 1.113 / 1.320 V<!--fig sh_10msps/sh.vgs_max@tt sh_10msps/sh.vgs_max@slow sh_10msps/sh.vgs_max@fast--> at tt/slow/fast) |
 
-Not yet: a BP- or HP-only biquad passes its schematic rows (a 400 kHz Q 2 band-pass: 52/52)
-but its post-layout Q falls 11 % and the fast-corner trim runs off (kb1 is not trimmed
-after layout); the S/H has no layout, so an S/H spec has no sign-off.
+The reports of the three sizings not in CI are committed as they were written at that
+commit and listed in `reports/README.md`; `make size SPEC=...` writes them again.
+
+Not yet: a BP- or HP-only biquad passed its schematic rows at 9fa222a (a 400 kHz Q 2
+band-pass: 52/52) but its post-layout Q fell 11 % and the fast-corner trim ran off (kb1 is
+not trimmed after layout); the S/H has no layout, so an S/H spec has no sign-off.
 
 - **Range and physics first** (`evas/feasible.py`, `RANGES`): biquad f0 and tuning ends
   100 kHz - 5 MHz, Q 0.5 - 10, tuning span up to x2 (rounded figures held to 1 %: 0.354 MHz
@@ -209,13 +240,14 @@ after layout); the S/H has no layout, so an S/H spec has no sign-off.
   (BP/HP gain of an LP section, notch depth without LP and HP) are left out and listed.
 - **Design from the spec**: R and C from the hand equations at a conveyor bias IA that
   follows Q f0_max (`evas.analysis.ia_for`: 20 uA for the worked section, down to a
-  measured floor of 15 uA: at 11 uA w0_equal_rc read 5.7 % at slow), every R scaled to
+  measured floor of 15 uA: at 11 uA w0_equal_rc read 5.7 % at slow at 49dfb06), every R scaled to
   centre the kb0 trim range over process and the layout's f0 shift (`biquad.r_centre`,
   measured at 20 and 15 uA), phase-lead RC1/RC2/CP4 from the conveyor's delay measured at
   that bias and at that f0, AC sweep from 0.02 f0, THD at f0/10; the tuning ends are
   shown as a tester would: kb0 = (f0_min/f0)^2 and (f0_max/f0)^2 by the tuning law first,
   then the kb0 code stepped by (aim/f0)^2 until f0 is 1 % beyond the end (at most 3
-  measurements; worked section: 0.697 / 1.430 MHz at tt, Q 0.71 / 0.69). The S/H's hold
+  measurements; worked section, in CI's table: 0.6996 / 1.4435 MHz<!--fig biquad.f0_tune_min@tt biquad.f0_tune_max@tt--> at tt,
+  Q 0.755 / 0.730<!--fig biquad.q_tune_min@tt biquad.q_tune_max@tt-->). The S/H's hold
   capacitor is drawn for the noise row at the worst corner (kT/C at 85 C with cap_wcs), never
   below the spec's. A cascade's passband, THD frequency and sweep scale with its fZ1.
 - **Refinement** (biquad): pymoo NSGA2 over IA (0.6-1.5x), R and C scales; minimises the
@@ -253,14 +285,14 @@ after layout); the S/H has no layout, so an S/H spec has no sign-off.
 
 | block | state | where it stands |
 |---|---|---|
-| foundation | done | spec validation, hand analysis (`H` = 0.513, kT/C 64.4 uV), corner set, batched runner (warm start, one OpenMP thread per ngspice, KLU retry), limits table locked (`specs/limits.lock`), held against a snapshot of its limits kept outside the product (`make limits`, last step of `make test`) and against the brief's own text (`tests/test_brief.py`), checker, gaps list of figures and of what is not built |
-| `eccii` | in CI, three gaps, every row paired | second measurements of all 15 rows agree (`reports/eccii/pairs.csv`: AC against DC slopes, ngspice `fourier` against the FFT, a step's spectrum against the AC bandwidth, the worst MC seed drawn again);  X driver and its copy cascoded; every row passes at tt/slow/fast; **the brief's 5 % under mismatch is held at k = 0.5, 1 and 2 (issue 25) and fails at all three: 5.43 / 5.12 / 7.14 % worst of 40 (39, 39, 28 of 40 within; the instances of seeds 12345..12384, the first 40 of `make yield`, since issue 26; the former numpy draw read 6.85 / 6.81 / 7.77 %), in `specs/gaps.yaml`** with the longer-cascode fix measured at k = 1 (4.10 %) and not kept for its area (section 0.345 mm2) |
-| `biquad` | block, in CI, 12 gaps | **read at the pins (issue 27)**: the tester trims the figures a user reads without a model (`f0_read` 1.000 / 0.998 / 1.001 MHz at tt/slow/fast, `q_read` 0.709 / 0.708 / 0.707, read gains within 0.3 %, all 40 MC instances in their windows); the locked fitted rows stay gated beside them and now fail: the response carries a parasitic pair (6.1 MHz Q 3.0 at tt) from the phase-lead elements, so the fitted f0 sits 3-4 % above the read one (f0, f0_pex, mc_yield 0/40, q_tune_min at slow), and the new rows show what the fit hid: response_dev 2.66 / 3.81 / 1.88 dB (limit 2.0), hf_peak +11.2 / +10.7 / +14.4 dB (HP, limit 1), lp_rejection_10f0 24.2 / 20.3 / 28.4 dB (limit 34); all in `specs/gaps.yaml` with three measured attempts. Every row has a second measurement in `reports/biquad/pairs.csv` (71 pairs agree) but six (not_built `second_*`). The section as a block (issue 16, part): one 10 uA reference `iref`, on-chip bias tree, seven 9-bit coded current DACs (k = code/160), the common-mode buffer (vcm = vdd/2, `cells/vcmbuf`), outputs into 1 kOhm loads, an input snubber (5 kOhm + 5 pF) that stops E1's 57-88 MHz oscillation (`cells/biquad/STABILITY.md`); the tester's trim (`evas/blocks/biquad_bias.py`) finds the codes from the response alone at each corner, on the extracted core and on every MC instance, and every row is read in that one state. Not met (in `specs/gaps.yaml`): w0_equal_rc at fast, q_kb0_eq7 at slow (the f0 trim moves the integrators' k and delay), the DACs' mismatch DNL (3.4 LSB), dynamic range (41.6 dB against 60: conveyor flicker noise), vcm_coeff_shift (buffer Zout). Risk: sens_max_err 0.097 at slow (limit 0.1) |
-| biquad layout | core: layout check pass, DRC 0 with antenna, LVS match; block: 630 antenna markers, layout check 11 problems, LVS match, 0.844 mm2 | `make signoff BLOCK=biquad` (in `make test`): the core's layout check, full DRC with antenna (893 rule categories), LVS, PEX and post-layout rows (the extracted core inside the schematic block, same tester trim). `make block-signoff` (in `make test` since issue 26): bias tree and DAC cells alone and the whole block, layout check, DRC and LVS against the block without its buffer (vcmbuf not drawn yet); what fails stands in `specs/gaps.yaml` with its count (126 gates flagged on Metal3..TopMetal2 by the antenna rules; the bias tree's two folded groups off-centre by 0.18/0.23 um, nine groups of biasgen and the DACs under no shield); 0.844 mm2 (DACs 0.226 mm2) is far over the brief's 0.25 mm2: segmented DACs and a two-row floorplan are the way back (`cells/biquad/README.md`); the `area` row still measures the core |
-| `video4` | done, in CI | both sections are the biquad's compensated section, trims kb0/kb1/ka0 per section, a passive inter-section lag (RM 15 k rppd, CM 1.33 pF cmim, pole at 8 MHz) cancels the conveyors' high-frequency rise; 31/31 rows pass: response_dev 0.16/0.25/0.14 dB, MC 40/40; H = 0.513 recomputed (printed 2) (`cells/video4/README.md`) |
-| `sh` | done, in CI | bottom-plate sampling, inverter clock chain (no NAND latch), every device on an internal supply vddi (rppd + diode clamp, 40-60 mV below vdd at 1.32 V); hold capacitor drawn at 1.210 pF so the noise row holds the brief's 64 uV at every corner (58.9/61.8/54.4 uV, issue 25; the 75 uV limit withdrawn); SFDR 69.1/65.8/71.1 dB, MC min 66.8 dB, pedestal 0.09-0.17 mV; `vgs_max` is the raw worst \|Vgs\|/\|Vgd\|/\|Vds\|: 1.200/1.110/1.320 V at tt/slow/fast, the fast figure being the external clock across the first inverter's gate (next 1.317 V, XID1N gd; inside the bootstrap 1.302 V, XMP3 gd): it meets 1.32 V by equality, a risk (`cells/sh/README.md`) |
+| foundation | done | spec validation, hand analysis (`evas hand`: `H` = 0.513, kT/C 64.4 uV), corner set, batched runner (warm start, one OpenMP thread per ngspice, KLU retry), limits table locked (`specs/limits.lock`), held against a snapshot of its limits kept outside the product (`make limits`, last step of `make test`) and against the brief's own text (`tests/test_brief.py`), checker, gaps list of figures and of what is not built |
+| `eccii` | in CI, every row paired | second measurements of all 15 rows agree (15<!--fig pairs:eccii:agree--> of 15<!--fig pairs:eccii:rows--> in `reports/eccii/pairs.csv`: AC against DC slopes, ngspice `fourier` against the FFT, a step's spectrum against the AC bandwidth, the worst MC seed drawn again); X driver and its copy cascoded; every row passes at tt/slow/fast; **the brief's 5 % under mismatch is held at k = 0.5, 1 and 2 (issue 25) and fails at all three: 5.43 / 5.12 / 7.14 %<!--fig eccii.mc_gain_err_k0p5@mc eccii.mc_gain_err_k1@mc eccii.mc_gain_err_k2@mc--> worst of 40 (the instances of seeds 12345..12384, the first 40 of `make yield`), in `specs/gaps.yaml`** with the longer-cascode fix measured at k = 1 at 9405be5 (4.10 %) and not kept for its area (section 0.345 mm2 at 9405be5) |
+| `biquad` | block, in CI | **read at the pins (issue 27)**: the tester trims the figures a user reads without a model (`f0_read` 1.000 / 0.998 / 1.001 MHz<!--fig biquad.f0_read@tt biquad.f0_read@slow biquad.f0_read@fast--> at tt/slow/fast, `q_read` 0.709 / 0.708 / 0.707<!--fig biquad.q_read@tt biquad.q_read@slow biquad.q_read@fast-->); the locked fitted rows stay gated beside them and fail: the response carries a parasitic pair (6.1 MHz Q 3.0 at tt, measured at 5ccc954) from the phase-lead elements, so the fitted f0 sits above the read one (f0 1.039 MHz<!--fig biquad.f0@tt--> at tt, f0_pex, mc_yield 0 %<!--fig biquad.mc_yield@mc-->, q_tune_min at slow), and the rows that show what the fit hid fail too: response_dev 2.66 / 3.81 / 1.88 dB<!--fig biquad.response_dev@tt biquad.response_dev@slow biquad.response_dev@fast--> (limit 2.0), hf_peak 11.2 / 10.7 / 14.4 dB<!--fig biquad.hf_peak@tt biquad.hf_peak@slow biquad.hf_peak@fast--> (HP, limit 1), lp_rejection_10f0 24.2 / 20.3 / 28.4 dB<!--fig biquad.lp_rejection_10f0@tt biquad.lp_rejection_10f0@slow biquad.lp_rejection_10f0@fast--> (limit 34); all in `specs/gaps.yaml` with three measured attempts. Every row has a second measurement in `reports/biquad/pairs.csv` (71<!--fig pairs:biquad:agree--> of 71<!--fig pairs:biquad:rows--> pairs agree) but six (not_built `second_*`). The section as a block (issue 16, part): one 10 uA reference `iref`, on-chip bias tree, seven 9-bit coded current DACs (k = code/160), the common-mode buffer (vcm = vdd/2, `cells/vcmbuf`), outputs into 1 kOhm loads, an input snubber (5 kOhm + 5 pF) that stopped E1's oscillation (57-88 MHz at b8e9887; `cells/biquad/STABILITY.md`); the tester's trim (`evas/blocks/biquad_bias.py`) finds the codes from the response alone at each corner, on the extracted core and on every MC instance, and every row is read in that one state. Not met (in `specs/gaps.yaml`): w0_equal_rc at fast, q_kb0_eq7 at slow (7.22 %<!--fig biquad.q_kb0_eq7@slow-->: the f0 trim moves the integrators' k and delay), the DACs' mismatch DNL (3.41 LSB<!--fig biquad.mc_dac_dnl@mc-->), dynamic range (41.6 dB<!--fig biquad.dr_lp@tt--> against 60 at tt: conveyor flicker noise), vcm_coeff_shift (buffer Zout) |
+| biquad layout | core: layout check pass, DRC 0 with antenna, LVS match; block: 630<!--fig gaps:biquad_top.drc--> antenna markers, layout check 11<!--fig gaps:biquad_top.layout_check--> problems, LVS match, 0.845 mm2<!--fig biquad.area@tt--> | `make signoff BLOCK=biquad` (in `make test`): the core's layout check, full DRC with antenna (every rule category of the deck), LVS, PEX and post-layout rows (the extracted core inside the schematic block, same tester trim). `make block-signoff` (in `make test` since issue 26): bias tree and DAC cells alone and the whole block, layout check, DRC and LVS against the block without its buffer (vcmbuf not drawn yet); what fails stands in `specs/gaps.yaml` with the count the gate must read (the sign-off step fails on another count): antenna markers on Metal3..TopMetal2, groups of the bias tree off-centre, groups of biasgen and the DACs under no shield. The `area` row reads the bounding box of the whole block `biquad_top`: 0.845 mm2<!--fig biquad.area@tt--> is far over the brief's 0.25 mm2 (the DACs 0.226 mm2 of it at b8e9887): segmented DACs and a two-row floorplan are the way back (`cells/biquad/README.md`) |
+| `video4` | done, in CI | both sections are the biquad's compensated section, trims kb0/kb1/ka0 per section, a passive inter-section lag (RM 15 k rppd, CM 1.33 pF cmim, pole at 8 MHz) cancels the conveyors' high-frequency rise; every row passes (`reports/spec_table.csv`): response_dev 0.16 / 0.25 / 0.14 dB<!--fig video4.response_dev@tt video4.response_dev@slow video4.response_dev@fast-->, MC yield 100 %<!--fig video4.mc_yield@mc-->; H = 0.513 recomputed (printed 2) (`cells/video4/README.md`) |
+| `sh` | done, in CI | bottom-plate sampling, inverter clock chain (no NAND latch), every device on an internal supply vddi (rppd + diode clamp); the hold capacitor is drawn for the noise row at the worst corner (1.210 pF at c65e92d), which holds the brief's 64 uV at every corner (58.9 / 61.8 / 54.4 uV<!--fig sh.noise@tt sh.noise@slow sh.noise@fast-->); SFDR 69.1 / 65.8 / 71.1 dB<!--fig sh.sfdr@tt sh.sfdr@slow sh.sfdr@fast-->, MC worst 66.8 dB<!--fig sh.mc_sfdr@mc-->, pedestal 0.091 / 0.105 / 0.165 mV<!--fig sh.pedestal@tt sh.pedestal@slow sh.pedestal@fast-->; `vgs_max` is the raw worst \|Vgs\|/\|Vgd\|/\|Vds\|: 1.200 / 1.110 / 1.320 V<!--fig sh.vgs_max@tt sh.vgs_max@slow sh.vgs_max@fast--> at tt/slow/fast, the fast figure being the external clock across the first inverter's gate (next 1.317 V, XID1N gd, and inside the bootstrap 1.302 V, XMP3 gd, at 74fa662): it meets 1.32 V by equality, a risk (`cells/sh/README.md`) |
 | views | done | Verilog-A (OpenVAF), xschem of every block (`make views`), LEF (Magic), datasheets (`make datasheet`) |
-| faults | `make faults` | n = 1 (eccii; biquad planted in biquad_top and read through the tester's trim: the raw `lp_gain_untrimmed` 0.499 fails, the trim hides it in `lp_gain` 0.999 but runs the HP-gain code to its rail, 511), no bootstrap (sh), open R5 (LVS, and `q_pex` 39.6 through the tester's trim on the extracted core inside the block), poly spacing, narrow mirror unit, shorted nets; matrix in `reports/faults.md` |
+| faults | `make faults` | n = 1 (eccii; biquad planted in biquad_top and read through the tester's trim: the raw `lp_gain_untrimmed` 0.499<!--fig faults:n1_biquad:biquad.lp_gain_untrimmed@tt--> fails, the trim hides it in `lp_gain` 0.999 but runs the HP-gain code to its rail, 511<!--fig faults:n1_biquad:biquad.ka2_code@tt-->), no bootstrap (sh), open R5 (LVS, and `q_pex` 16.2<!--fig faults:open_r5:biquad.q_pex@tt--> through the tester's trim on the extracted core inside the block), poly spacing, narrow mirror unit, shorted nets: 7<!--fig faults:caught--> of 7<!--fig faults:planted--> caught; matrix in `reports/faults.md` |
 
 `make test` (CI) runs, in this order: the checker on `mirror` and `biquad` (tt/slow/fast
 with the 40-run Monte Carlo; the section's post-layout rows are kept for the sign-off
@@ -271,7 +303,8 @@ test (`pytest -n $(nproc)`, nothing deselected: the summary says `deselected: 0`
 layout check, full DRC with antenna, LVS, extraction, post-layout rows), the block
 sign-off (`make block-signoff`: biasgen, idac and biquad_top, layout check, DRC, LVS;
 failing gates held by the gaps list with their counts), `make faults`, and the other
-sizing examples. A test that needs more
+sizing examples -- then, once both lanes have ended, `limits case` (the limits against
+the snapshot), `datasheets`, `reports held` and `readme figures` (issue 42). A test that needs more
 than a step's table (kT/C beside the S/H noise row) reads the measurements that step kept
 (`build/check/<block>-<form>.json`, stamped with a fingerprint of the sources; measured
 again when the sources differ). The time report (also `build/time_report.txt`) gives each
@@ -290,13 +323,13 @@ steps, 47.5 min in all, green, 1294 passed, 0 deselected (first checks 13.5; sim
 8.3, video4 7.2, lp_500k 13.7, tests 3.6; rest lane eccii 5.0, sign-off 3.2 and 5.5,
 faults 5.2, video_half 8.2).
 
-Runner facts that set those times: every 8- or 16-conveyor operating point needs gmin and
-then source stepping cold (5-10 s, 30-90 s for video4); a deck marked `* EVAS: warm-start`
-is seeded with the node voltages of one solved op (`.nodeset`) and converges in a few
-Newton steps (biquad check 17.7 -> 4.6 min, values unchanged). ngspice starts 2 OpenMP
-threads per process; with EVAS's one-process-per-corner parallelism their idle threads spin
-(two S/H transients: 10 s alone, 238 s side by side on 2 cores), so EVAS runs one thread
-per ngspice (`EVAS_NGSPICE_THREADS` overrides).
+Runner facts that set those times (measured at ea195dc): every 8- or 16-conveyor operating
+point needs gmin and then source stepping cold (5-10 s, 30-90 s for video4); a deck marked
+`* EVAS: warm-start` is seeded with the node voltages of one solved op (`.nodeset`) and
+converges in a few Newton steps (biquad check 17.7 -> 4.6 min at ea195dc, values
+unchanged). ngspice starts 2 OpenMP threads per process; with EVAS's one-process-per-corner
+parallelism their idle threads spin (two S/H transients at ea195dc: 10 s alone, 238 s side
+by side on 2 cores), so EVAS runs one thread per ngspice (`EVAS_NGSPICE_THREADS` overrides).
 
 `make size` (the main job): first cut from the hand equations and the conveyor's gm/ID
 sizing, pymoo refinement over batched ngspice (supply current then area, under every row
@@ -304,13 +337,14 @@ the loop can see and a 6-run MC), then the full spec table of the sized block as
 acceptance test, best candidate first (up to 3, the first cut last); `sizing.md` lists the
 rejected ones and what the refinement gained. It is `accepted` only when every row of
 the table passes, and **today it is not**: the `--no-refine` sizing of the worked spec
-reads 121 pass, 26 fail (all 26 in `specs/gaps.yaml`: fitted f0 and f0_pex, q_tune_min
-and q_kb0_eq7 at slow, w0_equal_rc at fast, area 0.845 mm2, mc_yield 0/40, mc_dac_dnl,
-dr_lp, vcm_coeff_shift, response_dev, hf_peak, lp_rejection_10f0), so `make size` ends
-`sizing FAILED` with exit 1 and `sizing.md` lists the 26 rows. (Before issue 39 it said
-`accepted` and "every row of the table passes": the gaps list's rows were counted as
-passes.) `make size` with the refinement, fresh clone, empty HOME, 6 cores (9.8 min with
-the install): the loop found 0 of 8 candidates feasible in each of its 3 generations;
+(`evas size specs/biquad_1mhz.yaml --no-refine`) holds the design CI's `check biquad` holds
+to the same table, and reads as its biquad rows: 121 pass, 26 fail<!--fig count:pass:biquad count:fail:biquad-->, every failing row in
+`specs/gaps.yaml` (fitted f0 and f0_pex, q_tune_min and q_kb0_eq7 at slow, w0_equal_rc at
+fast, area, mc_yield, mc_dac_dnl, dr_lp, vcm_coeff_shift, response_dev, hf_peak,
+lp_rejection_10f0), so `make size` ends `sizing FAILED` with exit 1 and `sizing.md` lists
+the failing rows. (Before issue 39 it said `accepted` and "every row of the table passes":
+the gaps list's rows were counted as passes.) `make size` with the refinement, fresh clone,
+empty HOME, 6 cores, at 43854f4 (9.8 min with the install): the loop found 0 of 8 candidates feasible in each of its 3 generations;
 candidate 1 (IA 12.62 uA, R x1.149, C x1.286) the block cannot build (`CodeError: IA of 6
 units does not divide the PMOS line (4 x 160)`: 147 rows fail, the crash's cause on each);
 candidate 2 (IA 16.55 uA, R x1.000, C x1.021; loop estimate 1297 uA against the first
@@ -318,19 +352,25 @@ cut's 1561 uA at tt) reads 121 pass, 26 fail, every one in the list as a figure 
 circuit, so candidate 3 is not run; `sizing FAILED`, exit 1 (make reports Error 2). The committed `reports/biquad_1mhz/sizing.*` is the `--no-refine` sizing the CI
 table measures (a refined sizing.yaml changes the worked design: `biquad.design()` reads
 it, failed or not).
-How the time grows: the acceptance table is a fixed set of benches (3 corners x 38 AC
+How the time grows (measured at 9405be5): the acceptance table is a fixed set of benches (3 corners x 38 AC
 points, THD transients of 4 periods at f0/10, 40-run MC, layout and extraction), so it
 costs about the same for any f0 and Q (lp_500k 5.1 min, worked 8.3 min, video_half
 5.9 min on 8 cores); a lower f0 lengthens only the THD transients; the loop adds 3
 generations x 8 candidates x (3 corners + 6 MC runs). Corners run side by side (3 ngspice
 processes, the MC on 4), so 4 cores take most of the gain; on 2 the checks take about 1.6x
 their 8-core time (`bench/size.py` times any spec).
-`make yield BLOCK=biquad N=1000`: 95.8 % (958/1000), 6 min on 4 cores.
+`make yield BLOCK=biquad N=...` writes `reports/biquad/yield.md` and its histograms (not
+committed: no CI step writes them); its first 40 seeds are the table's `mc_yield` row, 0 %<!--fig biquad.mc_yield@mc-->
+(0 of 40) today.
 
 `bench/runner.py` (not a test): batched runner vs one ngspice process per point on the
 conveyor's AC bench, last line `ratio: X`; `--section` runs the 8-conveyor section, where
 the operating point dominates and batching alone gains little.
 
-Kit facts measured on the way (worth knowing): lv NMOS VA is about 1-3 V at any L; the
+Kit facts measured on the way (worth knowing): lv NMOS VA (Id/gds; tt, 27 C, W 10 um, Vgs
+0.55 V, Vds 0.4 / 0.6 V; `ngspice -b docs/kit/va_lv_nmos.cir`, held by `make figures`) is
+1.33 / 1.72 V<!--fig deck:docs/kit/va_lv_nmos.cir:va_l0p13_vds0p4 deck:docs/kit/va_lv_nmos.cir:va_l0p13_vds0p6--> at L 0.13 um,
+3.54 / 5.07 V<!--fig deck:docs/kit/va_lv_nmos.cir:va_l1_vds0p4 deck:docs/kit/va_lv_nmos.cir:va_l1_vds0p6--> at 1 um and
+5.66 / 8.58 V<!--fig deck:docs/kit/va_lv_nmos.cir:va_l5_vds0p4 deck:docs/kit/va_lv_nmos.cir:va_l5_vds0p6--> at 5 um; the
 mismatch length error (dl_mm, 2 nm) is absolute, so area does not average it; a W = 5 um vs
 10 um pair showed a 25 % narrow-width effect (ratios are made with `m` of one unit device).

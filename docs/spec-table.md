@@ -84,6 +84,14 @@ Corners: `form` = every corner of the chosen form (short: tt, slow, fast; full a
 | dr_lp | - | >= 60 dB | form | `biquad/bench_top.cir.j2` | the section feeds the 20 MS/s S/H whose SFDR is held at 60 dB (10-bit class) and whose own kT/C noise (64 uV rms on 0.6 Vpp) leaves 70 dB: a filter below 60 dB would set the chain's resolution; 10 f0 spans the ADC's Nyquist band of the worked chain |
 | power_per_pole | each conveyor draws at most 250 uA | <= 1.2 mW | form | `biquad/bench_top.cir.j2` | the brief's budget of eight conveyors at 250 uA at 1.2 V over the section's two poles<br>For another spec: max = `n_conv * conveyor_current * 1.2e-3 / 2`, 3 significant digits. |
 | vcm_coeff_shift | - | <= 1 % | form | `biquad/bench_top.cir.j2` | issue 16: the common-mode buffer's output impedance may move no coefficient by more than 1 % (the grounded resistors, about 15 kOhm, return to vcm) |
+| f0_read | f0 is 1 MHz | 0.98 .. 1.02 MHz | form | `biquad/bench_top.cir.j2` | the brief's f0 as a user measures it at the pins; +-2 % as the f0 row: the trim step (<= 1 %) and the reading<br>For another spec: min = `f0 * (1 - 0.02)`, max = `f0 * (1 + 0.02)`, 3 significant digits. |
+| q_read | Q = 0.707 | 0.636 .. 0.778 | form | `biquad/bench_top.cir.j2` | as q: Q = R5/R is a matched ratio; +-10 % for conveyor excess phase and finite Rz<br>For another spec: min = `q * (1 - 0.10)`, max = `q * (1 + 0.10)`, 3 significant digits. |
+| lp_gain_read | LP gain (worked section: 1) | 0.9 .. 1.1 | form | `biquad/bench_top.cir.j2` | as lp_gain<br>For another spec: min = `lp * (1 - 0.10)`, max = `lp * (1 + 0.10)`, 3 significant digits. |
+| bp_gain_read | BP gain (worked section: 1) | 0.9 .. 1.1 | form | `biquad/bench_top.cir.j2` | as bp_gain<br>For another spec: min = `bp * (1 - 0.10)`, max = `bp * (1 + 0.10)`, 3 significant digits. |
+| hp_gain_read | HP gain (worked section: 1) | 0.9 .. 1.1 | form | `biquad/bench_top.cir.j2` | as hp_gain<br>For another spec: min = `hp * (1 - 0.10)`, max = `hp * (1 + 0.10)`, 3 significant digits. |
+| response_dev | - | <= 2 dB | form | `biquad/bench_top.cir.j2` | what the spec's own tolerances allow: an ideal biquad at the edge of the f0 (+-2 %), Q (+-10 %) and gain (+-10 %) windows deviates from the nominal one by at most 2.02 dB over f0/10..3 f0 at Q 0.707 (2.11 at Q 2, 2.50 at Q 5; worst of the 8 edge combinations, computed); the rule's 2 x 20 log 1.1 + 20 log 1.02 x max(2, Q) is at or below that<br>For another spec: max = `40 * log10(1.1) + 20 * log10(1.02) * max(2, q)`, 2 significant digits. |
+| hf_peak | - | <= 1 dB | form | `biquad/bench_top.cir.j2` | the next stage (the S/H and its ADC) is ranged for the passband's full scale: an out-of-band tone leaving the block more than the passband's own gain tolerance (+10 %, 0.8 dB) above it clips that stage at full-scale input, and up to 100 MHz it aliases into the 20 MS/s S/H's band; an ideal biquad reads -19 (LP), -10 (BP), 0 dB (HP) at Q 0.707 |
+| lp_rejection_10f0 | - | >= 34 dB | form | `biquad/bench_top.cir.j2` | a second-order LP rejects 40 dB a decade above f0 (39.9 dB at 10 f0 for Q 0.5..10); 6 dB (a factor 2) allowed for the conveyors' finite output impedance and feedthrough: the anti-alias rejection a user designs the LP for |
 
 ## video4
 

@@ -81,23 +81,3 @@ min/typ/max over the measured corners (typ = tt); the brief's figure and the lim
 ![layout](layout.png)
 
 *Figure 2: layout (klayout -zz, SG13_dev PCells), drawn by cells/biquad/layout.py; no bench.*
-
-![mc_bp_gain](mc_bp_gain.png)
-
-*Figure 3: Monte Carlo histogram (bp_gain); mismatch at the 1.08 V supply floor, fixed seeds, benches of block biquad; limits dashed.*
-
-![mc_hp_gain](mc_hp_gain.png)
-
-*Figure 4: Monte Carlo histogram (hp_gain); mismatch at the 1.08 V supply floor, fixed seeds, benches of block biquad; limits dashed.*
-
-![mc_kb0_trim](mc_kb0_trim.png)
-
-*Figure 5: Monte Carlo histogram (kb0_trim); mismatch at the 1.08 V supply floor, fixed seeds, benches of block biquad; limits dashed.*
-
-![mc_lp_gain](mc_lp_gain.png)
-
-*Figure 6: Monte Carlo histogram (lp_gain); mismatch at the 1.08 V supply floor, fixed seeds, benches of block biquad; limits dashed.*
-
-![mc_q](mc_q.png)
-
-*Figure 7: Monte Carlo histogram (q); mismatch at the 1.08 V supply floor, fixed seeds, benches of block biquad; limits dashed.*

@@ -10,25 +10,21 @@ Symbol: `cells/video4/video4.sym` (xschem, kit `sg13g2_pr` devices inside).
 
 ## Specification
 
-min/typ/max over the measured corners (typ = tt); the brief's figure and the limit beside each row; status is the worst over corners.
+min/typ/max over the measured corners (typ = tt); the brief's figure and the limit beside each row; status is the worst over corners. *Definition* is how the row is measured (`specs/limits.yaml` measures: `*_read` rows are read at the pins as a user with a network analyser reads them, without a model; `f0`, `q` and the `*_gain` rows are the fitted biquad coefficients, kept and gated beside them); *second* is the same figure at tt (or on the MC instance) by another bench or method (`evas pairs`, `reports/video4/pairs.csv`).
 
-| parameter | unit | min | typ (tt) | max | corners | limit | brief | status |
-|---|---|---|---|---|---|---|---|---|
-| fp1 | MHz | 0.9 | 0.9 | 0.9 | tt, slow, fast | 0.873 .. 0.927 MHz | fP1 0.9 MHz (spec) | pass |
-| qp1 |  | 2.999 | 3 | 3 | tt, slow, fast | 2.7 .. 3.3 | QP1 3 (spec) | pass |
-| fp2 | MHz | 1.1 | 1.1 | 1.1 | tt, slow, fast | 1.07 .. 1.13 MHz | fP2 1.1 MHz (spec) | pass |
-| qp2 |  | 3 | 3 | 3.003 | tt, slow, fast | 2.7 .. 3.3 | QP2 3 (spec) | pass |
-| response_dev | dB | 0.1385 | 0.1477 | 0.3026 | tt, slow, fast | <= 1 dB | good agreement with the ideal response | pass |
-| thd | % | 0.3915 | 0.4334 | 0.5446 | tt, slow, fast | <= 2 % | THD < 2 % below 120 uApp (paper, +-1.5 V) | pass |
-| supply_current | uA | 2312 | 2337 | 2378 | tt, slow, fast | <= 4000 uA | each conveyor at most 250 uA (spec) | pass |
-| mc_yield | % | 100 | – | 100 | mc | >= 90 % | Monte Carlo yield at the 1.08 V floor | pass |
+| parameter | unit | min | typ (tt) | max | corners | limit | brief | status | definition | second |
+|---|---|---|---|---|---|---|---|---|---|---|
+| fp1 | MHz | 0.9 | 0.9 | 0.9 | tt, slow, fast | 0.873 .. 0.927 MHz | fP1 0.9 MHz (spec) | pass | fP1 fitted to the cascade AC response |  |
+| qp1 |  | 2.999 | 3 | 3 | tt, slow, fast | 2.7 .. 3.3 | QP1 3 (spec) | pass | QP1 fitted |  |
+| fp2 | MHz | 1.1 | 1.1 | 1.1 | tt, slow, fast | 1.07 .. 1.13 MHz | fP2 1.1 MHz (spec) | pass | fP2 fitted |  |
+| qp2 |  | 3 | 3 | 3.003 | tt, slow, fast | 2.7 .. 3.3 | QP2 3 (spec) | pass | QP2 fitted |  |
+| response_dev | dB | 0.1385 | 0.1477 | 0.3026 | tt, slow, fast | <= 1 dB | good agreement with the ideal response | pass | worst /dB deviation/ from the ideal cascade over 0-3 MHz |  |
+| thd | % | 0.3915 | 0.4328 | 0.5446 | tt, slow, fast | <= 2 % | THD < 2 % below 120 uApp (paper, +-1.5 V) | pass | THD of the output current at 3 MHz at the hand-analysis largest input |  |
+| supply_current | uA | 2312 | 2337 | 2378 | tt, slow, fast | <= 4000 uA | each conveyor at most 250 uA (spec) | pass | supply current of both sections with bench bias sources (op) |  |
+| mc_yield | % | 100 | – | 100 | mc | >= 90 % | Monte Carlo yield at the 1.08 V floor | pass | share of 40 fixed-seed mismatch runs at 1.08 V in spec |  |
 
 ## Figures
 
 ![response](response.png)
 
 *Figure 1: response.png (bench and corner not recorded: add response.caption).*
-
-![thd](thd.png)
-
-*Figure 2: thd.png (bench and corner not recorded: add thd.caption).*

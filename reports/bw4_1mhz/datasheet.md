@@ -10,26 +10,22 @@ Symbol: `cells/video4/video4.sym` (xschem, kit `sg13g2_pr` devices inside).
 
 ## Specification
 
-min/typ/max over the measured corners (typ = tt); the brief's figure and the limit beside each row; status is the worst over corners.
+min/typ/max over the measured corners (typ = tt); the brief's figure and the limit beside each row; status is the worst over corners. *Definition* is how the row is measured (`specs/limits.yaml` measures: `*_read` rows are read at the pins as a user with a network analyser reads them, without a model; `f0`, `q` and the `*_gain` rows are the fitted biquad coefficients, kept and gated beside them); *second* is the same figure at tt (or on the MC instance) by another bench or method (`evas pairs`, `reports/video4/pairs.csv`).
 
-| parameter | unit | min | typ (tt) | max | corners | limit | brief | status |
-|---|---|---|---|---|---|---|---|---|
-| fp1 | MHz | 1 | 1 | 1 | tt, slow, fast | 0.97 .. 1.03 MHz | fP1 1 MHz (spec) | pass |
-| qp1 |  | 1.307 | 1.307 | 1.307 | tt, slow, fast | 1.18 .. 1.44 | QP1 1.307 (spec) | pass |
-| fp2 | MHz | 1 | 1 | 1 | tt, slow, fast | 0.97 .. 1.03 MHz | fP2 1 MHz (spec) | pass |
-| qp2 |  | 0.541 | 0.541 | 0.541 | tt, slow, fast | 0.487 .. 0.595 | QP2 0.541 (spec) | pass |
-| dc_gain |  | 1 | 1 | 1 | tt, slow, fast | 0.9 .. 1.1 | DC gain 1, H recomputed from poles and zeros (spec) | pass |
-| response_dev | dB | 0.02108 | 0.03604 | 0.05779 | tt, slow, fast | <= 1 dB | good agreement with the ideal response | pass |
-| thd | % | 0.2848 | 0.2848 | 0.9424 | tt, slow, fast | <= 2 % | THD < 2 % below 120 uApp (paper, +-1.5 V) | pass |
-| supply_current | uA | 2289 | 2335 | 2422 | tt, slow, fast | <= 4000 uA | each conveyor at most 250 uA (spec) | pass |
-| mc_yield | % | 100 | – | 100 | mc | >= 90 % | Monte Carlo yield at the 1.08 V floor | pass |
+| parameter | unit | min | typ (tt) | max | corners | limit | brief | status | definition | second |
+|---|---|---|---|---|---|---|---|---|---|---|
+| fp1 | MHz | 1 | 1 | 1 | tt, slow, fast | 0.97 .. 1.03 MHz | fP1 1 MHz (spec) | pass | fP1 fitted to the cascade AC response |  |
+| qp1 |  | 1.307 | 1.307 | 1.307 | tt, slow, fast | 1.18 .. 1.44 | QP1 1.307 (spec) | pass | QP1 fitted |  |
+| fp2 | MHz | 1 | 1 | 1 | tt, slow, fast | 0.97 .. 1.03 MHz | fP2 1 MHz (spec) | pass | fP2 fitted |  |
+| qp2 |  | 0.541 | 0.541 | 0.541 | tt, slow, fast | 0.487 .. 0.595 | QP2 0.541 (spec) | pass | QP2 fitted |  |
+| dc_gain |  | 1 | 1 | 1 | tt, slow, fast | 0.9 .. 1.1 | DC gain 1, H recomputed from poles and zeros (spec) | pass | /H/ at the lowest frequency |  |
+| response_dev | dB | 0.02108 | 0.03604 | 0.05779 | tt, slow, fast | <= 1 dB | good agreement with the ideal response | pass | worst /dB deviation/ from the ideal cascade over 0-3 MHz |  |
+| thd | % | 0.2858 | 0.2858 | 0.9409 | tt, slow, fast | <= 2 % | THD < 2 % below 120 uApp (paper, +-1.5 V) | pass | THD of the output current at 3 MHz at the hand-analysis largest input |  |
+| supply_current | uA | 2289 | 2335 | 2422 | tt, slow, fast | <= 4000 uA | each conveyor at most 250 uA (spec) | pass | supply current of both sections with bench bias sources (op) |  |
+| mc_yield | % | 100 | – | 100 | mc | >= 90 % | Monte Carlo yield at the 1.08 V floor | pass | share of 40 fixed-seed mismatch runs at 1.08 V in spec |  |
 
 ## Figures
 
 ![response](response.png)
 
 *Figure 1: response.png (bench and corner not recorded: add response.caption).*
-
-![thd](thd.png)
-
-*Figure 2: thd.png (bench and corner not recorded: add thd.caption).*

@@ -20,7 +20,7 @@ min/typ/max over the measured corners (typ = tt); the brief's figure and the lim
 | pedestal | mV | 0.0906 | 0.0906 | 0.1647 | tt, slow, fast | <= 2 mV | - | pass | max - min over input levels of the held error v(vout)-v(voutb) - vin (DC levels, transient) |  |
 | droop | mV | 0.04288 | 0.06982 | 0.09762 | tt, slow, fast | <= 0.3 mV | - | pass | largest change of the held value from 0.56 T to 0.95 T |  |
 | noise | uV | 54.36 | 58.91 | 61.78 | tt, slow, fast | <= 64 uV | 1 pF hold gives 64 uV rms kT/C noise | pass | rms noise of v(vout,voutb) from .noise over the sampling bandwidth |  |
-| trnoise_agreement | % | 2.408 | 2.408 | 2.408 | tt | <= 20 % | trnoise sized from .noise | pass | /rms of trnoise held samples / .noise rms - 1/ |  |
+| trnoise_agreement | % | 13.53 | 13.53 | 13.53 | tt | <= 20 % | trnoise sized from .noise | pass | /rms of trnoise held samples / .noise rms - 1/ |  |
 | vgs_max | V | 1.11 | 1.2 | 1.32 | tt, slow, fast | <= 1.32 V | - | pass | raw worst transient /Vgs/, /Vgd/, /Vds/ of every device over the sine and DC-extreme runs (10 ps steps), no subtraction |  |
 | mc_sfdr | dB | 66.81 | – | 66.81 | mc | >= 60 dB | SFDR of at least 60 dB | pass | worst SFDR of the 40 fixed-seed mismatch runs at 1.08 V (fin = 31/64 fs) |  |
 

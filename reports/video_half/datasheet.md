@@ -31,7 +31,3 @@ min/typ/max over the measured corners (typ = tt); the brief's figure and the lim
 ![response](response.png)
 
 *Figure 1: response.png (bench and corner not recorded: add response.caption).*
-
-![thd](thd.png)
-
-*Figure 2: thd.png (bench and corner not recorded: add thd.caption).*
