@@ -42,7 +42,6 @@ that names nothing; nothing is written)."""
 from __future__ import annotations
 
 import argparse
-import csv
 import io
 import math
 import os
@@ -241,21 +240,17 @@ class Sources:
             self._cache[key] = fn()
         return self._cache[key]
 
-    def _csv(self, rel: str) -> list[dict]:
-        p = self.root / rel
-
-        def rd():
-            if not p.is_file():
-                raise FiguresError(f"{rel}: no such file")
-            with open(p, newline="", encoding="utf-8") as f:
-                return list(csv.DictReader(f))
-        return self._once(rel, rd)
+    def _csv(self, rel: str, columns) -> list[dict]:
+        """The rows of a CSV a run wrote, read by the project's one CSV reader."""
+        from .met import read_csv
+        return self._once(rel, lambda: read_csv(self.root / rel, columns, FiguresError)[1])
 
     def table(self, spec: str | None) -> list[dict]:
-        return self._csv(f"reports/{spec + '/' if spec else ''}spec_table.csv")
+        return self._csv(f"reports/{spec + '/' if spec else ''}spec_table.csv",
+                         ("block", "parameter", "corner", "measured", "status"))
 
     def pairs(self, block: str) -> list[dict]:
-        return self._csv(f"reports/{block}/pairs.csv")
+        return self._csv(f"reports/{block}/pairs.csv", ("agree",))
 
     def faults(self) -> str:
         p = self.root / "reports" / "faults.md"
