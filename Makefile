@@ -27,6 +27,9 @@ MET_CASE ?= ../shared/cases/c-met-rows/met_rows.csv
 # rewrite it; `make test` ends by holding the table and the run's spec_table.csv against it
 # (a missing or unreadable file fails that step: evas limits exits 2)
 LIMITS_CASE ?= ../shared/cases/c-limits/limits_snapshot.csv
+# the specs at the edges of EVAS's range with the exit code `evas validate` must give each
+# (issue 43); `make test` runs it first (`range case`, a second per file)
+RANGE_CASE ?= ../shared/cases/c-range/expected.csv
 
 .DEFAULT_GOAL := help
 
@@ -65,6 +68,7 @@ REST_CHECKS  := $(filter-out $(FIRST_CHECKS) $(SIM_CHECKS),$(CHECK_BLOCKS))
 
 test: $(STAMP) $(SIGNOFF_STAMP) $(KPEX_STAMP) ## What CI runs: checker (tt/slow/fast + MC) per CHECK_BLOCKS, the SIZE_EXAMPLES sized, biquad and biquad_top sign-off, planted faults, every test (none deselected; they read what the steps wrote); time report
 	$(EVAS_PY) -m evas.steps \
+	  "range case=$(EVAS) validate --case $(RANGE_CASE)" \
 	  $(foreach b,$(FIRST_CHECKS),"check $(b)=$(EVAS) check --block $(b) --form short") \
 	  $(foreach b,$(SIM_CHECKS),"sim|check $(b)=$(EVAS) check --block $(b) --form short") \
 	  $(foreach s,$(firstword $(SIZE_EXAMPLES)),"sim|size $(notdir $(basename $(s)))=$(EVAS) size $(s) --no-refine --held-by-gaps") \
@@ -108,8 +112,11 @@ faults: $(STAMP) $(SIGNOFF_STAMP) ## Planted faults alone (fresh folders), fault
 hand: $(STAMP) ## Hand analysis of SPEC as JSON
 	$(EVAS) hand $(SPEC) --json
 
-validate: $(STAMP) ## Validate SPEC
+validate: $(STAMP) ## Validate SPEC as `evas size` takes it (fields, then range and physics: exit 0 or 2 with one line)
 	$(EVAS) validate $(SPEC)
+
+range: $(STAMP) ## Run `evas validate` on every spec of RANGE_CASE and hold each exit code, line and field named
+	$(EVAS) validate --case $(RANGE_CASE)
 
 spec-doc: $(STAMP) ## Regenerate docs/spec-table.md from specs/limits.yaml
 	$(VENV)/bin/python -c 'from evas import limits; open("docs/spec-table.md","w").write(limits.render_md())'
@@ -117,4 +124,4 @@ spec-doc: $(STAMP) ## Regenerate docs/spec-table.md from specs/limits.yaml
 clean: ## Remove generated build output (build/)
 	rm -rf build
 
-.PHONY: help install size test check corners yield faults hand validate spec-doc clean met limits figures
+.PHONY: help install size test check corners yield faults hand validate range spec-doc clean met limits figures

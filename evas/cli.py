@@ -14,11 +14,14 @@ def _die(msg: str, code: int = 2):
 
 
 def cmd_validate(a):
-    from . import spec
-    try:
-        s = spec.load(a.spec)
-    except spec.SpecError as e:
-        _die(str(e))
+    """The spec as `evas size`, `evas check --spec` and `make signoff SPEC=` take it
+    (load_user_spec: the fields, the name, the cascade's shape, then evas.feasible's range
+    and physics): exit 0 with one line 'ok', or exit 2 with one line 'field: reason' where
+    `evas size` would refuse it (issue 43: validate read the fields alone)."""
+    if a.case:
+        from . import rangecase
+        sys.exit(rangecase.run(a.spec))
+    s = load_user_spec(a.spec)
     print(f"{a.spec}: ok ({s.kind} '{s.name}')")
 
 
@@ -280,8 +283,13 @@ HELP_HELD = ("exit 0 when every failing row stands in specs/gaps.yaml (CI's verd
 def main(argv=None):
     p = argparse.ArgumentParser(prog="evas", description=__doc__)
     sub = p.add_subparsers(dest="cmd", required=True)
-    v = sub.add_parser("validate", help="validate a YAML spec")
-    v.add_argument("spec")
+    v = sub.add_parser("validate", help="validate a YAML spec: its fields, then the range and "
+                       "physics `evas size` holds it to (evas.feasible)")
+    v.add_argument("spec", help="a spec YAML, or with --case the case's expected.csv")
+    v.add_argument("--case", action="store_true",
+                   help="SPEC is a case's expected.csv (file,evas_validate_exit,field_named): "
+                   "run `evas validate` on each file beside it and hold exit code, one line "
+                   "and field named (evas.rangecase)")
     v.set_defaults(fn=cmd_validate)
     h = sub.add_parser("hand", help="hand analysis of a spec")
     h.add_argument("spec")

@@ -15,7 +15,8 @@ The criteria (constants below, each with its source):
 * supply: vdd 1.2 V and vdd_floor 1.08 V (each within 1 %): the kit's sg13_lv devices, the
   corner set's nominal and floor (specs/corners.yaml); temp_min >= -40 degC and
   temp_max <= 85 degC: the corner set's fast and slow temperatures.
-* biquad: f0, f0_min, f0_max in 100 kHz..5 MHz, Q in 0.5..10; tuning span
+* biquad: f0, f0_min, f0_max in 100 kHz..1.41 MHz (biquad_f0, measured: issue 43; the
+  5 MHz of the f0 range is a cascade's), Q in 0.5..10; tuning span
   f0_max/f0_min <= 2 (w0 tunes by sqrt(kb0), kb0 = 0.5..2); k_min/k_max inside 0.5..2
   (the conveyor is characterised at k = 0.5, 1, 2).
 * cascade: at most two sections, each LP, LP-notch or BP, pole fp in 100 kHz..5 MHz,
@@ -71,10 +72,16 @@ class Range(NamedTuple):
 # The supported ranges (SI; issue 20 item 1), each with where it comes from.
 RANGES: dict[str, Range] = {
     "f0": Range(100e3, 5e6, "Hz",
-                "issue 20; C = 1/(2 pi f0 R), R = 15 kOhm: 100 kHz already needs 2 x 106 pF "
-                "(0.14 mm2); 5 MHz is 4x below the conveyor's 20 MHz slow-corner bandwidth and "
+                "a cascade's poles and tuning ends (a biquad's: biquad_f0); issue 20; "
+                "C = 1/(2 pi f0 R), R = 15 kOhm: 100 kHz already needs 2 x 106 pF (0.14 mm2); 5 MHz is 4x below the conveyor's 20 MHz slow-corner bandwidth and "
                 "below the phase-lead zero 1/(2 pi 2 tau) = 8.5 MHz"),
     "q": Range(0.5, 10.0, "", "issue 20; R5 = Q R = 7.5..150 kOhm of rppd"),
+    "biquad_f0": Range(100e3, 1.41e6, "Hz",
+                       "issue 43, measured: a biquad's own table passes but for the gaps list's "
+                       "circuit-wide entries up to the worked section's tuning end, 1.41 MHz, "
+                       "and not at 2 MHz; the kb1 rows grow with f0_max (w0_kb1_unchanged "
+                       "4.38 % at 1.41 MHz, 6.80 % at 2 MHz, limit 5 %: the conveyor's delay "
+                       "at its one bias, IA 20 uA); 100 kHz as for a cascade"),
     "tuning_span": Range(1.0, 2.0, "",
                          "f0_max/f0_min of a biquad: w0 tunes by sqrt(kb0), kb0 = 0.5..2"),
     "k": Range(0.5, 2.0, "",
@@ -234,10 +241,10 @@ def _area(spec, cap_mm2: float, n_sections: int, cap_text: str) -> None:
 def _biquad(spec) -> None:
     _supply(spec)
     s, t = spec.section, spec.tuning
-    f0 = _range("section.f0", s.f0, "f0")
+    f0 = _range("section.f0", s.f0, "biquad_f0")
     q = _range("section.q", s.q, "q")
-    fmin = _range("tuning.f0_min", t.f0_min, "f0")
-    fmax = _range("tuning.f0_max", t.f0_max, "f0")
+    fmin = _range("tuning.f0_min", t.f0_min, "biquad_f0")
+    fmax = _range("tuning.f0_max", t.f0_max, "biquad_f0")
     span = fmax / fmin
     if span > RANGES["tuning_span"].hi * (1 + TOL_CMP):
         raise SpecError(f"tuning.f0_max: span f0_max/f0_min = {span:.2f} exceeds "

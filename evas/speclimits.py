@@ -304,8 +304,11 @@ def apply_rule(row: limits.Row, q: dict[str, float], spec_name: str) -> limits.R
 
 def _biquad_omit(param: str, q) -> str | None:
     unused = {x: f"the {x.upper()} output is unused (section.gains.{x} = 0)" for x in ("lp", "bp", "hp")}
-    if param in ("lp_gain", "lp_gain_pex", "lp_gain_read", "lp_rejection_10f0") and q["lp"] == 0:
+    if param in ("lp_gain", "lp_gain_pex", "lp_gain_read", "lp_gain_untrimmed",
+                 "lp_rejection_10f0") and q["lp"] == 0:
         return unused["lp"]
+    if param == "dr_lp" and q["lp"] == 0:
+        return unused["lp"] + "; the row measures the LP output's noise and signal"
     if param in ("bp_gain", "bp_gain_read") and q["bp"] == 0:
         return unused["bp"]
     if param in ("hp_gain", "hp_gain_read") and q["hp"] == 0:

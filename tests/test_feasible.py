@@ -98,6 +98,8 @@ def test_ranges_are_documented():
     for key, r in feasible.RANGES.items():
         assert r.lo <= r.hi and r.why, key
     assert (feasible.RANGES["f0"].lo, feasible.RANGES["f0"].hi) == (100e3, 5e6)
+    # issue 43: a biquad is delivered to the worked section's 1.41 MHz, measured
+    assert (feasible.RANGES["biquad_f0"].lo, feasible.RANGES["biquad_f0"].hi) == (100e3, 1.41e6)
     assert (feasible.RANGES["q"].lo, feasible.RANGES["q"].hi) == (0.5, 10.0)
     assert (feasible.RANGES["sample_rate"].lo, feasible.RANGES["sample_rate"].hi) == (1e6, 40e6)
     assert (feasible.RANGES["hold_cap"].lo, feasible.RANGES["hold_cap"].hi) == (0.5e-12, 4e-12)
@@ -105,7 +107,7 @@ def test_ranges_are_documented():
 
 
 # (label, base spec, changes, field, figures the message must name)
-BQ_F = {"section__f0": "6 MHz", "tuning__f0_min": "4.3 MHz", "tuning__f0_max": "8.4 MHz"}
+BQ_F = {"section__f0": "2 MHz", "tuning__f0_min": "1.414 MHz", "tuning__f0_max": "2.828 MHz"}
 RULES = [
     # supply (every kind)
     ("vdd", "biquad_1mhz", {"supply__vdd": "1.1 V"}, "supply.vdd", ["1.2 V"]),
@@ -113,20 +115,22 @@ RULES = [
     ("temp_max", "sh_20msps", {"supply__temp_max": "125 degC"}, "supply.temp_max", ["85 degC"]),
     ("temp_min", "video_4th", {"supply__temp_min": "-55 degC"}, "supply.temp_min", ["-40 degC"]),
     # biquad
-    ("f0 high", "biquad_1mhz", BQ_F, "section.f0", ["5 MHz"]),
+    # issue 43's 2 MHz LP: inside the f0 range a cascade takes, above the biquad's measured 1.41 MHz
+    ("f0 high", "biquad_1mhz", BQ_F, "section.f0", ["2 MHz is above", "1.41 MHz", "w0_kb1_unchanged"]),
     ("f0 low", "biquad_1mhz", {"section__f0": "80 kHz", "tuning__f0_min": "60 kHz",
                                "tuning__f0_max": "110 kHz"}, "section.f0", ["100 kHz"]),
-    ("f0_max high", "biquad_1mhz", {"section__f0": "4 MHz", "tuning__f0_min": "2.83 MHz",
-                                    "tuning__f0_max": "5.66 MHz"}, "tuning.f0_max", ["5 MHz"]),
+    ("f0_max high", "biquad_1mhz", {"section__f0": "1.2 MHz", "tuning__f0_min": "0.85 MHz",
+                                    "tuning__f0_max": "1.7 MHz"}, "tuning.f0_max", ["1.41 MHz"]),
     ("q high", "biquad_1mhz", {"section__q": 12}, "section.q", ["10"]),
     ("q low", "biquad_1mhz", {"section__q": 0.4}, "section.q", ["0.5"]),
-    ("span", "biquad_1mhz", {"tuning__f0_min": "0.632 MHz", "tuning__f0_max": "1.58 MHz",
+    ("span", "biquad_1mhz", {"section__f0": "0.8 MHz", "tuning__f0_min": "0.5 MHz",
+                             "tuning__f0_max": "1.25 MHz",
                              "tuning__k_min": 0.25, "tuning__k_max": 4.0},
      "tuning.f0_max", ["span f0_max/f0_min = 2.50 exceeds x2 (bound held to 1 %"]),
     ("k_max", "biquad_1mhz", {"tuning__k_max": 3.0}, "tuning.k_max", ["0.5..2"]),
-    ("bandwidth", "biquad_1mhz", {"section__f0": "2 MHz", "section__q": 5,
-                                  "tuning__f0_min": "1.414 MHz", "tuning__f0_max": "2.83 MHz"},
-     "section.f0", ["23.92 MHz", "reaches 20 MHz (slow corner)"]),
+    # 2 x 10 x 1.41 MHz / 1.183 = 23.83 MHz
+    ("bandwidth", "biquad_1mhz", {"section__q": 10}, "section.f0",
+     ["23.83 MHz", "reaches 20 MHz (slow corner)"]),
     ("current", "biquad_1mhz", {"budget__conveyor_current": "230 uA"},
      "budget.conveyor_current", ["245 uA"]),
     ("area", "bp_250k_q5", {"budget__area": "0.05 mm2"}, "budget.area", ["0.05659 mm2"]),
@@ -168,14 +172,20 @@ def test_rule_refuses_with_field_and_figure(tmp_path, label, base, changes, fiel
 
 
 def test_rounded_figures_within_one_percent(tmp_path):
-    # x2.02 span (1 % over) and 5.05 MHz (1 % over) are accepted; 3 % over is not
-    ok = _mut("biquad_1mhz", section__f0="3.57 MHz", tuning__f0_min="2.525 MHz",
-              tuning__f0_max="5.05 MHz", tuning__k_min=0.5, tuning__k_max=2.02,
-              section__q=0.55)
+    # x2.02 span (1 % over) and 1.4241 MHz (1 % over the biquad's 1.41) are accepted; 3 %
+    # over is not; a cascade's 5.05 MHz (1 % over) is accepted, 5.15 MHz is not
+    ok = _mut("biquad_1mhz", section__f0="1.007 MHz", tuning__f0_min="0.712 MHz",
+              tuning__f0_max="1.4241 MHz", tuning__k_min=0.5, tuning__k_max=2.02)
     assert feasible.check(_load(tmp_path, ok)) is None
-    bad = _mut("biquad_1mhz", section__f0="3.57 MHz", tuning__f0_min="2.525 MHz",
-               tuning__f0_max="5.15 MHz", tuning__k_min=0.5, tuning__k_max=2.1, section__q=0.55)
-    _refused(_load(tmp_path, bad), "tuning.f0_max", "5 MHz")
+    bad = _mut("biquad_1mhz", section__f0="1.0 MHz", tuning__f0_min="0.707 MHz",
+               tuning__f0_max="1.452 MHz", tuning__k_min=0.5, tuning__k_max=2.1)
+    _refused(_load(tmp_path, bad), "tuning.f0_max", "1.41 MHz")
+    ok = _mut("lp_lp_cascade", sections__0__fp="5.05 MHz", sections__0__qp=0.5,
+              sections__1__fp="3 MHz", sections__1__qp=0.5, tuning__f0_min="2.525 MHz",
+              tuning__f0_max="5.05 MHz")
+    assert feasible.check(_load(tmp_path, ok)) is None
+    bad = _mut("lp_lp_cascade", sections__0__fp="5.15 MHz", sections__0__qp=0.5)
+    _refused(_load(tmp_path, bad), "sections.0.fp", "5 MHz")
     assert feasible.check(_load(tmp_path, _mut("biquad_1mhz", budget__conveyor_current="243 uA"))) is None
 
 
@@ -213,3 +223,87 @@ def test_never_a_traceback(tmp_path, bad):
     with pytest.raises(spec.SpecError) as e:
         feasible.check(weird)
     assert "\n" not in str(e.value) and ": " in str(e.value)
+
+
+# ------------------------------------------------------------------ evas validate = evas size's front end
+def _validate(tmp_path, capsys, data):
+    """(exit code, stdout, stderr) of `evas validate` on a spec dict, in process."""
+    from evas import cli
+    f = tmp_path / "spec.yaml"
+    f.write_text(yaml.safe_dump(data))
+    before = sorted(tmp_path.rglob("*"))
+    try:
+        cli.main(["validate", str(f)])
+        code = 0
+    except SystemExit as e:
+        code = e.code
+    assert sorted(tmp_path.rglob("*")) == before, "evas validate wrote a file"
+    out = capsys.readouterr()
+    return code, out.out, out.err
+
+
+@pytest.mark.parametrize("label,base,changes,field,figures", RULES, ids=[r[0] for r in RULES])
+def test_validate_refuses_as_size_does(tmp_path, capsys, label, base, changes, field, figures):
+    """Issue 43: `evas validate` read the fields alone and answered 'ok' for specs `evas
+    size` refuses at once. Each rule's refused spec now exits 2 from `evas validate` with
+    the very line evas.feasible gives, the one `evas size` prints (load_user_spec)."""
+    from evas import cli
+    d = _mut(base, **changes)
+    d["name"] = "rule_spec"                     # a worked example's name is reserved for it
+    with pytest.raises(spec.SpecError) as e:
+        feasible.check(_load(tmp_path, d))
+    code, out, err = _validate(tmp_path, capsys, d)
+    with pytest.raises(SystemExit) as ex:
+        cli.load_user_spec(str(tmp_path / "spec.yaml"))
+    assert ex.value.code == 2 and capsys.readouterr().err == err    # evas size's answer
+    assert code == 2 and out == "" and len(err.splitlines()) == 1
+    if "cascade bench takes two sections" in err:   # refused by the bench's shape first
+        assert base in ("lp_lp_cascade", "video_4th") and err.startswith("sections: "), err
+    else:
+        assert err == str(e.value) + "\n"
+
+
+@pytest.mark.parametrize("name", list(UNSEEN))
+def test_validate_accepts_what_size_accepts(tmp_path, capsys, name):
+    code, out, err = _validate(tmp_path, capsys, UNSEEN[name])
+    assert (code, err) == (0, "") and out.strip().endswith(f"ok ({UNSEEN[name]['kind']} '{name}')")
+
+
+def test_validate_refuses_the_name_size_refuses(tmp_path, capsys):
+    code, out, err = _validate(tmp_path, capsys, _mut("bp_250k_q5", name="biquad"))
+    assert code == 2 and out == "" and err.startswith("name: 'biquad' is reserved")
+    code, out, err = _validate(tmp_path, capsys, _mut("bp_250k_q5", name="a/b"))
+    assert code == 2 and err.startswith("name: 'a/b' is not a folder name")
+
+
+# ------------------------------------------------------------------ docs/range (issue 43)
+RANGE = ROOT / "docs" / "range"
+REFUSED = {"lp2m": "section.f0: 2 MHz is above EVAS's range 100 kHz..1.41 MHz",
+           "lp1m41": "tuning.f0_max: 2 MHz is above EVAS's range 100 kHz..1.41 MHz"}
+
+
+@pytest.mark.parametrize("path", sorted(RANGE.glob("*.yaml")), ids=lambda p: p.stem)
+def test_range_specs_answer_as_recorded(tmp_path, capsys, path):
+    """The specs measured across the range (docs/range/README.md): the two whose measured
+    failure set the biquad's 1.41 MHz bound are refused at once, naming it; every other is
+    accepted, as the README says (delivered, or accepted and named not delivered)."""
+    code, out, err = _validate(tmp_path, capsys, yaml.safe_load(path.read_text()))
+    if path.stem in REFUSED:
+        assert code == 2 and err.startswith(REFUSED[path.stem]), err
+    else:
+        assert (code, err) == (0, ""), err
+    # every spec has its measured table beside it
+    assert (RANGE / "tables" / f"{path.stem}.csv").is_file()
+
+
+def test_gaps_entries_of_the_range_name_specs_that_exist():
+    from evas import gaps
+    import re
+    _, missing = gaps.load_all()
+    items = {m.item: m for m in missing if m.block == "size"}
+    for item in ("biquad_q_above_1", "cascade_lp_lp_above_1mhz", "sh_40msps"):
+        text = items[item].missing + items[item].done_when
+        named = [n for n in re.findall(r"docs/range/(\w+)\.yaml", text) if n != "SPEC"]
+        assert named, item
+        for n in named:
+            assert (RANGE / f"{n}.yaml").is_file(), (item, n)

@@ -204,6 +204,17 @@ def test_failed_point_is_nan_not_pass():
     pt = sh.sim.PointResult(0, {}, True, {"tr": {"time": np.array([0.0, 1e-9]),
                                                   "v(vout)": np.array([0.0, 0.1])}})
     assert sh.tran_data(pt, 1e-6) is None and not pt.ok
+    # an interpolated grid (interp: points k x tstep) that ends one step short of tstop by
+    # rounding reached it (issue 43: the 40 MS/s MC, 2640 points to 1.649375 of 1.65 us);
+    # two steps short, or its last interval's worth and a little more, it stopped
+    step, tstop = 6.25e-10, 1.65e-6
+    for n_pts, ok in ((2641, True), (2640, True), (2639, False)):
+        t = np.arange(n_pts) * step
+        pt = sh.sim.PointResult(0, {}, True, {"tr": {"time": t, "v(vout)": 0 * t}})
+        assert (sh.tran_data(pt, tstop) is not None) is ok and pt.ok is ok, n_pts
+    t = np.append(np.arange(2639) * step, 2638 * step + 0.99 * step)   # last interval short
+    pt = sh.sim.PointResult(0, {}, True, {"tr": {"time": t, "v(vout)": 0 * t}})
+    assert sh.tran_data(pt, tstop) is None and not pt.ok
     m = sh._m("sfdr", "tt", None, "dB", False, "x")
     assert not m.valid and not _row("sfdr").passes(m.value)
 

@@ -89,9 +89,13 @@ def test_bp_only_biquad_250khz_q5(tmp_path):
     assert "0.25" not in limits.load()[("biquad", "f0")].brief
     assert "computed from spec bp_250k" in rows["f0"].reason
     # unused outputs: their rows are left out, each with a reason
-    for p in ("lp_gain", "hp_gain", "notch_depth", "lp_gain_pex", "thd"):
+    for p in ("lp_gain", "hp_gain", "notch_depth", "lp_gain_pex", "thd", "lp_gain_untrimmed",
+              "dr_lp"):
         assert p not in rows and omitted[p], p
     assert "gains.lp = 0" in omitted["lp_gain"] and "gains.hp = 0" in omitted["hp_gain"]
+    # issue 43: the raw LP gain and the LP dynamic range were kept for a BP-only section and
+    # failed it (limit 0 .. 0 from gain 0 +-15 %, "sim failed"; dr_lp "not measured")
+    assert "gains.lp = 0" in omitted["lp_gain_untrimmed"] and "LP output's noise" in omitted["dr_lp"]
     # spec-independent rows keep their fixed limit
     fixed = limits.load()
     for p in ("w0_equal_rc", "mc_yield", "sens_max_err", "gain_ka_scaling"):
@@ -110,6 +114,9 @@ def test_notch_row_needs_lp_and_hp_in_the_window(tmp_path):
     rows, omitted = _rows(spec.load(_write(tmp_path, base)))
     assert "notch_depth" not in rows and "outside" in omitted["notch_depth"]
     assert (rows["hp_gain"].min, rows["hp_gain"].max) == (0.09, 0.11)
+    # the LP output is used: its raw gain (the n = 1 fault's row) and dynamic range stay
+    assert (rows["lp_gain_untrimmed"].min, rows["lp_gain_untrimmed"].max) == (0.85, 1.15)
+    assert rows["dr_lp"].min == 60.0 and "dr_lp" not in omitted
 
 
 def test_sh_40msps_2pf_66db(tmp_path):

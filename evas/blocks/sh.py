@@ -231,11 +231,19 @@ def stress(data: dict, devs, mask=None) -> tuple[float, str]:
 
 def tran_data(pt, tstop, name="tr"):
     """The transient data of a point, or None if the point failed or the run stopped
-    before tstop (ngspice writes the partial vectors of an aborted transient)."""
+    before tstop (ngspice writes the partial vectors of an aborted transient).
+
+    A run that reached tstop may end one output step short of it: with `interp` ngspice
+    writes the points k·tstep, and at tstop/tstep a whole number the last one can fall to
+    rounding (40 MS/s: 2640 points ending at 1.649375 of 1.65 us; issue 43 read that as
+    a stopped run, and all 40 MC instances of the 40 MS/s S/H as failed). So the end is
+    held to within one step of the written grid, its last interval."""
     if not pt.ok or name not in pt.data:
         return None
     d = pt.data[name]
-    if len(d["time"]) < 2 or d["time"][-1] < tstop * (1 - 1e-6):
+    t = d["time"]
+    step = float(t[-1] - t[-2]) if len(t) >= 2 else 0.0
+    if len(t) < 2 or t[-1] < tstop * (1 - 1e-6) - 1.001 * step:
         pt.ok = False
         pt.error = pt.error or f"transient stopped at {d['time'][-1]:.4g} s of {tstop:.4g} s"
         return None

@@ -37,6 +37,7 @@ pydantic, matplotlib, rich, pytest). No package named in the brief is substitute
 | `evas/size.py` | `evas size`: first cut, refinement, acceptance on the spec's own table → `reports/<spec>/` |
 | `evas/active.py` | the spec a run works for (worked example or user's spec): design, limits and report folders follow it |
 | `evas/speclimits.py`, `evas/feasible.py` | limits computed from a user's spec by the rules in `specs/limits.yaml`; sizing range and physics checks |
+| `evas/rangecase.py`, `docs/range/` | `evas validate --case`: specs at the range's edges held to their known answers (in CI the case `c-range`, the first step of `make test`); the specs across the range whose sizings say what is delivered, with their tables |
 | `cells/<cell>/` | per block: design note, xschem schematic and symbol |
 | `tests/cases/<cell>/` | Jinja2 netlist and bench templates (corner libraries are template variables) |
 | `docs/spec-table.md` | the milestone-1 spec table with reasons (`make spec-doc`) |
@@ -186,7 +187,8 @@ stands in the gaps list as `not_built`, item `second_<parameter>`
 ## Commands
 
 ```
-evas validate SPEC          # exit 0 or 2 with 'field: reason'
+evas validate SPEC          # as `evas size` takes it (fields, range, physics): exit 0 or 2 with 'field: reason'
+evas validate --case CSV    # make range: each spec of a case (file,evas_validate_exit,field_named) held to its exit code, one line, field (in CI the case c-range)
 evas hand SPEC [--json]     # hand analysis, strict JSON (an open resistor is null; cascade: key H; S/H: ktc_noise_uV)
 evas check [--block B] [--form short|full] [--fault NAME]   # the worked examples; NAME from the fault registry, else exit 2
 evas check --spec SPEC [--held-by-gaps]   # the block sized for SPEC against SPEC's own limits -> reports/<spec name>/; exit 1 on any failing row
@@ -221,15 +223,60 @@ Not yet: a BP- or HP-only biquad passed its schematic rows at 9fa222a (a 400 kHz
 band-pass: 52/52) but its post-layout Q fell 11 % and the fast-corner trim ran off (kb1 is
 not trimmed after layout); the S/H has no layout, so an S/H spec has no sign-off.
 
+**The range is what `evas size` accepts; not all of it is delivered** (issue 43). Specs
+across it were sized with `evas size SPEC --no-refine` at 9c7c798; the specs, what each
+gave and its table are in `docs/range/`. "Delivered" below means what CI's lp_500k
+sizing shows: every failing row is one of the gaps list's `specs: all` figures of EVAS's
+circuit, which fail whatever the spec (fitted f0, area, dr_lp, mc_yield ...). Delivered:
+biquads of Q 0.6 - 1 with tuning ends from 100 kHz to 1.41 MHz (a universal section
+tuned 0.1 - 0.2 MHz, the issue's 250 kHz LP, an LP of Q 1 at 500 kHz, lp_500k, the worked
+section); cascades of
+two LP sections at 200 kHz and 1 MHz and the LP-notch + LP cascades (video_half, video4);
+the S/H at 10 and 20 MS/s and with the 0.5 pF hold. Refused at once since issue 43: a
+biquad f0 or tuning end above 1.41 MHz (`biquad_f0`): an LP tuned to 2 MHz failed eight
+rows beyond the list at 9c7c798 (w0_kb1_unchanged 6.80 % against 5 %, q_kb1_scaling
+12.9 % against 8 % at slow), the issue's 2 MHz LP 15 (fitted Q 0.893 against 0.9 .. 1.1).
+Accepted and sized but **not delivered**, each a `not_built` entry of `specs/gaps.yaml`:
+
+- biquads of Q above about 1 (`size.biquad_q_above_1`): at 9c7c798 an LP of Q 2 at 1 MHz
+  failed sens_max_err (0.226 at tt) and THD at f0 (5.6 % at tt), a BP of Q 3 at 300 kHz
+  sens_max_err (0.161), a BP of Q 5 at 150 kHz also Q = R5/R (12.4 %) and the untrimmed
+  Q (4.42), a BP of Q 10 at 500 kHz (the case c-range holds it accepted) 26 rows with
+  the fitted Q 8.52 and the BP gain 0.885; the figures read at the pins pass (the tester
+  trims Q back with kb1), the analytic rows keep the integrators' loss;
+- cascades of two LP sections above about 1 MHz (`size.cascade_lp_lp_above_1mhz`): THD at
+  fast 2.33 % at 2.5 MHz and 3.08 % at 3.46 MHz at 9c7c798, and from 3.46 MHz the
+  slow-corner trim runs past k = 2;
+- the S/H at 40 MS/s (`size.sh_40msps`): SFDR 58.9 dB and droop 0.389 mV at slow at
+  9c7c798 (with issue 43's end-of-run fix below);
+- any biquad area budget under the drawn block: the up-front check holds `budget.area`
+  against the capacitors plus a hand floor per conveyor, a floor and not the block's area,
+  and the drawn block measured 0.62 mm2 (LP at 1.41 MHz) to 3.18 mm2 (the 100 kHz universal
+  section) at 9c7c798, so its `area` row fails (the gaps list's area entry, `specs: all`).
+
+Two faults of the measurement found on the way are mended: a BP-only section was held
+to the raw LP gain row (limit 0 .. 0 from an unused output, "sim failed") and to dr_lp,
+an LP figure; both are now left out with their reason, as the other unused outputs'
+rows are. And an S/H transient whose interpolated grid ended one output step short of
+its stop time by rounding was read as a stopped run: at 40 MS/s all 40 Monte Carlo
+instances failed so, and mc_sfdr read "sim failed" where it is 60.9 dB at 9c7c798 (the
+end is now held to within the grid's last step, `sh.tran_data`).
+
 - **Range and physics first** (`evas/feasible.py`, `RANGES`): biquad f0 and tuning ends
-  100 kHz - 5 MHz, Q 0.5 - 10, tuning span up to x2 (rounded figures held to 1 %: 0.354 MHz
-  for 0.25 MHz x sqrt 2 is accepted), k 0.5 - 2, 1.2 V with the 1.08 V floor; cascade: at
-  most two sections (LP, LP-notch, BP; the bench realises eq. (8), LP-notch then LP, today),
-  each inside the biquad ranges; S/H 1 - 40 MS/s, hold C 0.5 - 4 pF, SFDR 50 - 70 dB, kT/C
-  against the SFDR. Q f0 against the conveyor's bandwidth (2 Q f / f_bw at most 1.18, the
-  largest value EVAS has measured working, video4 section 1), the current budget against
-  one conveyor's measured 245 uA, the area budget against the capacitors plus the
-  conveyors. Outside: exit 2 with one line naming the field and the limiting figure.
+  100 kHz - 1.41 MHz (`biquad_f0`, measured: above), Q 0.5 - 10, tuning span up to x2
+  (rounded figures held to 1 %: 0.354 MHz for 0.25 MHz x sqrt 2 is accepted), k 0.5 - 2,
+  1.2 V with the 1.08 V floor; cascade: at most two sections (LP, LP-notch, BP; the bench
+  realises eq. (8), LP-notch then LP, today), poles and tuning ends 100 kHz - 5 MHz, Q
+  0.5 - 10; S/H 1 - 40 MS/s, hold C 0.5 - 4 pF, SFDR 50 - 70 dB, kT/C against the SFDR. Q
+  f0 against the conveyor's bandwidth (2 Q f / f_bw at most 1.18, the largest value EVAS
+  has measured working, video4 section 1), the current budget against one conveyor's
+  measured 245 uA, the area budget against the capacitors plus the conveyors (a floor:
+  above). Outside: exit 2 with one line naming the field and the limiting figure.
+  `evas validate` gives the same answer: it runs `evas size`'s own front end
+  (`cli.load_user_spec`: fields, name, cascade shape, range and physics); before issue 43
+  it read the fields alone and answered `ok` for specs `evas size` refused. `make test`
+  holds this at the range's edges first, with the case c-range (`range case`,
+  `make range`: each file's exit code, one line, the field named).
 - **Limits from the spec** (`evas/speclimits.py`): every row whose limit depends on the
   user's numbers carries a written `rule:` in `specs/limits.yaml` (f0 +-2 %, Q +-10 %,
   tuning ends reached one-sided at the spec's f0_min and f0_max with Q inside +-10 %, gains
@@ -294,7 +341,8 @@ not trimmed after layout); the S/H has no layout, so an S/H spec has no sign-off
 | views | done | Verilog-A (OpenVAF), xschem of every block (`make views`), LEF (Magic), datasheets (`make datasheet`) |
 | faults | `make faults` | n = 1 (eccii; biquad planted in biquad_top and read through the tester's trim: the raw `lp_gain_untrimmed` 0.499<!--fig faults:n1_biquad:biquad.lp_gain_untrimmed@tt--> fails, the trim hides it in `lp_gain` 0.999 but runs the HP-gain code to its rail, 511<!--fig faults:n1_biquad:biquad.ka2_code@tt-->), no bootstrap (sh), open R5 (LVS, and `q_pex` 16.2<!--fig faults:open_r5:biquad.q_pex@tt--> through the tester's trim on the extracted core inside the block), poly spacing, narrow mirror unit, shorted nets: 7<!--fig faults:caught--> of 7<!--fig faults:planted--> caught; matrix in `reports/faults.md` |
 
-`make test` (CI) runs, in this order: the checker on `mirror` and `biquad` (tt/slow/fast
+`make test` (CI) runs, in this order: `range case` (`evas validate --case` on the case
+c-range, issue 43), the checker on `mirror` and `biquad` (tt/slow/fast
 with the 40-run Monte Carlo; the section's post-layout rows are kept for the sign-off
 step), then two lanes side by side (`evas.steps`, `lane|step`): *sim* -- the checks of
 `sh` and `video4`, `evas size --no-refine` of the first of the `SIZE_EXAMPLES`, then every
