@@ -73,15 +73,14 @@ class Range(NamedTuple):
 RANGES: dict[str, Range] = {
     "f0": Range(100e3, 5e6, "Hz",
                 "a cascade's poles and tuning ends (a biquad's: biquad_f0); issue 20; "
-                "C = 1/(2 pi f0 R), R = 15 kOhm: 100 kHz already needs 2 x 106 pF (0.14 mm2); 5 MHz is 4x below the conveyor's 20 MHz slow-corner bandwidth and "
-                "below the phase-lead zero 1/(2 pi 2 tau) = 8.5 MHz"),
+                "C = 1/(2 pi f0 R), R = 15 kOhm: 100 kHz already needs 2 x 106 pF (0.14 mm2); "
+                "5 MHz is 4x below the conveyor's 20 MHz slow-corner bandwidth and below the "
+                "phase-lead zero 1/(2 pi 2 tau) = 8.5 MHz"),
     "q": Range(0.5, 10.0, "", "issue 20; R5 = Q R = 7.5..150 kOhm of rppd"),
     "biquad_f0": Range(100e3, 1.41e6, "Hz",
-                       "issue 43, measured: a biquad's own table passes but for the gaps list's "
-                       "circuit-wide entries up to the worked section's tuning end, 1.41 MHz, "
-                       "and not at 2 MHz; the kb1 rows grow with f0_max (w0_kb1_unchanged "
-                       "4.38 % at 1.41 MHz, 6.80 % at 2 MHz, limit 5 %: the conveyor's delay "
-                       "at its one bias, IA 20 uA); 100 kHz as for a cascade"),
+                       "issue 43, measured (docs/range): the worked section's tuning end, the "
+                       "highest a biquad is delivered to; at 2 MHz the kb1 rows fail "
+                       "(w0_kb1_unchanged 6.80 % against 5 %); 100 kHz as for a cascade"),
     "tuning_span": Range(1.0, 2.0, "",
                          "f0_max/f0_min of a biquad: w0 tunes by sqrt(kb0), kb0 = 0.5..2"),
     "k": Range(0.5, 2.0, "",

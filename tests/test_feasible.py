@@ -301,7 +301,7 @@ def test_gaps_entries_of_the_range_name_specs_that_exist():
     import re
     _, missing = gaps.load_all()
     items = {m.item: m for m in missing if m.block == "size"}
-    for item in ("biquad_q_above_1", "cascade_lp_lp_above_1mhz", "sh_40msps"):
+    for item in ("biquad_q_above_1", "cascade_above_1mhz", "sh_40msps"):
         text = items[item].missing + items[item].done_when
         named = [n for n in re.findall(r"docs/range/(\w+)\.yaml", text) if n != "SPEC"]
         assert named, item

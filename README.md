@@ -231,8 +231,8 @@ circuit, which fail whatever the spec (fitted f0, area, dr_lp, mc_yield ...). De
 biquads of Q 0.6 - 1 with tuning ends from 100 kHz to 1.41 MHz (a universal section
 tuned 0.1 - 0.2 MHz, the issue's 250 kHz LP, an LP of Q 1 at 500 kHz, lp_500k, the worked
 section); cascades of
-two LP sections at 200 kHz and 1 MHz and the LP-notch + LP cascades (video_half, video4);
-the S/H at 10 and 20 MS/s and with the 0.5 pF hold. Refused at once since issue 43: a
+two LP sections at 200 kHz and 1 MHz, bp4_stagger, and the LP-notch + LP cascades
+(video_half, video4); the S/H at 10, 20 and 30 MS/s and with the 0.5 pF hold. Refused at once since issue 43: a
 biquad f0 or tuning end above 1.41 MHz (`biquad_f0`): an LP tuned to 2 MHz failed eight
 rows beyond the list at 9c7c798 (w0_kb1_unchanged 6.80 % against 5 %, q_kb1_scaling
 12.9 % against 8 % at slow), the issue's 2 MHz LP 15 (fitted Q 0.893 against 0.9 .. 1.1).
@@ -244,11 +244,12 @@ Accepted and sized but **not delivered**, each a `not_built` entry of `specs/gap
   Q (4.42), a BP of Q 10 at 500 kHz (the case c-range holds it accepted) 26 rows with
   the fitted Q 8.52 and the BP gain 0.885; the figures read at the pins pass (the tester
   trims Q back with kb1), the analytic rows keep the integrators' loss;
-- cascades of two LP sections above about 1 MHz (`size.cascade_lp_lp_above_1mhz`): THD at
-  fast 2.33 % at 2.5 MHz and 3.08 % at 3.46 MHz at 9c7c798, and from 3.46 MHz the
-  slow-corner trim runs past k = 2;
-- the S/H at 40 MS/s (`size.sh_40msps`): SFDR 58.9 dB and droop 0.389 mV at slow at
-  9c7c798 (with issue 43's end-of-run fix below);
+- cascades other than LP-notch + LP above about 1 MHz (`size.cascade_above_1mhz`): two LP
+  sections failed THD at fast (2.33 % at 2.5 MHz and 3.08 % at 3.46 MHz at 9c7c798) and
+  from 3.46 MHz the slow-corner trim ran past k = 2; bp4_stagger at three times its
+  frequencies failed response_dev (1.68 dB at slow at f7ef865) and THD at fast;
+- the S/H at 40 MS/s (`size.sh_40msps`): SFDR 58.9 dB and droop 0.389 mV at slow (with
+  issue 43's end-of-run fix below, at f7ef865's code);
 - any biquad area budget under the drawn block: the up-front check holds `budget.area`
   against the capacitors plus a hand floor per conveyor, a floor and not the block's area,
   and the drawn block measured 0.62 mm2 (LP at 1.41 MHz) to 3.18 mm2 (the 100 kHz universal
@@ -259,8 +260,8 @@ to the raw LP gain row (limit 0 .. 0 from an unused output, "sim failed") and to
 an LP figure; both are now left out with their reason, as the other unused outputs'
 rows are. And an S/H transient whose interpolated grid ended one output step short of
 its stop time by rounding was read as a stopped run: at 40 MS/s all 40 Monte Carlo
-instances failed so, and mc_sfdr read "sim failed" where it is 60.9 dB at 9c7c798 (the
-end is now held to within the grid's last step, `sh.tran_data`).
+instances failed so, and mc_sfdr read "sim failed" where it reads 60.9 dB with the fix
+(f7ef865; the end is now held to within the grid's last step, `sh.tran_data`).
 
 - **Range and physics first** (`evas/feasible.py`, `RANGES`): biquad f0 and tuning ends
   100 kHz - 1.41 MHz (`biquad_f0`, measured: above), Q 0.5 - 10, tuning span up to x2

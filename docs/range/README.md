@@ -2,8 +2,9 @@
 
 Each spec here is a point of the range `evas size` accepts (`evas/feasible.py`, `RANGES`)
 or just past it. Each was sized once with `evas size docs/range/SPEC.yaml --no-refine`
-at 9c7c798, each in a fresh clone on 2 cores of an 8-core machine (the `sh40` row with
-issue 43's end-of-run fix to `sh.tran_data`). `tables/SPEC.csv` is the spec table that
+at 9c7c798, each in a fresh clone on 2 cores of an 8-core machine. Three rows are
+from f7ef865, which has issue 43's end-of-run fix to `sh.tran_data`: `sh40`, `sh30` and
+`bp4_3m`. `tables/SPEC.csv` is the spec table that
 run wrote. This is a record of that day: no CI step writes these tables, and nothing
 holds them to a later run.
 
@@ -30,7 +31,9 @@ budget for every biquad.
 | `bw4_3m` | 24 / 1 | 1 | thd 2.68732@fast |  |
 | `bw4_3m46` | 18 / 7 | 7 | fp1 sim failed@slow; qp1 sim failed@slow; fp2 sim failed@slow; qp2 sim failed@slow; dc_gain sim failed@slow; response_dev sim failed@slow; thd 3.08162@fast |  |
 | `bw4_3m5` | 18 / 7 | 7 | fp1 sim failed@slow; qp1 sim failed@slow; fp2 sim failed@slow; qp2 sim failed@slow; dc_gain sim failed@slow; response_dev sim failed@slow; thd 2.93042@fast |  |
+| `bp4_3m` | 19 / 3 | 3 | response_dev 1.05749@tt / 1.67788@slow; thd 12.174@fast |  |
 | `sh0p5` | 23 / 0 | 0 | none |  |
+| `sh30` | 23 / 0 | 0 | none |  |
 | `sh40` | 21 / 2 | 2 | sfdr 58.9086@slow; droop 0.389062@slow |  |
 
 Read with care:
@@ -46,7 +49,7 @@ Read with care:
   are now left out for such a spec. Without that row these runs have 3, 9 and 26 rows
   beyond.
 - **Cascades** (`bw4_*`): two LP sections, a fourth-order Butterworth with poles at fp,
-  Q 1.307 and 0.541. The `sim failed` rows at slow come from a trim outside k = 0.5..2,
+  Q 1.307 and 0.541. `bp4_3m` is bp4_stagger at three times its frequencies. The `sim failed` rows at slow come from a trim outside k = 0.5..2,
   read from the run's log: section 1's kb0 is 2.146 at 3.5 MHz. bw4_1mhz, at 1 MHz, is
   committed under `specs/examples` (25 pass, 0 fail at 7a7d113).
 - **The S/H** (`sh40`, `sh0p5`) has no area row: it has no layout.
@@ -56,5 +59,5 @@ What the README and `specs/gaps.yaml` make of it:
 - **Refused at once:** biquads above 1.41 MHz.
 - **Accepted but not delivered,** each as a `not_built` entry:
   - biquad Q above about 1 (`size.biquad_q_above_1`);
-  - LP + LP cascades above about 1 MHz (`size.cascade_lp_lp_above_1mhz`);
-  - the S/H at 40 MS/s (`size.sh_40msps`).
+  - cascades other than LP-notch + LP above about 1 MHz (`size.cascade_above_1mhz`);
+  - the S/H at 40 MS/s (`size.sh_40msps`); it passes at 30 MS/s.
