@@ -41,7 +41,7 @@ def _cases(expected: Path) -> list[tuple[Path, int, list[str]]]:
         if name in seen:
             raise CaseError(f"{expected}: line {n}: {name} twice")
         seen.add(name)
-        path = expected.parent / name
+        path = (expected.parent / name).resolve()   # the runs below start in ROOT
         if not path.is_file():
             raise CaseError(f"{expected}: line {n}: {name}: no such file beside the case")
         code = r["evas_validate_exit"].strip()

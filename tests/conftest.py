@@ -114,3 +114,21 @@ def pytest_terminal_summary(terminalreporter, exitstatus, config):
         by[why] = by.get(why, 0) + 1
     detail = "; ".join(f"{why}: {n}" for why, n in sorted(by.items()))
     terminalreporter.write_line(f"deselected: {len(_DESELECTED)}" + (f" ({detail})" if detail else ""))
+
+
+def run_validate(tmp_path, capsys, data):
+    """(exit code, stdout, stderr) of `evas validate` run in process on a spec dict written
+    to tmp_path/spec.yaml; asserts that nothing else was written there."""
+    import yaml
+    from evas import cli
+    f = tmp_path / "spec.yaml"
+    f.write_text(yaml.safe_dump(data))
+    before = sorted(tmp_path.rglob("*"))
+    try:
+        cli.main(["validate", str(f)])
+        code = 0
+    except SystemExit as e:
+        code = e.code
+    assert sorted(tmp_path.rglob("*")) == before, "evas validate wrote a file"
+    out = capsys.readouterr()
+    return code, out.out, out.err

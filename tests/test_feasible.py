@@ -228,18 +228,8 @@ def test_never_a_traceback(tmp_path, bad):
 # ------------------------------------------------------------------ evas validate = evas size's front end
 def _validate(tmp_path, capsys, data):
     """(exit code, stdout, stderr) of `evas validate` on a spec dict, in process."""
-    from evas import cli
-    f = tmp_path / "spec.yaml"
-    f.write_text(yaml.safe_dump(data))
-    before = sorted(tmp_path.rglob("*"))
-    try:
-        cli.main(["validate", str(f)])
-        code = 0
-    except SystemExit as e:
-        code = e.code
-    assert sorted(tmp_path.rglob("*")) == before, "evas validate wrote a file"
-    out = capsys.readouterr()
-    return code, out.out, out.err
+    from conftest import run_validate
+    return run_validate(tmp_path, capsys, data)
 
 
 @pytest.mark.parametrize("label,base,changes,field,figures", RULES, ids=[r[0] for r in RULES])

@@ -428,17 +428,11 @@ SPEC_CASES = _spec_cases()
 @pytest.fixture
 def validate(tmp_path, capsys):
     """(exit code, stderr) of `evas validate` on a spec dict; asserts nothing was written."""
+    from conftest import run_validate
+
     def run(d):
-        f = tmp_path / "spec.yaml"
-        f.write_text(yaml.safe_dump(d))
-        before = sorted(tmp_path.rglob("*"))
-        try:
-            cli.main(["validate", str(f)])
-            code = 0
-        except SystemExit as e:
-            code = e.code
-        assert sorted(tmp_path.rglob("*")) == before
-        return code, capsys.readouterr().err
+        code, _, err = run_validate(tmp_path, capsys, d)
+        return code, err
     return run
 
 

@@ -126,3 +126,15 @@ def test_make_test_runs_the_case():
     mk = (ROOT / "Makefile").read_text()
     assert "RANGE_CASE ?= ../shared/cases/c-range/expected.csv" in mk
     assert '"range case=$(EVAS) validate --case $(RANGE_CASE)"' in mk
+
+
+def test_a_relative_case_path_from_another_folder(tmp_path):
+    """The runs start in the checkout; a case named relative to where the user stands is
+    found all the same."""
+    import os
+    rel = os.path.relpath(CASE / "expected.csv", tmp_path)
+    p = subprocess.run([sys.executable, "-m", "evas.cli", "validate", "--case", rel],
+                       capture_output=True, text=True, cwd=tmp_path,
+                       env=dict(os.environ, PYTHONPATH=str(ROOT)))
+    assert p.returncode == 0, p.stdout + p.stderr
+    assert p.stdout.splitlines()[-1].endswith("11 of 11 files answered as expected")
