@@ -61,20 +61,24 @@ size: $(STAMP) $(SIGNOFF_STAMP) ## Main job: size the 1 MHz section from specs/b
 # every figure of the README to the files the run wrote (`readme figures`; evas.figures)
 # blocks whose every figure has a second, independent measurement (evas.pairs, issue 27);
 # each `pairs` step reads what its block's check step kept
-PAIR_BLOCKS  := eccii biquad
+PAIR_BLOCKS  := eccii biquad sh video4
 FIRST_CHECKS := $(filter mirror biquad,$(CHECK_BLOCKS))
 SIM_CHECKS   := $(filter sh,$(CHECK_BLOCKS)) $(filter video4,$(CHECK_BLOCKS))
 REST_CHECKS  := $(filter-out $(FIRST_CHECKS) $(SIM_CHECKS),$(CHECK_BLOCKS))
+# a block's pairs run in the lane of its check, after it (the sim lane's before its tests)
+SIM_PAIRS    := $(filter $(PAIR_BLOCKS),$(SIM_CHECKS))
+REST_PAIRS   := $(filter-out $(SIM_PAIRS),$(filter $(PAIR_BLOCKS),$(CHECK_BLOCKS)))
 
 test: $(STAMP) $(SIGNOFF_STAMP) $(KPEX_STAMP) ## What CI runs: checker (tt/slow/fast + MC) per CHECK_BLOCKS, the SIZE_EXAMPLES sized, biquad and biquad_top sign-off, planted faults, every test (none deselected; they read what the steps wrote); time report
 	$(EVAS_PY) -m evas.steps \
 	  "range case=$(EVAS) validate --case $(RANGE_CASE)" \
 	  $(foreach b,$(FIRST_CHECKS),"check $(b)=$(EVAS) check --block $(b) --form short") \
 	  $(foreach b,$(SIM_CHECKS),"sim|check $(b)=$(EVAS) check --block $(b) --form short") \
+	  $(foreach b,$(SIM_PAIRS),"sim|pairs $(b)=$(EVAS) pairs --block $(b)") \
 	  $(foreach s,$(firstword $(SIZE_EXAMPLES)),"sim|size $(notdir $(basename $(s)))=$(EVAS) size $(s) --no-refine --held-by-gaps") \
 	  "sim|tests=$(PYTEST) -n $(JOBS) --dist loadfile -q -ra tests" \
 	  $(foreach b,$(REST_CHECKS),"rest|check $(b)=$(EVAS) check --block $(b) --form short") \
-	  $(foreach b,$(filter $(PAIR_BLOCKS),$(CHECK_BLOCKS)),"rest|pairs $(b)=$(EVAS) pairs --block $(b)") \
+	  $(foreach b,$(REST_PAIRS),"rest|pairs $(b)=$(EVAS) pairs --block $(b)") \
 	  "rest|signoff biquad=$(MAKE) --no-print-directory signoff BLOCK=biquad" \
 	  "rest|signoff biquad_top=$(MAKE) --no-print-directory block-signoff BLOCK=biquad" \
 	  "rest|faults=$(EVAS) faults" \
@@ -97,7 +101,7 @@ met: $(STAMP) ## Hold reports/spec_table.csv against every row once met (specs/m
 check: $(STAMP) ## Run the benches of BLOCK at the corner set (FORM=short|full) and write reports/spec_table.*
 	$(EVAS) check --block $(BLOCK) --form $(FORM)
 
-pairs: $(STAMP) ## Second, independent measurement of every figure of BLOCK (eccii, biquad) against its row: reports/BLOCK/pairs.csv
+pairs: $(STAMP) ## Second, independent measurement of every figure of BLOCK (eccii, biquad, sh, video4) against its row: reports/BLOCK/pairs.csv
 	$(EVAS) pairs --block $(BLOCK)
 
 corners: $(STAMP) ## Full-form corner run of BLOCK (all corners incl. sf/fs)

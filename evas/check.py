@@ -39,6 +39,8 @@ def table(block: str, meas: list[Measurement], form: str, cause: str = "") -> li
                 status, val, note = "fail", "not measured", cause
             elif m is None:
                 status, val, note = "fail", "not measured", "the bench runner returned no value for this row"
+            elif m.void and m.sim_ok:
+                status, val, note = "fail", "void", m.void + (f"; {m.note}" if m.note else "")
             elif not m.valid:
                 status, val = "fail", "sim failed" if not m.sim_ok else "nan"
                 note = m.note or ("simulation failed" if not m.sim_ok else "measurement gave nan")
@@ -128,7 +130,7 @@ def save_measurements(block: str, form: str, meas: list[Measurement], cause: str
         except (TypeError, ValueError):
             return str(x)
     recs = [dict(parameter=m.parameter, corner=m.corner, value=num(m.value), unit=m.unit,
-                 sim_ok=m.sim_ok, note=m.note, extra=clean(m.extra)) for m in meas]
+                 sim_ok=m.sim_ok, note=m.note, extra=clean(m.extra), void=m.void) for m in meas]
     path = _meas_path(block, form)
     path.parent.mkdir(parents=True, exist_ok=True)
     write_atomic(path, json.dumps(dict(fingerprint=fingerprint(), block=block, form=form, cause=cause,
@@ -154,7 +156,7 @@ def measurements(block: str, form: str = "short") -> dict[tuple[str, str], Measu
         v = r["value"]
         out[(r["parameter"], r["corner"])] = Measurement(
             block, r["parameter"], r["corner"], float("nan") if v is None else v, r["unit"],
-            r["sim_ok"], r["note"], r["extra"])
+            r["sim_ok"], r["note"], r["extra"], r.get("void", ""))
     return out
 
 

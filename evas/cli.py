@@ -242,6 +242,9 @@ def cmd_yield(a):
     print(f"yield {a.block}: {res['yield_pct']:.1f} % ({res['passed']}/{res['n']}), "
           f"95 % CI {res['ci95'][0]:.1f}-{res['ci95'][1]:.1f} %, limit >= {res['limit_pct']:g} % "
           f"({res['limit_source']}); {res['sim_failed']} runs failed to simulate  -> {md}")
+    if res.get("void"):
+        print(f"yield {a.block}: void: {res['void']}", file=sys.stderr)
+        sys.exit(1)
     if not res["meets"]:
         print(f"yield {a.block}: below its limit", file=sys.stderr)
         sys.exit(1)

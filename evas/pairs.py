@@ -29,9 +29,9 @@ from . import active, limits
 # block -> [fn(meas: {(parameter, corner): Measurement}) -> [Pair]], one fn per module of
 # second benches (evas/blocks/<block>_pairs*.py)
 PAIRS: dict[str, list] = {}
-MODULES = ("eccii_pairs", "biquad_pairs", "biquad_pairs_more")
+MODULES = ("eccii_pairs", "biquad_pairs", "biquad_pairs_more", "sh_pairs", "video4_pairs")
 FIELDS = ["block", "parameter", "corner", "row", "second", "tol", "agree", "unit", "method", "planted"]
-PAIR_TABLE_BLOCKS = ("eccii", "biquad")   # blocks whose every row has a pair (issue 27)
+PAIR_TABLE_BLOCKS = ("eccii", "biquad", "sh", "video4")   # blocks whose every row has a pair or a gaps entry (issues 27, 44)
 ITEM_PREFIX = "second_"                # gaps.yaml not_built item of a row without a pair
 
 

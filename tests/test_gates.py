@@ -265,9 +265,19 @@ MC_BLOCKS = [b for b in ("mirror", "eccii", "biquad", "video4", "sh")
              if hasattr(__import__(f"evas.blocks.{b}", fromlist=["x"]), "mc_figures")]
 
 
+@pytest.fixture(autouse=True)
+def _drawn(monkeypatch):
+    """The Monte Carlo draw probe (evas.mcstat, its own tests in tests/test_mcstat.py)
+    answers `ok` here: these tests hold the counting gates."""
+    from evas import mcstat
+    monkeypatch.setattr(mcstat, "draw_check", lambda c, s: (True, "probe (test)"))
+
+
 def _mc_records(block, n_pass):
-    """mc_figures stand-in: the first n_pass runs have every figure at its row's nominal
-    value; the others one figure one step past its limit (a run that just misses)."""
+    """mc_figures stand-in: the first n_pass runs have every figure near its row's nominal
+    value (each instance its own, a thousandth of the value apart: a Monte Carlo whose
+    instances do not differ is void); the others one figure one step past its limit (a
+    run that just misses)."""
     mod = __import__(f"evas.blocks.{block}", fromlist=["x"])
     table = limits.load()
     figs = {f: table[(block, p)] for f, (p, _) in mod.MC_FIGURES.items() if (block, p) in table}
@@ -278,7 +288,8 @@ def _mc_records(block, n_pass):
     def mc_figures(seeds, *a, **k):
         out = []
         for s in seeds:
-            rec = dict(seed=s, ok=True, **{f: _nominal(r) for f, r in figs.items()})
+            i = s - seed0
+            rec = dict(seed=s, ok=True, **{f: _nominal(r) * (1 + 1e-3 * (i % 5 - 2)) for f, r in figs.items()})
             if s - seed0 >= n_pass:
                 rec[first] = bad
             out.append(rec)

@@ -35,8 +35,11 @@ def test_eccii_check_mc_is_the_first_40_of_its_yield(monkeypatch):
 
     def fake(seeds, fault=None, sizing=None, tag=""):
         got.extend(seeds)
-        return [dict(seed=s, ok=True, mirror_n=2.0, **{f: 1.0 for f in E.GAIN_FIGURES.values()})
-                for s in seeds]
+        # each instance its own (a Monte Carlo whose instances do not differ is void)
+        return [dict(seed=s, ok=True, mirror_n=2.0 + 1e-4 * (s % 3),
+                     **{f: 1.0 + 0.01 * (s % 3) for f in E.GAIN_FIGURES.values()}) for s in seeds]
+    from evas import mcstat
+    monkeypatch.setattr(mcstat, "draw_check", lambda c, s: (True, "probe (test)"))
     monkeypatch.setattr(E, "mc_figures", fake)
     ms = E.run_mc()
     assert sorted(got) == list(range(SEED0, SEED0 + N_CI))

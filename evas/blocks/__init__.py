@@ -45,10 +45,14 @@ class Measurement:
     sim_ok: bool = True
     note: str = ""
     extra: dict = field(default_factory=dict)
+    # why the value, though simulated, is no measurement of the row (a Monte Carlo that
+    # drew no mismatch, evas.mcstat): the row fails with this cause, never passes
+    void: str = ""
 
     @property
     def valid(self) -> bool:
-        return self.sim_ok and self.value is not None and not math.isnan(self.value)
+        return (self.sim_ok and not self.void and self.value is not None
+                and not math.isnan(self.value))
 
 
 def register(name: str):

@@ -968,7 +968,7 @@ def monte_carlo(d, libs, n=None, eccii_override=None):
         _MC_SETUP.pop("active", None)
     return [Measurement("biquad", "mc_yield", "mc", res["yield_pct"], "%", True,
                         f"{res['passed']}/{res['n']} runs in spec after each run's own trim, "
-                        f"95 % CI {res['ci95'][0]:.0f}-{res['ci95'][1]:.0f} %")]
+                        f"95 % CI {res['ci95'][0]:.0f}-{res['ci95'][1]:.0f} %", void=res["void"])]
 
 
 def dnl_rows(corners, d, libs) -> list[Measurement]:
@@ -1010,21 +1010,36 @@ def dnl_rows(corners, d, libs) -> list[Measurement]:
             pts.append(dict(code=0, _alter={f"vb{i}": f"dc={mc.vdd if i == j else 0}" for i in range(bb.NB)}))
             sd.append(s)
     b = sim.run_batch(mc, net(mc), pts, an, "biquad_dac_mc", seeds=sd)
-    worst, bad, wseed = 0.0, 0, None
+    out.append(mc_dnl_row(b.points, seeds, mc))
+    return out
+
+
+def mc_dnl_row(points, seeds, mc) -> Measurement:
+    """mc_dac_dnl from the batch's points (per seed: code 0, then each bit alone): the
+    worst instance by the row's own limit (evas.mcstat: the greatest DNL under its upper
+    limit), void unless the instances differ and the draw probe reads the kit's mismatch."""
+    from . import biquad_bias as bb
+    from .. import mcstat
+    per = bb.NB + 1
+    vals, bad = [], 0
     for i, s in enumerate(seeds):
-        ps = b.points[i * (bb.NB + 1):(i + 1) * (bb.NB + 1)]
-        if not all(p.ok for p in ps):
+        ps = points[i * per:(i + 1) * per]
+        if len(ps) < per or not all(p.ok for p in ps):
             bad += 1
+            vals.append(math.nan)
             continue
         cur = [p["op"]["i(vout)"][0].real for p in ps]
-        v = bb.bit_dnl(cur[1:], cur[0])
-        if v > worst:
-            worst, wseed = v, s
-    out.append(Measurement("biquad", "mc_dac_dnl", "mc", worst if not bad else math.nan, "LSB", not bad,
-                           f"worst of {nmc} mismatch instances at 1.08 V, every code from the bit currents"
-                           + (f"; {bad} instances failed" if bad else ""),
-                           {"seed": wseed}))       # the instance that sets it (its pair re-draws it)
-    return out
+        vals.append(bb.bit_dnl(cur[1:], cur[0]))
+    text = (f"worst of {len(seeds)} mismatch instances at 1.08 V, every code from the bit currents"
+            + (f"; {bad} instances failed" if bad else ""))
+    if bad:
+        return Measurement("biquad", "mc_dac_dnl", "mc", math.nan, "LSB", False, text)
+    w = mcstat.reduce_row("biquad", "mc_dac_dnl", vals)
+    ok, why = mcstat.draw_check(mc, seeds)
+    # the instance that sets it (its pair re-draws it) and the best one
+    return Measurement("biquad", "mc_dac_dnl", "mc", w["value"], "LSB", True, text,
+                       {"seed": seeds[w["index"]], "best": w["best"], "best_seed": seeds[w["best_index"]],
+                        "draw_probe": why}, void=w["reason"] or ("" if ok else why))
 
 
 NOISE_F = (1e3, 100e6)      # noise sweep

@@ -391,24 +391,34 @@ def run_mc(fault=None, sizing=None, n=None, tag="eccii_mc") -> list[Measurement]
     if bad or not good:
         return [Measurement(BLOCK, par, "mc", math.nan, unit, False, note)
                 for par, unit in MC_FIGURES.values()]
+    return mc_rows(recs, seeds, note)
+
+
+def mc_rows(recs, seeds, note) -> list[Measurement]:
+    """The mc rows from every instance's record (seed order): each the worst instance by
+    its row's own limit (evas.mcstat: the greatest |gain error| under its upper limit, the
+    n nearest an end of its range), void unless the instances differ and the corner's
+    draw probe reads the kit's mismatch at these seeds."""
+    from .. import mcstat
+    ok, why = mcstat.draw_check(_corners.mc_corner(), seeds)
+    n = len(recs)
     out = []
-    for f in GAIN_FIGURES.values():
-        errs = [r[f] for r in good]
-        within = sum(e <= 5.0 for e in errs)
-        worst, best = max(good, key=lambda r: r[f]), min(good, key=lambda r: r[f])
-        out.append(Measurement(BLOCK, "mc_" + f, "mc", max(errs), "%", True,
-                               note + f"; {within}/{n} within 5 %, mean {np.mean(errs):.2f} %",
-                               {"mean": float(np.mean(errs)), "std": float(np.std(errs)),
+    for f in list(GAIN_FIGURES.values()) + ["mirror_n"]:
+        par = "mc_" + f
+        vals = [r[f] for r in recs]
+        w = mcstat.reduce_row(BLOCK, par, vals)
+        worst, best = recs[w["index"]], recs[w["best_index"]]
+        text = note
+        if f != "mirror_n":
+            within = sum(e <= 5.0 for e in vals)
+            text += f"; {within}/{n} within 5 %, mean {np.mean(vals):.2f} %"
+        out.append(Measurement(BLOCK, par, "mc", w["value"], MC_FIGURES[f][1], True, text,
+                               {"mean": float(np.mean(vals)), "std": float(np.std(vals)),
                                 # the instance that sets the row and the best one (their
                                 # seeds re-draw them: evas/blocks/eccii_pairs.py)
-                                "seed": worst["seed"], "best": best[f], "best_seed": best["seed"]}))
-    ns = [r["mirror_n"] for r in good]
-    wr = max(good, key=lambda r: abs(r["mirror_n"] - N_OUT))
-    br = min(good, key=lambda r: abs(r["mirror_n"] - N_OUT))
-    nworst = wr["mirror_n"]
-    out.append(Measurement(BLOCK, "mc_mirror_n", "mc", nworst, "", True, note,
-                           {"mean": float(np.mean(ns)), "std": float(np.std(ns)),
-                            "seed": wr["seed"], "best": br["mirror_n"], "best_seed": br["seed"]}))
+                                "seed": worst["seed"], "best": w["best"], "best_seed": best["seed"],
+                                "draw_probe": why},
+                               void=w["reason"] or ("" if ok else why)))
     return out
 
 

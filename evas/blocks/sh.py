@@ -610,18 +610,34 @@ def mc_figures(seeds) -> list[dict]:
 
 
 def run_mc(sz, spec, fnb=False, n=None) -> Measurement:
+    """mc_sfdr: the worst of the mismatch instances by the row's own limit (evas.mcstat:
+    the least SFDR under a lower limit), void unless the instances differ and the corner's
+    draw probe reads the kit's mismatch at these seeds."""
     c = cs.mc_corner()
     seeds = mc_seeds(n)
     res = run_sine([c], sz, spec, N_MC, M_MC, "sh_mc", fnb, seeds=seeds)[c.name]
     vals = [r["sfdr"] if r is not None else math.nan for r, _ in res]
+    return mc_row(vals, seeds, c)
+
+
+def mc_row(vals, seeds, c) -> Measurement:
+    """The mc_sfdr row from the instances' SFDRs (dB, in seed order)."""
+    from .. import mcstat
     nbad = sum(1 for v in vals if not math.isfinite(v))
     if nbad:
         return _m("mc_sfdr", "mc", None, "dB", False, f"{nbad}/{len(vals)} MC runs failed")
     a = np.array(vals)
-    return _m("mc_sfdr", "mc", float(a.min()), "dB", True,
-              f"{len(a)} seeds from {seeds[0]}, {c.mos}/{c.res}/{c.cap} {c.vdd} V: "
-              f"min {a.min():.1f} mean {a.mean():.1f} sd {a.std():.2f} dB (N={N_MC}, M={M_MC})",
-              sfdr_all=a.tolist())
+    w = mcstat.reduce_row("sh", "mc_sfdr", a)
+    m = _m("mc_sfdr", "mc", w["value"], "dB", True,
+           f"{len(a)} seeds from {seeds[0]}, {c.mos}/{c.res}/{c.cap} {c.vdd} V: "
+           f"worst {w['value']:.1f} (seed {seeds[w['index']]}), best {w['best']:.1f}, "
+           f"mean {a.mean():.1f} sd {a.std():.2f} dB (N={N_MC}, M={M_MC})",
+           sfdr_all=a.tolist(), seed=int(seeds[w["index"]]), best=w["best"],
+           best_seed=int(seeds[w["best_index"]]))
+    ok, why = mcstat.draw_check(c, seeds)
+    m.extra["draw_probe"] = why
+    m.void = w["reason"] or ("" if ok else why)
+    return m
 
 
 def _plot(res, fs, n, m, corner):

@@ -54,7 +54,17 @@ STOP_FROM = 1.3             # stopband (reported, no row): above 1.3 fZ1 to the 
 K_RANGE = (0.5, 2.0)        # brief: k tunable from 0.5 to 2
 FIN_THD = 3e6               # THD test frequency (paper: 3 MHz)
 FZ1_WORKED, FP1_WORKED = 4.83e6, 3.46e6   # the worked cascade (specs/video_4th.yaml)
-THD_SETTLE, THD_PERIODS, THD_DIV = 4, 2, 100
+THD_PERIODS, THD_DIV = 2, 100
+# settling before the THD record: the start-up transient of each section decays as
+# exp(-pi fP t / QP), so the record starts once the slowest section's envelope is down to
+# THD_RESIDUE of its start (11.5 time constants: 11 periods of 3 MHz for the notch section,
+# QP1 3.42 at 3.46 MHz). Four periods (before issue 44) left 1.5 % of it in the record:
+# the row read 0.43 / 0.28 / 1.06 % at tt/slow/fast, settled 0.39 / 0.32 / 0.73 %. The row
+# still depends on THD_DIV at fast (0.73 / 0.81 / 0.86 % at T/100, T/200, T/400): the
+# cascade holds a 61-74 MHz tone that a finer step resolves (specs/gaps.yaml, item
+# video4_stability)
+THD_RESIDUE = 1e-5
+THD_SETTLE_MIN = 4
 # THD-vs-input curve (uA peak, plus the hand-analysis limit): at tt in the short form, at
 # every corner in the full form; the short form runs the hand-limit point alone at
 # slow/fast (each transient point costs about 13 s)
@@ -390,13 +400,21 @@ def trim_loop(corners, net, d, tag):
     return {c.name: (trims[c.name], last.get(c.name)) for c in corners}
 
 
+def thd_settle(d, fin: float) -> int:
+    """Whole periods of the tone before the THD record: the slowest section's start-up
+    envelope, time constant QP / (pi fP), down to THD_RESIDUE (at least THD_SETTLE_MIN)."""
+    tau = max(s["qp"] / (math.pi * s["fp"]) for s in d["sections"])
+    return max(THD_SETTLE_MIN, math.ceil(math.log(1 / THD_RESIDUE) * tau * fin))
+
+
 def thd_curve(corners, d, libs, trims, tag, amps_of):
     """THD (%) of the output at FIN_THD versus input peak current, trimmed cascade.
-    amps_of(corner) -> list of input peaks (A). Transient: THD_SETTLE periods to settle
-    (the Q = 3.42 section rings with a time constant of about one period), THD over the
-    next THD_PERIODS, time step T/THD_DIV (the 9th harmonic gets 11 steps per period)."""
+    amps_of(corner) -> list of input peaks (A). Transient: thd_settle periods to settle
+    (the sections' start-up transients down to THD_RESIDUE), THD over the next
+    THD_PERIODS, time step T/THD_DIV (the 9th harmonic gets 11 steps per period)."""
     fin = d["fin_thd"]
-    tstop = (THD_SETTLE + THD_PERIODS) / fin
+    settle = thd_settle(d, fin)
+    tstop = (settle + THD_PERIODS) / fin
     tran = [sim.Analysis(f"tran {1 / fin / THD_DIV:.4g} {tstop:.4g} 0 {1 / fin / THD_DIV:.4g}",
                          ["i(vout)"], "tran")]
     live = [c for c in corners if trims.get(c.name)]
@@ -415,7 +433,7 @@ def thd_curve(corners, d, libs, trims, tag, amps_of):
                 continue
             t = pt["tran"]["time"].real
             y = pt["tran"]["i(vout)"].real
-            yy = ms.resample_uniform(t, y, THD_SETTLE / fin, tstop, 256 * THD_PERIODS)
+            yy = ms.resample_uniform(t, y, settle / fin, tstop, 256 * THD_PERIODS)
             curve.append(ms.thd(yy, THD_PERIODS))
         out[c.name] = (amps, curve)
     return out
@@ -494,6 +512,7 @@ def run(corners, form, fault=None, eccii_override=None, n_mc=None):
             inrange = _trims_ok(t)
             note = f"trims {_fmt_trims(t)}" + ("" if inrange else " (a trim outside k = 0.5..2)")
             M("fp1", c.name, m["fp1"], inrange, note)
+            out[-1].extra = {"trims": dict(t)}      # full precision (its pair reads them)
             M("qp1", c.name, m["qp1"], inrange)
             M("fz1", c.name, m["fz1"], inrange)
             M("fp2", c.name, m["fp2"], inrange)
@@ -620,6 +639,6 @@ def monte_carlo(d, libs, trim, n=None, tag="video4_ok"):
     note = (f"{res['passed']}/{res['n']} runs in spec, each trimmed from the base trims ({_fmt_trims(trim)}), "
             f"95 % CI {res['ci95'][0]:.0f}-{res['ci95'][1]:.0f} %"
             + (f"; out of spec: {fails}" if fails else ""))
-    m = Measurement("video4", "mc_yield", "mc", res["yield_pct"], "%", True, note)
+    m = Measurement("video4", "mc_yield", "mc", res["yield_pct"], "%", True, note, void=res["void"])
     m.extra = {"records": res["records"]}
     return [m]

@@ -33,6 +33,8 @@ pydantic, matplotlib, rich, pytest). No package named in the brief is substitute
 | `evas/heldlimits.py` | `evas limits`: the table, its rules and a run's `spec_table.csv` held against a snapshot of the limits kept outside the product (in CI the case `c-limits`, the last step of `make test`) |
 | `evas/briefcheck.py` | the table, the specs and the corner set held against the brief's own words and the kit's corner libraries (`tests/test_brief.py`) |
 | `evas/check.py`, `evas/blocks/` | checker and per-block bench runners → `reports/spec_table.csv` / `.md` |
+| `evas/pairs.py`, `evas/blocks/*_pairs*.py` | `evas pairs`: the second, independent measurement of every row → `reports/<block>/pairs.csv` |
+| `evas/mcstat.py`, `tests/cases/mc/` | the one reduction of every worst-of-N Monte Carlo row (its sense from the row's limit) and the draw probe that voids a Monte Carlo which draws no mismatch |
 | `evas/met.py`, `specs/met_rows.csv` | the record of every row once met (append only) and `evas met`, which holds a table against it (not in `make test` yet: see "What does not hold") |
 | `evas/size.py` | `evas size`: first cut, refinement, acceptance on the spec's own table → `reports/<spec>/` |
 | `evas/active.py` | the spec a run works for (worked example or user's spec): design, limits and report folders follow it |
@@ -108,6 +110,23 @@ it drew 240 at abd3751, where 7.7 of its 9.3 ns sat at the translinear cell's se
 through the copy MDK, in ECCII+ at tt) or leads that track the conveyor's delay over corners meet them; the
 gate (the two steps and a gaps list that refuses an entry on a met row) waits for that.
 
+**What does not hold: the video cascade is not stable, and its THD has no second
+measurement that agrees** (issue 44). With no input, the worked `video4` cascade holds a
+steady tone at its output, measured on bfbd276's circuit in a transient at a 0.83 ns step:
+64.5 MHz at 4.5 nA at tt, 74.3 MHz at 22.5 nA at fast, none at slow, the same from the
+fifth period to the thirtieth. It is the section core's E1 follower-loop tone
+(`cells/biquad/STABILITY.md`); video4's sections do not carry the biquad's input snubber,
+and with it on both sections the tone falls (to 2.4 nA at tt, 6.2 nA at fast, on bfbd276's
+circuit) but stays. No row sees it: the AC rows linearise about the operating point and
+the THD row's T/100 step damps it, so its fast figure moves with the step, 0.73 / 0.81 /
+0.86 % at T/100, T/200 and T/400 (on bfbd276's circuit, 11 periods settled). The row reads
+0.393 / 0.322 / 0.733 %<!--fig video4.thd@tt video4.thd@slow video4.thd@fast--> at
+tt/slow/fast; its second (`fourier` on a T/200 deck of its own) agrees at tt and slow and
+not at fast, so it is not written as a pair, and both stand in `specs/gaps.yaml`
+(`second_thd`, `video4_stability`). The THD row itself now starts its record once the
+slowest section's start-up has decayed to 1e-5 (11 periods; bfbd276 read after 4 periods,
+1.06 % at fast).
+
 **The table is locked** (`specs/limits.lock`, issue 25): every row with its limit and its
 whole definition (unit, corners, bench, measured quantity, trim state, brief). A change of
 `specs/limits.yaml` alone that loosens, redefines or deletes a locked row is refused by
@@ -175,14 +194,34 @@ decade); the tester's trim sets the codes on these. The locked `f0`, `q` and `*_
 are the fitted biquad coefficients (a biquad times a free second-order parasitic factor,
 `measure.fit_section`), kept and gated beside them. `response_dev`, `hf_peak` and
 `lp_rejection_10f0` hold what the fit hid (the deviation from the spec's ideal biquad over
-f0/10..3 f0, the out-of-band peak to 100 MHz, the LP rejection a decade up). Every eccii
-and biquad row has a second measurement by another bench or method (`evas pairs --block
-B`, `make pairs BLOCK=B`, CI steps `pairs eccii` and `pairs biquad`; `reports/<B>/pairs.csv`
+f0/10..3 f0, the out-of-band peak to 100 MHz, the LP rejection a decade up). Every eccii,
+biquad, sh and video4 row has a second measurement by another bench or method (`evas pairs --block
+B`, `make pairs BLOCK=B`, CI steps `pairs eccii`, `pairs biquad`, `pairs sh` and `pairs video4`; `reports/<B>/pairs.csv`
 with row, second, stated tolerance, method and the error kinds planted: x2, a half, a
 swapped sign or edge, min for max), e.g. the biquad's AC rows against a plain ngspice deck
 of `biquad_top` at the reported codes read by ngspice's own `.meas`; a row without one
 stands in the gaps list as `not_built`, item `second_<parameter>`
 (`tests/test_pairs.py`).
+
+**Monte Carlo rows** (issue 44). A worst-of-N row (`corners: mc`: eccii's `mc_gain_err_*`
+and `mc_mirror_n`, the biquad's `mc_dac_dnl`, the S/H's `mc_sfdr`) is reduced in one place,
+`evas.mcstat`, and the sense comes from the row's own limit: under an upper limit the
+greatest instance, over a lower one the least, in a range the one nearest an end; the row
+keeps the seed of that instance and of the best one. `tests/test_mcstat.py` feeds each
+block's row builder unequal instances in both orders, so a `max` written for a `min`
+fails there. A Monte Carlo whose instances are not different circuits fails its row as
+`void` with the cause, never a pass: (1) instances whose figures differ by no more than
+1e-4 of the row's limit window, and (2) the draw probe (`tests/cases/mc/probe.cir.j2`, run
+at the Monte Carlo corner with the row's own seeds through the same runner): two identical
+diode-connected lv NMOS, two lv PMOS (W = L = 1 um, 1 uA) and two rppd, whose difference
+within one instance is mismatch alone. Over the 40 seeds sd(dVgs) must read 0.605..1.438 x the
+kit's own sqrt(2) x delvto_mm / sqrt(W L) (read from `sg13g2_moslv_mismatch.lib`; the
+band is the chi-square one of the seeds' count, but for 1e-4 on either side); each
+Monte Carlo row keeps the reading (`draw_probe` in `build/check/<block>-short.json`), and
+at the seeds of CI it reads within a few hundredths of 1 for both types. The nominal sections, the
+process (`_stat`) sections or one seed drawn forty times read 0.00 mV and void every
+Monte Carlo row and `evas yield`/`make yield` (exit 1). The yield rows (`mc_yield`) are
+counts of instances judged against their rows (`evas.yieldmc.judge`).
 
 ## Commands
 
@@ -195,7 +234,7 @@ evas check --spec SPEC [--held-by-gaps]   # the block sized for SPEC against SPE
 evas limits --snapshot FILE [--table T]   # make limits: the table, its rules and T held against a snapshot of the limits (in CI the case c-limits); exit 1 on a row absent, loosened or of another unit or corner set, 2 on bad input
 evas met [--rows FILE ...] [--table T] [--record]   # make met: the table against every row once met (specs/met_rows.csv); exit 1 on a met row missed, 2 on bad input; --record appends newly passing rows
 evas figures [--readme FILE ...] [--reports [--since STAMP]]   # make figures: README figures against the files a run wrote; committed reports against this run; exit 1 on a difference, 2 on bad input
-evas pairs --block B        # second measurement of every figure of B (eccii, biquad) -> reports/B/pairs.csv; exit 1 if a pair disagrees
+evas pairs --block B        # second measurement of every figure of B (eccii, biquad, sh, video4) -> reports/B/pairs.csv; exit 1 if a pair disagrees
 evas yield --block B -n N   # exit 1 below the block's yield limit; resumes saved runs, re-runs failed ones
 evas size SPEC [--no-refine | --first-cut] [--held-by-gaps]   # make size [SPEC=...]; exit 0 only when accepted
 evas signoff-spec SPEC      # make signoff SPEC=...: layout, DRC, LVS, extraction, post-layout rows of the sized section
@@ -337,8 +376,8 @@ instances failed so, and mc_sfdr read "sim failed" where it reads 60.9 dB with t
 | `eccii` | in CI, every row paired | second measurements of all 15 rows agree (15<!--fig pairs:eccii:agree--> of 15<!--fig pairs:eccii:rows--> in `reports/eccii/pairs.csv`: AC against DC slopes, ngspice `fourier` against the FFT, a step's spectrum against the AC bandwidth, the worst MC seed drawn again); X driver and its copy cascoded; every row passes at tt/slow/fast; **the brief's 5 % under mismatch is held at k = 0.5, 1 and 2 (issue 25) and fails at all three: 5.43 / 5.12 / 7.14 %<!--fig eccii.mc_gain_err_k0p5@mc eccii.mc_gain_err_k1@mc eccii.mc_gain_err_k2@mc--> worst of 40 (the instances of seeds 12345..12384, the first 40 of `make yield`), in `specs/gaps.yaml`** with the longer-cascode fix measured at k = 1 at 9405be5 (4.10 %) and not kept for its area (section 0.345 mm2 at 9405be5) |
 | `biquad` | block, in CI | **read at the pins (issue 27)**: the tester trims the figures a user reads without a model (`f0_read` 1.000 / 0.998 / 1.001 MHz<!--fig biquad.f0_read@tt biquad.f0_read@slow biquad.f0_read@fast--> at tt/slow/fast, `q_read` 0.709 / 0.708 / 0.707<!--fig biquad.q_read@tt biquad.q_read@slow biquad.q_read@fast-->); the locked fitted rows stay gated beside them and fail: the response carries a parasitic pair (6.1 MHz Q 3.0 at tt, measured at 5ccc954) from the phase-lead elements, so the fitted f0 sits above the read one (f0 1.039 MHz<!--fig biquad.f0@tt--> at tt, f0_pex, mc_yield 0 %<!--fig biquad.mc_yield@mc-->, q_tune_min at slow), and the rows that show what the fit hid fail too: response_dev 2.66 / 3.81 / 1.88 dB<!--fig biquad.response_dev@tt biquad.response_dev@slow biquad.response_dev@fast--> (limit 2.0), hf_peak 11.2 / 10.7 / 14.4 dB<!--fig biquad.hf_peak@tt biquad.hf_peak@slow biquad.hf_peak@fast--> (HP, limit 1), lp_rejection_10f0 24.2 / 20.3 / 28.4 dB<!--fig biquad.lp_rejection_10f0@tt biquad.lp_rejection_10f0@slow biquad.lp_rejection_10f0@fast--> (limit 34); all in `specs/gaps.yaml` with three measured attempts. Every row has a second measurement in `reports/biquad/pairs.csv` (71<!--fig pairs:biquad:agree--> of 71<!--fig pairs:biquad:rows--> pairs agree) but six (not_built `second_*`). The section as a block (issue 16, part): one 10 uA reference `iref`, on-chip bias tree, seven 9-bit coded current DACs (k = code/160), the common-mode buffer (vcm = vdd/2, `cells/vcmbuf`), outputs into 1 kOhm loads, an input snubber (5 kOhm + 5 pF) that stopped E1's oscillation (57-88 MHz at b8e9887; `cells/biquad/STABILITY.md`); the tester's trim (`evas/blocks/biquad_bias.py`) finds the codes from the response alone at each corner, on the extracted core and on every MC instance, and every row is read in that one state. Not met (in `specs/gaps.yaml`): w0_equal_rc at fast, q_kb0_eq7 at slow (7.22 %<!--fig biquad.q_kb0_eq7@slow-->: the f0 trim moves the integrators' k and delay), the DACs' mismatch DNL (3.41 LSB<!--fig biquad.mc_dac_dnl@mc-->), dynamic range (41.6 dB<!--fig biquad.dr_lp@tt--> against 60 at tt: conveyor flicker noise), vcm_coeff_shift (buffer Zout) |
 | biquad layout | core: layout check pass, DRC 0 with antenna, LVS match; block: 630<!--fig gaps:biquad_top.drc--> antenna markers, layout check 11<!--fig gaps:biquad_top.layout_check--> problems, LVS match, 0.845 mm2<!--fig biquad.area@tt--> | `make signoff BLOCK=biquad` (in `make test`): the core's layout check, full DRC with antenna (every rule category of the deck), LVS, PEX and post-layout rows (the extracted core inside the schematic block, same tester trim). `make block-signoff` (in `make test` since issue 26): bias tree and DAC cells alone and the whole block, layout check, DRC and LVS against the block without its buffer (vcmbuf not drawn yet); what fails stands in `specs/gaps.yaml` with the count the gate must read (the sign-off step fails on another count): antenna markers on Metal3..TopMetal2, groups of the bias tree off-centre, groups of biasgen and the DACs under no shield. The `area` row reads the bounding box of the whole block `biquad_top`: 0.845 mm2<!--fig biquad.area@tt--> is far over the brief's 0.25 mm2 (the DACs 0.226 mm2 of it at b8e9887): segmented DACs and a two-row floorplan are the way back (`cells/biquad/README.md`) |
-| `video4` | done, in CI | both sections are the biquad's compensated section, trims kb0/kb1/ka0 per section, a passive inter-section lag (RM 15 k rppd, CM 1.33 pF cmim, pole at 8 MHz) cancels the conveyors' high-frequency rise; every row passes (`reports/spec_table.csv`): response_dev 0.16 / 0.25 / 0.14 dB<!--fig video4.response_dev@tt video4.response_dev@slow video4.response_dev@fast-->, MC yield 100 %<!--fig video4.mc_yield@mc-->; H = 0.513 recomputed (printed 2) (`cells/video4/README.md`) |
-| `sh` | done, in CI | bottom-plate sampling, inverter clock chain (no NAND latch), every device on an internal supply vddi (rppd + diode clamp); the hold capacitor is drawn for the noise row at the worst corner (1.210 pF at c65e92d), which holds the brief's 64 uV at every corner (58.9 / 61.8 / 54.4 uV<!--fig sh.noise@tt sh.noise@slow sh.noise@fast-->); SFDR 69.1 / 65.8 / 71.1 dB<!--fig sh.sfdr@tt sh.sfdr@slow sh.sfdr@fast-->, MC worst 66.8 dB<!--fig sh.mc_sfdr@mc-->, pedestal 0.091 / 0.105 / 0.165 mV<!--fig sh.pedestal@tt sh.pedestal@slow sh.pedestal@fast-->; `vgs_max` is the raw worst \|Vgs\|/\|Vgd\|/\|Vds\|: 1.200 / 1.110 / 1.320 V<!--fig sh.vgs_max@tt sh.vgs_max@slow sh.vgs_max@fast--> at tt/slow/fast, the fast figure being the external clock across the first inverter's gate (next 1.317 V, XID1N gd, and inside the bootstrap 1.302 V, XMP3 gd, at 74fa662): it meets 1.32 V by equality, a risk (`cells/sh/README.md`) |
+| `video4` | in CI, every row paired but `thd` | second measurements (`reports/video4/pairs.csv`: 28<!--fig pairs:video4:agree--> of 28<!--fig pairs:video4:rows--> agree; a plain deck of its own at the table's trims, 200 points a decade, the row's fits on it, a DC sweep for the gain, a complex quadratic at the notch, the supply from a transient, the yield recounted and its nearest instance drawn again); `thd` has none that agrees and the cascade holds a 64-74 MHz tone at tt and fast (bfbd276; "What does not hold", `specs/gaps.yaml`); both sections are the biquad's compensated section, trims kb0/kb1/ka0 per section, a passive inter-section lag (RM 15 k rppd, CM 1.33 pF cmim, pole at 8 MHz) cancels the conveyors' high-frequency rise; every row passes (`reports/spec_table.csv`): response_dev 0.16 / 0.25 / 0.14 dB<!--fig video4.response_dev@tt video4.response_dev@slow video4.response_dev@fast-->, MC yield 100 %<!--fig video4.mc_yield@mc-->; H = 0.513 recomputed (printed 2) (`cells/video4/README.md`) |
+| `sh` | in CI, every row paired | second measurements of all rows agree (23<!--fig pairs:sh:agree--> of 23<!--fig pairs:sh:rows--> in `reports/sh/pairs.csv`: a clocked deck of its own with the held value averaged over the hold phase and a sine fit for the SFDR, the worst and best Monte Carlo seeds drawn again, an AC impedance in a static track state for Ron, ngspice's own noise total and `meas` for the device stress, a staircase for pedestal and droop); bottom-plate sampling, inverter clock chain (no NAND latch), every device on an internal supply vddi (rppd + diode clamp); the hold capacitor is drawn for the noise row at the worst corner (1.210 pF at c65e92d), which holds the brief's 64 uV at every corner (58.9 / 61.8 / 54.4 uV<!--fig sh.noise@tt sh.noise@slow sh.noise@fast-->); SFDR 69.1 / 65.8 / 71.1 dB<!--fig sh.sfdr@tt sh.sfdr@slow sh.sfdr@fast-->, MC worst 66.8 dB<!--fig sh.mc_sfdr@mc-->, pedestal 0.091 / 0.105 / 0.165 mV<!--fig sh.pedestal@tt sh.pedestal@slow sh.pedestal@fast-->; `vgs_max` is the raw worst \|Vgs\|/\|Vgd\|/\|Vds\|: 1.200 / 1.110 / 1.320 V<!--fig sh.vgs_max@tt sh.vgs_max@slow sh.vgs_max@fast--> at tt/slow/fast, the fast figure being the external clock across the first inverter's gate (next 1.317 V, XID1N gd, and inside the bootstrap 1.302 V, XMP3 gd, at 74fa662): it meets 1.32 V by equality, a risk (`cells/sh/README.md`) |
 | views | done | Verilog-A (OpenVAF), xschem of every block (`make views`), LEF (Magic), datasheets (`make datasheet`) |
 | faults | `make faults` | n = 1 (eccii; biquad planted in biquad_top and read through the tester's trim: the raw `lp_gain_untrimmed` 0.499<!--fig faults:n1_biquad:biquad.lp_gain_untrimmed@tt--> fails, the trim hides it in `lp_gain` 0.999 but runs the HP-gain code to its rail, 511<!--fig faults:n1_biquad:biquad.ka2_code@tt-->), no bootstrap (sh), open R5 (LVS, and `q_pex` 16.2<!--fig faults:open_r5:biquad.q_pex@tt--> through the tester's trim on the extracted core inside the block), poly spacing, narrow mirror unit, shorted nets: 7<!--fig faults:caught--> of 7<!--fig faults:planted--> caught; matrix in `reports/faults.md` |
 
@@ -346,9 +385,9 @@ instances failed so, and mc_sfdr read "sim failed" where it reads 60.9 dB with t
 c-range, issue 43), the checker on `mirror` and `biquad` (tt/slow/fast
 with the 40-run Monte Carlo; the section's post-layout rows are kept for the sign-off
 step), then two lanes side by side (`evas.steps`, `lane|step`): *sim* -- the checks of
-`sh` and `video4`, `evas size --no-refine` of the first of the `SIZE_EXAMPLES`, then every
+`sh` and `video4` and their second measurements (`pairs sh`, `pairs video4`), `evas size --no-refine` of the first of the `SIZE_EXAMPLES`, then every
 test (`pytest -n $(nproc)`, nothing deselected: the summary says `deselected: 0`) -- and
-*rest* -- the `eccii` check, the sign-off of the section (`make signoff BLOCK=biquad`:
+*rest* -- the `eccii` check, `pairs eccii` and `pairs biquad`, the sign-off of the section (`make signoff BLOCK=biquad`:
 layout check, full DRC with antenna, LVS, extraction, post-layout rows), the block
 sign-off (`make block-signoff`: biasgen, idac and biquad_top, layout check, DRC, LVS;
 failing gates held by the gaps list with their counts), `make faults`, and the other

@@ -138,17 +138,23 @@ fz1 σ 0.01 %, fp2 σ 0.04 %, dc_gain σ 0.01 %; trims 0.90–1.37; response_dev
 (not a Monte Carlo row), notch 32–45 dB.
 
 **THD vs input** (tt, 1.2 V, 3 MHz, output current; `reports/video4/thd_curve.csv`, drawn
-by the full form, `make corners BLOCK=video4`; since issue 26 the short form of CI and
-`evas size` measures only the row's point at each corner):
-0.27 % at 2 µApp, 0.36 % at 4, 0.43 % at 5.85 (hand limit 0.5·IA/QP1 = 2.92 µA peak),
-0.57 % at 8, then 6.5 % at 10 µApp: THD crosses **2 % at about 9.0 µApp** (log
-interpolation between 8 and 10 µApp). Above that the class-A X stages clip (the notch
-section's internal nodes carry QP1 ≈ 3.4 times the input against IA = 20 µA), and the
-curve is no longer monotonic (10.1 % at 12, 7.0 % at 16 µApp, 2-period record). The paper's
+by the full form, `make corners BLOCK=video4`, again in issue 44; since issue 26 the short
+form of CI and `evas size` measures only the row's point at each corner):
+0.020 % at 2 µApp, 0.27 % at 4, 0.39 % at 5.85 (hand limit 0.5·IA/QP1 = 2.92 µA peak),
+0.53 % at 8, then 3.9 % at 10 µApp: THD crosses **2 % at about 9.3 µApp** (log
+interpolation between 8 and 10 µApp; slow 10.8, fast 7.0, sf 9.1, fs 9.2 µApp). Above
+that the class-A X stages clip (the notch section's internal nodes carry QP1 ≈ 3.4 times
+the input against IA = 20 µA): 4.6 % at 12, 5.8 % at 16, 9.2 % at 32 µApp. The paper's
 "< 2 % below 120 µApp" is at ±1.5 V with its own, larger bias currents; here the limit
 scales with IA (k and w0 are set by ratios, so IA can be raised at the cost of supply).
-THD record: 4 periods to settle, 2 measured, step T/100; the floor of this record (startup
-ringing of the Q = 3.4 section) is about 0.15–0.3 % at 1–2 µApp.
+THD record (issue 44): 11 periods to settle (the notch section's start-up envelope,
+time constant QP1/(π fP1), down to 1e-5: `video4.thd_settle`), 2 measured, step T/100.
+Before issue 44 the record started after 4 periods, with 1.5 % of the start-up still in
+it: the floor then read 0.27 % at 2 µApp (now 0.020 %) and the fast row 1.06 % (now 0.73 %).
+At fast the figure still moves with the step (0.73 / 0.81 / 0.86 % at T/100, T/200,
+T/400): the cascade holds a 74 MHz tone there (64.5 MHz at tt), the E1 follower-loop tone
+of `cells/biquad/STABILITY.md`, which these sections carry without the biquad's snubber
+(README "What does not hold"; `specs/gaps.yaml`, video4_stability and second_thd).
 
 ## History: response_dev at slow was 1.61 dB before the lag
 

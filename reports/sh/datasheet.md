@@ -14,15 +14,15 @@ min/typ/max over the measured corners (typ = tt); the brief's figure and the lim
 
 | parameter | unit | min | typ (tt) | max | corners | limit | brief | status | definition | second |
 |---|---|---|---|---|---|---|---|---|---|---|
-| sfdr | dB | 65.77 | 69.07 | 71.15 | tt, slow, fast | >= 60 dB | SFDR of at least 60 dB near Nyquist | pass | SFDR of v(vout)-v(voutb) held samples, coherent FFT, fin = 127/256 fs |  |
-| ron_max | Ohm | 52.26 | 70.05 | 105.9 | tt, slow, fast | <= 300 Ohm | - | pass | largest switch Ron over the input range (DC) |  |
-| ron_flatness |  | 1.186 | 1.219 | 1.264 | tt, slow, fast | <= 1.3 | - | pass | max/min switch Ron over the input range (DC) |  |
-| pedestal | mV | 0.0906 | 0.0906 | 0.1647 | tt, slow, fast | <= 2 mV | - | pass | max - min over input levels of the held error v(vout)-v(voutb) - vin (DC levels, transient) |  |
-| droop | mV | 0.04288 | 0.06982 | 0.09762 | tt, slow, fast | <= 0.3 mV | - | pass | largest change of the held value from 0.56 T to 0.95 T |  |
-| noise | uV | 54.36 | 58.91 | 61.78 | tt, slow, fast | <= 64 uV | 1 pF hold gives 64 uV rms kT/C noise | pass | rms noise of v(vout,voutb) from .noise over the sampling bandwidth |  |
-| trnoise_agreement | % | 13.53 | 13.53 | 13.53 | tt | <= 20 % | trnoise sized from .noise | pass | /rms of trnoise held samples / .noise rms - 1/ |  |
-| vgs_max | V | 1.11 | 1.2 | 1.32 | tt, slow, fast | <= 1.32 V | - | pass | raw worst transient /Vgs/, /Vgd/, /Vds/ of every device over the sine and DC-extreme runs (10 ps steps), no subtraction |  |
-| mc_sfdr | dB | 66.81 | – | 66.81 | mc | >= 60 dB | SFDR of at least 60 dB | pass | worst SFDR of the 40 fixed-seed mismatch runs at 1.08 V (fin = 31/64 fs) |  |
+| sfdr | dB | 65.77 | 69.07 | 71.15 | tt, slow, fast | >= 60 dB | SFDR of at least 60 dB near Nyquist | pass | SFDR of v(vout)-v(voutb) held samples, coherent FFT, fin = 127/256 fs | 70.2605 (agrees, tol 1.5): pairs_clocked sine N=256 M=127, method=gear reltol=1e-4, tmax 0.25 ns, raw points: held = mean over 0.75..0.97 T, least-squares sine fit + DFT of the residual; swapped edge (track 0.25..0.47 T) 72.41 dB |
+| ron_max | Ohm | 52.26 | 70.05 | 105.9 | tt, slow, fast | <= 300 Ohm | - | pass | largest switch Ron over the input range (DC) | 70.0499 (agrees, tol 0.6): pairs_static: CB's charge in track from a transient of its own (V(tp)-V(bp), mean 105..155 ns, 1.0020 V at vcm), as a DC source across CB; Ron = Re v(vout) for 1 A AC into vout at 10000 Hz, vin ideal, 13 levels |
+| ron_flatness |  | 1.186 | 1.219 | 1.264 | tt, slow, fast | <= 1.3 | - | pass | max/min switch Ron over the input range (DC) | 1.21858 (agrees, tol 0.0026): pairs_static: CB's charge in track from a transient of its own (V(tp)-V(bp), mean 105..155 ns, 1.0020 V at vcm), as a DC source across CB; Ron = Re v(vout) for 1 A AC into vout at 10000 Hz, vin ideal, 13 levels; max/min |
+| pedestal | mV | 0.0906 | 0.0906 | 0.1647 | tt, slow, fast | <= 2 mV | - | pass | max - min over input levels of the held error v(vout)-v(voutb) - vin (DC levels, transient) | 0.0858802 (agrees, tol 0.01): pairs_clocked staircase of 7 levels x 4 periods, method=gear reltol=1e-5, tmax 0.1 ns, raw points, last two periods of each level: held error = mean over 0.75..0.97 T - level, max - min |
+| droop | mV | 0.04288 | 0.06982 | 0.09762 | tt, slow, fast | <= 0.3 mV | - | pass | largest change of the held value from 0.56 T to 0.95 T | 0.0700026 (agrees, tol 0.006): pairs_clocked staircase of 7 levels x 4 periods, method=gear reltol=1e-5, tmax 0.1 ns, raw points, last two periods of each level: /h(0.95 T) - h(0.56 T)/, each h a least-squares quadratic over +-0.005 T; largest (least 0.0687 mV) |
+| noise | uV | 54.36 | 58.91 | 61.78 | tt, slow, fast | <= 64 uV | 1 pF hold gives 64 uV rms kT/C noise | pass | rms noise of v(vout,voutb) from .noise over the sampling bandwidth | 58.8901 (agrees, tol 0.32): pairs_static .noise v(vout,voutb) dec 100 1e3 1e11 in that track state at vcm (the source resistance in series), integrated by ngspice (onoise_total); kT/C of the drawn hold 58.5 uV |
+| trnoise_agreement | % | 13.53 | 13.53 | 13.53 | tt | <= 20 % | trnoise sized from .noise | pass | /rms of trnoise held samples / .noise rms - 1/ | 13.5858 (agrees, tol 0.4): pairs_clocked trnoise: the row's seeded record (numpy PCG64 seed 12345, 128 held samples) sized from pairs_static's own .noise (dec 100 1e3 1e11, ngspice total; ENBW x sinc^4 0.640 GHz: e_n 2.328 nV/rtHz, NA 116.7 uV), method=gear reltol=1e-4, no interp, held = mean over 0.75..0.97 T; rms 50.9 uV (raw 53.1, quiet run 15.0) against 58.9 uV; the same record as the row's, so the pair checks the computation, not the record's 6 % scatter |
+| vgs_max | V | 1.11 | 1.2 | 1.32 | tt, slow, fast | <= 1.32 V | - | pass | raw worst transient /Vgs/, /Vgd/, /Vds/ of every device over the sine and DC-extreme runs (10 ps steps), no subtraction | 1.2 (agrees, tol 0.0132): pairs_clocked sine and the two DC extremes, tran step 15 ps, ngspice meas tran MAX/MIN of every device's Vgs, Vgd, Vds over T..2T; worst XID1N:gs |
+| mc_sfdr | dB | 66.81 | – | 66.81 | mc | >= 60 dB | SFDR of at least 60 dB | pass | worst SFDR of the 40 fixed-seed mismatch runs at 1.08 V (fin = 31/64 fs) | 67.4596 (agrees, tol 1.5): pairs_clocked sine N=64 M=31 on mc_mm (mismatch, 1.08 V), method=gear reltol=1e-4, held mean 0.75..0.97 T, sine fit; the row's worst and best instance drawn again by seed (all 40 exceed 2 min on 2 processes): seed 12362 (the row's worst) 67.46 dB, seed 12365 (the row's best) 68.10 dB; least taken |
 
 ## Figures
 

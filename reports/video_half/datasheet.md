@@ -14,17 +14,17 @@ min/typ/max over the measured corners (typ = tt); the brief's figure and the lim
 
 | parameter | unit | min | typ (tt) | max | corners | limit | brief | status | definition | second |
 |---|---|---|---|---|---|---|---|---|---|---|
-| fp1 | MHz | 1.73 | 1.73 | 1.73 | tt, slow, fast | 1.68 .. 1.78 MHz | fP1 1.73 MHz (spec) | pass | fP1 fitted to the cascade AC response |  |
-| qp1 |  | 3.418 | 3.42 | 3.421 | tt, slow, fast | 3.08 .. 3.76 | QP1 3.42 (spec) | pass | QP1 fitted |  |
-| fz1 | MHz | 2.415 | 2.415 | 2.415 | tt, slow, fast | 2.34 .. 2.49 MHz | fZ1 2.415 MHz (spec) | pass | notch frequency fZ1 |  |
-| fp2 | MHz | 1.325 | 1.325 | 1.325 | tt, slow, fast | 1.29 .. 1.36 MHz | fP2 1.325 MHz (spec) | pass | fP2 fitted |  |
-| qp2 |  | 0.6749 | 0.675 | 0.675 | tt, slow, fast | 0.608 .. 0.743 | QP2 0.675 (spec) | pass | QP2 fitted |  |
-| dc_gain |  | 1 | 1 | 1 | tt, slow, fast | 0.9 .. 1.1 | DC gain 1, H recomputed from poles and zeros (spec) | pass | /H/ at the lowest frequency |  |
-| response_dev | dB | 0.09208 | 0.3786 | 0.6803 | tt, slow, fast | <= 1 dB | good agreement with the ideal response | pass | worst /dB deviation/ from the ideal cascade over 0-3 MHz |  |
-| notch_depth | dB | 37.58 | 52.03 | 52.03 | tt, slow, fast | >= 25 dB | - | pass | depth at fZ1 below DC, dB |  |
-| thd | % | 0.164 | 0.2611 | 0.6634 | tt, slow, fast | <= 2 % | THD < 2 % below 120 uApp (paper, +-1.5 V) | pass | THD of the output current at 3 MHz at the hand-analysis largest input |  |
-| supply_current | uA | 2492 | 2530 | 2597 | tt, slow, fast | <= 4000 uA | each conveyor at most 250 uA (spec) | pass | supply current of both sections with bench bias sources (op) |  |
-| mc_yield | % | 100 | – | 100 | mc | >= 90 % | Monte Carlo yield at the 1.08 V floor | pass | share of 40 fixed-seed mismatch runs at 1.08 V in spec |  |
+| fp1 | MHz | 1.73 | 1.73 | 1.73 | tt, slow, fast | 1.68 .. 1.78 MHz | fP1 1.73 MHz (spec) | pass | fP1 fitted to the cascade AC response | none yet (specs/gaps.yaml) |
+| qp1 |  | 3.418 | 3.42 | 3.421 | tt, slow, fast | 3.08 .. 3.76 | QP1 3.42 (spec) | pass | QP1 fitted | none yet (specs/gaps.yaml) |
+| fz1 | MHz | 2.415 | 2.415 | 2.415 | tt, slow, fast | 2.34 .. 2.49 MHz | fZ1 2.415 MHz (spec) | pass | notch frequency fZ1 | none yet (specs/gaps.yaml) |
+| fp2 | MHz | 1.325 | 1.325 | 1.325 | tt, slow, fast | 1.29 .. 1.36 MHz | fP2 1.325 MHz (spec) | pass | fP2 fitted | none yet (specs/gaps.yaml) |
+| qp2 |  | 0.6749 | 0.675 | 0.675 | tt, slow, fast | 0.608 .. 0.743 | QP2 0.675 (spec) | pass | QP2 fitted | none yet (specs/gaps.yaml) |
+| dc_gain |  | 1 | 1 | 1 | tt, slow, fast | 0.9 .. 1.1 | DC gain 1, H recomputed from poles and zeros (spec) | pass | /H/ at the lowest frequency | none yet (specs/gaps.yaml) |
+| response_dev | dB | 0.09208 | 0.3786 | 0.6803 | tt, slow, fast | <= 1 dB | good agreement with the ideal response | pass | worst /dB deviation/ from the ideal cascade over 0-3 MHz | none yet (specs/gaps.yaml) |
+| notch_depth | dB | 37.58 | 52.03 | 52.03 | tt, slow, fast | >= 25 dB | - | pass | depth at fZ1 below DC, dB | none yet (specs/gaps.yaml) |
+| thd | % | 0.1068 | 0.128 | 0.4257 | tt, slow, fast | <= 2 % | THD < 2 % below 120 uApp (paper, +-1.5 V) | pass | THD of the output current at 3 MHz at the hand-analysis largest input | none yet (specs/gaps.yaml) |
+| supply_current | uA | 2492 | 2530 | 2597 | tt, slow, fast | <= 4000 uA | each conveyor at most 250 uA (spec) | pass | supply current of both sections with bench bias sources (op) | none yet (specs/gaps.yaml) |
+| mc_yield | % | 100 | – | 100 | mc | >= 90 % | Monte Carlo yield at the 1.08 V floor | pass | share of 40 fixed-seed mismatch runs at 1.08 V in spec | none yet (specs/gaps.yaml) |
 
 ## Figures
 
