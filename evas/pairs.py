@@ -105,6 +105,21 @@ def standard_plants(value: float, signed: bool = False, **extra) -> dict:
     return p
 
 
+def run_jobs(jobs: dict, workers: int, order=None) -> dict:
+    """Run the second benches {key: fn() -> readings} on `workers` threads (each runs its
+    own ngspice): {key: readings, or {"error": ...} where a bench raised (a failed bench is
+    a failed pair, never a pass)}. `order`: the keys in the order they start."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    def one(key):
+        try:
+            return key, jobs[key]()
+        except Exception as e:          # noqa: BLE001 - a failed bench is a failed pair
+            return key, dict(error=f"{type(e).__name__}: {e}")
+    with ThreadPoolExecutor(max(1, workers)) as ex:
+        return dict(ex.map(one, list(order if order is not None else jobs)))
+
+
 def pairs_path(block: str) -> Path:
     return active.reports_dir(block) / "pairs.csv"
 

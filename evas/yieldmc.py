@@ -49,6 +49,8 @@ def yield_limit(block: str) -> tuple[float, str]:
 
 
 def _load_store(store) -> dict:
+    """{seed: record} of a run store (a later line replaces an earlier one; a line cut by an
+    interrupt is skipped); {} where there is none."""
     done = {}
     if store.exists():
         for line in store.read_text().splitlines():
@@ -60,10 +62,22 @@ def _load_store(store) -> dict:
     return done
 
 
+def store_path(block: str, seed0: int | None = None, tag: str = "yield"):
+    """The run store of a block's Monte Carlo (`tag` "check" for the check's own runs)."""
+    seed0 = cs.monte_carlo()["seed"] if seed0 is None else seed0
+    return BUILD / "yield" / (block + active.build_tag()) / f"{tag}_runs_{seed0}.jsonl"
+
+
+def kept_runs(block: str, tag: str = "check", seed0: int | None = None) -> tuple[dict, object]:
+    """({seed: record}, store path) of the runs a block's Monte Carlo kept ({} if none)."""
+    store = store_path(block, seed0, tag)
+    return _load_store(store), store
+
+
 def saved(block: str, n: int, seed0: int | None = None, tag: str = "yield") -> int:
     """How many of the n runs are saved (simulated, ok or not) in the store."""
     seed0 = cs.monte_carlo()["seed"] if seed0 is None else seed0
-    done = _load_store(BUILD / "yield" / (block + active.build_tag()) / f"{tag}_runs_{seed0}.jsonl")
+    done = _load_store(store_path(block, seed0, tag))
     return sum(1 for i in range(n) if seed0 + i in done)
 
 
@@ -75,7 +89,7 @@ def run(block: str, n: int, seed0: int | None = None, chunk: int = 5, executor=N
     crashed) are run once more, in chunks of one; a run that fails again stays failed."""
     mod = importlib.import_module(f"evas.blocks.{block}")
     seed0 = cs.monte_carlo()["seed"] if seed0 is None else seed0
-    store = BUILD / "yield" / (block + active.build_tag()) / f"{tag}_runs_{seed0}.jsonl"
+    store = store_path(block, seed0, tag)
     store.parent.mkdir(parents=True, exist_ok=True)
     if not resume and store.exists():
         store.unlink()

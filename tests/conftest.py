@@ -132,3 +132,40 @@ def run_validate(tmp_path, capsys, data):
     assert sorted(tmp_path.rglob("*")) == before, "evas validate wrote a file"
     out = capsys.readouterr()
     return code, out.out, out.err
+
+
+def fourier_text(mags, vector: str = "i(vzp)", f: float = 1e6, grid: int = 200,
+                 phase_step: float = 0.0) -> str:
+    """An ngspice `fourier` table as ngspice 45 prints it, of harmonic magnitudes `mags`
+    (index 0 the DC term) at multiples of f, phase phase_step x the index: the input of
+    the second benches' fourier readers (tests/test_pairs_*.py)."""
+    import math
+    rows = "\n".join(f" {i}       {i * f:<17g} {m:<17.11g} {phase_step * i:<17g} {m / mags[1]:<17.11g} 0"
+                     for i, m in enumerate(mags))
+    thd = 100 * math.sqrt(sum(m * m for m in mags[2:])) / mags[1]
+    return (f"\nFourier analysis for {vector}:\n"
+            f"  No. Harmonics: {len(mags)}, THD: {thd:.6g} %, Gridsize: {grid}, Interpolation Degree: 1\n\n"
+            "Harmonic Frequency         Magnitude         Phase             Norm. Mag         Norm. Phase\n"
+            "-------- ---------         ---------         -----             ---------         -----------\n"
+            f"{rows}\n\n")
+
+
+def pair_gate(block: str, frac: dict):
+    """(tol, agrees, inside_outside) of a block's pairs (evas.pairs), its FRAC table:
+    tol(param, row); agrees(param, row, second, corner); inside_outside(param, row, measure,
+    corner): measure(truth) -> the value the method reads from synthetic data whose true
+    figure is `truth` agrees with the row at row +- 0.9 tol and not at +- 1.1 tol."""
+    from evas import pairs
+
+    def tol(param, row):
+        return pairs.tolerance(block, param, row, frac[param])
+
+    def agrees(param, row, second, corner="tt"):
+        return pairs.Pair(block, param, corner, row, second, tol(param, row)).agrees()
+
+    def inside_outside(param, row, measure, corner="tt"):
+        t = tol(param, row)
+        for s in (1, -1):
+            assert agrees(param, row, measure(row + s * 0.9 * t), corner), (param, s, "inside")
+            assert not agrees(param, row, measure(row + s * 1.1 * t), corner), (param, s, "outside")
+    return tol, agrees, inside_outside

@@ -252,3 +252,17 @@ def test_the_probe_reads_the_kits_mismatch_at_the_mc_corner_and_none_elsewhere()
     # one draw for every instance (the same seed forty times)
     ok, note = mcstat.draw_check(cs.mc_corner(), [seeds[0]] * len(seeds))
     assert not ok, note
+
+
+def test_the_yield_report_writes_min_and_max_in_both_orders(tmp_path, monkeypatch):
+    """`make yield`'s report (reports/<block>/yield.md): the min and max columns of a
+    figure fed two unequal instances, in both orders."""
+    monkeypatch.delenv("EVAS_SPEC", raising=False)
+    monkeypatch.setenv("EVAS_REPORTS_DIR", str(tmp_path / "reports"))
+    for vals in ([66.81, 70.48], [70.48, 66.81]):
+        recs = [dict(seed=s, ok=True, sfdr=v) for s, v in zip(SEEDS, vals)]
+        res = dict(block="sh", n=2, passed=2, yield_pct=100.0, ci95=(34.2, 100.0), records=recs, void="")
+        md = open(yieldmc.report(res)).read()
+        line = next(l for l in md.splitlines() if l.startswith("| sfdr |"))
+        cells = [c.strip() for c in line.split("|")[1:-1]]
+        assert cells[4] == "66.81" and cells[5] == "70.48", line

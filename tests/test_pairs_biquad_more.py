@@ -79,37 +79,14 @@ def test_pair_agrees_and_every_planted_error_disagrees(biquad_pairs, parameter):
 
 
 # ---------------------------------------------------------------- (b) measurement functions
-def _tol(param, row):
-    return pairs.tolerance("biquad", param, row, PM.FRAC[param])
+from conftest import pair_gate  # noqa: E402
 
-
-def _agrees(param, row, second, corner="tt"):
-    return pairs.Pair("biquad", param, corner, row, second, _tol(param, row)).agrees()
-
-
-def _inside_outside(param, row, measure, corner="tt"):
-    """measure(truth) -> the value the method reads from synthetic data whose true figure is
-    `truth`: agrees with the row at row +- 0.9 tol, disagrees at +- 1.1 tol."""
-    tol = _tol(param, row)
-    for s in (1, -1):
-        assert _agrees(param, row, measure(row + s * 0.9 * tol), corner), (param, s, "inside")
-        assert not _agrees(param, row, measure(row + s * 1.1 * tol), corner), (param, s, "outside")
-
-
-FOUR_TEXT = """Fourier analysis for v(llp,vcm):
-  No. Harmonics: 10, THD: {thd:.6g} %, Gridsize: 2048, Interpolation Degree: 1
-
-Harmonic Frequency         Magnitude         Phase             Norm. Mag         Norm. Phase
--------- ---------         ---------         -----             ---------         -----------
-{rows}
-
-"""
+_tol, _agrees, _inside_outside = pair_gate("biquad", PM.FRAC)
 
 
 def _four_text(mags, f=1e5):
-    rows = "\n".join(f" {i}       {i * f:<17g} {m:<17.11g} {10 * i:<17g} {m / mags[1]:<17.11g} 0"
-                     for i, m in enumerate(mags))
-    return FOUR_TEXT.format(thd=100 * math.sqrt(sum(m * m for m in mags[2:])) / mags[1], rows=rows)
+    from conftest import fourier_text
+    return fourier_text(mags, "v(llp,vcm)", f, 2048, phase_step=10)
 
 
 @pytest.mark.parametrize("param,row", [("thd", 0.4638), ("thd_f0", 0.2794), ("thd_fmax", 0.3409)])

@@ -61,21 +61,9 @@ def test_pair_agrees_and_every_planted_error_disagrees(csv_rows, parameter):
 
 
 # ---------------------------------------------------------------- (b) measurement functions
-def _tol(param, row):
-    return pairs.tolerance("eccii", param, row, EP.FRAC[param])
+from conftest import pair_gate  # noqa: E402
 
-
-def _agrees(param, row, second, corner="tt"):
-    return pairs.Pair("eccii", param, corner, row, second, _tol(param, row)).agrees()
-
-
-def _inside_outside(param, row, measure, corner="tt"):
-    """measure(truth) -> second value read by the method from synthetic data whose true
-    figure is `truth`: agrees with the row at row +- 0.9 tol, disagrees at +- 1.1 tol."""
-    tol = _tol(param, row)
-    for s in (1, -1):
-        assert _agrees(param, row, measure(row + s * 0.9 * tol), corner), (param, s, "inside")
-        assert not _agrees(param, row, measure(row + s * 1.1 * tol), corner), (param, s, "outside")
+_tol, _agrees, _inside_outside = pair_gate("eccii", EP.FRAC)
 
 
 def test_simpson_mean_is_the_secant_of_a_cubic():
@@ -160,21 +148,9 @@ def test_period_mean_on_the_simulators_grid():
     _inside_outside("supply_current", 239.7, measure)
 
 
-FOUR_TEXT = """
-Fourier analysis for i(vzp):
-  No. Harmonics: 10, THD: {thd:.6g} %, Gridsize: 200, Interpolation Degree: 1
-
-Harmonic Frequency         Magnitude         Phase             Norm. Mag         Norm. Phase      
--------- ---------         ---------         -----             ---------         -----------      
-{rows}
-"""
-
-
 def _four_text(mags):
-    rows = "\n".join(f" {i}       {i * 1e6:<17g} {m:<17.11g} 0                 {m / mags[1]:<17.11g} 0"
-                     for i, m in enumerate(mags))
-    thd = 100 * math.sqrt(sum(m * m for m in mags[2:])) / mags[1]
-    return FOUR_TEXT.format(thd=thd, rows=rows)
+    from conftest import fourier_text
+    return fourier_text(mags, "i(vzp)", 1e6, 200)
 
 
 def test_parse_fourier_and_thd():

@@ -25,21 +25,9 @@ NOTE = "trims " + " ".join(f"{k}={v:.3f}" for k, v in TRIMS.items())
 FZ = 4.83e6
 
 
-def _tol(param, row):
-    return pairs.tolerance("video4", param, row, VP.FRAC[param])
+from conftest import pair_gate  # noqa: E402
 
-
-def _agrees(param, row, second, corner="tt"):
-    return pairs.Pair("video4", param, corner, row, second, _tol(param, row)).agrees()
-
-
-def _inside_outside(param, row, measure, corner="tt"):
-    """measure(truth) -> second value read by the method from synthetic data whose true
-    figure is `truth`: agrees with the row at row +- 0.9 tol, disagrees at +- 1.1 tol."""
-    tol = _tol(param, row)
-    for s in (1, -1):
-        assert _agrees(param, row, measure(row + s * 0.9 * tol), corner), (param, s, "inside")
-        assert not _agrees(param, row, measure(row + s * 1.1 * tol), corner), (param, s, "outside")
+_tol, _agrees, _inside_outside = pair_gate("video4", VP.FRAC)
 
 
 def _grid(ppd=VP.AC_PPD, f1=VP.AC_F[0], f2=VP.AC_F[1]):
@@ -230,21 +218,9 @@ def test_a_swapped_pole_and_zero_disagree():
 
 
 # ---------------------------------------------------------------- thd, supply
-FOUR_TEXT = """
-Fourier analysis for i(vout):
-  No. Harmonics: 10, THD: {thd:.6g} %, Gridsize: 2048, Interpolation Degree: 1
-
-Harmonic Frequency         Magnitude         Phase             Norm. Mag         Norm. Phase
--------- ---------         ---------         -----             ---------         -----------
-{rows}
-"""
-
-
 def _four_text(mags):
-    rows = "\n".join(f" {i}       {i * 3e6:<17g} {m:<17.11g} 0                 {m / mags[1]:<17.11g} 0"
-                     for i, m in enumerate(mags))
-    thd = 100 * math.sqrt(sum(m * m for m in mags[2:])) / mags[1]
-    return FOUR_TEXT.format(thd=thd, rows=rows)
+    from conftest import fourier_text
+    return fourier_text(mags, "i(vout)", 3e6, 2048)
 
 
 def test_fourier_thd_of_the_table():

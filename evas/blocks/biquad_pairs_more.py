@@ -61,12 +61,10 @@ At most two ngspice processes at once, one thread each, fixed seeds, iteration l
 count (evas.sim); the block's decks start from one solved operating point (warm start)."""
 from __future__ import annotations
 
-import json
 import math
 import re
 import struct
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -659,18 +657,12 @@ def yield_job(S: _Setup, remeasure: bool = True) -> dict:
     the row's own runs) against the limits by judge_record; the instance whose verdict hangs
     nearest a limit drawn again by its seed at its kept codes, the row's fit on the dense
     AC of its own, and judged again (a flipped verdict moves the count)."""
+    from .. import yieldmc
     seed0 = cs.monte_carlo()["seed"]
     n = cs.monte_carlo()["n_ci"]
-    store = sim.BUILD / "yield" / (BLOCK + active.build_tag()) / f"check_runs_{seed0}.jsonl"
+    recs, store = yieldmc.kept_runs(BLOCK, seed0=seed0)
     if not store.exists():
         return dict(error=f"no kept Monte Carlo runs ({store})")
-    recs = {}
-    for line in store.read_text().splitlines():
-        try:
-            r = json.loads(line)
-            recs[r["seed"]] = r
-        except (json.JSONDecodeError, KeyError, TypeError):
-            continue
     seeds = [seed0 + i for i in range(n)]
     missing = [s for s in seeds if s not in recs]
     rows = {r.parameter: r for r in active.rows_for(BLOCK)}
@@ -729,14 +721,7 @@ def run_benches(meas, remeasure_yield: bool = True, only=None) -> dict:
     if only is not None:
         jobs = {k: v for k, v in jobs.items() if k in only}
 
-    def one(name):
-        try:
-            return name, jobs[name]()
-        except Exception as e:        # noqa: BLE001 - a failed bench is a failed pair
-            return name, dict(error=f"{type(e).__name__}: {e}")
-
-    with ThreadPoolExecutor(WORKERS) as ex:
-        got = dict(ex.map(one, list(jobs)))
+    got = pairs.run_jobs(jobs, WORKERS)
     try:
         if only is not None and "area" not in only:
             raise LookupError("not asked for")

@@ -63,12 +63,13 @@ from __future__ import annotations
 import math
 import re
 import time
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 from .. import active, corners as cs, pairs, sim
 from . import sh as S
+# mean of y(t) over [a, b], trapezoids on the simulator's own points, the ends interpolated
+from .eccii_pairs import period_mean as window_mean
 
 BLOCK = "sh"
 TAG = "sh_pairs"
@@ -153,17 +154,6 @@ FRAC = {
 
 
 # ---------------------------------------------------------------- measurement functions
-def window_mean(t, y, a: float, b: float) -> float:
-    """Mean of y(t) over [a, b]: trapezoids on the simulator's own points, the ends
-    interpolated."""
-    t = np.asarray(t, float)
-    y = np.asarray(y, float)
-    m = (t > a) & (t < b)
-    tt = np.concatenate([[a], t[m], [b]])
-    yy = np.concatenate([[np.interp(a, t, y)], y[m], [np.interp(b, t, y)]])
-    return float(np.trapezoid(yy, tt) / (b - a))
-
-
 def held_means(t, y, T: float, n: int, t0: float, win=HOLD_WIN) -> np.ndarray:
     """The held value of periods k = 0..n-1 (starting at t0 + k T): the mean of y over
     [t0 + k T + win[0] T, t0 + k T + win[1] T]."""
@@ -556,14 +546,7 @@ def run_benches(meas, corners=CORNERS) -> dict:
             jobs[("static", cn)] = lambda c=c: static_job(St, c)
         jobs[("stress", cn)] = lambda c=c: stress_job(St, c)
 
-    def one(key):
-        try:
-            return key, jobs[key]()
-        except Exception as e:          # noqa: BLE001 - a failed bench is a failed pair
-            return key, dict(error=f"{type(e).__name__}: {e}")
-
-    with ThreadPoolExecutor(WORKERS) as ex:
-        got = dict(ex.map(one, list(jobs)))
+    got = pairs.run_jobs(jobs, WORKERS)
     got["mc_draw"] = draw
     got["wall"] = time.perf_counter() - t0
     return got

@@ -48,17 +48,15 @@ by count (ngspice's own, with its gmin stepping left out: source stepping alone 
 the cold operating point, in half the time)."""
 from __future__ import annotations
 
-import json
 import math
 import re
 import subprocess
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from .. import active, corners as cs, measure as ms, pairs, sim
+from .. import active, corners as cs, measure as ms, pairs, sim, yieldmc
 from . import video4 as V
 from .biquad import _fmt_len
 from .biquad_pairs import _vertex
@@ -354,20 +352,6 @@ def measure_tran(r: dict, d) -> dict:
 
 
 # ---------------------------------------------------------------- benches
-def _kept_runs() -> tuple[dict, Path]:
-    seed0 = cs.monte_carlo()["seed"]
-    store = sim.BUILD / "yield" / (BLOCK + active.build_tag()) / f"check_runs_{seed0}.jsonl"
-    recs = {}
-    if store.exists():
-        for line in store.read_text().splitlines():
-            try:
-                r = json.loads(line)
-                recs[r["seed"]] = r
-            except (json.JSONDecodeError, KeyError, TypeError):
-                continue
-    return recs, store
-
-
 def yield_limits() -> dict:
     rows = {r.parameter: r for r in active.rows_for(BLOCK)}
     return {f: (rows[f].min, rows[f].max) for f in YIELD_FIGS if f in rows}
@@ -389,7 +373,7 @@ def run_benches(meas) -> dict:
         jobs[f"thd_{c.name}"] = (lambda c=c, t=t: run_plain(c, d, libs, t, f"thd_{c.name}", "thd"))
         jobs[f"ac_{c.name}"] = (lambda c=c, t=t: run_plain(c, d, libs, t, f"ac_{c.name}", "ac"))
     # the Monte Carlo: recount, and the instance nearest a limit drawn again
-    recs, store = _kept_runs()
+    recs, store = yieldmc.kept_runs(BLOCK)
     n = cs.monte_carlo()["n_ci"]
     seeds = [cs.monte_carlo()["seed"] + i for i in range(n)]
     lims = yield_limits()
@@ -409,20 +393,16 @@ def run_benches(meas) -> dict:
         y["error"] = f"no kept Monte Carlo runs ({store})"
     got["yield"] = y
 
-    def one(name):
-        try:
-            r = jobs[name]()
-            if "error" in r:
-                return name, r
-            return name, dict(r, **(measure_tran(r, d) if name.startswith("thd") else measure_ac(r, d)))
-        except Exception as e:        # noqa: BLE001 - a failed bench is a failed pair
-            return name, dict(error=f"{type(e).__name__}: {e}")
+    def measured(name, bench):
+        r = bench()
+        if "error" in r:
+            return r
+        return dict(r, **(measure_tran(r, d) if name.startswith("thd") else measure_ac(r, d)))
 
     # longest first (measured: fast, tt, slow transients 40, 35, 25 s; the sweeps 12-21 s)
     cost = {"thd_fast": 0, "thd_tt": 1, "thd_slow": 2, "ac_tt": 3, "mc": 4}
     order = sorted(jobs, key=lambda k: (cost.get(k, 5), k))
-    with ThreadPoolExecutor(WORKERS) as ex:
-        got.update(dict(ex.map(one, order)))
+    got.update(pairs.run_jobs({k: (lambda k=k, b=b: measured(k, b)) for k, b in jobs.items()}, WORKERS, order))
     mc = got.get("mc")
     if mc is not None and "nearest" in y:
         if "error" in mc:

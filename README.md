@@ -235,7 +235,7 @@ evas limits --snapshot FILE [--table T]   # make limits: the table, its rules an
 evas met [--rows FILE ...] [--table T] [--record]   # make met: the table against every row once met (specs/met_rows.csv); exit 1 on a met row missed, 2 on bad input; --record appends newly passing rows
 evas figures [--readme FILE ...] [--reports [--since STAMP]]   # make figures: README figures against the files a run wrote; committed reports against this run; exit 1 on a difference, 2 on bad input
 evas pairs --block B        # second measurement of every figure of B (eccii, biquad, sh, video4) -> reports/B/pairs.csv; exit 1 if a pair disagrees
-evas yield --block B -n N   # exit 1 below the block's yield limit; resumes saved runs, re-runs failed ones
+evas yield --block B -n N   # exit 1 below the block's yield limit or void (no mismatch drawn: evas.mcstat); resumes saved runs, re-runs failed ones
 evas size SPEC [--no-refine | --first-cut] [--held-by-gaps]   # make size [SPEC=...]; exit 0 only when accepted
 evas signoff-spec SPEC      # make signoff SPEC=...: layout, DRC, LVS, extraction, post-layout rows of the sized section
 ```

@@ -286,3 +286,19 @@ Hv (thick-oxide) devices were not needed: every device stays sg13_lv_nmos/pmos.
 - Simulation note: ngspice writes the partial vectors of an aborted transient and still
   reaches the EVAS_END marker, so `evas.sim` marks such a point ok; `sh.tran_data()`
   checks the end time and fails the point instead.
+- Second measurements (issue 44, `evas/blocks/sh_pairs.py`, `reports/sh/pairs.csv`):
+  every row is read again by a deck of its own, and all pairs agree. What they showed
+  about the rows, none changed:
+  - `sfdr` reads 0.3-1.2 dB low at reltol 1e-3: at reltol 1e-4 and 1e-5 the same cell
+    reads about 70.2 dB at tt against the row's 69.1 (the row's numerics reproduce the
+    row to 0.01 dB). The row errs on the safe side.
+  - `mc_sfdr`'s spread over the 40 instances is mostly numerical at reltol 1e-3: each
+    instance scatters about +-0.7 dB about its reltol 1e-4 value (correlation 0.18), and
+    four instances abort and run again at the retry's step. The row's least (66.8 dB,
+    seed 12362) still sits below the least at reltol 1e-4 (67.1 dB, seed 12363), and the
+    row's best (70.5 dB, seed 12365) reads 68.1 dB there: the minimum errs on the safe
+    side, but which instance sets it is not the mismatch's doing.
+  - `droop` is no leakage: the held value dips about 70 uV just after the sampling edge
+    and recovers with a time constant of about 5 ns, so the row (0.56 T to 0.95 T)
+    measures that recovery; a line over 0.6-0.97 T reads 0.057 mV at tt.
+  - `vgs_max` at tt and fast is the clock amplitude across XID1N's gate and source.
