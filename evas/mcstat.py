@@ -10,7 +10,8 @@ rule comes from the row's own limit, never from a `min` or `max` written at the 
 
 `worst_index(values, lo, hi)` returns it (`best_index` the other end); `reduce_row(block,
 parameter, values)` reads the row's limit from the run's table (evas.active) and returns
-(value, index, best value, best index).
+(value, index, best value, best index); `judge_row` adds the draw probe below and the
+row's `void` cause, the one call of every block's Monte Carlo row builder.
 
 A Monte Carlo row passes only if its instances are different circuits. Two checks:
 
@@ -108,6 +109,15 @@ def reduce_row(block: str, parameter: str, values) -> dict:
         return dict(value=math.nan, index=None, best=math.nan, best_index=None, reason=str(e))
     return dict(value=float(a[i]), index=i, best=float(a[j]), best_index=j,
                 reason=spread_reason(a, window(lo, hi)))
+
+
+def judge_row(block: str, parameter: str, values, corner, seeds) -> dict:
+    """reduce_row, and the corner's draw probe at the row's seeds: reduce_row's dict with
+    `probe` (the probe's note) and `void` ('' or why the row must fail: no value, no spread,
+    or no mismatch drawn)."""
+    w = reduce_row(block, parameter, values)
+    ok, note = draw_check(corner, seeds)
+    return dict(w, probe=note, void=w["reason"] or ("" if ok else note))
 
 
 def spread_reason(values, win: float) -> str:

@@ -47,16 +47,16 @@ def _design():
 
 
 # ---------------------------------------------------------------- trims
-def test_trims_of_the_note_and_of_the_extra():
-    assert VP.trims_of_note(NOTE) == TRIMS
-    assert VP.trims_of_note(NOTE.replace(" ka0_2=1.035", "")) is None          # one missing
-    assert VP.trims_of_note("") is None
+def test_trims_of_the_extra_at_full_precision():
     m = Measurement("video4", "fp1", "tt", 3.46, "MHz", True, NOTE)
-    assert VP.trims_of(m) == TRIMS
+    assert VP.trims_of(m) is None                     # the note's 3 decimals are not read
     full = {k: v + 1.234e-4 for k, v in TRIMS.items()}
     m.extra = {"trims": full}                                                  # full precision kept
     assert VP.trims_of(m) == full
-    assert VP.trims_of(Measurement("video4", "fp1", "tt", math.nan, "MHz", False, NOTE)) is None
+    m.extra = {"trims": {k: v for k, v in full.items() if k != "ka0_2"}}      # one missing
+    assert VP.trims_of(m) is None
+    bad = Measurement("video4", "fp1", "tt", math.nan, "MHz", False, NOTE, {"trims": full})
+    assert VP.trims_of(bad) is None
 
 
 def test_the_plain_deck_holds_literal_trims_and_no_warm_start(tmp_path):
@@ -321,7 +321,8 @@ def _meas():
     m = {}
     for c in ("tt", "slow", "fast"):
         for p, v in ROW.items():
-            m[(p, c)] = Measurement("video4", p, c, v, V.UNITS.get(p, ""), True, NOTE if p == "fp1" else "")
+            m[(p, c)] = Measurement("video4", p, c, v, V.UNITS.get(p, ""), True, NOTE if p == "fp1" else "",
+                                    {"trims": dict(TRIMS)} if p == "fp1" else {})
     m[("mc_yield", "mc")] = Measurement("video4", "mc_yield", "mc", 100.0, "%", True, "40/40")
     return m
 

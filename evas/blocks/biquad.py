@@ -1034,12 +1034,11 @@ def mc_dnl_row(points, seeds, mc) -> Measurement:
             + (f"; {bad} instances failed" if bad else ""))
     if bad:
         return Measurement("biquad", "mc_dac_dnl", "mc", math.nan, "LSB", False, text)
-    w = mcstat.reduce_row("biquad", "mc_dac_dnl", vals)
-    ok, why = mcstat.draw_check(mc, seeds)
+    w = mcstat.judge_row("biquad", "mc_dac_dnl", vals, mc, seeds)
     # the instance that sets it (its pair re-draws it) and the best one
     return Measurement("biquad", "mc_dac_dnl", "mc", w["value"], "LSB", True, text,
                        {"seed": seeds[w["index"]], "best": w["best"], "best_seed": seeds[w["best_index"]],
-                        "draw_probe": why}, void=w["reason"] or ("" if ok else why))
+                        "draw_probe": w["probe"]}, void=w["void"])
 
 
 NOISE_F = (1e3, 100e6)      # noise sweep

@@ -400,13 +400,12 @@ def mc_rows(recs, seeds, note) -> list[Measurement]:
     n nearest an end of its range), void unless the instances differ and the corner's
     draw probe reads the kit's mismatch at these seeds."""
     from .. import mcstat
-    ok, why = mcstat.draw_check(_corners.mc_corner(), seeds)
     n = len(recs)
     out = []
     for f in list(GAIN_FIGURES.values()) + ["mirror_n"]:
         par = "mc_" + f
         vals = [r[f] for r in recs]
-        w = mcstat.reduce_row(BLOCK, par, vals)
+        w = mcstat.judge_row(BLOCK, par, vals, _corners.mc_corner(), seeds)
         worst, best = recs[w["index"]], recs[w["best_index"]]
         text = note
         if f != "mirror_n":
@@ -417,8 +416,7 @@ def mc_rows(recs, seeds, note) -> list[Measurement]:
                                 # the instance that sets the row and the best one (their
                                 # seeds re-draw them: evas/blocks/eccii_pairs.py)
                                 "seed": worst["seed"], "best": w["best"], "best_seed": best["seed"],
-                                "draw_probe": why},
-                               void=w["reason"] or ("" if ok else why)))
+                                "draw_probe": w["probe"]}, void=w["void"]))
     return out
 
 

@@ -627,16 +627,14 @@ def mc_row(vals, seeds, c) -> Measurement:
     if nbad:
         return _m("mc_sfdr", "mc", None, "dB", False, f"{nbad}/{len(vals)} MC runs failed")
     a = np.array(vals)
-    w = mcstat.reduce_row("sh", "mc_sfdr", a)
+    w = mcstat.judge_row("sh", "mc_sfdr", a, c, seeds)
     m = _m("mc_sfdr", "mc", w["value"], "dB", True,
            f"{len(a)} seeds from {seeds[0]}, {c.mos}/{c.res}/{c.cap} {c.vdd} V: "
            f"worst {w['value']:.1f} (seed {seeds[w['index']]}), best {w['best']:.1f}, "
            f"mean {a.mean():.1f} sd {a.std():.2f} dB (N={N_MC}, M={M_MC})",
            sfdr_all=a.tolist(), seed=int(seeds[w["index"]]), best=w["best"],
-           best_seed=int(seeds[w["best_index"]]))
-    ok, why = mcstat.draw_check(c, seeds)
-    m.extra["draw_probe"] = why
-    m.void = w["reason"] or ("" if ok else why)
+           best_seed=int(seeds[w["best_index"]]), draw_probe=w["probe"])
+    m.void = w["void"]
     return m
 
 

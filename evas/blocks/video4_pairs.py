@@ -49,7 +49,6 @@ the cold operating point, in half the time)."""
 from __future__ import annotations
 
 import math
-import re
 import subprocess
 import time
 from pathlib import Path
@@ -134,25 +133,15 @@ FRAC = {
 
 
 # ---------------------------------------------------------------- measurement functions
-_TRIM_RE = re.compile(r"\b(k[ab][01]_[12])=([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)")
-
-
-def trims_of_note(note: str) -> dict | None:
-    """The six trims {kb0_1, ..., ka0_2} printed in the fp1 row's note ('trims kb0_1=0.986
-    ...'), or None where one is missing."""
-    got = {k: float(v) for k, v in _TRIM_RE.findall(note or "")}
-    return got if set(got) == set(V.TRIM_KEYS) else None
-
-
 def trims_of(m) -> dict | None:
-    """The trims of a row (a Measurement): its extra's "trims" where kept (full precision),
-    else its note's."""
+    """The trims of a row (a Measurement): its extra's "trims" (full precision; video4.run
+    keeps them with the fp1 row), or None (the pair then fails: no trimmed state to read)."""
     if m is None or not m.valid:
         return None
     ex = (m.extra or {}).get("trims") if isinstance(m.extra, dict) else None
     if isinstance(ex, dict) and set(V.TRIM_KEYS) <= set(ex):
         return {k: float(ex[k]) for k in V.TRIM_KEYS}
-    return trims_of_note(m.note)
+    return None
 
 
 def dc_slope(x, y) -> float:
