@@ -304,11 +304,16 @@ def test_trnoise_agreement_removes_the_quiet_scatter():
     _inside_outside("trnoise_agreement", 13.53, measure)
 
 
-def test_mc_worst_and_best_instance():
+def test_mc_worst_and_best_instance(monkeypatch):
+    from evas import mcstat
+    monkeypatch.setattr(mcstat, "draw_check", lambda c, s: (True, "probe (test)"))   # tests/test_mcstat.py
     vals = [67.7, 67.4, 66.8, 70.5, 67.0]
+    # the row's extras name its instances (evas.mcstat); a row without them draws none
     bare = {("mc_sfdr", "mc"): Measurement("sh", "mc_sfdr", "mc", 66.8, "dB", True, "", {"sfdr_all": vals})}
+    assert SP.mc_worst_best(bare) == (None, None, None)
     s0 = S.mc_seeds(5)[0]
-    assert SP.mc_worst_best(bare) == (s0 + 2, s0 + 3, 70.5)
+    row = S.mc_row(vals, S.mc_seeds(5), S.cs.mc_corner())
+    assert SP.mc_worst_best({("mc_sfdr", "mc"): row}) == (s0 + 2, s0 + 3, 70.5)
     kept = {("mc_sfdr", "mc"): Measurement("sh", "mc_sfdr", "mc", 66.8, "dB", True, "",
                                            {"sfdr_all": vals, "seed": 999, "best_seed": 998, "best": 70.4})}
     assert SP.mc_worst_best(kept) == (999, 998, 70.4)

@@ -502,25 +502,14 @@ def static_job(St: _Setup, c, trnoise: bool = False) -> dict:
     return out
 
 
-def mc_seeds_of(meas) -> tuple[list[int], list[float]]:
-    """The row's seeds and per-instance SFDRs (sfdr_all of the mc_sfdr row)."""
-    m = meas.get(("mc_sfdr", "mc"))
-    vals = list(((m.extra or {}).get("sfdr_all") or [])) if m is not None else []
-    return S.mc_seeds(len(vals)) if vals else [], [math.nan if v is None else float(v) for v in vals]
-
-
 def mc_worst_best(meas) -> tuple[int | None, int | None, float | None]:
-    """(worst seed, best seed, best SFDR) of the mc_sfdr row: its extras seed / best_seed /
-    best where it keeps them, else the least and largest of sfdr_all."""
+    """(worst seed, best seed, best SFDR) of the mc_sfdr row, as the row keeps them in its
+    extras (seed, best_seed, best: evas.mcstat's reduction); (None, None, None) for a row
+    without them (its pair then fails: no instance to draw)."""
     m = meas.get(("mc_sfdr", "mc"))
-    ex = (m.extra or {}) if m is not None else {}
-    seeds, vals = mc_seeds_of(meas)
-    ok = bool(vals) and all(math.isfinite(v) for v in vals)
-    worst = ex.get("seed", seeds[int(np.argmin(vals))] if ok else None)
-    best_seed = ex.get("best_seed", seeds[int(np.argmax(vals))] if ok else None)
-    best = ex.get("best", max(vals) if ok else None)
-    return (None if worst is None else int(worst), None if best_seed is None else int(best_seed),
-            None if best is None else float(best))
+    ex = (m.extra or {}) if m is not None and m.valid else {}
+    get = lambda k, f: None if ex.get(k) is None else f(ex[k])
+    return get("seed", int), get("best_seed", int), get("best", float)
 
 
 def run_benches(meas, corners=CORNERS) -> dict:
