@@ -84,6 +84,9 @@ def test_the_plain_deck_holds_literal_trims_and_no_warm_start(tmp_path):
     assert f"sin(0 {V.hand_imax(d):.9g} 3000000)" in thd
     assert f"tran {T / VP.THD_DIV:.6g} {(VP.THD_SETTLE + 1) * T:.6g} 0" in thd
     assert "fourier 3000000 i(vout)" in thd
+    # by a bare file name (ngspice runs in the deck's folder): its `fourier > FILE` fails on a
+    # path with a dot in a folder name, as mktemp's /tmp/tmp.XXXX
+    assert "fourier 3000000 i(vout) > v4_four.txt" in thd
 
 
 # ---------------------------------------------------------------- dc_gain

@@ -293,7 +293,7 @@ def run_plain(corner, d, libs, trims: dict, name: str, mode: str = "ac", seed=No
     for old in wd.glob("v4_*"):
         old.unlink()
     out = wd / "v4"
-    (wd / "deck.cir").write_text(deck(corner, d, libs, trims, out, mode, seed))
+    (wd / "deck.cir").write_text(deck(corner, d, libs, trims, out, mode, seed))   # run in wd
     sim.put_spiceinit(wd)
     t0 = time.perf_counter()
     try:

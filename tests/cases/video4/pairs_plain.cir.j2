@@ -60,7 +60,9 @@ destroy all
 * the tone at the row's input (the hand-analysis limit), settled, ngspice fourier of the last period
 tran {{ tran_step }} {{ tran_stop }} 0 {{ tran_step }}
 set fourgridsize={{ four_grid }}
-fourier {{ tone_f }} i(vout) > {{ out }}_four.txt
+* fourier's table by a bare file name: ngspice runs in the deck's folder, and its `fourier
+* > FILE` fails on a path with a dot in a folder name (mktemp's /tmp/tmp.XXXX, issue 44)
+fourier {{ tone_f }} i(vout) > {{ out.name }}_four.txt
 wrdata {{ out }}_tran.dat i(vout) i(vdd)
 destroy all
 {% endif %}
