@@ -51,42 +51,54 @@ size: $(STAMP) $(SIGNOFF_STAMP) ## Main job: size the 1 MHz section from specs/b
 	$(EVAS) size $(SPEC)
 
 # CI's steps: the section checked first (its post-layout rows are kept for the sign-off
-# step), then two lanes side by side, each about half of the rest: *sim* (the S/H and
-# cascade checks, the first sizing example, then every test, reading what the steps
-# wrote; a result not yet written when a test asks for it is measured by the test) and
-# *rest* (the conveyor's check, sign-off of biquad and biquad_top, the planted faults,
-# the other sizing examples), then, once every lane has ended and the table is whole, the
-# limits held against LIMITS_CASE (`limits case`), the datasheets written from the table
-# (`datasheets`), every committed report held to what this run wrote (`reports held`) and
-# every figure of the README to the files the run wrote (`readme figures`; evas.figures)
+# step), then one block of lanes run STEP_SLOTS at a time (evas.steps --slots): a lane per
+# other checked block (its check, then its second measurements), a lane per sizing example,
+# the section's lane (its second measurements, which read the drawn block, then its
+# sign-off, which draws it again: one after the other), the planted faults; a slot that a step frees goes to the next waiting step of the first lane listed,
+# so the lanes are listed longest first (by the CPU column of the time report) and need no
+# balancing by hand. Then, with every step's results written, every test (`pytest -n`
+# on all cores; a result a test needs that no step wrote is measured by the test), and
+# once the table is whole the limits held against LIMITS_CASE (`limits case`), the
+# datasheets written from the table (`datasheets`), every committed report held to what
+# this run wrote (`reports held`) and every figure of the README to the files the run
+# wrote (`readme figures`; evas.figures)
 # blocks whose every figure has a second, independent measurement (evas.pairs, issue 27);
 # each `pairs` step reads what its block's check step kept
 PAIR_BLOCKS  := eccii biquad sh video4
 FIRST_CHECKS := $(filter mirror biquad,$(CHECK_BLOCKS))
-SIM_CHECKS   := $(filter sh,$(CHECK_BLOCKS)) $(filter video4,$(CHECK_BLOCKS))
-REST_CHECKS  := $(filter-out $(FIRST_CHECKS) $(SIM_CHECKS),$(CHECK_BLOCKS))
-# a block's pairs run in the lane of its check, after it (the sim lane's before its tests)
-SIM_PAIRS    := $(filter $(PAIR_BLOCKS),$(SIM_CHECKS))
-REST_PAIRS   := $(filter-out $(SIM_PAIRS),$(filter $(PAIR_BLOCKS),$(CHECK_BLOCKS)))
+LANE_CHECKS  := $(filter sh,$(CHECK_BLOCKS)) $(filter video4,$(CHECK_BLOCKS)) \
+                $(filter-out $(FIRST_CHECKS) sh video4,$(CHECK_BLOCKS))
+# steps at a time in the lanes' block: two keep a 2-core machine busy through the serial
+# parts of a step (its last corner, an extraction), and each step runs one ngspice per
+# core of its own
+STEP_SLOTS   ?= 2
+lane_check    = "$(1)|check $(1)=$(EVAS) check --block $(1) --form short" \
+                $(if $(filter $(1),$(PAIR_BLOCKS)),"$(1)|pairs $(1)=$(EVAS) pairs --block $(1)")
+lane_size     = "$(notdir $(basename $(1)))|size $(notdir $(basename $(1)))=$(EVAS) size $(1) --no-refine --held-by-gaps"
 
-test: $(STAMP) $(SIGNOFF_STAMP) $(KPEX_STAMP) ## What CI runs: checker (tt/slow/fast + MC) per CHECK_BLOCKS, the SIZE_EXAMPLES sized, biquad and biquad_top sign-off, planted faults, every test (none deselected; they read what the steps wrote); time report
-	$(EVAS_PY) -m evas.steps \
+TEST_STEPS = \
 	  "range case=$(EVAS) validate --case $(RANGE_CASE)" \
 	  $(foreach b,$(FIRST_CHECKS),"check $(b)=$(EVAS) check --block $(b) --form short") \
-	  $(foreach b,$(SIM_CHECKS),"sim|check $(b)=$(EVAS) check --block $(b) --form short") \
-	  $(foreach b,$(SIM_PAIRS),"sim|pairs $(b)=$(EVAS) pairs --block $(b)") \
-	  $(foreach s,$(firstword $(SIZE_EXAMPLES)),"sim|size $(notdir $(basename $(s)))=$(EVAS) size $(s) --no-refine --held-by-gaps") \
-	  "sim|tests=$(PYTEST) -n $(JOBS) --dist loadfile -q -ra tests" \
-	  $(foreach b,$(REST_CHECKS),"rest|check $(b)=$(EVAS) check --block $(b) --form short") \
-	  $(foreach b,$(REST_PAIRS),"rest|pairs $(b)=$(EVAS) pairs --block $(b)") \
-	  "rest|signoff biquad=$(MAKE) --no-print-directory signoff BLOCK=biquad" \
-	  "rest|signoff biquad_top=$(MAKE) --no-print-directory block-signoff BLOCK=biquad" \
-	  "rest|faults=$(EVAS) faults" \
-	  $(foreach s,$(wordlist 2,99,$(SIZE_EXAMPLES)),"rest|size $(notdir $(basename $(s)))=$(EVAS) size $(s) --no-refine --held-by-gaps") \
+	  $(call lane_check,$(word 1,$(LANE_CHECKS))) \
+	  $(if $(filter biquad,$(FIRST_CHECKS)),$(if $(filter biquad,$(PAIR_BLOCKS)),"biquad|pairs biquad=$(EVAS) pairs --block biquad")) \
+	  "biquad|signoff biquad=$(MAKE) --no-print-directory signoff BLOCK=biquad" \
+	  "biquad|signoff biquad_top=$(MAKE) --no-print-directory block-signoff BLOCK=biquad" \
+	  $(foreach s,$(firstword $(SIZE_EXAMPLES)),$(call lane_size,$(s))) \
+	  $(foreach b,$(wordlist 2,2,$(LANE_CHECKS)),$(call lane_check,$(b))) \
+	  $(foreach s,$(wordlist 2,99,$(SIZE_EXAMPLES)),$(call lane_size,$(s))) \
+	  $(foreach b,$(wordlist 3,99,$(LANE_CHECKS)),$(call lane_check,$(b))) \
+	  "faults|faults=$(EVAS) faults" \
+	  "tests=$(PYTEST) -n $(JOBS) --dist loadfile -q -ra tests" \
 	  "limits case=$(EVAS) limits --snapshot $(LIMITS_CASE) --table reports/spec_table.csv" \
 	  "datasheets=$(VIEWS_PY) datasheet" \
 	  "reports held=$(EVAS) figures --reports --since build/steps/started" \
 	  "readme figures=$(EVAS) figures --readme README.md"
+
+test: $(STAMP) $(SIGNOFF_STAMP) $(KPEX_STAMP) ## What CI runs: checker (tt/slow/fast + MC) per CHECK_BLOCKS, the SIZE_EXAMPLES sized, biquad and biquad_top sign-off, planted faults, every test (none deselected; they read what the steps wrote); time report
+	$(EVAS_PY) -m evas.steps --slots $(STEP_SLOTS) $(TEST_STEPS)
+
+steps: ## Print the steps `make test` runs, in order (lane|name=command; a lane's steps one after another, STEP_SLOTS of the lanes at a time), without running them
+	@for s in $(TEST_STEPS); do echo "$$s"; done
 
 figures: $(STAMP) ## Hold the README's figures against the files the runs wrote (reports/, specs/gaps.yaml, the kit decks) and the index of reports/README.md; `make test` also holds every committed report to what it wrote
 	$(EVAS) figures --readme README.md
@@ -128,4 +140,4 @@ spec-doc: $(STAMP) ## Regenerate docs/spec-table.md from specs/limits.yaml
 clean: ## Remove generated build output (build/)
 	rm -rf build
 
-.PHONY: help install size test check corners yield faults hand validate range spec-doc clean met limits figures
+.PHONY: help install size test steps check corners yield faults hand validate range spec-doc clean met limits figures

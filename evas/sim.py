@@ -294,23 +294,44 @@ def nodesets(corner: Corner, netlist: str, tag: str, timeout: float | None = Non
         return _nodeset_cache[key]
 
 
+# A cold operating point (the warm start's own solve, a plain second-bench deck: no seed
+# to start from) goes straight to source stepping, and only where that fails is it solved
+# again the standard way (ITERATION_LIMITS: Newton, gmin stepping, then source stepping).
+# Measured at 05bc417 on the 16-conveyor block (biquad_top, tt/slow/fast): ngspice's gmin
+# stepping failed at every corner before its source stepping solved the op (34-49 s a
+# corner); source stepping alone reached the same op (every node within 2e-7 V) in 9-17 s.
+# Placed after `reset`, which drops the options the control block set before it.
+COLD_OP = "option gminsteps=0"
+
+
 def _solve_nodesets(corner, netlist, tag, key, timeout) -> str:
     wd = _workdir(BUILD / "sim" / tag / f"{corner.name}_nodeset_{key[:8]}_{os.getpid()}")
     out = wd / "op.dat"
-    (wd / "deck.cir").write_text(netlist.rstrip().removesuffix(".end") + "\n" + "\n".join(
-        [".control", "set wr_vecnames", "set numdgt=12", "option noinit", ITERATION_LIMITS,
-         # a deck with mismatch draws its instance from ngspice's generator, which without
-         # setseed starts from the process id (issue 26: one such draw failed its op and
-         # every MC point then ran cold, 8x slower); any fixed seed will do (a nodeset only
-         # seeds Newton): the corner set's Monte Carlo seed
-         f"setseed {int(cornerset.monte_carlo()['seed'])}", "reset", "op",
-         f"wrdata {out} all", "quit", ".endc", ".end"]) + "\n")
+
+    def deck(first: list[str]) -> str:
+        return netlist.rstrip().removesuffix(".end") + "\n" + "\n".join(
+            [".control", "set wr_vecnames", "set numdgt=12", "option noinit", ITERATION_LIMITS,
+             # a deck with mismatch draws its instance from ngspice's generator, which without
+             # setseed starts from the process id (issue 26: one such draw failed its op and
+             # every MC point then ran cold, 8x slower); any fixed seed will do (a nodeset only
+             # seeds Newton): the corner set's Monte Carlo seed
+             f"setseed {int(cornerset.monte_carlo()['seed'])}", "reset", *first, "op",
+             f"wrdata {out} all", "quit", ".endc", ".end"]) + "\n"
     env = kit_env()
     lines = ""
     try:
-        p = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=wd, env=env,
-                           capture_output=True, text=True, timeout=timeout)
-        (wd / "ngspice.log").write_text(p.stdout + p.stderr)
+        logs = []
+        for first in ([COLD_OP], []):        # source stepping first, then the standard way
+            out.unlink(missing_ok=True)
+            (wd / "deck.cir").write_text(deck(first))
+            t0 = time.perf_counter()
+            p = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=wd, env=env,
+                               capture_output=True, text=True, timeout=timeout)
+            _account(tag + "_nodeset", corner.name, 1, time.perf_counter() - t0)
+            logs.append(p.stdout + p.stderr)
+            if out.exists() and out.stat().st_size:
+                break
+        (wd / "ngspice.log").write_text("\n--- EVAS: again, the standard way ---\n".join(logs))
         if out.exists():
             with open(out) as f:
                 names = f.readline().split()[1::2]
@@ -365,12 +386,14 @@ RUNS_LOG = "runs.log"     # build/sim/runs.log: one line per ngspice process (be
 
 
 def _account(tag: str, corner: str, npoints: int, wall: float) -> None:
-    """Append one line per ngspice process: time, tag, corner, points, wall seconds (a
-    single short append: whole lines from parallel processes)."""
+    """Append one line per ngspice process: time, tag, corner, points, wall seconds and the
+    `make test` step it ran in (EVAS_STEP, set by evas.steps; `-` outside one) (a single
+    short append: whole lines from parallel processes)."""
     try:
         (BUILD / "sim").mkdir(parents=True, exist_ok=True)
+        step = re.sub(r"\s+", "_", os.environ.get("EVAS_STEP", "").strip()) or "-"
         with open(BUILD / "sim" / RUNS_LOG, "a") as f:
-            f.write(f"{time.time():.3f} {tag} {corner} {npoints} {wall:.3f}\n")
+            f.write(f"{time.time():.3f} {tag} {corner} {npoints} {wall:.3f} {step}\n")
     except OSError:
         pass
 
@@ -382,7 +405,7 @@ def runs_since(t0: float) -> tuple[int, int, float]:
     try:
         for line in (BUILD / "sim" / RUNS_LOG).read_text().splitlines():
             f = line.split()
-            if len(f) == 5 and float(f[0]) >= t0:
+            if len(f) >= 5 and float(f[0]) >= t0:
                 n += 1
                 pts += int(f[3])
                 secs += float(f[4])

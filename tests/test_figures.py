@@ -308,10 +308,11 @@ def test_the_index_of_reports_holds():
 
 
 def test_make_test_ends_with_the_figure_steps():
-    mk = (ROOT / "Makefile").read_text()
-    steps = re.findall(r'"([^"|=]+)=', mk[mk.index("test:"):mk.index("limits:")])
+    # the steps as `make test` runs them (`make steps` prints the same list, runs nothing)
+    p = subprocess.run(["make", "-s", "steps"], capture_output=True, text=True, cwd=ROOT)
+    steps = [l.split("=", 1)[0] for l in p.stdout.splitlines() if l.strip()]
     assert steps[-4:] == ["limits case", "datasheets", "reports held", "readme figures"], steps
-    assert "figures --reports --since build/steps/started" in mk
+    assert "figures --reports --since build/steps/started" in p.stdout
 
 
 def test_the_faults_report_holds_no_time(tmp_path):

@@ -450,7 +450,9 @@ def test_make_test_ends_with_the_case_step():
     held) come after it."""
     mk = _makefile()
     assert re.search(r"^LIMITS_CASE \?= \.\./shared/cases/c-limits/limits_snapshot\.csv$", mk, re.M)
-    recipe = mk.split("\ntest:", 1)[1].split("\n\n", 1)[0]
+    # the steps `make test` hands to evas.steps (TEST_STEPS, the test recipe's one argument)
+    assert "\n\t$(EVAS_PY) -m evas.steps --slots $(STEP_SLOTS) $(TEST_STEPS)\n" in mk
+    recipe = mk.split("\nTEST_STEPS = ", 1)[1].split("\n\n", 1)[0]
     steps = re.findall(r'"([^"=]+)=([^"]*)"', recipe)
     names = [n for n, _ in steps]
     i = names.index("limits case")

@@ -105,7 +105,10 @@ def test_warm_start_op_is_seeded(monkeypatch, tmp_path):
     monkeypatch.setattr(sim, "BUILD", tmp_path)
     monkeypatch.setattr(sim.subprocess, "run", fake_run)
     assert sim._solve_nodesets(cs.get("tt"), "* deck\nr1 a 0 1k\n.end", "seedtest", "0" * 40, 10) == ""
-    ctl = decks[0].split(".control", 1)[1].splitlines()
-    ctl = [l.strip() for l in ctl if l.strip()]
-    i = ctl.index(f"setseed {SEED0}")
-    assert ctl[i + 1] == "reset" and ctl[i + 2] == "op"
+    # both tries (source stepping first, then the standard way: this fake writes no op)
+    assert len(decks) == 2
+    for deck, first in zip(decks, ([sim.COLD_OP], [])):
+        ctl = deck.split(".control", 1)[1].splitlines()
+        ctl = [l.strip() for l in ctl if l.strip()]
+        i = ctl.index(f"setseed {SEED0}")
+        assert ctl[i + 1:i + 3 + len(first)] == ["reset", *first, "op"]

@@ -585,18 +585,39 @@ def run(corners, form, fault=None, eccii_override=None, n_mc=None):
     # the phase-lead elements are sized from the EVAS ECCII's measured delay; a foreign
     # conveyor (eccii_override, e.g. the ideal test-bench one) gets the plain section
     d = design(compensate=eccii_override is None)
-    tag = f"biquad_{fault or 'ok'}" + active.build_tag()
+    # a foreign conveyor's run writes its libraries under a tag of its own (as video4's):
+    # under the plain one it would rewrite build/lib/biquad_ok/ beneath a check that runs
+    # beside it
+    tag = (f"biquad_{fault or 'ok'}" + ("_override" if eccii_override is not None else "")
+           + active.build_tag())
     libs = write_all_libs(d, tag, fault=fault, eccii_override=eccii_override)
     net = top_net(d, libs)
     target = d["f0"]
     out: list[Measurement] = []
     M = lambda p, c, v, u="", ok=True, note="": out.append(Measurement("biquad", p, c, v, u, ok, note))
+    # the benches that need no trimmed state (the Monte Carlo, each instance trimmed on its
+    # own; the DACs' linearity) start at once beside the rest, and the layout with its
+    # extraction (single-threaded) as soon as the trims are known: on 2 cores no core
+    # waits for the last corner of a phase or for the extraction. Their rows keep their
+    # place in the table; the same decks run as one after another.
+    bg = ThreadPoolExecutor(3)
+    f_mc = bg.submit(monte_carlo, d, libs, n_mc, eccii_override)
+    f_dnl = bg.submit(dnl_rows, corners, d, libs) if eccii_override is None else None
+    try:
+        return _run_rows(corners, d, libs, net, tag, target, out, M, fault, eccii_override,
+                         bg, f_mc, f_dnl)
+    finally:
+        bg.shutdown(wait=True)
 
+
+def _run_rows(corners, d, libs, net, tag, target, out, M, fault, eccii_override, bg, f_mc, f_dnl):
+    from . import biquad_bias as bb
     with ThreadPoolExecutor(2) as ex:
         f_rc = ex.submit(rc_values, corners, d)
         f_tr = ex.submit(trim_corners, corners, d, net, tag)
         rc, trims = f_rc.result(), f_tr.result()
     T = {c.name: trims[c.name].codes for c in corners if trims[c.name].codes}
+    f_lay = bg.submit(_layout_rows, corners, d, fault, eccii_override, trims)
 
     has_lp = d["gains"].get("lp", 0) > 0
     has_notch = has_lp and d["gains"].get("hp", 0) > 0
@@ -790,16 +811,22 @@ def run(corners, form, fault=None, eccii_override=None, n_mc=None):
     out += noise_rows(corners, d, net, T, sup)
     # ---- DAC linearity (the DACs and bias tree do not depend on the conveyor: not re-run
     # for a foreign conveyor)
-    if eccii_override is None:
-        out += dnl_rows(corners, d, libs)
-    # ---- area: the drawn layout's bounding box
-    M(*area_row(d, fault, eccii_override))
-    # ---- post-layout: the same trim and fits on the extracted core inside the block
-    if fault is None and eccii_override is None:
-        out += post_layout_rows(corners, sch=trims)
+    if f_dnl is not None:
+        out += f_dnl.result()
+    # ---- area (the drawn layout's bounding box) and post-layout rows
+    out += f_lay.result()
     # ---- Monte Carlo at the floor, each instance trimmed by the tester's procedure
-    out += monte_carlo(d, libs, n_mc, eccii_override)
+    out += f_mc.result()
     return out
+
+
+def _layout_rows(corners, d, fault, eccii_override, trims) -> list[Measurement]:
+    """The area row (the drawn layout's bounding box) and, for the clean section, the
+    post-layout rows: the same trim and fits on the extracted core inside the block."""
+    rows = [Measurement("biquad", *area_row(d, fault, eccii_override))]
+    if fault is None and eccii_override is None:
+        rows += post_layout_rows(corners, sch=trims)
+    return rows
 
 
 def area_row(d, fault=None, eccii_override=None) -> tuple:

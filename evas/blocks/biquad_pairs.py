@@ -16,6 +16,7 @@ from __future__ import annotations
 import math
 import re
 import subprocess
+import time
 from pathlib import Path
 
 import numpy as np
@@ -57,7 +58,18 @@ def _bits(codes: dict, vdd: float) -> list[tuple[str, str, str]]:
 
 def run_plain(corner, d, libs, states: dict, tag: str = "biquad_pairs") -> dict:
     """{state: {meas figures..., 'ac': {frequency, i(vlp), ...}}} of one plain deck holding
-    every state (codes) in turn; a state ngspice did not measure has {'error': ...}."""
+    every state (codes) in turn; a state ngspice did not measure has {'error': ...}. Each
+    state's op is solved cold (no warm start): by source stepping first (sim.COLD_OP; the
+    block's gmin stepping fails before it, 35 s against 12 s a state at 05bc417), and a
+    state that fails so is run again the standard way (ITERATION_LIMITS alone)."""
+    first = _run_plain(corner, d, libs, states, tag, sim.COLD_OP)
+    again = {n: states[n] for n, v in first.items() if "error" in v}
+    if again:
+        first.update(_run_plain(corner, d, libs, again, tag + "_std", ""))
+    return first
+
+
+def _run_plain(corner, d, libs, states: dict, tag: str, cold_op: str) -> dict:
     wd = ROOT / "build" / "pairs" / tag / corner.name
     wd.mkdir(parents=True, exist_ok=True)
     out = wd / "meas.txt"
@@ -69,11 +81,13 @@ def run_plain(corner, d, libs, states: dict, tag: str = "biquad_pairs") -> dict:
                       lengths={f"{n.lower()}_l": g["l_num"] for n, g in B._elements_ctx(d).items()},
                       rl_l=B._fmt_len(B.rppd_l(bb.R_LOAD)), out=out, dat=wd / "ac",
                       f_pass=f"{0.02 * d['f0']:.6g}", f_ten=f"{10 * d['f0']:.6g}",
-                      iteration_limits=sim.ITERATION_LIMITS)
+                      iteration_limits=sim.ITERATION_LIMITS, cold_op=cold_op)
     (wd / "deck.cir").write_text(deck)
     sim.put_spiceinit(wd)
+    t0 = time.perf_counter()
     p = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=wd, env=sim.kit_env(), capture_output=True, text=True,
                        timeout=sim.bench_timeout(tag))
+    sim._account(tag + "_plain", corner.name, len(states), time.perf_counter() - t0)
     (wd / "ngspice.log").write_text(p.stdout + p.stderr)
     res = {n: {"error": "ngspice measured nothing for this state (see ngspice.log)"} for n in states}
     if not out.exists():

@@ -242,9 +242,15 @@ def op_snapshot(corners, d, libs, tag) -> dict:
     raws = {c.name: p.with_suffix(".raw") for c, p in todo}
 
     def one(c):
-        # ngspice writes the whole op (ascii raw) itself; Python turns it into .nodeset lines
-        an = [sim.Analysis(f"set filetype=ascii\nop\nwrite {raws[c.name]}", ["i(vdd)"], "op")]
-        return sim.run_batch(c, net(c), [{}], an, tag + "_opsnap")
+        # ngspice writes the whole op (ascii raw) itself; Python turns it into .nodeset lines.
+        # A cold op: source stepping first (sim.COLD_OP), the standard way where that fails
+        b = None
+        for first in (sim.COLD_OP + "\n", ""):
+            an = [sim.Analysis(f"set filetype=ascii\n{first}op\nwrite {raws[c.name]}", ["i(vdd)"], "op")]
+            b = sim.run_batch(c, net(c), [{}], an, tag + "_opsnap")
+            if b.points[0].ok and raws[c.name].exists():
+                break
+        return b
 
     from ..executor import LocalExecutor
     ex = LocalExecutor(len(todo))

@@ -28,6 +28,10 @@ set wr_vecnames
 set wr_singlescale
 option noinit
 {{ iteration_limits }}
+{% if cold_op %}
+* each state's op cold: source stepping first (the deck never reloads, so the option holds)
+{{ cold_op }}
+{% endif %}
 {% for st in states %}
 {% if not loop.first %}
 {% for name, node, v in st.bits %}

@@ -23,22 +23,22 @@ min/typ/max over the measured corners (typ = tt); the brief's figure and the lim
 | f0 | MHz | 1.029 | 1.039 | 1.044 | tt, slow, fast | 0.98 .. 1.02 MHz | f0 is 1 MHz | **fail** | f0 fitted to the LP/BP/HP AC response of the block (one iref, bias tree, coded DACs) | 1.03974 (agrees, tol 0.0052): the table's fit on the plain deck's own sweep at the reported codes |
 | kb0_trim |  | 0.825 | 1.062 | 1.337 | tt, slow, fast | 0.5 .. 2 | tunable from 0.707 to 1.41 MHz | pass | f0 trim gain t = ktr code / 160 (integrators E2, E3) that the tester's trim finds | 1.06196 (agrees, tol 0.0156): the hand law's code from the plain deck's reading at the reported codes (ktr / 160) |
 | q |  | 0.7281 | 0.745 | 0.7682 | tt, slow, fast | 0.636 .. 0.778 | Q = 0.707 | pass | Q fitted to the AC response | 0.744738 (agrees, tol 0.00372): the table's fit on the plain deck's own sweep at the reported codes |
-| f0_tune_min | MHz | 0.6956 | 0.6996 | 0.6996 | tt, slow, fast | <= 0.707 MHz | tunable from 0.707 | pass | lowest f0 the tester reaches by the kb0 code (kb1, ka0, ka1 codes from the tuning law): code 80 (k 0.5) first, then the code scaled by (aim/f0)^2 with aim 1.5 % below the end, at most 3 measurements; fitted f0 of the last one | 0.699835 (agrees, tol 0.0035): the table's fit on the plain deck's own sweep at the reported codes (the tmin codes of the row's note) |
-| f0_tune_max | MHz | 1.444 | 1.444 | 1.454 | tt, slow, fast | >= 1.41 MHz | to 1.41 MHz | pass | highest f0 the tester reaches by the kb0 code (kb1, ka0, ka1 codes from the tuning law): code 320 (k 2) first, then the code scaled by (aim/f0)^2 with aim 1.5 % above the end, at most 3 measurements; fitted f0 of the last one | 1.44409 (agrees, tol 0.00722): the table's fit on the plain deck's own sweep at the reported codes (the tmax codes of the row's note) |
-| q_tune_min |  | 0.7355 | 0.7555 | 0.7827 | tt, slow, fast | 0.636 .. 0.778 | tunable from 0.707 (Q = 0.707) | **fail** | Q fitted at the state that gives f0_tune_min | 0.755227 (agrees, tol 0.00378): the table's fit on the plain deck's own sweep at the reported codes (the tmin codes of the row's note) |
-| q_tune_max |  | 0.7188 | 0.7298 | 0.7409 | tt, slow, fast | 0.636 .. 0.778 | to 1.41 MHz (Q = 0.707) | pass | Q fitted at the state that gives f0_tune_max | 0.729553 (agrees, tol 0.00365): the table's fit on the plain deck's own sweep at the reported codes (the tmax codes of the row's note) |
+| f0_tune_min | MHz | 0.6956 | 0.6996 | 0.6996 | tt, slow, fast | <= 0.707 MHz | tunable from 0.707 | pass | lowest f0 the tester reaches by the kb0 code (kb1, ka0, ka1 codes from the tuning law): code 80 (k 0.5) first, then the code scaled by (aim/f0)^2 with aim 1.5 % below the end, at most 3 measurements; fitted f0 of the last one | 0.699843 (agrees, tol 0.0035): the table's fit on the plain deck's own sweep at the reported codes (the tmin codes of the row's note) |
+| f0_tune_max | MHz | 1.444 | 1.444 | 1.454 | tt, slow, fast | >= 1.41 MHz | to 1.41 MHz | pass | highest f0 the tester reaches by the kb0 code (kb1, ka0, ka1 codes from the tuning law): code 320 (k 2) first, then the code scaled by (aim/f0)^2 with aim 1.5 % above the end, at most 3 measurements; fitted f0 of the last one | 1.4441 (agrees, tol 0.00722): the table's fit on the plain deck's own sweep at the reported codes (the tmax codes of the row's note) |
+| q_tune_min |  | 0.7355 | 0.7555 | 0.7827 | tt, slow, fast | 0.636 .. 0.778 | tunable from 0.707 (Q = 0.707) | **fail** | Q fitted at the state that gives f0_tune_min | 0.755223 (agrees, tol 0.00378): the table's fit on the plain deck's own sweep at the reported codes (the tmin codes of the row's note) |
+| q_tune_max |  | 0.7188 | 0.7298 | 0.7409 | tt, slow, fast | 0.636 .. 0.778 | to 1.41 MHz (Q = 0.707) | pass | Q fitted at the state that gives f0_tune_max | 0.729552 (agrees, tol 0.00365): the table's fit on the plain deck's own sweep at the reported codes (the tmax codes of the row's note) |
 | w0_equal_rc | % | 1.436 | 1.436 | 5.304 | tt, slow, fast | <= 5 % | with equal R and C, w0 = 1/RC | **fail** | /w0 fitted / (t sqrt(kb0)/(R C) of the kit R and C at the corner) - 1/, t = ktr/160 | none yet (specs/gaps.yaml) |
 | q_r5_over_r | % | 1.214 | 1.214 | 1.536 | tt, slow, fast | <= 10 % | Q = R5/R | pass | /Q fitted / (R5/R sqrt(kb0)/kb1) - 1/ with the trimmed codes | none yet (specs/gaps.yaml) |
-| w0_kb0_scaling | % | 0.3196 | 0.3196 | 0.5355 | tt, slow, fast | <= 5 % | stepping kb0 scales w0 by sqrt(kb0) | pass | worst /w0(kb0)/w0(1)/sqrt(kb0) - 1/ at kb0 = 0.5, 2 | 0.308486 (agrees, tol 0.0799): the table's fit on the plain deck's own sweep at the reported codes at the row's code steps (x0.5, x2 of the reported code) |
-| q_kb0_unchanged | % | 1.28 | 2.037 | 3.561 | tt, slow, fast | <= 5 % | and leaves Q unchanged | pass | worst /Q/Q(trimmed) - 1/ at the tuning ends (kb0 codes 80, 320, kb1 = sqrt law) | 2.039 (agrees, tol 0.25): the table's fit on the plain deck's own sweep at the reported codes at the row's code steps (x0.5, x2 of the reported code) |
-| q_kb0_eq7 | % | 2.978 | 4.741 | 7.222 | tt, slow, fast | <= 5 % | The analytic w0 and Q formulas must hold | **fail** | worst /Q(kb0)/Q(1)/sqrt(kb0) - 1/ at kb0 = 0.5, 2 | 4.73126 (agrees, tol 0.25): the table's fit on the plain deck's own sweep at the reported codes at the row's code steps (x0.5, x2 of the reported code) |
-| q_kb1_scaling | % | 5.177 | 6.705 | 6.705 | tt, slow, fast | <= 8 % | stepping kb1 scales Q by 1/kb1 | pass | worst /Q(kb1)/Q(trimmed) kb1 ratio - 1/ at kb1 code x0.5, x2 | 6.76601 (agrees, tol 0.4): the table's fit on the plain deck's own sweep at the reported codes at the row's code steps (x0.5, x2 of the reported code) |
-| w0_kb1_unchanged | % | 2.849 | 4.377 | 4.377 | tt, slow, fast | <= 5 % | and leaves w0 unchanged | pass | worst /w0(kb1)/w0(trimmed) - 1/ at kb1 code x0.5, x2 | 4.40462 (agrees, tol 0.25): the table's fit on the plain deck's own sweep at the reported codes at the row's code steps (x0.5, x2 of the reported code) |
+| w0_kb0_scaling | % | 0.3196 | 0.3196 | 0.5355 | tt, slow, fast | <= 5 % | stepping kb0 scales w0 by sqrt(kb0) | pass | worst /w0(kb0)/w0(1)/sqrt(kb0) - 1/ at kb0 = 0.5, 2 | 0.309214 (agrees, tol 0.0799): the table's fit on the plain deck's own sweep at the reported codes at the row's code steps (x0.5, x2 of the reported code) |
+| q_kb0_unchanged | % | 1.28 | 2.037 | 3.561 | tt, slow, fast | <= 5 % | and leaves Q unchanged | pass | worst /Q/Q(trimmed) - 1/ at the tuning ends (kb0 codes 80, 320, kb1 = sqrt law) | 2.03919 (agrees, tol 0.25): the table's fit on the plain deck's own sweep at the reported codes at the row's code steps (x0.5, x2 of the reported code) |
+| q_kb0_eq7 | % | 2.978 | 4.741 | 7.222 | tt, slow, fast | <= 5 % | The analytic w0 and Q formulas must hold | **fail** | worst /Q(kb0)/Q(1)/sqrt(kb0) - 1/ at kb0 = 0.5, 2 | 4.7315 (agrees, tol 0.25): the table's fit on the plain deck's own sweep at the reported codes at the row's code steps (x0.5, x2 of the reported code) |
+| q_kb1_scaling | % | 5.177 | 6.705 | 6.705 | tt, slow, fast | <= 8 % | stepping kb1 scales Q by 1/kb1 | pass | worst /Q(kb1)/Q(trimmed) kb1 ratio - 1/ at kb1 code x0.5, x2 | 6.76584 (agrees, tol 0.4): the table's fit on the plain deck's own sweep at the reported codes at the row's code steps (x0.5, x2 of the reported code) |
+| w0_kb1_unchanged | % | 2.849 | 4.377 | 4.377 | tt, slow, fast | <= 5 % | and leaves w0 unchanged | pass | worst /w0(kb1)/w0(trimmed) - 1/ at kb1 code x0.5, x2 | 4.40405 (agrees, tol 0.25): the table's fit on the plain deck's own sweep at the reported codes at the row's code steps (x0.5, x2 of the reported code) |
 | sens_max_err |  | 0.06717 | 0.07228 | 0.07895 | tt, slow, fast | <= 0.1 | sensitivities of 1/2 and 1 reproduced by finite perturbation | pass | largest /S measured (+2 % step of element length or code) - S analytic/ of w0 and Q | none yet (specs/gaps.yaml) |
 | lp_gain |  | 0.9986 | 1.003 | 1.003 | tt, slow, fast | 0.9 .. 1.1 | LP gain (worked section: 1) | pass | fitted LP gain (output current / input current) | 1.00255 (agrees, tol 0.00501): the table's fit on the plain deck's own sweep at the reported codes |
 | bp_gain |  | 0.9529 | 0.9697 | 0.9794 | tt, slow, fast | 0.9 .. 1.1 | BP gain (worked section: 1) | pass | fitted BP gain | 0.973514 (agrees, tol 0.00485): the table's fit on the plain deck's own sweep at the reported codes |
 | hp_gain |  | 0.9723 | 0.9763 | 0.9816 | tt, slow, fast | 0.9 .. 1.1 | HP gain (worked section: 1) | pass | fitted HP gain | 0.976232 (agrees, tol 0.00488): the table's fit on the plain deck's own sweep at the reported codes |
-| gain_ka_scaling | % | 1.606 | 1.606 | 2.229 | tt, slow, fast | <= 5 % | gains tuned by ka2, ka1, ka0 | pass | worst /g(ka)/g(trimmed)/(code ratio) - 1/ over ka0/ka1/ka2 codes x0.5, x2 | 1.69682 (agrees, tol 0.25): the table's fit on the plain deck's own sweep at the reported codes at the row's code steps (x0.5, x2 of the reported code) |
+| gain_ka_scaling | % | 1.606 | 1.606 | 2.229 | tt, slow, fast | <= 5 % | gains tuned by ka2, ka1, ka0 | pass | worst /g(ka)/g(trimmed)/(code ratio) - 1/ over ka0/ka1/ka2 codes x0.5, x2 | 1.69648 (agrees, tol 0.25): the table's fit on the plain deck's own sweep at the reported codes at the row's code steps (x0.5, x2 of the reported code) |
 | notch_depth | dB | 32.82 | 38.86 | 48.52 | tt, slow, fast | >= 30 dB | - | pass | /LP+HP/ at DC over its minimum in 0.5-2 f0, dB | 38.8876 (agrees, tol 0.9): transient tone 2 uA at the notch of a 200/decade AC of its own (1.1010 MHz), LP+HP fundamental by least-squares sine fit over 2 periods, against the DC slope of LP+HP (dc sweep of iin) |
 | thd | % | 0.3809 | 0.4568 | 0.5845 | tt, slow, fast | <= 2 % | THD stays below 2% | pass | THD of the LP output current, 100 kHz sine at the hand-analysis largest input (transient) | 0.456872 (agrees, tol 0.02): ngspice fourier of v(llp,vcm) (the LP load's voltage), last period of a transient of its own (3.5 Q/f0 settling, step T/250), 2048-point grid, harmonics 2..9; pairs_top.cir.j2 |
 | supply_current | uA | 1640 | 1673 | 1705 | tt, slow, fast | <= 2000 uA | each conveyor draws at most 250 uA | pass | supply current of the whole block (core, bias tree, DACs) from vdd (op) | 1672.83 (agrees, tol 4): mean -i(vdd) over 2 whole periods of the notch-tone transient (trapezoid) |
@@ -47,16 +47,16 @@ min/typ/max over the measured corners (typ = tt); the brief's figure and the lim
 | q_pex |  | 0.7294 | 0.7432 | 0.7654 | tt, slow, fast | 0.636 .. 0.778 | still in spec after parasitic extraction (Q = 0.707) | pass | Q fitted on the extracted netlist | none yet (specs/gaps.yaml) |
 | lp_gain_pex |  | 0.9977 | 0.9977 | 1.001 | tt, slow, fast | 0.9 .. 1.1 | still in spec after parasitic extraction (LP gain 1) | pass | LP gain fitted on the extracted netlist | none yet (specs/gaps.yaml) |
 | mc_yield | % | 0 | – | 0 | mc | >= 90 % | Monte Carlo yield at the 1.08 V floor | **fail** | share of 40 fixed-seed mismatch runs at 1.08 V (bias tree and DACs included) with f0, q, lp/bp/hp gains and the f0 trim gain in their limits | 0 (agrees, tol 1.8): recount of the kept per-instance figures (f0/q/lp_gain/bp_gain/hp_gain/kb0_trim/ktr_code/kb0_code/kb1_code/ka0_code/ka1_code/ka2_code) against the limits read here; the verdict nearest a limit, seed 12360 (f0, margin -0.335 of the window), drawn again by its seed at its codes, the row's fit on a 200/decade AC of its own: f0 1.0334 kept, 1.0341 again, same verdict |
-| f0_untrimmed | MHz | 0.7696 | 0.9768 | 1.261 | tt, slow, fast | 0.75 .. 1.33 MHz | - | pass | f0 fitted with every code at k = 1 (the tester's first measurement) | 0.97715 (agrees, tol 0.00488): the table's fit on the plain deck's own sweep at the reported codes (every code 160) |
-| q_untrimmed |  | 0.6926 | 0.7025 | 0.7129 | tt, slow, fast | 0.636 .. 0.778 | - | pass | Q fitted with every code at k = 1 | 0.702206 (agrees, tol 0.00351): the table's fit on the plain deck's own sweep at the reported codes (every code 160) |
-| lp_gain_untrimmed |  | 0.976 | 0.9958 | 1.018 | tt, slow, fast | 0.85 .. 1.15 | Halve the output mirror so that n = 1: the LP gain must fail | pass | LP gain fitted with every code at k = 1 (the tester's first measurement, before any trim) | 0.99578 (agrees, tol 0.00498): the table's fit on the plain deck's own sweep at the reported codes (every code 160) |
+| f0_untrimmed | MHz | 0.7696 | 0.9768 | 1.261 | tt, slow, fast | 0.75 .. 1.33 MHz | - | pass | f0 fitted with every code at k = 1 (the tester's first measurement) | 0.977157 (agrees, tol 0.00488): the table's fit on the plain deck's own sweep at the reported codes (every code 160) |
+| q_untrimmed |  | 0.6926 | 0.7025 | 0.7129 | tt, slow, fast | 0.636 .. 0.778 | - | pass | Q fitted with every code at k = 1 | 0.702204 (agrees, tol 0.00351): the table's fit on the plain deck's own sweep at the reported codes (every code 160) |
+| lp_gain_untrimmed |  | 0.976 | 0.9958 | 1.018 | tt, slow, fast | 0.85 .. 1.15 | Halve the output mirror so that n = 1: the LP gain must fail | pass | LP gain fitted with every code at k = 1 (the tester's first measurement, before any trim) | 0.995784 (agrees, tol 0.00498): the table's fit on the plain deck's own sweep at the reported codes (every code 160) |
 | ktr_code |  | 132 | 170 | 214 | tt, slow, fast | 1 .. 510 | - | pass | code of the f0 trim (E2, E3) DAC that the tester's trim sets | 169.913 (agrees, tol 2.5): the hand law's code from the plain deck's reading at the reported codes |
-| kb0_code |  | 160 | 160 | 160 | tt, slow, fast | 1 .. 510 | - | pass | code of the kb0 (E7, tuning) DAC that the tester's trim sets | 164.346 (agrees, tol 10.2): kb0 from the tmax state's code x (f0 trim / f0 tmax)^2, plain deck |
+| kb0_code |  | 160 | 160 | 160 | tt, slow, fast | 1 .. 510 | - | pass | code of the kb0 (E7, tuning) DAC that the tester's trim sets | 164.344 (agrees, tol 10.2): kb0 from the tmax state's code x (f0 trim / f0 tmax)^2, plain deck |
 | kb1_code |  | 145 | 150 | 153 | tt, slow, fast | 1 .. 510 | - | pass | code of the kb1 (E5, Q trim) DAC that the tester's trim sets | 150.586 (agrees, tol 2.5): the hand law's code from the plain deck's reading at the reported codes |
 | ka0_code |  | 157 | 161 | 164 | tt, slow, fast | 1 .. 510 | - | pass | code of the ka0 (E8, LP gain trim) DAC that the tester's trim sets | 160.602 (agrees, tol 2.5): the hand law's code from the plain deck's reading at the reported codes |
 | ka1_code |  | 148 | 149 | 149 | tt, slow, fast | 1 .. 510 | - | pass | code of the ka1 (E6, BP gain trim) DAC that the tester's trim sets | 149.336 (agrees, tol 2.5): the hand law's code from the plain deck's reading at the reported codes |
 | ka2_code |  | 141 | 142 | 142 | tt, slow, fast | 1 .. 510 | - | pass | code of the ka2 (E4, HP gain trim) DAC that the tester's trim sets | 142.433 (agrees, tol 2.5): the hand law's code from the plain deck's reading at the reported codes |
-| thd_f0 | % | 0.2389 | 0.311 | 0.3308 | tt, slow, fast | <= 2 % | THD stays below 2% | pass | THD of the LP output current, sine at f0 at the hand-analysis largest input (transient) | 0.309146 (agrees, tol 0.02): ngspice fourier of v(llp,vcm) (the LP load's voltage), last period of a transient of its own (3.5 Q/f0 settling, step T/250), 2048-point grid, harmonics 2..9; pairs_top.cir.j2 |
+| thd_f0 | % | 0.2389 | 0.311 | 0.3308 | tt, slow, fast | <= 2 % | THD stays below 2% | pass | THD of the LP output current, sine at f0 at the hand-analysis largest input (transient) | 0.309147 (agrees, tol 0.02): ngspice fourier of v(llp,vcm) (the LP load's voltage), last period of a transient of its own (3.5 Q/f0 settling, step T/250), 2048-point grid, harmonics 2..9; pairs_top.cir.j2 |
 | thd_fmax | % | 0.1927 | 0.3227 | 0.3979 | tt, slow, fast | <= 2 % | THD stays below 2% | pass | THD of the LP output current, sine at the top of the tuning range (f0_max) at the hand-analysis largest input | 0.322758 (agrees, tol 0.02): ngspice fourier of v(llp,vcm) (the LP load's voltage), last period of a transient of its own (3.5 Q/f0 settling, step T/250), 2048-point grid, harmonics 2..9; pairs_top.cir.j2 |
 | dac_dnl | LSB | 0.005824 | 0.01141 | 0.01453 | tt, slow, fast | <= 0.5 LSB | - | pass | worst /DNL/ over codes 0..511 of a coded DAC with its bias tree, output at the ib pin voltage | 0.000228956 (agrees, tol 0.05): DC sweep of a decoded code through all 512 codes (pairs_dac.cir.j2), every step read, no superposition (the same sweep's bit currents superposed: 0.01143 LSB; INL 0.01728 LSB) |
 | mc_dac_dnl | LSB | 3.407 | – | 3.407 | mc | <= 0.5 LSB | - | **fail** | worst /DNL/ of the 40 fixed-seed mismatch instances at 1.08 V, every code from the bit currents | 3.41853 (agrees, tol 0.025): seed 12377 (worst of 40 instances read directly at the binary carries) drawn again in pairs_dac.cir.j2, DC sweep through all 512 codes |

@@ -10,8 +10,8 @@
 - f0 @slow: 1.02913 (limit 0.98 .. 1.02 MHz) -- codes ktr=214 ka2=141 kb1=145 ka1=148 kb0=160 ka0=164 after 4 measurements (not settled: the best measured state kept) [in specs/gaps.yaml: a figure of EVAS's circuit not yet met for any spec]
 - f0 @fast: 1.04399 (limit 0.98 .. 1.02 MHz) -- codes ktr=132 ka2=141 kb1=153 ka1=148 kb0=160 ka0=157 after 3 measurements [in specs/gaps.yaml: a figure of EVAS's circuit not yet met for any spec]
 - q_tune_min @slow: 0.782678 (limit 0.636 .. 0.778) -- codes ktr=214 ka2=141 kb1=97 ka1=99 kb0=71 ka0=73 [in specs/gaps.yaml: a figure of EVAS's circuit not yet met for any spec]
-- w0_equal_rc @fast: 5.30355 (limit <= 5 %) -- R=13870.0 C=9.549p t=0.8250 [in specs/gaps.yaml: a figure of EVAS's circuit not yet met for any spec]
-- q_kb0_eq7 @slow: 7.22168 (limit <= 5 %) [in specs/gaps.yaml: a figure of EVAS's circuit not yet met for any spec]
+- w0_equal_rc @fast: 5.30358 (limit <= 5 %) -- R=13870.0 C=9.549p t=0.8250 [in specs/gaps.yaml: a figure of EVAS's circuit not yet met for any spec]
+- q_kb0_eq7 @slow: 7.22169 (limit <= 5 %) [in specs/gaps.yaml: a figure of EVAS's circuit not yet met for any spec]
 - area @tt: 0.844697 (limit <= 0.25 mm2) -- block bounding box (core 0.2559 mm2 + bias tree + 7 DACs; the vcm buffer is not drawn yet: a lower bound), cells/biquad/layout.py [in specs/gaps.yaml: a figure of EVAS's circuit not yet met for any spec]
 - f0_pex @tt: 1.03074 (limit 0.98 .. 1.02 MHz) -- schematic 1.039, shift -0.83 %; codes ktr=174 ka2=145 kb1=150 ka1=152 kb0=160 ka0=162 after 3 measurements [in specs/gaps.yaml: a figure of EVAS's circuit not yet met for any spec]
 - f0_pex @slow: 1.02825 (limit 0.98 .. 1.02 MHz) -- schematic 1.029, shift -0.09 %; codes ktr=222 ka2=146 kb1=145 ka1=153 kb0=160 ka0=167 after 4 measurements [in specs/gaps.yaml: a figure of EVAS's circuit not yet met for any spec]
@@ -22,8 +22,8 @@
 - dr_lp @slow: 41.8705 (limit >= 60 dB) -- 10.0 uA peak input (LP gain 1.001) over 57.0 nA rms output noise, 1 kHz..10 MHz (358 pA/rtHz at 1 kHz, 44.9 at f0/10; load 1103 Ohm) [in specs/gaps.yaml: a figure of EVAS's circuit not yet met for any spec]
 - dr_lp @fast: 41.4195 (limit >= 60 dB) -- 10.0 uA peak input (LP gain 0.999) over 60.0 nA rms output noise, 1 kHz..10 MHz (422 pA/rtHz at 1 kHz, 50.9 at f0/10; load 895 Ohm) [in specs/gaps.yaml: a figure of EVAS's circuit not yet met for any spec]
 - vcm_coeff_shift @tt: 2.45609 (limit <= 1 %) -- buffer vs ideal vcm, same codes: f0 -0.52 % Q -0.04 % LP +0.01 % BP -0.89 % HP +2.46 % [in specs/gaps.yaml: a figure of EVAS's circuit not yet met for any spec]
-- vcm_coeff_shift @slow: 5.11236 (limit <= 1 %) -- buffer vs ideal vcm, same codes: f0 -0.53 % Q -0.05 % LP +0.02 % BP -1.21 % HP +5.11 % [in specs/gaps.yaml: a figure of EVAS's circuit not yet met for any spec]
-- vcm_coeff_shift @fast: 1.15282 (limit <= 1 %) -- buffer vs ideal vcm, same codes: f0 -0.38 % Q -0.02 % LP +0.00 % BP -0.57 % HP +1.15 % [in specs/gaps.yaml: a figure of EVAS's circuit not yet met for any spec]
+- vcm_coeff_shift @slow: 5.11237 (limit <= 1 %) -- buffer vs ideal vcm, same codes: f0 -0.53 % Q -0.05 % LP +0.02 % BP -1.21 % HP +5.11 % [in specs/gaps.yaml: a figure of EVAS's circuit not yet met for any spec]
+- vcm_coeff_shift @fast: 1.15292 (limit <= 1 %) -- buffer vs ideal vcm, same codes: f0 -0.38 % Q -0.02 % LP +0.00 % BP -0.57 % HP +1.15 % [in specs/gaps.yaml: a figure of EVAS's circuit not yet met for any spec]
 - response_dev @tt: 2.6585 (limit <= 2 dB) -- used outputs against the spec's ideal biquad, f0/10..3 f0 [in specs/gaps.yaml: a figure of EVAS's circuit not yet met for any spec]
 - response_dev @slow: 3.80781 (limit <= 2 dB) -- used outputs against the spec's ideal biquad, f0/10..3 f0 [in specs/gaps.yaml: a figure of EVAS's circuit not yet met for any spec]
 - hf_peak @tt: 11.2339 (limit <= 1 dB) -- 3 f0..100 MHz over passband: LP -17.2 BP -6.0 HP +11.2 [in specs/gaps.yaml: a figure of EVAS's circuit not yet met for any spec]
@@ -68,7 +68,7 @@
 
 ## Acceptance (full spec table of the sized block)
 
-- candidate 1 (first cut): 121 pass, 26 fail (26 of them in specs/gaps.yaml): f0@tt 1.0394 vs 0.98 .. 1.02 MHz, f0@slow 1.02913 vs 0.98 .. 1.02 MHz, f0@fast 1.04399 vs 0.98 .. 1.02 MHz, q_tune_min@slow 0.782678 vs 0.636 .. 0.778, w0_equal_rc@fast 5.30355 vs <= 5 %, q_kb0_eq7@slow 7.22168 vs <= 5 %, area@tt 0.844697 vs <= 0.25 mm2, f0_pex@tt 1.03074 vs 0.98 .. 1.02 MHz, f0_pex@slow 1.02825 vs 0.98 .. 1.02 MHz, f0_pex@fast 1.03676 vs 0.98 .. 1.02 MHz, mc_yield@mc 0 vs >= 90 %, mc_dac_dnl@mc 3.40698 vs <= 0.5 LSB, dr_lp@tt 41.5787 vs >= 60 dB, dr_lp@slow 41.8705 vs >= 60 dB, dr_lp@fast 41.4195 vs >= 60 dB, vcm_coeff_shift@tt 2.45609 vs <= 1 %, vcm_coeff_shift@slow 5.11236 vs <= 1 %, vcm_coeff_shift@fast 1.15282 vs <= 1 %, response_dev@tt 2.6585 vs <= 2 dB, response_dev@slow 3.80781 vs <= 2 dB, hf_peak@tt 11.2339 vs <= 1 dB, hf_peak@slow 10.7273 vs <= 1 dB, hf_peak@fast 14.4141 vs <= 1 dB, lp_rejection_10f0@tt 24.2086 vs >= 34 dB, lp_rejection_10f0@slow 20.3089 vs >= 34 dB, lp_rejection_10f0@fast 28.4449 vs >= 34 dB
+- candidate 1 (first cut): 121 pass, 26 fail (26 of them in specs/gaps.yaml): f0@tt 1.0394 vs 0.98 .. 1.02 MHz, f0@slow 1.02913 vs 0.98 .. 1.02 MHz, f0@fast 1.04399 vs 0.98 .. 1.02 MHz, q_tune_min@slow 0.782678 vs 0.636 .. 0.778, w0_equal_rc@fast 5.30358 vs <= 5 %, q_kb0_eq7@slow 7.22169 vs <= 5 %, area@tt 0.844697 vs <= 0.25 mm2, f0_pex@tt 1.03074 vs 0.98 .. 1.02 MHz, f0_pex@slow 1.02825 vs 0.98 .. 1.02 MHz, f0_pex@fast 1.03676 vs 0.98 .. 1.02 MHz, mc_yield@mc 0 vs >= 90 %, mc_dac_dnl@mc 3.40698 vs <= 0.5 LSB, dr_lp@tt 41.5787 vs >= 60 dB, dr_lp@slow 41.8705 vs >= 60 dB, dr_lp@fast 41.4195 vs >= 60 dB, vcm_coeff_shift@tt 2.45609 vs <= 1 %, vcm_coeff_shift@slow 5.11237 vs <= 1 %, vcm_coeff_shift@fast 1.15292 vs <= 1 %, response_dev@tt 2.6585 vs <= 2 dB, response_dev@slow 3.80781 vs <= 2 dB, hf_peak@tt 11.2339 vs <= 1 dB, hf_peak@slow 10.7273 vs <= 1 dB, hf_peak@fast 14.4141 vs <= 1 dB, lp_rejection_10f0@tt 24.2086 vs >= 34 dB, lp_rejection_10f0@slow 20.3089 vs >= 34 dB, lp_rejection_10f0@fast 28.4449 vs >= 34 dB
 
 ## ECCII device sizes (each conveyor)
 
