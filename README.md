@@ -125,7 +125,11 @@ tt/slow/fast; its second (`fourier` on a T/200 deck of its own) agrees at tt and
 not at fast, so it is not written as a pair, and both stand in `specs/gaps.yaml`
 (`second_thd`, `video4_stability`). The THD row itself now starts its record once the
 slowest section's start-up has decayed to 1e-5 (11 periods; bfbd276 read after 4 periods,
-1.06 % at fast).
+1.06 % at fast). The tone also makes the THD row hang on the operating point the
+transient starts from: at 118c9aa, whose cold ops are solved by source stepping first
+(node voltages within 1e-8 V of the former ones), the worked cascade's fast THD moved from
+0.7331 to 0.7335 % and the `video_half` example's from 0.426 to 0.369 % (tt 0.128 to
+0.132 %), every other row of both within 1e-5 (relative).
 
 **The table is locked** (`specs/limits.lock`, issue 25): every row with its limit and its
 whole definition (unit, corners, bench, measured quantity, trim state, brief). A change of
@@ -366,7 +370,8 @@ instances failed so, and mc_sfdr read "sim failed" where it reads 60.9 dB with t
   corners, the layout picture and the post-layout rows. `make signoff SPEC=...` draws the
   sized section with the same generator and runs layout check, DRC, LVS and extraction.
 - `bench/size.py` times `evas size` per spec with the ngspice processes and points it ran
-  (`build/sim/runs.log`).
+  (`build/sim/runs.log`); `bench/cold_op.py` times a cold operating point solved by source
+  stepping first against ngspice's standard way, with the largest node difference.
 
 ## Status (eighth session, 2026-12-17)
 
@@ -382,37 +387,52 @@ instances failed so, and mc_sfdr read "sim failed" where it reads 60.9 dB with t
 | faults | `make faults` | n = 1 (eccii; biquad planted in biquad_top and read through the tester's trim: the raw `lp_gain_untrimmed` 0.499<!--fig faults:n1_biquad:biquad.lp_gain_untrimmed@tt--> fails, the trim hides it in `lp_gain` 0.999 but runs the HP-gain code to its rail, 511<!--fig faults:n1_biquad:biquad.ka2_code@tt-->), no bootstrap (sh), open R5 (LVS, and `q_pex` 16.2<!--fig faults:open_r5:biquad.q_pex@tt--> through the tester's trim on the extracted core inside the block), poly spacing, narrow mirror unit, shorted nets: 7<!--fig faults:caught--> of 7<!--fig faults:planted--> caught; matrix in `reports/faults.md` |
 
 `make test` (CI) runs, in this order: `range case` (`evas validate --case` on the case
-c-range, issue 43), the checker on `mirror` and `biquad` (tt/slow/fast
-with the 40-run Monte Carlo; the section's post-layout rows are kept for the sign-off
-step), then two lanes side by side (`evas.steps`, `lane|step`): *sim* -- the checks of
-`sh` and `video4` and their second measurements (`pairs sh`, `pairs video4`), `evas size --no-refine` of the first of the `SIZE_EXAMPLES`, then every
-test (`pytest -n $(nproc)`, nothing deselected: the summary says `deselected: 0`) -- and
-*rest* -- the `eccii` check, `pairs eccii` and `pairs biquad`, the sign-off of the section (`make signoff BLOCK=biquad`:
-layout check, full DRC with antenna, LVS, extraction, post-layout rows), the block
-sign-off (`make block-signoff`: biasgen, idac and biquad_top, layout check, DRC, LVS;
-failing gates held by the gaps list with their counts), `make faults`, and the other
-sizing examples -- then, once both lanes have ended, `limits case` (the limits against
-the snapshot), `datasheets`, `reports held` and `readme figures` (issue 42). A test that needs more
-than a step's table (kT/C beside the S/H noise row) reads the measurements that step kept
+c-range, issue 43), the checker on `mirror` and `biquad` (tt/slow/fast with the 40-run
+Monte Carlo; the section's post-layout rows are kept for the sign-off step; inside it the
+Monte Carlo, the DACs' linearity and the layout with its extraction run beside the
+trimmed benches), then one block of lanes, two steps at a time (`evas.steps --slots 2`,
+`lane|step`; `make steps` prints the list without running it): a lane per other checked
+block (`sh`, `video4`, `eccii`: its check, then its second measurements), the section's
+lane (`pairs biquad`, then the sign-off of the section, `make signoff BLOCK=biquad`:
+layout check, full DRC with antenna, LVS, extraction, post-layout rows, then the block
+sign-off, `make block-signoff`: biasgen, idac and biquad_top, layout check, DRC, LVS;
+failing gates held by the gaps list with their counts), a lane per sizing example
+(`evas size --no-refine --held-by-gaps`), and `make faults`. A slot that a step frees goes
+to the next step of the first lane listed that has one waiting, so the lanes are listed
+longest first and need no balancing by hand. Then every test (`pytest -n $(nproc)`,
+nothing deselected: the summary says `deselected: 0`), reading what the steps wrote, and
+once the table is whole `limits case` (the limits against the snapshot), `datasheets`,
+`reports held` and `readme figures` (issue 42). A test that needs more than a step's table
+(kT/C beside the S/H noise row) reads the measurements that step kept
 (`build/check/<block>-<form>.json`, stamped with a fingerprint of the sources; measured
 again when the sources differ). The time report (also `build/time_report.txt`) gives each
-step's minutes and the wall total; nothing is cut off by the clock. Measured on fresh
-clones, `HOME` an empty folder, pinned to 2 cores (`taskset -c 0,1 bash .ci/run`) on
-2026-12-17: a346950 with the steps one after another, 68.8 min of steps (checks eccii 3.3,
-biquad 14.6, video4 6.3, sh 5.4; sizing lp_500k 10.5, video_half 10.2; sign-off 6.2 and
-4.4; faults 3.2; tests 4.8, 1291 passed), 70.2 min in all, green but over the hour;
-ca977b3 in two lanes, with the sign-off step reading the check's post-layout rows:
-53.4 min of steps, 54.7 min in all, green (first checks 14.8; sim lane sh 9.7, video4
-9.2, lp_500k 12.8, video_half 6.8; rest lane eccii 5.6, sign-off 2.9 and 4.8, faults
-5.1, tests 8.0, 1294 passed; lane times overlap, so each step reads longer than alone).
-fce33cf, with the video4 THD curve drawn in the full form only (`make corners`) and the
-lanes balanced (the tests in the sim lane, video_half in the rest lane): 46.4 min of
-steps, 47.5 min in all, green, 1294 passed, 0 deselected (first checks 13.5; sim lane sh
-8.3, video4 7.2, lp_500k 13.7, tests 3.6; rest lane eccii 5.0, sign-off 3.2 and 5.5,
-faults 5.2, video_half 8.2).
+step's wall minutes and the CPU minutes of its processes, and the totals: the CPU total
+over the cores is the least wall time the run can take on them. Nothing is cut off by the
+clock; `build/sim/runs.log` names the step of every ngspice run.
 
-Runner facts that set those times (measured at ea195dc): every 8- or 16-conveyor operating
-point needs gmin and then source stepping cold (5-10 s, 30-90 s for video4); a deck marked
+Measured on fresh clones, `HOME` an empty folder, pinned to 2 cores (`CI=true taskset -c
+0,1 bash .ci/run`) of an 8-core machine, on 2026-12-18: 05bc417, as the issue found it
+(two fixed lanes, the tests in one of them), 66.4 min of steps, 126.7 CPU minutes, green
+but over the hour with the install (first the section's check 14.3 min; sim lane sh
+10.5, video4 10.4, pairs sh 5.9, pairs video4 3.8, lp_500k 16.9, tests 4.5; rest lane
+eccii 6.1 and its pairs 0.9, pairs biquad 14.1, sign-off 3.2 and 5.9, faults 5.9,
+video_half 10.6); the code of 118c9aa, 39.7 min of steps, 78.1 CPU minutes, 1829 tests
+(first the section's check 8.4 min; then, two at a time, sh 7.3 and its pairs 4.9, pairs
+biquad 4.7, sign-off 1.7 and 4.7, lp_500k 10.2, video4 6.6 and its pairs 3.0,
+video_half 6.5, eccii 3.8 and its pairs 0.6, faults 2.1; tests 2.8). What the 48.6 CPU
+minutes were: cold operating points (the op that seeds each corner's warm start, the
+plain decks of the second measurements) where ngspice's gmin stepping failed before its
+source stepping solved them, 43 times a run at 05bc417, wasting 12-23 s each (`pairs biquad`
+alone 14.1 -> 4.7 min), now solved by source stepping first (below), and steps waiting on
+one another in fixed lanes, which two slots and the tests after the lanes remove.
+
+Runner facts that set those times (measured at ea195dc unless another commit is named):
+every 8- or 16-conveyor operating point needs stepping cold; ngspice's standard way
+(Newton, gmin stepping, then source stepping) fails its gmin stepping on the 16-conveyor
+block and on the video4 cascade before source stepping solves them, so EVAS solves a cold
+op by source stepping first and the standard way only where that fails (`evas.sim`
+COLD_OP; `bench/cold_op.py` at 118c9aa: 6.3-9.0 s against 18.7-24.7 s a corner, ratio
+2.75, every node within 1.8e-7 V of the standard way's op); a deck marked
 `* EVAS: warm-start` is seeded with the node voltages of one solved op (`.nodeset`) and
 converges in a few Newton steps (biquad check 17.7 -> 4.6 min at ea195dc, values
 unchanged). ngspice starts 2 OpenMP threads per process; with EVAS's one-process-per-corner
