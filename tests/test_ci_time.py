@@ -17,7 +17,8 @@ from evas import ROOT, corners, sim, steps
 from evas.blocks import biquad, biquad_pairs
 
 STEPS = [sys.executable, "-m", "evas.steps"]
-WAIT = "for i in $(seq 1 400000); do [ -e {f} ] && break; done; [ -e {f} ]"
+# a bounded count of looks (never the clock) for a file another step writes
+WAIT = "i=0; while [ $i -lt 1000000 ] && [ ! -e {f} ]; do i=$((i+1)); done; [ -e {f} ]"
 
 
 def _report(out: str) -> dict:
@@ -244,3 +245,35 @@ def test_a_foreign_conveyors_run_writes_libraries_of_its_own(monkeypatch):
         with pytest.raises(Stop):
             biquad.run([corners.get("tt")], "short", eccii_override=ov)
     assert seen == ["biquad_ok", "biquad_ok_override"]
+
+
+def test_video4_op_snapshot_is_cold_first_then_the_standard_way(tmp_path, monkeypatch):
+    """video4.op_snapshot: each corner's op by source stepping first; a corner whose first
+    try fails runs again without it, and its .nodeset file comes from that second op; a
+    corner that fails both has none (its benches run cold)."""
+    from evas.blocks import video4
+    monkeypatch.setattr(sim, "BUILD", tmp_path)
+    calls = []
+
+    def fake(c, net, points, an, tag, **kw):
+        cmd = an[0].cmd
+        cold = sim.COLD_OP in cmd
+        calls.append((c.name, cold))
+        ok = {"tt": cold, "slow": not cold, "fast": False}[c.name]
+        if ok:
+            raw = Path(cmd.split("write ", 1)[1].strip())
+            raw.write_text("No. Variables: 1\nVariables:\n\t0\tv(a)\tvoltage\nValues:\n 0\t0.5\n")
+        pt = sim.PointResult(index=0, params={}, ok=ok, error="" if ok else "no op")
+        return sim.BatchResult(corner=c, points=[pt], wall=0.0, log="", deck=tmp_path / "deck.cir")
+    monkeypatch.setattr(video4, "_net", lambda d, libs, nodesets=None: (lambda c: f"* {c.name}\n.end\n"))
+    monkeypatch.setattr(sim, "run_batch", fake)
+    lib = tmp_path / "x.lib"
+    lib.write_text("* lib\n")
+    out = video4.op_snapshot([corners.get(n) for n in ("tt", "slow", "fast")], {}, [lib], "t_snap")
+    assert sorted(out) == ["slow", "tt"]
+    # the corners run side by side: each corner's tries in order, cold first
+    assert sorted(calls) == sorted([("tt", True), ("slow", True), ("slow", False), ("fast", True),
+                                    ("fast", False)])
+    for n in ("slow", "fast"):
+        assert [x for x in calls if x[0] == n] == [(n, True), (n, False)]
+    assert all(".nodeset v(a)=0.5" in p.read_text() for p in out.values())

@@ -607,7 +607,7 @@ def run(corners, form, fault=None, eccii_override=None, n_mc=None):
         return _run_rows(corners, d, libs, net, tag, target, out, M, fault, eccii_override,
                          bg, f_mc, f_dnl)
     finally:
-        bg.shutdown(wait=True)
+        bg.shutdown(wait=True, cancel_futures=True)
 
 
 def _run_rows(corners, d, libs, net, tag, target, out, M, fault, eccii_override, bg, f_mc, f_dnl):

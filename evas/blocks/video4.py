@@ -240,6 +240,8 @@ def op_snapshot(corners, d, libs, tag) -> dict:
     if not todo:
         return out
     raws = {c.name: p.with_suffix(".raw") for c, p in todo}
+    for r in raws.values():
+        r.parent.mkdir(parents=True, exist_ok=True)      # ngspice's `write` makes no folder
 
     def one(c):
         # ngspice writes the whole op (ascii raw) itself; Python turns it into .nodeset lines.
