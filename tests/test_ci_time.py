@@ -277,3 +277,24 @@ def test_video4_op_snapshot_is_cold_first_then_the_standard_way(tmp_path, monkey
     for n in ("slow", "fast"):
         assert [x for x in calls if x[0] == n] == [(n, True), (n, False)]
     assert all(".nodeset v(a)=0.5" in p.read_text() for p in out.values())
+
+
+def test_plans_drawn_side_by_side_each_read_libraries_of_their_own(tmp_path):
+    """cells/biquad/plan.py run six at a time (as `make faults` draws its layout faults):
+    every one succeeds and names a library folder of its own (one shared folder let a
+    plan read another's half-written bias.lib: KeyError 'biasgen'), the plans agree but
+    for those names, and the committed schematics it writes are left as they were."""
+    import json
+    plan = ROOT / "cells" / "biquad" / "plan.py"
+    cdls = {p: p.read_bytes() for p in (ROOT / "cells" / "biquad").glob("*.cdl")}
+    procs = [subprocess.Popen([sys.executable, str(plan), "--json", str(tmp_path / f"{i}" / "plan.json")],
+                              cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+             for i in range(6)]
+    outs = [(p.communicate()[0], p.returncode) for p in procs]
+    assert all(rc == 0 for _, rc in outs), [o[-300:] for o, rc in outs if rc]
+    plans = [json.loads((tmp_path / f"{i}" / "plan.json").read_text()) for i in range(6)]
+    folders = {Path(pl["libs"][0]).parent for pl in plans}
+    assert len(folders) == 6 and all(all(Path(x).is_file() for x in pl["libs"]) for pl in plans)
+    strip = [{k: v for k, v in pl.items() if k != "libs"} for pl in plans]
+    assert all(s == strip[0] for s in strip)
+    assert {p: p.read_bytes() for p in cdls} == cdls
