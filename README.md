@@ -416,15 +416,18 @@ Measured on fresh clones, `HOME` an empty folder, pinned to 2 cores (`CI=true ta
 but over the hour with the install (first the section's check 14.3 min; sim lane sh
 10.5, video4 10.4, pairs sh 5.9, pairs video4 3.8, lp_500k 16.9, tests 4.5; rest lane
 eccii 6.1 and its pairs 0.9, pairs biquad 14.1, sign-off 3.2 and 5.9, faults 5.9,
-video_half 10.6); the code of 118c9aa, 39.7 min of steps, 78.1 CPU minutes, 1829 tests
-(first the section's check 8.4 min; then, two at a time, sh 7.3 and its pairs 4.9, pairs
-biquad 4.7, sign-off 1.7 and 4.7, lp_500k 10.2, video4 6.6 and its pairs 3.0,
-video_half 6.5, eccii 3.8 and its pairs 0.6, faults 2.1; tests 2.8). What the 48.6 CPU
-minutes were: cold operating points (the op that seeds each corner's warm start, the
-plain decks of the second measurements) where ngspice's gmin stepping failed before its
-source stepping solved them, 43 times a run at 05bc417, wasting 12-23 s each (`pairs biquad`
-alone 14.1 -> 4.7 min), now solved by source stepping first (below), and steps waiting on
-one another in fixed lanes, which two slots and the tests after the lanes remove.
+video_half 10.6); 9fcbe85, 35.2 min of steps, 36.0 min in all, 69.0 CPU minutes, green,
+1831 passed, 0 deselected, `git status` clean after the run (first the section's check
+7.6 min; then, two at a time, sh 5.7 and its pairs 4.0, pairs biquad 3.2, sign-off 1.7
+and 3.6, lp_500k 8.6, video4 6.0 and its pairs 3.0, video_half 6.3, eccii 4.0 and its
+pairs 0.6, faults 1.3; tests 2.9). 9fcbe85 on 6 cores of that machine: 13.8 min of
+steps, 67.9 CPU minutes. The 57.7 CPU minutes saved were mostly cold operating points
+(the op that seeds each corner's warm start, the plain decks of the second measurements)
+whose gmin stepping ngspice tried and failed before its source stepping solved them, 43
+times a run at 05bc417, wasting 12-23 s each (`pairs biquad` 14.1 -> 3.2 min), now
+solved by source stepping first (below); the rest of the wall time went to steps waiting
+on one another in fixed lanes, which two slots, the section's benches side by side and
+the tests after the lanes remove.
 
 Runner facts that set those times (measured at ea195dc unless another commit is named):
 every 8- or 16-conveyor operating point needs stepping cold; ngspice's standard way
