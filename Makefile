@@ -54,9 +54,10 @@ size: $(STAMP) $(SIGNOFF_STAMP) ## Main job: size the 1 MHz section from specs/b
 # step), then one block of lanes run STEP_SLOTS at a time (evas.steps --slots): a lane per
 # other checked block (its check, then its second measurements), a lane per sizing example,
 # the section's lane (its second measurements, which read the drawn block, then its
-# sign-off, which draws it again: one after the other), the planted faults; a slot that a step frees goes to the next waiting step of the first lane listed,
-# so the lanes are listed longest first (by the CPU column of the time report) and need no
-# balancing by hand. Then, with every step's results written, every test (`pytest -n`
+# sign-off, which draws it again: one after the other), the planted faults; a slot that a
+# step frees goes to the next waiting step of the first lane listed, so the lanes are
+# listed longest first (by the CPU column of the time report) and need no balancing by
+# hand. Then, with every step's results written, every test (`pytest -n`
 # on all cores; a result a test needs that no step wrote is measured by the test), and
 # once the table is whole the limits held against LIMITS_CASE (`limits case`), the
 # datasheets written from the table (`datasheets`), every committed report held to what

@@ -50,9 +50,7 @@ def solve(wd: Path, netlist: str, first: str) -> tuple[float, str, dict]:
     wd.mkdir(parents=True)
     sim.put_spiceinit(wd)
     out = wd / "op.dat"
-    (wd / "deck.cir").write_text(netlist.rstrip().removesuffix(".end") + "\n" + "\n".join(
-        [".control", "set wr_vecnames", "set numdgt=12", "option noinit", sim.ITERATION_LIMITS,
-         "reset", *([first] if first else []), "op", f"wrdata {out} all", "quit", ".endc", ".end"]) + "\n")
+    (wd / "deck.cir").write_text(sim.op_deck(netlist, out, first))     # the deck evas.sim solves
     t0 = time.perf_counter()
     p = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=wd, env=sim.kit_env(), capture_output=True, text=True)
     secs = time.perf_counter() - t0
@@ -77,8 +75,8 @@ def main() -> int:
     tot = {"cold": 0.0, "std": 0.0}
     for block in a.block or ["biquad", "video4"]:
         for c, net in decks(block).items():
-            t_c, s_c, v_c = solve(OUT / block / c / "cold", net, sim.COLD_OP)
-            t_s, s_s, v_s = solve(OUT / block / c / "std", net, "")
+            (t_c, s_c, v_c), (t_s, s_s, v_s) = (solve(OUT / block / c / w, net, first)
+                                                for w, first in zip(("cold", "std"), sim.COLD_TRIES))
             tot["cold"] += t_c
             tot["std"] += t_s
             common = [k for k in v_c if k in v_s and "#" not in k]

@@ -302,28 +302,32 @@ def nodesets(corner: Corner, netlist: str, tag: str, timeout: float | None = Non
 # corner); source stepping alone reached the same op (every node within 2e-7 V) in 9-17 s.
 # Placed after `reset`, which drops the options the control block set before it.
 COLD_OP = "option gminsteps=0"
+COLD_TRIES = (COLD_OP, "")      # source stepping first, then the standard way
+
+
+def op_deck(netlist: str, out: Path, first: str = "") -> str:
+    """The deck of one cold operating point of `netlist`, every node written to `out`;
+    `first` is set after the reset, before the op (COLD_OP, or nothing: the standard way)."""
+    return netlist.rstrip().removesuffix(".end") + "\n" + "\n".join(
+        [".control", "set wr_vecnames", "set numdgt=12", "option noinit", ITERATION_LIMITS,
+         # a deck with mismatch draws its instance from ngspice's generator, which without
+         # setseed starts from the process id (issue 26: one such draw failed its op and
+         # every MC point then ran cold, 8x slower); any fixed seed will do (a nodeset only
+         # seeds Newton): the corner set's Monte Carlo seed
+         f"setseed {int(cornerset.monte_carlo()['seed'])}", "reset", *([first] if first else []), "op",
+         f"wrdata {out} all", "quit", ".endc", ".end"]) + "\n"
 
 
 def _solve_nodesets(corner, netlist, tag, key, timeout) -> str:
     wd = _workdir(BUILD / "sim" / tag / f"{corner.name}_nodeset_{key[:8]}_{os.getpid()}")
     out = wd / "op.dat"
-
-    def deck(first: list[str]) -> str:
-        return netlist.rstrip().removesuffix(".end") + "\n" + "\n".join(
-            [".control", "set wr_vecnames", "set numdgt=12", "option noinit", ITERATION_LIMITS,
-             # a deck with mismatch draws its instance from ngspice's generator, which without
-             # setseed starts from the process id (issue 26: one such draw failed its op and
-             # every MC point then ran cold, 8x slower); any fixed seed will do (a nodeset only
-             # seeds Newton): the corner set's Monte Carlo seed
-             f"setseed {int(cornerset.monte_carlo()['seed'])}", "reset", *first, "op",
-             f"wrdata {out} all", "quit", ".endc", ".end"]) + "\n"
     env = kit_env()
     lines = ""
     try:
         logs = []
-        for first in ([COLD_OP], []):        # source stepping first, then the standard way
+        for first in COLD_TRIES:
             out.unlink(missing_ok=True)
-            (wd / "deck.cir").write_text(deck(first))
+            (wd / "deck.cir").write_text(op_deck(netlist, out, first))
             t0 = time.perf_counter()
             p = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=wd, env=env,
                                capture_output=True, text=True, timeout=timeout)

@@ -188,7 +188,7 @@ def test_cold_op_that_fails_is_solved_the_standard_way(tmp_path, monkeypatch):
     the same deck runs again the standard way and its op is returned; where both fail (no
     op exists), no nodesets (the batch runs cold), never a stale or partial set."""
     monkeypatch.setattr(sim, "BUILD", tmp_path)
-    monkeypatch.setattr(sim, "COLD_OP", "quit")      # a first try that writes no op
+    monkeypatch.setattr(sim, "COLD_TRIES", ("quit", ""))      # a first try that writes no op
     lines = sim._solve_nodesets(corners.get("tt"), _net(), "t_cold2", "c" * 40, 120)
     assert ".nodeset v(a)=" in lines
     wd = next((tmp_path / "sim" / "t_cold2").iterdir())

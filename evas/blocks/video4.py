@@ -247,8 +247,9 @@ def op_snapshot(corners, d, libs, tag) -> dict:
         # ngspice writes the whole op (ascii raw) itself; Python turns it into .nodeset lines.
         # A cold op: source stepping first (sim.COLD_OP), the standard way where that fails
         b = None
-        for first in (sim.COLD_OP + "\n", ""):
-            an = [sim.Analysis(f"set filetype=ascii\n{first}op\nwrite {raws[c.name]}", ["i(vdd)"], "op")]
+        for first in sim.COLD_TRIES:
+            an = [sim.Analysis("\n".join(["set filetype=ascii", *([first] if first else []), "op",
+                                          f"write {raws[c.name]}"]), ["i(vdd)"], "op")]
             b = sim.run_batch(c, net(c), [{}], an, tag + "_opsnap")
             if b.points[0].ok and raws[c.name].exists():
                 break
