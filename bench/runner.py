@@ -53,7 +53,7 @@ REPEAT = 3      # batched and pure runs: best of three
 
 def bench_dc(n):
     c = corners.get("tt")
-    net = eccii._bench("bench_dc.cir.j2", c, None, None)
+    net = eccii._bench("bench_dc.cir.j2", c, None)
     base = eccii.dc_points()
     pts = [base[i % len(base)] for i in range(n)]
     return c, net, pts, eccii.dc_analysis()
@@ -61,7 +61,7 @@ def bench_dc(n):
 
 def bench_eccii(n):
     c = corners.get("tt")
-    net = eccii._bench("bench_ac.cir.j2", c, None, None)
+    net = eccii._bench("bench_ac.cir.j2", c, None)
     pts = [dict(ib=eccii.IA * (0.5 + 1.5 * i / max(1, n - 1))) for i in range(n)]
     return c, net, pts, eccii.ac_analysis()
 

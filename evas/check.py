@@ -57,7 +57,7 @@ def table(block: str, meas: list[Measurement], form: str, cause: str = "") -> li
     return out
 
 
-def run_block(block: str, form: str, fault: str | None = None) -> tuple[list[dict], float]:
+def run_block(block: str, form: str) -> tuple[list[dict], float]:
     """Run one block's benches. Never raises for a failure of the block itself: an import
     error, a crash of a bench runner or of a measurement, a missing simulator, all give
     `fail` rows carrying the cause."""
@@ -71,11 +71,11 @@ def run_block(block: str, form: str, fault: str | None = None) -> tuple[list[dic
         cause = f"no bench runner registered for block {block!r} (evas/blocks/{block}.py)"
     else:
         try:
-            meas = BLOCKS[block](cornerset.form(form), form, fault=fault)
+            meas = BLOCKS[block](cornerset.form(form), form)
         except Exception as e:       # noqa: BLE001 - a crash is recorded as failed rows
             cause = f"checker crashed: {type(e).__name__}: {e}"
     rows = table(block, meas, form, cause)
-    if not fault and active.user_spec() is None:
+    if active.user_spec() is None:
         save_measurements(block, form, meas, cause)
     return rows, time.perf_counter() - t0
 

@@ -108,7 +108,7 @@ def cmd_check(a):
         _die("held-by-gaps: goes with --spec; the worked examples' check holds every row against "
              "specs/gaps.yaml already")
     from . import check, gaps as gapslist, limits
-    from .blocks import FAULTS, fault_names, load_all
+    from .blocks import load_all
     try:
         limits.load()
     except limits.LimitsError as e:
@@ -121,19 +121,11 @@ def cmd_check(a):
     if a.block and a.block not in limits.blocks():
         _die(f"block: unknown block {a.block!r} (one of {', '.join(limits.blocks())})")
     blocks = [a.block] if a.block else limits.blocks()
-    if a.fault is not None:
-        if a.fault not in fault_names():
-            _die(f"fault: unknown fault {a.fault!r} (one of {', '.join(fault_names())})")
-        knows = [b for b in blocks if a.fault in FAULTS.get(b, ())]
-        if not knows:
-            _die(f"fault: block {a.block!r} has no planted fault {a.fault!r} "
-                 f"(its faults: {', '.join(FAULTS.get(a.block, ())) or 'none'})")
-        blocks = knows
-    path = (check.ROOT / "build" / "faults" / a.fault / "spec_table.csv") if a.fault else None
+    path = None
     all_rows, times, done = [], {}, []
     try:
         for b in blocks:
-            rows, t = check.run_block(b, a.form, fault=a.fault)
+            rows, t = check.run_block(b, a.form)
             all_rows += rows
             times[b] = t
             done.append(b)
@@ -149,7 +141,7 @@ def cmd_check(a):
     path = check.write(all_rows, blocks, path)
     bad = check.failing(all_rows, gaps)
     held = check.gapped(all_rows, gaps)
-    stale = gapslist.stale(gaps, all_rows, blocks) if not a.fault else []
+    stale = gapslist.stale(gaps, all_rows, blocks)
     npass = sum(r["status"] == "pass" for r in all_rows)
     for r in bad:
         print(f"FAIL {r['block']}.{r['parameter']} @{r['corner']}: measured {r['measured'] or 'nothing'} "
@@ -170,8 +162,8 @@ def cmd_check_spec(a):
     """`evas check --spec SPEC`: the user's sized block, its own limits, its own table
     (reports/<spec name>/spec_table.csv); the worked examples' table is not touched."""
     from . import active, check, gaps as gapslist
-    if a.fault or a.block:
-        _die("spec: --spec checks the spec's own block; --block/--fault go with the worked examples")
+    if a.block:
+        _die("spec: --spec checks the spec's own block; --block goes with the worked examples")
     s = load_user_spec(a.spec)
     with active.use(a.spec):
         block = active.block_of(s)
@@ -301,7 +293,6 @@ def main(argv=None):
     c = sub.add_parser("check", help="run benches and write reports/spec_table.csv")
     c.add_argument("--block")
     c.add_argument("--form", default="short", choices=["short", "full"])
-    c.add_argument("--fault", help="plant a named fault (results go to build/faults/)")
     c.add_argument("--spec", help="check the block sized for this spec against its own limits "
                    "(reports/<spec name>/spec_table.csv)")
     c.add_argument("--held-by-gaps", action="store_true", help="with --spec: " + HELP_HELD)

@@ -1166,16 +1166,16 @@ def layout_check(gds, cell: str, tol_um: float = 0.01, require_ring: bool = True
 
 
 # ---------------------------------------------------------------------- layout generation
-def draw(block: str, out, fault: str = "", timeout: float = 600, whole: bool = False, cell: str = "") -> Path:
+def draw(block: str, out, timeout: float = 600, whole: bool = False, cell: str = "") -> Path:
     """Run cells/<block>/layout.py under `klayout -zz` to write `out` (GDS); whole=True
-    draws the block around the core (biquad: biquad_top), cell=NAME one of its cells alone."""
+    draws the block around the core (biquad: biquad_top), cell=NAME one of its cells alone.
+    The generator of the tree this module belongs to (a planted fault's copy draws its own)."""
     out = Path(out).resolve()
     out.parent.mkdir(parents=True, exist_ok=True)
     if out.exists():
         out.unlink(missing_ok=True)
     script = ROOT / "cells" / block / "layout.py"
-    cmd = [os.environ.get("KLAYOUT", "klayout"), "-zz", "-rd", f"out={out}", "-rd", f"fault={fault}",
-           "-r", str(script)]
+    cmd = [os.environ.get("KLAYOUT", "klayout"), "-zz", "-rd", f"out={out}", "-r", str(script)]
     if whole:
         cmd[-2:-2] = ["-rd", "block=1"]
     if cell:
@@ -1187,7 +1187,7 @@ def draw(block: str, out, fault: str = "", timeout: float = 600, whole: bool = F
         env = dict(tool_env(), TMPDIR=tmp)
         p = subprocess.run(cmd, cwd=ROOT, env=env, capture_output=True, text=True, timeout=timeout)
     if p.returncode != 0 or not out.exists() or "ERROR" in p.stdout + p.stderr:
-        raise RuntimeError(f"layout generator failed for {block} ({fault or 'clean'}):\n{p.stdout}{p.stderr}")
+        raise RuntimeError(f"layout generator failed for {block}:\n{p.stdout}{p.stderr}")
     return out
 
 
@@ -1215,7 +1215,6 @@ def main(argv=None) -> int:
     pd = sub.add_parser("draw", help="run cells/BLOCK/layout.py under klayout -zz")
     pd.add_argument("block")
     pd.add_argument("--out", required=True, help="GDS path")
-    pd.add_argument("--fault", default="")
     common(sub.add_parser("drc", help="kit full DRC deck (no density)"))
     common(sub.add_parser("lvs", help="kit LVS, deep mode"), cdl=True)
     pp = sub.add_parser("pex", help="klayout-pex 2.5D RC (or klayout.db lumped C)")
@@ -1232,7 +1231,7 @@ def main(argv=None) -> int:
     pa.add_argument("--engine", default="auto", choices=["auto", "kpex", "kdb"])
     a = ap.parse_args(argv)
     if a.cmd == "draw":
-        print("wrote", draw(a.block, a.out, a.fault))
+        print("wrote", draw(a.block, a.out))
         return 0
     if a.cmd == "block":
         res = block_signoff(a.block, a.out)

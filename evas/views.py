@@ -468,7 +468,8 @@ def sym_pins(sym: Path) -> list[str]:
 
 def make_lefs() -> list[Path]:
     """cells/mirror/mirror.lef and cells/biquad/biquad.lef (abstract: pins and
-    obstructions) from fresh draws of the laid-out cells."""
+    obstructions) from fresh draws of the laid-out cells, and the section's LVS
+    schematics cells/biquad/biquad.cdl, biquad_top.cdl from the plan of its draw."""
     out = []
     gds = BUILD / "views" / "mirror.gds"
     gds.parent.mkdir(parents=True, exist_ok=True)
@@ -478,6 +479,11 @@ def make_lefs() -> list[Path]:
     from . import signoff
     bq = signoff.draw("biquad", BUILD / "views" / "biquad.gds")   # the current sizing's layout
     out.append(write_lef(bq, "biquad", ROOT / "cells" / "biquad" / "biquad.lef", hide=True))
+    # the LVS schematics: the netlist the plan of this drawing was made from (a draw never
+    # rewrites the committed ones, so the sign-off's LVS compares a drawing with them)
+    for n in ("biquad.cdl", "biquad_top.cdl"):
+        shutil.copy(BUILD / "views" / n, ROOT / "cells" / "biquad" / n)
+        out.append(ROOT / "cells" / "biquad" / n)
     return out
 
 
@@ -653,14 +659,283 @@ def write_xschem_eccii() -> list[Path]:
     return list(eccii.write_xschem())
 
 
+# ------------------------------------------------------------------ port order
+# What port_problems reads, relative to its root: the committed views, and the templates
+# it renders through the blocks' own functions (a test copies exactly these).
+PORT_FILES = (
+    "cells/biquad/biquad.cdl", "cells/biquad/biquad_top.cdl", "cells/biquad/biquad.sym",
+    "cells/biquad/biquad.spice", "cells/biquad/biquad.lef",
+    "cells/eccii/eccii.sym", "cells/eccii/eccii_n.sym", "cells/eccii/eccii.va",
+    "cells/video4/section1.sym", "cells/video4/section2.sym", "cells/video4/video4.sym",
+    "cells/sh/sh.sym", "cells/mirror/mirror.cdl", "cells/mirror/mirror.lef",
+    "tests/cases/biquad/biquad.subckt.j2", "tests/cases/eccii/eccii.subckt.j2",
+    "tests/cases/sh/sh.subckt.j2")
+V4_TOP = "video4 top level (evas.views.VIDEO4_PINS, v4_conn)"
+
+
+def subckt_ports(netlist: str, cell: str) -> list[str] | None:
+    """Ports of `.subckt cell` in a SPICE/CDL text, in order, lower case (SPICE and the
+    kit's CDL reader fold case); `+` continuation lines joined, parameters (`params:`,
+    `k=v`) dropped. None when the text has no such subckt."""
+    txt = re.sub(r"\n[ \t]*\+", " ", netlist)
+    for line in txt.splitlines():
+        t = line.split()
+        if len(t) >= 2 and t[0].lower() == ".subckt" and t[1].lower() == cell.lower():
+            ports = []
+            for x in t[2:]:
+                if x.lower() == "params:" or "=" in x:
+                    break
+                ports.append(x.lower())
+            return ports
+    return None
+
+
+def va_ports(va: str, module: str) -> list[str] | None:
+    """Ports of `module name(a, b, ...)` in a Verilog-A text (comments dropped)."""
+    txt = re.sub(r"//[^\n]*|/\*.*?\*/", " ", va, flags=re.S)
+    m = re.search(rf"\bmodule\s+{re.escape(module)}\s*\(([^)]*)\)", txt)
+    return [p.lower() for p in re.split(r"[\s,]+", m.group(1)) if p] if m else None
+
+
+def _first_diff(block: str, a_lab: str, a_kind: str, a: list, b_lab: str, b_kind: str,
+                b: list) -> str | None:
+    """One line at the first position (from 1) where the two orders differ, else None."""
+    for i in range(max(len(a), len(b))):
+        x = a[i] if i < len(a) else None
+        y = b[i] if i < len(b) else None
+        if x != y:
+            one = f"{a_lab} {a_kind} {i + 1} is {x}" if x else f"{a_lab} has no {a_kind} {i + 1}"
+            two = f"{b_lab} {b_kind} {i + 1} is {y}" if y else f"{b_lab} has no {b_kind} {i + 1}"
+            return f"{block}: {one}, {two}"
+    return None
+
+
+class _Ports:
+    """Reads the views under a root, collects the problems and the views compared."""
+
+    def __init__(self, root: Path):
+        self.root = Path(root)
+        self.problems: list[str] = []
+        self.views: set[str] = set()
+        self.blocks: set[str] = set()
+
+    def _bad(self, line: str):
+        if line not in self.problems:
+            self.problems.append(line)
+
+    def text(self, block: str, rel: str) -> str | None:
+        p = self.root / rel
+        if not p.is_file():
+            self._bad(f"{block}: {rel} missing")
+            return None
+        return p.read_text()
+
+    def got(self, block: str, label: str, pins):
+        if pins is not None:
+            self.views.add(label)
+            self.blocks.add(block)
+        return pins
+
+    def cdl(self, block: str, rel: str, cell: str, text: str | None = None):
+        text = self.text(block, rel) if text is None else text
+        if text is None:
+            return None
+        pins = subckt_ports(text, cell)
+        if pins is None:
+            self._bad(f"{block}: {rel} has no .subckt {cell}")
+        return self.got(block, rel, pins)
+
+    def sym(self, block: str, rel: str):
+        if self.text(block, rel) is None:
+            return None
+        return self.got(block, rel, [p.lower() for p in sym_pins(self.root / rel)])
+
+    def order(self, block, a_lab, a_kind, a, b_lab, b_kind, b):
+        if a is not None and b is not None:
+            line = _first_diff(block, a_lab, a_kind, a, b_lab, b_kind, b)
+            if line:
+                self._bad(line)
+
+    def same_set(self, block, a_lab, a_kind, a, b_lab, b_kind, b):
+        if a is None or b is None:
+            return
+        miss, extra = [p for p in b if p not in a], [p for p in a if p not in b]
+        if miss or extra:
+            self._bad(f"{block}: {a_lab} {a_kind}s differ from {b_lab} {b_kind}s:"
+                      + (f" missing {' '.join(miss)}" if miss else "")
+                      + (";" if miss and extra else "")
+                      + (f" extra {' '.join(extra)}" if extra else ""))
+
+
+def _rendered(root: Path, out: _Ports, block: str, label: str, fn):
+    """fn() under the templates of root/tests/cases (the project's own when root is ROOT)
+    and a throw-away build folder; its text, or None with a problem line."""
+    import tempfile
+    import jinja2
+    old_env, old_build = sim._env, sim.BUILD
+    try:
+        with tempfile.TemporaryDirectory(prefix="evas_ports_") as tmp:
+            if Path(root).resolve() != ROOT.resolve():
+                sim._env = old_env.overlay(loader=jinja2.FileSystemLoader(str(Path(root) / "tests" / "cases")))
+            sim.BUILD = Path(tmp)
+            return fn()
+    except Exception as e:          # a template that no longer renders is a finding too
+        out._bad(f"{block}: {label} does not render: {type(e).__name__}: {e}")
+        return None
+    finally:
+        sim._env, sim.BUILD = old_env, old_build
+
+
+def _port_check(root: Path = ROOT) -> _Ports:
+    from .blocks import biquad, sh, video4
+    R = _Ports(root)
+    BQ, BQTOP = "cells/biquad/biquad.cdl", "cells/biquad/biquad_top.cdl"
+    BQSYM, BQVA, BQLEF = "cells/biquad/biquad.sym", "cells/biquad/biquad.spice", "cells/biquad/biquad.lef"
+    BQJ2, EJ2, SHJ2 = ("tests/cases/biquad/biquad.subckt.j2 (rendered)",
+                       "tests/cases/eccii/eccii.subckt.j2 (rendered)", "tests/cases/sh/sh.subckt.j2 (rendered)")
+
+    # the section and its conveyors as the flow renders them: biquad.write_libs (biquad.lib
+    # = the section, eccii.lib = eccii.render_subckt()). The design is the worked spec's
+    # plain section (compensate=False): the port line does not depend on element values,
+    # and the compensated design measures the conveyor delay with ngspice when build/cache
+    # lacks it. Sizes are computed before the template swap (they render benches of their own).
+    bq_d = biquad.design(compensate=False)
+
+    def libs():
+        e, b = biquad.write_libs(bq_d, "views_ports", fixed=True)
+        return e.read_text(), b.read_text()
+    e_lib, b_lib = _rendered(root, R, "biquad", BQJ2, libs) or (None, None)
+
+    # ---- biquad: the symbol is the hub of the 23 block pins
+    sym = R.sym("biquad", BQSYM)
+    cdl = R.cdl("biquad", BQ, "biquad")
+    if cdl is not None and sym is not None:
+        R.order("biquad", BQ, "port", cdl[:len(sym)], BQSYM, "pin", sym)
+        for i, p in enumerate(cdl[len(sym):], len(sym) + 1):
+            if p in sym:
+                R._bad(f"biquad: {BQ} port {i} is {p}, a pin of {BQSYM} among the probe ports "
+                       f"(which follow the {len(sym)} pins)")
+    R.order("biquad", BQTOP, "port", R.cdl("biquad", BQTOP, "biquad"), BQ, "port", cdl)
+    R.order("biquad", BQVA, "port", R.cdl("biquad", BQVA, "biquad"), BQSYM, "pin", sym)
+    if b_lib is not None:
+        R.order("biquad", BQJ2, "port", R.cdl("biquad", BQJ2, "biquad", b_lib), BQSYM, "pin", sym)
+    lef = R.text("biquad", BQLEF)
+    if lef is not None:
+        R.same_set("biquad", BQLEF, "pin", R.got("biquad", BQLEF, [p.lower() for p in lef_pins(lef)]),
+                   BQ, "port", cdl)
+
+    # ---- eccii: eccii.sym (ECCII+) and eccii_n.sym (ECCII-) are the hubs
+    for pol, rel in (("p", "cells/eccii/eccii.sym"), ("n", "cells/eccii/eccii_n.sym")):
+        esym = R.sym("eccii", rel)
+        for src, text in ((BQ, None), (BQTOP, None), (EJ2, e_lib)):
+            if src == EJ2 and text is None:
+                continue
+            R.order("eccii", f"{src} eccii_{pol}", "port", R.cdl("eccii", src, f"eccii_{pol}", text),
+                    rel, "pin", esym)
+        if pol == "p":
+            va = R.text("eccii", "cells/eccii/eccii.va")
+            vp = R.got("eccii", "cells/eccii/eccii.va", va_ports(va, "eccii_va")) if va is not None else None
+            if va is not None and vp is None:
+                R._bad("eccii: cells/eccii/eccii.va has no module eccii_va")
+            if vp is not None and esym is not None:
+                R.order("eccii", "cells/eccii/eccii.va eccii_va", "port", vp[:3], rel, "pin", esym[:3])
+
+    # ---- video4: its sections are biquad sections; the top level as EVAS writes it
+    for nm in ("section1", "section2"):
+        rel = f"cells/video4/{nm}.sym"
+        R.order("video4", rel, "pin", R.sym("video4", rel), BQSYM, "pin", sym)
+    v4 = R.sym("video4", "cells/video4/video4.sym")
+    top = R.got("video4", V4_TOP, list(VIDEO4_PINS))
+    R.order("video4", "cells/video4/video4.sym", "pin", v4, V4_TOP, "port", top)
+    conn = v4_conn(video4.design(compensate=False))    # no simulator (see biquad above)
+    nets = set()
+    for nm, line in conn.items():
+        n = line.split()
+        nets |= set(n)
+        if sym is not None and len(n) != len(sym):
+            R._bad(f"video4: {V4_TOP} wires {len(n)} nets to {nm}, {BQSYM} has {len(sym)} pins")
+    if v4 is not None:
+        R.same_set("video4", "cells/video4/video4.sym", "pin", v4, V4_TOP, "net",
+                   [p for p in top if p in nets] + sorted(nets - set(top) - {"s1o", "s1m"}))
+
+    # ---- sh: the symbol vs the rendered subckt (sizes as cells/sh/gen_xschem.py uses them)
+    shsym = R.sym("sh", "cells/sh/sh.sym")
+    sh_sz = sh.size_sh()["sz"]
+    sh_txt = _rendered(root, R, "sh", SHJ2, lambda: sh.render_subckt(sh_sz))
+    if sh_txt is not None:
+        R.order("sh", SHJ2, "port", R.cdl("sh", SHJ2, "sh", sh_txt), "cells/sh/sh.sym", "pin", shsym)
+
+    # ---- mirror: LEF pin set vs the CDL
+    mcdl = R.cdl("mirror", "cells/mirror/mirror.cdl", "mirror")
+    mlef = R.text("mirror", "cells/mirror/mirror.lef")
+    if mlef is not None:
+        R.same_set("mirror", "cells/mirror/mirror.lef", "pin",
+                   R.got("mirror", "cells/mirror/mirror.lef", [p.lower() for p in lef_pins(mlef)]),
+                   "cells/mirror/mirror.cdl", "port", mcdl)
+    return R
+
+
+def port_problems(root: Path = ROOT) -> list[str]:
+    """Port ORDER of each block agrees between its netlists and its other views; one line
+    per disagreement (`<block>: <file> port i is a, <file> pin i is b`, i from 1), [] when
+    all agree. Reads the committed files under `root` (PORT_FILES: root/cells/... and the
+    templates root/tests/cases/...); names are compared lower case (SPICE/CDL fold case).
+
+    biquad: the first len(sym) ports of `.SUBCKT biquad` in cells/biquad/biquad.cdl are the
+    pins of cells/biquad/biquad.sym in order, the rest (probe ports n1 x2 ...) are no
+    symbol pins; cells/biquad/biquad_top.cdl's `.SUBCKT biquad` is biquad.cdl's line;
+    `.subckt biquad` of cells/biquad/biquad.spice (Verilog-A section) and of the section
+    as the flow renders it (evas.blocks.biquad.write_libs: the `.lib` of
+    tests/cases/biquad/biquad.subckt.j2, for the worked spec's plain section,
+    design(compensate=False): the port line does not depend on the element values and the
+    compensated design would run ngspice for the conveyor delay when build/cache lacks it)
+    are the symbol's pins in order; cells/biquad/biquad.lef's pin SET is biquad.cdl's
+    port set (LEF has no order).
+    eccii: `.SUBCKT eccii_p` / `eccii_n` in biquad.cdl, in biquad_top.cdl and in the
+    eccii.lib write_libs renders (tests/cases/eccii/eccii.subckt.j2) are the pins of
+    cells/eccii/eccii.sym / eccii_n.sym in order; `module eccii_va` in cells/eccii/eccii.va
+    is a behavioural model with its own interface: its first three ports are the symbol's
+    first three (y x z).
+    video4: cells/video4/section1.sym and section2.sym are biquad.sym's pins in order;
+    cells/video4/video4.sym is the top level's port list as EVAS writes it (VIDEO4_PINS,
+    the `.subckt video4` of the xschem comparison; evas.blocks.video4 renders no video4
+    subckt, its top level is the bench), the nets of that top level's section instances
+    (v4_conn of video4.design(compensate=False), internal s1o/s1m aside) are the
+    symbol's pin set, and each instance wires as many nets as the section symbol has pins.
+    sh: cells/sh/sh.sym against `.subckt sh` rendered by evas.blocks.sh.render_subckt at
+    size_sh() (as cells/sh/gen_xschem.py does).
+    mirror: cells/mirror/mirror.lef's pin set is `.SUBCKT mirror`'s port set in
+    cells/mirror/mirror.cdl.
+
+    Rendering: always through the blocks' own functions (so the flow's template, name and
+    context), with the templates taken from root/tests/cases (the project's loader when
+    root is ROOT, an overlay of sim's jinja environment loading root's copy otherwise) and
+    a temporary build folder, so a test's damaged template copy is seen and nothing is
+    left under build/. No simulator runs. A missing file, a missing subckt/module or a
+    template that does not render is a problem line too."""
+    return _port_check(root).problems
+
+
 def main(argv=None) -> int:
     import argparse
     ap = argparse.ArgumentParser(prog="python -m evas.views", description=__doc__)
-    ap.add_argument("what", choices=["all", "va", "vacmp", "xschem", "lef", "datasheet"])
+    ap.add_argument("what", choices=["all", "va", "vacmp", "xschem", "lef", "datasheet", "ports"],
+                    help="ports: check that each block's port order agrees between its views "
+                         "(port_problems); exit 1 on any disagreement")
     ap.add_argument("--png", default=str(BUILD / "views" / "va_vs_tl.png"),
                     help="vacmp: Bode overlay (copy it into reports/biquad/ for the datasheet)")
     ap.add_argument("--block", action="append", help="datasheet: block(s) (default: all)")
+    ap.add_argument("--root", default=str(ROOT),
+                    help="ports: the tree to check (holds cells/ and tests/cases/; default: this project)")
     a = ap.parse_args(argv)
+    if a.what == "ports":
+        r = _port_check(Path(a.root))
+        for line in r.problems:
+            print(line)
+        if r.problems:
+            return 1
+        print(f"ports: {len(r.views)} views of {len(r.blocks)} blocks agree")
+        return 0
     if a.what in ("all", "va"):
         print(compile_va(), write_biquad_va())
     if a.what in ("all", "xschem"):
@@ -675,10 +950,6 @@ def main(argv=None) -> int:
     if a.what == "datasheet":
         print(*datasheets(a.block))
     return 0
-
-
-if __name__ == "__main__":
-    raise SystemExit(main())
 
 
 # ------------------------------------------------ Verilog-A vs transistor level
@@ -730,3 +1001,7 @@ def compare_va_tl(kb0=(0.5, 1.0, 2.0), d: dict | None = None, png: Path | None =
         fig.savefig(png)
         plt.close(fig)
     return out
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -5,7 +5,6 @@ export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 SIGNOFF_DIR    := build/signoff/$(BLOCK)
 GDS            := $(SIGNOFF_DIR)/$(BLOCK).gds
 CDL            := cells/$(BLOCK)/$(BLOCK).cdl
-FAULT          ?=
 # klayout-pex 0.6.12 did not finish on the whole biquad (42 min, 7 GB): the section uses
 # the klayout.db R/C fallback until that is solved; small cells use klayout-pex.
 PEX_ENGINE     ?= $(if $(filter biquad video4,$(BLOCK)),kdb,auto)
@@ -34,8 +33,8 @@ install-signoff: $(SIGNOFF_STAMP) ## Install the signoff extra (klayout, pandas,
 
 kpex-venv: $(KPEX_STAMP) ## Install klayout-pex into build/kpex-venv (Python 3.12)
 
-layout: $(SIGNOFF_STAMP) ## Draw BLOCK (klayout -zz -r cells/BLOCK/layout.py) into build/signoff/BLOCK/ (FAULT=… plants a fault)
-	$(EVAS_PY) -m evas.signoff draw $(BLOCK) --out $(GDS) --fault '$(FAULT)'
+layout: $(SIGNOFF_STAMP) ## Draw BLOCK (klayout -zz -r cells/BLOCK/layout.py) into build/signoff/BLOCK/
+	$(EVAS_PY) -m evas.signoff draw $(BLOCK) --out $(GDS)
 
 drc: layout ## Kit full DRC deck with antenna (no density) on BLOCK; fails on any violation or a short deck
 	$(EVAS_PY) -m evas.signoff drc $(GDS) --cell $(BLOCK) --out $(SIGNOFF_DIR)/drc

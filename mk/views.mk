@@ -1,7 +1,7 @@
 # Hand-over views and datasheets (evas/views.py). Included by the Makefile.
 VIEWS_PY := $(VENV)/bin/python -m evas.views
 
-views: $(STAMP) ## Regenerate hand-over views: Verilog-A (.osdi under build/va), biquad.spice, xschem eccii/biquad/video4/sh, LEF (Magic)
+views: $(STAMP) ## Regenerate hand-over views: Verilog-A (.osdi under build/va), biquad.spice, xschem eccii/biquad/video4/sh, LEF (Magic), the section's LVS schematics cells/biquad/*.cdl
 	$(VIEWS_PY) all
 
 va: $(STAMP) ## Compile cells/eccii/eccii.va with OpenVAF into build/va/eccii.osdi and rewrite cells/biquad/biquad.spice

@@ -4,8 +4,8 @@ binary-weighted units in a common-centroid array with dummies, read from the geo
 The section's own sign-off (layout check, full DRC with antenna, LVS, extraction and the
 post-layout rows) is the `signoff biquad` step of `make test`, the block's (biasgen,
 idac, biquad_top: layout check, DRC, LVS) the `signoff biquad_top` step, and the planted
-layout faults (poly_space, open_r5, wrong_w, short) its `faults` step: no test repeats
-them. Needs klayout (app, SG13_dev PCells), the IHP kit and the klayout module."""
+layout and netlist faults (tests/faults/*.patch, applied to a copy) its `faults` step: no
+test repeats them. Needs klayout (app, SG13_dev PCells), the IHP kit and the klayout module."""
 from evas import ROOT, signoff
 
 CELL = "biquad"

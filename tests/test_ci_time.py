@@ -283,7 +283,8 @@ def test_plans_drawn_side_by_side_each_read_libraries_of_their_own(tmp_path):
     """cells/biquad/plan.py run six at a time (as `make faults` draws its layout faults):
     every one succeeds and names a library folder of its own (one shared folder let a
     plan read another's half-written bias.lib: KeyError 'biasgen'), the plans agree but
-    for those names, and the committed schematics it writes are left as they were."""
+    for those names, each writes its netlist beside its plan (the committed schematics, the
+    LVS's, equal to it, are left as they were)."""
     import json
     plan = ROOT / "cells" / "biquad" / "plan.py"
     cdls = {p: p.read_bytes() for p in (ROOT / "cells" / "biquad").glob("*.cdl")}
@@ -295,6 +296,14 @@ def test_plans_drawn_side_by_side_each_read_libraries_of_their_own(tmp_path):
     plans = [json.loads((tmp_path / f"{i}" / "plan.json").read_text()) for i in range(6)]
     folders = {Path(pl["libs"][0]).parent for pl in plans}
     assert len(folders) == 6 and all(all(Path(x).is_file() for x in pl["libs"]) for pl in plans)
+    # each plan writes the netlist it was made from beside its plan.json (the block's
+    # entry names it), never the committed LVS schematics
+    for i, pl in enumerate(plans):
+        assert Path(pl["block"]["cdl"]) == tmp_path / f"{i}" / "biquad_top.cdl"
+        for n in ("biquad.cdl", "biquad_top.cdl"):
+            assert (tmp_path / f"{i}" / n).read_bytes() == (ROOT / "cells" / "biquad" / n).read_bytes(), (i, n)
     strip = [{k: v for k, v in pl.items() if k != "libs"} for pl in plans]
+    for x in strip:
+        x["block"] = {k: v for k, v in x["block"].items() if k != "cdl"}
     assert all(s == strip[0] for s in strip)
     assert {p: p.read_bytes() for p in cdls} == cdls

@@ -5,6 +5,7 @@ from __future__ import annotations
 import math
 
 import numpy as np
+import pytest
 
 from evas import corners as cs, faults, limits, sim
 from evas.blocks import Measurement
@@ -48,7 +49,8 @@ def test_crashed_post_layout_q_never_catches_open_r5():
 
 
 def test_crashed_simulation_is_not_judged_in_the_fault_runners(monkeypatch, tmp_path):
-    """_biquad_n1 and _sh_no_boot fed a crashed point: the check is not judged."""
+    """The block's trim and the S/H's sine (the checks of n1_biquad and no_boot) fed a
+    crashed point: the check is not judged."""
     from evas.blocks import biquad, sh
     monkeypatch.setattr(biquad, "write_all_libs", lambda *a, **k: tuple(
         tmp_path / f for f in ("e.lib", "b.lib", "bias.lib", "top.lib")))
@@ -56,18 +58,18 @@ def test_crashed_simulation_is_not_judged_in_the_fault_runners(monkeypatch, tmp_
     # the block's trim measures through sim.run_corners: every measurement crashes
     monkeypatch.setattr(sim, "run_corners", lambda corners, *a, **k: {
         c.name: _batch([_crashed_point()]) for c in corners})
-    (c,) = faults._biquad_n1(tmp_path)
+    (c,) = faults._biquad_block(tmp_path)
     assert c.name == "biquad.lp_gain_untrimmed @tt" and not c.failed and not c.judged
     # an ngspice run that 'succeeded' with nan data: no fit, not judged
     nan_ac = {"frequency": np.logspace(4, 8, 50) + 0j,
               **{v: np.full(50, np.nan + 0j) for v in ("i(vlp)", "i(vbp)", "i(vhp)")}}
     monkeypatch.setattr(sim, "run_corners", lambda corners, *a, **k: {
         c.name: _batch([sim.PointResult(0, {}, True, {"ac": nan_ac})]) for c in corners})
-    (c,) = faults._biquad_n1(tmp_path)
+    (c,) = faults._biquad_block(tmp_path)
     assert not c.failed and not c.judged, c
     monkeypatch.setattr(sh, "run_sine", lambda corners, *a, **k: {
         c.name: [(None, _crashed_point())] for c in corners})
-    (c,) = faults._sh_no_boot(tmp_path)
+    (c,) = faults._sh_sfdr(tmp_path)
     assert c.name == "sh.sfdr @tt" and not c.failed and not c.judged
 
 
@@ -129,7 +131,7 @@ def test_post_layout_rows_of_a_crashed_run_have_no_value(monkeypatch, tmp_path):
             return {c.name: _batch([pt]) for c in corners}
         monkeypatch.setattr(sim, "run_corners", fake)
         for trim in (False, True):
-            rows = {r.parameter: r for r in post.pex_rows(tmp_path / "x.spice", ("tt",), fault="t", trim=trim)}
+            rows = {r.parameter: r for r in post.pex_rows(tmp_path / "x.spice", ("tt",), trim=trim, schematic=False)}
             q = rows["q_pex"]
             assert not q.sim_ok and not q.valid and q.note, q
             assert not faults.q_pex_check(q).judged
@@ -178,7 +180,7 @@ def test_n1_and_open_r5_are_judged_on_the_block_a_user_gets():
     assert "biquad_top" in by["n1_biquad"].planted
     assert by["open_r5"].must_fail == ["LVS", "biquad.q_pex @tt"]
     import inspect
-    src = inspect.getsource(faults._open_r5)
+    src = inspect.getsource(faults._q_pex)
     assert "trim=True" in src and "trim=False" not in src
 
 
@@ -201,3 +203,108 @@ def test_a_railed_post_layout_trim_keeps_its_value_for_faults_and_fails_in_the_t
                     {"rails": ["kb1"]})
     c = faults.q_pex_check(q)
     assert c.judged and c.failed
+
+
+# ------------------------------------------------------------------ planted faults are patches
+PRODUCT_CODE = ("evas", "cells", "tests/cases", "mk", "Makefile")
+
+
+def test_every_patch_says_it_is_a_deliberate_test_bug_and_names_its_checks():
+    """tests/faults/*.patch: each opens with the words, names itself, and the checks that
+    judge it; the matrix's checks each have a measurement, the tests' patches a test that
+    plants them; the damages LVS alone must catch on the section are there, on each side
+    of W (one grid step), on L, and two ports swapped in a subcircuit line."""
+    pls = faults.plants()
+    for pl in pls.values():
+        assert pl.path.read_text().startswith(faults.FIRST_WORDS), pl.name
+        if pl.in_matrix:
+            for m in pl.must_fail + pl.must_pass:
+                faults._runner(m)                       # raises on a check nothing judges
+        else:
+            t = faults.ROOT / pl.run_by
+            assert t.is_file() and pl.name in t.read_text(), (pl.name, pl.run_by)
+    matrix = {f.name: f for f in faults.FAULTS}
+    assert set(matrix) == {n for n, pl in pls.items() if pl.in_matrix}
+    for name, line in (("w_grid", "w=20.005u"), ("w_grid_narrow", "w=19.995u"), ("l_grid", "l=3.005u")):
+        assert matrix[name].must_fail == ["LVS"] and matrix[name].must_pass == ["ports"], name
+        assert f"+MMPO" in pls[name].path.read_text() or "+MMNO" in pls[name].path.read_text()
+        assert line in pls[name].path.read_text()
+    assert matrix["port_swap"].must_fail == ["LVS"]
+    assert "+.SUBCKT eccii_p x y z" in pls["port_swap"].path.read_text()
+    assert matrix["port_order"].must_fail == ["ports"] and matrix["port_order"].must_pass == ["LVS"]
+
+
+def test_the_product_carries_no_fault_switch():
+    """No generator, template, bench runner or command takes a fault: the damages live in
+    tests/faults/ only (evas/faults.py applies them to a copy)."""
+    import re
+    pat = re.compile(r"""\bfault\s*=|\bfault_(n1|no_boot)\b|["']--fault["']|globals\(\)\.get\(["']fault|\bFAULT\s*\?=|-rd fault""")
+    hits = []
+    for rel in PRODUCT_CODE:
+        base = faults.ROOT / rel
+        for f in ([base] if base.is_file() else sorted(base.rglob("*"))):
+            if f.is_file() and f.suffix in ("", ".py", ".j2", ".mk", ".tcl", ".sp", ".cir") \
+                    and f != faults.ROOT / "evas" / "faults.py" and "__pycache__" not in f.parts:
+                for i, ln in enumerate(f.read_text(errors="replace").splitlines(), 1):
+                    if pat.search(ln):
+                        hits.append(f"{f.relative_to(faults.ROOT)}:{i}: {ln.strip()}")
+    assert not hits, hits
+
+
+def _patch(tmp_path, text, name="x"):
+    p = tmp_path / f"{name}.patch"
+    p.write_text(text)
+    return p
+
+
+def test_plant_damages_a_copy_and_never_the_product(tmp_path):
+    cdl = faults.ROOT / "cells" / "biquad" / "biquad.cdl"
+    before = cdl.read_bytes()
+    tree = faults.plant("w_grid", tmp_path / "tree")
+    assert "w=20.005u" in (tree / "cells" / "biquad" / "biquad.cdl").read_text()
+    assert cdl.read_bytes() == before and b"w=20.005u" not in before
+    # the copy runs its own EVAS
+    p = faults.in_copy(tree, ["-c", "import evas; print(evas.__file__)"])
+    assert p.stdout.strip() == str((tree / "evas" / "__init__.py").resolve()), p.stdout + p.stderr
+    good = faults.plants()["w_grid"].path.read_text()
+    diff = good[good.index("diff --git"):]
+    head = "fault: x\nplanted: p\nmust fail: LVS\nrun by: make faults\n"
+    bad = {
+        "first line": "a fault\n" + head + diff,                               # not marked as a test bug
+        "fault: 'y'": faults.FIRST_WORDS + "\n" + head.replace("fault: x", "fault: y") + diff,
+        "'planted:' missing": faults.FIRST_WORDS + "\n" + head.replace("planted: p\n", "") + diff,
+        "'must fail:'": faults.FIRST_WORDS + "\n" + head.replace("must fail: LVS\n", "") + diff,
+        "no diff": faults.FIRST_WORDS + "\n" + head,
+        "does not apply": faults.FIRST_WORDS + "\n" + head + diff.replace("MMNI4 nb4", "MMNI9 nb4"),
+    }
+    for why, text in bad.items():
+        with pytest.raises(faults.PatchError, match=why):
+            faults.plant(_patch(tmp_path, text), tmp_path / "bad")
+    # the same header and diff, well formed: plants (the edge just inside)
+    assert faults.plant(_patch(tmp_path, faults.FIRST_WORDS + "\n" + head + diff), tmp_path / "ok").is_dir()
+    assert cdl.read_bytes() == before
+
+
+def test_must_pass_checks_fail_the_fault_when_they_fail():
+    """A damage LVS alone must see: LVS failed and the views' check passed is caught;
+    the views' check failing too (or not judged) is not."""
+    ok = [faults.Check("LVS", True, "dev MPO"), faults.Check("ports", False, "agree")]
+    f = faults.Fault("w", "x", ["LVS"], None, checks=ok, must_pass=["ports"])
+    assert f.caught and f.status == "caught"
+    f = faults.Fault("w", "x", ["LVS"], None, must_pass=["ports"],
+                     checks=[ok[0], faults.Check("ports", True, "zbp")])
+    assert not f.caught and f.status == "missed"
+    f = faults.Fault("w", "x", ["LVS"], None, must_pass=["ports"],
+                     checks=[ok[0], faults.not_judged("ports", "crash")])
+    assert f.status == "not judged"
+    f = faults.Fault("w", "x", ["LVS"], None, must_pass=["ports"], checks=[faults.Check("LVS", False, "match"), ok[1]])
+    assert f.status == "missed"
+
+
+def test_faults_refuses_a_malformed_patch_with_one_line(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(faults, "PATCHES", tmp_path)
+    _patch(tmp_path, "not a test bug\n", "nokit")
+    assert faults.main(["--report", str(tmp_path / "r.md")]) == 2
+    err = capsys.readouterr().err.strip().splitlines()
+    assert len(err) == 1 and err[0].startswith("faults: nokit.patch:")
+    assert not (tmp_path / "r.md").exists()

@@ -203,12 +203,12 @@ def test_missing_simulator_replaces_old_passes_and_prints_the_cause(tmp_path):
     assert rows and all(r["status"] == "fail" for r in rows if r["block"] == "mirror")
 
 
-def test_unknown_fault_exits_2(tmp_path):
-    for args in (["--fault", "no_such_fault"], ["--block", "mirror", "--fault", "n1"]):
-        p = subprocess.run(EVAS + ["check", *args], capture_output=True, text=True, cwd=ROOT,
-                           env=_env(tmp_path), timeout=60)
-        assert p.returncode == 2, (args, p.stdout, p.stderr)
-        assert p.stderr.strip().startswith("fault: ") and len(p.stderr.strip().splitlines()) == 1
+def test_check_has_no_fault_switch(tmp_path):
+    """A planted fault is a patch applied to a copy (evas.faults), never a switch of the
+    product: `evas check --fault` is refused as any unknown option (exit 2, nothing written)."""
+    p = subprocess.run(EVAS + ["check", "--block", "mirror", "--fault", "n1"], capture_output=True,
+                       text=True, cwd=ROOT, env=_env(tmp_path), timeout=60)
+    assert p.returncode == 2 and "--fault" in p.stderr, (p.stdout, p.stderr)
     assert not (tmp_path / "reports").exists()
 
 
@@ -362,12 +362,11 @@ def test_yield_cli_exit_code_and_sigint(tmp_path):
 
 
 # ------------------------------------------------------------------ biquad honesty
-def test_area_of_a_fault_run_is_failed_not_estimated():
+def test_area_of_a_foreign_conveyor_run_is_failed_not_estimated():
     from evas.blocks import biquad
     d = biquad.design()
-    for kw in (dict(fault="n1"), dict(eccii_override=Path("x"))):
-        par, corner, val, unit, ok, note = biquad.area_row(d, **kw)
-        assert par == "area" and not ok and val != val and "not measured" in note
+    par, corner, val, unit, ok, note = biquad.area_row(d, eccii_override=Path("x"))
+    assert par == "area" and not ok and val != val and "not measured" in note
 
 
 def test_mc_instance_whose_trim_measurement_fails_is_a_failed_run(monkeypatch):

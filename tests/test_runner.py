@@ -1,10 +1,11 @@
 """Batched ngspice runner and checker on the mirror bench (real ngspice runs)."""
+import csv
 import math
 from pathlib import Path
 
 import pytest
 
-from evas import check, corners, sim
+from evas import ROOT, check, corners, sim
 
 pytestmark = pytest.mark.spice
 
@@ -113,8 +114,17 @@ def test_checker_mirror_rows_and_fault():
     assert all(r["status"] == "pass" for r in rows), rows
     for r in rows:
         assert r["measured"] and not math.isnan(float(r["measured"]))
-    bad, _ = check.run_block("mirror", "short", fault="mirror_halved")
-    assert check.failing(bad), "the halved mirror must fail mirror_ratio"
+    # the checker's own fault (tests/faults/mirror_halved.patch) in a copy of the product:
+    # the copy's checker must fail the ratio at every corner, the rest of its table passing
+    from evas import faults
+    tree = faults.plant("mirror_halved", ROOT / "build" / "test_runner" / "mirror_halved")
+    p = faults.in_copy(tree, ["-m", "evas.cli", "check", "--block", "mirror", "--form", "short"])
+    assert p.returncode == 1, p.stdout + p.stderr
+    bad = list(csv.DictReader(open(tree / "reports" / "spec_table.csv")))
+    ratio = {r["corner"]: r for r in bad if r["block"] == "mirror" and r["parameter"] == "mirror_ratio"}
+    assert sorted(ratio) == ["fast", "slow", "tt"]
+    assert all(r["status"] == "fail" and abs(float(r["measured"]) - 1.0) < 0.05 for r in ratio.values()), ratio
+    assert not (ROOT / "evas" / "blocks" / "mirror.py").read_text().count("ratio\"] = 1")
 
 
 def test_warm_start_seeds_nodesets_and_keeps_the_solution():

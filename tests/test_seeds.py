@@ -33,7 +33,7 @@ def test_eccii_check_mc_is_the_first_40_of_its_yield(monkeypatch):
     from evas.blocks import eccii as E
     got = []
 
-    def fake(seeds, fault=None, sizing=None, tag=""):
+    def fake(seeds, sizing=None, tag=""):
         got.extend(seeds)
         # each instance its own (a Monte Carlo whose instances do not differ is void)
         return [dict(seed=s, ok=True, mirror_n=2.0 + 1e-4 * (s % 3),

@@ -33,7 +33,7 @@ def step_run():
     c = cs.get("tt")
     T = 1 / spec.sample_rate
     net = sim.render("sh/bench_step.cir.j2", corner=c, corner_libs=sim.lib_lines(c), sz=sz,
-                     fault_no_boot=False, static_boost=None, fs=spec.sample_rate,
+                     static_boost=None, fs=spec.sample_rate,
                      vlo=spec.input_min, vhi=spec.input_max, t_up=K_UP * T, t_dn=K_DN * T,
                      tedge=50e-12, rs=spec.source_impedance)
     an = [sim.Analysis(f"tran {T / 200:.6g} {(STEP_PERIODS + 0.1) * T:.6g} 0 0.1n",
@@ -89,7 +89,7 @@ def test_bottom_plate_sampling_elements_follow_their_rules(step_run):
     track = settled & (ph > 0.1) & (ph < 0.45)
     assert float(np.max(np.abs(vb[track]))) < 0.1 * sh.KICK_MAX
     sz = sh.size_sh(spec)["sz"]
-    txt = sim.render("sh/sh.subckt.j2", sz=sz, fault_no_boot=False, static_boost=None)
+    txt = sim.render("sh/sh.subckt.j2", sz=sz, static_boost=None)
     assert ".subckt sh vin vout voutb clk vdd vss" in txt
     assert re.search(r"^XCH vout voutb cap_cmim", txt, re.M)
     assert re.search(r"^XMBP voutb phi1 vss vss sg13_lv_nmos", txt, re.M)
@@ -114,11 +114,18 @@ def test_stress_is_raw_and_reads_vds():
     assert val == pytest.approx(1.4) and who == "XA:ds"
 
 
-def test_fault_template_drops_the_boost_capacitor():
+def test_planted_no_boot_drops_the_boost_capacitor(tmp_path):
+    """tests/faults/no_boot.patch, applied to a copy of the product, renders the cell
+    without CB; the product's own template keeps it (no fault switch)."""
+    from evas import faults
     sz = sh.size_sh()["sz"]
-    good = sh.sim.render("sh/sh.subckt.j2", sz=sz, fault_no_boot=False, static_boost=None)
-    bad = sh.sim.render("sh/sh.subckt.j2", sz=sz, fault_no_boot=True, static_boost=None)
-    assert "XCB tp bp cap_cmim" in good and "XCB" not in bad
+    good = sh.sim.render("sh/sh.subckt.j2", sz=sz, static_boost=None)
+    tree = faults.plant("no_boot", tmp_path / "tree")
+    p = faults.in_copy(tree, ["-c", "from evas.blocks import sh; print(sh.render_subckt(sh.size_sh()['sz']))"])
+    assert p.returncode == 0, p.stderr
+    bad = p.stdout
+    assert "XCB tp bp cap_cmim" in good and "XCB" not in bad and "XMPF tp vss vddi" in bad
+    assert "fault" not in (faults.ROOT / "tests" / "cases" / "sh" / "sh.subckt.j2").read_text().lower()
     # only kit devices inside the block
     for line in good.splitlines():
         f = line.split()

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from evas import ROOT, corners, signoff, sim
+from evas import ROOT, corners, faults, signoff, sim
 from evas.layout import cc
 
 CELL = "mirror"
@@ -22,8 +22,10 @@ def clean_gds():
 
 
 def _fault(name, tag=None):
-    """GDS with a planted fault; `tag` keeps parallel tests (xdist) on separate files."""
-    return signoff.draw(CELL, OUT / (tag or name) / "mirror.gds", fault=name)
+    """GDS of the mirror with a planted fault: tests/faults/<name>.patch applied to a copy
+    of the product, whose own generator draws it (the product has no fault switch);
+    `tag` keeps parallel tests (xdist) on separate folders."""
+    return faults.draw_planted(name, OUT / (tag or name))
 
 
 # ---------------------------------------------------------------- pure helpers
@@ -124,11 +126,11 @@ XM$6 vss d o vss sg13_lv_nmos L=1u W=8u
 
 # ---------------------------------------------------------------- planted faults
 def test_fault_poly_space_caught_by_drc():
-    r = signoff.drc(_fault("poly_space"), CELL, OUT / "poly_space" / "drc")
+    r = signoff.drc(_fault("mirror_poly_space"), CELL, OUT / "poly_space" / "drc")
     assert not r.ok and r.errors.get("Gat.b", 0) > 0, r.summary()
 
 
-@pytest.mark.parametrize("fault", ["wrong_w", "short", "open"])
+@pytest.mark.parametrize("fault", ["mirror_wrong_w", "mirror_short", "mirror_open"])
 def test_fault_caught_by_lvs(fault):
     g = _fault(fault)
     r = signoff.lvs(g, CDL, CELL, OUT / fault / "lvs")
@@ -137,13 +139,13 @@ def test_fault_caught_by_lvs(fault):
 
 
 def test_fault_wrong_w_caught_by_pex_check():
-    r = signoff.pex(_fault("wrong_w", "wrong_w_pex"), CDL, CELL, OUT / "wrong_w_pex" / "pex")
+    r = signoff.pex(_fault("mirror_wrong_w", "wrong_w_pex"), CDL, CELL, OUT / "wrong_w_pex" / "pex")
     assert r.netlist and r.check is not None and not r.check.ok, r.summary()
     assert r.check.signature_diff
 
 
 def test_fault_no_ring_caught_by_layout_check():
-    r = signoff.layout_check(_fault("no_ring"), CELL)
+    r = signoff.layout_check(_fault("mirror_no_ring"), CELL)
     assert not r.ok and any("guard ring" in p for p in r.problems), r.summary()
 
 

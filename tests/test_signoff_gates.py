@@ -14,7 +14,7 @@ import xml.etree.ElementTree as ET
 import klayout.db as kdb
 import pytest
 
-from evas import ROOT, signoff
+from evas import ROOT, faults, signoff
 
 WORKER = os.environ.get("PYTEST_XDIST_WORKER", "main")
 OUT = ROOT / "build" / "test_signoff_gates"
@@ -159,7 +159,7 @@ def test_mirror_clean_lvs_matches(clean_mirror):
 
 def test_mirror_w_one_grid_narrow_fails(clean_mirror):
     d = OUT / WORKER / "wrong_w_1grid"
-    g = signoff.draw("mirror", d / "mirror.gds", fault="wrong_w_1grid")
+    g = faults.draw_planted("mirror_wrong_w_1grid", d)
     r = signoff.lvs(g, MIRROR_CDL, "mirror", d / "lvs")
     assert not r.match and r.circuits == {"mirror/MIRROR": "NoMatch"}, r.summary()
     assert r.devices and all(x.endswith(":Mismatch") for x in r.devices)
@@ -171,7 +171,7 @@ def test_mirror_w_one_grid_narrow_fails(clean_mirror):
 
 def test_mirror_pin_without_label_fails(clean_mirror):
     d = OUT / WORKER / "no_label"
-    g = signoff.draw("mirror", d / "mirror.gds", fault="no_label")
+    g = faults.draw_planted("mirror_no_label", d)
     r = signoff.lvs(g, MIRROR_CDL, "mirror", d / "lvs")
     assert not r.match and r.pins == ["pin o not labelled in layout"], r.summary()
     assert sorted(signoff.parse_subckt(r.extracted, "mirror").ports) == ["d", "vss"]

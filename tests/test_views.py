@@ -220,3 +220,134 @@ def test_datasheet_from_table(tmp_path):
     bq = views.datasheet("biquad", table=table, out=tmp_path / "bq.md").read_text()
     cap = re.search(r"^\*Figure \d+: (.*)$", bq.split("(bode.png)", 1)[1], re.M).group(1)
     assert "tests/cases/biquad/bench_ac.cir.j2" in cap and "tt" in cap
+
+
+# ------------------------------------------------------------------ port order
+def _port_tree(tmp_path: Path) -> Path:
+    """A copy of every file views.port_problems reads (views.PORT_FILES) under tmp_path."""
+    import shutil
+    for rel in views.PORT_FILES:
+        (tmp_path / rel).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / rel, tmp_path / rel)
+    return tmp_path
+
+
+def _edit(path: Path, old: str, new: str, count: int = 1):
+    txt = path.read_text()
+    assert txt.count(old) >= count, (path, old)
+    path.write_text(txt.replace(old, new, count))
+
+
+def test_ports_committed_tree_agrees(tmp_path):
+    """The committed views agree on every block's port order, and so does a plain copy of
+    them (the damage tests below start from that copy)."""
+    assert views.port_problems() == []
+    assert views.port_problems(_port_tree(tmp_path)) == []
+
+
+BQ_LINE = ".SUBCKT biquad in zlp zbp zhp vcm "
+BQJ2 = "tests/cases/biquad/biquad.subckt.j2 (rendered)"
+
+
+def _sub(old: str, new: str):
+    return lambda txt: txt.replace(old, new, 1) if old in txt else pytest.fail(f"not found: {old!r}")
+
+
+def _swap_sym_pins(a: str, b: str):
+    """Two pin boxes of an xschem symbol trade names (B 5 ... {name=a ...} lines)."""
+    return lambda txt: (txt.replace(f"{{name={a} ", "{name=@tmp ", 1).replace(f"{{name={b} ", f"{{name={a} ", 1)
+                        .replace("{name=@tmp ", f"{{name={b} ", 1))
+
+
+def _drop_lef_pin(pin: str):
+    """The whole PIN ... END block of one pin leaves the LEF."""
+    def f(txt):
+        out, n = re.subn(rf"^  PIN {pin}\n.*?^  END {pin}\n", "", txt, count=1, flags=re.M | re.S)
+        assert n == 1
+        return out
+    return f
+
+
+# case -> (file, damage, the exact problem lines measured when written)
+PORT_DAMAGE = {
+    "biquad_cdl_swap": (
+        "cells/biquad/biquad.cdl", _sub(BQ_LINE, ".SUBCKT biquad in zbp zlp zhp vcm "),
+        ["biquad: cells/biquad/biquad.cdl port 2 is zbp, cells/biquad/biquad.sym pin 2 is zlp",
+         "biquad: cells/biquad/biquad_top.cdl port 2 is zlp, cells/biquad/biquad.cdl port 2 is zbp"]),
+    "biquad_sym_swap": (
+        "cells/biquad/biquad.sym", _swap_sym_pins("zhp", "vcm"),
+        [f"{blk}: {f} {kind} 4 is zhp, cells/biquad/biquad.sym pin 4 is vcm"
+         for blk, f, kind in (("biquad", "cells/biquad/biquad.cdl", "port"),
+                              ("biquad", "cells/biquad/biquad.spice", "port"),
+                              ("biquad", BQJ2, "port"),
+                              ("video4", "cells/video4/section1.sym", "pin"),
+                              ("video4", "cells/video4/section2.sym", "pin"))]),
+    "biquad_spice_swap": (
+        "cells/biquad/biquad.spice", _sub(".subckt biquad in zlp zbp ", ".subckt biquad zlp in zbp "),
+        ["biquad: cells/biquad/biquad.spice port 1 is zlp, cells/biquad/biquad.sym pin 1 is in"]),
+    "biquad_lef_pin_missing": (
+        "cells/biquad/biquad.lef", _drop_lef_pin("zbp"),
+        ["biquad: cells/biquad/biquad.lef pins differ from cells/biquad/biquad.cdl ports: missing zbp"]),
+    "eccii_p_cdl_yx": (
+        "cells/biquad/biquad.cdl", _sub(".SUBCKT eccii_p y x z ", ".SUBCKT eccii_p x y z "),
+        ["eccii: cells/biquad/biquad.cdl eccii_p port 1 is x, cells/eccii/eccii.sym pin 1 is y"]),
+    "eccii_va_xy": (
+        "cells/eccii/eccii.va", _sub("module eccii_va(y, x, z, ref)", "module eccii_va(x, y, z, ref)"),
+        ["eccii: cells/eccii/eccii.va eccii_va port 1 is x, cells/eccii/eccii.sym pin 1 is y"]),
+    # beyond the committed cells: the simulation template itself, and a pin the LEF adds
+    "biquad_template_swap": (
+        "tests/cases/biquad/biquad.subckt.j2", _sub(" in zlp zbp zhp vcm ", " in zlp zbp vcm zhp "),
+        [f"biquad: {BQJ2} port 4 is vcm, cells/biquad/biquad.sym pin 4 is zhp"]),
+    "sh_sym_swap": (
+        "cells/sh/sh.sym", _swap_sym_pins("vout", "voutb"),
+        ["sh: tests/cases/sh/sh.subckt.j2 (rendered) port 2 is vout, cells/sh/sh.sym pin 2 is voutb"]),
+    "mirror_lef_extra": (
+        "cells/mirror/mirror.lef", _sub("  PIN o\n", "  PIN spare\n  END spare\n  PIN o\n"),
+        ["mirror: cells/mirror/mirror.lef pins differ from cells/mirror/mirror.cdl ports: extra spare"]),
+}
+
+
+@pytest.mark.parametrize("case", sorted(PORT_DAMAGE))
+def test_ports_damage_fails(tmp_path, case):
+    """Each damage of one view's port order (or pin set, for LEF) gives exactly the
+    measured problem lines, naming the block, both files and the first differing position
+    (from 1)."""
+    root = _port_tree(tmp_path)
+    rel, damage, want = PORT_DAMAGE[case]
+    f = root / rel
+    before = f.read_text()
+    f.write_text(damage(before))
+    assert f.read_text() != before
+    assert views.port_problems(root) == want
+
+
+def test_ports_cli(tmp_path, capsys):
+    """`python -m evas.views ports`: one summary line and 0 on agreeing views, the
+    problem lines and 1 otherwise (--root: the tree to check)."""
+    assert views.main(["ports"]) == 0
+    out = capsys.readouterr().out
+    assert re.fullmatch(r"ports: \d+ views of 5 blocks agree\n", out), out
+    root = _port_tree(tmp_path)
+    _edit(root / "cells/eccii/eccii_n.sym", "{name=y ", "{name=q ")
+    assert views.main(["ports", "--root", str(root)]) == 1
+    out = capsys.readouterr().out.splitlines()
+    assert out[0] == "eccii: cells/biquad/biquad.cdl eccii_n port 1 is y, cells/eccii/eccii_n.sym pin 1 is q", out
+    assert all(line.startswith("eccii: ") for line in out), out
+
+
+def test_ports_order_kept_passes(tmp_path):
+    """Just inside: damages that keep every order pass (case of keyword, cell and port
+    names, extra blanks and tabs, a `+` continuation line, Verilog-A spacing)."""
+    root = _port_tree(tmp_path)
+    _edit(root / "cells/biquad/biquad.cdl", BQ_LINE, ".subckt   BIQUAD\tIN  ZLP zbp\n+  zhp   vcm ")
+    _edit(root / "cells/biquad/biquad.cdl", ".SUBCKT eccii_p y x z ", ".Subckt ECCII_P  Y X\tz ")
+    _edit(root / "cells/biquad/biquad.spice", ".subckt biquad in zlp ", ".SUBCKT  biquad  in  zlp ")
+    _edit(root / "cells/eccii/eccii.va", "module eccii_va(y, x, z, ref)", "module eccii_va ( y,x ,\n  z, ref )")
+    # LEF has no port order: a pin block moved to the end of the macro is the same view
+    lef = root / "cells/biquad/biquad.lef"
+    txt = lef.read_text()
+    blk = re.search(r"^  PIN zbp\n.*?^  END zbp\n", txt, re.M | re.S).group(0)
+    lef.write_text(txt.replace(blk, "", 1).replace("  OBS", blk + "  OBS", 1))
+    assert views.lef_pins(lef.read_text()).keys() == views.lef_pins((ROOT / "cells/biquad/biquad.lef").read_text()).keys()
+    assert list(views.lef_pins(lef.read_text()))[-1] == "zbp"
+    assert views.port_problems(root) == []

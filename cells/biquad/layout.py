@@ -1,10 +1,12 @@
 """The whole second-order ECCII section (block `biquad`), drawn from the netlist EVAS renders.
 
-Run:  klayout -zz -rd out=build/signoff/biquad/biquad.gds [-rd fault=NAME] -r cells/biquad/layout.py
+Run:  klayout -zz -rd out=build/signoff/biquad/biquad.gds -r cells/biquad/layout.py
 (`make layout BLOCK=biquad`). The generator first runs cells/biquad/plan.py with the
 project venv: it re-renders eccii.lib / biquad.lib (evas.blocks.biquad.write_libs, fixed
 sizes), parses the X lines, cuts the matched groups into common-centroid units with
-dummies, packs rows, and rewrites cells/biquad/biquad.cdl. Nothing here hard-codes a size.
+dummies, packs rows, and writes the netlist it planned from beside the GDS (biquad.cdl;
+LVS compares the drawing with the committed cells/biquad/biquad.cdl). Nothing here
+hard-codes a size.
 
 Floorplan
   eccii_p / eccii_n (sub-cells, placed 8x): rows of MOS units (NMOS rows, then PMOS
@@ -21,11 +23,8 @@ Floorplan
   C1/C2 (split into plates below MIM.g) to the right (lower half) over a Metal4 vss
   plate; pin labels on the Metal3 tracks.
 
-Planted faults (-rd fault=...):
-  open_r5     R5's x5 terminal left unconnected        -> LVS (and post-layout Q)
-  poly_space  a poly stub 0.15 µm from a gate head      -> DRC (Gat.b)
-  wrong_w     one unit of the MPO output mirror narrower -> LVS
-  short       Metal3 bridge between tracks zlp and zbp  -> LVS
+No fault is planted here: `make faults` (evas/faults.py) applies each planted fault as a
+patch (tests/faults/*.patch) to a copy of the product.
 """
 import json
 import os
@@ -63,7 +62,6 @@ def slits(cell, plate_region, layer, keepout=None, pitch_x=20.0, pitch_y=24.0, w
             y += kit.um(pitch_y)
         x += kit.um(pitch_x)
 
-FAULTS = ("", "open_r5", "poly_space", "wrong_w", "short")
 GAP = 0.8            # Activ gap between units
 STUB_OFF = 0.45      # S/D stub offset outside the Activ
 TRK_W, TRK_P = 0.3, 0.6
@@ -72,12 +70,12 @@ RING_W = 0.5
 PWR = ("vdd", "vss")
 
 
-def run_plan(out_dir, fault):
+def run_plan(out_dir):
     py = os.path.join(REPO, ".venv", "bin", "python")
     if not os.path.exists(py):
         py = "python3"
     js = os.path.join(out_dir, "plan.json")
-    p = subprocess.run([py, os.path.join(HERE, "plan.py"), "--json", js, "--fault", fault],
+    p = subprocess.run([py, os.path.join(HERE, "plan.py"), "--json", js],
                        cwd=REPO, capture_output=True, text=True)
     if p.returncode != 0:
         raise RuntimeError("plan.py failed:\n" + p.stdout + p.stderr)
@@ -118,7 +116,7 @@ def row_widths(ly, plan):
     return out
 
 
-def build_eccii(ly, plan, fault, xr_min=0.0):
+def build_eccii(ly, plan, xr_min=0.0):
     cell = ly.create_cell(plan["name"])
     rows = plan["rows"]
     # ---- pass 1: geometry of each row (x of units, stubs), in row-local y (Activ bottom = 0)
@@ -225,9 +223,6 @@ def build_eccii(ly, plan, fault, xr_min=0.0):
                 stub_x_min[key] = min(stub_x_min.get(key, 1e9), sx)
             if u.get("group"):
                 kit.mark_unit(cell, u["group"], u["role"], dev)
-            if fault == "poly_space" and i == 0 and (u, x) == (g["units"][0][0], g["units"][0][1]):
-                hx1 = min(min(gg[0] for gg in dev.gates), xg - 0.2)
-                kit.box(cell, "GatPoly", hx1 - 0.15 - 0.4, y0 + ah + 0.10, hx1 - 0.15, y0 + ah + 0.63)
         x1, iy1, x2, iy2 = g["inner"]
         inner = (x1, y0 + iy1, x2, y0 + iy2)
         kind = "n" if g["row"]["kind"] == "pmos" else "p"
@@ -426,14 +421,12 @@ def draw_array(cell, arr, x0, yb, tracks, stub_x_min):
 
 
 # ---------------------------------------------------------------------- top
-def build(out, fault="", block=False):
-    if fault not in FAULTS:
-        raise ValueError(f"unknown fault {fault!r}; one of {FAULTS}")
-    plan = run_plan(os.path.dirname(os.path.abspath(out)), fault)
+def build(out, block=False):
+    plan = run_plan(os.path.dirname(os.path.abspath(out)))
     ly, top = kit.new_layout("biquad")
     xr = max(max(row_widths(ly, p)) + 4.0 + STUB_OFF + 0.2 + 0.9 + RING_W + 2.0 + 0.5
              for p in plan["cells"].values())
-    cells = {n: build_eccii(ly, p, fault, xr) for n, p in plan["cells"].items()}
+    cells = {n: build_eccii(ly, p, xr) for n, p in plan["cells"].items()}
     T = plan["top"]
     insts = T["insts"]
     lower, upper = insts[:4], insts[4:]
@@ -526,11 +519,10 @@ def build(out, fault="", block=False):
         kit.rppd(top, x, yrb, float(d["w"]), float(d["l"]), b=0)
         xc = x + float(d["w"]) / 2
         yb, yt = yrb - 0.28, yrb + float(d["l"]) + 0.28
-        if not (fault == "open_r5" and d["name"] == "R5"):
-            kit.via(top, xc, yb, "Metal1", "Metal4")
-            kit.box(top, "Metal4", xc - 0.2, ty[a] - 0.3, xc + 0.2, yb)
-            kit.box(top, "Via3", xc - 0.095, ty[a] - 0.095, xc + 0.095, ty[a] + 0.095)
-            conn[a].append(xc)
+        kit.via(top, xc, yb, "Metal1", "Metal4")
+        kit.box(top, "Metal4", xc - 0.2, ty[a] - 0.3, xc + 0.2, yb)
+        kit.box(top, "Via3", xc - 0.095, ty[a] - 0.095, xc + 0.095, ty[a] + 0.095)
+        conn[a].append(xc)
         if b == rnet_b:
             kit.via(top, xc, yt, "Metal1", "Metal2")
             vcm_top.append(xc)
@@ -633,9 +625,6 @@ def build(out, fault="", block=False):
         kit.box(top, "Metal3", min(xs) - 0.2, ty[n] - tw[n] / 2, max(xs) + 0.2, ty[n] + tw[n] / 2)
         if n in T["ports"] or n in T["probes"]:
             kit.label(top, "Metal3.text", n, xl0, ty[n])
-    if fault == "short":
-        a, b = ty["zlp"], ty["zbp"]
-        kit.box(top, "Metal3", xl0 + 0.2, min(a, b), xl0 + 0.5, max(a, b))
     if block:
         add_block(ly, top, plan, ty, tw, conn)
     kit.write(ly, out)
@@ -644,11 +633,11 @@ def build(out, fault="", block=False):
 
 def build_cell(out, name):
     """One block cell (biasgen, idac) alone, as the top cell of its own GDS."""
-    plan = run_plan(os.path.dirname(os.path.abspath(out)), "")
+    plan = run_plan(os.path.dirname(os.path.abspath(out)))
     ly = kit.db.Layout()
     ly.dbu = kit.DBU
     ly.technology_name = kit.TECH
-    build_eccii(ly, plan["block_cells"][name], "")
+    build_eccii(ly, plan["block_cells"][name])
     kit.write(ly, out)
     return out
 
@@ -665,10 +654,10 @@ def add_block(ly, core, plan, ty_core, tw_core, conn_core):
     top = ly.create_cell("biquad_top")
     kit.place(top, core, 0.0, 0.0)
     cb = core.dbbox()
-    cells = {n: build_eccii(ly, p, "") for n, p in plan["block_cells"].items()}
+    cells = {n: build_eccii(ly, p) for n, p in plan["block_cells"].items()}
     loose = {}
     for n, p in B["loose"].items():
-        c = build_eccii(ly, p, "")
+        c = build_eccii(ly, p)
         c["cell"].shapes(ly.layer(50, 25)).clear()        # no labels inside the flattened device
         loose[n] = c
     insts = [(d["model"], d["nets"], cells[d["model"]]) for d in B["insts"] if d["model"] in cells]
@@ -750,10 +739,9 @@ if (__name__ == "__main__" or "out" in globals()) and globals().get("cell"):
     print("wrote", globals()["out"])
 elif __name__ == "__main__" or "out" in globals():
     _out = globals().get("out") or os.path.join(REPO, "build", "signoff", "biquad", "biquad.gds")
-    _fault = globals().get("fault") or ""
-    build(_out, _fault, block=bool(globals().get("block")))
+    build(_out, block=bool(globals().get("block")))
     print("wrote", _out)
-    if not _fault and not globals().get("block"):
+    if not globals().get("block"):
         # a small picture of the clean layout for reports/biquad/ (KLayout LayoutView)
         try:
             # a user's sized section (EVAS_SPEC, evas.active) keeps its picture in

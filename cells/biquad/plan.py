@@ -9,8 +9,11 @@ Pure Python (no KLayout): run with the project venv. It
      non-supply source) and cuts them into equal units in a common-centroid pattern
      with dummies;
   4. packs units into rows (NMOS and PMOS rows, each later drawn in its own guard ring);
-  5. writes the plan (JSON, read by cells/biquad/layout.py under klayout -zz) and the
-     CDL for LVS (cells/biquad/biquad.cdl) including the dummies and the MIM split.
+  5. writes the plan (JSON, read by cells/biquad/layout.py under klayout -zz) and, beside
+     it, the CDL it was made from (biquad.cdl, biquad_top.cdl) including the dummies and
+     the MIM split. The worked section's LVS schematic is the committed
+     cells/biquad/biquad.cdl: a draw never rewrites it (`make views` copies a plan's CDL
+     there), so a netlist that differs from the drawing fails LVS.
 
 CLI:  .venv/bin/python cells/biquad/plan.py --json build/signoff/biquad/plan.json
 """
@@ -134,7 +137,7 @@ def unit_width(w_unit: float, l: float, ng: int) -> float:
     return 2 * 0.30 + ng * l + (ng - 1) * 0.38 + 0.08
 
 
-def plan_cell(name: str, sub: dict, wrong_w: bool = False) -> dict:
+def plan_cell(name: str, sub: dict) -> dict:
     """Rows of units for one ECCII subckt."""
     devs = sub["devs"]
     groups = groups_of(devs)
@@ -182,17 +185,6 @@ def plan_cell(name: str, sub: dict, wrong_w: bool = False) -> dict:
         u = dict(model=d["model"], w=d["w"] * d["m"], l=d["l"], ng=d["ng"] * d["m"], nets=d["nets"][:3],
                  group=None, role=None, dev=d["name"])
         blocks.append(dict(kind=kind(d), units=[u], solo=False, group=None))
-    if wrong_w:
-        # planted fault: one unit of the first PMOS output mirror drawn narrower
-        for b in blocks:
-            for u in b["units"]:
-                if u["dev"] in ("MPO",) and u["role"] not in (None, "D"):
-                    u["w"] = round(u["w"] - 0.5 * u["ng"], 4)
-                    u["fault"] = "wrong_w"
-                    break
-            else:
-                continue
-            break
     caps = [d for d in devs if d["model"] == "cap_cmim"]
     return dict(name=name, ports=sub["ports"], rows=pack_rows(blocks, ROW_WMAX), caps=caps)
 
@@ -253,8 +245,8 @@ def probe_ports(bq: dict) -> list[str]:
 
 
 def _write_whole(path: Path, text: str) -> Path:
-    """Write a schematic whole or not at all: plans drawn side by side (`make faults`) all
-    write the same text, and an LVS beside them reads it; an unchanged file is left alone."""
+    """Write a schematic whole or not at all: plans drawn side by side all write the
+    same text, and an LVS beside them reads it; an unchanged file is left alone."""
     if not path.exists() or path.read_text() != text:
         tmp = path.with_name(f".{path.name}.{os.getpid()}")
         tmp.write_text(text)
@@ -303,18 +295,23 @@ def write_cdl(lib: dict, plans: dict, path: Path) -> Path:
     return _write_whole(path, "\n".join(lines) + "\n")
 
 
-def default_cdl() -> Path:
-    """cells/biquad/biquad.cdl for the worked section; the build folder for a user's sized
-    section (EVAS_SPEC), so sizing another spec never rewrites the committed schematic."""
+def default_cdl(json_path: Path) -> Path:
+    """Where the plan writes the netlist it was made from: beside its plan.json for the
+    worked section (the LVS schematic is the committed cells/biquad/biquad.cdl, which a
+    draw never rewrites: `make views` copies a plan's netlist there), the build folder for
+    a user's sized section (EVAS_SPEC), whose LVS reads the plan's own."""
+    from evas import active
     from evas.blocks import biquad
+    if active.user_spec() is None:
+        return Path(json_path).parent / "biquad.cdl"
     return biquad.cdl_path()
 
 
-def make(json_path: Path, cdl_path: Path | None = None, fault: str = "", tag: str = TAG) -> dict:
+def make(json_path: Path, cdl_path: Path | None = None, tag: str = TAG) -> dict:
     from evas import active
     json_path = Path(json_path)
     json_path.parent.mkdir(parents=True, exist_ok=True)
-    cdl_path = cdl_path or default_cdl()
+    cdl_path = cdl_path or default_cdl(json_path)
     Path(cdl_path).parent.mkdir(parents=True, exist_ok=True)
     # the libraries in a folder of this process's own (the plan names them): layouts drawn
     # side by side (`make faults` plants its four layout faults two or four at a time) each
@@ -324,9 +321,8 @@ def make(json_path: Path, cdl_path: Path | None = None, fault: str = "", tag: st
     lib = parse_lib(e.read_text())
     for f in (b, bl, tl):
         lib.update(parse_lib(f.read_text()))
-    plans = {n: plan_cell(n, lib[n], wrong_w=(fault == "wrong_w")) for n in ("eccii_p", "eccii_n")}
-    clean = {n: plan_cell(n, lib[n]) for n in ("eccii_p", "eccii_n")}
-    write_cdl(lib, clean, Path(cdl_path))
+    plans = {n: plan_cell(n, lib[n]) for n in ("eccii_p", "eccii_n")}
+    write_cdl(lib, plans, Path(cdl_path))
     bq = lib["biquad"]
     top = dict(ports=bq["ports"], probes=[n for n in probe_ports(bq) if n not in bq["ports"]], insts=[d for d in bq["devs"] if d["model"].startswith("eccii")],
                res=[d for d in bq["devs"] if d["model"] == "rppd"],
@@ -603,9 +599,8 @@ def write_cell_cdl(lib: dict, plans: dict, name: str, path: Path) -> Path:
 if __name__ == "__main__":
     ap = argparse.ArgumentParser()
     ap.add_argument("--json", required=True)
-    ap.add_argument("--cdl", default=None, help="default cells/biquad/biquad.cdl (build folder with EVAS_SPEC)")
-    ap.add_argument("--fault", default="")
+    ap.add_argument("--cdl", default=None, help="default beside --json (the build folder with EVAS_SPEC)")
     a = ap.parse_args()
-    p = make(Path(a.json), Path(a.cdl) if a.cdl else None, a.fault)
+    p = make(Path(a.json), Path(a.cdl) if a.cdl else None)
     for n, c in p["cells"].items():
         print(n, "rows", len(c["rows"]), [(r["kind"], sum(len(b["units"]) for b in r["blocks"])) for r in c["rows"]])

@@ -53,7 +53,7 @@ def _as_fits(r, trim: bool) -> dict:
             "rails": list(r.rails), "steps": r.measurements, "err": r.error, "note": r.note()}
 
 
-def _kept(pex_netlist, corner_names, fault, trim, schematic) -> Path:
+def _kept(pex_netlist, corner_names, trim, schematic) -> Path:
     """Where the rows of exactly this extraction are kept: the extracted netlist's text,
     the corners and options, and the fingerprint of EVAS's sources (evas.check) name the
     file. The extraction is deterministic (the same GDS gives the same netlist, byte for
@@ -62,11 +62,11 @@ def _kept(pex_netlist, corner_names, fault, trim, schematic) -> Path:
     import hashlib
     from evas import check
     h = hashlib.sha256(Path(pex_netlist).read_bytes())
-    h.update(repr((tuple(corner_names), fault, trim, schematic, active.build_tag(), check.fingerprint())).encode())
+    h.update(repr((tuple(corner_names), trim, schematic, active.build_tag(), check.fingerprint())).encode())
     return check.MEAS_DIR / f"biquad_post_{h.hexdigest()[:16]}.json"
 
 
-def pex_rows(pex_netlist=PEX, corner_names=("tt", "slow", "fast"), fault=None,
+def pex_rows(pex_netlist=PEX, corner_names=("tt", "slow", "fast"),
              trim: bool = True, sch=None, schematic: bool = True) -> list[Measurement]:
     """trim=False: untrimmed fits only (f0_pex then has no value). schematic=False: the
     extracted core alone, no schematic run beside it (a planted fault needs its own rows only).
@@ -75,11 +75,11 @@ def pex_rows(pex_netlist=PEX, corner_names=("tt", "slow", "fast"), fault=None,
     measured from the same sources are read back (_kept), not simulated again."""
     import json
     if not Path(pex_netlist).is_file():      # nothing to key the rows by: measured, not kept
-        return _pex_rows(pex_netlist, corner_names, fault, trim, sch, schematic)
-    kept = _kept(pex_netlist, corner_names, fault, trim, schematic)
+        return _pex_rows(pex_netlist, corner_names, trim, sch, schematic)
+    kept = _kept(pex_netlist, corner_names, trim, schematic)
     if kept.exists():
         return [Measurement(**r) for r in json.loads(kept.read_text())]
-    rows = _pex_rows(pex_netlist, corner_names, fault, trim, sch, schematic)
+    rows = _pex_rows(pex_netlist, corner_names, trim, sch, schematic)
     if all(m.sim_ok for m in rows):          # a failed run is never kept
         kept.parent.mkdir(parents=True, exist_ok=True)
         kept.write_text(json.dumps([dict(block=m.block, parameter=m.parameter, corner=m.corner,
@@ -88,10 +88,10 @@ def pex_rows(pex_netlist=PEX, corner_names=("tt", "slow", "fast"), fault=None,
     return rows
 
 
-def _pex_rows(pex_netlist, corner_names, fault, trim, sch, schematic) -> list[Measurement]:
+def _pex_rows(pex_netlist, corner_names, trim, sch, schematic) -> list[Measurement]:
     d = biquad.design()
     corner_list = [cs.get(n) for n in corner_names]
-    tag = "biquad_pex" + (f"_{fault}" if fault else "") + active.build_tag()
+    tag = "biquad_pex" + ("" if schematic else "_alone") + active.build_tag()
     libs = biquad.write_all_libs(d, tag, fixed=True)
     wrap = post_layout_lib(pex_netlist, libs[1])
     if not schematic:          # the layout alone (a planted fault): no schematic beside it

@@ -1,19 +1,13 @@
 """1:2 NMOS current mirror (proof cell for the sign-off flow).
 
-Run:  klayout -zz -rd out=build/signoff/mirror/mirror.gds [-rd fault=NAME] -r cells/mirror/layout.py
+Run:  klayout -zz -rd out=build/signoff/mirror/mirror.gds -r cells/mirror/layout.py
 Devices as tests/cases/mirror/bench.cir.j2: M1 diode (d), M2 = 2 units (o),
 sg13_lv_nmos w=4u l=2u. Units placed D B A B D (common centroid, dummies at the
 ends, all dummy terminals on vss), a closed p+ guard ring (vss), a Metal3 shield
 over the array tied to the ring, pins d, o (Metal2) and vss (Metal1 on the ring).
 
-Planted faults (-rd fault=...):
-  poly_space  a poly stub 0.15 µm from a gate head (Gat.b is 0.18)  -> DRC
-  wrong_w     one M2 unit drawn at w=3.5u                          -> LVS
-  wrong_w_1grid  one M2 unit drawn one grid (5 nm) narrow, w=3.995u  -> LVS
-  no_label    the pin text of o left out (the net is drawn)        -> LVS
-  short       Metal2 bridge between d and o                        -> LVS
-  open        one M2 unit's drain not connected to o               -> LVS
-  no_ring     guard ring left out                                  -> layout_check
+No fault is planted here: the sign-off tests apply each planted fault as a patch
+(tests/faults/mirror_*.patch) to a copy of the product (evas.faults.plant).
 """
 import os
 import sys
@@ -26,24 +20,14 @@ if REPO not in sys.path:
 from evas.layout import kit            # noqa: E402
 from evas.layout.cc import cc_pattern  # noqa: E402
 
-FAULTS = ("", "poly_space", "wrong_w", "short", "open", "no_ring", "wrong_w_1grid", "no_label")
 
-
-def build(out: str, fault: str = "", w: float = 4.0, l: float = 2.0, ratio: int = 2):
-    if fault not in FAULTS:
-        raise ValueError(f"unknown fault {fault!r}; one of {FAULTS}")
+def build(out: str, w: float = 4.0, l: float = 2.0, ratio: int = 2):
     ly, top = kit.new_layout("mirror")
     pattern = cc_pattern({"A": 1, "B": ratio})[0]          # 'DBABD'
     pitch = 3.4
     devs = []
-    wrong_done = False
     for i, ch in enumerate(pattern):
-        wu = w
-        if fault == "wrong_w" and ch == "B" and not wrong_done:
-            wu, wrong_done = w - 0.5, True
-        if fault == "wrong_w_1grid" and ch == "B" and not wrong_done:
-            wu, wrong_done = round(w - 0.005, 3), True
-        d = kit.nmos(top, i * pitch, 0.0, w=wu, l=l)
+        d = kit.nmos(top, i * pitch, 0.0, w=w, l=l)
         d.role = ch
         devs.append(d)
         kit.mark_unit(top, "mirror", ch, d)
@@ -70,8 +54,7 @@ def build(out: str, fault: str = "", w: float = 4.0, l: float = 2.0, ratio: int 
             kit.via(top, xd, 2.6)                                           # drain -> d bus
             kit.wire(top, "Metal2", [(xd, 2.6), (xd, (pad[1] + pad[3]) / 2)], 0.4)
         else:
-            if not (fault == "open" and d is devs[-2]):
-                kit.via(top, xd, 1.4)                                       # drain -> o bus
+            kit.via(top, xd, 1.4)                                           # drain -> o bus
     act = [d for d in devs if d.role != "D"]
     # gate bus (Metal2) over the gate pads of the matched units
     gy = (gate_pads[id(act[0])][1] + gate_pads[id(act[0])][3]) / 2
@@ -85,32 +68,19 @@ def build(out: str, fault: str = "", w: float = 4.0, l: float = 2.0, ratio: int 
     kit.wire(top, "Metal2", [(x0 - 0.2, 2.6), (xpin, 2.6)], 0.4)
     kit.wire(top, "Metal2", [(x0 - 0.2, 1.4), (xpin, 1.4)], 0.4)
     kit.label(top, "Metal2.text", "d", xpin, 2.6)
-    if fault != "no_label":
-        kit.label(top, "Metal2.text", "o", xpin, 1.4)
-    if fault == "short":
-        kit.box(top, "Metal2", xpin - 0.4, 1.4, xpin - 0.1, 2.6)
+    kit.label(top, "Metal2.text", "o", xpin, 1.4)
 
-    if fault != "no_ring":
-        kit.guard_ring(top, ring_in, width=rw, kind="p", net="vss", name="mirror")
-    else:
-        kit.label(top, "Metal1.text", "vss", rx1, -0.8)
+    kit.guard_ring(top, ring_in, width=rw, kind="p", net="vss", name="mirror")
     # Metal3 shield over the array, tied to the ring by via stacks
     c = rw / 2
     kit.shield(top, "Metal3", rx1 - rw, ry1 - rw, rx2 + rw, ry2 + rw, name="mirror")
     for (x, y) in [(rx1 - c, 2.0), (rx1 - c, 4.5), (rx2 + c, 4.5), (rx2 + c, 0.0)]:
         kit.via(top, x, y, "Metal1", "Metal3")
-
-    if fault == "poly_space":
-        # a poly stub from the last dummy's head reaching 0.15 µm from its neighbour's head
-        dn, dl = devs[-1], devs[-2]
-        nb = max(g[2] for g in dl.gates)
-        hx1 = min(g[0] for g in dn.gates)
-        kit.box(top, "GatPoly", nb + 0.15, H + 0.12, hx1 + 0.1, H + 0.63)
     kit.write(ly, out)
     return out
 
 
 if __name__ == "__main__" or "out" in globals():
     _out = globals().get("out") or os.path.join(REPO, "build", "signoff", "mirror", "mirror.gds")
-    build(_out, globals().get("fault") or "")
+    build(_out)
     print("wrote", _out)

@@ -3,7 +3,7 @@
 A block module registers a bench runner:
 
     @register("eccii")
-    def run(corners: list[Corner], form: str, fault: str | None = None) -> list[Measurement]
+    def run(corners: list[Corner], form: str) -> list[Measurement]
 
 It renders its templates from tests/cases/<block>/, runs them with evas.sim (one
 ngspice process per corner), measures with evas.measure and returns one Measurement
@@ -20,21 +20,6 @@ MODULES = ["mirror", "eccii", "biquad", "video4", "sh"]
 # Import errors of block modules: {block: "ModuleNotFoundError: ..."}; the checker turns
 # every row of such a block into a failed row with this cause (never `missing`).
 IMPORT_ERRORS: dict[str, str] = {}
-# The fault registry of `evas check --fault NAME`: the planted faults each bench runner
-# knows. Any other name is refused (exit 2) before anything runs.
-FAULTS: dict[str, tuple[str, ...]] = {
-    "mirror": ("mirror_halved",),
-    "eccii": ("n1",),
-    "biquad": ("n1",),
-    "video4": ("n1",),
-    "sh": ("no_boot",),
-}
-
-
-def fault_names() -> list[str]:
-    return sorted({f for fs in FAULTS.values() for f in fs})
-
-
 @dataclass
 class Measurement:
     block: str

@@ -144,18 +144,18 @@ def bq_context(d: dict, fixed: bool, prefix: str = "") -> dict:
     return bq
 
 
-def eccii_lib(fault: str | None, eccii_override: Path | None = None) -> str:
+def eccii_lib(eccii_override: Path | None = None) -> str:
     if eccii_override is not None:
         return Path(eccii_override).read_text()
     from . import eccii
-    return eccii.render_subckt(fault=("n1" if fault == "n1" else None))
+    return eccii.render_subckt()
 
 
-def write_libs(d: dict, tag: str, fault=None, eccii_override=None, fixed=False) -> tuple[Path, Path]:
+def write_libs(d: dict, tag: str, eccii_override=None, fixed=False) -> tuple[Path, Path]:
     out = sim.BUILD / "lib" / tag
     out.mkdir(parents=True, exist_ok=True)
     e = out / "eccii.lib"
-    e.write_text(eccii_lib(fault, eccii_override))
+    e.write_text(eccii_lib(eccii_override))
     b = out / "biquad.lib"
     # the block's input is current-driven: the snubber keeps E1 stable (STABILITY.md)
     b.write_text(sim.render("biquad/biquad.subckt.j2", bq=bq_context(d, fixed), name="biquad",
@@ -367,10 +367,10 @@ def analytic():
     return analysis.sensitivities()
 
 
-def write_all_libs(d: dict, tag: str, fault=None, eccii_override=None, fixed=False):
+def write_all_libs(d: dict, tag: str, eccii_override=None, fixed=False):
     """eccii.lib, biquad.lib (core) and bias.lib, top.lib (the block) in one folder."""
     from . import biquad_bias as bb
-    e, b = write_libs(d, tag, fault=fault, eccii_override=eccii_override, fixed=fixed)
+    e, b = write_libs(d, tag, eccii_override=eccii_override, fixed=fixed)
     return (e, b) + bb.write_top_libs(d, e.parent)
 
 
@@ -577,7 +577,7 @@ def tune_ends(corners, d, net, T: dict, first: dict, tag: str) -> dict:
 
 
 @register("biquad")
-def run(corners, form, fault=None, eccii_override=None, n_mc=None):
+def run(corners, form, eccii_override=None, n_mc=None):
     """The block (bias tree, coded DACs, core section) at each corner: the tester's trim
     finds the codes from the response alone, then every row is measured in that one
     trimmed state (biquad_bias: hand analysis of the codes and the trim)."""
@@ -588,9 +588,8 @@ def run(corners, form, fault=None, eccii_override=None, n_mc=None):
     # a foreign conveyor's run writes its libraries under a tag of its own (as video4's):
     # under the plain one it would rewrite build/lib/biquad_ok/ beneath a check that runs
     # beside it
-    tag = (f"biquad_{fault or 'ok'}" + ("_override" if eccii_override is not None else "")
-           + active.build_tag())
-    libs = write_all_libs(d, tag, fault=fault, eccii_override=eccii_override)
+    tag = "biquad_ok" + ("_override" if eccii_override is not None else "") + active.build_tag()
+    libs = write_all_libs(d, tag, eccii_override=eccii_override)
     net = top_net(d, libs)
     target = d["f0"]
     out: list[Measurement] = []
@@ -604,20 +603,20 @@ def run(corners, form, fault=None, eccii_override=None, n_mc=None):
     f_mc = bg.submit(monte_carlo, d, libs, n_mc, eccii_override)
     f_dnl = bg.submit(dnl_rows, corners, d, libs) if eccii_override is None else None
     try:
-        return _run_rows(corners, d, libs, net, tag, target, out, M, fault, eccii_override,
+        return _run_rows(corners, d, libs, net, tag, target, out, M, eccii_override,
                          bg, f_mc, f_dnl)
     finally:
         bg.shutdown(wait=True, cancel_futures=True)
 
 
-def _run_rows(corners, d, libs, net, tag, target, out, M, fault, eccii_override, bg, f_mc, f_dnl):
+def _run_rows(corners, d, libs, net, tag, target, out, M, eccii_override, bg, f_mc, f_dnl):
     from . import biquad_bias as bb
     with ThreadPoolExecutor(2) as ex:
         f_rc = ex.submit(rc_values, corners, d)
         f_tr = ex.submit(trim_corners, corners, d, net, tag)
         rc, trims = f_rc.result(), f_tr.result()
     T = {c.name: trims[c.name].codes for c in corners if trims[c.name].codes}
-    f_lay = bg.submit(_layout_rows, corners, d, fault, eccii_override, trims)
+    f_lay = bg.submit(_layout_rows, corners, d, eccii_override, trims)
 
     has_lp = d["gains"].get("lp", 0) > 0
     has_notch = has_lp and d["gains"].get("hp", 0) > 0
@@ -795,7 +794,7 @@ def _run_rows(corners, d, libs, net, tag, target, out, M, fault, eccii_override,
             t, err = thd.get((name, c.name), (nan, tr.error or "not trimmed"))
             M(name, c.name, t, "%", not math.isnan(t),
               err or f"LP out, {amp * 1e6:.1f} uA peak at {fin / 1e3:g} kHz, trimmed state")
-    if curves and fault is None and eccii_override is None:
+    if curves and eccii_override is None:
         from .. import plots
         fi = np.logspace(math.log10(0.03 * d["f0"]), 8, 300)
         lp, bp, hp = ms._biquad_terms(fi, d["f0"], d["q"])
@@ -820,28 +819,27 @@ def _run_rows(corners, d, libs, net, tag, target, out, M, fault, eccii_override,
     return out
 
 
-def _layout_rows(corners, d, fault, eccii_override, trims) -> list[Measurement]:
-    """The area row (the drawn layout's bounding box) and, for the clean section, the
+def _layout_rows(corners, d, eccii_override, trims) -> list[Measurement]:
+    """The area row (the drawn layout's bounding box) and, for EVAS's own conveyor, the
     post-layout rows: the same trim and fits on the extracted core inside the block."""
-    rows = [Measurement("biquad", *area_row(d, fault, eccii_override))]
-    if fault is None and eccii_override is None:
+    rows = [Measurement("biquad", *area_row(d, eccii_override))]
+    if eccii_override is None:
         rows += post_layout_rows(corners, sch=trims)
     return rows
 
 
-def area_row(d, fault=None, eccii_override=None) -> tuple:
-    """The `area` row: measured from the drawn layout, or failed. A planted fault or a
-    foreign conveyor has no layout of its own, so its area is not measured (failed row);
-    the device estimate is only named in the note, never reported as a value."""
-    if fault is None and eccii_override is None:
-        return layout_area(d, fault)
+def area_row(d, eccii_override=None) -> tuple:
+    """The `area` row: measured from the drawn layout, or failed. A foreign conveyor has
+    no layout of its own, so its area is not measured (failed row); the device estimate
+    is only named in the note, never reported as a value."""
+    if eccii_override is None:
+        return layout_area(d)
     return ("area", "tt", math.nan, "mm2", False,
-            f"not measured: the layout generator draws the clean section only "
-            f"({'fault ' + fault if fault else 'conveyor override'}); device estimate "
-            f"{area_estimate(d):.4f} mm2 is not a measurement")
+            f"not measured: the layout generator draws EVAS's own conveyor only (conveyor "
+            f"override); device estimate {area_estimate(d):.4f} mm2 is not a measurement")
 
 
-def layout_area(d, fault=None) -> tuple:
+def layout_area(d) -> tuple:
     """(parameter, corner, value, unit, ok, note) of the `area` row: the bounding box of the
     drawn block (cells/biquad/layout.py: the core with its bias tree and coded DACs, the
     same drawing `make block-signoff` checks; the common-mode buffer is not drawn yet, so
@@ -938,7 +936,7 @@ _MC_SETUP = {}
 
 def _mc_setup():
     """Design and libraries of the block for the MC. `monte_carlo()` sets the active setup
-    (fault or override included); `make yield` uses the plain design."""
+    (override included); `make yield` uses the plain design."""
     if "active" not in _MC_SETUP:
         d = design()
         _MC_SETUP["active"] = (d, write_all_libs(d, "biquad_mc" + active.build_tag()))

@@ -90,17 +90,16 @@ def first_cut_table(corner: str = "tt") -> dict:
     }
 
 
-def ctx(corner, fault=None, sizing=None, **kw) -> dict:
+def ctx(corner, sizing=None, **kw) -> dict:
     d = dict(corner=corner, corner_libs=sim.lib_lines(corner), sz=sizing or SIZING,
-             cc=CC, fault_n1=(fault == "n1"), ia=IA, vcm=VCM, rload=RLOAD,
+             cc=CC, ia=IA, vcm=VCM, rload=RLOAD,
              fsig=FSIG, amp_frac=AMP_FRAC)
     d.update(kw)
     return d
 
 
-def render_subckt(fault=None, sizing=None) -> str:
-    return sim.render("eccii/eccii.subckt.j2", sz=sizing or SIZING, cc=CC,
-                      fault_n1=(fault == "n1"))
+def render_subckt(sizing=None) -> str:
+    return sim.render("eccii/eccii.subckt.j2", sz=sizing or SIZING, cc=CC)
 
 
 # ---------------------------------------------------------------- DC bench
@@ -303,17 +302,17 @@ UNITS = {"gain_err_k0p5": "%", "gain_err_k1": "%", "gain_err_k2": "%", "mirror_n
          "mc_gain_err_k2": "%", "mc_mirror_n": ""}
 
 
-def _bench(name, corner, fault, sizing):
-    return sim.render(f"eccii/{name}", **ctx(corner, fault, sizing))
+def _bench(name, corner, sizing):
+    return sim.render(f"eccii/{name}", **ctx(corner, sizing))
 
 
-def run_nominal(corners, fault=None, sizing=None, tag="eccii") -> list[Measurement]:
+def run_nominal(corners, sizing=None, tag="eccii") -> list[Measurement]:
     ms: list[Measurement] = []
-    dc = sim.run_corners(corners, lambda c: _bench("bench_dc.cir.j2", c, fault, sizing),
+    dc = sim.run_corners(corners, lambda c: _bench("bench_dc.cir.j2", c, sizing),
                          dc_points(), dc_analysis(), tag=tag + "_dc")
-    ac = sim.run_corners(corners, lambda c: _bench("bench_ac.cir.j2", c, fault, sizing),
+    ac = sim.run_corners(corners, lambda c: _bench("bench_ac.cir.j2", c, sizing),
                          [dict(ib=k * IA) for k in KS], ac_analysis(), tag=tag + "_ac")
-    tr = sim.run_corners(corners, lambda c: _bench("bench_tran.cir.j2", c, fault, sizing),
+    tr = sim.run_corners(corners, lambda c: _bench("bench_tran.cir.j2", c, sizing),
                          [dict(ib=k * IA) for k in KS], tran_analysis(), tag=tag + "_tran")
     for c in corners:
         rows = measure_dc(dc[c.name])
@@ -323,7 +322,7 @@ def run_nominal(corners, fault=None, sizing=None, tag="eccii") -> list[Measureme
                     "bw_3db", "vgain_yx", "offset_yx", "rx", "rz", "thd"]:
             v, ok, extra = rows.get(par, (math.nan, False, {}))
             ms.append(Measurement(BLOCK, par, c.name, float(v), UNITS[par], sim_ok=bool(ok),
-                                  note=("fault " + fault) if fault else "", extra=extra))
+                                  extra=extra))
     return ms
 
 
@@ -341,7 +340,7 @@ MC_POINTS = [(k, ix) for k in KS for ix in (-DELTA, 0.0, DELTA)]     # measure_d
 MC_RUN = [(k, ix) for k, ix in MC_POINTS if ix != 0.0 or k == 1.0]
 
 
-def mc_figures(seeds, fault=None, sizing=None, tag="eccii_mc") -> list[dict]:
+def mc_figures(seeds, sizing=None, tag="eccii_mc") -> list[dict]:
     """One record per mismatch instance at the supply floor, all in one ngspice process
     (evas.yieldmc and run_mc split the seeds over processes): {seed, ok, gain_err_k0p5,
     gain_err_k1, gain_err_k2 (%), mirror_n}."""
@@ -351,7 +350,7 @@ def mc_figures(seeds, fault=None, sizing=None, tag="eccii_mc") -> list[dict]:
         for k, ix in MC_RUN:
             pts.append(dict(ib=k * IA, ix=ix, vy=VCM, vz=VCM))
             sds.append(s)
-    res = sim.run_batch(c, _bench("bench_dc.cir.j2", c, fault, sizing), pts, dc_analysis(),
+    res = sim.run_batch(c, _bench("bench_dc.cir.j2", c, sizing), pts, dc_analysis(),
                         tag=tag, seeds=sds)
     per = len(MC_RUN)
     recs = []
@@ -369,7 +368,7 @@ def mc_figures(seeds, fault=None, sizing=None, tag="eccii_mc") -> list[dict]:
     return recs
 
 
-def run_mc(fault=None, sizing=None, n=None, tag="eccii_mc") -> list[Measurement]:
+def run_mc(sizing=None, n=None, tag="eccii_mc") -> list[Measurement]:
     """Mismatch Monte Carlo at the supply floor: worst |gain error| at k = 0.5, 1, 2 and
     worst n. A run that failed to simulate fails every MC row (never a pass)."""
     mc = _corners.monte_carlo()
@@ -382,7 +381,7 @@ def run_mc(fault=None, sizing=None, n=None, tag="eccii_mc") -> list[Measurement]
     jobs = max(1, min(MC_JOBS, cores(), n))
     parts = [seeds[j::jobs] for j in range(jobs)]
     got = {r["seed"]: r for part in LocalExecutor(jobs).map(
-        lambda jp: mc_figures(jp[1], fault, sizing, f"{tag}{jp[0]}"), list(enumerate(parts)))
+        lambda jp: mc_figures(jp[1], sizing, f"{tag}{jp[0]}"), list(enumerate(parts)))
         for r in part}
     recs = [got[s] for s in seeds]
     bad = sum(1 for r in recs if not r["ok"])
@@ -421,12 +420,12 @@ def mc_rows(recs, seeds, note) -> list[Measurement]:
 
 
 @register("eccii")
-def run(corners, form, fault=None) -> list[Measurement]:
+def run(corners, form) -> list[Measurement]:
     corners = list(corners)
     nominal = [c for c in corners if c.name != "mc" and not c.name.startswith("mc")]
-    ms = run_nominal(nominal, fault=fault) if nominal else []
+    ms = run_nominal(nominal) if nominal else []
     if any(c.name.startswith("mc") for c in corners) or form in ("short", "full"):
-        ms += run_mc(fault=fault)
+        ms += run_mc()
     return ms
 
 
@@ -439,10 +438,10 @@ _MOS_PINS = {"nmos": {"d": (20, -30), "g": (-20, 0), "s": (20, 30), "b": (20, 0)
 _CAP_PINS = {"c0": (0, -30), "c1": (0, 30)}
 
 
-def _sch(pol: str, fault=None) -> str:
+def _sch(pol: str) -> str:
     """xschem schematic of eccii_<pol>, generated from the same template as the SPICE cell
     (devices connected by net labels, so the views cannot drift apart)."""
-    text = render_subckt(fault)
+    text = render_subckt()
     body = text.split(f".subckt eccii_{pol} ", 1)[1].split(f".ends eccii_{pol}", 1)[0]
     out = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}",
            f"T {{ECCII{'+' if pol == 'p' else '-'} (EVAS, IHP SG13G2): k = IB/IA, "

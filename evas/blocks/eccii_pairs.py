@@ -207,12 +207,12 @@ MIRRORS = {p: {"pmos": ("mpo", "mpla" if p == "p" else "mplb"), "nmos": ("mno", 
 AMMETERS = ("mpo", "mpla", "mplb", "mne", "mno")
 
 
-def ammeter_cell(fault=None) -> str:
+def ammeter_cell() -> str:
     """The cell as eccii renders it, with a 0 V source `VAM<device>` in the source lead of
     each output-mirror device (its branch current is the device's source current). Only
     voltage sources are added: the mismatch draws (one per MOS instance, in order) stay."""
     out = []
-    for line in E.render_subckt(fault).splitlines():
+    for line in E.render_subckt().splitlines():
         t = line.split()
         if t and t[0].lower() in {"x" + a for a in AMMETERS}:
             dev = t[0][1:].lower()

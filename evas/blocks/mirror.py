@@ -10,10 +10,8 @@ SIZING = dict(w=4e-6, l=2e-6, ratio=2, iref=10e-6)
 
 
 @register("mirror")
-def run(corners, form, fault=None):
+def run(corners, form):
     sz = dict(SIZING)
-    if fault == "mirror_halved":
-        sz["ratio"] = 1
 
     def net(c):
         return sim.render("mirror/bench.cir.j2", corner=c, corner_libs=sim.lib_lines(c),

@@ -59,7 +59,6 @@ TRN_NT = 199e-12                # trnoise spacing; its sinc^4 roll-off is includ
                                 # sizing. Not a divisor of the clock edges (coincident
                                 # breakpoints make ngspice abort with timestep too small)
 MC_SEEDS = None                 # filled from specs/corners.yaml (seed .. seed+n_ci-1)
-FAULTS = ("no_boot", "fault_no_boot", "sh_no_boot")
 
 
 def noise_limit(spec) -> float:
@@ -185,19 +184,18 @@ def size_sh(spec=None) -> dict:
 
 # ----------------------------------------------------------------------------- helpers
 
-def _ctx(c, sz, fault_no_boot=False, **kw):
-    return dict(corner=c, corner_libs=sim.lib_lines(c), sz=sz, fault_no_boot=fault_no_boot,
-                static_boost=None, **kw)
+def _ctx(c, sz, **kw):
+    return dict(corner=c, corner_libs=sim.lib_lines(c), sz=sz, static_boost=None, **kw)
 
 
-def render_subckt(sz, fault_no_boot=False) -> str:
+def render_subckt(sz) -> str:
     """The S/H block's subckt `sh` at sizes sz (only transistors and kit devices)."""
-    return sim.render("sh/sh.subckt.j2", sz=sz, fault_no_boot=fault_no_boot)
+    return sim.render("sh/sh.subckt.j2", sz=sz)
 
 
-def _devices(sz, fault_no_boot=False) -> list[tuple[str, str, str, str, str]]:
+def _devices(sz) -> list[tuple[str, str, str, str, str]]:
     """(name, d, g, s, b) of every MOS in the rendered subckt."""
-    txt = render_subckt(sz, fault_no_boot)
+    txt = render_subckt(sz)
     out = []
     for line in txt.splitlines():
         f = line.split()
@@ -278,7 +276,7 @@ def sine_points(c, fs, n, m, spec):
     return dict(fs=fs, fin=m / n * fs, amp=amp, vcm=vcm)
 
 
-def run_sine(corners, sz, spec, n, m, tag, fault_no_boot=False, seeds=None,
+def run_sine(corners, sz, spec, n, m, tag, seeds=None,
              tmax=0.5e-9, jobs=None, retry: int = 2):
     """Coherent sine -> {corner: (coherent-dict or None, PointResult list)}.
     A point whose transient aborts (ngspice 'timestep too small', seen where a clock edge
@@ -290,7 +288,7 @@ def run_sine(corners, sz, spec, n, m, tag, fault_no_boot=False, seeds=None,
     p = sine_points(None, fs, n, m, spec)
 
     def net(c):
-        return sim.render("sh/bench_tran.cir.j2", **_ctx(c, sz, fault_no_boot, tedge=50e-12,
+        return sim.render("sh/bench_tran.cir.j2", **_ctx(c, sz, tedge=50e-12,
                           trnoise=None, rs=spec.source_impedance,
                           options="method=gear reltol=1e-3 interp", **p))
     an = [sim.Analysis(_tran_cmd(T, n + SETTLE, tmax), OUT_SAVE, "tr")]
@@ -324,7 +322,7 @@ def run_sine(corners, sz, spec, n, m, tag, fault_no_boot=False, seeds=None,
             bad = [i for i, (r, _) in enumerate(out.get(c.name, [])) if r is None]
             if not bad:
                 continue
-            again = run_sine([c], sz, spec, n, m, tag + "_retry", fault_no_boot,
+            again = run_sine([c], sz, spec, n, m, tag + "_retry",
                              None if seeds is None else [seeds[i] for i in bad],
                              tmax * 0.6, jobs, retry=retry - 1)[c.name]
             for i, v in zip(bad, again):
@@ -342,27 +340,26 @@ def _m(param, c, val, unit, ok=True, note="", **extra):
     return Measurement("sh", param, c, float(val), unit, True, note, extra)
 
 
-def run_all(corners, fault=None, mc=True, trnoise=True, plot=True, n_mc=None,
+def run_all(corners, mc=True, trnoise=True, plot=True, n_mc=None,
             sz=None) -> list[Measurement]:
     spec = active.spec_for("sh")
     sz = sz or size_sh(spec)["sz"]
-    fnb = fault in FAULTS      # faults of other blocks leave this cell nominal
     fs = spec.sample_rate
     T = 1 / fs
     Rs = spec.source_impedance
     vcm = 0.5 * (spec.input_min + spec.input_max)
     out: list[Measurement] = []
-    devs = _devices(sz, fnb)
+    devs = _devices(sz)
 
     # ---- bench_dc: Ron vs input ----
     vins = list(np.round(np.arange(spec.input_min, spec.input_max + 1e-9, 0.05), 4))
     itest, t_hold, t1, t2, tend = 20e-6, 25e-9, 60e-9, 110e-9, 160e-9
 
     def net_dc(c):
-        return sim.render("sh/bench_dc.cir.j2", **_ctx(c, sz, fnb, vin=vcm, itest=itest,
+        return sim.render("sh/bench_dc.cir.j2", **_ctx(c, sz, vin=vcm, itest=itest,
                           t_hold=t_hold, tedge=50e-12, t1=t1, t2=t2))
     an_dc = [sim.Analysis(f"tran 0.5n {tend:.6g} 0 0.2n",
-                          ["v(vin)", "v(vout)"] + ([] if fnb else ["v(xsh.tp)", "v(xsh.bp)"]), "tr")]
+                          ["v(vin)", "v(vout)", "v(xsh.tp)", "v(xsh.bp)"], "tr")]
     res_dc = sim.run_corners(corners, net_dc, [{"vin": v} for v in vins], an_dc, tag="sh_dc")
     boost = {}
     for c in corners:
@@ -377,7 +374,7 @@ def run_all(corners, fault=None, mc=True, trnoise=True, plot=True, n_mc=None,
             a = np.interp(t2 - 5e-9, d["time"], dv)
             b = np.interp(tend - 5e-9, d["time"], dv)
             rons.append((a - b) / (2 * itest))
-            if not fnb and abs(p.params["vin"] - vcm) < 1e-6:
+            if abs(p.params["vin"] - vcm) < 1e-6:
                 boost[c.name] = float(np.interp(t2, d["time"], d["v(xsh.tp)"] - d["v(xsh.bp)"]))
         rons = np.array(rons)
         ok = all(p.ok for p in r.points) and bool(np.all(np.isfinite(rons))) and bool(np.all(rons > 0))
@@ -391,12 +388,12 @@ def run_all(corners, fault=None, mc=True, trnoise=True, plot=True, n_mc=None,
     noise_res = {}
 
     def net_nz(c):
-        ctx = _ctx(c, sz, fnb, vcm=vcm, rs=Rs)
-        ctx["static_boost"] = boost.get(c.name, c.vdd) if not fnb else None
+        ctx = _ctx(c, sz, vcm=vcm, rs=Rs)
+        ctx["static_boost"] = boost.get(c.name, c.vdd)
         return sim.render("sh/bench_noise.cir.j2", **ctx)
     an_nz = [sim.Analysis("noise v(vout,voutb) vsig dec 40 1e3 1e11",
                           ["noise1.onoise_spectrum", "noise1.inoise_spectrum"], "nz")]
-    nz_corners = [c for c in corners if fnb or c.name in boost]
+    nz_corners = [c for c in corners if c.name in boost]
     res_nz = sim.run_corners(nz_corners, net_nz, [{}], an_nz, tag="sh_noise") if nz_corners else {}
     for c in corners:
         r = res_nz.get(c.name)
@@ -421,7 +418,7 @@ def run_all(corners, fault=None, mc=True, trnoise=True, plot=True, n_mc=None,
                       ktc_uV=ktc * 1e6, enbw_hz=enbw))
 
     # ---- bench_tran: coherent sine ----
-    sine = run_sine(corners, sz, spec, N_FFT, M_FFT, "sh_tran", fnb)
+    sine = run_sine(corners, sz, spec, N_FFT, M_FFT, "sh_tran")
     for c in corners:
         (res, p), = sine[c.name]
         if res is None or not math.isfinite(res["sfdr"]):
@@ -431,7 +428,7 @@ def run_all(corners, fault=None, mc=True, trnoise=True, plot=True, n_mc=None,
                 f"({res['thd_pct']:.3f} %), SNDR {res['sndr']:.1f} dB, spur bin {res['spur_bin']}")
         out.append(_m("sfdr", c.name, res["sfdr"], "dB", True, note, thd_db=res["thd"],
                       sndr_db=res["sndr"], thd_pct=res["thd_pct"]))
-        if plot and c.name == "tt" and not fnb:
+        if plot and c.name == "tt":
             _plot(res, fs, N_FFT, M_FFT, c.name)
 
     # ---- bench_tran: DC levels (pedestal, droop) and fine-step runs (device stress) ----
@@ -439,7 +436,7 @@ def run_all(corners, fault=None, mc=True, trnoise=True, plot=True, n_mc=None,
     n_lv = 4
 
     def net_lv(c):
-        return sim.render("sh/bench_tran.cir.j2", **_ctx(c, sz, fnb, tedge=50e-12, trnoise=None,
+        return sim.render("sh/bench_tran.cir.j2", **_ctx(c, sz, tedge=50e-12, trnoise=None,
                           rs=Rs, options="method=gear reltol=1e-4 interp",
                           fs=fs, fin=M_FFT / N_FFT * fs, amp=0.0, vcm=vcm))
     an_lv = [sim.Analysis(_tran_cmd(T, n_lv, 0.1e-9, 200), OUT_SAVE, "tr")]
@@ -475,7 +472,7 @@ def run_all(corners, fault=None, mc=True, trnoise=True, plot=True, n_mc=None,
     # worst |Vgs|/|Vgd|/|Vds| of every device, as the oxide sees it, at every corner
     # (the fast corner's 1.32 V supply included: nothing is subtracted).
     vdd_of = {c.name: c.vdd for c in corners}
-    for c, (val, who, err) in run_stress(corners, sz, spec, fnb).items():
+    for c, (val, who, err) in run_stress(corners, sz, spec).items():
         note = err or f"raw worst {val:.3f} V at vdd {vdd_of[c]:.2f} V, transient {who}"
         out.append(_m("vgs_max", c, val, "V", err == "", note, raw_V=val))
 
@@ -483,27 +480,27 @@ def run_all(corners, fault=None, mc=True, trnoise=True, plot=True, n_mc=None,
     if trnoise:
         tt = [c for c in corners if c.name == "tt"]
         if tt and "tt" in noise_res:
-            out.append(_trnoise(tt[0], sz, spec, noise_res["tt"], fnb))
+            out.append(_trnoise(tt[0], sz, spec, noise_res["tt"]))
         elif tt:
             out.append(_m("trnoise_agreement", "tt", None, "%", False, "no .noise result"))
 
     # ---- Monte Carlo: mismatch at 1.08 V, 40 fixed seeds ----
     if mc:
-        out.append(run_mc(sz, spec, fnb, n_mc))
+        out.append(run_mc(sz, spec, n_mc))
     return out
 
 
-def run_stress(corners, sz, spec, fnb=False) -> dict:
+def run_stress(corners, sz, spec) -> dict:
     """Worst |Vgs|/|Vgd|/|Vds| of every device: {corner: (value, 'device:gs|gd|ds', error)}."""
     fs = spec.sample_rate
     T = 1 / fs
-    devs = _devices(sz, fnb)
+    devs = _devices(sz)
     nodes = sorted({n for dv in devs for n in dv[1:]})
     save = sorted({_vec(n) for n in nodes if _vec(n)})
     ps = sine_points(None, fs, N_FFT, M_FFT, spec)
 
     def net(c):
-        return sim.render("sh/bench_tran.cir.j2", **_ctx(c, sz, fnb, tedge=50e-12, trnoise=None,
+        return sim.render("sh/bench_tran.cir.j2", **_ctx(c, sz, tedge=50e-12, trnoise=None,
                           rs=spec.source_impedance, options="method=gear reltol=1e-4", **ps))
     an = [sim.Analysis(f"tran 20p {2 * T:.6g} {T:.6g} 20p", save, "tr")]
     pts = [{"amp": ps["amp"]}, {"amp": 0.0, "vcm": spec.input_max},
@@ -528,7 +525,7 @@ def run_stress(corners, sz, spec, fnb=False) -> dict:
     return out
 
 
-def _trnoise(c, sz, spec, nz, fnb) -> Measurement:
+def _trnoise(c, sz, spec, nz) -> Measurement:
     """White noise source in series with the input, sized so that its output rms through
     the track-mode transfer |H|^2 of the .noise run equals the .noise rms; the sampled rms
     of the held values (DC input, N_TRN samples) is compared with the .noise rms.
@@ -543,7 +540,7 @@ def _trnoise(c, sz, spec, nz, fnb) -> Measurement:
     g = noise_samples(seed, int(tstop / TRN_NT) + 2)
 
     def net(scale):
-        return sim.render("sh/bench_tran.cir.j2", **_ctx(c, sz, fnb, tedge=50e-12,
+        return sim.render("sh/bench_tran.cir.j2", **_ctx(c, sz, tedge=50e-12,
                           trnoise=dict(pwl=pwl_text(g * scale, TRN_NT), nt=f"{TRN_NT:.6g}",
                                        density=f"{e_n:.4g}", seed=seed),
                           rs=spec.source_impedance, options="method=gear reltol=1e-4 interp",
@@ -609,13 +606,13 @@ def mc_figures(seeds) -> list[dict]:
     return recs
 
 
-def run_mc(sz, spec, fnb=False, n=None) -> Measurement:
+def run_mc(sz, spec, n=None) -> Measurement:
     """mc_sfdr: the worst of the mismatch instances by the row's own limit (evas.mcstat:
     the least SFDR under a lower limit), void unless the instances differ and the corner's
     draw probe reads the kit's mismatch at these seeds."""
     c = cs.mc_corner()
     seeds = mc_seeds(n)
-    res = run_sine([c], sz, spec, N_MC, M_MC, "sh_mc", fnb, seeds=seeds)[c.name]
+    res = run_sine([c], sz, spec, N_MC, M_MC, "sh_mc", seeds=seeds)[c.name]
     vals = [r["sfdr"] if r is not None else math.nan for r, _ in res]
     return mc_row(vals, seeds, c)
 
@@ -664,5 +661,5 @@ def _plot(res, fs, n, m, corner):
 
 
 @register("sh")
-def run(corners, form, fault=None):
-    return run_all(list(corners), fault=fault)
+def run(corners, form):
+    return run_all(list(corners))

@@ -319,7 +319,7 @@ class _Setup:
         self.amp = 0.5 * (self.spec.input_max - self.spec.input_min)
         self.cell = S.render_subckt(self.sz)
         # the static track state: the cell with a DC source across CB (its charge in track)
-        self.static_cell = sim.render("sh/sh.subckt.j2", sz=self.sz, fault_no_boot=False,
+        self.static_cell = sim.render("sh/sh.subckt.j2", sz=self.sz,
                                       bench_insert="* BENCH-ONLY (pairs): CB's charge in track, a DC source\n"
                                                    "VSTB tp bp {vstb}\n")
         self.devs = S._devices(self.sz)

@@ -222,7 +222,7 @@ def rows(corners, lib: str | None = None, rload=True, cl="default", tag="vcmbuf"
     return out
 
 
-def run(corners, form, fault=None):
+def run(corners, form):
     """Block-runner signature (evas.blocks.register) for the lead's integration."""
     return rows(corners)
 

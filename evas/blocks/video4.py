@@ -141,12 +141,12 @@ def ideal(f, d):
     return h
 
 
-def write_libs(d, tag, fault=None, eccii_override=None):
+def write_libs(d, tag, eccii_override=None):
     from .biquad import bq_context
     out = sim.BUILD / "lib" / tag
     out.mkdir(parents=True, exist_ok=True)
     e = out / "eccii.lib"
-    e.write_text(eccii_lib(fault, eccii_override))
+    e.write_text(eccii_lib(eccii_override))
     paths = [e]
     for i, s in enumerate(d["sections"], 1):
         p = out / f"section{i}.lib"
@@ -482,14 +482,13 @@ UNITS = dict(fp1="MHz", qp1="", fz1="MHz", fp2="MHz", qp2="", dc_gain="", respon
 
 
 @register("video4")
-def run(corners, form, fault=None, eccii_override=None, n_mc=None):
+def run(corners, form, eccii_override=None, n_mc=None):
     # the phase-lead elements are sized from the EVAS ECCII's measured delay; a foreign
     # conveyor (eccii_override, e.g. the ideal test-bench one) gets the plain sections
     d = design(compensate=eccii_override is None)
     # a foreign conveyor gets its own folders (libraries and op cache never shared)
-    tag = (f"video4_{fault or 'ok'}" + ("_override" if eccii_override is not None else "")
-           + active.build_tag())
-    libs = write_libs(d, tag, fault, eccii_override)
+    tag = "video4_ok" + ("_override" if eccii_override is not None else "") + active.build_tag()
+    libs = write_libs(d, tag, eccii_override)
     base = mc_base()
     d["nodesets"] = op_snapshot(list(corners) + [base], d, libs, tag)
     net = _net(d, libs)
@@ -543,7 +542,7 @@ def run(corners, form, fault=None, eccii_override=None, n_mc=None):
           + (f"; THD crosses 2 % at {cross:.1f} uApp" if len(amps) > 1 else ""))
         out[-1].extra = {"amps_pp_uA": [2 * a * 1e6 for a in amps], "thd_pct": curve, "cross_uApp": cross}
     out += mc_rows
-    if fault is None and eccii_override is None and responses:
+    if eccii_override is None and responses:
         plot(d, responses, curves, i_max)
     return out
 

@@ -5,15 +5,15 @@
     k = n*IB/(2*IA) with n = 2 (k = IB/IA).
     Sign convention (matrix of eq. 1, every current counted INTO its terminal):
       eccii_p: iz_in = +k * ix_in      eccii_n: iz_in = -k * ix_in
-    Context: sz = sizing dict {name: {w, l, ng, m}} (um), fault_n1 = halve output mirror,
+    Context: sz = sizing dict {name: {w, l, ng, m}} (um),
              cc = compensation cap (w, l of cap_cmim in um). -#}
 {% macro mos(name, d, g, s, b, typ, key, mult=1) -%}
 {% set p = sz[key] -%}
 X{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} sg13_lv_{{ typ }} w={{ '%g' % p.w }}u l={{ '%g' % p.l }}u ng={{ p.ng }} m={{ (p.m * mult) | int }}
 {%- endmacro %}
-{% set nout = 1 if fault_n1 else 2 %}
+{% set nout = 2 %}
 {% for pol in ['p', 'n'] %}
-* ---------------- eccii_{{ pol }}{{ '  (PLANTED FAULT: output mirror n = 1)' if fault_n1 else '' }}
+* ---------------- eccii_{{ pol }}
 .subckt eccii_{{ pol }} y x z ia ib vdd vss
 * -- bias: IA reference (PMOS diode), copies
 {{ mos('MPRA', 'pra', 'ia', 'vdd', 'vdd', 'pmos', 'mpu', 8) }}

@@ -8,8 +8,6 @@
 *   clk  : single clock input; clk high = track, clk low = hold
 *   vdd/vss : supply
 * Sizes come from evas.blocks.sh.size_sh(spec) (template variable `sz`).
-* fault_no_boot=True removes the boost capacitor CB: the top plate is then tied to
-* vddi by an always-on PMOS, so the switch gate is driven to VDD only (plain switch).
 * Internal nodes: vddi (the cell's internal supply, see below), x1 (NOT clk), phi1 (track),
 * phi1b, phi1d, phi1bd (phi1b delayed: hold), g (switch gate), tp/bp (boost cap top/bottom
 * plate), x (gate of the boost PMOS MP8), k (cascode), cl1/cl2 (clamp stack).
@@ -76,12 +74,7 @@ XIB5P phi1bd phi1d vddi vddi sg13_lv_pmos w={{ 2 * sz.wp_log }} l=0.13u ng=1
 * the oxide rating of the devices whose gates sit at vdd).
 XMB1 bp {{ sz.mb1_gate }} vss vss sg13_lv_nmos w={{ sz.w_mb1 }} l=0.13u ng=2
 XMP3 tp g vddi tp sg13_lv_pmos w={{ sz.w_mp3 }} l=0.13u ng=1
-{% if fault_no_boot %}
-* FAULT fault_no_boot: boost capacitor removed, top plate held at vddi
-XMPF tp vss vddi vddi sg13_lv_pmos w={{ sz.w_mp3 }} l=0.13u ng=1
-{% else %}
 XCB tp bp cap_cmim w={{ sz.cb_w }} l={{ sz.cb_l }}
-{% endif %}
 {# a bench may insert its own test elements here (bench_noise.cir.j2 puts its DC
    stand-in for CB's charge there); the block itself holds none #}
 {% if bench_insert is defined %}{{ bench_insert }}{% endif %}

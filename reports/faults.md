@@ -1,25 +1,31 @@
 # Planted faults (`make faults`)
 
-Each fault is planted in a fresh folder under build/faults/; it is `caught` only when every check in *must fail* failed on a judged result; a check that crashed or gave no value is *not judged* (a failure of the fault run, never a catch). Written by `evas.faults`.
+Each fault is a patch, tests/faults/<fault>.patch, that says in its first lines that it is a deliberate test bug; it is applied to a copy of the product in a fresh folder build/faults/<fault>/tree (the product carries no fault switch) and the copy's own EVAS runs the checks. A fault is `caught` only when every check in *must fail* failed and every check in *must pass* passed, each on a judged result; a check that crashed or gave no value is *not judged* (a failure of the fault run, never a catch). Written by `evas.faults`.
 
 | fault | planted | must fail | did fail | result |
 |---|---|---|---|---|
-| n1_eccii | ECCII output mirrors 1:1 instead of 1:2 (n = 1, k halves) | eccii.gain_err_k1 @tt, eccii.mirror_n @tt | eccii.gain_err_k1 @tt: measured 50.12 against <= 5 %; fault n1<br>eccii.mirror_n @tt: measured 1.001 against 1.9 .. 2.1; fault n1 | caught |
-| n1_biquad | every conveyor of biquad_top (the block a user gets, tester's trim) at n = 1 (the mis-sized key device: output mirror) | biquad.lp_gain_untrimmed @tt | biquad.lp_gain_untrimmed @tt: measured 0.4991 against 0.85 .. 1.15; biquad_top, all codes 160, every conveyor at n = 1<br>biquad.ka2_code @tt: measured 511 against 1 .. 510; code the trim set | caught |
+| l_grid | MNO of eccii_n one 5 nm grid step longer in the section's netlist (l 3u -> 3.005u) | LVS; must pass: ports | LVS: LVS biquad: FAIL (Comparison mode: FAIL (netlists do not match).) — 3 nets, 1 devices, 0 pins mismatched: dev $33/MNO:MatchWithWarning; net $46/NE:Mismatch; net $43/NO:Mismatch; net vss/VSS:Mismatch | caught |
+| n1_biquad | every conveyor of biquad_top (the block a user gets, tester's trim) at n = 1 (the mis-sized key device: output mirror) | biquad.lp_gain_untrimmed @tt | biquad.lp_gain_untrimmed @tt: measured 0.498 against 0.85 .. 1.15; biquad_top, all codes 160<br>biquad.ka2_code @tt: measured 511 against 1 .. 510; code the trim set | caught |
+| n1_eccii | ECCII output mirrors 1:1 instead of 1:2 (n = 1, k halves) in the conveyor's netlist template | eccii.gain_err_k1 @tt, eccii.mirror_n @tt | eccii.gain_err_k1 @tt: measured 50.12 against <= 5 %<br>eccii.mirror_n @tt: measured 1.001 against 1.9 .. 2.1 | caught |
 | no_boot | S/H bootstrap capacitor removed (gate driven to VDD only) | sh.sfdr @tt | sh.sfdr @tt: measured 14.1 against >= 60 dB; 64-point coherent record | caught |
 | open_r5 | R5 left unconnected in the biquad layout | LVS, biquad.q_pex @tt | LVS: LVS biquad: FAIL (Comparison mode: FAIL (netlists do not match).) — 2 nets, 1 devices, 0 pins mismatched: dev $8/R5:Mismatch; net $I58/-:Mismatch; net x5/X5:Mismatch<br>biquad.q_pex @tt: measured 16.2 against 0.636 .. 0.778 (post-layout)<br>biquad.kb1_code_pex @tt: measured 511 against 1 .. 510; code the trim set on the extracted core | caught |
-| poly_space | two gate poly lines drawn below the Gat.b spacing | DRC | DRC: DRC biquad: FAIL 6 errors in 1 rules, 0 antenna (893/893 categories checked) — Gat.b:6 | caught |
-| wrong_w | one unit of the MPO output mirror drawn narrower (mis-sized key device) | LVS | LVS: LVS biquad: FAIL (Comparison mode: FAIL (netlists do not match).) — 6 nets, 2 devices, 0 pins mismatched: dev $50/MPO:MatchWithWarning; dev $51/MPO:MatchWithWarning; net $138/NB4:Mismatch; net $133/PO:Mismatch | caught |
+| poly_space | two gate poly lines drawn below the Gat.b spacing | DRC Gat.b | DRC Gat.b: DRC biquad: FAIL 6 errors in 1 rules, 0 antenna (893/893 categories checked) — Gat.b:6 | caught |
+| port_order | zlp and zbp swapped in the section's own port order (.SUBCKT biquad) of its netlist | ports; must pass: LVS | ports: biquad: cells/biquad/biquad.cdl port 2 is zbp, cells/biquad/biquad.sym pin 2 is zlp; biquad: cells/biquad/biquad_top.cdl port 2 is zlp, cells/biquad/biquad.cdl port 2 is zbp | caught |
+| port_swap | ports y and x of eccii_p swapped in the subcircuit line of the section's netlist | LVS | LVS: LVS biquad: FAIL (Comparison mode: FAIL (netlists do not match).) — 12 nets, 5 devices, 0 pins mismatched: dev $1/CP4:Mismatch; dev $12/R2:Mismatch; dev $13/R3:Mismatch; dev $14/R4:Mismatch | caught |
 | short | nets zlp and zbp shorted on Metal3 | LVS | LVS: LVS biquad: FAIL (Comparison mode: FAIL (netlists do not match).) — 5 nets, 0 devices, 5 pins mismatched: net -/IA6:Mismatch; net -/IB6:Mismatch; net -/ZBP:Mismatch; net -/ZLP:Mismatch | caught |
+| w_grid | MPO of eccii_p one 5 nm grid step wider in the section's netlist (w 20u -> 20.005u) | LVS; must pass: ports | LVS: LVS biquad: FAIL (Comparison mode: FAIL (netlists do not match).) — 3 nets, 1 devices, 0 pins mismatched: dev $50/MPO:MatchWithWarning; net $137/NA3:Mismatch; net $132/PO:Mismatch; net vdd/VDD:Mismatch | caught |
+| w_grid_narrow | MPO of eccii_n one 5 nm grid step narrower in the section's netlist (w 20u -> 19.995u) | LVS; must pass: ports | LVS: LVS biquad: FAIL (Comparison mode: FAIL (netlists do not match).) — 3 nets, 1 devices, 0 pins mismatched: dev $50/MPO:MatchWithWarning; net $137/NB4:Mismatch; net $133/PO:Mismatch; net vdd/VDD:Mismatch | caught |
+| wrong_w | one unit of the MPO output mirror drawn 0.5 um per finger narrower (mis-sized key device) | LVS | LVS: LVS biquad: FAIL (Comparison mode: FAIL (netlists do not match).) — 6 nets, 2 devices, 0 pins mismatched: dev $50/MPO:MatchWithWarning; dev $51/MPO:MatchWithWarning; net $138/NB4:Mismatch; net $133/PO:Mismatch | caught |
 
 Checks run that did not fail:
 
-- n1_biquad: biquad.lp_gain @tt: measured 1.002 against 0.9 .. 1.1; trimmed state
-- n1_biquad: biquad.q @tt: measured 0.7271 against 0.636 .. 0.778; trimmed state
-- n1_biquad: biquad.f0 @tt: measured 1.019 against 0.98 .. 1.02 MHz; trimmed state
-- n1_biquad: biquad.ktr_code @tt: measured 491 against 1 .. 510; code the trim set
-- n1_biquad: biquad.kb1_code @tt: measured 212 against 1 .. 510; code the trim set
-- n1_biquad: biquad.ka1_code @tt: measured 456 against 1 .. 510; code the trim set
+- l_grid: ports: every view's port order agrees
+- n1_biquad: biquad.lp_gain @tt: measured 1 against 0.9 .. 1.1; trimmed state
+- n1_biquad: biquad.q @tt: measured 0.7307 against 0.636 .. 0.778; trimmed state
+- n1_biquad: biquad.f0 @tt: measured 1.02 against 0.98 .. 1.02 MHz; trimmed state
+- n1_biquad: biquad.ktr_code @tt: measured 494 against 1 .. 510; code the trim set
+- n1_biquad: biquad.kb1_code @tt: measured 214 against 1 .. 510; code the trim set
+- n1_biquad: biquad.ka1_code @tt: measured 454 against 1 .. 510; code the trim set
 - n1_biquad: biquad.kb0_code @tt: measured 160 against 1 .. 510; code the trim set
 - n1_biquad: biquad.ka0_code @tt: measured 329 against 1 .. 510; code the trim set
 - open_r5: biquad.ktr_code_pex @tt: measured 177 against 1 .. 510; code the trim set on the extracted core
@@ -27,3 +33,6 @@ Checks run that did not fail:
 - open_r5: biquad.ka1_code_pex @tt: measured 12 against 1 .. 510; code the trim set on the extracted core
 - open_r5: biquad.kb0_code_pex @tt: measured 160 against 1 .. 510; code the trim set on the extracted core
 - open_r5: biquad.ka0_code_pex @tt: measured 161 against 1 .. 510; code the trim set on the extracted core
+- port_order: LVS: LVS biquad: MATCH (Comparison mode: PASS (netlists match).)
+- w_grid: ports: every view's port order agrees
+- w_grid_narrow: ports: every view's port order agrees

@@ -2,7 +2,7 @@
 
 | file | what |
 |---|---|
-| `plan.py` | Venv Python. Renders `build/lib/layout_biquad/{eccii,biquad}.lib` (`evas.blocks.biquad.write_libs`, fixed sizes), parses the X lines, finds the matched groups, cuts them into common-centroid units with dummies, packs the rows, and writes `build/signoff/biquad/plan.json` and **`biquad.cdl`** (regenerated on every draw). |
+| `plan.py` | Venv Python. Renders `build/lib/layout_biquad/{eccii,biquad}.lib` (`evas.blocks.biquad.write_libs`, fixed sizes), parses the X lines, finds the matched groups, cuts them into common-centroid units with dummies, packs the rows, and writes `build/signoff/biquad/plan.json` and, beside it, the netlist it planned from (`biquad.cdl`, `biquad_top.cdl`). The committed **`biquad.cdl`** / `biquad_top.cdl` are the LVS schematics: a draw never rewrites them (`make views` copies a plan's netlist there), so a netlist that differs from the drawing fails LVS. |
 | `layout.py` | `klayout -zz` generator (`make layout BLOCK=biquad`). Runs `plan.py` first, so the layout follows the current schematic. Also writes `reports/biquad/layout.png` (clean runs only). |
 | `biquad_top.cdl` | Written by `plan.py`: the core's CDL plus `biasgen`, `idac` (with their dummies) and `biquad_top`, for the block's LVS. |
 | `post.py` | Post-layout AC rows `f0_pex`, `f0_pex_untrimmed`, `q_pex`, `lp_gain_pex` at tt/slow/fast → `reports/biquad/pex_rows.csv`: the extracted core inside the block (schematic bias tree and DACs), after the same tester trim as the schematic. |

@@ -29,8 +29,9 @@ Pins, in this order: `y x z ia ib vdd vss`. Signal common mode VCM = 0.6 V.
   `eccii_p`: iz = +k·ix (current into Z = k × current into X; equivalently current out of
   Z = k × current out of X). `eccii_n`: iz = −k·ix.
 * Y–X: vx = vy (follower), iy = 0 (gate).
-* Planted fault: render with `fault_n1=True` (`fault="n1"` in `run`) and both output
-  mirrors (PMOS source and NMOS sink at Z) become 1:1, i.e. n = 1, k halves.
+* Planted fault: `tests/faults/n1_eccii.patch` (a deliberate test bug, applied by
+  `make faults` to a copy of the product, never to the template itself) sets both output
+  mirrors (PMOS source and NMOS sink at Z) 1:1, i.e. n = 1, k halves.
 
 ## Topology (why, at 1.2 V and 1.08 V)
 
@@ -147,7 +148,7 @@ Wall time of the short form: ≈ 25–100 s nominal (3 corners, machine load dep
 ≈ 60 s for the 40-run MC.
 
 Planted fault n = 1 (tt): mirror_n 1.002, gain_err 50.0 / 50.4 / 51.4 % — all four rows
-fail as required (`test_fault_n1_is_caught`).
+fail as required (fault n1_eccii of `make faults`, reports/faults.md).
 
 The MC spread is mismatch, not bias: D1/copy ratio (the kit's `dl_mm` = 2 nm is an
 absolute L error, so area does not average it; it was 6 % at L = 0.13 µm, hence L = 0.5 µm),

@@ -85,7 +85,8 @@ sees at **100 Ohm** (`specs/sh_20msps.yaml: source_impedance`), and every S/H be
     MB1/MD on a separate hold phase, bp floated in the gaps: phi1's edge kicked it up,
     lifting tp to 1.34 V, and the gate's charge demand pulled it to -0.26 V, 1.46 V across
     the gates at vdd beside it.)
-- **Planted fault** `fault_no_boot=True`: CB removed, tp tied to vddi by an always-on PMOS,
+- **Planted fault** `tests/faults/no_boot.patch` (a deliberate test bug that `make faults`
+  applies to a copy of the product): CB removed, tp tied to vddi by an always-on PMOS,
   the gate is then driven to VDD only (plain NMOS switch).
 
 ## Sizing (`evas.blocks.sh.size_sh(spec)`, from `specs/sh_20msps.yaml`)
