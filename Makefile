@@ -123,7 +123,7 @@ corners: $(STAMP) ## Full-form corner run of BLOCK (all corners incl. sf/fs)
 yield: $(STAMP) ## Monte Carlo yield at 1.08 V: BLOCK=… N=… (resumes an interrupted run)
 	$(EVAS) yield --block $(BLOCK) -n $(N)
 
-faults: $(STAMP) $(SIGNOFF_STAMP) ## Planted faults alone (fresh folders), fault matrix in reports/faults.md
+faults: $(STAMP) $(SIGNOFF_STAMP) ## Planted faults: each patch tests/faults/*.patch (a deliberate test bug) applied to a copy of the product in build/faults/, checked by the copy; matrix in reports/faults.md
 	$(EVAS) faults
 
 hand: $(STAMP) ## Hand analysis of SPEC as JSON

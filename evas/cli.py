@@ -341,6 +341,13 @@ def main(argv=None):
     y.add_argument("--chunk", type=int, default=5, help="runs per ngspice process (saved as each finishes)")
     y.add_argument("--fresh", action="store_true", help="ignore saved runs")
     y.set_defaults(fn=cmd_yield)
+    argv = sys.argv[1:] if argv is None else list(argv)
+    # the commands that hand their arguments on (signoff, faults) take them whole, options
+    # first too (argparse's REMAINDER drops a leading option: `evas faults --report F`)
+    if argv[:1] == ["faults"]:
+        sys.exit(__import__("evas.faults", fromlist=["main"]).main(argv[1:]))
+    if argv[:1] == ["signoff"]:
+        sys.exit(__import__("evas.signoff", fromlist=["main"]).main(argv[1:]))
     a = p.parse_args(argv)
     a.fn(a)
 

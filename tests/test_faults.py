@@ -308,3 +308,16 @@ def test_faults_refuses_a_malformed_patch_with_one_line(tmp_path, monkeypatch, c
     err = capsys.readouterr().err.strip().splitlines()
     assert len(err) == 1 and err[0].startswith("faults: nokit.patch:")
     assert not (tmp_path / "r.md").exists()
+
+
+def test_evas_faults_takes_its_options_first(tmp_path):
+    """`evas faults --report F NAME`: the options reach evas.faults (argparse's REMAINDER
+    once dropped a leading one); an unknown fault is one line, exit 2, nothing written."""
+    import subprocess
+    import sys
+    rep = tmp_path / "r.md"
+    p = subprocess.run([sys.executable, "-c", "from evas.cli import main; main()", "faults", "--report",
+                        str(rep), "nokit"], capture_output=True, text=True, cwd=faults.ROOT, timeout=120)
+    assert p.returncode == 2, p.stdout + p.stderr
+    assert p.stderr.strip().splitlines() == [p.stderr.strip()] and "unknown fault 'nokit'" in p.stderr
+    assert not rep.exists()
