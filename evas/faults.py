@@ -435,7 +435,7 @@ class Fault:
         return "missed"
 
 
-LAYOUT_CHECKS = ("LVS", "DRC", "biquad.q_pex @tt")
+LAYOUT_CHECKS = ("LVS", "DRC", "biquad.q_pex")     # first words of the checks that draw
 
 
 def run_planted(pl: Plant, out: Path) -> list[Check]:

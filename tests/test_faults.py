@@ -232,6 +232,8 @@ def test_every_patch_says_it_is_a_deliberate_test_bug_and_names_its_checks():
     assert matrix["port_swap"].must_fail == ["LVS"]
     assert "+.SUBCKT eccii_p x y z" in pls["port_swap"].path.read_text()
     assert matrix["port_order"].must_fail == ["ports"] and matrix["port_order"].must_pass == ["LVS"]
+    # the faults that draw a layout (skipped by --no-layout): every one with LVS, DRC or q_pex
+    assert {n for n, f in matrix.items() if not f.layout} == {"n1_biquad", "n1_eccii", "no_boot"}
 
 
 def test_the_product_carries_no_fault_switch():
