@@ -219,7 +219,7 @@ def draw_planted(fault, out: Path, block: str = "mirror") -> Path:
 
 
 # ---------------------------------------------------------------- checks (run in the copy)
-def _eccii_rows(out: Path, names) -> list[Check]:
+def _eccii_rows(out: Path, block: str = "eccii", names=()) -> list[Check]:
     """The conveyor's nominal benches at tt, each row named against its limit."""
     from . import corners as cs
     from .blocks import eccii
@@ -246,7 +246,7 @@ def trim_checks(tr, corner: str, note: str) -> list[Check]:
     return checks
 
 
-def _biquad_block(out: Path, names=()) -> list[Check]:
+def _biquad_block(out: Path, block: str = "biquad", names=()) -> list[Check]:
     """The block a user gets (biquad_top: one iref, bias tree, coded DACs, vcm buffer) as
     the copy renders it; the tester's trim is run on it as on any part, and the raw LP
     gain (lp_gain_untrimmed, the tester's first measurement) is judged first."""
@@ -259,7 +259,7 @@ def _biquad_block(out: Path, names=()) -> list[Check]:
     return trim_checks(tr, "tt", "biquad_top, all codes 160")
 
 
-def _sh_sfdr(out: Path, names=()) -> list[Check]:
+def _sh_sfdr(out: Path, block: str = "sh", names=()) -> list[Check]:
     from . import corners as cs
     from . import spec as specmod
     from .blocks import sh
@@ -283,7 +283,7 @@ def _drawn(out: Path, block: str) -> Path:
     return gds if gds.exists() else signoff.draw(block, gds)
 
 
-def _lvs(out: Path, block: str = "biquad") -> list[Check]:
+def _lvs(out: Path, block: str = "biquad", names=()) -> list[Check]:
     from . import signoff
     r = signoff.lvs(_drawn(out, block), _cdl(block), block, out / "lvs")
     return [lvs_verdict(r)]
@@ -320,7 +320,7 @@ def _drc(out: Path, block: str, names) -> list[Check]:
     return checks
 
 
-def _ports(out: Path, names=()) -> list[Check]:
+def _ports(out: Path, block: str = "", names=()) -> list[Check]:
     from . import views
     probs = views.port_problems()
     return [Check("ports", bool(probs), "; ".join(probs) if probs else "every view's port order agrees")]
@@ -347,7 +347,7 @@ def q_pex_check(q) -> Check:
                  f"measured {q.value:.4g} against {row.limit_text()} (post-layout)")
 
 
-def _q_pex(out: Path, names=()) -> list[Check]:
+def _q_pex(out: Path, block: str = "biquad", names=()) -> list[Check]:
     """The q_pex row's own definition on the copy's layout: the tester's trim on the
     extracted core inside the block (and the codes that trim set, for information)."""
     from . import signoff
@@ -364,33 +364,28 @@ def _q_pex(out: Path, names=()) -> list[Check]:
     return checks
 
 
+# check name (a regular expression over the whole name) -> the measurement that judges it,
+# function(out, block, names): one run of it judges every check it matches
+RUNNERS = ((r"LVS", _lvs), (r"DRC( \S+)?", _drc), (r"ports", _ports), (r"biquad\.q_pex @tt", _q_pex),
+           (r"biquad\.lp_gain_untrimmed @tt", _biquad_block), (r"sh\.sfdr @tt", _sh_sfdr),
+           (r"eccii\.\w+ @tt", _eccii_rows))
+
+
 def _runner(name: str):
-    """The measurement that judges a check name: (key, function(out, block, names))."""
-    if name == "LVS":
-        return "lvs", lambda out, block, names: _lvs(out, block)
-    if name == "DRC" or name.startswith("DRC "):
-        return "drc", _drc
-    if name == "ports":
-        return "ports", lambda out, block, names: _ports(out)
-    if name == "biquad.q_pex @tt":
-        return "pex", lambda out, block, names: _q_pex(out)
-    if name == "biquad.lp_gain_untrimmed @tt":
-        return "block", lambda out, block, names: _biquad_block(out)
-    if name == "sh.sfdr @tt":
-        return "sh", lambda out, block, names: _sh_sfdr(out)
-    if re.fullmatch(r"eccii\.\w+ @tt", name):
-        return "eccii", lambda out, block, names: _eccii_rows(out, names)
+    """The measurement that judges a check name: its function(out, block, names)."""
+    for pat, fn in RUNNERS:
+        if re.fullmatch(pat, name):
+            return fn
     raise PatchError(f"no measurement judges the check {name!r}")
 
 
 def check_all(out: Path, names: list[str], block: str = "biquad") -> list[Check]:
     """Every measurement the named checks need, each once (in this tree: a planted copy)."""
-    by: dict[str, tuple] = {}
+    by: dict = {}
     for n in names:
-        key, fn = _runner(n)
-        by.setdefault(key, (fn, []))[1].append(n)
+        by.setdefault(_runner(n), []).append(n)
     checks = []
-    for key, (fn, ns) in by.items():
+    for fn, ns in by.items():
         try:
             checks += fn(out, block, ns)
         except Exception as e:           # noqa: BLE001 - a crash is not judged, never caught
