@@ -8,7 +8,7 @@ import re
 import numpy as np
 import pytest
 
-from evas import corners as cs, limits, sim, spec as specmod, spectral
+from evas import corners as cs, limits, sim, spec as specmod, spectral, speclimits
 from evas.blocks import sh
 
 SHORT = ["tt", "slow", "fast"]
@@ -161,6 +161,120 @@ def test_stress_reads_every_device():
             "v(xsh.s)": 0 * t, "v(vin)": 0.5 + 0 * t, "v(vout)": 0.1 + 0 * t}
     val, who = sh.stress(data, devs)
     assert val == pytest.approx(2.0) and who in ("XA:gs", "XA:gd")
+
+
+# ------------------------------------------------------------------ small switches (issue 56)
+
+def _spec_at(tmp_path, fs_msps, c_pf):
+    txt = (sh.ROOT / "tests" / "cases" / "sh" / "small_switch_5msps.yaml").read_text()
+    assert "5 MS/s" in txt and "hold_cap: 2 pF" in txt
+    txt = txt.replace("5 MS/s", f"{fs_msps:g} MS/s").replace("hold_cap: 2 pF", f"hold_cap: {c_pf:g} pF")
+    f = tmp_path / f"sh_{fs_msps:g}_{c_pf:g}.yaml"
+    f.write_text(txt)
+    return specmod.load(f)
+
+
+@pytest.mark.parametrize("fs_msps,c_pf", [(1, 0.5), (2, 4), (5, 2), (10, 1), (20, 0.5),
+                                          (20, 1), (10, 2), (30, 4), (40, 4)])
+def test_small_switch_floors_follow_their_rules(tmp_path, fs_msps, c_pf):
+    """Issue 56, over the range: the switch is never narrower than 8 um (ron_flatness at slow
+    failed below it: 1.402 with 2 um at 1 MS/s 0.5 pF); MD/MT (the gate's discharge to ground
+    in hold) follow the switch (w_drv / 2) but never go below 2 um (at 1 um the gate undershot
+    to -38 mV at fast and the gate-to-top-plate pair read 1.321 V, over the rating); CB counts
+    the floor's extra MD/MT width (C_MD_EXTRA per um) in the gate-node parasitic."""
+    r = sh.size_sh(_spec_at(tmp_path, fs_msps, c_pf))
+    sz, why = r["sz"], r["why"]
+    w_sw = sz["w_sw"] * 1e6
+    assert w_sw >= sh.W_SW_MIN_UM == 8
+    assert w_sw == why["w_sw_um"] == max(8, why["w_sw_ron_um"])
+    w_drv = max(2, round(w_sw / 4))
+    assert sz["w_md"] == pytest.approx(max(2, w_drv // 2) * 1e-6) and sz["w_md"] >= 2e-6
+    c_gate = w_sw * 0.13 * sh.COX + 2 * w_sw * sh.COV
+    c_par = 1.6 * c_gate + 20e-15 + sh.C_MD_EXTRA * (max(2, w_drv // 2) - max(1, w_drv // 2))
+    assert why["c_par_F"] == pytest.approx(c_par)
+    assert sz["cb_w"] * 1e6 == pytest.approx(math.ceil(math.sqrt(9 * c_par / sh.C_CMIM) * 2) / 2)
+
+
+@pytest.mark.spice
+def test_small_switch_stress_is_within_the_rating_at_fast(tmp_path):
+    """The stress bench of the S/H (sh.run_stress: sine and DC extremes, 20 ps steps) at the
+    fast corner for issue 56's spec (5 MS/s, 2 pF: an 8 um switch, w_drv 2), read against
+    the vgs_max row. With the former 1 um MD the same bench reads over the rating (the
+    measured 1.32104 V at MP3 gd), so the test fails if the floor goes."""
+    spec = _spec_at(tmp_path, 5, 2)
+    sz = sh.size_sh(spec)["sz"]
+    assert sz["w_sw"] == pytest.approx(8e-6) and sz["w_md"] == pytest.approx(2e-6)
+    fast = [cs.get("fast")]
+    row = _row("vgs_max")
+    val, who, err = sh.run_stress(fast, sz, spec)["fast"]
+    assert err == "", err
+    # the clock input's gates sit at the corner's 1.32 V supply: the raw reading is that
+    # level or above, never below (nothing is subtracted)
+    assert 1.32 - 1e-4 <= val and row.passes(val), (val, who)
+    val1, who1, err1 = sh.run_stress(fast, dict(sz, w_md=1e-6), spec)["fast"]
+    assert err1 == "", err1
+    assert not row.passes(val1) and who1.split(":")[0] in ("XMP3", "XMP4", "XMP8"), (val1, who1)
+
+
+# ------------------------------------------------------------------ hold C and noise (issue 56)
+
+@pytest.mark.parametrize("fs_msps,c_pf", [(1, 0.5), (1, 1), (2, 1.5), (5, 2), (1, 2.5),
+                                          (1, 3), (5, 3.5), (1, 4), (20, 4)])
+def test_hold_cap_leaves_room_for_the_circuits_own_noise(tmp_path, fs_msps, c_pf):
+    """The drawn hold (nominal ch_w x ch_l) meets at every corner of the full form both
+    rules: kT/C times 1.10 under the noise limit, and kT/C times 1.03 under the limit less
+    the rest of the circuit's NOISE_V_EXTRA (12.5 uV; 0-12.4 uV measured at slow over the
+    range). It is the smallest 0.1 um square that does, unless the spec's own C is larger.
+    With the first rule alone 3 pF read 37.10 uV against 37 and 4 pF 32.51 against 32."""
+    spec = _spec_at(tmp_path, fs_msps, c_pf)
+    sz = sh.size_sh(spec)["sz"]
+    v_lim = sh.noise_limit(spec)
+    assert v_lim == pytest.approx(math.floor(math.sqrt(sh.K_B * 300.15 / spec.hold_cap) * 1e6) * 1e-6)
+    assert sh.NOISE_V_EXTRA == 12.5e-6 and sh.NOISE_X_MARGIN == 1.03 and sh.NOISE_C_MARGIN == 1.10
+
+    def meets(side_um):
+        c_nom = side_um ** 2 * sh.C_CMIM
+        ok = c_nom >= spec.hold_cap * (1 - 1e-9)
+        for c in cs.form("full"):
+            ktc2 = sh.K_B * (c.temp + 273.15) / (c_nom * sh.CAP_SCALE[c.cap])
+            ok = ok and ktc2 * 1.10 <= v_lim ** 2 and ktc2 * 1.03 + sh.NOISE_V_EXTRA ** 2 <= v_lim ** 2
+        return ok
+    side = sz["ch_w"] * 1e6
+    assert sz["ch_l"] == sz["ch_w"]
+    assert meets(side), (side, v_lim)
+    assert not meets(side - 0.1) or (side - 0.1) ** 2 * sh.C_CMIM < spec.hold_cap
+
+
+@pytest.mark.spice
+def test_noise_at_4pf_meets_its_limit_with_the_circuits_noise_counted(tmp_path, monkeypatch):
+    """The product's own noise bench (sh.run_ron for the held boost at mid input, then
+    sh.run_noise) at slow, 1 MS/s with 4 pF (the range's largest hold; the limit is 32 uV):
+    the hold drawn by the rule passes with room (under 31.7 uV) and the circuit's noise
+    beyond the drawn hold's kT/C is under NOISE_V_EXTRA; the hold drawn by the former rule
+    (NOISE_V_EXTRA 0: kT/C x 1.10 alone) reads over 32 uV and fails the row."""
+    spec = _spec_at(tmp_path, 1, 4)
+    slow = [cs.get("slow")]
+    vcm = 0.5 * (spec.input_min + spec.input_max)
+    row = next(r for r in speclimits.rows_for(spec)[0] if r.parameter == "noise")
+    assert row.max == 32
+
+    def noise(sz):
+        _, boost = sh.run_ron(slow, sz, spec, vins=[vcm])
+        rows, res = sh.run_noise(slow, sz, spec, boost)
+        (m,) = rows
+        assert m.valid, m.note
+        return m.value, res["slow"]
+
+    sz = sh.size_sh(spec)["sz"]
+    val, res = noise(sz)
+    assert row.passes(val) and val < 31.7, val
+    extra = math.sqrt(max(0.0, res["tot"] ** 2 - res["ktc"] ** 2))
+    assert 5e-6 < extra < sh.NOISE_V_EXTRA, extra
+    monkeypatch.setattr(sh, "NOISE_V_EXTRA", 0.0)
+    sz0 = sh.size_sh(spec)["sz"]
+    assert sz0["ch_w"] < sz["ch_w"]
+    val0, _ = noise(sz0)
+    assert not row.passes(val0) and val0 > 32.0, val0
 
 
 # ------------------------------------------------------------------ ngspice

@@ -44,12 +44,26 @@ BOOST_EFF = 0.90        # target V(CB on gate) / VDD: CB >= 9 x the gate-node pa
 KICK_MAX = 0.04         # V, hold-island kick bound (bottom-plate switch MBP stays off)
 CLAMP_W = 4             # um, width of each of the three diode-connected clamp NMOS (L 0.5 um)
 DEC_RATIO = 3.0         # vddi decoupling cap / CB
+# issue 56, measured over the range (1-40 MS/s, 0.5-4 pF) at the slow and fast corners:
+W_SW_MIN_UM = 8         # um, narrowest switch: below it the fixed devices on the gate node
+                        # (MI, MZ1, MP3, MP4, MT) outweigh the switch and Ron flattens less
+                        # (ron_flatness at slow 1.402 at 1 MS/s 0.5 pF with 2 um, 1.333 at
+                        # 1 MS/s 4 pF with 4 um, limit 1.3; 1.277 with 8 um)
+MD_MIN_UM = 2           # um, floor of the gate-discharge pair MD/MT (see size_sh)
+C_MD_EXTRA = 13e-15     # F per um of MD/MT above the former 1 um floor, in CB's sizing
 # kit fact (cornerCAP.lib): cap_cmim area capacitance x0.9 at cap_bcs, x1.1 at cap_wcs
 CAP_SCALE = {"cap_typ": 1.0, "cap_bcs": 0.9, "cap_wcs": 1.1}
 NOISE_C_MARGIN = 1.10   # hold C above the bare kT/C need at the worst corner: the switches
                         # and clock add to kT/C, measured at slow +1.0 % rms (1 pF, 20 MS/s:
                         # 67.7 uV against 67.0) and +3.0 % rms (2 pF, 10 MS/s: 44.9 against
                         # 43.6); x1.10 in C (5 % rms) keeps the row 2 % out of the 1 % risk band
+# issue 56: that noise of the rest of the circuit adds as a fixed voltage, not as a share of
+# kT/C, so from about 2 pF (limit near 45 uV) the 10 % above no longer covers it. Measured
+# at slow over the range (.noise, drawn hold, 1-40 MS/s, 0.5-4 pF, 100 and 200 Ohm): the
+# rms beyond the drawn hold's kT/C is 0-12.4 uV (12.37 at 1 MS/s 1 pF 100 Ohm), and with
+# the 10 % alone 3 pF read 37.10 uV against 37 and 4 pF 32.51 against 32 at 1 MS/s.
+NOISE_V_EXTRA = 12.5e-6  # V rms, the largest measured extra noise, rounded up
+NOISE_X_MARGIN = 1.03    # on the kT/C share of the budget that is left beside it
 
 # record lengths
 N_FFT, M_FFT = 256, 127         # tt/slow/fast: fin = 127/256 fs = 9.92 MHz
@@ -74,13 +88,17 @@ def hold_cap_for_noise(spec, v_lim: float) -> tuple[float, str]:
     """(drawn hold capacitance, worst corner): kT/C <= v_lim at every corner of the full
     form (specs/corners.yaml), each corner's temperature and cap_cmim scale (cap_wcs is 1.1 x: the hot slow
     corner, 85 C, needs C_nom >= kB T / (1.1 v_lim^2)), times NOISE_C_MARGIN; never below the
-    spec's own hold capacitance."""
-    need, worst = 0.0, "tt"
+    spec's own hold capacitance. Nor below the need with the rest of the circuit's noise,
+    NOISE_V_EXTRA, taken out of the budget first (kT/C <= v_lim^2 - V_EXTRA^2, with
+    NOISE_X_MARGIN): that one sets the hold from about 2 pF up (issue 56)."""
+    need, need_x, worst = 0.0, 0.0, "tt"
+    room = v_lim ** 2 - NOISE_V_EXTRA ** 2      # > 0: the range's 4 pF gives 32 uV
     for c in cs.form("full"):
         cn = K_B * (c.temp + 273.15) / (CAP_SCALE[c.cap] * v_lim ** 2)
         if cn > need:
             need, worst = cn, c.name
-    return max(spec.hold_cap, need * NOISE_C_MARGIN), worst
+        need_x = max(need_x, K_B * (c.temp + 273.15) / (CAP_SCALE[c.cap] * room))
+    return max(spec.hold_cap, need * NOISE_C_MARGIN, need_x * NOISE_X_MARGIN), worst
 
 
 def size_sh(spec=None) -> dict:
@@ -103,17 +121,24 @@ def size_sh(spec=None) -> dict:
     # switch width at the supply floor, worst (top) input
     l_sw = 0.13e-6
     vov = BOOST_EFF * vdd_min - VTH_MAX
-    w_sw_um = math.ceil(l_sw * 1e6 / (KPN_EFF * ron * vov) / 2) * 2      # even um (ng=4)
+    w_sw_ron = math.ceil(l_sw * 1e6 / (KPN_EFF * ron * vov) / 2) * 2     # even um (ng=4)
+    w_sw_um = max(W_SW_MIN_UM, w_sw_ron)
     # gate-node parasitic: switch gate + MI/MZ1 gates + MP3 gate + MP8/MT junctions
     c_gate = w_sw_um * l_sw * 1e6 * COX + 2 * w_sw_um * COV
     c_par = 1.6 * c_gate + 20e-15
+    w_drv = max(2, round(w_sw_um / 4))       # MP8, MBP: slew in < 0.5 ns
+    # MD/MT at their 2 um floor (w_drv 2-3) drain more of CB than the 1 um the 20 fF
+    # allowance held, while MP8 lifts the gate at the start of track (V(CB) at slow 0.937
+    # -> 0.896 V at 5 MS/s 2 pF, ron_flatness 1.275 -> 1.318): C_MD_EXTRA per um of the
+    # extra width restores it (1.277)
+    w_md_um = max(MD_MIN_UM, w_drv // 2)
+    c_par += C_MD_EXTRA * (w_md_um - max(1, w_drv // 2))
     cb = BOOST_EFF / (1 - BOOST_EFF) * c_par
     cb_side = math.ceil(math.sqrt(cb / C_CMIM) * 2) / 2                  # um, 0.5 um grid
     v_lim = noise_limit(spec)
     c_hold, c_worst = hold_cap_for_noise(spec, v_lim)
     ch_side = math.ceil(math.sqrt(c_hold / C_CMIM) * 10) / 10            # 0.1 um grid, up
     um = 1e-6
-    w_drv = max(2, round(w_sw_um / 4))       # MP8, MBP: slew in < 0.5 ns
     # bottom-plate sampling: MBP (w_drv) opens first and sets the sampling instant; MS's gate
     # then falls with the capacitor floating as one island (vout, voutb). The overlap charge
     # it pulls off the island, q_ov = W COV (vin_max + VTH_MAX), moves the island by
@@ -154,8 +179,13 @@ def size_sh(spec=None) -> dict:
               # of hold into phi1 (phi1 went 40 mV below ground with 4 um); MZ1 keeps 4 um
               w_mp3=2 * um, w_mp4=0.5 * um, l_mp4=0.13 * um, w_mz3=1 * um, w_mz1=4 * um,
               # MD/MT: the gate falls after the sample, so no speed is needed; a small MD
-              # couples less into g when it switches (g stays above -20 mV)
-              w_md=max(1, w_drv // 2) * um, md_gate="phi1bd",
+              # couples less into g when it switches. At least 2 um: MD/MT hold g at
+              # ground while the top plate falls to vddi at the start of hold, and with
+              # 1 um (w_drv 2, switches up to 12 um) g went to -38 mV at fast, so the
+              # gate-to-top-plate pair (MP3 gd, MP4 gs, MP8 ds) read 1.3210-1.3216 V over
+              # the 1.32 V rating at 2:4, 5:2, 10:1 and 20:0.5 MS/s:pF (issue 56); with
+              # 2 um g stays above -24 mV and the pair at or below 1.3064 V over the range
+              w_md=w_md_um * um, md_gate="phi1bd",
               # MB1 holds bp while the gate takes its charge from CB (dip I R below 20 mV)
               w_mb1=3 * w_drv * um, mb1_gate="phi1bd", l_dly=0.13 * um,
               # MBP carries the hold capacitor's recharge current at the start of track:
@@ -173,7 +203,7 @@ def size_sh(spec=None) -> dict:
               c_x1=8 * um, c_buf=4 * um, c_dly=4 * um)
     why = dict(nbits=nbits, tau_max_s=tau_max, ron_settle_ohm=ron_settle,
                ron_distortion_ohm=ron_dist, ron_target_ohm=ron, vov_floor_V=vov,
-               w_sw_um=w_sw_um, c_gate_F=c_gate, c_par_F=c_par, cb_F=cb_side ** 2 * C_CMIM,
+               w_sw_um=w_sw_um, w_sw_ron_um=w_sw_ron, c_gate_F=c_gate, c_par_F=c_par, cb_F=cb_side ** 2 * C_CMIM,
                cb_ratio=cb_side ** 2 * C_CMIM / c_par, ch_F=ch_side ** 2 * C_CMIM,
                q_ov_C=q_ov, cx_F=cx_side ** 2 * C_CMIM, cc_F=cc_side * cc_len * C_CMIM,
                c_dec_F=c_dec_side ** 2 * C_CMIM,
@@ -351,71 +381,11 @@ def run_all(corners, mc=True, trnoise=True, plot=True, n_mc=None,
     out: list[Measurement] = []
     devs = _devices(sz)
 
-    # ---- bench_dc: Ron vs input ----
-    vins = list(np.round(np.arange(spec.input_min, spec.input_max + 1e-9, 0.05), 4))
-    itest, t_hold, t1, t2, tend = 20e-6, 25e-9, 60e-9, 110e-9, 160e-9
-
-    def net_dc(c):
-        return sim.render("sh/bench_dc.cir.j2", **_ctx(c, sz, vin=vcm, itest=itest,
-                          t_hold=t_hold, tedge=50e-12, t1=t1, t2=t2))
-    an_dc = [sim.Analysis(f"tran 0.5n {tend:.6g} 0 0.2n",
-                          ["v(vin)", "v(vout)", "v(xsh.tp)", "v(xsh.bp)"], "tr")]
-    res_dc = sim.run_corners(corners, net_dc, [{"vin": v} for v in vins], an_dc, tag="sh_dc")
-    boost = {}
-    for c in corners:
-        r = res_dc[c.name]
-        rons = []
-        for p in r.points:
-            d = tran_data(p, tend)
-            if d is None:
-                rons.append(math.nan)
-                continue
-            dv = d["v(vin)"] - d["v(vout)"]
-            a = np.interp(t2 - 5e-9, d["time"], dv)
-            b = np.interp(tend - 5e-9, d["time"], dv)
-            rons.append((a - b) / (2 * itest))
-            if abs(p.params["vin"] - vcm) < 1e-6:
-                boost[c.name] = float(np.interp(t2, d["time"], d["v(xsh.tp)"] - d["v(xsh.bp)"]))
-        rons = np.array(rons)
-        ok = all(p.ok for p in r.points) and bool(np.all(np.isfinite(rons))) and bool(np.all(rons > 0))
-        note = "Ron(vin) " + " ".join(f"{v:.2f}:{x:.1f}" for v, x in zip(vins, rons))
-        out.append(_m("ron_max", c.name, float(np.max(rons)) if ok else None, "Ohm", ok, note,
-                      vin=vins, ron=rons.tolist()))
-        out.append(_m("ron_flatness", c.name, float(np.max(rons) / np.min(rons)) if ok else None,
-                      "", ok, note))
-
-    # ---- bench_noise: .noise in static track ----
-    noise_res = {}
-
-    def net_nz(c):
-        ctx = _ctx(c, sz, vcm=vcm, rs=Rs)
-        ctx["static_boost"] = boost.get(c.name, c.vdd)
-        return sim.render("sh/bench_noise.cir.j2", **ctx)
-    an_nz = [sim.Analysis("noise v(vout,voutb) vsig dec 40 1e3 1e11",
-                          ["noise1.onoise_spectrum", "noise1.inoise_spectrum"], "nz")]
-    nz_corners = [c for c in corners if c.name in boost]
-    res_nz = sim.run_corners(nz_corners, net_nz, [{}], an_nz, tag="sh_noise") if nz_corners else {}
-    for c in corners:
-        r = res_nz.get(c.name)
-        p = r.points[0] if r else None
-        if p is None or not p.ok:
-            out.append(_m("noise", c.name, None, "uV", False, p.error if p else "no boost state"))
-            continue
-        d = p["nz"]
-        f, on, inn = d["frequency"], d["noise1.onoise_spectrum"], d["noise1.inoise_spectrum"]
-        tot = float(np.sqrt(np.trapezoid(on ** 2, f)))
-        enbw = float(np.trapezoid((on / inn) ** 2, f))        # integral of |H|^2 df
-        c_drawn = sz["ch_w"] * sz["ch_l"] * 1e12 * C_CMIM * CAP_SCALE[c.cap]
-        ktc = math.sqrt(K_B * (c.temp + 273.15) / c_drawn)
-        h2 = (on / inn) ** 2
-        # trnoise (linear interpolation of white samples every NT): one-sided PSD
-        # 2 NA^2 NT sinc^4(f NT); integral of sinc^4 * |H|^2 for the sizing
-        enbw_trn = float(np.trapezoid(h2 * np.sinc(f * TRN_NT) ** 4, f))
-        noise_res[c.name] = dict(tot=tot, enbw=enbw, enbw_trn=enbw_trn, ktc=ktc)
-        out.append(_m("noise", c.name, tot * 1e6, "uV", True,
-                      f"kT/C {ktc * 1e6:.1f} uV at {c.temp:g} C of the drawn hold {c_drawn * 1e12:.3f} pF "
-                      f"({c.cap}); ENBW {enbw / 1e9:.3f} GHz",
-                      ktc_uV=ktc * 1e6, enbw_hz=enbw))
+    # ---- bench_dc: Ron vs input; bench_noise: .noise in static track ----
+    rows, boost = run_ron(corners, sz, spec)
+    out += rows
+    rows, noise_res = run_noise(corners, sz, spec, boost)
+    out += rows
 
     # ---- bench_tran: coherent sine ----
     sine = run_sine(corners, sz, spec, N_FFT, M_FFT, "sh_tran")
@@ -488,6 +458,86 @@ def run_all(corners, mc=True, trnoise=True, plot=True, n_mc=None,
     if mc:
         out.append(run_mc(sz, spec, n_mc))
     return out
+
+
+def run_ron(corners, sz, spec, vins=None) -> tuple[list[Measurement], dict]:
+    """bench_dc: Ron against the input (rows ron_max, ron_flatness) and the bootstrap's
+    held gate-to-source voltage at mid input per corner, which the noise bench holds."""
+    vcm = 0.5 * (spec.input_min + spec.input_max)
+    out: list[Measurement] = []
+    if vins is None:
+        vins = list(np.round(np.arange(spec.input_min, spec.input_max + 1e-9, 0.05), 4))
+    itest, t_hold, t1, t2, tend = 20e-6, 25e-9, 60e-9, 110e-9, 160e-9
+
+    def net_dc(c):
+        return sim.render("sh/bench_dc.cir.j2", **_ctx(c, sz, vin=vcm, itest=itest,
+                          t_hold=t_hold, tedge=50e-12, t1=t1, t2=t2))
+    an_dc = [sim.Analysis(f"tran 0.5n {tend:.6g} 0 0.2n",
+                          ["v(vin)", "v(vout)", "v(xsh.tp)", "v(xsh.bp)"], "tr")]
+    res_dc = sim.run_corners(corners, net_dc, [{"vin": v} for v in vins], an_dc, tag="sh_dc")
+    boost = {}
+    for c in corners:
+        r = res_dc[c.name]
+        rons = []
+        for p in r.points:
+            d = tran_data(p, tend)
+            if d is None:
+                rons.append(math.nan)
+                continue
+            dv = d["v(vin)"] - d["v(vout)"]
+            a = np.interp(t2 - 5e-9, d["time"], dv)
+            b = np.interp(tend - 5e-9, d["time"], dv)
+            rons.append((a - b) / (2 * itest))
+            if abs(p.params["vin"] - vcm) < 1e-6:
+                boost[c.name] = float(np.interp(t2, d["time"], d["v(xsh.tp)"] - d["v(xsh.bp)"]))
+        rons = np.array(rons)
+        ok = all(p.ok for p in r.points) and bool(np.all(np.isfinite(rons))) and bool(np.all(rons > 0))
+        note = "Ron(vin) " + " ".join(f"{v:.2f}:{x:.1f}" for v, x in zip(vins, rons))
+        out.append(_m("ron_max", c.name, float(np.max(rons)) if ok else None, "Ohm", ok, note,
+                      vin=vins, ron=rons.tolist()))
+        out.append(_m("ron_flatness", c.name, float(np.max(rons) / np.min(rons)) if ok else None,
+                      "", ok, note))
+    return out, boost
+
+
+def run_noise(corners, sz, spec, boost) -> tuple[list[Measurement], dict]:
+    """bench_noise: .noise in static track at mid input (row noise), with each corner's
+    held boost from run_ron."""
+    Rs = spec.source_impedance
+    vcm = 0.5 * (spec.input_min + spec.input_max)
+    out: list[Measurement] = []
+    noise_res = {}
+
+    def net_nz(c):
+        ctx = _ctx(c, sz, vcm=vcm, rs=Rs)
+        ctx["static_boost"] = boost.get(c.name, c.vdd)
+        return sim.render("sh/bench_noise.cir.j2", **ctx)
+    an_nz = [sim.Analysis("noise v(vout,voutb) vsig dec 40 1e3 1e11",
+                          ["noise1.onoise_spectrum", "noise1.inoise_spectrum"], "nz")]
+    nz_corners = [c for c in corners if c.name in boost]
+    res_nz = sim.run_corners(nz_corners, net_nz, [{}], an_nz, tag="sh_noise") if nz_corners else {}
+    for c in corners:
+        r = res_nz.get(c.name)
+        p = r.points[0] if r else None
+        if p is None or not p.ok:
+            out.append(_m("noise", c.name, None, "uV", False, p.error if p else "no boost state"))
+            continue
+        d = p["nz"]
+        f, on, inn = d["frequency"], d["noise1.onoise_spectrum"], d["noise1.inoise_spectrum"]
+        tot = float(np.sqrt(np.trapezoid(on ** 2, f)))
+        enbw = float(np.trapezoid((on / inn) ** 2, f))        # integral of |H|^2 df
+        c_drawn = sz["ch_w"] * sz["ch_l"] * 1e12 * C_CMIM * CAP_SCALE[c.cap]
+        ktc = math.sqrt(K_B * (c.temp + 273.15) / c_drawn)
+        h2 = (on / inn) ** 2
+        # trnoise (linear interpolation of white samples every NT): one-sided PSD
+        # 2 NA^2 NT sinc^4(f NT); integral of sinc^4 * |H|^2 for the sizing
+        enbw_trn = float(np.trapezoid(h2 * np.sinc(f * TRN_NT) ** 4, f))
+        noise_res[c.name] = dict(tot=tot, enbw=enbw, enbw_trn=enbw_trn, ktc=ktc)
+        out.append(_m("noise", c.name, tot * 1e6, "uV", True,
+                      f"kT/C {ktc * 1e6:.1f} uV at {c.temp:g} C of the drawn hold {c_drawn * 1e12:.3f} pF "
+                      f"({c.cap}); ENBW {enbw / 1e9:.3f} GHz",
+                      ktc_uV=ktc * 1e6, enbw_hz=enbw))
+    return out, noise_res
 
 
 def run_stress(corners, sz, spec) -> dict:

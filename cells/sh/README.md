@@ -58,6 +58,13 @@ sees at **100 Ohm** (`specs/sh_20msps.yaml: source_impedance`), and every S/H be
   1.207 pF, drawn on the 0.1 um grid. (x 1.06 left the 10 MS/s example at 44.9 uV against
   45, inside the 1 % risk band.) The switch, bootstrap and clock stay sized for the spec's
   1 pF (measured cost: SFDR -0.5 / -1.1 / +1.3 dB at tt/slow/fast, MC -0.9 dB).
+  That noise of the rest of the circuit adds as a voltage, not as a share of kT/C: at slow
+  over the range (1-40 MS/s, 0.5-4 pF, 100 and 200 Ohm) it is 0-12.4 uV rms beyond the
+  drawn hold's kT/C, and with the 10 % alone a 3 pF hold read 37.10 uV against 37 and a
+  4 pF hold 32.51 uV against 32 at 1 MS/s (issue 56). So the hold is also never below
+  kB T x 1.03 / (cap scale x (limit^2 - (12.5 uV)^2)) over the corners; that rule sets it
+  from about 2 pF up (4 pF: 5.35 pF drawn, 31.10 uV at slow at 1 MS/s). For this cell's
+  1 pF the first rule stands.
 - **Bottom-plate switch MBP** (12 um, gate phi1) grounds `voutb` in track and opens first,
   when phi1 falls: that instant is the sample. Its charge injection sees a bottom plate at
   ground and a fixed gate swing, so it is an offset (+5..7 mV with the 12 um MBP), not a function of the
@@ -97,14 +104,14 @@ sees at **100 Ohm** (`specs/sh_20msps.yaml: source_impedance`), and every S/H be
 | tau max | 0.45 T / ln(2^11) | 2.95 ns |
 | Ron for settling | tau/C - Rs | 2851 Ohm (not binding) |
 | Ron for distortion | HD = 0.5 w C dRon at fin = fs/2, dRon = 17 % Ron, SFDR + 8 dB | 74.5 Ohm (binding) |
-| switch W | L / (k'n Ron Vov), Vov = 0.9 x 1.08 V - Vth(0.9 V in) = 0.47 V, k'n = 240 uA/V2 | 16 um |
-| CB | 9 x (1.6 Cgate + 20 fF), Cgate = W L Cox + 2 W Cov | 0.79 pF |
-| hold cap | max(spec C, kB T / (cap scale x (64 uV)^2) over the corners x 1.10) / 1.5 fF/um2 (slow: 85 C, cap_wcs 1.1 x) | 28.4 um square (1.210 pF) |
+| switch W | L / (k'n Ron Vov), Vov = 0.9 x 1.08 V - Vth(0.9 V in) = 0.47 V, k'n = 240 uA/V2; at least 8 um (issue 56: below it the fixed devices on the gate node outweigh the switch, ron_flatness at slow read 1.402 with 2 um at 1 MS/s 0.5 pF against 1.3) | 16 um |
+| CB | 9 x (1.6 Cgate + 20 fF + 13 fF per um of MD above 1 um), Cgate = W L Cox + 2 W Cov | 0.79 pF |
+| hold cap | max(spec C, kB T / (cap scale x (64 uV)^2) over the corners x 1.10, kB T / (cap scale x ((64 uV)^2 - (12.5 uV)^2)) over the corners x 1.03) / 1.5 fF/um2 (slow: 85 C, cap_wcs 1.1 x) | 28.4 um square (1.210 pF) |
 | MP8 | W/4 (slew in < 0.5 ns) | 4 um |
 | MBP | 3 W/4: the track-start recharge current of CH flows through it, voutb dips dV Rbp/(Rs+Ron+Rbp) below ground under a gate at vdd | 12 um |
 | MZ3, MZ1, MI2 | MZ3 small (its overlap couples the fall of bp into phi1), MI2 supplies bp after MB1 lets go | 1, 4, 1 um |
 | x1 load; phi1, phi1b, phi1d loads | overshoot = Cgd dV / C(node); phi1d kept light (a slower phi1bd lengthens the MD / gate-lift overlap, V(CB) falls) | 8 um (96 fF); 4 um (24 fF) each |
-| MD, MT | W/8: the gate falls after the sample, no speed needed; small MD couples less into g | 2 um |
+| MD, MT | W/8, at least 2 um: the gate falls after the sample, no speed needed; small MD couples less into g, but with 1 um (switches up to 12 um) the gate undershot to -38 mV at fast as the top plate fell, and the gate-to-top-plate pair read 1.321 V over the 1.32 V rating (issue 56) | 2 um |
 | MB1 | 3 W/4: holds bp while the gate takes its charge from CB (dip below 20 mV) | 12 um |
 | CX | q_ov / 40 mV, q_ov = W COV (vin_max + Vth) = 7.8 fC | 0.20 pF (11.5 um square) |
 | CC | W COV (vin_max + 0.9 vdd_floor) / vdd_floor, rounded up to a square, + 0.5 um of length: its driver phi1bd runs on vddi, dipped about 0.1 V by CB's recharge when the edge comes (3 x 3 um let the tt hold kick reach -42 mV) | 15.8 fF (3 x 3.5 um) |
