@@ -272,7 +272,8 @@ REFUSED = {"lp2m": "section.f0: 2 MHz is above EVAS's range 100 kHz..1.41 MHz",
            "lp1m41": "tuning.f0_max: 2 MHz is above EVAS's range 100 kHz..1.41 MHz"}
 
 
-@pytest.mark.parametrize("path", sorted(RANGE.glob("*.yaml")), ids=lambda p: p.stem)
+@pytest.mark.parametrize("path", sorted(p for p in RANGE.glob("*.yaml") if p.name != "delivered.yaml"),
+                         ids=lambda p: p.stem)
 def test_range_specs_answer_as_recorded(tmp_path, capsys, path):
     """The specs measured across the range (docs/range/README.md): the two whose measured
     failure set the biquad's 1.41 MHz bound are refused at once, naming it; every other is
@@ -291,9 +292,103 @@ def test_gaps_entries_of_the_range_name_specs_that_exist():
     import re
     _, missing = gaps.load_all()
     items = {m.item: m for m in missing if m.block == "size"}
-    for item in ("biquad_q_above_1", "cascade_above_1mhz", "sh_40msps"):
+    for item in ("biquad_q_above_1", "cascade_above_1mhz", "sh_fs_c_above_30", "biquad_above_750khz"):
         text = items[item].missing + items[item].done_when
         named = [n for n in re.findall(r"docs/range/(\w+)\.yaml", text) if n != "SPEC"]
         assert named, item
         for n in named:
             assert (RANGE / f"{n}.yaml").is_file(), (item, n)
+
+
+# ------------------------------------------------------------------ delivered (issue 56)
+DELIVERED = RANGE / "delivered.yaml"
+
+
+def _field(s, dotted, raw=False):
+    """A spec field by its dotted path; 'a*b' is the product of two fields (the S/H's
+    sample rate x hold capacitance, which sets its switch)."""
+    if "*" in dotted:
+        return math.prod(_field(s, d) for d in dotted.split("*"))
+    x = s
+    for k in dotted.split("."):
+        x = getattr(x, k)
+    return x if raw else float(x)
+
+
+def _beyond(table: Path) -> list[str]:
+    """Failing rows of a measured table that no `specs: all` entry of specs/gaps.yaml holds
+    (the README's "delivered" is a table with none)."""
+    import csv
+    from evas import gaps
+    gl = gaps.load()
+    out = []
+    for r in csv.DictReader(table.open()):
+        if r["status"] != "pass":
+            g = gaps.find(gl, r)
+            if g is None or g.specs != "all":
+                out.append(f"{r['parameter']}@{r['corner']} {r['measured']}")
+    return out
+
+
+def _inside(region: dict, s) -> bool:
+    if s.kind != region["kind"]:
+        return False
+    for dotted, want in region.get("where", {}).items():
+        got = _field(s, dotted, raw=True)
+        if isinstance(want, str):
+            if str(got) != want:
+                return False
+        elif not math.isclose(float(got or 0.0), float(want), rel_tol=1e-6):
+            return False
+    for dotted, (lo, hi) in region["bounds"].items():
+        x = _field(s, dotted)
+        if not (lo * (1 - 1e-9) <= x <= hi * (1 + 1e-9)):
+            return False
+    return True
+
+
+def _range_specs():
+    return {p.stem: spec.load(p) for p in sorted(RANGE.glob("*.yaml"))
+            if p.name != "delivered.yaml" and p.stem not in REFUSED}
+
+
+def test_delivered_regions_hold_against_the_measured_specs():
+    """docs/range/delivered.yaml is the README's "Delivered" (issue 56: the former sentence
+    named points, and specs between them failed). Each measured spec of docs/range inside a
+    region delivers (every failing row of its table is a `specs: all` entry of
+    specs/gaps.yaml); each region's every bound that the range itself does not set has a
+    measured spec just past it that does not deliver; every region holds a measured spec."""
+    regions = yaml.safe_load(DELIVERED.read_text())["regions"]
+    specs_ = _range_specs()
+    for reg in regions:
+        inside = [n for n, s in specs_.items() if _inside(reg, s)]
+        assert inside, reg["name"]
+        for n in inside:
+            assert _beyond(RANGE / "tables" / f"{n}.csv") == [], (reg["name"], n)
+        for dotted, names in reg.get("past", {}).items():
+            lo, hi = reg["bounds"][dotted]
+            for n in names:
+                s = specs_[n]
+                x = _field(s, dotted)
+                assert x > hi or x < lo, (reg["name"], n, dotted)
+                # just past: inside every other bound
+                others = dict(reg, bounds={k: v for k, v in reg["bounds"].items() if k != dotted})
+                assert _inside(others, s), (reg["name"], n)
+                assert _beyond(RANGE / "tables" / f"{n}.csv"), (reg["name"], n)
+        # every bound is a range edge, measured past, or said to be unmeasured past; a range
+        # edge is RANGES' own bound (evas/feasible.py)
+        for dotted in reg["bounds"]:
+            assert (dotted in reg.get("past", {}) or dotted in reg.get("range_edge", [])
+                    or dotted in reg.get("not_measured_past", [])), (reg["name"], dotted)
+        for dotted in reg.get("range_edge", []):
+            r = feasible.RANGES[dotted]
+            assert tuple(reg["bounds"][dotted]) == pytest.approx((r.lo, r.hi)), (reg["name"], dotted)
+
+
+def test_readme_names_the_delivered_regions():
+    """The README's delivered sentence points at the file the test above holds, and names
+    each region's bounds as written there."""
+    readme = (ROOT / "README.md").read_text()
+    assert "docs/range/delivered.yaml" in readme
+    for reg in yaml.safe_load(DELIVERED.read_text())["regions"]:
+        assert reg["readme"] in " ".join(readme.split()), reg["name"]

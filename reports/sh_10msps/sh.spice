@@ -9,8 +9,6 @@
 *   clk  : single clock input; clk high = track, clk low = hold
 *   vdd/vss : supply
 * Sizes come from evas.blocks.sh.size_sh(spec) (template variable `sz`).
-* fault_no_boot=True removes the boost capacitor CB: the top plate is then tied to
-* vddi by an always-on PMOS, so the switch gate is driven to VDD only (plain switch).
 * Internal nodes: vddi (the cell's internal supply, see below), x1 (NOT clk), phi1 (track),
 * phi1b, phi1d, phi1bd (phi1b delayed: hold), g (switch gate), tp/bp (boost cap top/bottom
 * plate), x (gate of the boost PMOS MP8), k (cascode), cl1/cl2 (clamp stack).
@@ -95,7 +93,7 @@ XMT g vddi k vss sg13_lv_nmos w=2e-06 l=0.13u ng=2
 XMD k phi1bd vss vss sg13_lv_nmos w=2e-06 l=0.13u ng=2
 * ---- sampling switch and hold capacitor ----
 XMS vin g vout vss sg13_lv_nmos w=1.6e-05 l=1.3e-07 ng=4
-XCH vout voutb cap_cmim w=4.04e-05 l=4.04e-05
+XCH vout voutb cap_cmim w=4.07e-05 l=4.07e-05
 * bottom-plate switch: opens at the fall of phi1, before the gate of MS falls (phi1bd):
 * the sampling instant and its charge injection do not depend on the signal
 XMBP voutb phi1 vss vss sg13_lv_nmos w=1.2e-05 l=0.13u ng=1

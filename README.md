@@ -257,7 +257,7 @@ its own table, datasheet and plots in `reports/<name>/`:
 | `specs/examples/video_half.yaml` | cascade, eq. (8) an octave lower (fP1 1.73 MHz, fZ1 2.415 MHz) | sized in CI: 31 pass, 0 fail<!--fig video_half/count:pass video_half/count:fail--> |
 | `specs/examples/bw4_1mhz.yaml` | cascade, 4th-order Butterworth at 1 MHz as LP + LP | not in CI, sized at 7a7d113: 25 pass, 0 fail<!--fig bw4_1mhz/count:pass bw4_1mhz/count:fail--> |
 | `specs/examples/bp4_stagger.yaml` | cascade, staggered band-pass BP + BP (0.9/1.1 MHz, Q 3) | not in CI, sized at 7a7d113: 22 pass, 0 fail<!--fig bp4_stagger/count:pass bp4_stagger/count:fail--> |
-| `specs/examples/sh_10msps.yaml` | S/H, 10 MS/s, 2 pF, 200 Ohm source | not in CI, sized at 7a7d113: 23 pass, 0 fail<!--fig sh_10msps/count:pass sh_10msps/count:fail--> (noise 42.1 / 44.2 / 38.9 uV<!--fig sh_10msps/sh.noise@tt sh_10msps/sh.noise@slow sh_10msps/sh.noise@fast--> against 45, SFDR 70.7 / 66.6 / 73.1 dB<!--fig sh_10msps/sh.sfdr@tt sh_10msps/sh.sfdr@slow sh_10msps/sh.sfdr@fast-->, `vgs_max` 1.200 / 1.113 / 1.320 V<!--fig sh_10msps/sh.vgs_max@tt sh_10msps/sh.vgs_max@slow sh_10msps/sh.vgs_max@fast--> at tt/slow/fast) |
+| `specs/examples/sh_10msps.yaml` | S/H, 10 MS/s, 2 pF, 200 Ohm source | not in CI, sized at 922ba34 (issue 56's hold rule drew its hold 40.7 um square, from 40.4): 23 pass, 0 fail<!--fig sh_10msps/count:pass sh_10msps/count:fail--> (noise 41.8 / 43.9 / 38.6 uV<!--fig sh_10msps/sh.noise@tt sh_10msps/sh.noise@slow sh_10msps/sh.noise@fast--> against 45, SFDR 70.6 / 66.6 / 73.4 dB<!--fig sh_10msps/sh.sfdr@tt sh_10msps/sh.sfdr@slow sh_10msps/sh.sfdr@fast-->, `vgs_max` 1.200 / 1.113 / 1.320 V<!--fig sh_10msps/sh.vgs_max@tt sh_10msps/sh.vgs_max@slow sh_10msps/sh.vgs_max@fast--> at tt/slow/fast) |
 
 The reports of the three sizings not in CI are committed as they were written at that
 commit and listed in `reports/README.md`; `make size SPEC=...` writes them again.
@@ -266,19 +266,52 @@ Not yet: a BP- or HP-only biquad passed its schematic rows at 9fa222a (a 400 kHz
 band-pass: 52/52) but its post-layout Q fell 11 % and the fast-corner trim ran off (kb1 is
 not trimmed after layout); the S/H has no layout, so an S/H spec has no sign-off.
 
-**The range is what `evas size` accepts; not all of it is delivered** (issue 43). Specs
-across it were sized with `evas size SPEC --no-refine` at 9c7c798; the specs, what each
-gave and its table are in `docs/range/`. "Delivered" below means what CI's lp_500k
-sizing shows: every failing row is one of the gaps list's `specs: all` figures of EVAS's
-circuit, which fail whatever the spec (fitted f0, area, dr_lp, mc_yield ...). Delivered:
-biquads of Q 0.6 - 1 with tuning ends from 100 kHz to 1.41 MHz (a universal section
-tuned 0.1 - 0.2 MHz, the issue's 250 kHz LP, an LP of Q 1 at 500 kHz, lp_500k, the worked
-section); cascades of
-two LP sections at 200 kHz and 1 MHz, bp4_stagger, and the LP-notch + LP cascades
-(video_half, video4); the S/H at 10, 20 and 30 MS/s and with the 0.5 pF hold. Refused at once since issue 43: a
-biquad f0 or tuning end above 1.41 MHz (`biquad_f0`): an LP tuned to 2 MHz failed eight
-rows beyond the list at 9c7c798 (w0_kb1_unchanged 6.80 % against 5 %, q_kb1_scaling
-12.9 % against 8 % at slow), the issue's 2 MHz LP 15 (fitted Q 0.893 against 0.9 .. 1.1).
+**The range is what `evas size` accepts; not all of it is delivered** (issues 43, 56).
+Specs across it were sized with `evas size SPEC --no-refine` (at 9c7c798 for issue 43; for issue 56
+at ec7307f, and the S/H at 922ba34, which has issue 56's change to its sizing); the specs, what each gave
+and its table are in `docs/range/`. "Delivered" below means what CI's lp_500k sizing
+shows: every failing row is one of the gaps list's `specs: all` figures of EVAS's
+circuit, which fail whatever the spec (fitted f0, area, dr_lp, mc_yield ...). The
+delivered regions are boxes of spec fields in `docs/range/delivered.yaml`, each bound
+either measured past (a spec just past it fails a row beyond the list), the range's own
+edge, or said to be unmeasured past; `tests/test_feasible.py` holds every measured spec inside a region to
+"delivered" and every spec named past a bound to "not delivered". Delivered:
+
+- an LP section (LP gain 1) of Q 0.6 - 1 with f0 from 250 kHz to 0.75 MHz, measured at
+  ec7307f and 9c7c798 (its tuning ends lie within f0/sqrt 2 .. f0 sqrt 2 by the range).
+  Past 0.75 MHz the brief's kb1 invariant fails at slow at ec7307f (`size.biquad_above_750khz`):
+  q_kb1_scaling 8.07 % at 0.8 MHz Q 0.707 and 8.21 % at Q 0.6, 9.42 % at 1 MHz (the worked
+  section's f0 and Q with the LP output only), 10.49 % at 1.2 MHz Q 0.8 (issue 56's spec,
+  with w0_kb1_unchanged 5.38 % and sens_max_err 0.102), against 8 %. At 0.75 MHz Q 0.6
+  reads 7.84 % at ec7307f, within 2 % of the limit: a risk. Lower Q reads worse; Q below
+  0.6 or above 1 (`size.biquad_q_above_1`) and LP gains other than 1 are not measured in
+  this region;
+- a universal section (unit LP, BP and HP gains) of Q 0.6 - 1 with f0 from 141 kHz to
+  0.75 MHz, measured at ec7307f and 9c7c798, and the worked section itself (1 MHz, Q 0.707:
+  CI's `check biquad`, and its sizing in `reports/biquad_1mhz/`). At 1 MHz Q 0.6 fails the fitted Q at slow (0.674 against 0.54 .. 0.66)
+  and Q 1 q_kb0_eq7 at tt, sens_max_err and notch_depth at slow, at ec7307f; between 0.75
+  and 1 MHz is not measured;
+- an S/H of SFDR 60 dB on a 0.3 - 0.9 V input from a 100 - 200 Ohm source, 1 - 40 MS/s
+  and 0.5 - 4 pF, with the sample rate times the hold capacitance at most 30 MS/s x pF,
+  measured at 922ba34 (issue 56's change to the S/H's sizing): 23 of 23 rows pass at
+  40 MS/s 0.5 pF (100 and 200 Ohm), 30 MS/s 1 pF, 20 MS/s 0.5 pF, 10 MS/s 1 pF, 5 MS/s 2 pF
+  (the issue's spec, `vgs_max` at fast 1.320 V, at its limit by equality as CI's S/H:
+  the external clock across the first inverter's gate), 5 MS/s 4 pF, 2 MS/s 4 pF,
+  1 MS/s 0.5 pF and 1 MS/s 4 pF, as do CI's 20 MS/s 1 pF and the 10 MS/s 2 pF example. At
+  40 MS/s x pF 10 MS/s 4 pF passes and 40 MS/s 1 pF fails (below), so the bound stands at
+  30. Other SFDRs and source impedances outside 100 - 200 Ohm are not measured;
+- cascades (points, not a region): two LP sections at 200 kHz and 1 MHz, bp4_stagger, and
+  the LP-notch + LP cascades (video_half, video4).
+
+Before issue 56 this paragraph named points as a range ("biquads of Q 0.6 - 1 with tuning
+ends from 100 kHz to 1.41 MHz", "the S/H at 10, 20 and 30 MS/s and with the 0.5 pF hold"),
+and specs between the points failed: an LP at 1.2 MHz Q 0.8 three invariants, an S/H at
+5 MS/s 2 pF its device stress. Issue 56 mended the S/H's sizing for that (the gate's
+discharge pair at least 2 um, the switch at least 8 um) and for the noise of 3 and 4 pF
+holds at low rates (above); the biquad's circuit is unchanged, its region named. Refused at once since issue 43: a biquad f0 or tuning end
+above 1.41 MHz (`biquad_f0`): an LP tuned to 2 MHz failed eight rows beyond the list at
+9c7c798 (w0_kb1_unchanged 6.80 % against 5 %, q_kb1_scaling 12.9 % against 8 % at slow),
+the issue's 2 MHz LP 15 (fitted Q 0.893 against 0.9 .. 1.1).
 Accepted and sized but **not delivered**, each a `not_built` entry of `specs/gaps.yaml`:
 
 - biquads of Q above about 1 (`size.biquad_q_above_1`): at 9c7c798 an LP of Q 2 at 1 MHz
@@ -291,8 +324,15 @@ Accepted and sized but **not delivered**, each a `not_built` entry of `specs/gap
   sections failed THD at fast (2.33 % at 2.5 MHz and 3.08 % at 3.46 MHz at 9c7c798) and
   from 3.46 MHz the slow-corner trim ran past k = 2; bp4_stagger at three times its
   frequencies failed response_dev (1.68 dB at slow at f7ef865) and THD at fast;
-- the S/H at 40 MS/s (`size.sh_40msps`): SFDR 58.9 dB and droop 0.389 mV at slow (with
-  issue 43's end-of-run fix below, at f7ef865's code);
+- biquads above 0.75 MHz other than the worked section (`size.biquad_above_750khz`,
+  issue 56): the kb1 invariant at slow for LP sections, the fitted Q, q_kb0_eq7,
+  sens_max_err and notch_depth for universal ones (figures above);
+- the S/H with the sample rate times the hold capacitance above 30 MS/s x pF
+  (`size.sh_fs_c_above_30`, until issue 56 `size.sh_40msps`): SFDR at slow 58.9 dB and
+  droop 0.389 mV at 40 MS/s 1 pF (at f7ef865, with issue 43's end-of-run fix below),
+  48.98 dB at 30 MS/s 2 pF and 31.24 dB at 20 MS/s 4 pF at 922ba34 (Monte Carlo 24.15 and
+  13.71 dB), against 60 dB: the switch and CB grow with the product while the internal
+  supply's feed stays fixed, and the boost falls with the supply it dips;
 - any biquad area budget under the drawn block: the up-front check holds `budget.area`
   against the capacitors plus a hand floor per conveyor, a floor and not the block's area,
   and the drawn block measured 0.62 mm2 (LP at 1.41 MHz) to 3.18 mm2 (the 100 kHz universal
@@ -340,7 +380,9 @@ instances failed so, and mc_sfdr read "sim failed" where it reads 60.9 dB with t
   measurements; worked section, in CI's table: 0.6996 / 1.4435 MHz<!--fig biquad.f0_tune_min@tt biquad.f0_tune_max@tt--> at tt,
   Q 0.755 / 0.730<!--fig biquad.q_tune_min@tt biquad.q_tune_max@tt-->). The S/H's hold
   capacitor is drawn for the noise row at the worst corner (kT/C at 85 C with cap_wcs), never
-  below the spec's. A cascade's passband, THD frequency and sweep scale with its fZ1.
+  below the spec's, and with the rest of the circuit's noise (12.5 uV, measured up to 12.4 uV
+  at slow at 922ba34) taken out of the budget first, which sets it from about 2 pF up: a
+  4 pF hold read 32.51 uV against 32 at 1 MS/s at slow with the kT/C margin alone (issue 56). A cascade's passband, THD frequency and sweep scale with its fZ1.
 - **Refinement** (biquad): pymoo NSGA2 over IA (0.6-1.5x), R and C scales; minimises the
   supply current, then area, subject to every row the loop can see from the same AC data at
   tt/slow/fast (kb0 trim with 1.1x room for the post-layout shift, Q and the spec's gains
@@ -362,7 +404,8 @@ instances failed so, and mc_sfdr read "sim failed" where it reads 60.9 dB with t
   `failed`. `evas check --spec` counts and exits the same way, and `make signoff SPEC=`
   fails on any post-layout row past its limit, listed or not. **Today no biquad spec is
   accepted**: the section fails the figures its gaps entries mark `specs: all` (fitted
-  f0, dr_lp, mc_yield, area ...) whatever the numbers; the cascades and the S/H pass.
+  f0, dr_lp, mc_yield, area ...) whatever the numbers; the cascades named above and the S/H
+  inside its delivered region pass (an S/H outside it, such as 20 MS/s with 4 pF, fails).
 - **Output** in `reports/<spec name>/`: `sizing.yaml`/`sizing.md` (every element the
   netlist holds, RC1/RC2/CP4 included, with the drawn geometry; bias; device tables;
   status `accepted` or `failed` with every failing row and the table's counts), the rendered netlist,

@@ -31,12 +31,12 @@ run did write. Run the command to write them again for the code you have.
 | `reports/bp4_stagger/sizing.yaml` | `evas size specs/examples/bp4_stagger.yaml --no-refine` | 7a7d113 |
 | `reports/bp4_stagger/spec_table.csv` | `evas size specs/examples/bp4_stagger.yaml --no-refine` | 7a7d113 |
 | `reports/bp4_stagger/spec_table.md` | `evas size specs/examples/bp4_stagger.yaml --no-refine` | 7a7d113 |
-| `reports/sh_10msps/datasheet.md` | `evas size specs/examples/sh_10msps.yaml --no-refine` | 7a7d113 |
-| `reports/sh_10msps/sh.spice` | `evas size specs/examples/sh_10msps.yaml --no-refine` | 7a7d113 |
-| `reports/sh_10msps/sizing.md` | `evas size specs/examples/sh_10msps.yaml --no-refine` | 7a7d113 |
-| `reports/sh_10msps/sizing.yaml` | `evas size specs/examples/sh_10msps.yaml --no-refine` | 7a7d113 |
-| `reports/sh_10msps/spec_table.csv` | `evas size specs/examples/sh_10msps.yaml --no-refine` | 7a7d113 |
-| `reports/sh_10msps/spec_table.md` | `evas size specs/examples/sh_10msps.yaml --no-refine` | 7a7d113 |
-| `reports/sh_10msps/spectrum.png` | `evas size specs/examples/sh_10msps.yaml --no-refine` | 7a7d113 |
+| `reports/sh_10msps/datasheet.md` | `evas size specs/examples/sh_10msps.yaml --no-refine` | 922ba34 |
+| `reports/sh_10msps/sh.spice` | `evas size specs/examples/sh_10msps.yaml --no-refine` | 922ba34 |
+| `reports/sh_10msps/sizing.md` | `evas size specs/examples/sh_10msps.yaml --no-refine` | 922ba34 |
+| `reports/sh_10msps/sizing.yaml` | `evas size specs/examples/sh_10msps.yaml --no-refine` | 922ba34 |
+| `reports/sh_10msps/spec_table.csv` | `evas size specs/examples/sh_10msps.yaml --no-refine` | 922ba34 |
+| `reports/sh_10msps/spec_table.md` | `evas size specs/examples/sh_10msps.yaml --no-refine` | 922ba34 |
+| `reports/sh_10msps/spectrum.png` | `evas size specs/examples/sh_10msps.yaml --no-refine` | 922ba34 |
 | `reports/video4/thd.png` | `make corners BLOCK=video4` (the full form draws the THD curve; CI's short form measures its one point and leaves the curve) | 77d454c |
 | `reports/video4/thd_curve.csv` | `make corners BLOCK=video4` (the full form draws the THD curve; CI's short form measures its one point and leaves the curve) | 77d454c |

@@ -4,7 +4,10 @@ Each spec here is a point of the range `evas size` accepts (`evas/feasible.py`, 
 or just past it. Each was sized once with `evas size docs/range/SPEC.yaml --no-refine`
 at 9c7c798, each in a fresh clone on 2 cores of an 8-core machine. Three rows are
 from f7ef865, which has issue 43's end-of-run fix to `sh.tran_data`: `sh40`, `sh30` and
-`bp4_3m`. `tables/SPEC.csv` is the spec table that
+`bp4_3m`. Issue 56 added the second table: the biquads at ec7307f, the S/H at
+922ba34, which changes the S/H's sizing (switch at least 8 um, MD/MT at least 2 um, the
+hold drawn with the circuit's own noise counted); `sh0p5`, whose sizing it changed, was
+sized again there (`sh30` and `sh40` keep their sizes). `tables/SPEC.csv` is the spec table that
 run wrote. This is a record of that day: no CI step writes these tables, and nothing
 holds them to a later run.
 
@@ -36,6 +39,38 @@ budget for every biquad.
 | `sh30` | 23 / 0 | 0 | none |  |
 | `sh40` | 21 / 2 | 2 | sfdr 58.9086@slow; droop 0.389062@slow |  |
 
+Issue 56 (biquads at ec7307f, S/H at 922ba34; every S/H here has SFDR 60 dB, input
+0.3 - 0.9 V and, unless its header says 100 Ohm, a 200 Ohm source):
+
+| spec | pass / fail | beyond | rows beyond (value@corner) | area |
+|---|---|---|---|---|
+| `lp750k_q0p6` | 110 / 16 | 0 | none | 0.705035 |
+| `lp750k_q1` | 113 / 13 | 0 | none | 0.705035 |
+| `lp800k` | 107 / 19 | 1 | q_kb1_scaling 8.07209@slow | 0.680994 |
+| `lp800k_q0p6` | 109 / 17 | 1 | q_kb1_scaling 8.21496@slow | 0.680994 |
+| `lp1m` | 107 / 19 | 1 | q_kb1_scaling 9.41977@slow | 0.62168 |
+| `lp1m_q0p8` | 107 / 19 | 1 | q_kb1_scaling 8.93865@slow | 0.62168 |
+| `lp1m2` | 103 / 23 | 5 | q_kb1_scaling 8.88533@tt / 11.0576@slow; w0_kb1_unchanged 5.68211@tt / 5.47472@slow; sens_max_err 0.112044@slow | 0.62168 |
+| `lp1m2_q0p8` | 105 / 21 | 3 | q_kb1_scaling 10.4859@slow; w0_kb1_unchanged 5.38086@slow; sens_max_err 0.102192@slow | 0.62168 |
+| `u750k_q0p6` | 124 / 23 | 0 | none | 0.954277 |
+| `u750k_q1` | 127 / 20 | 0 | none | 0.954277 |
+| `u1m_q1` | 121 / 26 | 3 | q_kb0_eq7 5.04784@tt; sens_max_err 0.101394@slow; notch_depth 29.4707@slow | 0.844697 |
+| `u1m_q0p6` | 119 / 28 | 2 | q 0.673984@slow; q_pex 0.670652@slow | 0.844697 |
+| `u1m2_q0p6` | 113 / 34 | 7 | q 0.664328@tt / 0.700458@slow; q_tune_max 0.690529@slow; q_kb1_scaling 8.05629@tt; w0_kb1_unchanged 5.5502@tt; q_pex 0.662168@tt / 0.697745@slow | 0.844697 |
+| `sh1m_0p5p` | 23 / 0 | 0 | none |  |
+| `sh1m_4p` | 23 / 0 | 0 | none |  |
+| `sh2m_4p` | 23 / 0 | 0 | none |  |
+| `sh5m_2p` | 23 / 0 | 0 | none |  |
+| `sh5m_4p` | 23 / 0 | 0 | none |  |
+| `sh10m_1p` | 23 / 0 | 0 | none |  |
+| `sh20m_0p5p` | 23 / 0 | 0 | none |  |
+| `sh30m_1p` | 23 / 0 | 0 | none |  |
+| `sh40m_0p5p` | 23 / 0 | 0 | none |  |
+| `sh40m_0p5p_200` | 23 / 0 | 0 | none |  |
+| `sh10m_4p` | 23 / 0 | 0 | none |  |
+| `sh30m_2p` | 21 / 2 | 2 | sfdr 48.9777@slow; mc_sfdr 24.1511@mc |  |
+| `sh20m_4p` | 21 / 2 | 2 | sfdr 31.2422@slow; mc_sfdr 13.7083@mc |  |
+
 Read with care:
 
 - **lp2m and lp1m41** are now refused by `evas validate` and `evas size`: their f0 or
@@ -52,7 +87,12 @@ Read with care:
   Q 1.307 and 0.541. `bp4_3m` is bp4_stagger at three times its frequencies. The `sim failed` rows at slow come from a trim outside k = 0.5..2,
   read from the run's log: section 1's kb0 is 2.146 at 3.5 MHz. bw4_1mhz, at 1 MHz, is
   committed under `specs/examples` (25 pass, 0 fail at 7a7d113).
-- **The S/H** (`sh40`, `sh0p5`) has no area row: it has no layout.
+- **The S/H** has no area row: it has no layout. Its `vgs_max` at fast reads 1.320 V, the
+  limit by equality, in every table: the external clock at the corner's 1.32 V across the
+  first inverter's gate, as in CI's S/H (a risk the README names). The delivered region
+  is in `delivered.yaml`: up to 30 MS/s x pF of sample rate times hold C. At 40 MS/s x pF
+  `sh10m_4p` passes and `sh40` fails, so the bound is not the product alone; past it the
+  SFDR at slow falls fast (`sh30m_2p`, `sh20m_4p`).
 
 What the README and `specs/gaps.yaml` make of it:
 
@@ -60,4 +100,9 @@ What the README and `specs/gaps.yaml` make of it:
 - **Accepted but not delivered,** each as a `not_built` entry:
   - biquad Q above about 1 (`size.biquad_q_above_1`);
   - cascades other than LP-notch + LP above about 1 MHz (`size.cascade_above_1mhz`);
-  - the S/H at 40 MS/s (`size.sh_40msps`); it passes at 30 MS/s.
+  - the S/H above 30 MS/s x pF of sample rate times hold C (`size.sh_fs_c_above_30`,
+    until issue 56 `size.sh_40msps`); it passes at 40 MS/s with 0.5 pF;
+  - biquads above 0.75 MHz other than the worked section (`size.biquad_above_750khz`,
+    issue 56).
+- **Delivered:** the regions of `delivered.yaml`, which `tests/test_feasible.py` holds
+  against these tables.

@@ -14,15 +14,15 @@ min/typ/max over the measured corners (typ = tt); the brief's figure and the lim
 
 | parameter | unit | min | typ (tt) | max | corners | limit | brief | status | definition | second |
 |---|---|---|---|---|---|---|---|---|---|---|
-| sfdr | dB | 66.61 | 70.7 | 73.13 | tt, slow, fast | >= 60 dB | SFDR of at least 60 dB near Nyquist (spec) | pass | SFDR of v(vout)-v(voutb) held samples, coherent FFT, fin = 127/256 fs |  |
-| ron_max | Ohm | 52.22 | 70.03 | 105.8 | tt, slow, fast | <= 300 Ohm | - | pass | largest switch Ron over the input range (DC) |  |
-| ron_flatness |  | 1.186 | 1.218 | 1.264 | tt, slow, fast | <= 1.3 | - | pass | max/min switch Ron over the input range (DC) |  |
-| pedestal | mV | 0.04951 | 0.1019 | 0.1707 | tt, slow, fast | <= 2 mV | - | pass | max - min over input levels of the held error v(vout)-v(voutb) - vin (DC levels, transient) |  |
-| droop | mV | 0.02324 | 0.02623 | 0.02784 | tt, slow, fast | <= 0.3 mV | - | pass | largest change of the held value from 0.56 T to 0.95 T |  |
-| noise | uV | 38.92 | 42.14 | 44.16 | tt, slow, fast | <= 45 uV | 2 pF hold gives 45 uV rms kT/C noise (spec) | pass | rms noise of v(vout,voutb) from .noise over the sampling bandwidth |  |
-| trnoise_agreement | % | 2.118 | 2.118 | 2.118 | tt | <= 20 % | trnoise sized from .noise | pass | /rms of trnoise held samples / .noise rms - 1/ |  |
-| vgs_max | V | 1.113 | 1.2 | 1.32 | tt, slow, fast | <= 1.32 V | - | pass | raw worst transient /Vgs/, /Vgd/, /Vds/ of every device over the sine and DC-extreme runs (10 ps steps), no subtraction |  |
-| mc_sfdr | dB | 67.83 | – | 67.83 | mc | >= 60 dB | SFDR of at least 60 dB (spec) | pass | worst SFDR of the 40 fixed-seed mismatch runs at 1.08 V (fin = 31/64 fs) |  |
+| sfdr | dB | 66.6 | 70.63 | 73.36 | tt, slow, fast | >= 60 dB | SFDR of at least 60 dB near Nyquist (spec) | pass | SFDR of v(vout)-v(voutb) held samples, coherent FFT, fin = 127/256 fs | none yet (specs/gaps.yaml) |
+| ron_max | Ohm | 52.22 | 70.03 | 105.8 | tt, slow, fast | <= 300 Ohm | - | pass | largest switch Ron over the input range (DC) | none yet (specs/gaps.yaml) |
+| ron_flatness |  | 1.186 | 1.218 | 1.264 | tt, slow, fast | <= 1.3 | - | pass | max/min switch Ron over the input range (DC) | none yet (specs/gaps.yaml) |
+| pedestal | mV | 0.04902 | 0.1007 | 0.1687 | tt, slow, fast | <= 2 mV | - | pass | max - min over input levels of the held error v(vout)-v(voutb) - vin (DC levels, transient) | none yet (specs/gaps.yaml) |
+| droop | mV | 0.0229 | 0.02585 | 0.02743 | tt, slow, fast | <= 0.3 mV | - | pass | largest change of the held value from 0.56 T to 0.95 T | none yet (specs/gaps.yaml) |
+| noise | uV | 38.65 | 41.84 | 43.86 | tt, slow, fast | <= 45 uV | 2 pF hold gives 45 uV rms kT/C noise (spec) | pass | rms noise of v(vout,voutb) from .noise over the sampling bandwidth | none yet (specs/gaps.yaml) |
+| trnoise_agreement | % | 1.935 | 1.935 | 1.935 | tt | <= 20 % | trnoise sized from .noise | pass | /rms of trnoise held samples / .noise rms - 1/ | none yet (specs/gaps.yaml) |
+| vgs_max | V | 1.113 | 1.2 | 1.32 | tt, slow, fast | <= 1.32 V | - | pass | raw worst transient /Vgs/, /Vgd/, /Vds/ of every device over the sine and DC-extreme runs (10 ps steps), no subtraction | none yet (specs/gaps.yaml) |
+| mc_sfdr | dB | 67.74 | – | 67.74 | mc | >= 60 dB | SFDR of at least 60 dB (spec) | pass | worst SFDR of the 40 fixed-seed mismatch runs at 1.08 V (fin = 31/64 fs) | none yet (specs/gaps.yaml) |
 
 ## Figures
 
