@@ -319,15 +319,10 @@ def _beyond(table: Path) -> list[str]:
     """Failing rows of a measured table that no `specs: all` entry of specs/gaps.yaml holds
     (the README's "delivered" is a table with none)."""
     import csv
-    from evas import gaps
-    gl = gaps.load()
-    out = []
-    for r in csv.DictReader(table.open()):
-        if r["status"] != "pass":
-            g = gaps.find(gl, r)
-            if g is None or g.specs != "all":
-                out.append(f"{r['parameter']}@{r['corner']} {r['measured']}")
-    return out
+    from evas import check, gaps
+    every_spec = [g for g in gaps.load() if g.specs == "all"]
+    return [f"{r['parameter']}@{r['corner']} {r['measured']}"
+            for r in check.failing(list(csv.DictReader(table.open())), every_spec)]
 
 
 def _inside(region: dict, s) -> bool:
