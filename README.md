@@ -129,7 +129,14 @@ slowest section's start-up has decayed to 1e-5 (11 periods; bfbd276 read after 4
 transient starts from: at 118c9aa, whose cold ops are solved by source stepping first
 (node voltages within 1e-8 V of the former ones), the worked cascade's fast THD moved from
 0.7331 to 0.7335 % and the `video_half` example's from 0.426 to 0.369 % (tt 0.128 to
-0.132 %), every other row of both within 1e-5 (relative).
+0.132 %), every other row of both within 1e-5 (relative). It hangs on the processor too:
+94732d6's code on a machine with another processor (an Intel Xeon at 2.0 GHz with AVX-512,
+2026-12-21) read the worked cascade's fast THD 0.7331 % where its records held 0.7335 %,
+`video_half`'s 0.1295 / 0.3651 % at tt/fast where they held 0.1319 / 0.3685 %, and moved
+`lp_500k`'s AC rows in their sixth digit, the same in two runs there (94732d6, 2 and 6
+cores). `reports held` holds a record to 1e-4 (relative), so on a machine with a new
+processor it fails on these rows until the reports are written there again; the records
+now are that machine's.
 
 **The table is locked** (`specs/limits.lock`, issue 25): every row with its limit and its
 whole definition (unit, corners, bench, measured quantity, trim state, brief). A change of
@@ -178,7 +185,8 @@ reports are what the run writes: the CI step `reports held` compares every file 
 `reports/` that git holds and the run wrote (`build/steps/started` marks the run's start;
 the datasheets are written by the step `datasheets` before it) with its committed text
 (words exact, numbers to half a unit of the last digit and 1e-4 relative, pictures by
-pixel), and fails on a difference, so a change that moves a figure commits the reports its
+pixel; on one processor: video4's THD moves between processors, see "What does not hold: the
+video cascade"), and fails on a difference, so a change that moves a figure commits the reports its
 run wrote. A committed report that no CI step writes stands in `reports/README.md` with
 the command that writes it and the commit it was written at; an unlisted one fails the
 step. **What this does not hold**: the check finds a figure by its unit or count word, so

@@ -22,7 +22,7 @@ min/typ/max over the measured corners (typ = tt); the brief's figure and the lim
 | dc_gain |  | 0.9999 | 1 | 1 | tt, slow, fast | 0.9 .. 1.1 | H recomputed from poles and zeros | pass | /H/ at the lowest frequency | 1.0002 (agrees, tol 0.002): plain deck: slope at 0 of a DC sweep of the input current (+-1 uA, cubic through 5 points), signed |
 | response_dev | dB | 0.1396 | 0.16 | 0.2519 | tt, slow, fast | <= 1 dB | good agreement with the ideal response | pass | worst /dB deviation/ from the ideal cascade over 0-3 MHz | 0.163529 (agrees, tol 0.04): plain deck pairs_plain.cir.j2 at the row's trims (literal currents, cold op, no nodeset), its own AC 200/decade from 80 kHz: max /dB(out / eq. 8)/ over the band, maximum by a parabola through its points, band ends interpolated |
 | notch_depth | dB | 32.57 | 38.86 | 43.43 | tt, slow, fast | >= 25 dB | - | pass | depth at fZ1 below DC, dB | 37.7374 (agrees, tol 3): plain deck pairs_plain.cir.j2 at the row's trims (literal currents, cold op, no nodeset), its own AC 200/decade from 80 kHz: the DC sweep's slope over the minimum of /out/ by a complex quadratic through the three points around it (at 4.8783 MHz) |
-| thd | % | 0.3221 | 0.3925 | 0.7335 | tt, slow, fast | <= 2 % | THD < 2 % below 120 uApp (paper, +-1.5 V) | pass | THD of the output current at 3 MHz at the hand-analysis largest input | none yet (specs/gaps.yaml) |
+| thd | % | 0.3221 | 0.3925 | 0.7331 | tt, slow, fast | <= 2 % | THD < 2 % below 120 uApp (paper, +-1.5 V) | pass | THD of the output current at 3 MHz at the hand-analysis largest input | none yet (specs/gaps.yaml) |
 | supply_current | uA | 2502 | 2539 | 2593 | tt, slow, fast | <= 4000 uA | each conveyor at most 250 uA | pass | supply current of both sections with bench bias sources (op) | 2539.62 (agrees, tol 8): plain deck: mean -i(vdd) over the last whole period of the THD tone's transient (11 periods settled), trapezoid |
 | mc_yield | % | 100 | – | 100 | mc | >= 90 % | Monte Carlo yield at the 1.08 V floor | pass | share of 40 fixed-seed mismatch runs at 1.08 V in spec | 100 (agrees, tol 1.8): recount of the kept per-instance figures (fp1/qp1/fz1/fp2/qp2/dc_gain) against the limits by min <= v <= max; the verdict nearest a limit, seed 12353 (qp1, margin +0.462 of the window), drawn again by its seed at its kept trims in the plain deck, measured as the tt pairs: qp1 3.4461 kept, 3.4487 again (margin +0.458), same verdict |
 

@@ -22,7 +22,7 @@ min/typ/max over the measured corners (typ = tt); the brief's figure and the lim
 | dc_gain |  | 1 | 1 | 1 | tt, slow, fast | 0.9 .. 1.1 | DC gain 1, H recomputed from poles and zeros (spec) | pass | /H/ at the lowest frequency | none yet (specs/gaps.yaml) |
 | response_dev | dB | 0.09208 | 0.3786 | 0.6803 | tt, slow, fast | <= 1 dB | good agreement with the ideal response | pass | worst /dB deviation/ from the ideal cascade over 0-3 MHz | none yet (specs/gaps.yaml) |
 | notch_depth | dB | 37.58 | 52.03 | 52.03 | tt, slow, fast | >= 25 dB | - | pass | depth at fZ1 below DC, dB | none yet (specs/gaps.yaml) |
-| thd | % | 0.1068 | 0.1319 | 0.3685 | tt, slow, fast | <= 2 % | THD < 2 % below 120 uApp (paper, +-1.5 V) | pass | THD of the output current at 3 MHz at the hand-analysis largest input | none yet (specs/gaps.yaml) |
+| thd | % | 0.1068 | 0.1295 | 0.3651 | tt, slow, fast | <= 2 % | THD < 2 % below 120 uApp (paper, +-1.5 V) | pass | THD of the output current at 3 MHz at the hand-analysis largest input | none yet (specs/gaps.yaml) |
 | supply_current | uA | 2492 | 2530 | 2597 | tt, slow, fast | <= 4000 uA | each conveyor at most 250 uA (spec) | pass | supply current of both sections with bench bias sources (op) | none yet (specs/gaps.yaml) |
 | mc_yield | % | 100 | – | 100 | mc | >= 90 % | Monte Carlo yield at the 1.08 V floor | pass | share of 40 fixed-seed mismatch runs at 1.08 V in spec | none yet (specs/gaps.yaml) |
 
