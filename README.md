@@ -133,8 +133,9 @@ transient starts from: at 118c9aa, whose cold ops are solved by source stepping 
 94732d6's code on a machine with another processor (an Intel Xeon at 2.0 GHz with AVX-512,
 2026-12-21) read the worked cascade's fast THD 0.7331 % where its records held 0.7335 %,
 `video_half`'s 0.1295 / 0.3651 % at tt/fast where they held 0.1319 / 0.3685 %, and moved
-`lp_500k`'s AC rows in their sixth digit, the same in two runs there (94732d6, 2 and 6
-cores). `reports held` holds a record to 1e-4 (relative), so on a machine with a new
+`lp_500k`'s AC rows in their sixth digit; there a second `evas check --block video4`
+(94732d6, 6 cores) read the same fast THD, and two CI runs of 53bc668 (2 and 4 cores) wrote
+every record again as committed. `reports held` holds a record to 1e-4 (relative), so on a machine with a new
 processor it fails on these rows until the reports are written there again; the records
 now are that machine's.
 
