@@ -19,7 +19,10 @@ Patch header (before the first `diff --git` line):
 Checks a patch can name: LVS (the section, or `block:` mirror, drawn by the copy's
 generator against the copy's committed CDL, kit LVS deep), DRC (any violation of the
 full deck) or `DRC <rule>` (that rule), ports (evas.views.port_problems: the block's port
-order in its netlist against its symbol, LEF and Verilog-A views), biquad.q_pex @tt
+order in its netlist against its symbol, LEF and Verilog-A views), `PEX wire C` (the
+extracted netlist's C per net against Magic's extraction with the kit's deck),
+`post-layout wire C` (the C ngspice expands in the post-layout bench against the
+extracted netlist and Magic), biquad.q_pex @tt
 (post-layout Q, tester's trim on the extracted core), biquad.lp_gain_untrimmed @tt
 (biquad_top, the tester's first measurement), eccii.<row> @tt (the conveyor's nominal
 benches) and sh.sfdr @tt (the S/H's coherent sine).
@@ -364,9 +367,34 @@ def _q_pex(out: Path, block: str = "biquad", names=()) -> list[Check]:
     return checks
 
 
+def _wire_c(out: Path, block: str = "biquad", names=()) -> list[Check]:
+    """The wire C gates on the copy's layout: `PEX wire C` (the extracted netlist against
+    the second extraction, Magic with the kit's deck: pex().wire) and `post-layout wire C`
+    (what ngspice expands in the post-layout bench against the extracted netlist and
+    Magic: post.py wire_checks). A reference that could not be made is not judged."""
+    from . import signoff
+    r = signoff.pex(_drawn(out, "biquad"), _cdl(), "biquad", out / "pex_wire", engine="kdb")
+    checks = []
+    for n in names:
+        if not r.netlist or r.wire is None:
+            checks.append(not_judged(n, "no extracted netlist: " + r.summary(timed=False)))
+            continue
+        if n == "PEX wire C":
+            res = [r.wire]
+        else:
+            res = load_post().wire_checks(r.netlist, "tt", schematic=False, quiet=True)
+        refs = [x.ref.problem for x in res if x.ref.problem]
+        if refs:
+            checks.append(not_judged(n, "; ".join(refs)))
+        else:
+            checks.append(Check(n, not all(x.ok for x in res), " | ".join(x.summary() for x in res)))
+    return checks
+
+
 # check name (a regular expression over the whole name) -> the measurement that judges it,
 # function(out, block, names): one run of it judges every check it matches
 RUNNERS = ((r"LVS", _lvs), (r"DRC( \S+)?", _drc), (r"ports", _ports), (r"biquad\.q_pex @tt", _q_pex),
+           (r"(PEX|post-layout) wire C", _wire_c),
            (r"biquad\.lp_gain_untrimmed @tt", _biquad_block), (r"sh\.sfdr @tt", _sh_sfdr),
            (r"eccii\.\w+ @tt", _eccii_rows))
 
@@ -430,7 +458,7 @@ class Fault:
         return "missed"
 
 
-LAYOUT_CHECKS = ("LVS", "DRC", "biquad.q_pex")     # first words of the checks that draw
+LAYOUT_CHECKS = ("LVS", "DRC", "biquad.q_pex", "PEX", "post-layout")   # first words of the checks that draw
 
 
 def run_planted(pl: Plant, out: Path) -> list[Check]:

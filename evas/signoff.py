@@ -671,10 +671,12 @@ class PEXResult:
     wall: float
     log: str
     problem: str = ""
+    wire: "WireCCheck | None" = None   # the netlist's wire C against Magic's (compare_wire_c)
 
     @property
     def ok(self) -> bool:
-        return not self.problem and self.netlist is not None and self.check is not None and self.check.ok
+        return (not self.problem and self.netlist is not None and self.check is not None and self.check.ok
+                and self.wire is not None and self.wire.ok)
 
     def summary(self, timed: bool = True) -> str:
         """One line; timed=False leaves out the wall time (for a committed report)."""
@@ -683,7 +685,8 @@ class PEXResult:
             return f"PEX {self.cell}: ERROR {self.problem}{wall}"
         return (f"PEX {self.cell}: {'PASS' if self.ok else 'FAIL'} {self.engine}, {self.n_res} R, "
                 f"{self.n_cap} C ({self.c_total_f * 1e15:.2f} fF), ports {' '.join(self.ports)}; "
-                f"{self.check.summary() if self.check else 'no check'}{wall}")
+                f"{self.check.summary() if self.check else 'no check'}; "
+                f"{self.wire.summary() if self.wire else 'wire C not compared'}{wall}")
 
 
 def _count_rc(text: str) -> tuple[int, int, float]:
@@ -703,6 +706,7 @@ def pex(gds, cdl, cell: str, outdir, engine: str = "auto", timeout: float = 3600
     """Parasitic extraction. engine: 'kpex' (klayout-pex 2.5D RC, devices black-boxed),
     'kdb' (lumped C per net with klayout.db on the LVS netlist), or 'auto'."""
     out = _fresh(outdir)
+    t_all = time.perf_counter()
     gds, cdl = Path(gds).resolve(), Path(cdl).resolve()
     sch = parse_subckt(cdl, cell)
     exe = kpex_exe()
@@ -734,60 +738,369 @@ def pex(gds, cdl, cell: str, outdir, engine: str = "auto", timeout: float = 3600
     dst.write_text(f"* EVAS post-layout netlist of {cell} ({eng}); kit devices as X subcircuits\n" + ready)
     ext = parse_subckt(ready, cell)
     nr, nc, ct = _count_rc(ready)
-    return PEXResult(cell, eng, str(dst), ext.ports, nr, nc, ct, check_netlist(sch, ext), wall, str(log))
+    # the second extraction: Magic with the kit's deck, of the same physics as the engine
+    # (kpex: substrate and coupling C; the lumped-C engine: substrate only)
+    gnd = tuple(p for p in ext.ports if p.lower() in ("vss", "gnd", "sub!", "0")) or ("0",)
+    ref = magic_wire_c(gds, cell, out / "magic", coupling=eng.startswith("kpex"), ground=gnd)
+    wire = compare_wire_c(netlist_wire_c(dst.read_text(), cell), ref, "extracted netlist", ground=gnd)
+    write_wire_reference(dst, ref, gnd)
+    return PEXResult(cell, eng, str(dst), ext.ports, nr, nc, ct, check_netlist(sch, ext),
+                     time.perf_counter() - t_all, str(log), wire=wire)
 
 
-# Area / fringe capacitance to substrate per metal (aF/µm², aF/µm), IHP SG13G2
-# process specification order of magnitude; used only by the fallback engine.
-_C_AREA = {"Metal1": (35.0, 40.0), "Metal2": (16.0, 35.0), "Metal3": (10.0, 32.0),
-           "Metal4": (7.5, 30.0), "Metal5": (6.0, 29.0), "GatPoly": (90.0, 45.0)}
+# the bench ngspice simulates must carry the extracted netlist's C on every net to this
+# factor (a copy: only the last digit written, 4 significant, may differ)
+CARRY_BAND = (0.999, 1.001)
+
+
+def bench_node_c(netlist: str, wd) -> dict[str, float]:
+    """C on every node of a rendered deck as ngspice itself expands it (`listing e`, the
+    kit's .spiceinit and models loaded): every C card whose value is a number (a kit
+    device's C names its model and is left out), summed per node, ground '0' left out."""
+    from . import sim
+    wd = Path(wd)
+    if wd.exists():
+        shutil.rmtree(wd)
+    wd.mkdir(parents=True)
+    sim.put_spiceinit(wd)
+    body = re.sub(r"(?ims)^\.control\b.*?^\.endc\b.*?$", "", netlist).rstrip()
+    body = re.sub(r"(?im)^\.end\s*$", "", body).rstrip()
+    (wd / "deck.cir").write_text(body + "\n.control\nlisting e\n.endc\n.end\n")
+    p = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=wd, env=sim.kit_env(),
+                       capture_output=True, text=True, timeout=600)
+    (wd / "ngspice.log").write_text(p.stdout + p.stderr)
+    per: dict[str, float] = {}
+    seen = False
+    for ln in p.stdout.splitlines():
+        m = re.match(r"\s*\d+\s*:\s*(\S.*)$", ln)
+        if not m:
+            continue
+        seen = True
+        t = m.group(1).split()
+        if t[0][0].lower() != "c" or len(t) < 4 or spice_num(t[3]) is None or t[1] == t[2]:
+            continue
+        for n in (t[1], t[2]):
+            if n != "0":
+                per[n.lower()] = per.get(n.lower(), 0.0) + spice_num(t[3])
+    if not seen:
+        raise RuntimeError(f"ngspice listed no expanded deck: {wd / 'ngspice.log'}")
+    return per
+
+
+def simulated_wire_c(bench: str, bench_schematic: str, wd) -> dict[str, float]:
+    """The wire C that the post-layout bench adds on each net, read from what ngspice
+    expands: C per node of the bench with the extracted core less that of the same bench
+    with the schematic core, a node named by its last component ('xdut.xcore.x2' -> x2; a
+    port of the core is the block's node it connects to). Two nodes of one name: error."""
+    a = bench_node_c(bench, Path(wd) / "post")
+    b = bench_node_c(bench_schematic, Path(wd) / "schematic")
+    out: dict[str, float] = {}
+    src: dict[str, str] = {}
+    for node in set(a) | set(b):
+        dc = a.get(node, 0.0) - b.get(node, 0.0)
+        if abs(dc) < 1e-19:
+            continue
+        name = node.rsplit(".", 1)[-1]
+        if name in src:
+            raise ValueError(f"nodes {src[name]} and {node} both end in '{name}'")
+        src[name] = node
+        out[name] = dc
+    return out
+
+
+def check_simulated_wire_c(pex_netlist, cell: str, bench: str, bench_schematic: str, wd) -> list[WireCCheck]:
+    """What the post-layout simulation carries, held twice: against the extracted netlist
+    the bench was built from (a copy: CARRY_BAND) and against the second extraction pex()
+    kept beside it (WIRE_C_BAND)."""
+    ref, gnd = read_wire_reference(pex_netlist)
+    sim_c = simulated_wire_c(bench, bench_schematic, wd)
+    text = Path(pex_netlist).read_text()
+    own = WireC(f"the extracted netlist {Path(pex_netlist).name}", netlist_wire_c(text, cell))
+    ports = parse_subckt(text, cell).ports
+    g = tuple(gnd) + tuple(p for p in ports if p.lower() in ("vss", "gnd", "sub!")) + ("0",)
+    return [compare_wire_c(sim_c, own, "simulated bench", ground=g, band=CARRY_BAND),
+            compare_wire_c(sim_c, ref, "simulated bench", ground=g)]
+
+
+def wire_reference_path(netlist) -> Path:
+    """Where pex() keeps the second extraction's wire C beside the netlist it wrote."""
+    p = Path(netlist)
+    return p.with_name(p.name.replace("_pex.spice", "") + "_wire_c.json")
+
+
+def write_wire_reference(netlist, ref: WireC, ground) -> Path:
+    path = wire_reference_path(netlist)
+    path.write_text(json.dumps(dict(source=ref.source, ground=list(ground), nets=ref.nets,
+                                    unnamed=ref.unnamed, unnamed_c=ref.unnamed_c, problem=ref.problem),
+                               indent=1, sort_keys=True))
+    return path
+
+
+def read_wire_reference(netlist) -> tuple[WireC, tuple[str, ...]]:
+    """The second extraction pex() wrote beside `netlist`; a missing one is a WireC with
+    a problem (the comparison then fails)."""
+    path = wire_reference_path(netlist)
+    if not path.is_file():
+        return WireC("Magic", {}, problem=f"no second extraction beside the netlist ({path.name})"), ("0",)
+    d = json.loads(path.read_text())
+    return (WireC(d["source"], d["nets"], d["unnamed"], d["unnamed_c"], d["problem"]),
+            tuple(d["ground"]))
+
+
+# SG13G2's wire layers: GDS drawing and label layer, and the type class under which the
+# kit's Magic extraction deck gives their capacitance to substrate.
+WIRE_LAYERS = {"GatPoly": ((5, 0), None, "allpoly"), "Metal1": ((8, 0), (8, 25), "allm1"),
+               "Metal2": ((10, 0), (10, 25), "allm2"), "Metal3": ((30, 0), (30, 25), "allm3"),
+               "Metal4": ((50, 0), (50, 25), "allm4"), "Metal5": ((67, 0), (67, 25), "allm5"),
+               "TopMetal1": ((126, 0), (126, 25), "allm6"), "TopMetal2": ((134, 0), (134, 25), "allm7")}
+# the cuts joining WIRE_LAYERS in order: Cont, Via1..Via4, TopVia1, TopVia2
+WIRE_VIAS = ((6, 0), (19, 0), (29, 0), (49, 0), (66, 0), (125, 0), (133, 0))
+ACTIV, POLYRES = (1, 0), (128, 0)
+
+
+def magic_tech() -> Path:
+    return pdk_root() / "ihp-sg13g2" / "libs.tech" / "magic" / "ihp-sg13g2-extract.tech"
+
+
+def kit_wire_c(tech=None, variant: str = "()") -> dict[str, tuple[float, float]]:
+    """{layer: (area aF/um2, perimeter aF/um)} of a wire to substrate, read from the kit's
+    Magic extraction deck (`defaultareacap` / `defaultperimeter` of the nominal variant
+    '()' of ihp-sg13g2-extract.tech); a layer the deck does not give is an error."""
+    tech = Path(tech) if tech else magic_tech()
+    want = {v[2]: k for k, v in WIRE_LAYERS.items()}
+    got: dict = {}
+    on = False
+    for ln in tech.read_text().splitlines():
+        t = ln.split("#", 1)[0].split()
+        if not t:
+            continue
+        if t[0] == "variants":
+            vs = "".join(t[1:]).split(",")
+            on = variant in vs or "*" in vs
+        elif on and t[0] in ("defaultareacap", "defaultperimeter") and len(t) == 4 and t[1] in want:
+            got.setdefault((want[t[1]], t[0]), float(t[3]))
+    out = {}
+    for k, v in WIRE_LAYERS.items():
+        a, p = got.get((k, "defaultareacap")), got.get((k, "defaultperimeter"))
+        if a is None or p is None:
+            raise ValueError(f"{tech}: no defaultareacap/defaultperimeter of {v[2]} in variant {variant}")
+        out[k] = (a, p)
+    return out
 
 
 def _lumped_c(gds: Path, cell: str, extracted: str) -> str:
-    """Fallback: add one grounded C per net (area+fringe to substrate) computed with
-    klayout.db connectivity (GatPoly..Metal5, labels from *.text) to the LVS netlist."""
+    """Fallback: add one grounded C per net of the top cell to the LVS netlist: area and
+    perimeter of its wires (GatPoly off the gates and resistor bodies, Metal1..TopMetal2)
+    times the kit's own coefficients to substrate (kit_wire_c, the kit's Magic deck),
+    connectivity and net names by klayout.db (cuts Cont..TopVia2, labels on the *.text
+    layers). No coupling, no shielding, no wire R: the figure Magic's extraction with
+    coupling off gives (wire_c_reference), which holds it."""
     import klayout.db as kdb
+    coeff = kit_wire_c()
     ly = kdb.Layout()
     ly.read(str(gds))
     top = ly.cell(cell)
     l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(ly, top, []))
-    L = lambda a, b=0: l2n.make_layer(ly.layer(a, b), f"l{a}_{b}")
-    LT = lambda a: l2n.make_text_layer(ly.layer(a, 25), f"t{a}")
-    poly, cont = L(5), L(6)
-    mets = {"Metal1": L(8), "Metal2": L(10), "Metal3": L(30), "Metal4": L(50), "Metal5": L(67)}
-    vias = [L(19), L(29), L(49), L(66)]
-    texts = {"Metal1": LT(8), "Metal2": LT(10), "Metal3": LT(30), "Metal4": LT(50), "Metal5": LT(67)}
-    for x in [poly, cont, *mets.values(), *vias]:
+    layers = {k: l2n.make_layer(ly.layer(*v[0]), k) for k, v in WIRE_LAYERS.items()}
+    # a poly resistor's body is the device, not a wire joining its two ends
+    poly = layers["GatPoly"] - l2n.make_layer(ly.layer(*POLYRES), "PolyRes")
+    l2n.register(poly, "GatPolyWire")
+    layers["GatPoly"] = poly
+    cuts = [l2n.make_layer(ly.layer(*v), f"cut{v[0]}") for v in WIRE_VIAS]
+    order = list(layers)
+    for x in [*layers.values(), *cuts]:
         l2n.connect(x)
-    l2n.connect(poly, cont)
-    l2n.connect(cont, mets["Metal1"])
-    ms = list(mets.values())
-    for i, v in enumerate(vias):
-        l2n.connect(ms[i], v)
-        l2n.connect(v, ms[i + 1])
-    for k, t in texts.items():
-        l2n.connect(mets[k], t)
+    for i, c in enumerate(cuts):
+        l2n.connect(layers[order[i]], c)
+        l2n.connect(c, layers[order[i + 1]])
+    for k, v in WIRE_LAYERS.items():
+        if v[1]:
+            l2n.connect(layers[k], l2n.make_text_layer(ly.layer(*v[1]), f"{k}.text"))
     l2n.extract_netlist()
+    gates = kdb.Region(top.begin_shapes_rec(ly.layer(*ACTIV))).merged()   # poly over Activ: a gate
     caps: dict[str, float] = {}
     circ = l2n.netlist().circuit_by_name(cell)
-    layers = dict(mets, GatPoly=poly)
     for net in circ.each_net():
-        name = net.expanded_name()
         if not net.name:
             continue
         c = 0.0
-        for lname, reg in layers.items():
+        for k, reg in layers.items():
             r = l2n.shapes_of_net(net, reg, True).merged()
-            ca, cf = _C_AREA[lname]
-            c += (r.area() * 1e-6 * ca + r.perimeter() * 1e-3 * cf) * 1e-18
-        caps[name.lower()] = caps.get(name.lower(), 0.0) + c
+            if k == "GatPoly":
+                r = r - gates
+            a, p = coeff[k]
+            c += (r.area() * ly.dbu ** 2 * a + r.perimeter() * ly.dbu * p) * 1e-18
+        caps[net.name.lower()] = caps.get(net.name.lower(), 0.0) + c
     sub = parse_subckt(extracted, cell)
     gnd = next((p for p in sub.ports if p.lower() in ("vss", "gnd", "sub!", "0")), "0")
     lines = extracted.rstrip().splitlines()
-    end = max(i for i, l in enumerate(lines) if l.lower().startswith(".ends"))
+    # before the .ENDS of `cell` itself (the LVS netlist need not end with the top cell)
+    cur, end = None, None
+    for i, l in enumerate(lines):
+        t = l.split()
+        if t and t[0].lower() == ".subckt":
+            cur = t[1].lower()
+        elif t and t[0].lower().startswith(".ends"):
+            if cur == cell.lower():
+                end = i
+            cur = None
     add = [f"Cpar_{n} {n} {gnd} {c:.4e}" for n, c in sorted(caps.items())
            if n != gnd.lower() and n in [p.lower() for p in sub.ports] and c > 0]
     return "\n".join(lines[:end] + add + lines[end:]) + "\n"
+
+
+# ---------------------------------------------------------------------- wire C against Magic
+# A net's wire C that the netlist carries must lie within this band of the second
+# extraction's (Magic, the kit's deck, the same physics: coupling off for the lumped-C
+# engine, on for kpex). Measured at issue 57: the lumped-C engine x0.80 .. x1.03 over the
+# section's 35 nets and x0.80 on the mirror's d; kpex x0.73 (d) and x0.88 (o) on the
+# mirror. Gate nets read lowest: Magic's deck counts the gate poly over the channel as
+# wire C to substrate, which the engines leave to the device model. The band is
+# symmetric in log, a factor of 1.43 either way: a factor of 2 fails.
+WIRE_C_BAND = (0.7, 1.43)
+WIRE_C_FLOOR = 1e-15                  # nets under 1 fF in both are not compared
+
+
+@dataclass
+class WireC:
+    """Wire C per net of one extraction (F), with the nodes the extraction left unnamed."""
+    source: str
+    nets: dict[str, float]
+    unnamed: int = 0
+    unnamed_c: float = 0.0
+    problem: str = ""
+
+
+def magic_wire_c(gds, cell: str, outdir, coupling: bool = False, ground=(), timeout: float = 1800) -> WireC:
+    """The second extraction: Magic with the kit's magicrc and extraction style ngspice()
+    (nominal), `ext2spice cthresh 0`, flat. coupling=False: every net's area and perimeter
+    C to substrate (the physics of the lumped-C engine); True: substrate plus coupling C,
+    each coupling C counted on both of its nets. Nets are named by the layout's labels;
+    nodes Magic names itself (inside a sub-cell, '/' or '#') are counted apart. The
+    substrate is the first of `ground` Magic has a node of (Magic names it after the
+    net its taps join), else the node ext2spice marks **FLOATING (a C to substrate)."""
+    from .views import magicrc
+    out = _fresh(outdir)
+    gds = Path(gds).resolve()
+    tcl = out / "extract.tcl"
+    tcl.write_text("\n".join([
+        f"gds read {gds}", f"load {cell}", "extract style ngspice()",
+        f"extract {'do' if coupling else 'no'} coupling", "extract no resistance",
+        "extract all", "ext2spice cthresh 0", "ext2spice rthresh 0", f"ext2spice -o {cell}_magic.spice",
+        "quit -noprompt", ""]))
+    rc, _ = _run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(tcl)], out,
+                 out / "magic.log", timeout)
+    src = f"Magic {'with' if coupling else 'without'} coupling"
+    spi = out / f"{cell}_magic.spice"
+    if not spi.exists():
+        return WireC(src, {}, problem=f"Magic wrote no netlist (exit {rc}): {out / 'magic.log'}")
+    return magic_nets(spi.read_text(), src, ground, where=str(spi))
+
+
+def magic_nets(text: str, src: str, ground=(), where: str = "") -> WireC:
+    """Wire C per labelled net of Magic's flat ext2spice netlist (magic_wire_c)."""
+    cards, floating = [], set()
+    for ln in text.splitlines():
+        t = ln.split()
+        if t and t[0][0] in "Cc" and len(t) >= 4 and spice_num(t[3]) is not None and t[1] != t[2]:
+            cards.append((t[1], t[2], spice_num(t[3])))
+            if "**FLOATING" in t[4:]:
+                floating.add(t[2])
+    if not cards:
+        return WireC(src, {}, problem=f"Magic's netlist holds no capacitance: {where}")
+    nodes = {n.lower(): n for a, b, _ in cards for n in (a, b)}
+    subs = [nodes[g.lower()] for g in ground if g.lower() in nodes] or sorted(floating)
+    if not subs:
+        return WireC(src, {}, problem=f"no substrate node in Magic's netlist (none of {list(ground)}, "
+                                      f"no **FLOATING C): {where}")
+    sub = subs[0]
+    per: dict[str, float] = {}
+    for a, b, v in cards:
+        for n in (a, b):
+            if n != sub:
+                per[n] = per.get(n, 0.0) + v
+    named = {n.lower(): v for n, v in per.items() if "/" not in n and "#" not in n}
+    other = [v for n, v in per.items() if "/" in n or "#" in n]
+    named.pop(sub.lower(), None)
+    return WireC(src, named, len(other), sum(other))
+
+
+def netlist_wire_c(text: str, cell: str) -> dict[str, float]:
+    """Wire C per net that an extracted netlist's `.SUBCKT cell` carries: every C card that
+    names no model, summed per node (a kpex sub-node 'net.P1.Metal1' counts on its net),
+    a C between two nets on both."""
+    per: dict[str, float] = {}
+    cur = None
+    for ln in _logical(text):
+        t = ln.split()
+        k = t[0].lower()
+        if k == ".subckt":
+            cur = t[1].lower()
+            continue
+        if k.startswith(".ends"):
+            cur = None
+            continue
+        if cur != cell.lower() or k[0] != "c" or len(t) < 4 or spice_num(t[3]) is None:
+            continue
+        a, b = _base(t[1]), _base(t[2])
+        if a != b:
+            for n in (a, b):
+                per[n] = per.get(n, 0.0) + spice_num(t[3])
+    return per
+
+
+@dataclass
+class WireCCheck:
+    what: str                        # what was compared ('extracted netlist', 'simulated bench')
+    ref: WireC
+    carried: dict[str, float]
+    ground: tuple[str, ...]
+    problems: list[str]
+    worst: tuple[str, float] | None = None     # (net, carried / reference) farthest from 1
+    band: tuple[float, float] = WIRE_C_BAND
+
+    @property
+    def ok(self) -> bool:
+        return not self.problems
+
+    def summary(self) -> str:
+        nets = [x for x in self.ref.nets if x not in self.ground]
+        bad = sum(1 for p in self.problems if p.startswith("net "))
+        w = f", worst {self.worst[0]} x{self.worst[1]:.3f}" if self.worst else ""
+        un = (f"; {self.ref.unnamed} unnamed nodes, {self.ref.unnamed_c * 1e15:.1f} fF, not compared"
+              if self.ref.unnamed else "")
+        s = (f"wire C of the {self.what} against {self.ref.source}: {'PASS' if self.ok else 'FAIL'} "
+             f"{len(nets) - bad}/{len(nets)} nets within x{self.band[0]:g}..x{self.band[1]:g}{w} "
+             f"({sum(self.carried.values()) * 1e15:.1f} fF carried, "
+             f"{sum(self.ref.nets[x] for x in nets) * 1e15:.1f} fF in the reference{un})")
+        return s + (f"; {len(self.problems)} problems: {'; '.join(self.problems[:4])}" if self.problems else "")
+
+
+def compare_wire_c(carried: dict[str, float], ref: WireC, what: str, ground=("vss", "0"),
+                   band: tuple[float, float] = WIRE_C_BAND) -> WireCCheck:
+    """Every named net of the reference (the second extraction) against the C the netlist
+    carries on it: within `band` (both under WIRE_C_FLOOR: not compared); a net one side
+    has and the other lacks fails."""
+    g = tuple(x.lower() for x in ground)
+    have = {k.lower(): v for k, v in carried.items() if k.lower() not in g}
+    if ref.problem:
+        return WireCCheck(what, ref, have, g, [ref.problem])
+    probs, worst = [], None
+    for n, r in sorted(ref.nets.items()):
+        if n in g:
+            continue
+        c = have.get(n, 0.0)
+        if r < WIRE_C_FLOOR and c < WIRE_C_FLOOR:
+            continue
+        x = c / r if r > 0 else math.inf
+        if worst is None or abs(math.log(max(x, 1e-30))) > abs(math.log(max(worst[1], 1e-30))):
+            worst = (n, x)
+        if not band[0] <= x <= band[1]:
+            probs.append(f"net {n}: {c * 1e15:.4g} fF carried, {ref.source} {r * 1e15:.4g} fF (x{x:.4g})")
+    for n, c in sorted(have.items()):
+        if n not in ref.nets and c >= WIRE_C_FLOOR:
+            probs.append(f"{n}: {c * 1e15:.4g} fF carried on a node {ref.source} has no net for")
+    return WireCCheck(what, ref, have, g, probs, worst, band)
 
 
 # ---------------------------------------------------------------------- layout check

@@ -40,6 +40,10 @@ def test_post_layout_rows_of_one_extraction_are_kept(tmp_path, monkeypatch):
     ran = []
     monkeypatch.setattr(post, "_pex_rows", lambda *a: ran.append(a) or [
         post.Measurement("biquad", "q_pex", "tt", 0.7071, "", True, "simulated")])
+    # the benches are not rendered here; their wire C gate passes, then fails below
+    from types import SimpleNamespace as NS
+    monkeypatch.setattr(post, "Benches", lambda *a, **k: NS())
+    monkeypatch.setattr(post, "wire_checks", lambda *a, **k: [NS(ok=True, summary=lambda: "ok")])
     first = post.pex_rows(net, ("tt",))
     again = post.pex_rows(net, ("tt",))
     assert len(ran) == 1 and again[0].value == first[0].value == 0.7071 and again[0].note == "simulated"
@@ -49,6 +53,11 @@ def test_post_layout_rows_of_one_extraction_are_kept(tmp_path, monkeypatch):
     assert len(ran) == 3
     kept = sorted((tmp_path / "kept").glob("biquad_post_*.json"))
     assert len(kept) == 3 and json.loads(kept[0].read_text())[0]["parameter"] == "q_pex"
+    # kept rows are not read when the bench no longer carries the extraction's wire C
+    monkeypatch.setattr(post, "wire_checks", lambda *a, **k: [NS(ok=False, summary=lambda: "wire C FAIL")])
+    gone = post.pex_rows(net, ("tt",))
+    assert len(ran) == 3 and not any(m.sim_ok for m in gone) and "wire C FAIL" in gone[0].note
+    monkeypatch.setattr(post, "wire_checks", lambda *a, **k: [NS(ok=True, summary=lambda: "ok")])
     # a failed run is never kept
     monkeypatch.setattr(post, "_pex_rows", lambda *a: ran.append(a) or [
         post.Measurement("biquad", "q_pex", "fast", float("nan"), "", False, "sim failed")])

@@ -121,6 +121,8 @@ def test_post_layout_rows_of_a_crashed_run_have_no_value(monkeypatch, tmp_path):
     monkeypatch.setattr(biquad, "write_all_libs", lambda *a, **k: tuple(
         tmp_path / f for f in ("e.lib", "b.lib", "bias.lib", "top.lib")))
     monkeypatch.setattr(post, "post_layout_lib", lambda *a: tmp_path / "w.lib")
+    # the bench's wire C is held by its own gate (tests/test_wire_c.py): passed here
+    monkeypatch.setattr(post, "wire_checks", lambda *a, **k: [])
     nan_ac = {"frequency": np.logspace(4, 8, 50) + 0j,
               **{v: np.full(50, np.nan + 0j) for v in ("i(vlp)", "i(vbp)", "i(vhp)")}}
     calls = []

@@ -22,7 +22,7 @@ REPO = HERE.parent.parent
 if str(REPO) not in sys.path:
     sys.path.insert(0, str(REPO))
 
-from evas import active, corners as cs, signoff  # noqa: E402
+from evas import active, corners as cs, signoff, sim  # noqa: E402
 from evas.blocks import Measurement, biquad  # noqa: E402
 
 PEX = REPO / "build" / "signoff" / "biquad" / "pex" / "biquad_pex.spice"
@@ -35,14 +35,23 @@ def post_layout_lib(pex_netlist, biquad_lib) -> Path:
     return signoff.post_layout_netlist(pex_netlist, biquad_lib, "biquad", Path(biquad_lib).parent / "biquad_pex.lib")
 
 
-def _fits(corner_list, d, libs, tag, trim=True):
-    """The block's bench with this core (libs: eccii, core, bias, top): the tester's trim
-    (evas.blocks.biquad_bias.tester_trim) at each corner, as on the schematic; trim=False
-    measures the untrimmed state only."""
+def _fits(corner_list, d, net, tag, trim=True):
+    """The block's bench `net` (biquad.top_net of the libs eccii, core, bias, top): the
+    tester's trim (evas.blocks.biquad_bias.tester_trim) at each corner, as on the
+    schematic; trim=False measures the untrimmed state only."""
     from evas.blocks import biquad_bias as bb
-    res = biquad.trim_corners(corner_list, d, biquad.top_net(d, libs), tag,
+    res = biquad.trim_corners(corner_list, d, net, tag,
                               max_meas=bb.MAX_MEAS if trim else 1)
     return {c.name: _as_fits(res[c.name], trim) for c in corner_list}
+
+
+def _post_fits(B, corner_list, net, tag, trim):
+    """(_fits of the post-layout bench `net`, wire_checks of that same bench); the fits are
+    None (not simulated) when a check fails."""
+    checks = wire_checks(B, corner_list[0].name, net=net)
+    if not all(c.ok for c in checks):
+        return None, checks
+    return _fits(corner_list, B.d, net, tag, trim=trim), checks
 
 
 def _as_fits(r, trim: bool) -> dict:
@@ -74,12 +83,17 @@ def pex_rows(pex_netlist=PEX, corner_names=("tt", "slow", "fast"),
     checker's own run), so they are not simulated twice. The rows of an extraction already
     measured from the same sources are read back (_kept), not simulated again."""
     import json
+    B = Benches(pex_netlist, schematic)
     if not Path(pex_netlist).is_file():      # nothing to key the rows by: measured, not kept
-        return _pex_rows(pex_netlist, corner_names, trim, sch, schematic)
+        return _pex_rows(B, corner_names, trim, sch, schematic)
     kept = _kept(pex_netlist, corner_names, trim, schematic)
     if kept.exists():
+        # kept only from a run whose bench passed wire_checks; held again (and printed)
+        bad = [c for c in wire_checks(B, corner_names[0]) if not c.ok]
+        if bad:
+            return _not_post_layout(bad, corner_names)
         return [Measurement(**r) for r in json.loads(kept.read_text())]
-    rows = _pex_rows(pex_netlist, corner_names, trim, sch, schematic)
+    rows = _pex_rows(B, corner_names, trim, sch, schematic)
     if all(m.sim_ok for m in rows):          # a failed run is never kept
         kept.parent.mkdir(parents=True, exist_ok=True)
         kept.write_text(json.dumps([dict(block=m.block, parameter=m.parameter, corner=m.corner,
@@ -88,20 +102,62 @@ def pex_rows(pex_netlist=PEX, corner_names=("tt", "slow", "fast"),
     return rows
 
 
-def _pex_rows(pex_netlist, corner_names, trim, sch, schematic) -> list[Measurement]:
-    d = biquad.design()
+def _not_post_layout(bad, corner_names) -> list[Measurement]:
+    """Every row failed: the bench does not carry the extraction's wire C."""
+    why = "not a post-layout simulation: " + " | ".join(c.summary() for c in bad)
+    return [Measurement("biquad", p, n, math.nan, u, False, why)
+            for n in corner_names for p, u in (("f0_pex", "MHz"), ("f0_pex_untrimmed", "MHz"),
+                                               ("q_pex", ""), ("lp_gain_pex", ""))]
+
+
+class Benches:
+    """The post-layout rows' benches of one extraction: `post` the block with the extracted
+    core (what the rows simulate, and what wire_checks expands), `schematic` the same block
+    with the schematic core; libs in the order eccii, core, bias, top."""
+    def __init__(self, pex_netlist, schematic=True):
+        self.pex_netlist = pex_netlist
+        self.d = biquad.design()
+        self.tag = "biquad_pex" + ("" if schematic else "_alone") + active.build_tag()
+        self.libs = biquad.write_all_libs(self.d, self.tag, fixed=True)
+        wrap = post_layout_lib(pex_netlist, self.libs[1])
+        self.post = biquad.top_net(self.d, (self.libs[0], wrap) + self.libs[2:])
+        self.schematic = biquad.top_net(self.d, self.libs)
+
+
+def wire_checks(benches, corner="tt", schematic=True, quiet=False, net=None):
+    """The wire C that ngspice expands in a post-layout bench (`net`, by default
+    Benches.post; _pex_rows passes the very bench it simulates) against the extracted
+    netlist and against the second extraction (Magic) pex() kept beside it:
+    evas.signoff.check_simulated_wire_c. `benches`: a Benches or the extracted netlist's
+    path."""
+    B = benches if isinstance(benches, Benches) else Benches(benches, schematic)
+    c = cs.get(corner)
+    try:
+        res = signoff.check_simulated_wire_c(B.pex_netlist, "biquad", (net or B.post)(c), B.schematic(c),
+                                             sim.BUILD / "runs" / f"{B.tag}_wire_c")
+    except (RuntimeError, ValueError, OSError) as e:
+        ref = signoff.WireC("the simulated bench", {}, problem=f"{type(e).__name__}: {e}")
+        res = [signoff.compare_wire_c({}, ref, "simulated bench")]
+    if not quiet:
+        for r in res:
+            print("post-layout", r.summary())
+    return res
+
+
+def _pex_rows(B, corner_names, trim, sch, schematic) -> list[Measurement]:
     corner_list = [cs.get(n) for n in corner_names]
-    tag = "biquad_pex" + ("" if schematic else "_alone") + active.build_tag()
-    libs = biquad.write_all_libs(d, tag, fixed=True)
-    wrap = post_layout_lib(pex_netlist, libs[1])
+    d, tag = B.d, B.tag
     if not schematic:          # the layout alone (a planted fault): no schematic beside it
         sch = {n: {"nom": None, "trim": None} for n in corner_names}
     elif sch is not None and all(n in sch for n in corner_names):
         sch = {n: _as_fits(r, trim) for n, r in sch.items()}
     else:
-        sch = _fits(corner_list, d, libs, tag + "_sch", trim=trim)
-    # the extracted core inside the block (bias tree and DACs from the schematic)
-    pex = _fits(corner_list, d, (libs[0], wrap) + libs[2:], tag + "_lay", trim=trim)
+        sch = _fits(corner_list, d, B.schematic, tag + "_sch", trim=trim)
+    # the extracted core inside the block (bias tree and DACs from the schematic): the
+    # bench is held by wire_checks before it is simulated
+    pex, checks = _post_fits(B, corner_list, B.post, tag + "_lay", trim)
+    if pex is None:
+        return _not_post_layout([c for c in checks if not c.ok], corner_names)
     rows = []
     nan = math.nan
     for c in corner_list:
