@@ -387,7 +387,7 @@ def _wire_c(out: Path, block: str = "biquad", names=()) -> list[Check]:
         if refs:
             checks.append(not_judged(n, "; ".join(refs)))
         else:
-            checks.append(Check(n, not all(x.ok for x in res), " | ".join(x.summary() for x in res)))
+            checks.append(Check(n, not all(x.ok for x in res), "; ".join(x.summary() for x in res)))
     return checks
 
 
@@ -534,7 +534,8 @@ def write_md(faults: list[Fault], path: Path = REPORT) -> Path:
             f"crashed: {f.error}" if f.error else "none")
         st = f.status
         must = ", ".join(f.must_fail) + (f"; must pass: {', '.join(f.must_pass)}" if f.must_pass else "")
-        lines.append(f"| {f.name} | {f.planted} | {must} | {didtxt} | "
+        cell = lambda t: t.replace("|", "\\|")      # a '|' in a detail would split the row
+        lines.append(f"| {f.name} | {cell(f.planted)} | {cell(must)} | {cell(didtxt)} | "
                      f"{st if st == 'caught' else f'**{st}**'} |")
     unjudged = [(f.name, c) for f in faults for c in f.checks if not c.judged]
     if unjudged:

@@ -329,8 +329,9 @@ class Sources:
                 head = next((ln for ln in lines if ln.startswith("| fault |")), None)
                 if head is None:
                     raise FiguresError("reports/faults.md: no table of faults")
-                col = [c.strip() for c in head.strip().strip("|").split("|")].index("result")
-                rows = [[c.strip() for c in ln.strip().strip("|").split("|")] for ln in lines
+                cells = lambda ln: [c.strip() for c in re.split(r"(?<!\\)\|", ln.strip().strip("|"))]
+                col = cells(head).index("result")
+                rows = [cells(ln) for ln in lines
                         if ln.startswith("| ") and ln != head and not ln.startswith("|---")]
                 rows = [r for r in rows if len(r) > col]
                 if rest == "planted":

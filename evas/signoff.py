@@ -15,7 +15,10 @@ none trusts a tool's exit code:
                                 extraction with klayout.db on the LVS netlist.
                                 Returns an ngspice-ready netlist, checked against
                                 the schematic (pins, devices, summed W per terminal
-                                nets).
+                                nets) and, net by net, its wire C against a second
+                                extraction of the same drawing by Magic with the
+                                kit's deck (compare_wire_c); check_simulated_wire_c
+                                holds what ngspice expands in a bench built from it.
 * layout_check(gds, cell)       closed guard rings, shields tied to a ring, and
                                 common-centroid matched groups, read from the
                                 geometry (the TEXT markers of evas.layout.kit on
@@ -767,7 +770,7 @@ def bench_node_c(netlist: str, wd) -> dict[str, float]:
     body = re.sub(r"(?im)^\.end\s*$", "", body).rstrip()
     (wd / "deck.cir").write_text(body + "\n.control\nlisting e\n.endc\n.end\n")
     p = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=wd, env=sim.kit_env(),
-                       capture_output=True, text=True, timeout=600)
+                       capture_output=True, text=True)
     (wd / "ngspice.log").write_text(p.stdout + p.stderr)
     per: dict[str, float] = {}
     seen = False

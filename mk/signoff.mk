@@ -45,7 +45,7 @@ lvs: layout ## Kit LVS (deep) of BLOCK against cells/BLOCK/BLOCK.cdl; fails unle
 layout-check: layout ## Guard rings closed, shield present, matched groups common-centroid
 	$(EVAS_PY) -m evas.signoff layout-check $(GDS) --cell $(BLOCK)
 
-pex: layout $(KPEX_STAMP) ## klayout-pex 2.5D RC extraction of BLOCK, checked against the schematic
+pex: layout $(KPEX_STAMP) ## klayout-pex 2.5D RC (or klayout.db lumped C) extraction of BLOCK, checked against the schematic and its wire C per net against Magic's extraction with the kit's deck
 	$(EVAS_PY) -m evas.signoff pex $(GDS) $(CDL) --cell $(BLOCK) --out $(SIGNOFF_DIR)/pex --engine $(PEX_ENGINE)
 
 # SPEC=… on the command line signs off the section sized for that spec instead of BLOCK

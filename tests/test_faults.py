@@ -325,3 +325,18 @@ def test_evas_faults_takes_its_options_first(tmp_path):
     assert p.returncode == 2, p.stdout + p.stderr
     assert p.stderr.strip().splitlines() == [p.stderr.strip()] and "unknown fault 'nokit'" in p.stderr
     assert not rep.exists()
+
+
+def test_a_bar_in_a_checks_detail_keeps_the_matrix_row_whole(tmp_path):
+    """Issue 57: a check's detail that holds '|' (two summaries joined) is escaped in
+    reports/faults.md, and the README's fault counts read the row whole."""
+    from evas import figures
+    f = faults.Fault("x_bar", "a | b", ["PEX wire C"], None,
+                     checks=[faults.Check("PEX wire C", True, "first | second")])
+    g = faults.Fault("y_ok", "c", ["LVS"], None, checks=[faults.Check("LVS", True, "d")])
+    (tmp_path / "reports").mkdir()
+    faults.write_md([f, g], tmp_path / "reports" / "faults.md")
+    src = figures.Sources(tmp_path)
+    assert src.value("faults:planted")[0] == 2 and src.value("faults:caught")[0] == 2
+    row = next(ln for ln in (tmp_path / "reports" / "faults.md").read_text().splitlines() if ln.startswith("| x_bar"))
+    assert "first \\| second" in row and row.endswith("| caught |")

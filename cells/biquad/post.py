@@ -14,6 +14,7 @@ from __future__ import annotations
 import argparse
 import csv
 import math
+import subprocess
 import sys
 from pathlib import Path
 
@@ -104,7 +105,7 @@ def pex_rows(pex_netlist=PEX, corner_names=("tt", "slow", "fast"),
 
 def _not_post_layout(bad, corner_names) -> list[Measurement]:
     """Every row failed: the bench does not carry the extraction's wire C."""
-    why = "not a post-layout simulation: " + " | ".join(c.summary() for c in bad)
+    why = "not a post-layout simulation: " + "; ".join(c.summary() for c in bad)
     return [Measurement("biquad", p, n, math.nan, u, False, why)
             for n in corner_names for p, u in (("f0_pex", "MHz"), ("f0_pex_untrimmed", "MHz"),
                                                ("q_pex", ""), ("lp_gain_pex", ""))]
@@ -135,7 +136,7 @@ def wire_checks(benches, corner="tt", schematic=True, quiet=False, net=None):
     try:
         res = signoff.check_simulated_wire_c(B.pex_netlist, "biquad", (net or B.post)(c), B.schematic(c),
                                              sim.BUILD / "runs" / f"{B.tag}_wire_c")
-    except (RuntimeError, ValueError, OSError) as e:
+    except (RuntimeError, ValueError, OSError, subprocess.SubprocessError) as e:
         ref = signoff.WireC("the simulated bench", {}, problem=f"{type(e).__name__}: {e}")
         res = [signoff.compare_wire_c({}, ref, "simulated bench")]
     if not quiet:

@@ -275,7 +275,7 @@ its own table, datasheet and plots in `reports/<name>/`:
 
 | spec | what | result |
 |---|---|---|
-| `specs/examples/lp_500k.yaml` | biquad, 500 kHz Q 0.707, LP only, 0.354-0.707 MHz | sized in CI (`--held-by-gaps`): **failed**, 114 pass, 12 fail<!--fig lp_500k/count:pass lp_500k/count:fail-->, every one a figure of EVAS's circuit in `specs/gaps.yaml` (f0 0.511 MHz<!--fig lp_500k/biquad.f0@tt--> at tt and fast against 0.49 .. 0.51, f0_pex at fast, w0_equal_rc at fast, area 0.902 mm2<!--fig lp_500k/biquad.area@tt--> against 0.5, mc_yield 7.5 %<!--fig lp_500k/biquad.mc_yield@mc-->, mc_dac_dnl, dr_lp 43.6 dB<!--fig lp_500k/biquad.dr_lp@tt--> at tt, lp_rejection_10f0 at tt and slow) |
+| `specs/examples/lp_500k.yaml` | biquad, 500 kHz Q 0.707, LP only, 0.354-0.707 MHz | sized in CI (`--held-by-gaps`): **failed**, 115 pass, 11 fail<!--fig lp_500k/count:pass lp_500k/count:fail-->, every one a figure of EVAS's circuit in `specs/gaps.yaml` (f0 0.511 MHz<!--fig lp_500k/biquad.f0@tt--> at tt and fast against 0.49 .. 0.51, w0_equal_rc at fast, area 0.902 mm2<!--fig lp_500k/biquad.area@tt--> against 0.5, mc_yield 7.5 %<!--fig lp_500k/biquad.mc_yield@mc-->, mc_dac_dnl, dr_lp 43.6 dB<!--fig lp_500k/biquad.dr_lp@tt--> at tt, lp_rejection_10f0 at tt and slow) |
 | `specs/examples/video_half.yaml` | cascade, eq. (8) an octave lower (fP1 1.73 MHz, fZ1 2.415 MHz) | sized in CI: 31 pass, 0 fail<!--fig video_half/count:pass video_half/count:fail--> |
 | `specs/examples/bw4_1mhz.yaml` | cascade, 4th-order Butterworth at 1 MHz as LP + LP | not in CI, sized at 7a7d113: 25 pass, 0 fail<!--fig bw4_1mhz/count:pass bw4_1mhz/count:fail--> |
 | `specs/examples/bp4_stagger.yaml` | cascade, staggered band-pass BP + BP (0.9/1.1 MHz, Q 3) | not in CI, sized at 7a7d113: 22 pass, 0 fail<!--fig bp4_stagger/count:pass bp4_stagger/count:fail--> |
@@ -449,7 +449,7 @@ instances failed so, and mc_sfdr read "sim failed" where it reads 60.9 dB with t
 | `video4` | in CI, every row paired but `thd` | second measurements (`reports/video4/pairs.csv`: 28<!--fig pairs:video4:agree--> of 28<!--fig pairs:video4:rows--> agree; a plain deck of its own at the table's trims, 200 points a decade, the row's fits on it, a DC sweep for the gain, a complex quadratic at the notch, the supply from a transient, the yield recounted and its nearest instance drawn again); `thd` has none that agrees and the cascade holds a 64-74 MHz tone at tt and fast (bfbd276; "What does not hold", `specs/gaps.yaml`); both sections are the biquad's compensated section, trims kb0/kb1/ka0 per section, a passive inter-section lag (RM 15 k rppd, CM 1.33 pF cmim, pole at 8 MHz) cancels the conveyors' high-frequency rise; every row passes (`reports/spec_table.csv`): response_dev 0.16 / 0.25 / 0.14 dB<!--fig video4.response_dev@tt video4.response_dev@slow video4.response_dev@fast-->, MC yield 100 %<!--fig video4.mc_yield@mc-->; H = 0.513 recomputed (printed 2) (`cells/video4/README.md`) |
 | `sh` | in CI, every row paired | second measurements of all rows agree (23<!--fig pairs:sh:agree--> of 23<!--fig pairs:sh:rows--> in `reports/sh/pairs.csv`: a clocked deck of its own with the held value averaged over the hold phase and a sine fit for the SFDR, the worst and best Monte Carlo seeds drawn again, an AC impedance in a static track state for Ron, ngspice's own noise total and `meas` for the device stress, a staircase for pedestal and droop); bottom-plate sampling, inverter clock chain (no NAND latch), every device on an internal supply vddi (rppd + diode clamp); the hold capacitor is drawn for the noise row at the worst corner (1.210 pF at c65e92d), which holds the brief's 64 uV at every corner (58.9 / 61.8 / 54.4 uV<!--fig sh.noise@tt sh.noise@slow sh.noise@fast-->); SFDR 69.1 / 65.8 / 71.1 dB<!--fig sh.sfdr@tt sh.sfdr@slow sh.sfdr@fast-->, MC worst 66.8 dB<!--fig sh.mc_sfdr@mc-->, pedestal 0.091 / 0.105 / 0.165 mV<!--fig sh.pedestal@tt sh.pedestal@slow sh.pedestal@fast-->; `vgs_max` is the raw worst \|Vgs\|/\|Vgd\|/\|Vds\|: 1.200 / 1.110 / 1.320 V<!--fig sh.vgs_max@tt sh.vgs_max@slow sh.vgs_max@fast--> at tt/slow/fast, the fast figure being the external clock across the first inverter's gate (next 1.317 V, XID1N gd, and inside the bootstrap 1.302 V, XMP3 gd, at 74fa662): it meets 1.32 V by equality, a risk (`cells/sh/README.md`) |
 | views | done | Verilog-A (OpenVAF), xschem of every block (`make views`), LEF (Magic), datasheets (`make datasheet`) |
-| faults | `make faults` | each fault a patch, `tests/faults/<name>.patch`, whose first lines say it is a deliberate test bug, applied to a copy of the product (which carries no fault switch) and checked by the copy's own EVAS: n = 1 (eccii; biquad planted in biquad_top and read through the tester's trim: the raw `lp_gain_untrimmed` 0.498<!--fig faults:n1_biquad:biquad.lp_gain_untrimmed@tt--> fails, the trim hides it in `lp_gain` 1.000 but runs the HP-gain code to its rail, 511<!--fig faults:n1_biquad:biquad.ka2_code@tt-->), no bootstrap (sh), open R5 (LVS, and `q_pex` 16.2<!--fig faults:open_r5:biquad.q_pex@tt--> through the tester's trim on the extracted core inside the block), poly spacing, narrow mirror unit, shorted nets, the post-layout bench's wire C lost (1000 times smaller in the extracted netlist, halved in the bench, the schematic core in the bench: each must fail the wire-C gates, issue 57); and the damages LVS alone must catch on the section, whose committed netlist `cells/biquad/biquad.cdl` no draw rewrites: one device's W one 5 nm grid step wider and narrower, an L one step longer, ports y and x of `eccii_p` swapped in its subcircuit line (each fails the kit's LVS; the views' port check passes the W and L), and the section's own port order changed (zlp/zbp), which the kit's LVS passes (pins matched by name) and the ports check (`python -m evas.views ports`: netlist against symbol and Verilog-A views in order, and against the LEF, which carries no port order, as a set) fails: 15<!--fig faults:caught--> of 15<!--fig faults:planted--> caught; matrix in `reports/faults.md` |
+| faults | `make faults` | each fault a patch, `tests/faults/<name>.patch`, whose first lines say it is a deliberate test bug, applied to a copy of the product (which carries no fault switch) and checked by the copy's own EVAS: n = 1 (eccii; biquad planted in biquad_top and read through the tester's trim: the raw `lp_gain_untrimmed` 0.498<!--fig faults:n1_biquad:biquad.lp_gain_untrimmed@tt--> fails, the trim hides it in `lp_gain` 1.000 but runs the HP-gain code to its rail, 511<!--fig faults:n1_biquad:biquad.ka2_code@tt-->), no bootstrap (sh), open R5 (LVS, and `q_pex` 15.9<!--fig faults:open_r5:biquad.q_pex@tt--> through the tester's trim on the extracted core inside the block), poly spacing, narrow mirror unit, shorted nets, the post-layout bench's wire C lost (1000 times smaller in the extracted netlist, halved in the bench, the schematic core in the bench: each must fail the wire-C gates, issue 57); and the damages LVS alone must catch on the section, whose committed netlist `cells/biquad/biquad.cdl` no draw rewrites: one device's W one 5 nm grid step wider and narrower, an L one step longer, ports y and x of `eccii_p` swapped in its subcircuit line (each fails the kit's LVS; the views' port check passes the W and L), and the section's own port order changed (zlp/zbp), which the kit's LVS passes (pins matched by name) and the ports check (`python -m evas.views ports`: netlist against symbol and Verilog-A views in order, and against the LEF, which carries no port order, as a set) fails: 15<!--fig faults:caught--> of 15<!--fig faults:planted--> caught; matrix in `reports/faults.md` |
 
 `make test` (CI) runs, in this order: `range case` (`evas validate --case` on the case
 c-range, issue 43), the checker on `mirror` and `biquad` (tt/slow/fast with the 40-run

@@ -15,8 +15,8 @@ run did write. Run the command to write them again for the code you have.
 | file | command | commit |
 |---|---|---|
 | `reports/biquad_1mhz/biquad.spice` | `evas size specs/biquad_1mhz.yaml --no-refine` | 7a7d113 |
-| `reports/biquad_1mhz/sizing.md` | `evas size specs/biquad_1mhz.yaml --no-refine` | 118c9aa |
-| `reports/biquad_1mhz/sizing.yaml` | `evas size specs/biquad_1mhz.yaml --no-refine` | 118c9aa |
+| `reports/biquad_1mhz/sizing.md` | `evas size specs/biquad_1mhz.yaml --no-refine` | a866ad8 |
+| `reports/biquad_1mhz/sizing.yaml` | `evas size specs/biquad_1mhz.yaml --no-refine` | a866ad8 |
 | `reports/bw4_1mhz/cascade.spice` | `evas size specs/examples/bw4_1mhz.yaml --no-refine` | 7a7d113 |
 | `reports/bw4_1mhz/datasheet.md` | `evas size specs/examples/bw4_1mhz.yaml --no-refine` | 7a7d113 |
 | `reports/bw4_1mhz/response.png` | `evas size specs/examples/bw4_1mhz.yaml --no-refine` | 7a7d113 |

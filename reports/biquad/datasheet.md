@@ -43,8 +43,8 @@ min/typ/max over the measured corners (typ = tt); the brief's figure and the lim
 | thd | % | 0.3809 | 0.4568 | 0.5845 | tt, slow, fast | <= 2 % | THD stays below 2% | pass | THD of the LP output current, 100 kHz sine at the hand-analysis largest input (transient) | 0.456872 (agrees, tol 0.02): ngspice fourier of v(llp,vcm) (the LP load's voltage), last period of a transient of its own (3.5 Q/f0 settling, step T/250), 2048-point grid, harmonics 2..9; pairs_top.cir.j2 |
 | supply_current | uA | 1640 | 1673 | 1705 | tt, slow, fast | <= 2000 uA | each conveyor draws at most 250 uA | pass | supply current of the whole block (core, bias tree, DACs) from vdd (op) | 1672.83 (agrees, tol 4): mean -i(vdd) over 2 whole periods of the notch-tone transient (trapezoid) |
 | area | mm2 | 0.8447 | 0.8447 | 0.8447 | tt | <= 0.25 mm2 | the section fits in 0.25 mm2 | **fail** | bounding box of the drawn block biquad_top (cells/biquad/layout.py), every cell of the block a user gets inside it (a cell not drawn stands as not_built in specs/gaps.yaml) | 0.844697 (agrees, tol 0.0025): own GDSII reader (records, SREF/AREF transforms, paths widened), bounding box of every shape under biquad_top in biquad_top.gds |
-| f0_pex | MHz | 1.028 | 1.031 | 1.037 | tt, slow, fast | 0.98 .. 1.02 MHz | still in spec after parasitic extraction (f0 is 1 MHz) | **fail** | f0 fitted on the extracted core inside the block | none yet (specs/gaps.yaml) |
-| q_pex |  | 0.7294 | 0.7432 | 0.7654 | tt, slow, fast | 0.636 .. 0.778 | still in spec after parasitic extraction (Q = 0.707) | pass | Q fitted on the extracted netlist | none yet (specs/gaps.yaml) |
+| f0_pex | MHz | 1.028 | 1.03 | 1.037 | tt, slow, fast | 0.98 .. 1.02 MHz | still in spec after parasitic extraction (f0 is 1 MHz) | **fail** | f0 fitted on the extracted core inside the block | none yet (specs/gaps.yaml) |
+| q_pex |  | 0.7291 | 0.7429 | 0.7647 | tt, slow, fast | 0.636 .. 0.778 | still in spec after parasitic extraction (Q = 0.707) | pass | Q fitted on the extracted netlist | none yet (specs/gaps.yaml) |
 | lp_gain_pex |  | 0.9977 | 0.9977 | 1.001 | tt, slow, fast | 0.9 .. 1.1 | still in spec after parasitic extraction (LP gain 1) | pass | LP gain fitted on the extracted netlist | none yet (specs/gaps.yaml) |
 | mc_yield | % | 0 | – | 0 | mc | >= 90 % | Monte Carlo yield at the 1.08 V floor | **fail** | share of 40 fixed-seed mismatch runs at 1.08 V (bias tree and DACs included) with f0, q, lp/bp/hp gains and the f0 trim gain in their limits | 0 (agrees, tol 1.8): recount of the kept per-instance figures (f0/q/lp_gain/bp_gain/hp_gain/kb0_trim/ktr_code/kb0_code/kb1_code/ka0_code/ka1_code/ka2_code) against the limits read here; the verdict nearest a limit, seed 12360 (f0, margin -0.335 of the window), drawn again by its seed at its codes, the row's fit on a 200/decade AC of its own: f0 1.0334 kept, 1.0341 again, same verdict |
 | f0_untrimmed | MHz | 0.7696 | 0.9768 | 1.261 | tt, slow, fast | 0.75 .. 1.33 MHz | - | pass | f0 fitted with every code at k = 1 (the tester's first measurement) | 0.977157 (agrees, tol 0.00488): the table's fit on the plain deck's own sweep at the reported codes (every code 160) |

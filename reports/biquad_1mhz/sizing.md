@@ -13,9 +13,9 @@
 - w0_equal_rc @fast: 5.30358 (limit <= 5 %) -- R=13870.0 C=9.549p t=0.8250 [in specs/gaps.yaml: a figure of EVAS's circuit not yet met for any spec]
 - q_kb0_eq7 @slow: 7.22169 (limit <= 5 %) [in specs/gaps.yaml: a figure of EVAS's circuit not yet met for any spec]
 - area @tt: 0.844697 (limit <= 0.25 mm2) -- block bounding box (core 0.2559 mm2 + bias tree + 7 DACs; the vcm buffer is not drawn yet: a lower bound), cells/biquad/layout.py [in specs/gaps.yaml: a figure of EVAS's circuit not yet met for any spec]
-- f0_pex @tt: 1.03074 (limit 0.98 .. 1.02 MHz) -- schematic 1.039, shift -0.83 %; codes ktr=174 ka2=145 kb1=150 ka1=152 kb0=160 ka0=162 after 3 measurements [in specs/gaps.yaml: a figure of EVAS's circuit not yet met for any spec]
-- f0_pex @slow: 1.02825 (limit 0.98 .. 1.02 MHz) -- schematic 1.029, shift -0.09 %; codes ktr=222 ka2=146 kb1=145 ka1=153 kb0=160 ka0=167 after 4 measurements [in specs/gaps.yaml: a figure of EVAS's circuit not yet met for any spec]
-- f0_pex @fast: 1.03676 (limit 0.98 .. 1.02 MHz) -- schematic 1.044, shift -0.69 %; codes ktr=134 ka2=142 kb1=152 ka1=149 kb0=160 ka0=158 after 3 measurements [in specs/gaps.yaml: a figure of EVAS's circuit not yet met for any spec]
+- f0_pex @tt: 1.03021 (limit 0.98 .. 1.02 MHz) -- schematic 1.039, shift -0.88 %; codes ktr=175 ka2=145 kb1=150 ka1=152 kb0=160 ka0=162 after 3 measurements [in specs/gaps.yaml: a figure of EVAS's circuit not yet met for any spec]
+- f0_pex @slow: 1.02779 (limit 0.98 .. 1.02 MHz) -- schematic 1.029, shift -0.13 %; codes ktr=223 ka2=146 kb1=145 ka1=153 kb0=160 ka0=167 after 4 measurements [in specs/gaps.yaml: a figure of EVAS's circuit not yet met for any spec]
+- f0_pex @fast: 1.03739 (limit 0.98 .. 1.02 MHz) -- schematic 1.044, shift -0.63 %; codes ktr=135 ka2=142 kb1=152 ka1=149 kb0=160 ka0=158 after 4 measurements [in specs/gaps.yaml: a figure of EVAS's circuit not yet met for any spec]
 - mc_yield @mc: 0 (limit >= 90 %) -- 0/40 runs in spec after each run's own trim, 95 % CI 0-9 % [in specs/gaps.yaml: a figure of EVAS's circuit not yet met for any spec]
 - mc_dac_dnl @mc: 3.40698 (limit <= 0.5 LSB) -- worst of 40 mismatch instances at 1.08 V, every code from the bit currents [in specs/gaps.yaml: a figure of EVAS's circuit not yet met for any spec]
 - dr_lp @tt: 41.5787 (limit >= 60 dB) -- 10.0 uA peak input (LP gain 1.002) over 59.1 nA rms output noise, 1 kHz..10 MHz (393 pA/rtHz at 1 kHz, 48.3 at f0/10; load 997 Ohm) [in specs/gaps.yaml: a figure of EVAS's circuit not yet met for any spec]
@@ -68,7 +68,7 @@
 
 ## Acceptance (full spec table of the sized block)
 
-- candidate 1 (first cut): 121 pass, 26 fail (26 of them in specs/gaps.yaml): f0@tt 1.0394 vs 0.98 .. 1.02 MHz, f0@slow 1.02913 vs 0.98 .. 1.02 MHz, f0@fast 1.04399 vs 0.98 .. 1.02 MHz, q_tune_min@slow 0.782678 vs 0.636 .. 0.778, w0_equal_rc@fast 5.30358 vs <= 5 %, q_kb0_eq7@slow 7.22169 vs <= 5 %, area@tt 0.844697 vs <= 0.25 mm2, f0_pex@tt 1.03074 vs 0.98 .. 1.02 MHz, f0_pex@slow 1.02825 vs 0.98 .. 1.02 MHz, f0_pex@fast 1.03676 vs 0.98 .. 1.02 MHz, mc_yield@mc 0 vs >= 90 %, mc_dac_dnl@mc 3.40698 vs <= 0.5 LSB, dr_lp@tt 41.5787 vs >= 60 dB, dr_lp@slow 41.8705 vs >= 60 dB, dr_lp@fast 41.4195 vs >= 60 dB, vcm_coeff_shift@tt 2.45609 vs <= 1 %, vcm_coeff_shift@slow 5.11237 vs <= 1 %, vcm_coeff_shift@fast 1.15292 vs <= 1 %, response_dev@tt 2.6585 vs <= 2 dB, response_dev@slow 3.80781 vs <= 2 dB, hf_peak@tt 11.2339 vs <= 1 dB, hf_peak@slow 10.7273 vs <= 1 dB, hf_peak@fast 14.4141 vs <= 1 dB, lp_rejection_10f0@tt 24.2086 vs >= 34 dB, lp_rejection_10f0@slow 20.3089 vs >= 34 dB, lp_rejection_10f0@fast 28.4449 vs >= 34 dB
+- candidate 1 (first cut): 121 pass, 26 fail (26 of them in specs/gaps.yaml): f0@tt 1.0394 vs 0.98 .. 1.02 MHz, f0@slow 1.02913 vs 0.98 .. 1.02 MHz, f0@fast 1.04399 vs 0.98 .. 1.02 MHz, q_tune_min@slow 0.782678 vs 0.636 .. 0.778, w0_equal_rc@fast 5.30358 vs <= 5 %, q_kb0_eq7@slow 7.22169 vs <= 5 %, area@tt 0.844697 vs <= 0.25 mm2, f0_pex@tt 1.03021 vs 0.98 .. 1.02 MHz, f0_pex@slow 1.02779 vs 0.98 .. 1.02 MHz, f0_pex@fast 1.03739 vs 0.98 .. 1.02 MHz, mc_yield@mc 0 vs >= 90 %, mc_dac_dnl@mc 3.40698 vs <= 0.5 LSB, dr_lp@tt 41.5787 vs >= 60 dB, dr_lp@slow 41.8705 vs >= 60 dB, dr_lp@fast 41.4195 vs >= 60 dB, vcm_coeff_shift@tt 2.45609 vs <= 1 %, vcm_coeff_shift@slow 5.11237 vs <= 1 %, vcm_coeff_shift@fast 1.15292 vs <= 1 %, response_dev@tt 2.6585 vs <= 2 dB, response_dev@slow 3.80781 vs <= 2 dB, hf_peak@tt 11.2339 vs <= 1 dB, hf_peak@slow 10.7273 vs <= 1 dB, hf_peak@fast 14.4141 vs <= 1 dB, lp_rejection_10f0@tt 24.2086 vs >= 34 dB, lp_rejection_10f0@slow 20.3089 vs >= 34 dB, lp_rejection_10f0@fast 28.4449 vs >= 34 dB
 
 ## ECCII device sizes (each conveyor)
 

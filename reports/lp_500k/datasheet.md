@@ -40,8 +40,8 @@ min/typ/max over the measured corners (typ = tt); the brief's figure and the lim
 | thd | % | 0.3842 | 0.4611 | 0.5989 | tt, slow, fast | <= 2 % | THD stays below 2% | pass | THD of the LP output current, 100 kHz sine at the hand-analysis largest input (transient) | none yet (specs/gaps.yaml) |
 | supply_current | uA | 1269 | 1289 | 1311 | tt, slow, fast | <= 2000 uA | each conveyor draws at most 250 uA (spec) | pass | supply current of the whole block (core, bias tree, DACs) from vdd (op) | none yet (specs/gaps.yaml) |
 | area | mm2 | 0.9022 | 0.9022 | 0.9022 | tt | <= 0.5 mm2 | the section fits in 0.5 mm2 (spec) | **fail** | bounding box of the drawn block biquad_top (cells/biquad/layout.py), every cell of the block a user gets inside it (a cell not drawn stands as not_built in specs/gaps.yaml) | none yet (specs/gaps.yaml) |
-| f0_pex | MHz | 0.5075 | 0.5075 | 0.5112 | tt, slow, fast | 0.49 .. 0.51 MHz | still in spec after parasitic extraction (f0 is 0.5 MHz) (spec) | **fail** | f0 fitted on the extracted core inside the block | none yet (specs/gaps.yaml) |
-| q_pex |  | 0.6891 | 0.6904 | 0.6904 | tt, slow, fast | 0.636 .. 0.778 | still in spec after parasitic extraction (Q = 0.707) (spec) | pass | Q fitted on the extracted netlist | none yet (specs/gaps.yaml) |
+| f0_pex | MHz | 0.5073 | 0.5073 | 0.5081 | tt, slow, fast | 0.49 .. 0.51 MHz | still in spec after parasitic extraction (f0 is 0.5 MHz) (spec) | pass | f0 fitted on the extracted core inside the block | none yet (specs/gaps.yaml) |
+| q_pex |  | 0.689 | 0.6904 | 0.6904 | tt, slow, fast | 0.636 .. 0.778 | still in spec after parasitic extraction (Q = 0.707) (spec) | pass | Q fitted on the extracted netlist | none yet (specs/gaps.yaml) |
 | lp_gain_pex |  | 0.9973 | 0.9973 | 1.001 | tt, slow, fast | 0.9 .. 1.1 | still in spec after parasitic extraction (LP gain 1) (spec) | pass | LP gain fitted on the extracted netlist | none yet (specs/gaps.yaml) |
 | mc_yield | % | 7.5 | – | 7.5 | mc | >= 90 % | Monte Carlo yield at the 1.08 V floor | **fail** | share of 40 fixed-seed mismatch runs at 1.08 V (bias tree and DACs included) with f0, q, lp/bp/hp gains and the f0 trim gain in their limits | none yet (specs/gaps.yaml) |
 | f0_untrimmed | MHz | 0.3877 | 0.4903 | 0.6313 | tt, slow, fast | 0.375 .. 0.665 MHz | - (spec) | pass | f0 fitted with every code at k = 1 (the tester's first measurement) | none yet (specs/gaps.yaml) |

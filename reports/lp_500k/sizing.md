@@ -2,7 +2,7 @@
 
 - stage: first cut (refinement not run: --no-refine)
 - status: **failed**
-- spec table: 114 pass, 12 fail (12 of them in specs/gaps.yaml)
+- spec table: 115 pass, 11 fail (11 of them in specs/gaps.yaml)
 
 ## Failing rows
 
@@ -10,7 +10,6 @@
 - f0 @fast: 0.51073 (limit 0.49 .. 0.51 MHz) -- codes ktr=129 kb1=163 kb0=160 ka0=157 after 3 measurements [in specs/gaps.yaml: a figure of EVAS's circuit not yet met for any spec]
 - w0_equal_rc @fast: 5.42491 (limit <= 5 %) -- R=13870.0 C=19.097p t=0.8063 [in specs/gaps.yaml: a figure of EVAS's circuit not yet met for any spec]
 - area @tt: 0.902202 (limit <= 0.5 mm2) -- block bounding box (core 0.4634 mm2 + bias tree + 7 DACs; the vcm buffer is not drawn yet: a lower bound), cells/biquad/layout.py [in specs/gaps.yaml: a figure of EVAS's circuit not yet met for any spec]
-- f0_pex @fast: 0.511191 (limit 0.49 .. 0.51 MHz) -- schematic 0.5107, shift +0.09 %; codes ktr=131 kb1=162 kb0=160 ka0=158 after 3 measurements [in specs/gaps.yaml: a figure of EVAS's circuit not yet met for any spec]
 - mc_yield @mc: 7.5 (limit >= 90 %) -- 3/40 runs in spec after each run's own trim, 95 % CI 3-20 % [in specs/gaps.yaml: a figure of EVAS's circuit not yet met for any spec]
 - mc_dac_dnl @mc: 2.27186 (limit <= 0.5 LSB) -- worst of 40 mismatch instances at 1.08 V, every code from the bit currents [in specs/gaps.yaml: a figure of EVAS's circuit not yet met for any spec]
 - dr_lp @tt: 43.6285 (limit >= 60 dB) -- 10.0 uA peak input (LP gain 1.002) over 46.7 nA rms output noise, 1 kHz..5 MHz (407 pA/rtHz at 1 kHz, 64.5 at f0/10; load 997 Ohm) [in specs/gaps.yaml: a figure of EVAS's circuit not yet met for any spec]
@@ -51,7 +50,7 @@
 
 ## Acceptance (full spec table of the sized block)
 
-- candidate 1 (first cut): 114 pass, 12 fail (12 of them in specs/gaps.yaml): f0@tt 0.511171 vs 0.49 .. 0.51 MHz, f0@fast 0.51073 vs 0.49 .. 0.51 MHz, w0_equal_rc@fast 5.42491 vs <= 5 %, area@tt 0.902202 vs <= 0.5 mm2, f0_pex@fast 0.511191 vs 0.49 .. 0.51 MHz, mc_yield@mc 7.5 vs >= 90 %, mc_dac_dnl@mc 2.27186 vs <= 0.5 LSB, dr_lp@tt 43.6285 vs >= 60 dB, dr_lp@slow 44.0218 vs >= 60 dB, dr_lp@fast 43.3583 vs >= 60 dB, lp_rejection_10f0@tt 33.5235 vs >= 34 dB, lp_rejection_10f0@slow 29.9731 vs >= 34 dB
+- candidate 1 (first cut): 115 pass, 11 fail (11 of them in specs/gaps.yaml): f0@tt 0.511171 vs 0.49 .. 0.51 MHz, f0@fast 0.51073 vs 0.49 .. 0.51 MHz, w0_equal_rc@fast 5.42491 vs <= 5 %, area@tt 0.902202 vs <= 0.5 mm2, mc_yield@mc 7.5 vs >= 90 %, mc_dac_dnl@mc 2.27186 vs <= 0.5 LSB, dr_lp@tt 43.6285 vs >= 60 dB, dr_lp@slow 44.0218 vs >= 60 dB, dr_lp@fast 43.3583 vs >= 60 dB, lp_rejection_10f0@tt 33.5235 vs >= 34 dB, lp_rejection_10f0@slow 29.9731 vs >= 34 dB
 
 ## ECCII device sizes (each conveyor)
 
