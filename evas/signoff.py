@@ -743,7 +743,7 @@ def pex(gds, cdl, cell: str, outdir, engine: str = "auto", timeout: float = 3600
     nr, nc, ct = _count_rc(ready)
     # the second extraction: Magic with the kit's deck, of the same physics as the engine
     # (kpex: substrate and coupling C; the lumped-C engine: substrate only)
-    gnd = tuple(p for p in ext.ports if p.lower() in ("vss", "gnd", "sub!", "0")) or ("0",)
+    gnd = ground_ports(ext.ports) or ("0",)
     ref = magic_wire_c(gds, cell, out / "magic", coupling=eng.startswith("kpex"), ground=gnd)
     wire = compare_wire_c(netlist_wire_c(dst.read_text(), cell), ref, "extracted netlist", ground=gnd)
     write_wire_reference(dst, ref, gnd)
@@ -820,9 +820,17 @@ def check_simulated_wire_c(pex_netlist, cell: str, bench: str, bench_schematic: 
     text = Path(pex_netlist).read_text()
     own = WireC(f"the extracted netlist {Path(pex_netlist).name}", netlist_wire_c(text, cell))
     ports = parse_subckt(text, cell).ports
-    g = tuple(gnd) + tuple(p for p in ports if p.lower() in ("vss", "gnd", "sub!")) + ("0",)
+    g = tuple(gnd) + ground_ports(ports) + ("0",)
     return [compare_wire_c(sim_c, own, "simulated bench", ground=g, band=CARRY_BAND),
             compare_wire_c(sim_c, ref, "simulated bench", ground=g)]
+
+
+GROUND_NAMES = ("vss", "gnd", "sub!", "0")
+
+
+def ground_ports(ports) -> tuple[str, ...]:
+    """The ports of an extracted netlist that are its ground (the far end of every Cpar)."""
+    return tuple(p for p in ports if p.lower() in GROUND_NAMES)
 
 
 def wire_reference_path(netlist) -> Path:
@@ -935,7 +943,7 @@ def _lumped_c(gds: Path, cell: str, extracted: str) -> str:
             c += (r.area() * ly.dbu ** 2 * a + r.perimeter() * ly.dbu * p) * 1e-18
         caps[net.name.lower()] = caps.get(net.name.lower(), 0.0) + c
     sub = parse_subckt(extracted, cell)
-    gnd = next((p for p in sub.ports if p.lower() in ("vss", "gnd", "sub!", "0")), "0")
+    gnd = (ground_ports(sub.ports) or ("0",))[0]
     lines = extracted.rstrip().splitlines()
     # before the .ENDS of `cell` itself (the LVS netlist need not end with the top cell)
     cur, end = None, None
@@ -1728,40 +1736,6 @@ def _mos_fingers(text: str, wmax_um: float = 10.0) -> str:
     return "\n".join(out) + "\n"
 
 
-def _cpar_to_top(text: str, cell: str) -> str:
-    """The lumped-C fallback appends its Cpar_* cards before the last .ENDS of the file;
-    in a hierarchical netlist whose top cell is not last they land in a sub-cell. Move
-    them into `cell`."""
-    lines = text.splitlines()
-    cur, moved, keep = None, [], []
-    for ln in lines:
-        t = ln.split()
-        k = t[0].lower() if t else ""
-        if k == ".subckt":
-            cur = t[1].lower()
-        if t and t[0].startswith("Cpar_") and cur is not None and cur != cell.lower():
-            moved.append(ln)
-            continue
-        keep.append(ln)
-        if k.startswith(".ends"):
-            cur = None
-    if not moved:
-        return text
-    out, cur = [], None
-    for ln in keep:
-        t = ln.split()
-        k = t[0].lower() if t else ""
-        if k == ".subckt":
-            cur = t[1].lower()
-        if k.startswith(".ends") and cur == cell.lower():
-            out += moved
-            moved = []
-        if k.startswith(".ends"):
-            cur = None
-        out.append(ln)
-    return "\n".join(out) + "\n"
-
-
 def post_layout_netlist(pex_netlist, schematic, cell: str, out, name: str | None = None) -> Path:
     """Wrap an extracted (ngspice-ready) `.SUBCKT cell` so it is a drop-in for the
     schematic subckt: same name (or `name`) and the schematic's port order. Ports the
@@ -1774,7 +1748,7 @@ def post_layout_netlist(pex_netlist, schematic, cell: str, out, name: str | None
     missing = [p for p in sch.ports if p.lower() not in have and p.lower() not in nc]
     if missing:
         raise ValueError(f"extracted {cell} lacks ports {missing}")
-    text = _cpar_to_top(Path(pex_netlist).read_text(), cell)
+    text = Path(pex_netlist).read_text()
     # sub-cells of the extracted netlist (eccii_p ...) get a suffix so they cannot clash
     # with the schematic library included next to it
     subs = [m.group(1) for m in re.finditer(r"(?im)^\.subckt\s+(\S+)", text) if m.group(1).lower() != cell.lower()]
