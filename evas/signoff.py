@@ -761,11 +761,7 @@ def bench_node_c(netlist: str, wd) -> dict[str, float]:
     kit's .spiceinit and models loaded): every C card whose value is a number (a kit
     device's C names its model and is left out), summed per node, ground '0' left out."""
     from . import sim
-    wd = Path(wd)
-    if wd.exists():
-        shutil.rmtree(wd)
-    wd.mkdir(parents=True)
-    sim.put_spiceinit(wd)
+    wd = sim._workdir(Path(wd))              # a fresh run folder with the kit's .spiceinit
     body = re.sub(r"(?ims)^\.control\b.*?^\.endc\b.*?$", "", netlist).rstrip()
     body = re.sub(r"(?im)^\.end\s*$", "", body).rstrip()
     (wd / "deck.cir").write_text(body + "\n.control\nlisting e\n.endc\n.end\n")
