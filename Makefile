@@ -30,6 +30,11 @@ LIMITS_CASE ?= ../shared/cases/c-limits/limits_snapshot.csv
 # the specs at the edges of EVAS's range with the exit code `evas validate` must give each
 # (issue 43); `make test` runs it first (`range case`, a second per file)
 RANGE_CASE ?= ../shared/cases/c-range/expected.csv
+# layouts with known DRC answers (issue 58): `make test` runs the DRC gate on each and holds
+# the rules and counts it names (`drc case`), and on the planted layer cases of
+# evas.drccase (`drc planted`: width, space and cut size of every layer at the rule and one
+# grid past it); a missing file fails the step (exit 2)
+DRC_CASE ?= ../shared/cases/c-drc-m1/expected.csv
 
 .DEFAULT_GOAL := help
 
@@ -89,6 +94,8 @@ TEST_STEPS = \
 	  $(foreach s,$(wordlist 2,99,$(SIZE_EXAMPLES)),$(call lane_size,$(s))) \
 	  $(foreach b,$(wordlist 3,99,$(LANE_CHECKS)),$(call lane_check,$(b))) \
 	  "faults|faults=$(EVAS) faults" \
+	  "drc|drc case=$(EVAS) drc --case $(DRC_CASE)" \
+	  "drc|drc planted=$(EVAS) drc --planted" \
 	  "tests=$(PYTEST) -n $(JOBS) --dist loadfile -q -ra tests" \
 	  "limits case=$(EVAS) limits --snapshot $(LIMITS_CASE) --table reports/spec_table.csv" \
 	  "datasheets=$(VIEWS_PY) datasheet" \
@@ -131,6 +138,10 @@ hand: $(STAMP) ## Hand analysis of SPEC as JSON
 
 validate: $(STAMP) ## Validate SPEC as `evas size` takes it (fields, then range and physics: exit 0 or 2 with one line)
 	$(EVAS) validate $(SPEC)
+
+drc-case: $(STAMP) $(SIGNOFF_STAMP) ## Run the DRC gate on every layout of DRC_CASE (file,cell,rule,violations) and on the planted layer cases; exit 1 when one names other rules or counts
+	$(EVAS) drc --case $(DRC_CASE)
+	$(EVAS) drc --planted
 
 range: $(STAMP) ## Run `evas validate` on every spec of RANGE_CASE and hold each exit code, line and field named
 	$(EVAS) validate --case $(RANGE_CASE)

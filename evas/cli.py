@@ -313,6 +313,12 @@ def main(argv=None):
     fa = sub.add_parser("faults", help="run the planted faults, write reports/faults.md (evas.faults)")
     fa.add_argument("args", nargs=argparse.REMAINDER)
     fa.set_defaults(fn=lambda a: sys.exit(__import__("evas.faults", fromlist=["main"]).main(a.args)))
+    from . import drccase
+    dr = sub.add_parser("drc", help="run the DRC gate on layouts with known answers: a case table "
+                        "(--case) or the planted layer cases (--planted) (evas.drccase)",
+                        description=drccase.__doc__.split("\n\n")[0])
+    drccase.add_arguments(dr)
+    dr.set_defaults(fn=lambda a: sys.exit(drccase.main(a)))
     from . import met
     me = sub.add_parser("met", help="hold reports/spec_table.csv against every row once met "
                         "(specs/met_rows.csv); --record appends the rows it newly passes (evas.met)",

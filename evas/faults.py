@@ -18,7 +18,8 @@ Patch header (before the first `diff --git` line):
 
 Checks a patch can name: LVS (the section, or `block:` mirror, drawn by the copy's
 generator against the copy's committed CDL, kit LVS deep), DRC (any violation of the
-full deck) or `DRC <rule>` (that rule), ports (evas.views.port_problems: the block's port
+full deck) or `DRC <rule>` (that rule), `DRC planted` (the DRC gate on the planted
+layer cases of evas.drccase, each held to the rules and counts the kit's deck names), ports (evas.views.port_problems: the block's port
 order in its netlist against its symbol, LEF and Verilog-A views), `PEX wire C` (the
 extracted netlist's C per net against Magic's extraction with the kit's deck),
 `post-layout wire C` (the C ngspice expands in the post-layout bench against the
@@ -323,6 +324,27 @@ def _drc(out: Path, block: str, names) -> list[Check]:
     return checks
 
 
+def _drc_planted(out: Path, block: str = "", names=()) -> list[Check]:
+    """`DRC planted`: the copy's DRC gate on the planted layer cases (evas.drccase: a
+    width, space and cut-size structure of every layer at its rule and one grid past it),
+    each layout held to the rules and counts the kit's deck names. Fails when a layout
+    does not answer as expected; a layout whose deck wrote no database is not judged."""
+    from . import drccase
+    table = drccase.draw_planted(out / "drc_planted" / "layouts")
+    lays = drccase.read_case(table)
+    from . import signoff
+    bad, lines = [], []
+    for lay in lays:
+        r = signoff.drc(lay.path, lay.cell, out / "drc_planted" / lay.path.stem)
+        if r.lyrdb is None:
+            return [not_judged(n, "no .lyrdb (the deck did not run): " + r.summary(timed=False)) for n in names]
+        why = drccase.judge(lay, r)
+        lines.append(f"{lay.path.name}: {why or 'as expected'}")
+        if why:
+            bad.append(lay.path.name)
+    return [Check(n, bool(bad), "; ".join(lines)) for n in names]
+
+
 def _ports(out: Path, block: str = "", names=()) -> list[Check]:
     from . import views
     probs = views.port_problems()
@@ -393,7 +415,7 @@ def _wire_c(out: Path, block: str = "biquad", names=()) -> list[Check]:
 
 # check name (a regular expression over the whole name) -> the measurement that judges it,
 # function(out, block, names): one run of it judges every check it matches
-RUNNERS = ((r"LVS", _lvs), (r"DRC( \S+)?", _drc), (r"ports", _ports), (r"biquad\.q_pex @tt", _q_pex),
+RUNNERS = ((r"LVS", _lvs), (r"DRC planted", _drc_planted), (r"DRC( \S+)?", _drc), (r"ports", _ports), (r"biquad\.q_pex @tt", _q_pex),
            (r"(PEX|post-layout) wire C", _wire_c),
            (r"biquad\.lp_gain_untrimmed @tt", _biquad_block), (r"sh\.sfdr @tt", _sh_sfdr),
            (r"eccii\.\w+ @tt", _eccii_rows))

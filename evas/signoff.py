@@ -5,8 +5,11 @@ none trusts a tool's exit code:
 
 * drc(gds, cell, outdir)        kit deck run_drc.py, full deck (main + extra rules)
                                 with antenna, --no_density; counts read from the
-                                .lyrdb; fails too when the run wrote fewer rule
+                                .lyrdb by two readers that must agree (parse_lyrdb,
+                                klayout.rdb); fails too when the run wrote fewer rule
                                 categories than the full deck (drc_full_deck()).
+                                evas.drccase holds the gate to layouts with known
+                                answers (a case table; the planted layer cases).
 * lvs(gds, cdl, cell, outdir)   kit run_lvs.py --run_mode=deep; the verdict is read
                                 from the .lvsdb cross-reference (and the log's
                                 Outcome line), since run_lvs.py exits 0 on a mismatch.
@@ -218,6 +221,57 @@ def parse_lyrdb(path, names: bool = False) -> tuple[dict[str, int], int | set[st
     return counts, (cats if names else len(cats))
 
 
+def rdb_counts(path) -> tuple[dict[str, int], set[str]]:
+    """The second reader of a .lyrdb: KLayout's own report database (klayout.rdb), its
+    categories named by their parent chain and its items counted per category. It shares
+    nothing with parse_lyrdb (ElementTree and the names' quoting); drc_verdict holds one
+    against the other, so that a reader that drops or miscounts a rule fails the gate."""
+    import klayout.rdb as rdb
+    db = rdb.ReportDatabase("")
+    db.load(str(path))
+
+    def full(c) -> str:
+        names = []
+        while c is not None:
+            names.append(c.name())
+            c = c.parent()
+        return ".".join(reversed(names))
+
+    cats: set[str] = set()
+
+    def walk(cs):
+        for c in cs:
+            cats.add(full(c))
+            walk(c.each_sub_category())
+
+    walk(db.each_category())
+    counts: dict[str, int] = {}
+    for it in db.each_item():
+        k = full(db.category_by_id(it.category_id()))
+        counts[k] = counts.get(k, 0) + 1
+    return counts, cats
+
+
+def readers_disagree(dbs: list, errors: dict[str, int], cats: set[str]) -> str:
+    """'' when KLayout's reader (rdb_counts) finds in `dbs` the same categories and the
+    same count per rule as parse_lyrdb did (`errors`, `cats`), else what differs."""
+    e2: dict[str, int] = {}
+    c2: set[str] = set()
+    for d in dbs:
+        e, c = rdb_counts(d)
+        c2 |= c
+        for k, v in e.items():
+            e2[k] = e2.get(k, 0) + v
+    diff = [f"{k} {errors.get(k, 0)} against {e2.get(k, 0)}" for k in sorted(set(errors) | set(e2))
+            if errors.get(k, 0) != e2.get(k, 0)]
+    if cats != c2:
+        diff.append(f"{len(cats)} categories against {len(c2)}")
+    if not diff:
+        return ""
+    return (f"the two readers of the report database disagree (parse_lyrdb against klayout.rdb): "
+            f"{', '.join(diff[:5])}{' ...' if len(diff) > 5 else ''}")
+
+
 # The full deck's rule categories, from the kit deck itself. A text count of the deck
 # files is wrong: categories are written by `output()` calls inside loops (antenna.drc
 # has 9 output calls writing 31 categories: Ant.b_/Ant.e_ per metal, Ant.d_/Ant.f_ per
@@ -287,9 +341,13 @@ def drc_verdict(dbs: list, gds, cell: str, wall: float = 0.0, log: str = "",
             errors[k] = errors.get(k, 0) + v
     r = DRCResult(str(gds), cell, ";".join(str(d) for d in dbs), errors, len(cats), wall, str(log))
     try:
+        disagree = readers_disagree(dbs, errors, cats)
+    except (RuntimeError, OSError) as e:
+        disagree = f"the report database could not be read again (klayout.rdb): {e}"
+    try:
         full = drc_full_deck() if full is None else full
     except (RuntimeError, OSError, subprocess.SubprocessError) as e:
-        r.problem = f"full deck unknown: {e}"
+        r.problem = "; ".join(x for x in (f"full deck unknown: {e}", disagree) if x)
         return r
     r.full_deck = len(full)
     r.missing = sorted(full - cats)
@@ -298,6 +356,8 @@ def drc_verdict(dbs: list, gds, cell: str, wall: float = 0.0, log: str = "",
         r.problem = (f"deck checked {r.rules_checked} of the full deck's {r.full_deck} rule categories "
                      f"({len(r.missing)} missing, {ant} of them antenna: "
                      f"{', '.join(r.missing[:5])}{' ...' if len(r.missing) > 5 else ''})")
+    if disagree:                     # a run whose two readers differ is not whole: it cannot pass
+        r.problem = "; ".join(x for x in (r.problem, disagree) if x)
     return r
 
 

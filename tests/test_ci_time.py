@@ -122,7 +122,7 @@ def _make_steps() -> list[str]:
 
 def test_make_test_runs_every_step_it_ran_before_issue_45():
     """Nothing dropped: the check of every block, the second measurements of every paired
-    block, every sizing example, both sign-offs, the faults, the tests, then the four steps
+    block, every sizing example, both sign-offs, the faults, the DRC cases, the tests, then the four steps
     over the whole table; the section first and alone (the sign-off reads what it kept),
     the tests after every other step (they read what the steps wrote)."""
     names = _make_steps()
@@ -132,7 +132,7 @@ def test_make_test_runs_every_step_it_ran_before_issue_45():
     pairs = re.search(r"^PAIR_BLOCKS\s*:= (.+)$", mk, re.M).group(1).split()
     sizes = [Path(s).stem for s in re.search(r"^SIZE_EXAMPLES \?= (.+)$", mk, re.M).group(1).split()]
     want = ({"range case", "signoff biquad", "signoff biquad_top", "faults", "tests", "limits case",
-             "datasheets", "reports held", "readme figures"} | {f"check {b}" for b in blocks}
+             "datasheets", "reports held", "readme figures", "drc case", "drc planted"} | {f"check {b}" for b in blocks}
             | {f"pairs {b}" for b in pairs} | {f"size {s}" for s in sizes})
     assert set(bare) == want and len(bare) == len(want)
     assert names[:3] == ["range case", "check mirror", "check biquad"]
@@ -147,6 +147,7 @@ def test_make_test_runs_every_step_it_ran_before_issue_45():
     for b in set(pairs) - {"biquad"}:
         assert lanes[b] == [f"check {b}", f"pairs {b}"]
     assert lanes["biquad"] == ["pairs biquad", "signoff biquad", "signoff biquad_top"]
+    assert lanes["drc"] == ["drc case", "drc planted"]     # issue 58: the DRC gate on known answers
     assert re.search(r"^STEP_SLOTS\s*\?= 2$", mk, re.M)
     assert re.search(r"^\t\$\(EVAS_PY\) -m evas.steps --slots \$\(STEP_SLOTS\) \$\(TEST_STEPS\)$", mk, re.M)
 
