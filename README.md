@@ -445,11 +445,11 @@ instances failed so, and mc_sfdr read "sim failed" where it reads 60.9 dB with t
 | foundation | done | spec validation, hand analysis (`evas hand`: `H` = 0.513, kT/C 64.4 uV), corner set, batched runner (warm start, one OpenMP thread per ngspice, KLU retry), limits table locked (`specs/limits.lock`), held against a snapshot of its limits kept outside the product (`make limits`, last step of `make test`) and against the brief's own text (`tests/test_brief.py`), checker, gaps list of figures and of what is not built |
 | `eccii` | in CI, every row paired | second measurements of all 15 rows agree (15<!--fig pairs:eccii:agree--> of 15<!--fig pairs:eccii:rows--> in `reports/eccii/pairs.csv`: AC against DC slopes, ngspice `fourier` against the FFT, a step's spectrum against the AC bandwidth, the worst MC seed drawn again); X driver and its copy cascoded; every row passes at tt/slow/fast; **the brief's 5 % under mismatch is held at k = 0.5, 1 and 2 (issue 25) and fails at all three: 5.43 / 5.12 / 7.14 %<!--fig eccii.mc_gain_err_k0p5@mc eccii.mc_gain_err_k1@mc eccii.mc_gain_err_k2@mc--> worst of 40 (the instances of seeds 12345..12384, the first 40 of `make yield`), in `specs/gaps.yaml`** with the longer-cascode fix measured at k = 1 at 9405be5 (4.10 %) and not kept for its area (section 0.345 mm2 at 9405be5) |
 | `biquad` | block, in CI | **read at the pins (issue 27)**: the tester trims the figures a user reads without a model (`f0_read` 1.000 / 0.998 / 1.001 MHz<!--fig biquad.f0_read@tt biquad.f0_read@slow biquad.f0_read@fast--> at tt/slow/fast, `q_read` 0.709 / 0.708 / 0.707<!--fig biquad.q_read@tt biquad.q_read@slow biquad.q_read@fast-->); the locked fitted rows stay gated beside them and fail: the response carries a parasitic pair (6.1 MHz Q 3.0 at tt, measured at 5ccc954) from the phase-lead elements, so the fitted f0 sits above the read one (f0 1.039 MHz<!--fig biquad.f0@tt--> at tt, f0_pex, mc_yield 0 %<!--fig biquad.mc_yield@mc-->, q_tune_min at slow), and the rows that show what the fit hid fail too: response_dev 2.66 / 3.81 / 1.88 dB<!--fig biquad.response_dev@tt biquad.response_dev@slow biquad.response_dev@fast--> (limit 2.0), hf_peak 11.2 / 10.7 / 14.4 dB<!--fig biquad.hf_peak@tt biquad.hf_peak@slow biquad.hf_peak@fast--> (HP, limit 1), lp_rejection_10f0 24.2 / 20.3 / 28.4 dB<!--fig biquad.lp_rejection_10f0@tt biquad.lp_rejection_10f0@slow biquad.lp_rejection_10f0@fast--> (limit 34); all in `specs/gaps.yaml` with three measured attempts. Every row has a second measurement in `reports/biquad/pairs.csv` (71<!--fig pairs:biquad:agree--> of 71<!--fig pairs:biquad:rows--> pairs agree) but six (not_built `second_*`). The section as a block (issue 16, part): one 10 uA reference `iref`, on-chip bias tree, seven 9-bit coded current DACs (k = code/160), the common-mode buffer (vcm = vdd/2, `cells/vcmbuf`), outputs into 1 kOhm loads, an input snubber (5 kOhm + 5 pF) that stopped E1's oscillation (57-88 MHz at b8e9887; `cells/biquad/STABILITY.md`); the tester's trim (`evas/blocks/biquad_bias.py`) finds the codes from the response alone at each corner, on the extracted core and on every MC instance, and every row is read in that one state. Not met (in `specs/gaps.yaml`): w0_equal_rc at fast, q_kb0_eq7 at slow (7.22 %<!--fig biquad.q_kb0_eq7@slow-->: the f0 trim moves the integrators' k and delay), the DACs' mismatch DNL (3.41 LSB<!--fig biquad.mc_dac_dnl@mc-->), dynamic range (41.6 dB<!--fig biquad.dr_lp@tt--> against 60 at tt: conveyor flicker noise), vcm_coeff_shift (buffer Zout) |
-| biquad layout | core: layout check pass, DRC 0 with antenna, LVS match; block: 630<!--fig gaps:biquad_top.drc--> antenna markers, layout check 11<!--fig gaps:biquad_top.layout_check--> problems, LVS match, 0.845 mm2<!--fig biquad.area@tt--> | `make signoff BLOCK=biquad` (in `make test`): the core's layout check, full DRC with antenna (every rule category of the deck), LVS, PEX and post-layout rows (the extracted core inside the schematic block, same tester trim). The PEX is the klayout.db fallback (one C to substrate per net of the core's top cell, the kit's own coefficients from its Magic deck, no wire R, no coupling, no inner net: gap `pex_wire_rc`); since issue 57 a second extraction holds it: Magic with the kit's deck extracts the same drawing (coupling off, the same physics), and every net's C in the extracted netlist must lie within x0.7 .. x1.43 of Magic's (a factor of 2 either way fails the PEX gate; the 35 nets read x0.80 .. x1.03 at f4afa78, the gate nets lowest). Before the post-layout rows are simulated, or kept rows read, ngspice expands the very bench the rows run (`listing e`) beside the same bench with the schematic core: the C it adds on each net must equal the extracted netlist's (x0.999 .. x1.001) and lie in Magic's band, else every post-layout row fails as not post-layout. The planted faults `pex_c_milli` (the issue's input: every parasitic C written 1000 times smaller while the netlist is made ngspice-ready), `pex_c_half` (the bench's wrapper halves it) and `post_schematic_core` (the bench built with the schematic core) are caught in `make faults`. `make block-signoff` (in `make test` since issue 26): bias tree and DAC cells alone and the whole block, layout check, DRC and LVS against the block without its buffer (vcmbuf not drawn yet); what fails stands in `specs/gaps.yaml` with the count the gate must read (the sign-off step fails on another count): antenna markers on Metal3..TopMetal2, groups of the bias tree off-centre, groups of biasgen and the DACs under no shield. The `area` row reads the bounding box of the whole block `biquad_top`: 0.845 mm2<!--fig biquad.area@tt--> is far over the brief's 0.25 mm2 (the DACs 0.226 mm2 of it at b8e9887): segmented DACs and a two-row floorplan are the way back (`cells/biquad/README.md`) |
+| biquad layout | core: layout check pass, DRC 0 with antenna, LVS match; block: 630<!--fig gaps:biquad_top.drc--> antenna markers, layout check 11<!--fig gaps:biquad_top.layout_check--> problems, LVS match, 0.845 mm2<!--fig biquad.area@tt--> | `make signoff BLOCK=biquad` (in `make test`): the core's layout check, full DRC with antenna (every rule category of the deck), LVS, PEX and post-layout rows (the extracted core inside the schematic block, same tester trim). The PEX is the klayout.db fallback (one C to substrate per net of the core's top cell, the kit's own coefficients from its Magic deck, no wire R, no coupling, no inner net: gap `pex_wire_rc`); since issue 57 a second extraction holds it: Magic with the kit's deck extracts the same drawing (coupling off, the same physics), and every net's C in the extracted netlist must lie within x0.7 .. x1.43 of Magic's (a factor of 2 either way fails the PEX gate; the 35 nets read x0.80 .. x1.03 at f4afa78, the gate nets lowest). Before the post-layout rows are simulated, or kept rows read, ngspice expands the very bench the rows run (`listing e`) beside the same bench with the schematic core: the C it adds on each net must equal the extracted netlist's (x0.999 .. x1.001) and lie in Magic's band, else every post-layout row fails as not post-layout. The planted faults `pex_c_milli` (the issue's input: every parasitic C written 1000 times smaller while the netlist is made ngspice-ready), `pex_c_half` (the bench's wrapper halves it) and `post_schematic_core` (the bench built with the schematic core) are caught in `make faults`. The DRC gate counts the violations from the kit's report database with two readers that must agree (ElementTree, and KLayout's own `klayout.rdb`; a run whose readers differ cannot pass), and since issue 58 `make test` holds it to layouts with known answers (44d6492): `drc case` runs `evas drc --case` on `../shared/cases/c-drc-m1` (two Metal1 squares 0.10 um apart: the gate must fail naming M1.b once, and the step fails on another rule or count, or a pass), and `drc planted` runs `evas drc --planted`, which draws from the kit's published rule tables a width and a space structure of every layer (NWell, pSD, Activ, GatPoly, Metal1..Metal5, TopMetal1, TopMetal2, MIM; for Cont, Via1..Via4, TopVia1 and TopVia2 the space and the exact size, one cut under and one over) at the rule's value, where the gate must pass, and one 5 nm grid past it, where it must name each of those 40 rules with the count the kit's deck gives (59 items: a via off its size is named twice, a Cont over 0.16 also as a ContBar). What is not planted: the enclosure, extension, area, latch-up and the deck's other rule categories (the antenna rules have their own case in `tests/test_signoff_gates.py`); a reader that dropped one of those is caught only when the drop is in `parse_lyrdb` (the second reader then disagrees) and only on a layout that violates the rule, and a verdict that waived one of them after reading would pass CI. The planted faults `drc_reader_m1` (the issue's input: the reader drops every M1.* item) and `drc_waive_vias` (the verdict drops every via rule after both readers agreed) are caught in `make faults`. `make block-signoff` (in `make test` since issue 26): bias tree and DAC cells alone and the whole block, layout check, DRC and LVS against the block without its buffer (vcmbuf not drawn yet); what fails stands in `specs/gaps.yaml` with the count the gate must read (the sign-off step fails on another count): antenna markers on Metal3..TopMetal2, groups of the bias tree off-centre, groups of biasgen and the DACs under no shield. The `area` row reads the bounding box of the whole block `biquad_top`: 0.845 mm2<!--fig biquad.area@tt--> is far over the brief's 0.25 mm2 (the DACs 0.226 mm2 of it at b8e9887): segmented DACs and a two-row floorplan are the way back (`cells/biquad/README.md`) |
 | `video4` | in CI, every row paired but `thd` | second measurements (`reports/video4/pairs.csv`: 28<!--fig pairs:video4:agree--> of 28<!--fig pairs:video4:rows--> agree; a plain deck of its own at the table's trims, 200 points a decade, the row's fits on it, a DC sweep for the gain, a complex quadratic at the notch, the supply from a transient, the yield recounted and its nearest instance drawn again); `thd` has none that agrees and the cascade holds a 64-74 MHz tone at tt and fast (bfbd276; "What does not hold", `specs/gaps.yaml`); both sections are the biquad's compensated section, trims kb0/kb1/ka0 per section, a passive inter-section lag (RM 15 k rppd, CM 1.33 pF cmim, pole at 8 MHz) cancels the conveyors' high-frequency rise; every row passes (`reports/spec_table.csv`): response_dev 0.16 / 0.25 / 0.14 dB<!--fig video4.response_dev@tt video4.response_dev@slow video4.response_dev@fast-->, MC yield 100 %<!--fig video4.mc_yield@mc-->; H = 0.513 recomputed (printed 2) (`cells/video4/README.md`) |
 | `sh` | in CI, every row paired | second measurements of all rows agree (23<!--fig pairs:sh:agree--> of 23<!--fig pairs:sh:rows--> in `reports/sh/pairs.csv`: a clocked deck of its own with the held value averaged over the hold phase and a sine fit for the SFDR, the worst and best Monte Carlo seeds drawn again, an AC impedance in a static track state for Ron, ngspice's own noise total and `meas` for the device stress, a staircase for pedestal and droop); bottom-plate sampling, inverter clock chain (no NAND latch), every device on an internal supply vddi (rppd + diode clamp); the hold capacitor is drawn for the noise row at the worst corner (1.210 pF at c65e92d), which holds the brief's 64 uV at every corner (58.9 / 61.8 / 54.4 uV<!--fig sh.noise@tt sh.noise@slow sh.noise@fast-->); SFDR 69.1 / 65.8 / 71.1 dB<!--fig sh.sfdr@tt sh.sfdr@slow sh.sfdr@fast-->, MC worst 66.8 dB<!--fig sh.mc_sfdr@mc-->, pedestal 0.091 / 0.105 / 0.165 mV<!--fig sh.pedestal@tt sh.pedestal@slow sh.pedestal@fast-->; `vgs_max` is the raw worst \|Vgs\|/\|Vgd\|/\|Vds\|: 1.200 / 1.110 / 1.320 V<!--fig sh.vgs_max@tt sh.vgs_max@slow sh.vgs_max@fast--> at tt/slow/fast, the fast figure being the external clock across the first inverter's gate (next 1.317 V, XID1N gd, and inside the bootstrap 1.302 V, XMP3 gd, at 74fa662): it meets 1.32 V by equality, a risk (`cells/sh/README.md`) |
 | views | done | Verilog-A (OpenVAF), xschem of every block (`make views`), LEF (Magic), datasheets (`make datasheet`) |
-| faults | `make faults` | each fault a patch, `tests/faults/<name>.patch`, whose first lines say it is a deliberate test bug, applied to a copy of the product (which carries no fault switch) and checked by the copy's own EVAS: n = 1 (eccii; biquad planted in biquad_top and read through the tester's trim: the raw `lp_gain_untrimmed` 0.498<!--fig faults:n1_biquad:biquad.lp_gain_untrimmed@tt--> fails, the trim hides it in `lp_gain` 1.000 but runs the HP-gain code to its rail, 511<!--fig faults:n1_biquad:biquad.ka2_code@tt-->), no bootstrap (sh), open R5 (LVS, and `q_pex` 15.9<!--fig faults:open_r5:biquad.q_pex@tt--> through the tester's trim on the extracted core inside the block), poly spacing, narrow mirror unit, shorted nets, the post-layout bench's wire C lost (1000 times smaller in the extracted netlist, halved in the bench, the schematic core in the bench: each must fail the wire-C gates, issue 57); and the damages LVS alone must catch on the section, whose committed netlist `cells/biquad/biquad.cdl` no draw rewrites: one device's W one 5 nm grid step wider and narrower, an L one step longer, ports y and x of `eccii_p` swapped in its subcircuit line (each fails the kit's LVS; the views' port check passes the W and L), and the section's own port order changed (zlp/zbp), which the kit's LVS passes (pins matched by name) and the ports check (`python -m evas.views ports`: netlist against symbol and Verilog-A views in order, and against the LEF, which carries no port order, as a set) fails: 15<!--fig faults:caught--> of 15<!--fig faults:planted--> caught; matrix in `reports/faults.md` |
+| faults | `make faults` | each fault a patch, `tests/faults/<name>.patch`, whose first lines say it is a deliberate test bug, applied to a copy of the product (which carries no fault switch) and checked by the copy's own EVAS: n = 1 (eccii; biquad planted in biquad_top and read through the tester's trim: the raw `lp_gain_untrimmed` 0.498<!--fig faults:n1_biquad:biquad.lp_gain_untrimmed@tt--> fails, the trim hides it in `lp_gain` 1.000 but runs the HP-gain code to its rail, 511<!--fig faults:n1_biquad:biquad.ka2_code@tt-->), no bootstrap (sh), open R5 (LVS, and `q_pex` 15.9<!--fig faults:open_r5:biquad.q_pex@tt--> through the tester's trim on the extracted core inside the block), poly spacing, narrow mirror unit, shorted nets, the post-layout bench's wire C lost (1000 times smaller in the extracted netlist, halved in the bench, the schematic core in the bench: each must fail the wire-C gates, issue 57), the DRC report read without the Metal1 rules or judged without the via rules (each must fail the planted layer cases, issue 58); and the damages LVS alone must catch on the section, whose committed netlist `cells/biquad/biquad.cdl` no draw rewrites: one device's W one 5 nm grid step wider and narrower, an L one step longer, ports y and x of `eccii_p` swapped in its subcircuit line (each fails the kit's LVS; the views' port check passes the W and L), and the section's own port order changed (zlp/zbp), which the kit's LVS passes (pins matched by name) and the ports check (`python -m evas.views ports`: netlist against symbol and Verilog-A views in order, and against the LEF, which carries no port order, as a set) fails: 17<!--fig faults:caught--> of 17<!--fig faults:planted--> caught; matrix in `reports/faults.md` |
 
 `make test` (CI) runs, in this order: `range case` (`evas validate --case` on the case
 c-range, issue 43), the checker on `mirror` and `biquad` (tt/slow/fast with the 40-run

@@ -4,6 +4,8 @@ Each fault is a patch, tests/faults/<fault>.patch, that says in its first lines 
 
 | fault | planted | must fail | did fail | result |
 |---|---|---|---|---|
+| drc_reader_m1 | the reader of the kit DRC's report database drops every item whose rule starts with M1. (every Metal1 rule waived) | DRC planted | DRC planted: at.gds: as expected; past.gds: the deck did not run whole: DRC drc_past: FAIL 57 errors in 38 rules, 0 antenna (893/893 categories checked) — the two readers of the report database disagree (parse_lyrdb against klayout.rdb): M1.a 0 against 1, M1.b 0 against 1 — V1.a:4, V2.a:4, V3.a:4, V4.a:4, TV1.a:4, TV2.a:4 | caught |
+| drc_waive_vias | the DRC verdict drops every via rule (Via1..Via4, TopVia1, TopVia2) after both readers of the report database agreed | DRC planted | DRC planted: at.gds: as expected; past.gds: expected TV1.a:4 (named 0), TV1.b:1 (named 0), TV2.a:4 (named 0), TV2.b:1 (named 0), V1.a:4 (named 0), V1.b:1 (named 0), V2.a:4 (named 0), V2.b:1 (named 0), V3.a:4 (named 0), V3.b:1 (named 0), V4.a:4 (named 0), V4.b:1 (named 0) | caught |
 | l_grid | MNO of eccii_n one 5 nm grid step longer in the section's netlist (l 3u -> 3.005u) | LVS; must pass: ports | LVS: LVS biquad: FAIL (Comparison mode: FAIL (netlists do not match).) — 3 nets, 1 devices, 0 pins mismatched: dev $33/MNO:MatchWithWarning; net $46/NE:Mismatch; net $43/NO:Mismatch; net vss/VSS:Mismatch | caught |
 | n1_biquad | every conveyor of biquad_top (the block a user gets, tester's trim) at n = 1 (the mis-sized key device: output mirror) | biquad.lp_gain_untrimmed @tt | biquad.lp_gain_untrimmed @tt: measured 0.498 against 0.85 .. 1.15; biquad_top, all codes 160<br>biquad.ka2_code @tt: measured 511 against 1 .. 510; code the trim set | caught |
 | n1_eccii | ECCII output mirrors 1:1 instead of 1:2 (n = 1, k halves) in the conveyor's netlist template | eccii.gain_err_k1 @tt, eccii.mirror_n @tt | eccii.gain_err_k1 @tt: measured 50.12 against <= 5 %<br>eccii.mirror_n @tt: measured 1.001 against 1.9 .. 2.1 | caught |
