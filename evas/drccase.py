@@ -12,13 +12,13 @@ report database) runs once and is held to the table:
   empty rule and 0 violations (a layout that must be clean).
 
 `evas drc --planted`: the same judge on layouts this module draws from the kit's own
-rule tables (PLANTED): for every drawn layer of the kit's metal stack and front end
-(Activ, GatPoly, Cont, Metal1..Metal5, Via1..Via4, TopVia1, TopMetal1, TopVia2,
-TopMetal2, MIM) one structure per rule kind (min width, min space; the cuts' exact size
-on both sides), each drawn at the rule's value in `at.gds` (must be clean) and one grid
-(5 nm) past it in `past.gds` (must name that rule once, the cuts' size rule twice: one
-cut under, one over). A reader of the report database that drops or miscounts one
-layer's rules, or a deck run that checks less, fails it.
+published rule tables (planted()): for every drawn layer of the kit's front end and
+metal stack (NWell, pSD, Activ, GatPoly, Cont, Metal1..Metal5, Via1..Via4, TopVia1,
+TopMetal1, TopVia2, TopMetal2, MIM) one structure per rule kind (min width, min space;
+a cut's exact size, one cut under and one over), each drawn at the rule's value in
+`at.gds` (must be clean) and one grid (5 nm) past it in `past.gds` (must name that rule
+with the count the kit's deck gives: _past()). A reader of the report database that
+drops or miscounts one layer's rules, or a deck run that checks less, fails it.
 
 Prints one line per layout and a summary; exit 0 when every layout answers as expected,
 1 when one does not, 2 (one line `field: reason`, nothing written) when the case itself
@@ -199,8 +199,8 @@ CUTS = {"Cont": ("GatPoly", "Metal1", 0.12), "Via1": ("Metal1", "Metal2", 0.1),
         "Via4": ("Metal4", "Metal5", 0.1), "TopVia1": ("Metal5", "TopMetal1", 0.5),
         "TopVia2": ("TopMetal1", "TopMetal2", 0.6)}
 # rule prefix of each layer in the kit's deck
-PREFIX = {"NWell": "NW", "pSD": "pSD", "Activ": "Act", "GatPoly": "Gat", "Cont": "Cnt", "Metal1": "M1", "Metal2": "M2",
-          "Metal3": "M3", "Metal4": "M4", "Metal5": "M5", "Via1": "V1", "Via2": "V2", "Via3": "V3",
+PREFIX = {"NWell": "NW", "pSD": "pSD", "Activ": "Act", "GatPoly": "Gat", "Cont": "Cnt", "Metal1": "M1",
+          "Metal2": "M2", "Metal3": "M3", "Metal4": "M4", "Metal5": "M5", "Via1": "V1", "Via2": "V2", "Via3": "V3",
           "Via4": "V4", "TopVia1": "TV1", "TopMetal1": "TM1", "TopVia2": "TV2", "TopMetal2": "TM2",
           "MIM": "MIM"}
 # the rule whose value the drawing takes (Metal2..5 and Via2..4 share Mn.*, Vn.* in the tables)
@@ -253,8 +253,8 @@ def planted(rules: dict[str, float] | None = None) -> list[Planted]:
 
 def _draw(cell, p: Planted, x: float, y: float, step: float, ly) -> None:
     """Structure `p` at (x, y); `step` moves the drawn figure from the rule's value (0 at
-    the value, p.step one grid past it). Everything else it draws
-    keeps every other rule of the deck (widths, enclosures, areas) with margin."""
+    the value, p.step one grid past it). Everything else it draws keeps every other rule
+    of the deck (widths, enclosures, areas, wide-line spaces, latch-up) with margin."""
     import klayout.db as kdb
 
     def box(layer, x1, y1, x2, y2):
