@@ -143,9 +143,18 @@ def judge(lay: Layout, r) -> str | None:
     return None
 
 
+def gate(lays: list[Layout], out: Path):
+    """Each layout through the DRC gate (its own run folder under `out`), judged:
+    yields (layout, DRCResult, why or None)."""
+    from . import signoff
+    for lay in lays:
+        tag = re.sub(r"[^\w.-]", "_", f"{lay.path.stem}_{lay.cell}")
+        r = signoff.drc(lay.path, lay.cell, Path(out) / tag)
+        yield lay, r, judge(lay, r)
+
+
 def run(expected, out=None, full=None) -> int:
     """Run every layout of a case table through the DRC gate; print one line each."""
-    from . import signoff
     expected = Path(expected)
     try:
         lays = read_case(expected, full)
@@ -154,10 +163,7 @@ def run(expected, out=None, full=None) -> int:
         return 2
     out = Path(out) if out else OUT / expected.resolve().parent.name
     bad, rows = 0, []
-    for lay in lays:
-        tag = re.sub(r"[^\w.-]", "_", f"{lay.path.stem}_{lay.cell}")
-        r = signoff.drc(lay.path, lay.cell, out / tag)
-        why = judge(lay, r)
+    for lay, r, why in gate(lays, out):
         line = r.summary(timed=False)
         rows.append({"file": lay.path.name, "cell": lay.cell, "ok": why is None, "why": why or "",
                      "errors": r.errors, "summary": line})
@@ -187,12 +193,6 @@ def kit_rules() -> dict[str, float]:
     return rules
 
 
-# layer -> (GDS layer, datatype) as the kit's deck reads them (rule_decks/layers_def.drc)
-LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
-          "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
-          "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
-          "TopVia2": (133, 0), "TopMetal2": (134, 0), "MIM": (36, 0), "pSD": (14, 0),
-          "NWell": (31, 0)}
 # cut -> (layer below, layer above, enclosure drawn around it on both, um)
 CUTS = {"Cont": ("GatPoly", "Metal1", 0.12), "Via1": ("Metal1", "Metal2", 0.1),
         "Via2": ("Metal2", "Metal3", 0.1), "Via3": ("Metal3", "Metal4", 0.1),
@@ -203,8 +203,6 @@ PREFIX = {"NWell": "NW", "pSD": "pSD", "Activ": "Act", "GatPoly": "Gat", "Cont":
           "Metal2": "M2", "Metal3": "M3", "Metal4": "M4", "Metal5": "M5", "Via1": "V1", "Via2": "V2", "Via3": "V3",
           "Via4": "V4", "TopVia1": "TV1", "TopMetal1": "TM1", "TopVia2": "TV2", "TopMetal2": "TM2",
           "MIM": "MIM"}
-# the rule whose value the drawing takes (Metal2..5 and Via2..4 share Mn.*, Vn.* in the tables)
-TABLE = {"M2": "M2", "M3": "M2", "M4": "M2", "M5": "M2", "V2": "V1", "V3": "V1", "V4": "V1"}
 
 
 @dataclass(frozen=True)
@@ -242,24 +240,22 @@ def planted(rules: dict[str, float] | None = None) -> list[Planted]:
     rules = kit_rules() if rules is None else rules
     out = []
     for layer, pre in PREFIX.items():
-        src = TABLE.get(pre, pre)
-        a = rules.get(f"{pre}.a", rules[f"{src}.a"])
-        b = rules.get(f"{pre}.b", rules[f"{src}.b"])
+        a, b = rules[f"{pre}.a"], rules[f"{pre}.b"]
         kinds = [("size-", a, f"{pre}.a"), ("size+", a, f"{pre}.a")] if layer in CUTS else [("width", a, f"{pre}.a")]
         for kind, v, rule in kinds + [("space", b, f"{pre}.b")]:
             out.append(Planted(layer, kind, rule, v, a, _past(layer, kind, rule)))
     return out
 
 
-def _draw(cell, p: Planted, x: float, y: float, step: float, ly) -> None:
+def _draw(cell, p: Planted, x: float, y: float, step: float) -> None:
     """Structure `p` at (x, y); `step` moves the drawn figure from the rule's value (0 at
     the value, p.step one grid past it). Everything else it draws keeps every other rule
-    of the deck (widths, enclosures, areas, wide-line spaces, latch-up) with margin."""
-    import klayout.db as kdb
+    of the deck (widths, enclosures, areas, wide-line spaces, latch-up) with margin; the
+    layers are evas.layout.kit's (the kit deck's layers_def.drc numbers)."""
+    from .layout import kit
 
     def box(layer, x1, y1, x2, y2):
-        cell.shapes(ly.layer(*LAYERS[layer])).insert(
-            kdb.Box(*(int(round(v * 1000)) for v in (x1, y1, x2, y2))))
+        kit.box(cell, layer, x1, y1, x2, y2)
 
     v = p.value
     if p.layer == "MIM":
@@ -350,8 +346,8 @@ PLANTED_FILES = (("at", False), ("past", True))
 def draw_planted(out) -> Path:
     """Write the planted layouts and their case table into `out` (created fresh):
     at.gds (each structure at its rule's value: clean), past.gds (each one grid past:
-    its rule once; a cut's size rule twice, one cut under and one over). Returns the
-    table, out/expected.csv."""
+    the rules and counts of its `past`, summed per rule). Returns the table,
+    out/expected.csv."""
     import shutil
     import klayout.db as kdb
     out = Path(out)
@@ -369,7 +365,7 @@ def draw_planted(out) -> Path:
         want: dict[str, int] = {}
         for i, p in enumerate(ps):
             x, y = (i % cols) * PITCH, (i // cols) * PITCH
-            _draw(top, p, x, y, p.step if past else 0.0, ly)
+            _draw(top, p, x, y, p.step if past else 0.0)
             for rule, k in (p.past if past else ()):
                 want[rule] = want.get(rule, 0) + k
         ly.write(str(out / f"{tag}.gds"))

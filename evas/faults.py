@@ -331,14 +331,10 @@ def _drc_planted(out: Path, block: str = "", names=()) -> list[Check]:
     does not answer as expected; a layout whose deck wrote no database is not judged."""
     from . import drccase
     table = drccase.draw_planted(out / "drc_planted" / "layouts")
-    lays = drccase.read_case(table)
-    from . import signoff
     bad, lines = [], []
-    for lay in lays:
-        r = signoff.drc(lay.path, lay.cell, out / "drc_planted" / lay.path.stem)
+    for lay, r, why in drccase.gate(drccase.read_case(table), out / "drc_planted" / "runs"):
         if r.lyrdb is None:
             return [not_judged(n, "no .lyrdb (the deck did not run): " + r.summary(timed=False)) for n in names]
-        why = drccase.judge(lay, r)
         lines.append(f"{lay.path.name}: {why or 'as expected'}")
         if why:
             bad.append(lay.path.name)
