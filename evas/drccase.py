@@ -284,7 +284,7 @@ def _draw(cell, p: Planted, x: float, y: float, step: float) -> None:
         box(p.layer, x, y, x + v + step, y + length)
         right = x + v + step
     else:
-        w = _space_width(p.layer, v)
+        w = _space_width(p.layer)
         box(p.layer, x, y, x + w, y + length)
         box(p.layer, x + w + v + step, y, x + 2 * w + v + step, y + length)
         right = x + 2 * w + v + step
@@ -304,7 +304,7 @@ def _pad_min(layer: str) -> float:
     return {"TopMetal1": 2.0, "TopMetal2": 2.5, "GatPoly": 0.4, "Metal1": 0.4}.get(layer, 0.45)
 
 
-def _space_width(layer: str, space: float) -> float:
+def _space_width(layer: str) -> float:
     """Width of the two lines of a space structure: wide enough for the layer's width and
     area rules, narrow enough that no wide-line space rule (M1.e, Mn.e ...) applies."""
     return {"NWell": 1.0, "pSD": 0.5, "Activ": 0.3, "GatPoly": 0.3, "Metal1": 0.25, "TopMetal1": 2.0,
@@ -348,19 +348,14 @@ def draw_planted(out) -> Path:
     at.gds (each structure at its rule's value: clean), past.gds (each one grid past:
     the rules and counts of its `past`, summed per rule). Returns the table,
     out/expected.csv."""
-    import shutil
-    import klayout.db as kdb
-    out = Path(out)
-    if out.exists():
-        shutil.rmtree(out)
-    out.mkdir(parents=True)
+    from . import signoff
+    from .layout import kit
+    out = signoff._fresh(out)
     ps = planted()
     lines = ["file,cell,rule,violations"]
     for tag, past in PLANTED_FILES:
-        ly = kdb.Layout()
-        ly.dbu = 0.001
         name = f"drc_{tag}"
-        top = ly.create_cell(name)
+        ly, top = kit.new_layout(name)
         cols = 6
         want: dict[str, int] = {}
         for i, p in enumerate(ps):
@@ -368,7 +363,7 @@ def draw_planted(out) -> Path:
             _draw(top, p, x, y, p.step if past else 0.0)
             for rule, k in (p.past if past else ()):
                 want[rule] = want.get(rule, 0) + k
-        ly.write(str(out / f"{tag}.gds"))
+        kit.write(ly, str(out / f"{tag}.gds"))
         if not want:
             lines.append(f"{tag}.gds,{name},,0")
         lines += [f"{tag}.gds,{name},{rule},{k}" for rule, k in want.items()]

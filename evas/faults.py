@@ -19,8 +19,9 @@ Patch header (before the first `diff --git` line):
 Checks a patch can name: LVS (the section, or `block:` mirror, drawn by the copy's
 generator against the copy's committed CDL, kit LVS deep), DRC (any violation of the
 full deck) or `DRC <rule>` (that rule), `DRC planted` (the DRC gate on the planted
-layer cases of evas.drccase, each held to the rules and counts the kit's deck names), ports (evas.views.port_problems: the block's port
-order in its netlist against its symbol, LEF and Verilog-A views), `PEX wire C` (the
+layer cases of evas.drccase, each held to the rules and counts the kit's deck names),
+ports (evas.views.port_problems: the block's port order in its netlist against its
+symbol, LEF and Verilog-A views), `PEX wire C` (the
 extracted netlist's C per net against Magic's extraction with the kit's deck),
 `post-layout wire C` (the C ngspice expands in the post-layout bench against the
 extracted netlist and Magic), biquad.q_pex @tt
@@ -411,7 +412,8 @@ def _wire_c(out: Path, block: str = "biquad", names=()) -> list[Check]:
 
 # check name (a regular expression over the whole name) -> the measurement that judges it,
 # function(out, block, names): one run of it judges every check it matches
-RUNNERS = ((r"LVS", _lvs), (r"DRC planted", _drc_planted), (r"DRC( \S+)?", _drc), (r"ports", _ports), (r"biquad\.q_pex @tt", _q_pex),
+RUNNERS = ((r"LVS", _lvs), (r"DRC planted", _drc_planted), (r"DRC( \S+)?", _drc), (r"ports", _ports),
+           (r"biquad\.q_pex @tt", _q_pex),
            (r"(PEX|post-layout) wire C", _wire_c),
            (r"biquad\.lp_gain_untrimmed @tt", _biquad_block), (r"sh\.sfdr @tt", _sh_sfdr),
            (r"eccii\.\w+ @tt", _eccii_rows))
